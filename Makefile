@@ -1,0 +1,39 @@
+# Bacrys build, tests and sign-off
+
+PYTHON := /usr/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all measure tables test unit signoff pending run clean
+
+all: measure
+
+# measurement program
+measure:
+	$(MAKE) -C measure
+
+# sizing tables, written to build/tables
+tables:
+	@mkdir -p build/tables
+	@set -e; for script in benches/tables/*.py; do \
+	  echo "tables: running $$script"; $(PYTHON) $$script; done
+
+# unit tests of the product code
+unit: measure
+	$(MAKE) -C measure test
+
+# every configuration, whole
+signoff: measure
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff: running $$config"; signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: unit signoff pending
+
+# locked loop at tt, with its figures
+run: measure
+	signoff sim signoff/bacrys.toml loop --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+* Settling run, transistor pump path with a phase-domain oscillator
+* Set by the driver: fref f0 v0 k1 k2 amp phd phn lam vref0 vc10 ph0 injon cpon code0..code3 band pol tstop tsave
+
+.param fnom={32*fref} tref={1/fref} tedge=50p
+.param vth=0.4
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* reference, CMOS with real edges through its source resistor
+Vref refs 0 pulse(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
+Xrs refs refin 0 rppd w=1u l=2u b=0
+
+* logic presets through kit resistors
+Vinj injs 0 {injon*vdd}
+Xrinj injs inj_en 0 rppd w=0.5u l=4u b=0
+Vcpen cpens 0 {cpon*vdd}
+Xrcpen cpens cp_en 0 rppd w=0.5u l=4u b=0
+Vlow lows 0 0
+Xrsmp lows smp_en 0 rppd w=0.5u l=4u b=0
+Xrpark lows park 0 rppd w=0.5u l=4u b=0
+Xrrearm lows rearm 0 rppd w=0.5u l=4u b=0
+Vpol pols 0 {pol*vdd}
+Xrpol pols pol 0 rppd w=0.5u l=4u b=0
+Vt0 t0s 0 {code0*vdd}
+Xrt0 t0s trim0 0 rppd w=0.5u l=4u b=0
+Vt1 t1s 0 {code1*vdd}
+Xrt1 t1s trim1 0 rppd w=0.5u l=4u b=0
+Vt2 t2s 0 {code2*vdd}
+Xrt2 t2s trim2 0 rppd w=0.5u l=4u b=0
+Vt3 t3s 0 {code3*vdd}
+Xrt3 t3s trim3 0 rppd w=0.5u l=4u b=0
+
+* bias, with the unused outputs in diode loads
+Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
+Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+Xldiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u
+Xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+
+* reference receiver and pulse generator
+Xrx refin ref vdd 0 ref_rx
+Xinj ref inj_en smp_en pp pn ip late vdd 0 inj_pulse
+
+* phase-domain oscillator, excess phase in cycles on xph
+* The pulse generator's switch gate pulls the phase toward the tank's zero crossing.
+Cph xph 0 1p
+Bph 0 xph I = 1e-12*( f0 + k1*(v(vctl)-v0) + k2*(v(vctl)-v0)*(v(vctl)-v0) - fnom
++ - lam*max(v(xinj.swg)-vth, 0)/(vdd-vth)*sin(4*pi*(fnom*time + v(xph) - phn))/(4*pi) )
+.ic v(xph)={ph0}
+
+* model tank and I clock seen by the pulse generator
+Bpp pp 0 V = vdd + amp/2*sin(2*pi*(fnom*time + v(xph)))
+Bpn pn 0 V = vdd - amp/2*sin(2*pi*(fnom*time + v(xph)))
+Bip ipm 0 V = vdd*0.5*(1 + tanh(20*sin(pi*(fnom*time + v(xph)))))
+Xrip ipm ip 0 rppd w=1u l=2u b=0
+
+* divider model, edge where the phase reaches phd modulo 32
+Bfb fbm 0 V = vdd*0.5*(1 + tanh(60*sin(2*pi*(fnom*time + v(xph) - phd)/32)))
+Xrfb fbm fb 0 rppd w=1u l=2u b=0
+
+* detector, pump and filter
+Xpfd ref fb up upb dn dnb lock miss rearm vdd 0 pfd
+Xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en miss park pol vctl vmid ib_cp vdd 0 cp
+Xlpf vctl 0 lpf
+.ic v(vctl)={vref0} v(xlpf.n1)={vc10}
+
+.options method=trap reltol=1e-4
+.tran 2p {tstop} {tsave} 10p
+.meas tran vctl_end find v(vctl) at={tstop-2p}
+.meas tran vc1_end find v(xlpf.n1) at={tstop-2p}
+.meas tran ph_end find v(xph) at={tstop-2p}
+.control
+set num_threads=1
+run
+wrdata settle.txt v(ref) v(fb) v(pp) v(pn) v(vctl)
+rusage everything
+.endc

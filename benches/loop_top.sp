@@ -1,0 +1,61 @@
+* Whole loop on transistors
+* Set by the driver: fref vctl0 vc10 band pol code0..code3 tr0 ton tstop tsave tmax
+
+.param tref={1/fref} tedge=50p
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* reference, held low until its first rising edge at tr0
+Vref refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
+Xrs refs refin 0 rppd w=1u l=2u b=0
+
+* logic presets through kit resistors; the pump is enabled and the latch re-armed at ton
+Vhigh highs 0 {vdd}
+Vlow lows 0 0
+Xrinj highs inj_en 0 rppd w=0.5u l=4u b=0
+Xrsmp lows smp_en 0 rppd w=0.5u l=4u b=0
+Xrpark lows park 0 rppd w=0.5u l=4u b=0
+Vcpen cpens 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
+Xrcpen cpens cp_en 0 rppd w=0.5u l=4u b=0
+Vrearm rearms 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {ton+1n} {vdd} {ton+1n+tedge} 0)
+Xrrearm rearms rearm 0 rppd w=0.5u l=4u b=0
+Vband bands 0 {band*vdd}
+Xrband bands band 0 rppd w=0.5u l=4u b=0
+Vpol pols 0 {pol*vdd}
+Xrpol pols pol 0 rppd w=0.5u l=4u b=0
+Vt0 t0s 0 {code0*vdd}
+Xrt0 t0s trim0 0 rppd w=0.5u l=4u b=0
+Vt1 t1s 0 {code1*vdd}
+Xrt1 t1s trim1 0 rppd w=0.5u l=4u b=0
+Vt2 t2s 0 {code2*vdd}
+Xrt2 t2s trim2 0 rppd w=0.5u l=4u b=0
+Vt3 t3s 0 {code3*vdd}
+Xrt3 t3s trim3 0 rppd w=0.5u l=4u b=0
+
+* the IP
+Xtop refin ck6g4p ck6g4n cki ckq fb lclk vctl band pol inj_en smp_en cp_en park rearm
++ trim0 trim1 trim2 trim3 lock miss late vdd 0 bacrys_top
+
+* PHY and logic loads
+XLp ck6g4p 0 cap_cmim w=8.2u l=8.2u
+XLn ck6g4n 0 cap_cmim w=8.2u l=8.2u
+XLi cki 0 cap_cmim w=3.6u l=3.6u
+XLq ckq 0 cap_cmim w=3.6u l=3.6u
+XLl lclk 0 cap_cmim w=3.6u l=3.6u
+
+* start the tank from a kick, V_Ctrl and the filter from the settled state
+.ic v(xtop.pp)={vdd+0.3} v(xtop.pn)={vdd-0.3} v(vctl)={vctl0} v(xtop.xlpf.n1)={vc10}
+
+.options method=trap reltol=1e-3
+.tran {tmax} {tstop} {tsave} {tmax}
+.meas tran idd_avg avg i(vdd) from={tsave} to={tstop}
+.meas tran vc1_start find v(xtop.xlpf.n1) at={tsave+2p}
+.meas tran vc1_end find v(xtop.xlpf.n1) at={tstop-2p}
+.meas tran vctl_end find v(vctl) at={tstop-2p}
+.control
+set num_threads=1
+run
+wrdata top.txt v(xtop.ref) v(fb) v(xtop.pp) v(xtop.pn) v(cki)
+rusage everything
+.endc

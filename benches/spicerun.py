@@ -1,0 +1,99 @@
+# ngspice runs for the benches
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def say(text):
+    print(f"[{os.path.basename(sys.argv[0])}] {text}", flush=True)
+
+
+class Corner:
+    """The corner of this run: from signoff's environment, else from the locked limits."""
+
+    def __init__(self, name=None, cells=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.fref = float(os.environ["SIGNOFF_FREF"])
+            self.qw = float(os.environ["SIGNOFF_QW"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            return
+        self.name = name or os.environ.get("CORNER", "tt")
+        limits = tomllib.loads((ROOT / "signoff" / "bacrys.limits.toml").read_text())
+        row = next((c for c in limits["corner"] if c["name"] == self.name), None)
+        if row is None:
+            raise SystemExit(f"unknown corner {self.name}")
+        self.process = row["process"]
+        self.vdd = float(os.environ.get("VDD", row["vdd"]))
+        self.temp = float(os.environ.get("TEMP", row["temp"]))
+        self.fref = float(os.environ.get("FREF", row["params"]["fref"]))
+        self.qw = float(os.environ.get("QW", row["params"]["qw"]))
+        self.workdir = ROOT / "build" / "work" / os.environ.get("RUN", f"{pathlib.Path(sys.argv[0]).stem}_{self.name}")
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.header = self.workdir / "header.spice"
+        self.netlist = self.workdir / "cells.spice"
+        mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[self.process]
+        rc = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[self.process]
+        libs = [("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos), ("cornerRES.lib", f"res_{rc}"),
+                ("cornerCAP.lib", f"cap_{rc}"), ("cornerHBT.lib", f"hbt_{rc}"),
+                ("cornerDIO.lib", {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[self.process])]
+        lines = [f"* {self.name}"] + [f".lib {KIT}/models/{f} {s}" for f, s in libs]
+        lines += [f".temp {self.temp:g}", f".param vdd={self.vdd:g}", f".param fref={self.fref:g}",
+                  f".param qw={self.qw:g}"]
+        self.header.write_text("\n".join(lines) + "\n")
+        # outside signoff, only the bench's own cells (all of them when none are named)
+        names = cells or os.environ.get("CELLS", "").split()
+        files = [ROOT / "cells" / f"{n}.spice" for n in names] or sorted((ROOT / "cells").glob("*.spice"))
+        self.netlist.write_text("".join(f.read_text() + "\n" for f in files))
+
+
+def run(corner, name, body, params=None):
+    """Write deck NAME in the corner's folder, run ngspice on one thread, return the log."""
+    folder = corner.workdir
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/osdi/{o}'\n" for o in OSDI))
+    lines = [f"* {name}", f".include {corner.header}", f".include {corner.netlist}"]
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+    log = folder / f"{name}.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    bad = [l for l in done.stdout.splitlines()
+           if l.lower().startswith(("error", "fatal")) or "simulation interrupted" in l.lower()
+           or "timestep too small" in l.lower() or "measure failed" in l.lower()]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck}: {bad[:3] or done.returncode}")
+    return done.stdout
+
+
+def deck(path):
+    """The text of a committed deck under benches/, without its title line and .end."""
+    lines = (ROOT / "benches" / path).read_text().splitlines()
+    return "\n".join(l for l in lines[1:] if l.strip().lower() != ".end")
+
+
+def measured(log, key):
+    """A value printed by meas or echo as 'key = number'; a missing one is an error."""
+    for line in log.splitlines():
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[0].lower() == key.lower() and parts[1] == "=":
+            try:
+                return float(parts[2])
+            except ValueError:
+                break
+    raise RuntimeError(f"no value for {key}")

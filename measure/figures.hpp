@@ -1,0 +1,17 @@
+// Figures from edge times
+#pragma once
+
+#include "edges.hpp"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+Figures measure_freq(const std::vector<double>& rising);
+Figures measure_count(const std::vector<double>& reference, const std::vector<double>& rising);
+Figures measure_phase(const std::vector<double>& reference, const std::vector<double>& rising, int last,
+                      bool each);
+Figures measure_tie(std::vector<double> rising, int ratio, const std::vector<double>* reference);
+Figures measure_hilo(const Edges& edges, double runt_pct);

@@ -1,0 +1,164 @@
+// Waveform measurement command
+#include "figures.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
+#include <map>
+#include <set>
+
+namespace {
+
+const char* usage =
+    "usage: measure freq|count|phase|tie|hilo --level V [--vec K] [--minus M] [--from T] [--to T]\n"
+    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] FILE";
+
+struct Options {
+    std::string command;
+    std::string file;
+    double level = std::nan("");
+    double reference_level = std::nan("");
+    int vec = 0;
+    int minus = -1;
+    int ref = -1;
+    int last = 0;
+    bool each = false;
+    int ratio = 0;
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+    double runt_pct = 45;
+};
+
+const std::set<std::string> common_options = {"--level", "--vec", "--minus", "--from", "--to"};
+
+const std::map<std::string, std::set<std::string>> command_options = {
+    {"freq", {}},
+    {"count", {"--ref", "--ref-level"}},
+    {"phase", {"--ref", "--ref-level", "--last", "--each"}},
+    {"tie", {"--ratio", "--ref", "--ref-level"}},
+    {"hilo", {"--runt-pct"}},
+};
+
+double parse_real(const std::string& option, const std::string& text)
+{
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        throw MeasureError(option + " needs a number, got '" + text + "'");
+    return value;
+}
+
+int parse_count(const std::string& option, const std::string& text)
+{
+    char* end = nullptr;
+    errno = 0;
+    const long value = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end != '\0' || errno != 0 || value < 0 || value > 1000000000)
+        throw MeasureError(option + " needs a whole number, got '" + text + "'");
+    return static_cast<int>(value);
+}
+
+Options parse(int argc, char** argv)
+{
+    if (argc < 2)
+        throw MeasureError(usage);
+
+    Options options;
+    options.command = argv[1];
+    const auto own = command_options.find(options.command);
+    if (own == command_options.end())
+        throw MeasureError("unknown command '" + options.command + "'\n" + usage);
+
+    // Read options and the file name
+    std::set<std::string> seen;
+    for (int i = 2; i < argc; ++i) {
+        const std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            if (!options.file.empty())
+                throw MeasureError("more than one file given: " + options.file + ", " + word);
+            options.file = word;
+            continue;
+        }
+        if (!common_options.count(word) && !own->second.count(word))
+            throw MeasureError("option " + word + " does not apply to " + options.command);
+        if (!seen.insert(word).second)
+            throw MeasureError("option " + word + " given twice");
+        if (word == "--each") {
+            options.each = true;
+            continue;
+        }
+        if (i + 1 >= argc)
+            throw MeasureError(word + " needs a value");
+        const std::string text = argv[++i];
+
+        if (word == "--level")
+            options.level = parse_real(word, text);
+        else if (word == "--ref-level")
+            options.reference_level = parse_real(word, text);
+        else if (word == "--vec")
+            options.vec = parse_count(word, text);
+        else if (word == "--minus")
+            options.minus = parse_count(word, text);
+        else if (word == "--ref")
+            options.ref = parse_count(word, text);
+        else if (word == "--last")
+            options.last = parse_count(word, text);
+        else if (word == "--ratio")
+            options.ratio = parse_count(word, text);
+        else if (word == "--from")
+            options.from = parse_real(word, text);
+        else if (word == "--to")
+            options.to = parse_real(word, text);
+        else if (word == "--runt-pct")
+            options.runt_pct = parse_real(word, text);
+    }
+
+    // Check what the command needs
+    if (options.file.empty())
+        throw MeasureError("no file given\n" + std::string(usage));
+    if (!seen.count("--level"))
+        throw MeasureError("--level is required");
+    if ((options.command == "count" || options.command == "phase") && options.ref < 0)
+        throw MeasureError(options.command + " needs --ref");
+    if (options.command == "tie" && options.ratio < 1)
+        throw MeasureError("tie needs --ratio of at least 1");
+    if (!seen.count("--ref-level"))
+        options.reference_level = options.level;
+    return options;
+}
+
+Figures run(const Options& options)
+{
+    const Table table = read_table(options.file);
+    const Window window{options.from, options.to};
+    const Edges edges = find_edges(select_trace(table, options.vec, options.minus), options.level, window);
+    std::vector<double> reference;
+    if (options.ref >= 0)
+        reference = find_edges(select_trace(table, options.ref, -1), options.reference_level, window).rising;
+
+    if (options.command == "freq")
+        return measure_freq(edges.rising);
+    if (options.command == "count")
+        return measure_count(reference, edges.rising);
+    if (options.command == "phase")
+        return measure_phase(reference, edges.rising, options.last, options.each);
+    if (options.command == "tie")
+        return measure_tie(edges.rising, options.ratio, options.ref >= 0 ? &reference : nullptr);
+    return measure_hilo(edges, options.runt_pct);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        for (const auto& [name, value] : run(parse(argc, argv)))
+            std::printf("%s = %.9g\n", name.c_str(), value);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "measure: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,598 @@
+// Measurement known-answer tests
+#include <sys/stat.h>
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const double ps = 1e-12;
+const double ns = 1e-9;
+
+std::string measure_path;
+std::string cases_path;
+std::string scratch_path;
+
+// Waveforms
+
+using Signal = std::function<double(double)>;
+
+// Piecewise-linear waveform given by its corners
+struct Pwl {
+    std::vector<double> time;
+    std::vector<double> value;
+
+    double operator()(double t) const
+    {
+        if (t <= time.front())
+            return value.front();
+        if (t >= time.back())
+            return value.back();
+        const std::size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        const double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        return value[i - 1] + share * (value[i] - value[i - 1]);
+    }
+};
+
+// Clock swinging 0 to 1.2 V with edges centred on the given times
+Pwl clock_pwl(const std::vector<double>& rising, const std::vector<double>& falling, double rise)
+{
+    std::vector<std::pair<double, double>> corners = {{0, 0}};
+    for (double time : rising) {
+        corners.push_back({time - rise / 2, 0});
+        corners.push_back({time + rise / 2, 1.2});
+    }
+    for (double time : falling) {
+        corners.push_back({time - rise / 2, 1.2});
+        corners.push_back({time + rise / 2, 0});
+    }
+    std::sort(corners.begin(), corners.end());
+
+    Pwl pwl;
+    for (const auto& [time, value] : corners) {
+        pwl.time.push_back(time);
+        pwl.value.push_back(value);
+    }
+    return pwl;
+}
+
+// Clock of regular period and duty cycle
+Pwl regular_clock(double start, double period, double duty, int cycles, double rise)
+{
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (int k = 0; k < cycles; ++k) {
+        rising.push_back(start + k * period);
+        falling.push_back(start + (k + duty) * period);
+    }
+    return clock_pwl(rising, falling, rise);
+}
+
+// Time grid with the corners of every PWL added, as the simulator hits breakpoints
+std::vector<double> grid(double end, double step, const std::vector<const Pwl*>& waves)
+{
+    std::vector<double> times;
+    for (double t = 0; t <= end; t += step)
+        times.push_back(t);
+    for (const Pwl* wave : waves)
+        for (double t : wave->time)
+            if (t >= 0 && t <= end)
+                times.push_back(t);
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+    return times;
+}
+
+// Write in the wrdata layout, one time value pair per vector
+std::string write_wave(const std::string& name, const std::vector<double>& times, const std::vector<Signal>& signals)
+{
+    const std::string path = scratch_path + "/" + name + ".txt";
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::cerr << "cannot write " << path << "\n";
+        std::exit(2);
+    }
+    for (double t : times) {
+        for (const Signal& signal : signals)
+            std::fprintf(file, " %.14e %.14e", t, signal(t));
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+    return path;
+}
+
+// Sine crossing 0.6 V upwards at phase zero, sampled at irregular steps around the given mean
+std::string irregular_sine(const std::string& name, double frequency, double cycles, double mean_step)
+{
+    std::mt19937 random(12345);
+    std::vector<double> times;
+    const double end = cycles / frequency;
+    for (double t = 0; t < end; t += mean_step * (0.5 + random() / 4294967296.0))
+        times.push_back(t);
+    return write_wave(name, times, {[=](double t) { return 0.6 + 0.4 * std::sin(2 * pi * frequency * t + 0.3); }});
+}
+
+// Sine whose rising zero crossings fall exactly on the given times
+Signal phase_modulated(const std::vector<double>& edges)
+{
+    return [edges](double t) {
+        const double first_period = edges[1] - edges[0];
+        if (t <= edges.front())
+            return std::sin(2 * pi * (t - edges.front()) / first_period);
+        if (t >= edges.back())
+            return std::sin(2 * pi * (t - edges.back()) / first_period);
+        const std::size_t i = std::upper_bound(edges.begin(), edges.end(), t) - edges.begin();
+        return std::sin(2 * pi * (t - edges[i - 1]) / (edges[i] - edges[i - 1]));
+    };
+}
+
+// Edge train at 6.4 GHz with a sawtooth repeating every 32 edges
+std::vector<double> sawtooth_edges(double sawtooth, double frequency, int count)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k)
+        edges.push_back(100 * ps + k / frequency + sawtooth * ((k % 32) / 31.0 - 0.5));
+    return edges;
+}
+
+std::string sawtooth_wave(const std::string& name, const std::vector<double>& edges, const Pwl* reference)
+{
+    const double step = (edges[1] - edges[0]) / 200;
+    const double end = edges.back() + 50 * ps;
+    std::vector<double> times;
+    for (double t = 0; t <= end; t += step)
+        times.push_back(t);
+    std::vector<Signal> signals = {phase_modulated(edges)};
+    if (reference)
+        signals.push_back(*reference);
+    return write_wave(name, times, signals);
+}
+
+// Running the program
+
+struct Result {
+    int status = -1;
+    std::string output;
+    std::map<std::string, double> figures;
+};
+
+Result run(const std::string& arguments)
+{
+    Result result;
+    const std::string command = "'" + measure_path + "' " + arguments + " 2>&1";
+    std::FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.output += buffer;
+    const int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+
+    // Pick out the figure lines
+    std::istringstream lines(result.output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string name;
+        std::string equals;
+        double value = 0;
+        std::string rest;
+        if (words >> name >> equals >> value && equals == "=" && !(words >> rest))
+            result.figures[name] = value;
+    }
+    return result;
+}
+
+std::string quoted(const std::string& path)
+{
+    return "'" + path + "'";
+}
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+// Checks, each giving an empty string when met
+
+std::string expect_near(const Result& result, const std::string& name, double want, double tolerance)
+{
+    if (result.status != 0)
+        return "exit status " + std::to_string(result.status) + ": " + result.output;
+    const auto found = result.figures.find(name);
+    if (found == result.figures.end())
+        return name + " missing";
+    if (!(std::fabs(found->second - want) <= tolerance))
+        return name + " = " + number(found->second) + ", want " + number(want) + " +- " + number(tolerance);
+    return "";
+}
+
+std::string expect_below(const Result& result, const std::string& name, double limit)
+{
+    if (result.status != 0)
+        return "exit status " + std::to_string(result.status) + ": " + result.output;
+    const auto found = result.figures.find(name);
+    if (found == result.figures.end())
+        return name + " missing";
+    if (!(found->second < limit))
+        return name + " = " + number(found->second) + ", want under " + number(limit);
+    return "";
+}
+
+std::string expect_failure(const Result& result, const std::string& message)
+{
+    if (result.status == 0)
+        return "exit status 0";
+    if (!result.figures.empty())
+        return "printed a figure on failure";
+    if (result.output.find(message) == std::string::npos)
+        return "message lacks '" + message + "': " + result.output;
+    return "";
+}
+
+std::string all(std::initializer_list<std::string> checks)
+{
+    for (const std::string& check : checks)
+        if (!check.empty())
+            return check;
+    return "";
+}
+
+// Cases
+
+std::string freq_sine()
+{
+    const std::string file = irregular_sine("freq_sine", 6.4e9, 200, 156.25 * ps / 50);
+    const Result result = run("freq --level 0.6 " + quoted(file));
+    return expect_near(result, "freq_hz", 6.4e9, 6.4e9 * 1e-4);
+}
+
+std::string freq_half_rate()
+{
+    const std::string file = irregular_sine("freq_half_rate", 3.2e9, 100, 312.5 * ps / 50);
+    const Result result = run("freq --level 0.6 " + quoted(file));
+    return expect_near(result, "freq_hz", 3.2e9, 3.2e9 * 1e-4);
+}
+
+std::string freq_ripple()
+{
+    // Ripple slope exceeds the clock's own slope at the level, so only the hysteresis keeps edges single
+    const double frequency = 6.4e9;
+    std::vector<double> times;
+    for (double t = 0; t <= 20 / frequency; t += 1 / frequency / 3200)
+        times.push_back(t);
+    const std::string file = write_wave("freq_ripple", times, {[=](double t) {
+        return 0.6 - 0.4 * std::cos(2 * pi * frequency * t) + 0.02 * std::sin(2 * pi * 500e9 * t);
+    }});
+    const Result result = run("freq --level 0.6 " + quoted(file));
+    return all({expect_near(result, "cycles", 19, 0), expect_near(result, "freq_hz", frequency, frequency * 1e-3)});
+}
+
+std::string freq_differential()
+{
+    const double frequency = 6.4e9;
+    std::vector<double> times;
+    for (double t = 0; t <= 40 / frequency; t += 1 / frequency / 50)
+        times.push_back(t);
+    const auto wave = [=](double sign) {
+        return [=](double t) { return 0.9 + sign * 0.2 * std::sin(2 * pi * frequency * t + 1); };
+    };
+    const std::string file = write_wave("freq_differential", times, {wave(1), wave(-1)});
+    const Result result = run("freq --level 0 --vec 0 --minus 1 " + quoted(file));
+    return expect_near(result, "freq_hz", frequency, frequency * 1e-4);
+}
+
+std::string freq_window()
+{
+    // Run 20 cycles at 6.4 GHz, then 20 at 3.2 GHz
+    std::vector<double> rising;
+    std::vector<double> falling;
+    double time = 100 * ps;
+    for (int k = 0; k < 40; ++k) {
+        const double period = k < 20 ? 156.25 * ps : 312.5 * ps;
+        rising.push_back(time);
+        falling.push_back(time + period / 2);
+        time += period;
+    }
+    const Pwl clock = clock_pwl(rising, falling, 10 * ps);
+    const std::string file = write_wave("freq_window", grid(time, 5 * ps, {&clock}), {clock});
+    const std::string split = number(rising[20] - 1 * ps);
+    const Result early = run("freq --level 0.6 --to " + split + " " + quoted(file));
+    const Result late = run("freq --level 0.6 --from " + split + " " + quoted(file));
+    return all({expect_near(early, "freq_hz", 6.4e9, 6.4e9 * 1e-6), expect_near(early, "cycles", 19, 0),
+                expect_near(late, "freq_hz", 3.2e9, 3.2e9 * 1e-6), expect_near(late, "cycles", 19, 0)});
+}
+
+// Reference at 200 MHz with ten whole periods, and a 6.4 GHz train 37 ps behind it
+std::string count_wave(const std::string& name, int missing)
+{
+    const Pwl reference = regular_clock(1 * ns, 5 * ns, 0.5, 11, 50 * ps);
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (int k = 0; k < 11 * 32; ++k) {
+        if (k == missing)
+            continue;
+        rising.push_back(1 * ns + 37 * ps + k * 156.25 * ps);
+        falling.push_back(1 * ns + 37 * ps + (k + 0.5) * 156.25 * ps);
+    }
+    const Pwl clock = clock_pwl(rising, falling, 20 * ps);
+    return write_wave(name, grid(57 * ns, 10 * ps, {&reference, &clock}), {reference, clock});
+}
+
+std::string count_exact()
+{
+    const Result result = run("count --level 0.6 --ref 0 --vec 1 " + quoted(count_wave("count_exact", -1)));
+    return all({expect_near(result, "count_min", 32, 0), expect_near(result, "count_max", 32, 0),
+                expect_near(result, "ref_cycles", 10, 0)});
+}
+
+std::string count_missing_edge()
+{
+    const Result result = run("count --level 0.6 --ref 0 --vec 1 " + quoted(count_wave("count_missing_edge", 100)));
+    return all({expect_near(result, "count_min", 31, 0), expect_near(result, "count_max", 32, 0)});
+}
+
+// Reference at 200 MHz and a feedback train offset by the given delays, one per cycle
+std::string phase_wave(const std::string& name, const std::vector<double>& delays)
+{
+    const Pwl reference = regular_clock(1 * ns, 5 * ns, 0.5, static_cast<int>(delays.size()), 50 * ps);
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (std::size_t k = 0; k < delays.size(); ++k) {
+        rising.push_back(1 * ns + k * 5 * ns + delays[k]);
+        falling.push_back(3.5 * ns + k * 5 * ns + delays[k]);
+    }
+    const Pwl feedback = clock_pwl(rising, falling, 50 * ps);
+    const double end = 1 * ns + delays.size() * 5 * ns;
+    return write_wave(name, grid(end, 20 * ps, {&reference, &feedback}), {reference, feedback});
+}
+
+std::string phase_delay()
+{
+    const std::string file = phase_wave("phase_delay", std::vector<double>(10, 37 * ps));
+    const Result result = run("phase --level 0.6 --ref 0 --vec 1 " + quoted(file));
+    return all({expect_near(result, "phase_mean_s", 37 * ps, 0.01 * ps),
+                expect_near(result, "phase_spread_s", 0, 0.01 * ps), expect_near(result, "ref_cycles", 10, 0)});
+}
+
+std::string phase_swapped()
+{
+    const std::string file = phase_wave("phase_swapped", std::vector<double>(10, 37 * ps));
+    const Result result = run("phase --level 0.6 --ref 1 --vec 0 " + quoted(file));
+    return all({expect_near(result, "phase_mean_s", 5 * ns - 37 * ps, 0.01 * ps),
+                expect_near(result, "ref_cycles", 9, 0)});
+}
+
+std::string phase_early()
+{
+    const std::string file = phase_wave("phase_early", std::vector<double>(10, -37 * ps));
+    const Result result = run("phase --level 0.6 --ref 0 --vec 1 " + quoted(file));
+    return expect_near(result, "phase_mean_s", 5 * ns - 37 * ps, 0.01 * ps);
+}
+
+std::string phase_worst(const std::string& name, double first, double second)
+{
+    std::vector<double> delays;
+    for (int k = 0; k < 10; ++k)
+        delays.push_back(k % 2 ? second : first);
+    const Result result = run("phase --level 0.6 --ref 0 --vec 1 " + quoted(phase_wave(name, delays)));
+    return all({expect_near(result, "phase_min_s", 30 * ps, 0.01 * ps),
+                expect_near(result, "phase_max_s", 44 * ps, 0.01 * ps),
+                expect_near(result, "phase_spread_s", 14 * ps, 0.01 * ps),
+                expect_near(result, "phase_mean_s", 37 * ps, 0.01 * ps)});
+}
+
+std::string phase_each()
+{
+    const std::vector<double> delays = {30 * ps, 44 * ps, 37 * ps};
+    const Result result = run("phase --level 0.6 --ref 0 --vec 1 --each " + quoted(phase_wave("phase_each", delays)));
+    return all({expect_near(result, "delay_0_s", 30 * ps, 0.01 * ps), expect_near(result, "delay_1_s", 44 * ps, 0.01 * ps),
+                expect_near(result, "delay_2_s", 37 * ps, 0.01 * ps), expect_near(result, "edge_1_s", 6 * ns, 1 * ps)});
+}
+
+std::string phase_last()
+{
+    std::vector<double> delays;
+    for (int k = 0; k < 10; ++k)
+        delays.push_back((30 + k) * ps);
+    const Result result = run("phase --level 0.6 --ref 0 --vec 1 --last 3 " + quoted(phase_wave("phase_last", delays)));
+    return all({expect_near(result, "phase_mean_s", 38 * ps, 0.01 * ps),
+                expect_near(result, "phase_min_s", 37 * ps, 0.01 * ps), expect_near(result, "ref_cycles", 3, 0)});
+}
+
+std::string tie_sawtooth(const std::string& name, double sawtooth)
+{
+    const std::string file = sawtooth_wave(name, sawtooth_edges(sawtooth, 6.4e9, 16 * 32 + 8), nullptr);
+    const Result result = run("tie --level 0 --ratio 32 " + quoted(file));
+    return all({expect_near(result, "dj_pp_s", sawtooth, 0.05 * sawtooth), expect_near(result, "edges", 512, 0)});
+}
+
+std::string tie_clean()
+{
+    // Run 100 ppm off the nominal rate, which the line fit must absorb
+    const std::string file = sawtooth_wave("tie_clean", sawtooth_edges(0, 6.4e9 * 1.0001, 16 * 32 + 8), nullptr);
+    const Result result = run("tie --level 0 --ratio 32 " + quoted(file));
+    return expect_below(result, "dj_pp_s", 0.1 * ps);
+}
+
+std::string tie_reference()
+{
+    // Place the first reference edge just before edge 10, so ten edges go and 15 periods stay
+    const std::vector<double> edges = sawtooth_edges(3 * ps, 6.4e9, 16 * 32 + 8);
+    const Pwl reference = regular_clock(edges[10] - 10 * ps, 5 * ns, 0.5, 20, 50 * ps);
+    const std::string file = sawtooth_wave("tie_reference", edges, &reference);
+    const Result result = run("tie --level 0 --ratio 32 --ref 1 --ref-level 0.6 " + quoted(file));
+    return all({expect_near(result, "dj_pp_s", 3 * ps, 0.05 * 3 * ps), expect_near(result, "edges", 480, 0)});
+}
+
+std::string hilo_wave(const std::string& name, double duty, int runt_cycle, double runt_duty)
+{
+    std::vector<double> rising;
+    std::vector<double> falling;
+    const double period = 312.5 * ps;
+    for (int k = 0; k < 40; ++k) {
+        rising.push_back(50 * ps + k * period);
+        falling.push_back(50 * ps + (k + (k == runt_cycle ? runt_duty : duty)) * period);
+    }
+    const Pwl clock = clock_pwl(rising, falling, 10 * ps);
+    return write_wave(name, grid(41 * period, 2 * ps, {&clock}), {clock});
+}
+
+std::string hilo_duty(const std::string& name, double duty)
+{
+    const Result result = run("hilo --level 0.6 " + quoted(hilo_wave(name, duty, -1, 0)));
+    return all({expect_near(result, "hilo_min_pct", 48, 0.01), expect_near(result, "high_min_pct", 100 * duty, 0.01),
+                expect_near(result, "low_min_pct", 100 - 100 * duty, 0.01), expect_near(result, "runts", 0, 0),
+                expect_near(result, "pulses", 78, 0)});
+}
+
+std::string hilo_runt()
+{
+    const Result result = run("hilo --level 0.6 " + quoted(hilo_wave("hilo_runt", 0.5, 20, 0.2)));
+    return all({expect_near(result, "runts", 1, 0), expect_near(result, "high_min_pct", 20, 0.01)});
+}
+
+std::string hilo_runt_limit()
+{
+    // Raise the runt limit above 48 % so that every high pulse counts
+    const Result result = run("hilo --level 0.6 --runt-pct 49 " + quoted(hilo_wave("hilo_runt_limit", 0.48, -1, 0)));
+    return expect_near(result, "runts", 39, 0);
+}
+
+std::string case_file(const std::string& name)
+{
+    return quoted(cases_path + "/" + name);
+}
+
+struct Case {
+    std::string name;
+    std::function<std::string()> check;
+};
+
+const std::vector<Case> cases = {
+    {"freq_sine", freq_sine},
+    {"freq_half_rate", freq_half_rate},
+    {"freq_ripple", freq_ripple},
+    {"freq_differential", freq_differential},
+    {"freq_window", freq_window},
+    {"count_exact", count_exact},
+    {"count_missing_edge", count_missing_edge},
+    {"phase_delay", phase_delay},
+    {"phase_swapped", phase_swapped},
+    {"phase_early", phase_early},
+    {"phase_each", phase_each},
+    {"phase_worst_low_first", [] { return phase_worst("phase_worst_low_first", 30 * ps, 44 * ps); }},
+    {"phase_worst_high_first", [] { return phase_worst("phase_worst_high_first", 44 * ps, 30 * ps); }},
+    {"phase_last", phase_last},
+    {"tie_sawtooth_3ps", [] { return tie_sawtooth("tie_sawtooth_3ps", 3 * ps); }},
+    {"tie_sawtooth_6ps", [] { return tie_sawtooth("tie_sawtooth_6ps", 6 * ps); }},
+    {"tie_clean", tie_clean},
+    {"tie_reference", tie_reference},
+    {"hilo_high_48", [] { return hilo_duty("hilo_high_48", 0.48); }},
+    {"hilo_high_52", [] { return hilo_duty("hilo_high_52", 0.52); }},
+    {"hilo_runt", hilo_runt},
+    {"hilo_runt_limit", hilo_runt_limit},
+    {"fail_missing_file", [] { return expect_failure(run("freq --level 0.6 " + case_file("absent.txt")), "cannot open"); }},
+    {"fail_garbled_word", [] { return expect_failure(run("freq --level 0.6 " + case_file("garbled_word.txt")), "line 4"); }},
+    {"fail_garbled_columns",
+     [] { return expect_failure(run("freq --level 0.6 " + case_file("garbled_columns.txt")), "line 5"); }},
+    {"fail_few_edges", [] { return expect_failure(run("freq --level 0.6 " + case_file("short_train.txt")), "too few"); }},
+    {"fail_vec_range",
+     [] { return expect_failure(run("freq --level 0.6 --vec 2 " + case_file("short_train.txt")), "out of range"); }},
+    {"fail_minus_range",
+     [] { return expect_failure(run("freq --level 0 --minus 3 " + case_file("short_train.txt")), "out of range"); }},
+    {"fail_flat_reference",
+     [] {
+         return expect_failure(run("count --level 0.6 --ref 1 --vec 0 " + case_file("short_train.txt")), "no edges");
+     }},
+    {"fail_tie_too_short",
+     [] { return expect_failure(run("tie --level 0.6 --ratio 32 " + case_file("short_train.txt")), "too few"); }},
+    {"fail_last_too_many",
+     [] {
+         return expect_failure(run("phase --level 0.6 --ref 0 --vec 1 --last 11 "
+                                   + quoted(phase_wave("fail_last_too_many", std::vector<double>(10, 37 * ps)))),
+                               "too few");
+     }},
+    {"fail_no_level", [] { return expect_failure(run("freq " + case_file("short_train.txt")), "--level"); }},
+};
+
+// Known misses, one case name a line followed by the reason
+std::map<std::string, std::string> read_misses(const std::string& path)
+{
+    std::map<std::string, std::string> misses;
+    std::ifstream file(path);
+    if (!file) {
+        std::cerr << "cannot open " << path << "\n";
+        std::exit(2);
+    }
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string name;
+        if (!(words >> name) || name[0] == '#')
+            continue;
+        std::string reason;
+        std::getline(words >> std::ws, reason);
+        misses[name] = reason;
+    }
+    return misses;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 5) {
+        std::cerr << "usage: test_measure MEASURE CASES KNOWN_MISSES SCRATCH\n";
+        return 2;
+    }
+    measure_path = argv[1];
+    cases_path = argv[2];
+    scratch_path = argv[4];
+    const auto misses = read_misses(argv[3]);
+    mkdir(scratch_path.c_str(), 0777);
+
+    // Run every case
+    int passed = 0;
+    int failed = 0;
+    std::vector<std::string> missed;
+    for (const Case& test : cases) {
+        const std::string problem = test.check();
+        const bool listed = misses.count(test.name) > 0;
+        if (problem.empty()) {
+            ++passed;
+            std::cout << "case " << test.name << ": pass" << (listed ? " (listed as a known miss)" : "") << "\n";
+        } else if (listed) {
+            missed.push_back(test.name);
+            std::cout << "case " << test.name << ": known miss: " << problem << "\n";
+        } else {
+            ++failed;
+            std::cout << "case " << test.name << ": FAIL: " << problem << "\n";
+        }
+        std::cout.flush();
+    }
+
+    // Report the misses apart from the count
+    for (const auto& [name, reason] : misses)
+        if (std::none_of(cases.begin(), cases.end(), [&](const Case& test) { return test.name == name; }))
+            std::cout << "known miss " << name << " names no case\n";
+    for (const std::string& name : missed)
+        std::cout << "known miss " << name << ": " << misses.at(name) << "\n";
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,69 @@
+# Waveform measurement
+
+The `measure` program reads a waveform file written by ngspice `wrdata` and prints its figures as `name = number` lines in SI units (`%.9g`). You build it with `make -C measure`, which places it at `build/bin/measure`, and run its tests with `make -C measure test`.
+
+## Usage
+
+```
+build/bin/measure COMMAND --level V [options] FILE
+```
+
+Every data line holds one time value pair for each vector given to `wrdata`, and `--vec K` picks the pair counting from 0. A deck can write its file like this:
+
+```
+wrdata out.txt v(ref) v(fb) v(outp) v(outn)
+```
+
+Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a header line or an unpaired column as garbled.
+
+| Command | Options | Figures |
+|---|---|---|
+| `freq` | | `freq_hz`, `period_s`, `cycles` |
+| `count` | `--ref R` | `count_min`, `count_max`, `ref_cycles` |
+| `phase` | `--ref R`, `--last N` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles` |
+| `tie` | `--ratio N`, `--ref R` | `dj_pp_s`, `tie_pp_s`, `edges` |
+| `hilo` | `--runt-pct P` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--level V` | crossing level of the measured vector (V) | required |
+| `--vec K` | measured vector | 0 |
+| `--minus M` | subtract vector M from the measured vector (differential) | none |
+| `--from T`, `--to T` | keep only edges inside this time window (s) | whole file |
+| `--ref R` | reference vector, always single-ended | none |
+| `--ref-level V` | crossing level of the reference (V) | `--level` |
+| `--last N` | use only the last N reference cycles | all |
+| `--ratio N` | measured edges in one reference period | required by `tie` |
+| `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
+
+An option that a command does not use is refused. For example, the x32 count of the CML output against the reference is
+
+```
+build/bin/measure count --vec 2 --minus 3 --level 0 --ref 0 --ref-level 0.6 out.txt
+```
+
+## Edges
+
+Edges are the crossings of the level, placed by linear interpolation between the two samples around them. A hysteresis band of 3% of the swing is held on each side of the level, where the swing is the range of the trace inside the window. A rising edge is counted when the signal passes from below the band to above it, and it is placed at the last rising crossing of the level on the way. Falling edges are found the same way. Simulator ripple smaller than the band therefore adds no edge, and a trace that starts high gives its first rising edge only after it has fallen once.
+
+## Figures
+
+`freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
+
+`tie` drops the edges before the first reference edge when `--ref` is given, keeps whole reference periods of `--ratio` edges, and fits a straight line to edge time against edge number. The residuals are averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all residuals. `edges` is the number of edges used. Note that ngspice devices are silent in a transient, so these figures are deterministic jitter and never random jitter.
+
+`hilo` takes each high and low pulse as a share of its local period, which runs from the pulse's first edge to the next edge of the same direction. Runts are judged against the median period instead, because a runt also shortens the local periods around it.
+
+## Errors
+
+The program prints a message on stderr, prints no figure and exits with status 1 when any of these holds:
+
+- the file is missing or unreadable, or holds fewer than two data lines
+- a line holds anything other than numbers (blank lines are skipped), an odd number of columns, a different number of columns from the first line, or a time that goes backwards
+- a vector index is out of range
+- the measured vector or the reference has too few edges for the command, or `--last` asks for more cycles than there are
+- an option is unknown, repeated, malformed or missing
+
+## Tests
+
+`make -C measure test` runs the known-answer cases in `measure/test_measure.cpp`. Each case generates its signal in `build/measure/scratch`, runs the program on it and compares the figures with the known answer. The inputs that must fail are in `tests/cases/measure`. A case that fails today is listed with its reason in `tests/measure_known_misses.txt`, and it is then reported as a known miss that does not fail the run. The program ends with the line `N passed, N failed` and exits non-zero on any unlisted failure.
