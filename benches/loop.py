@@ -20,11 +20,13 @@ corner = spicerun.Corner(cells=CELLS)
 vdd, fref = corner.vdd, corner.fref
 fnom = 32 * fref
 tosc, tref = 1 / fnom, 1 / fref
-LSB_NOMINAL = 6e-12
+never = 1.0
+LSB = -6e-12  # feedback moves earlier by 6 ps a code
+I_CP, C1 = 125e-6, 60e-12
 
 
 def measure(command, path, *options):
-    """Run the measurement program; every figure it prints, as floats (lists where repeated)."""
+    """Run the measurement program and return the figures it prints."""
     done = subprocess.run([str(MEASURE), command, *map(str, options), str(path)],
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if done.returncode != 0:
@@ -45,32 +47,33 @@ def series(figures, kind):
 
 
 def simulate(name, deck, params, data):
-    """One ngspice run with its steps and CPU time logged; returns the log and the data file."""
+    """One ngspice run, its steps and CPU time logged; returns the log and the data file."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = spicerun.run(corner, name, deck, params)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    steps = next((int(l.split()[-1]) for l in log.splitlines() if "Transient timepoints" in l), -1)
-    say(f"run {name}: {steps} time steps, {cpu:.1f} s CPU")
+    steps = next((l.split("=")[-1].strip() for l in log.splitlines()
+                  if "Transient timepoints" in l), "unknown")
+    say(f"run {name}: {steps} time steps, {cpu:.0f} s CPU")
     target = corner.workdir / f"{name}.txt"
     (corner.workdir / data).replace(target)
     return log, target
 
 
+def filter_ic(prefix, vctl, vc1):
+    """.ic lines for the filter's capacitors, whose plates sit behind the kit's series resistor."""
+    lines = []
+    for line in (ROOT / "cells" / "lpf.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[3] == "cap_cmim" and words[1] in ("vctl", "n1"):
+            value = vctl if words[1] == "vctl" else vc1
+            lines.append(f".ic v({prefix}.{words[0].lower()}.1)={value:.6f}")
+    if not lines:
+        raise SystemExit("no filter capacitor found on vctl or n1 in cells/lpf.spice")
+    return "\n".join(lines) + "\n"
+
+
 def code_bits(code):
     return {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-
-
-def top(name, vctl0, band, pol, code, tr0, ton, tstop, tsave, steps_per_cycle, vc10=None):
-    params = dict(vctl0=vctl0, vc10=vctl0 if vc10 is None else vc10, band=band, pol=pol,
-                  tr0=tr0, ton=ton, tstop=tstop, tsave=tsave, tmax=tosc / steps_per_cycle,
-                  **code_bits(code))
-    return simulate(name, ASSEMBLY + spicerun.deck("loop_top.sp"), params, "top.txt")
-
-
-def settle(name, model, vref0, vc10, ph0, injon, cpon, code, band, pol, tstop, tsave):
-    params = dict(model, vref0=vref0, vc10=vc10, ph0=ph0, injon=injon, cpon=cpon, band=band, pol=pol,
-                  tstop=tstop, tsave=tsave, **code_bits(code))
-    return simulate(name, spicerun.deck("loop_settle.sp"), params, "settle.txt")
 
 
 def wrap(value, period):
@@ -78,109 +81,137 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-# Vectors in the transistor run's data: ref, fb, pp, pn, cki
-REF, FB, PP, PN = 0, 1, 2, 3
-
-# Fit the oscillator at this corner, both bands, ref held off
-say(f"corner {corner.name}: fref {fref / 1e6:.1f} MHz, oscillator target {fnom / 1e9:.4f} GHz")
-never = 1.0
+def tank_phase(delay):
+    """Tank phase at a reference edge, in cycles modulo a half cycle, from the delay to the
+    tank's next rising zero crossing. Injection pulls the tank to either zero crossing."""
+    return (-delay * fnom) % 0.5
 
 
-def oscillator(band, vctl):
-    name = f"osc_b{band}_{int(round(vctl * 1000))}"
-    log, data = top(name, vctl, band, 1 - band, 8, never, never, 16e-9, 5e-9, 50)
-    f = measure("freq", data, "--vec", PP, "--minus", PN, "--level", 0, "--from", 8e-9)["freq_hz"]
-    after = measure("phase", data, "--ref", FB, "--ref-level", vdd / 2, "--vec", PP, "--minus", PN,
-                    "--level", 0)["phase_mean_s"]
+def decay(phases):
+    """Locked phase and beta, the share of the phase error removed by one pulse."""
+    final = sum(phases[-2:]) / 2
+    errors = [wrap(p - final, 0.5) for p in phases[:-2]]
+    ratios = [errors[i + 1] / errors[i] for i in range(len(errors) - 1) if abs(errors[i]) > 0.02]
+    if not ratios:
+        return final, None
+    return final, 1 - sorted(ratios)[len(ratios) // 2]
+
+
+say(f"corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
+    f"reference {fref / 1e6:.0f} MHz, oscillator target {fnom / 1e9:.4f} GHz")
+
+
+# Oscillator with its loads, reference held off
+def oscillator(name, band, vctl, tr0=never, injon=0, tstop=16e-9, per_cycle=50):
+    params = dict(vctl0=vctl, band=band, tr0=tr0, injon=injon, tstop=tstop, tsave=4e-9,
+                  tmax=tosc / per_cycle)
+    return simulate(name, spicerun.deck("loop_osc.sp"), params, "osc.txt")
+
+
+def frequency(band, vctl):
+    log, data = oscillator(f"osc_b{band}_{round(vctl * 1000)}", band, vctl)
+    f = measure("freq", data, "--vec", 1, "--minus", 2, "--level", 0, "--from", 8e-9)["freq_hz"]
     say(f"band {band} at {vctl:.3f} V: {f / 1e9:.4f} GHz")
-    return f, (1 - after * f) % 1.0
+    return f
 
 
+# Choose the band, then find V_Ctrl on the target
 window = (0.15, vdd - 0.15)
-ends = {}
-for band in (0, 1):
-    ends[band] = [(v, *oscillator(band, v)) for v in window]
+curves = {band: [(v, frequency(band, v)) for v in window] for band in (0, 1)}
 candidates = []
-for band, points in ends.items():
-    (v1, f1, _), (v2, f2, _) = points
+for band, ((v1, f1), (v2, f2)) in curves.items():
     if min(f1, f2) <= fnom <= max(f1, f2):
         vlock = v1 + (fnom - f1) * (v2 - v1) / (f2 - f1)
         candidates.append((abs(vlock - vdd / 2), band, vlock))
 if not candidates:
     raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
 _, band, vlock = min(candidates)
-
-# Refine the lock point and the local tuning curve
-points = [(v, f, phd) for v, f, phd in ends[band]]
+points = list(curves[band])
 for _ in range(2):
-    v, f, phd = vlock, *oscillator(band, vlock)
-    points.append((v, f, phd))
-    near = sorted(points, key=lambda p: abs(p[0] - vlock))[:2]
-    (va, fa, _), (vb, fb_, _) = near
-    vlock = va + (fnom - fa) * (vb - va) / (fb_ - fa)
-    vlock = min(max(vlock, window[0]), window[1])
-near = sorted(points, key=lambda p: abs(p[0] - vlock))[:3]
-(va, fa, _), (vb, fb_, _), (vc, fc, _) = near
-# quadratic through three points, about vlock
-k2 = ((fa - fb_) / (va - vb) - (fb_ - fc) / (vb - vc)) / (va - vc)
-k1 = (fa - fb_) / (va - vb) - k2 * (va + vb - 2 * vlock)
+    points.append((vlock, frequency(band, vlock)))
+    below = max((p for p in points if p[1] <= fnom), key=lambda p: p[1])
+    above = min((p for p in points if p[1] > fnom), key=lambda p: p[1])
+    (va, fa), (vb, fb) = below, above
+    vlock = va + (fnom - fa) * (vb - va) / (fb - fa)
+
+# Fit a parabola through the three points nearest the lock point
+(va, fa), (vb, fb), (vc, fc) = sorted(points, key=lambda p: abs(p[0] - vlock))[:3]
+k2 = ((fa - fb) / (va - vb) - (fb - fc) / (vb - vc)) / (va - vc)
+k1 = (fa - fb) / (va - vb) - k2 * (va + vb - 2 * vlock)
 f0 = fa - k1 * (va - vlock) - k2 * (va - vlock) ** 2
-phd = near[0][2]
 pol = 0 if k1 > 0 else 1
 say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}")
+print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 
-# Fit injection on transistors: the phase the pulses pull the tank to, and beta
+# Fit injection on transistors: the tank phase the pulses hold, and beta
 inj_start = 6e-9
 
 
-def injection_transistor(shift):
-    log, data = top(f"inj_{int(shift * 1e12)}", vlock, band, pol, 8, inj_start + shift, never,
-                    inj_start + shift + 8 * tref, inj_start, 100)
-    return measure("phase", data, "--ref", REF, "--ref-level", vdd / 2, "--vec", PP, "--minus", PN,
-                   "--level", 0, "--each")
+def injection(shift):
+    log, data = oscillator(f"inj_{round(shift * 1e12)}", band, vlock, inj_start + shift, 1,
+                           inj_start + shift + 6 * tref, 50)
+    delays = series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1,
+                            "--minus", 2, "--level", 0, "--each"), "delay")
+    return decay([tank_phase(d) for d in delays])
 
 
-def pulled(sequence):
-    """Tank phase at each reference edge, cycles modulo a half cycle, and beta from its decay."""
-    phases = [(-d * fnom) % 0.5 for d in sequence]
-    final = phases[-1]
-    errors = [wrap(p - final, 0.5) for p in phases[:-2]]
-    ratios = [errors[i + 1] / errors[i] for i in range(len(errors) - 1) if abs(errors[i]) > 0.01]
-    if not ratios:
-        return final, None
-    return final, 1 - sorted(ratios)[len(ratios) // 2]
+locked_tr, beta = injection(0.0)
+if beta is None:
+    locked_tr, beta = injection(tosc / 4)
+if beta is None or not 0 < beta < 1:
+    raise SystemExit("injection fit: no usable decay of the phase error")
+say(f"transistors: tank held at {locked_tr:.3f} cycles after the reference edge, beta {beta:.2f}")
+print(f"beta = {beta:.3f}")
+
+# Find the divider's phase and its edges on the whole transistor loop, reference held off
+ten_cycle_steps = 100
 
 
-final_tr, beta_tr = pulled(series(injection_transistor(0.0), "delay"))
-if beta_tr is None:
-    final_tr, beta_tr = pulled(series(injection_transistor(tosc / 4), "delay"))
-if beta_tr is None:
-    raise SystemExit("injection fit: the tank started too close to its locked phase twice")
-say(f"transistors: locked tank phase {final_tr:.3f} cycles after the reference edge, beta {beta_tr:.2f}")
-
-# Fit the phase model's injection to the transistors
-model = dict(f0=f0, v0=vlock, k1=k1, k2=k2, amp=0.8, phd=phd, phn=0.0, lam=2e10)
+def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, probes=""):
+    params = dict(vctl0=vctl0, vc10=vc10, band=band, pol=pol, tr0=tr0, ton=ton, tinj=tinj,
+                  tstop=tstop, tsave=tsave, tmax=tosc / per_cycle, **code_bits(code))
+    deck = ASSEMBLY + spicerun.deck("loop_top.sp") + filter_ic("xtop.xlpf", vctl0, vc10) + probes
+    return simulate(name, deck, params, "top.txt")
 
 
-def injection_model(phn, lam):
-    log, data = settle("inj_model", dict(model, phn=phn, lam=lam), vlock, vlock, 0.0, 1, 0, 8,
-                       band, pol, 8 * tref, 0.0)
-    return series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2,
-                          "--minus", 3, "--level", 0, "--each"), "delay")
+code = 8
+log, data = top("top_free", vlock, vlock, never, never, never, 16e-9, 2e-9, 50)
+free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+               "--level", 0, "--each")
+fb_edges = series(free, "edge")
+phd = (1 - free["phase_mean_s"] * fnom) % 1.0
+say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
+    f"{len(fb_edges)} edges in the free run")
 
 
-final_model, beta_model = pulled(injection_model(0.0, model["lam"]))
+# Phase-domain model fitted to the transistors
+def settle(name, model, vref0, vc10, ph0, injon, tinj, cpon, probe, code, tstop, tsave, tmax):
+    params = dict(model, vref0=vref0, vc10=vc10, ph0=ph0, injon=injon, tinj=tinj, cpon=cpon,
+                  probe=probe, pol=pol, tstop=tstop, tsave=tsave, tmax=tmax, **code_bits(code))
+    deck = spicerun.deck("loop_settle.sp") + filter_ic("xlpf", vref0, vc10)
+    return simulate(name, deck, params, "settle.txt")
+
+
+model = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd, phn=0.0, lam=2e10)
+
+
+def injection_model(name, phn):
+    log, data = settle(name, dict(model, phn=phn), vlock, vlock, 0.0, 1, 1e-10, 0, 1, 8, 8 * tref, 0,
+                       tosc / 50)
+    delays = series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2,
+                            "--level", 0, "--each"), "delay")
+    return decay([tank_phase(d) for d in delays])
+
+
+locked_model, beta_model = injection_model("inj_model", 0.0)
 if beta_model is None:
-    final_model, beta_model = pulled(injection_model(0.25, model["lam"]))
-    final_model -= 0.25
+    locked_model, beta_model = injection_model("inj_model_shifted", 0.25)
+    locked_model -= 0.25
 if beta_model is None or not 0 < beta_model < 1:
     raise SystemExit("injection fit: the phase model gave no usable decay")
-model["phn"] = wrap(final_tr - final_model, 0.5)
-model["lam"] *= math.log(1 - beta_tr) / math.log(1 - beta_model)
+model["phn"] = wrap(locked_tr - locked_model, 0.5)
+model["lam"] *= math.log(1 - beta) / math.log(1 - beta_model)
 say(f"phase model: neutral phase {model['phn']:.3f} cycles, injection rate {model['lam']:.3g} /s")
-
-# Settle with injection off at two trim codes, as the calibration would
-cycles_off = round(1.2e-6 / tref)
 
 
 def locked_phase(data, cycles=10):
@@ -188,110 +219,67 @@ def locked_phase(data, cycles=10):
                    vdd / 2, "--last", cycles)
 
 
-def settle_off(code, start_error):
-    ph0 = wrap(phd - 16 - fnom * start_error, 32)
-    log, data = settle(f"settle_off_{code}", model, vlock, vlock, ph0, 0, 1, code, band, pol,
-                       cycles_off * tref, (cycles_off - 12) * tref)
-    return locked_phase(data)["phase_mean_s"], log
-
-
-dt_mid, _ = settle_off(8, 20e-12)
-dt_low, _ = settle_off(0, 20e-12)
-lsb = (dt_mid - dt_low) / 8
-say(f"injection off: feedback {dt_mid * 1e12:.1f} ps after the reference at code 8, "
-    f"{lsb * 1e12:.2f} ps a code")
-if abs(lsb) < LSB_NOMINAL / 3:
-    raise SystemExit("trim: the code moves the settled phase too little to choose one")
-
 # Choose the code that puts the pulses on the tank's neutral phase
-pinned = ((phd - final_tr) % 0.5) * tosc
+# The pump's balance point is taken as its nominal offset, code times LSB, since the calibration
+# that measures it belongs to the logic.
+pinned = ((phd - locked_tr) % 0.5) * tosc
 options = []
 for n in range(-64, 64):
     arrival = wrap(pinned + n * tosc / 2, tref)
-    for code in range(16):
-        options.append((abs(arrival - (dt_mid + (code - 8) * lsb)), code, arrival))
+    for trial in range(16):
+        options.append((abs(arrival - trial * LSB), trial, arrival))
 miss, code, arrival = min(options)
-say(f"trim code {code}: feedback pinned {arrival * 1e12:.1f} ps after the reference, "
-    f"{miss * 1e12:.1f} ps from where the pump settles")
+say(f"trim code {code}: injection holds the feedback {arrival * 1e12:.1f} ps after the "
+    f"reference, {miss * 1e12:.1f} ps from the pump's nominal balance")
 
-# Settle with injection on from a phase error
-cycles_on = round(3e-6 / tref)
-log_off, data_off = settle(f"settle_start", model, vlock, vlock,
-                           wrap(phd - 16 - fnom * arrival, 32), 0, 1, code, band, pol,
-                           cycles_off * tref, (cycles_off - 2) * tref)
-start = {k: spicerun.measured(log_off, k) for k in ("vctl_end", "vc1_end", "ph_end")}
+# Settle from a phase error at the lock point, injection on
+cycles = round(0.4e-6 / tref)
 error = 0.1
-log_on, data_on = settle("settle", model, start["vctl_end"], start["vc1_end"],
-                         start["ph_end"] + error, 1, 1, code, band, pol, cycles_on * tref,
-                         (cycles_on - 12) * tref)
-settled = locked_phase(data_on)
-vsettled = {k: spicerun.measured(log_on, k) for k in ("vctl_end", "vc1_end")}
+ph_start = wrap(phd - 16 - fnom * arrival, 32) + error
+log_b, data_b = settle("settle", model, vlock, vlock, ph_start, 1, 1e-10, 1, 0, code,
+                       cycles * tref, (cycles - 20) * tref, 0.5e-9)
+settled = locked_phase(data_b)
+before = measure("phase", data_b, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
+                 vdd / 2, "--to", (cycles - 10) * tref)
+vctl_settled, vc1_settled = (spicerun.measured(log_b, k) for k in ("vctl_end", "vc1_end"))
 dt_settled = settled["phase_mean_s"]
+drift = dt_settled - before["phase_mean_s"]
 say(f"settling run: feedback {dt_settled * 1e12:.2f} ps after the reference, "
-    f"V_Ctrl {vsettled['vctl_end']:.4f} V")
+    f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {vctl_settled:.4f} V")
+print("Settling run (transistor PFD, pump, filter, receiver and pulse generator; phase-domain "
+      "oscillator and dividers):")
 print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
-print(f"settle_vctl_v = {vsettled['vctl_end']:.4f}")
-print(f"settle_code = {code}")
+print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
 
-# Find the feedback edges of the transistor loop before the reference starts
-log, data = top("top_free", vsettled["vctl_end"], band, pol, code, never, never, 18e-9, 4e-9, 50,
-                vsettled["vc1_end"])
-fb_edges = measure("phase", data, "--ref", FB, "--ref-level", vdd / 2, "--vec", PP, "--minus", PN,
-                   "--level", 0, "--each")
-fb_times = series(fb_edges, "edge")
-
-# Start the reference so that the feedback sits where the settling run left it
-lead, counted = 2, 10
-i_cp, c1 = 125e-6, 60e-12
-
-
-def transistor_run(name, vctl0, vc10, shift):
-    t_fb = next((t for t in fb_times if t > 9e-9), None)
-    if t_fb is None:
-        raise SystemExit("transistor run: no feedback edge after the oscillator has started")
-    tr0 = t_fb - dt_settled + shift
-    ton = tr0 + tref + max(dt_settled, 0) + 0.3e-9
-    tsave = tr0 + lead * tref - 0.2e-9
-    tstop = tr0 + (lead + counted) * tref - 0.2e-9
-    log, data = top(name, vctl0, band, pol, code, tr0, ton, tstop, tsave, 200, vc10)
-    result = {
-        "count": measure("count", data, "--ref", REF, "--ref-level", vdd / 2, "--vec", PP,
-                         "--minus", PN, "--level", 0, "--from", tsave),
-        "tie": measure("tie", data, "--vec", PP, "--minus", PN, "--level", 0, "--ratio", 32,
-                       "--ref", REF, "--ref-level", vdd / 2, "--from", tsave),
-        "phase": measure("phase", data, "--ref", REF, "--ref-level", vdd / 2, "--vec", FB,
-                         "--level", vdd / 2, "--from", tsave),
-        "power_w": -spicerun.measured(log, "idd_avg") * vdd,
-        "dv1": spicerun.measured(log, "vc1_end") - spicerun.measured(log, "vc1_start"),
-    }
-    say(f"run {name}: {result['count']['count_min']:.0f} to {result['count']['count_max']:.0f} "
-        f"cycles a reference period, dj {result['tie']['dj_pp_s'] * 1e12:.2f} ps, "
-        f"C1 moved {result['dv1'] * 1e3:.3f} mV")
-    return result
-
-
-vctl0, vc10 = vsettled["vctl_end"], vsettled["vc1_end"]
-steady = transistor_run("top_lock", vctl0, vc10, 0.0)
-
-# Repeat at the V_Ctrl where the pump's mean net charge would be zero
-charge = c1 * steady["dv1"] / counted
-if abs(charge) / i_cp > 0.5e-12:
-    step = charge * fref * beta_tr * fnom / (i_cp * abs(k1))
-    say(f"net pump charge {charge * 1e15:.1f} fC a cycle: V_Ctrl moved by {step * 1e3:.2f} mV")
-    again = transistor_run("top_lock_moved", vctl0 + step, vc10 + step, 0.0)
-    if abs(again["dv1"]) < abs(steady["dv1"]):
-        steady = again
-
-# Preset phase error, reference late
-late = 10e-12
-shifted = transistor_run("top_error", vctl0, vc10, late)
-push = math.copysign(1, k1) * math.copysign(1, shifted["dv1"] - steady["dv1"])
-counts = steady["count"]
-worst = max((counts["count_min"], counts["count_max"]), key=lambda n: abs(n - 32))
-
-print("Transistor run started in lock:")
+# Ten reference cycles on transistors, started in lock with a phase error
+late = 20e-12
+t_fb = next((t for t in fb_edges if t - dt_settled + late - 2 * tref > 1e-9), None)
+if t_fb is None:
+    raise SystemExit("transistor run: no feedback edge late enough in the free run")
+tr0 = t_fb - dt_settled + late - 2 * tref
+ton = tr0 + tref + max(dt_settled, 0) + 0.3e-9
+tinj = tr0 + 1.5 * tref
+first, counted = 2, 10
+edges = [tr0 + k * tref for k in range(first, first + counted + 1)]
+probes = "".join(f".meas tran vc1_{k} find v(xtop.xlpf.n1) at={t - 0.1e-9:.6e}\n"
+                 for k, t in enumerate(edges))
+tsave, tstop = edges[0] - 0.2e-9, edges[-1] - 0.1e-9
+log, data = top("top_lock", vctl_settled, vc1_settled, tr0, ton, tinj, tstop, tsave,
+                ten_cycle_steps, probes)
+count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                "--level", 0, "--from", tsave)
+tie = measure("tie", data, "--vec", 2, "--minus", 3, "--level", 0, "--ratio", 32, "--ref", 0,
+              "--ref-level", vdd / 2, "--from", edges[3])
+power = -spicerun.measured(log, "idd_avg") * vdd
+steps = [spicerun.measured(log, f"vc1_{k + 1}") - spicerun.measured(log, f"vc1_{k}")
+         for k in range(counted)]
+baseline = sum(steps[4:]) / len(steps[4:])
+push = math.copysign(1, k1) * (steps[0] - baseline)
+say("C1 steps a cycle (uV): " + ", ".join(f"{s * 1e6:.1f}" for s in steps))
+worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
+print("Transistor run, ten reference cycles started in lock with the reference 20 ps late:")
 print(f"tr_count = {worst:.0f}")
 print(f"tr_sign = {1 if push < 0 else 0}")
-print(f"dj_ps = {steady['tie']['dj_pp_s'] * 1e12:.3f}")
-print(f"power_mw = {steady['power_w'] * 1e3:.3f}")
-print(f"tr_phase_spread_ps = {steady['phase']['phase_spread_s'] * 1e12:.3f}")
+print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
+print(f"power_mw = {power * 1e3:.3f}")
+print(f"tr_net_charge_fc = {C1 * baseline * 1e15:.2f}")

@@ -1,18 +1,21 @@
 * Settling run, transistor pump path with a phase-domain oscillator
-* Set by the driver: fref f0 v0 k1 k2 amp phd phn lam vref0 vc10 ph0 injon cpon code0..code3 band pol tstop tsave
+* Set by the driver: fref f0 v0 k1 k2 phd phn lam vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
+* tstop tsave tmax
 
 .param fnom={32*fref} tref={1/fref} tedge=50p
-.param vth=0.4
+.param vth=0.7
 
 * supplies
-Vdd vdd 0 {vdd}
+* The supply ramps up with every node at zero, since the bias and pump have no reliable
+* operating point to start from.
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 
 * reference, CMOS with real edges through its source resistor
 Vref refs 0 pulse(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
 * logic presets through kit resistors
-Vinj injs 0 {injon*vdd}
+Vinj injs 0 pwl(0 0 {tinj} 0 {tinj+tedge} {injon*vdd})
 Xrinj injs inj_en 0 rppd w=0.5u l=4u b=0
 Vcpen cpens 0 {cpon*vdd}
 Xrcpen cpens cp_en 0 rppd w=0.5u l=4u b=0
@@ -38,21 +41,21 @@ Xldiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u
 Xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
 
 * reference receiver and pulse generator
+* The coupling capacitors see the tank's centre (VDD) and the sampler's clock is held low, so
+* that time steps follow the reference edges and not the carrier.
 Xrx refin ref vdd 0 ref_rx
-Xinj ref inj_en smp_en pp pn ip late vdd 0 inj_pulse
+Xrip lows ip 0 rppd w=0.5u l=4u b=0
+Xinj ref inj_en smp_en vdd vdd ip late vdd 0 inj_pulse
 
 * phase-domain oscillator, excess phase in cycles on xph
 * The pulse generator's switch gate pulls the phase toward the tank's zero crossing.
 Cph xph 0 1p
 Bph 0 xph I = 1e-12*( f0 + k1*(v(vctl)-v0) + k2*(v(vctl)-v0)*(v(vctl)-v0) - fnom
-+ - lam*max(v(xinj.swg)-vth, 0)/(vdd-vth)*sin(4*pi*(fnom*time + v(xph) - phn))/(4*pi) )
++ - lam*max(v(xinj.g)-vth, 0)/(vdd-vth)*sin(4*pi*(fnom*time + v(xph) - phn))/(4*pi) )
 .ic v(xph)={ph0}
 
-* model tank and I clock seen by the pulse generator
-Bpp pp 0 V = vdd + amp/2*sin(2*pi*(fnom*time + v(xph)))
-Bpn pn 0 V = vdd - amp/2*sin(2*pi*(fnom*time + v(xph)))
-Bip ipm 0 V = vdd*0.5*(1 + tanh(20*sin(pi*(fnom*time + v(xph)))))
-Xrip ipm ip 0 rppd w=1u l=2u b=0
+* model tank, probed only where the driver asks for it
+Btank tank 0 V = probe*sin(2*pi*(fnom*time + v(xph)))
 
 * divider model, edge where the phase reaches phd modulo 32
 Bfb fbm 0 V = vdd*0.5*(1 + tanh(60*sin(2*pi*(fnom*time + v(xph) - phd)/32)))
@@ -65,13 +68,14 @@ Xlpf vctl 0 lpf
 .ic v(vctl)={vref0} v(xlpf.n1)={vc10}
 
 .options method=trap reltol=1e-4
-.tran 2p {tstop} {tsave} 10p
+.tran 2p {tstop} {tsave} {tmax} uic
 .meas tran vctl_end find v(vctl) at={tstop-2p}
 .meas tran vc1_end find v(xlpf.n1) at={tstop-2p}
 .meas tran ph_end find v(xph) at={tstop-2p}
 .control
 set num_threads=1
 run
-wrdata settle.txt v(ref) v(fb) v(pp) v(pn) v(vctl)
+wrdata settle.txt v(ref) v(fb) v(tank) v(vctl)
 rusage everything
+quit
 .endc

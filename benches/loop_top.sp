@@ -1,19 +1,23 @@
 * Whole loop on transistors
-* Set by the driver: fref vctl0 vc10 band pol code0..code3 tr0 ton tstop tsave tmax
+* Set by the driver: fref vctl0 vc10 band pol code0..code3 tr0 ton tinj tstop tsave tmax
 
 .param tref={1/fref} tedge=50p
 
 * supplies
-Vdd vdd 0 {vdd}
+* The supply ramps up with every node at zero, since the bias and pump have no reliable
+* operating point to start from.
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 
 * reference, held low until its first rising edge at tr0
 Vref refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
-* logic presets through kit resistors; the pump is enabled and the latch re-armed at ton
+* logic presets through kit resistors; the pump is enabled and the latch re-armed at ton,
+* injection is enabled at tinj
 Vhigh highs 0 {vdd}
 Vlow lows 0 0
-Xrinj highs inj_en 0 rppd w=0.5u l=4u b=0
+Vinj injs 0 pwl(0 0 {tinj} 0 {tinj+tedge} {vdd})
+Xrinj injs inj_en 0 rppd w=0.5u l=4u b=0
 Xrsmp lows smp_en 0 rppd w=0.5u l=4u b=0
 Xrpark lows park 0 rppd w=0.5u l=4u b=0
 Vcpen cpens 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
@@ -34,21 +38,24 @@ Vt3 t3s 0 {code3*vdd}
 Xrt3 t3s trim3 0 rppd w=0.5u l=4u b=0
 
 * the IP
-Xtop refin ck6g4p ck6g4n cki ckq fb lclk vctl band pol inj_en smp_en cp_en park rearm
-+ trim0 trim1 trim2 trim3 lock miss late vdd 0 bacrys_top
+Xgate highs gate_en 0 rppd w=0.5u l=4u b=0
+Xtop refin ck6g4p ck6g4n gki gkq fb lclk vctl band pol inj_en smp_en cp_en park rearm
++ trim0 trim1 trim2 trim3 gate_en lock miss late vdd 0 bacrys_top
 
 * PHY and logic loads
 XLp ck6g4p 0 cap_cmim w=8.2u l=8.2u
 XLn ck6g4n 0 cap_cmim w=8.2u l=8.2u
-XLi cki 0 cap_cmim w=3.6u l=3.6u
-XLq ckq 0 cap_cmim w=3.6u l=3.6u
+XLi gki 0 cap_cmim w=3.6u l=3.6u
+XLq gkq 0 cap_cmim w=3.6u l=3.6u
 XLl lclk 0 cap_cmim w=3.6u l=3.6u
 
 * start the tank from a kick, V_Ctrl and the filter from the settled state
-.ic v(xtop.pp)={vdd+0.3} v(xtop.pn)={vdd-0.3} v(vctl)={vctl0} v(xtop.xlpf.n1)={vc10}
+* A small imbalance starts the divider, which is symmetric.
+.ic v(xtop.pp)={vdd+0.1} v(xtop.pn)={vdd-0.1} v(xtop.xdiv.ip)=0.1 v(xtop.xdiv.qp)=0.1
+.ic v(vctl)={vctl0} v(xtop.xlpf.n1)={vc10}
 
 .options method=trap reltol=1e-3
-.tran {tmax} {tstop} {tsave} {tmax}
+.tran {tmax} {tstop} {tsave} {tmax} uic
 .meas tran idd_avg avg i(vdd) from={tsave} to={tstop}
 .meas tran vc1_start find v(xtop.xlpf.n1) at={tsave+2p}
 .meas tran vc1_end find v(xtop.xlpf.n1) at={tstop-2p}
@@ -56,6 +63,7 @@ XLl lclk 0 cap_cmim w=3.6u l=3.6u
 .control
 set num_threads=1
 run
-wrdata top.txt v(xtop.ref) v(fb) v(xtop.pp) v(xtop.pn) v(cki)
+wrdata top.txt v(xtop.ref) v(fb) v(xtop.pp) v(xtop.pn) v(xtop.cki)
 rusage everything
+quit
 .endc

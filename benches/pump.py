@@ -1,0 +1,180 @@
+#!/usr/bin/python3
+# Pump bench
+import math
+import sys
+
+import numpy as np
+
+import spicerun
+
+KVCO = 600e6  # Hz/V, the largest oscillator gain in the design range
+STOP_POINTS = (0.2, 0.45, 0.7, 0.95)
+EDGE = 50e-12
+
+
+def table(path):
+    data = np.loadtxt(path)
+    return data[:, 0], data[:, 1]
+
+
+def window(volts, current, mid):
+    nominal = np.interp(mid, volts, current)
+    inside = np.abs(current / nominal - 1) <= 0.10
+    centre = int(np.argmin(np.abs(volts - mid)))
+    if not inside[centre]:
+        raise RuntimeError("current at mid-rail is outside its own window")
+    low = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = centre
+    while high < len(volts) - 1 and inside[high + 1]:
+        high += 1
+    return volts[low], volts[high], nominal
+
+
+def static(corner):
+    spicerun.say(f"static run at {corner.name}: currents, trim and leakage")
+    log = spicerun.run(corner, "pump_dc", spicerun.deck("pump_dc.sp"))
+    mid = corner.vdd / 2
+
+    # find the compliance window and mid-rail currents
+    volts, iup = table(corner.workdir / "pump_up.txt")
+    _, idn = table(corner.workdir / "pump_dn.txt")
+    idn = -idn
+    up_lo, up_hi, up_mid = window(volts, iup, mid)
+    dn_lo, dn_hi, dn_mid = window(volts, idn, mid)
+    if up_mid <= 0 or dn_mid <= 0:
+        raise RuntimeError("UP must source and DN must sink")
+
+    # collect trim steps and leakage from the log
+    trim = {0: [None] * 16, 1: [None] * 16}
+    leak = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["trim"]:
+            trim[int(float(words[1]))][int(float(words[2]))] = float(words[3])
+        elif words[:1] == ["leak"]:
+            leak.append(float(words[4]))
+    if any(v is None for v in trim[0] + trim[1]) or len(leak) != 12:
+        raise RuntimeError("trim or leakage points missing from the log")
+    source = np.array(trim[0]) - trim[0][0]
+    sink = np.array(trim[1]) - trim[1][0]
+    if source[15] <= 0 or sink[15] >= 0:
+        raise RuntimeError("trim current does not follow pol")
+    steps = np.diff(source)
+    lsb = source[15] / 15
+
+    return {
+        "comp_lo_v": max(up_lo, dn_lo),
+        "comp_hi_v": min(up_hi, dn_hi),
+        "iup_ua": up_mid * 1e6,
+        "idn_ua": dn_mid * 1e6,
+        "mismatch_pct": abs(up_mid - dn_mid) / ((up_mid + dn_mid) / 2) * 100,
+        "trim_lsb_na": lsb * 1e9,
+        "trim_range_na": source[15] * 1e9,
+        "trim_dnl_lsb": float(np.max(np.abs(steps - lsb)) / lsb),
+        "leak_na": max(abs(v) for v in leak) * 1e9,
+        "_iup": up_mid,
+        "_idn": dn_mid,
+        "_ioff": source[15],
+    }
+
+
+def reference(start, period, stop, end):
+    points = []
+    edge = start
+    while edge < min(stop, end):
+        points += [edge, 0.0, edge + EDGE, 1.0]
+        fall = edge + period / 2
+        if fall < stop:
+            points += [fall, 1.0, fall + EDGE, 0.0]
+        edge += period
+    return points
+
+
+def transient(corner, name, ref_points, params, end, step, fourier=""):
+    pairs = ref_points
+    text = " ".join(f"{pairs[i]:.6g} {pairs[i + 1] * corner.vdd:.6g}" for i in range(0, len(pairs), 2))
+    body = (spicerun.deck("pump_tran.sp")
+            .replace("REFPOINTS", "0 0 " + text)
+            .replace("TSTEP", f"{step:.6g}")
+            .replace("TEND", f"{end:.6g}")
+            .replace("OUTFILE", f"{name}.txt")
+            .replace("FOURIER", fourier))
+    log = spicerun.run(corner, name, body, params)
+    data = np.loadtxt(corner.workdir / f"{name}.txt")
+    return log, data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def stops(corner, code_bits):
+    period = 1 / corner.fref
+    start = 2.5e-9
+    worst = 0.0
+    for point in STOP_POINTS:
+        last = start + 6 * period
+        stop = last + point * period
+        end = stop + 20 * period
+        spicerun.say(f"reference stopped {point:.2f} of a cycle after an edge")
+        params = dict(code_bits, tfb=f"{start:.6g}", tedge=f"{EDGE:g}")
+        _, time, vctl, miss, lock = transient(corner, f"pump_stop{int(point * 100)}",
+                                              reference(start, period, stop, end),
+                                              params, end, period / 100)
+        before = np.interp(last - 0.1 * period, time, vctl)
+        if np.interp(last - 0.1 * period, time, lock) < corner.vdd / 2:
+            raise RuntimeError("lock was low before the stop")
+        if miss[-1] < corner.vdd / 2:
+            raise RuntimeError("miss did not set after the stop")
+        change = vctl[-1] - before
+        spicerun.say(f"V_Ctrl moved {change * 1e3:.2f} mV")
+        worst = max(worst, abs(change))
+    return worst * 1e3
+
+
+def spur(corner, figures):
+    period = 1 / corner.fref
+    start = 2.5e-9
+    cycles = 40
+    end = start + cycles * period + 0.3 * period
+
+    # Lead the feedback by the offset that cancels the full trim current.
+    lead = period * figures["_ioff"] / figures["_idn"]
+    spicerun.say(f"locked run with full trim, feedback leading by {lead * 1e12:.1f} ps")
+    fourier = (f"meas tran va find v(vctl) at={end:.6g}\n"
+               f"meas tran vb find v(vctl) at={end - period:.6g}\n"
+               f"let vd = v(vctl) - (va - vb) / {period:.6g} * time\n"
+               f"fourier {corner.fref:.6g} vd")
+    params = dict(b0=1, b1=1, b2=1, b3=1, tfb=f"{start - lead:.6g}", tedge=f"{EDGE:g}")
+    log, *_ = transient(corner, "pump_spur", reference(start, period, end, end), params,
+                        end, period / 200, fourier)
+
+    # read the first harmonic from the Fourier table
+    lines = log.splitlines()
+    head = next(i for i, l in enumerate(lines) if l.strip().lower().startswith("harmonic"))
+    row = next(l.split() for l in lines[head + 1:] if l.split()[:1] == ["1"])
+    ripple = float(row[2])
+    if not ripple > 0:
+        raise RuntimeError("no ripple found at the reference frequency")
+    spicerun.say(f"ripple at the reference frequency {ripple * 1e6:.1f} uV")
+
+    # Narrow-band FM: each sideband is beta / 2 of the carrier.
+    beta = KVCO * ripple / corner.fref
+    return 20 * math.log10(beta / 2)
+
+
+def main():
+    corner = spicerun.Corner()
+    spicerun.say(f"corner {corner.name}, VDD {corner.vdd:g} V, {corner.temp:g} C, fref {corner.fref:g} Hz")
+    figures = static(corner)
+    figures["stop_dv_mv"] = stops(corner, dict(b0=0, b1=0, b2=0, b3=0))
+    figures["spur_dbc"] = spur(corner, figures)
+    for key, value in figures.items():
+        if not key.startswith("_"):
+            print(f"{key} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        spicerun.say(f"failed: {error}")
+        sys.exit(1)

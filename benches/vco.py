@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+# Oscillator bands, gain and vctl load
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun
+
+LOCK_POINTS = {"6144": 6.144e9, "6400": 6.400e9}
+COMPLIANCE = 0.15
+POINTS = 6
+SETTLE = 5.5e-9
+TAIL = 2e-9
+RAMP = 0.05
+MEASURE = spicerun.ROOT / "build" / "bin" / "measure"
+LOAD_CELLS = {"div2_cml": 32.5e-15, "cml_buf": 15.3e-15, "inj_pulse": 25.8e-15}
+
+
+def loads(corner):
+    """Bias and tank loads: the real cells where the netlist has them, else kit-part stand-ins."""
+    netlist = corner.netlist.read_text().lower()
+    present = [c for c in (*LOAD_CELLS, "bias") if f".subckt {c} " in netlist]
+    lines = []
+    if "bias" in present:
+        lines += ["xbias ib_vco ib_cp ib_div ib_buf vmid vdda 0 bias",
+                  "xicp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1"]
+    else:
+        # about 50 uA into each 0.77 V mirror input at tt
+        lines += [f"xr{name} vdda {name} 0 rppd w=0.5u l=16.3u b=0" for name in ("ib_vco", "ib_div", "ib_buf")]
+        lines += ["xrmid1 vdda vmid 0 rppd w=0.5u l=100u b=0", "xrmid2 vmid 0 0 rppd w=0.5u l=100u b=0"]
+    if "div2_cml" in present:
+        lines.append("xdiv pp pn dip din dqp dqn ib_div vdda 0 div2_cml")
+    if "cml_buf" in present:
+        lines += ["xbuf pp pn bop bon ib_buf vdda 0 cml_buf",
+                  "xphyp bop 0 cap_cmim w=8.2u l=8.2u",
+                  "xphyn bon 0 cap_cmim w=8.2u l=8.2u"]
+    else:
+        lines.append("xibuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.26u ng=1")
+    if "inj_pulse" in present:
+        # injection and sampler held off
+        lines.append("xinj 0 0 0 pp pn 0 late vdda 0 inj_pulse")
+    # stand in for a missing cell with its measured load on each tank node
+    missing = sum(LOAD_CELLS[c] for c in LOAD_CELLS if c not in present)
+    if missing:
+        side = (missing / 1.5e-15) ** 0.5
+        lines += [f"xestp pp 0 cap_cmim w={side:.2f}u l={side:.2f}u",
+                  f"xestn pn 0 cap_cmim w={side:.2f}u l={side:.2f}u"]
+    if "div2_cml" not in present:
+        lines.append("xidiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1")
+    return present, "\n".join(lines)
+
+
+def bench(corner, band, vctl_start, vctl_end, ramp_at):
+    """The testbench netlist for one transient, vctl ramped from vctl_start to vctl_end."""
+    _, load_lines = loads(corner)
+    return f"""
+vddc vddc 0 {{vdd}}
+vdda vdda 0 {{vdd}}
+vband band 0 {{{band}*vdd}}
+vctl vctl 0 pwl(0 {vctl_start} {ramp_at} {vctl_start} {ramp_at + 0.5e-9} {vctl_end})
+xcore pp pn sp sn sct vctl band vmid ib_vco vddc 0 vco_core
+xwind pp pn vddc sp sn sct windings
+{load_lines}
+.ic v(pp)={{vdd+0.1}} v(pn)={{vdd-0.1}}
+.options method=trap klu
+"""
+
+
+def transient(corner, name, band, vctl, tstop, ramp=0.0):
+    """Run one transient and return (log, wave file)."""
+    step = 1 / (6.6e9 * 50)
+    ramp_at = tstop - 2 * TAIL - 0.5e-9 if ramp else tstop
+    wave = corner.workdir / f"{name}.txt"
+    body = bench(corner, band, vctl - ramp / 2, vctl + ramp / 2, ramp_at) + f"""
+.control
+set num_threads=1
+tran {step:.4g} {tstop:.4g} 0 {step:.4g}
+let vd = v(pp) - v(pn)
+meas tran vd_max max vd from={tstop - TAIL:.4g}
+meas tran vd_min min vd from={tstop - TAIL:.4g}
+"""
+    if ramp:
+        # whole cycles on both sides of the ramp, so the ripple charge cancels
+        body += f"""meas tran t_before when vd=0 rise=1 from={ramp_at - 0.3e-9:.4g}
+meas tran t_after when vd=0 rise=1 from={tstop - TAIL:.4g}
+meas tran q_ramp integ i(vctl) from=t_before to=t_after
+meas tran i_lock avg i(vddc) from={ramp_at - TAIL:.4g} to={ramp_at:.4g}
+"""
+    body += f"wrdata {wave} v(pp) v(pn)\n.endc\n"
+    return spicerun.run(corner, name, body), wave
+
+
+def frequency(wave, start, end):
+    """Differential tank frequency between start and end (s)."""
+    done = subprocess.run([str(MEASURE), "freq", "--level", "0", "--vec", "0", "--minus", "1",
+                           "--from", f"{start:.6g}", "--to", f"{end:.6g}", str(wave)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"measure freq failed on {wave}: {done.stdout}{done.stderr}")
+    return spicerun.measured(done.stdout, "freq_hz")
+
+
+def sweep(corner, band):
+    """Frequency and amplitude over the pump's window of vctl."""
+    low, high = COMPLIANCE, corner.vdd - COMPLIANCE
+    points = []
+    for k in range(POINTS):
+        vctl = low + (high - low) * k / (POINTS - 1)
+        log, wave = transient(corner, f"vco_b{band}_{k}", band, vctl, SETTLE + TAIL)
+        freq = frequency(wave, SETTLE, SETTLE + TAIL)
+        amp = (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2
+        points.append((vctl, freq, amp))
+        spicerun.say(f"band {band} at vctl {vctl:.3f} V oscillates at {freq / 1e9:.4f} GHz "
+                     f"with {amp:.3f} V differential amplitude")
+    return points
+
+
+def slope_at(points, vctl):
+    """Gain (Hz/V) at vctl from a parabola through the three nearest points."""
+    near = sorted(points, key=lambda p: abs(p[0] - vctl))[:3]
+    (x0, y0, _), (x1, y1, _), (x2, y2, _) = near
+    d01, d12, d02 = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1), x2 - x0
+    curve = (d12 - d01) / d02
+    return d01 + curve * (2 * vctl - x0 - x1)
+
+
+def crossing(points, target):
+    """vctl where the band passes target, or None."""
+    for (x0, y0, _), (x1, y1, _) in zip(points, points[1:]):
+        if min(y0, y1) <= target <= max(y0, y1) and y0 != y1:
+            return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
+    return None
+
+
+def main():
+    corner = spicerun.Corner()
+    present, _ = loads(corner)
+    cells = [c for c in LOAD_CELLS if c in present]
+    spicerun.say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}; "
+                 f"tank loaded by {', '.join(cells) or 'no cell'}"
+                 + ("" if len(cells) == len(LOAD_CELLS) else " and the capacitor estimate")
+                 + ("; bias from the bias cell" if "bias" in present else "; bias from kit resistors"))
+
+    # sweep both bands
+    bands = {band: sweep(corner, band) for band in (0, 1)}
+    figures = {}
+    failed = []
+    ranges = {b: (min(p[1] for p in pts), max(p[1] for p in pts)) for b, pts in bands.items()}
+    figures["fmin_ghz"] = min(r[0] for r in ranges.values()) / 1e9
+    figures["fmax_ghz"] = max(r[1] for r in ranges.values()) / 1e9
+    figures["overlap_mhz"] = (min(r[1] for r in ranges.values()) - max(r[0] for r in ranges.values())) / 1e6
+    for band, pts in bands.items():
+        rise = pts[-1][1] - pts[0][1]
+        figures[f"kvco_sign_band{band}"] = 1 if rise > 0 else -1
+        steps = [b[1] - a[1] for a, b in zip(pts, pts[1:])]
+        if any(s * rise <= 0 for s in steps):
+            spicerun.say(f"band {band} is not monotonic in vctl")
+    figures["amp_diff_v"] = min(p[2] for pts in bands.values() for p in pts)
+
+    # lock points, each in the band that puts vctl nearest the window's centre
+    centre = corner.vdd / 2
+    gains, caps = [], []
+    for label, target in LOCK_POINTS.items():
+        found = [(abs(v - centre), b, v) for b in bands if (v := crossing(bands[b], target)) is not None]
+        if not found:
+            spicerun.say(f"{target / 1e9:.3f} GHz is in neither band")
+            failed.append(f"kvco_{label}_mhz_v")
+            continue
+        _, band, vctl = min(found)
+        gain = slope_at(bands[band], vctl)
+        figures[f"kvco_{label}_mhz_v"] = abs(gain) / 1e6
+        gains.append(abs(gain))
+        spicerun.say(f"{target / 1e9:.3f} GHz locks in band {band} at vctl {vctl:.3f} V "
+                     f"with {gain / 1e6:.0f} MHz/V")
+
+        # ramp vctl across the lock point for its charge
+        tstop = SETTLE + 2 * TAIL + 0.5e-9
+        log, wave = transient(corner, f"vco_lock_{label}", band, vctl, tstop, RAMP)
+        cap = spicerun.measured(log, "q_ramp") / RAMP
+        caps.append(abs(cap))
+        before = frequency(wave, SETTLE - TAIL, SETTLE)
+        spicerun.say(f"at {target / 1e9:.3f} GHz the varactors put {abs(cap) * 1e12:.3f} pF on vctl; "
+                     f"the run before its ramp gave {before / 1e9:.4f} GHz")
+        if label == "6400":
+            figures["core_mw"] = abs(spicerun.measured(log, "i_lock")) * corner.vdd * 1e3
+    if len(gains) == 2:
+        figures["kvco_ratio"] = max(gains) / min(gains)
+    else:
+        failed.append("kvco_ratio")
+    if caps:
+        figures["cvctl_pf"] = max(caps) * 1e12
+    else:
+        failed.append("cvctl_pf")
+    if "core_mw" not in figures:
+        failed.append("core_mw")
+
+    # report
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_6144_mhz_v", "kvco_6400_mhz_v", "kvco_ratio",
+                 "kvco_sign_band0", "kvco_sign_band1", "cvctl_pf", "amp_diff_v", "core_mw"):
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
+    if failed:
+        spicerun.say(f"could not measure: {', '.join(failed)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+* CML to CMOS converter
+.subckt cml2cmos inp inn out vdd vss
+* Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
+
+* coupling into self-biased inverters
+* The feedback resistor holds each first inverter at its own trip point, and the gain
+* stages sit at about the same point, so the duty cycle does not depend on the CML common mode.
+xcp inp ap cap_cmim w=5u l=5u
+xcn inn an cap_cmim w=5u l=5u
+xrp bp ap vss rppd w=0.5u l=40u b=0
+xrn bn an vss rppd w=0.5u l=40u b=0
+xmp1 bp ap vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp2 bn an vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn2 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* gain stages, same P/N ratio as the first
+* Each stage gives a gain of only 1.5 to 2 at 3.3 GHz at ss, so four are needed before the
+* signal is rail to rail. The P/N ratio of 2.55 centres the gated clocks at ss.
+xmp3 cp bp vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn3 cp bp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp4 cn bn vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn4 cn bn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp5 ep cp vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn5 ep cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp6 en cn vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn6 en cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp7 dp ep vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn7 dp ep vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp8 dn en vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
+xmn8 dn en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* weak cross-coupling to align the two sides
+xmp12 dp dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn12 dp dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmp13 dn dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn13 dn dp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* output driver, and a matching dummy on the other side
+xmp9 dd dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn9 dd dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmp10 dr dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn10 dr dp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmp11 out dr vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xmn11 out dr vss vss sg13_lv_nmos w=4.5u l=0.13u ng=3
+
+* wire loads
+xcw_dp dp vss cap_cmim w=1.8u l=1.8u
+xcw_dn dn vss cap_cmim w=1.8u l=1.8u
+xcw_out out vss cap_cmim w=2.6u l=2.6u
+.ends cml2cmos

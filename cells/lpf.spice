@@ -1,0 +1,16 @@
+* Loop filter
+.subckt lpf vctl vss
+
+* zero resistor, 7 kOhm
+xr1 vctl n1 vss rppd w=2u l=53.9u b=0
+
+* integrating capacitor, 60 pF in four plates
+xc1a n1 vss cap_cmim w=100u l=100u
+xc1b n1 vss cap_cmim w=100u l=100u
+xc1c n1 vss cap_cmim w=100u l=100u
+xc1d n1 vss cap_cmim w=100u l=100u
+
+* ripple capacitor, 1 pF
+* The varactors add about 2 pF on vctl, which makes up the 3 pF of C2.
+xc2 vctl vss cap_cmim w=25.8u l=25.8u
+.ends lpf
