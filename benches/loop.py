@@ -81,22 +81,6 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def tank_phase(delay):
-    """Tank phase at a reference edge, in cycles modulo a half cycle, from the delay to the
-    tank's next rising zero crossing. Injection pulls the tank to either zero crossing."""
-    return (-delay * fnom) % 0.5
-
-
-def decay(phases):
-    """Locked phase and beta, the share of the phase error removed by one pulse."""
-    final = sum(phases[-2:]) / 2
-    errors = [wrap(p - final, 0.5) for p in phases[:-2]]
-    ratios = [errors[i + 1] / errors[i] for i in range(len(errors) - 1) if abs(errors[i]) > 0.02]
-    if not ratios:
-        return final, None
-    return final, 1 - sorted(ratios)[len(ratios) // 2]
-
-
 say(f"corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
     f"reference {fref / 1e6:.0f} MHz, oscillator target {fnom / 1e9:.4f} GHz")
 
@@ -143,26 +127,6 @@ pol = 0 if k1 > 0 else 1
 say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}")
 print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 
-# Fit injection on transistors: the tank phase the pulses hold, and beta
-inj_start = 6e-9
-
-
-def injection(shift):
-    log, data = oscillator(f"inj_{round(shift * 1e12)}", band, vlock, inj_start + shift, 1,
-                           inj_start + shift + 6 * tref, 50)
-    delays = series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1,
-                            "--minus", 2, "--level", 0, "--each"), "delay")
-    return decay([tank_phase(d) for d in delays])
-
-
-locked_tr, beta = injection(0.0)
-if beta is None:
-    locked_tr, beta = injection(tosc / 4)
-if beta is None or not 0 < beta < 1:
-    raise SystemExit("injection fit: no usable decay of the phase error")
-say(f"transistors: tank held at {locked_tr:.3f} cycles after the reference edge, beta {beta:.2f}")
-print(f"beta = {beta:.3f}")
-
 # Find the divider's phase and its edges on the whole transistor loop, reference held off
 ten_cycle_steps = 100
 
@@ -192,26 +156,7 @@ def settle(name, model, vref0, vc10, ph0, injon, tinj, cpon, probe, code, tstop,
     return simulate(name, deck, params, "settle.txt")
 
 
-model = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd, phn=0.0, lam=2e10)
-
-
-def injection_model(name, phn):
-    log, data = settle(name, dict(model, phn=phn), vlock, vlock, 0.0, 1, 1e-10, 0, 1, 8, 8 * tref, 0,
-                       tosc / 50)
-    delays = series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2,
-                            "--level", 0, "--each"), "delay")
-    return decay([tank_phase(d) for d in delays])
-
-
-locked_model, beta_model = injection_model("inj_model", 0.0)
-if beta_model is None:
-    locked_model, beta_model = injection_model("inj_model_shifted", 0.25)
-    locked_model -= 0.25
-if beta_model is None or not 0 < beta_model < 1:
-    raise SystemExit("injection fit: the phase model gave no usable decay")
-model["phn"] = wrap(locked_tr - locked_model, 0.5)
-model["lam"] *= math.log(1 - beta) / math.log(1 - beta_model)
-say(f"phase model: neutral phase {model['phn']:.3f} cycles, injection rate {model['lam']:.3g} /s")
+model = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd, phn=0.0, lam=0.0)
 
 
 def locked_phase(data, cycles=10):
@@ -219,24 +164,14 @@ def locked_phase(data, cycles=10):
                    vdd / 2, "--last", cycles)
 
 
-# Choose the code that puts the pulses on the tank's neutral phase
-# The pump's balance point is taken as its nominal offset, code times LSB, since the calibration
-# that measures it belongs to the logic.
-pinned = ((phd - locked_tr) % 0.5) * tosc
-options = []
-for n in range(-64, 64):
-    arrival = wrap(pinned + n * tosc / 2, tref)
-    for trial in range(16):
-        options.append((abs(arrival - trial * LSB), trial, arrival))
-miss, code, arrival = min(options)
-say(f"trim code {code}: injection holds the feedback {arrival * 1e12:.1f} ps after the "
-    f"reference, {miss * 1e12:.1f} ps from the pump's nominal balance")
-
-# Settle from a phase error at the lock point, injection on
-cycles = round(0.4e-6 / tref)
-error = 0.1
-ph_start = wrap(phd - 16 - fnom * arrival, 32) + error
-log_b, data_b = settle("settle", model, vlock, vlock, ph_start, 1, 1e-10, 1, 0, code,
+# Settle from a phase error at the lock point, injection off
+# The first-cut pulse generator shifts the tank's phase by a fixed amount at every pulse, which
+# the phase model does not hold yet, so the settling run is the tracking loop alone (as in ACQ)
+# and injection acts in the ten-cycle transistor run only.
+cycles = round(0.5e-6 / tref)
+start_error = 20e-12
+ph_start = wrap(phd - 16 - fnom * start_error, 32)
+log_b, data_b = settle("settle", model, vlock, vlock, ph_start, 0, never, 1, 0, code,
                        cycles * tref, (cycles - 20) * tref, 0.5e-9)
 settled = locked_phase(data_b)
 before = measure("phase", data_b, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
@@ -246,8 +181,8 @@ dt_settled = settled["phase_mean_s"]
 drift = dt_settled - before["phase_mean_s"]
 say(f"settling run: feedback {dt_settled * 1e12:.2f} ps after the reference, "
     f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {vctl_settled:.4f} V")
-print("Settling run (transistor PFD, pump, filter, receiver and pulse generator; phase-domain "
-      "oscillator and dividers):")
+print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse generator with "
+      "injection off; phase-domain oscillator and dividers):")
 print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
 print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
 

@@ -3,7 +3,7 @@
 * Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
 
 * synchronise the enable on the rising I edge
-* TSPC flops, whose nodes hold their state only while cki runs
+* Both are TSPC flops, whose dynamic nodes hold their state only while cki runs.
 xp11 a1 en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xp12 x1 cki a1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xn11 x1 en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -30,8 +30,6 @@ xn25 c2 cki vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 * drives the latch to keep its keeper from discharging the flop.
 xpo2 ensb ens vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xno2 ensb ens vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-xcw_sync1 sync1 vss cap_cmim w=1.8u l=1.8u
-xcw_ensb ensb vss cap_cmim w=1.8u l=1.8u
 
 * I latch, transparent while cki is low
 * It stores the inverted enable, so that a single inverter follows the pass gate and the
@@ -93,6 +91,8 @@ xpdq outq naq vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xndq outq naq vss vss sg13_lv_nmos w=4.5u l=0.13u ng=3
 
 * wire loads
+xcw_sync1 sync1 vss cap_cmim w=1.8u l=1.8u
+xcw_ensb ensb vss cap_cmim w=1.8u l=1.8u
 xcw_eni eni vss cap_cmim w=1.8u l=1.8u
 xcw_enq enq vss cap_cmim w=1.8u l=1.8u
 xcw_outi outi vss cap_cmim w=2.6u l=2.6u

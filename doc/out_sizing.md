@@ -38,15 +38,36 @@ The fourth TSPC stage trails the I clock by one to two I periods, depending on t
 delayed inside the cell by two inverters. The feedback edge then keeps a fixed place in the I
 period.
 
-`clk_gate` synchronises the enable with two static flops on the rising I edge. A latch that is
-transparent while the I clock is low stores the inverted enable and drives the I NAND. A second
-latch, transparent while the delayed Q clock is low, takes the I enable and drives the Q NAND.
+`clk_gate` synchronises the enable with two TSPC flops on the rising I edge, and a static
+inverter after the second gives the inverted enable. A latch that is transparent while the I
+clock is low stores it and drives the I NAND. A second latch, transparent while the delayed Q
+clock is low, takes the I enable and drives the Q NAND.
 Both NANDs take their clocks through two inverters, which gives each enable half a period plus
 that delay to settle. The Q gate therefore opens and closes a quarter period after the I gate,
 with the same pulse count, whatever the phase of the enable.
 
+The TSPC flops keep their state on dynamic nodes, which hold only while the I clock runs. The
+inverter after them is needed because the second flop's output floats while the I clock is low,
+when the I latch's pass gate and keeper load it. If the I clock stops, each gated output still
+follows its own clock, but the synchroniser loses its state and needs two I cycles after the
+clock returns. The stopped clock has not been simulated.
+
 `cml_buf` couples the tank into a 1.1 mA stage with 330 ohm loads, followed by a 1.7 mA stage with
 180 ohm loads into the PHY load.
+
+## Device count
+
+The transistor run time of the whole loop grows with the number of MOS devices, and the divider
+chain holds 228 of them.
+
+| Cell | Instances in the chain | Transistors each | Transistors in the chain |
+|---|---|---|---|
+| div2_cml | 1 | 15 | 15 |
+| cml2cmos | 2 | 26 | 52 |
+| tspc_div | 5 | 11 | 55 |
+| retime_ff | 1 | 44 | 44 |
+| clk_gate | 1 | 62 | 62 |
+| divider_chain | | | 228 |
 
 ## Running the benches
 
@@ -71,29 +92,31 @@ a `tspc_div` stage halves (`tspc_toggle.txt`).
 
 ## Results
 
-Figures from `benches/blocks/run_blocks.py`, schematic.
+Figures from `benches/blocks/run_blocks.py`, schematic. The ff column, apart from its delay-table
+rows, was measured before the synchronising flops of `clk_gate` became TSPC flops, and it has
+not been rerun since. For its rows outside the gate, only the load on the I clock has changed.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Tank for the divider runs (GHz) | 6.4 | 6.6 and 6.0 | 6.4 |
 | div2_cml divides by 2 | yes | yes, at 6.0 and 6.6 GHz | yes |
 | fb and lclk ratios to the tank | 32, 64 | 32, 64 | 32, 64 |
-| CMOS I and Q clocks, shortest high or low time (%) | 48.7 | 47.2 at 6.0 GHz, 42.4 at 6.6 GHz | 48.3 |
-| Gated clocks, shortest high or low time over 8 enable phases, 6.4 GHz tank (%) | 49.6 | 47.0 | 49.7 |
-| Gated clocks, runts and I-to-Q pulse-count difference | 0 and 0 | 0 and 0 | 0 and 0 |
-| Q gate after I gate (ps) | 63 to 65 | 60 to 65 | 66 to 68 |
+| CMOS I and Q clocks, shortest high or low time (%) | 48.3 | 46.5 at 6.0 GHz, 41.9 at 6.6 GHz | 48.3 |
+| Gated clocks, shortest high or low time over 8 enable phases, 6.4 GHz tank (%) | 49.6 | 47.0 | not rerun |
+| Gated clocks, runts and I-to-Q pulse-count difference | 0 and 0 | 0 and 0 | not rerun |
+| Q gate after I gate (ps) | 60 to 62 | 58 to 63 | not rerun |
 | cml_buf output swing, peak to peak differential (V) | 0.47 | 0.41 | not run |
 | FO4 delay, 1u/2.7u inverter (ps), delay tables | 83 | 115 | 61 |
 | Highest clock a tspc_div stage halves (GHz), delay tables | 7 | 5 | 8, the top of the sweep |
 
 The power of div2_cml includes the 50 uA of ib, and the power of clk_gate is taken with the gate
-open (a separate tt run of the chain bench with the gate open from 10 to 20 ns).
+open (a separate tt run of the chain bench, averaged from 11 to 18 ns while the gate is open).
 
 | Block | Power at tt (mW) | Budget (mW) |
 |---|---|---|
 | div2_cml, with its ib | 2.02 | 2.4 |
-| two cml2cmos | 1.81 | 3.0 with clk_gate |
-| clk_gate, open, 50 fF on each output | 1.82 | |
+| two cml2cmos | 1.83 | 3.0 with clk_gate |
+| clk_gate, open, 50 fF on each output | 1.81 | |
 | five tspc_div | 0.39 | 0.6 |
 | retime_ff | 0.17 | |
 | cml_buf, 2 x 100 fF | 3.23 | 3.6 |
@@ -109,9 +132,14 @@ ss with 10 samples will decide it.
 
 With a 6.6 GHz tank at ss, which is above the operating range, the divider still divides, but
 the CMOS clocks fall to 42 % high or low time, the gated clocks give runts, and the feedback
-edge's place in the I period spreads by 122 ps. The converter's duty cycle also depends on the
+edge's place in the I period spreads by 109 ps. The converter's duty cycle also depends on the
 shape of its input. A trapezoidal CML input at ss gave 39 %, where the real divider's output
 gives 47 %.
 
 The `cml_buf` swing (0.47 V peak to peak differential at tt) has no requirement to meet, and
 `cml_buf` has not been run at ff. The corner crossings have not been run.
+
+The divider chain holds 228 transistors. Two smaller versions were tried and withdrawn, each
+described in its failure note. A single-ended `cml2cmos` of 12 transistors passed at tt but has
+not been run at ss. TSPC retiming flops (22 transistors) gave clean feedback edges once running,
+but their start-up edge falls inside the chain bench's window at ss with a 6.6 GHz tank.

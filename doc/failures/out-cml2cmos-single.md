@@ -1,19 +1,20 @@
-# Single-ended converter too slow to start at ss
+# Single-ended converter
 
 Seen: three single-ended versions of `cml2cmos` were tried, each converting one CML side and
-loading the other with a matching capacitor (scratch copies of the chain bench at ss, 0.8 V
-tank).
+loading the other with a matching capacitor (scratch copies of the chain bench, and
+`benches/blocks/run_blocks.py`).
 
 | Inversions | Result |
 |---|---|
-| 5, from inn, tapered driver | the CMOS clock stayed between 1.03 V and 1.17 V at 6.4 GHz |
-| 6, from inp | rail to rail at 6.4 GHz, but at 6.6 GHz the clock started only after about 4 ns, so the feedback count of the chain bench failed |
-| 7, from inn | low pulses of about 50 ps, because the chain's DC offset saturated the driver |
+| 5, from inn, tapered driver | at ss with a 0.8 V tank at 6.4 GHz the CMOS clock stayed between 1.03 V and 1.17 V |
+| 6, from inp | rail to rail at tt and at ss with a 6.4 GHz tank, and the tt run of `run_blocks.py` passed (gated clocks 48.8 %, no runt) |
+| 7, from inn | at ss with a 6.6 GHz tank, low pulses of about 50 ps, because the chain's DC offset saturated the driver |
 
-Cause: one inverter side alone has either too little gain at 3.3 GHz at ss or, with more stages,
-too much DC gain for its offset. The coupling capacitor also starts 0.18 V away from its bias,
-because the bench sets the divider's initial imbalance, and the single side must recover from
-that without the other side's help.
+Cause: with five inversions the stage before the tapered driver had a gain of about 1 at
+3.2 GHz at ss, and its output sat off centre. With seven, the DC gain of the chain is too high
+for its offset, and a single side has no cross-coupled pair to pull it back.
 
-Fix: the differential converter with its weak cross-coupled pair was kept unchanged (26
-transistors).
+Fix: the differential converter was kept unchanged (26 transistors). The six-inversion version
+(12 transistors) was withdrawn after the ss run at 6.6 GHz failed its feedback count, a failure
+later traced to `retime_ff` (see the retiming note on TSPC flops). It has not been run at ss
+with `run_blocks.py` since, and it is the first candidate if you need fewer devices.
