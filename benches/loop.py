@@ -151,7 +151,8 @@ say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
 # Phase-domain model fitted to the transistors
 def settle(name, model, vref0, vc10, ph0, injon, tinj, cpon, probe, code, tstop, tsave, tmax):
     params = dict(model, vref0=vref0, vc10=vc10, ph0=ph0, injon=injon, tinj=tinj, cpon=cpon,
-                  probe=probe, pol=pol, tstop=tstop, tsave=tsave, tmax=tmax, **code_bits(code))
+                  probe=probe, pol=pol, ton=20e-9, tstop=tstop, tsave=tsave, tmax=tmax,
+                  **code_bits(code))
     deck = spicerun.deck("loop_settle.sp") + filter_ic("xlpf", vref0, vc10)
     return simulate(name, deck, params, "settle.txt")
 

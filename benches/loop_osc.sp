@@ -4,9 +4,7 @@
 .param tref={1/fref} tedge=50p
 
 * supplies and bias
-* The supply ramps up with every node at zero, since the bias and pump have no reliable
-* operating point to start from.
-Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vdd vdd 0 {vdd}
 Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 
@@ -41,8 +39,8 @@ Xinj ref inj_en smp_en pp pn cki late vdd 0 inj_pulse
 
 * A small imbalance starts the divider, which is symmetric.
 .ic v(pp)={vdd+0.1} v(pn)={vdd-0.1} v(ip)=0.1 v(qp)=0.1
-.options method=trap
-.tran {tmax} {tstop} {tsave} {tmax} uic
+.options method=trap rshunt=1e10
+.tran {tmax} {tstop} {tsave} {tmax}
 .control
 set num_threads=1
 run

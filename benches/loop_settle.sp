@@ -1,14 +1,12 @@
 * Settling run, transistor pump path with a phase-domain oscillator
 * Set by the driver: fref f0 v0 k1 k2 phd phn lam vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
-* tstop tsave tmax
+* ton tstop tsave tmax
 
 .param fnom={32*fref} tref={1/fref} tedge=50p
 .param vth=0.7
 
 * supplies
-* The supply ramps up with every node at zero, since the bias and pump have no reliable
-* operating point to start from.
-Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vdd vdd 0 {vdd}
 
 * reference, CMOS with real edges through its source resistor
 Vref refs 0 pulse(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
@@ -17,12 +15,15 @@ Xrs refs refin 0 rppd w=1u l=2u b=0
 * logic presets through kit resistors
 Vinj injs 0 pwl(0 0 {tinj} 0 {tinj+tedge} {injon*vdd})
 Xrinj injs inj_en 0 rppd w=0.5u l=4u b=0
-Vcpen cpens 0 {cpon*vdd}
+* The pump is enabled and the missing-edge latch re-armed at ton, once the supply and bias have
+* come up, so that the power-up states of the PFD leave the filter's preset alone.
+Vcpen cpens 0 pwl(0 0 {ton} 0 {ton+tedge} {cpon*vdd})
 Xrcpen cpens cp_en 0 rppd w=0.5u l=4u b=0
+Vrearm rearms 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {ton+1n} {vdd} {ton+1n+tedge} 0)
+Xrrearm rearms rearm 0 rppd w=0.5u l=4u b=0
 Vlow lows 0 0
 Xrsmp lows smp_en 0 rppd w=0.5u l=4u b=0
 Xrpark lows park 0 rppd w=0.5u l=4u b=0
-Xrrearm lows rearm 0 rppd w=0.5u l=4u b=0
 Vpol pols 0 {pol*vdd}
 Xrpol pols pol 0 rppd w=0.5u l=4u b=0
 Vt0 t0s 0 {code0*vdd}
@@ -68,7 +69,7 @@ Xlpf vctl 0 lpf
 .ic v(vctl)={vref0} v(xlpf.n1)={vc10}
 
 .options method=trap reltol=1e-4
-.tran 2p {tstop} {tsave} {tmax} uic
+.tran 2p {tstop} {tsave} {tmax}
 .meas tran vctl_end find v(vctl) at={tstop-2p}
 .meas tran vc1_end find v(xlpf.n1) at={tstop-2p}
 .meas tran ph_end find v(xph) at={tstop-2p}

@@ -4,9 +4,7 @@
 .param tref={1/fref} tedge=50p
 
 * supplies
-* The supply ramps up with every node at zero, since the bias and pump have no reliable
-* operating point to start from.
-Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vdd vdd 0 {vdd}
 
 * reference, held low until its first rising edge at tr0
 Vref refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
@@ -54,12 +52,12 @@ XLl lclk 0 cap_cmim w=3.6u l=3.6u
 .ic v(xtop.pp)={vdd+0.1} v(xtop.pn)={vdd-0.1} v(xtop.xdiv.ip)=0.1 v(xtop.xdiv.qp)=0.1
 .ic v(vctl)={vctl0} v(xtop.xlpf.n1)={vc10}
 
-.options method=trap reltol=1e-3
-.tran {tmax} {tstop} {tsave} {tmax} uic
+.options method=trap reltol=1e-3 rshunt=1e10
+.tran {tmax} {tstop} {tsave} {tmax}
 .meas tran idd_avg avg i(vdd) from={tsave} to={tstop}
-.meas tran vc1_start find v(xtop.xlpf.n1) at={tsave+2p}
-.meas tran vc1_end find v(xtop.xlpf.n1) at={tstop-2p}
-.meas tran vctl_end find v(vctl) at={tstop-2p}
+.meas tran vc1_start find v(xtop.xlpf.n1) at={tsave+0.1n}
+.meas tran vc1_end find v(xtop.xlpf.n1) at={tstop-0.1n}
+.meas tran vctl_end find v(vctl) at={tstop-0.1n}
 .control
 set num_threads=1
 run

@@ -44,4 +44,5 @@ set num_threads=1
 tran TSTEP TEND
 wrdata OUTFILE v(vctl) v(miss) v(lock)
 FOURIER
+quit
 .endc

@@ -3,50 +3,42 @@
 * Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
 
 * edge flip-flops
-xfu vdd ref rst qu vdd vss pfd_dff
-xfd vdd fb rst qd vdd vss pfd_dff
+xfu ref rst yu up vdd vss pfd_edge
+xfd fb rst yd dn vdd vss pfd_edge
 
-* reset, AND of both outputs with one slow stage
-* The delay lets the pump switches turn fully on before reset, so there is no
-* dead zone.
-xr0 qu qd r0 vdd vss pfd_nand2
-xr1 r0 r1 vdd vss pfd_dly
-xr2 r1 r2 vdd vss pfd_inv
-xr3 r2 rst vdd vss pfd_inv4
+* pump drive
+xbu1 yu up vdd vss pfd_inv4
+xbu2 up upb vdd vss pfd_inv4
+xbd1 yd dn vdd vss pfd_inv4
+xbd2 dn dnb vdd vss pfd_inv4
 
-* pump drive, matched true and complement
-xbu1 qu qun vdd vss pfd_inv
-xbu2 qun up vdd vss pfd_inv4
-xbu3 qu quc vdd vss pfd_tg
-xbu4 quc upb vdd vss pfd_inv4
-xbd1 qd qdn vdd vss pfd_inv
-xbd2 qdn dn vdd vss pfd_inv4
-xbd3 qd qdc vdd vss pfd_tg
-xbd4 qdc dnb vdd vss pfd_inv4
+* reset when both outputs are high
+* The slow NOR sets the shortest UP and DN pulse, so the pump switches turn
+* fully on and there is no dead zone.
+xr upb dnb rst vdd vss pfd_nor
 
 * lock flag, sampled once a cycle by each edge
-* Each side samples the other flip-flop a window after its own edge. A side that
+* Each side samples the other output a window after its own edge. A side that
 * finds the other still low has led by more than the window.
-xlu1 qu lu1 vdd vss pfd_dly
-xlu2 lu1 lu2 vdd vss pfd_dly
-xlu3 lu2 lu3 vdd vss pfd_inv
-xlu4 lu3 lu4 vdd vss pfd_inv
-xfu2 qd lu4 vss lku vdd vss pfd_dff
-xld1 qd ld1 vdd vss pfd_dly
-xld2 ld1 ld2 vdd vss pfd_dly
-xld3 ld2 ld3 vdd vss pfd_inv
-xld4 ld3 ld4 vdd vss pfd_inv
-xfd2 qu ld4 vss lkd vdd vss pfd_dff
-xlk1 lku lkd lkn vdd vss pfd_nand2
-xlk2 lkn lock vdd vss pfd_inv4
+xlu1 upb cku vdd vss pfd_dly
+xlu2 dn cku lbu vdd vss pfd_tspc
+xld1 dnb ckd vdd vss pfd_dly
+xld2 up ckd lbd vdd vss pfd_tspc
+xlk lbu lbd lock vdd vss pfd_nor
 
 * missing-edge latch
-* A feedback edge that finds DN already high sets it. It holds itself until rearm.
-xm0 miss missn vdd vss pfd_inv
-xm1 qdn missn md vdd vss pfd_nand2
-xfm md fb rearm mq vdd vss pfd_dff
-xmb1 mq mqn vdd vss pfd_inv
-xmb2 mqn miss vdd vss pfd_inv4
+* A feedback edge that finds DN already high discharges mb and sets miss. The
+* latch holds until rearm.
+xm1a ma1 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm1b ma fb ma1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm1c ma dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2a mb fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm2b mb ma mb1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm2c mb1 fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xms miss mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmr miss rearm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmk1 miss missb vdd vss pfd_inv
+xmk2 missb miss vdd vss pfd_weak
 
 * wire loads
 xcw_ref ref vss cap_cmim w=2.5u l=2.5u
@@ -60,22 +52,32 @@ xcw_lock lock vss cap_cmim w=1.8u l=1.8u
 xcw_miss miss vss cap_cmim w=2.5u l=2.5u
 .ends pfd
 
-* flip-flop with asynchronous reset, rising edge
-.subckt pfd_dff d ck rst q vdd vss
-xi0 ck ckb vdd vss pfd_inv
+* true single-phase flip-flop with D high and reset
+* x is precharged while ck is low and y falls on the rising edge. A reset that
+* ends while ck is still high leaves x low, so it cannot set the output again.
+* The weak PMOS holds y high between edges.
+.subckt pfd_edge ck rst y q vdd vss
+xp1 x1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp2 x ck x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn1 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp3 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn2 y ck y1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xn3 y1 x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpk y q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+.ends pfd_edge
 
-* master, open while ck is low
-xt1 d a ckb ck vdd vss pfd_tgc
-xi1 a b vdd vss pfd_inv
-xn1 b rst c vdd vss pfd_nor2
-xt2 c a ck ckb vdd vss pfd_tgc
-
-* slave, open while ck is high
-xt3 b s ck ckb vdd vss pfd_tgc
-xn2 s rst q vdd vss pfd_nor2
-xi2 q t vdd vss pfd_inv
-xt4 t s ckb ck vdd vss pfd_tgc
-.ends pfd_dff
+* true single-phase flip-flop, rising edge, inverted output
+.subckt pfd_tspc d ck qb vdd vss
+xp1a a1 d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xp1b a ck a1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn1 a d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn2a b a b1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xn2b b1 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp3 qb b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn3a qb ck q1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xn3b q1 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends pfd_tspc
 
 * gates
 .subckt pfd_inv a y vdd vss
@@ -88,34 +90,27 @@ xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 .ends pfd_inv4
 
-* long-channel inverter, about 40 ps at tt
+.subckt pfd_weak a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xn y a vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+.ends pfd_weak
+
+* long-channel inverter for the lock window
 .subckt pfd_dly a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd_dly
 
-.subckt pfd_nand2 a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xna y a m vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnb m b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends pfd_nand2
-
-.subckt pfd_nor2 a b y vdd vss
+.subckt pfd_nor a b y vdd vss
 xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xpb y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends pfd_nor2
+.ends pfd_nor
 
-* transmission gate with its own gate signals
-.subckt pfd_tgc a y gn gp vdd vss
-xn a gn y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp a gp y vdd sg13_lv_pmos w=1u l=0.13u ng=1
-.ends pfd_tgc
-
-* always-on transmission gate, one inverter delay
-.subckt pfd_tg a y vdd vss
-xn a vdd y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp a vss y vdd sg13_lv_pmos w=1u l=0.13u ng=1
-.ends pfd_tg
+.subckt pfd_nor_slow a b y vdd vss
+xpa m a vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
+xpb y b m vdd sg13_lv_pmos w=1u l=0.2u ng=1
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends pfd_nor_slow

@@ -38,32 +38,35 @@ These come from a scratch DC run of `bias` with four diode loads at each corner.
 
 ## Phase-frequency detector (pfd)
 
-Two static flip-flops with D tied high are clocked by `ref` and `fb`. Each is a
-transmission-gate master-slave pair with NOR gates for the asynchronous reset, and the reset
-forces both the master and the slave, so a reset that ends while the clock is still high
-cannot set the output again. The reset is the AND of both outputs through one 0.3 um long
-inverter, which gives a minimum pulse of about 370 ps at tt on UP and DN, so there is no
-dead zone. The complement outputs pass a transmission gate where the true outputs pass an
-inverter, so `up` and `upb` switch within a few picoseconds of each other.
+Two true single-phase flip-flops with D tied high are clocked by `ref` and `fb`. In each,
+node `x` is precharged while the clock is low and `y` falls on the rising edge. The reset
+pulls `x` low, so a reset that ends while the clock is still high cannot set the output
+again. A weak PMOS on `y`, gated by the output, holds `y` high between edges. The reset is
+the NOR of `upb` and `dnb`, which gives a minimum pulse of about 360 ps at tt on UP and DN,
+so there is no dead zone. `upb` and `dnb` are one inverter behind `up` and `dn`. The pump
+no longer reads them, and they remain as ports.
 
-The lock flag is evaluated on every edge. Each flip-flop output clocks a sampling flip-flop,
-through two slow and two plain inverters, that reads the other flip-flop. A side that finds
-the other still low has led by more than the window, and `lock` is the AND of both samples.
-At tt the flag stays high with the feedback up to 120 ps late or 130 ps early, and drops
-at 130 ps late or 150 ps early. The window is a little wider than the trim range, so that
-the flag holds at any trim code and drops on a real slip. It follows inverter delay over
-the corners.
+The lock flag is evaluated on every edge. Each side's complement output clocks a
+true single-phase sampling flip-flop, through one inverter, that reads the other side's
+output. A side that finds the other still low has led by more than the window, and `lock`
+is the NOR of both inverted samples. At tt the flag stays high with the feedback up to
+150 ps late or early and drops at 1 ns (scratch runs of `pfd` alone, see the open
+points). If the reference stops, the DN side's clock stays high and holds `lock` low.
 
-The missing-edge latch is a flip-flop clocked by `fb` whose input is `dn OR miss`. A
-feedback edge that finds DN still high has seen no reference edge since the previous one, so
-it sets `miss`, and the latch then holds itself until `rearm` (active high) resets it. The
-pump reads `miss` directly and tristates at once.
+The missing-edge latch is the first two stages of a sampling flip-flop clocked by `fb`,
+reading `dnb`, followed by a static latch. A feedback edge that finds DN still high has
+seen no reference edge since the previous one. It discharges `mb`, which sets `miss`
+through a PMOS, and the latch holds until `rearm` (active high) pulls `miss` low. `rearm`
+must stay high for longer than one reference period, because a set that is still active
+wins over it. The pump reads `miss` directly and tristates at once.
 
 | Device | Size | Note |
 |---|---|---|
-| logic gates | NMOS 0.5u, PMOS 1u, L = 0.13u | NAND series devices 1u |
-| reset delay | NMOS 0.5u/0.3u, PMOS 1u/0.3u | one stage |
-| output drivers | NMOS 1u, PMOS 2u | drive the pump's pass gates |
+| flip-flop devices | NMOS 0.5u or 1u, PMOS 1u, L = 0.13u | series devices 1u |
+| output hold on `y` | PMOS 0.15u/1u | weak |
+| reset NOR | NMOS 0.5u, PMOS 2u, L = 0.13u | |
+| output drivers | NMOS 1u, PMOS 2u | `up`, `upb`, `dn`, `dnb` |
+| latch hold inverter | NMOS 0.15u/0.5u, PMOS 0.3u/0.5u | weak, so set and `rearm` win |
 
 ## Charge pump (cp)
 
@@ -71,33 +74,54 @@ The pump is current steering. A cascoded PMOS source and a cascoded NMOS sink ru
 continuously at 125 uA, and each pair of steering switches sends its current either to
 `vctl` or to a dummy node `dum`. A follower built from two opposite five-transistor pairs
 holds `dum` at `vctl` over the whole range, so the switch nodes do not jump when a pulse
-starts. The sources run in weak inversion to keep their saturation voltage near 0.1 V. The
-low-voltage cascodes are needed because drain-induced barrier lowering in weak inversion
-would otherwise move the current by 20 % over the range. The 50 uA input enters a cascoded
-diode so that every mirror device sees the same drain voltage.
+starts. The pairs have rppd tails, so each pair fades out near its own rail while the
+other takes over.
 
-`pol` exchanges UP and DN in front of the switch drivers through transmission-gate muxes,
-so each path passes one pass gate and one NAND or NOR in both bands. With `pol` low, UP
-raises `vctl`. `cp_en` low or `miss` high steers both currents to `dum`.
+The NMOS mirror is built from one finger shape, 0.6u/2u. The 50 uA input enters a
+cascoded diode of 333 fingers, so one finger carries 150 nA. The sink has 833 fingers and
+the PMOS bias leg 83. The trim units are 1, 2, 4 and 8 fingers of the same shape with
+their gates on `ib`, so the step follows the input current without a series stack, and
+a unit has the area of the earlier stack of eight 0.3u/0.5u devices. The cascode gates
+come from rppd resistors into diodes. All cascodes are needed, because the kit's NMOS in
+weak inversion moves its current by about 3.5 % for 100 mV of drain voltage even at 2 um.
 
-The offset trim is a binary array of 150 nA units. Each unit is eight 0.3u/0.5u devices in
-series with the gate on `ib`, which tracks the pump mirrors over temperature. The summed
-current is sunk from `vctl` when `pol` is high, or turned around by a PMOS mirror and
-sourced when `pol` is low, so it always acts in the UP direction. It is disconnected from
-`vctl` when the pump is tristated. A pass gate (NMOS 10u, PMOS 20u) ties `vctl` to `vmid`
-while `park` is high.
+`pol` exchanges UP and DN in front of the switch drivers through two transmission-gate
+muxes. With `pol` low, UP raises `vctl`. A NAND with `en` drives each switch to `vctl`,
+and an inverter after it drives the switch to `dum`. `cp_en` low or `miss` high takes
+`en` low and steers both currents to `dum`.
+
+The summed trim current passes the enable switch and a shared cascode, which holds the
+unit drains near the input diode's drain voltage. With `pol` high it is sunk from `vctl`.
+With `pol` low it is turned around by a PMOS mirror and sourced. The mirror's diode gets
+no current with `pol` high, so its output is off. An NMOS (20u) ties `vctl` to `vmid`
+while `park` is high. One NMOS is enough because `vmid` sits far below VDD minus a
+threshold.
 
 | Device | Size | Note |
 |---|---|---|
-| UP source and cascode | PMOS 94u/0.5u each, 47 fingers | 125 uA |
-| DN sink and cascode | NMOS 39u/0.5u each, 19 fingers | 125 uA |
-| input diode and cascode | NMOS 16u/0.5u each | 50 uA from `ib_cp` |
-| PMOS bias leg | NMOS 4u/0.5u to PMOS 10u/0.5u, both cascoded | 12.5 uA |
-| cascode bias | rppd 0.5u x 150u into NMOS 2u/2u, NMOS 0.5u/0.5u into PMOS 0.3u/2u | |
+| input diode and cascode | NMOS 199.8u/2u (333 fingers), NMOS 80u/0.5u | 50 uA from `ib_cp` |
+| DN sink and cascode | NMOS 499.8u/2u (833 fingers), NMOS 200u/0.5u | 125 uA |
+| PMOS bias leg | NMOS 49.8u/2u (83 fingers) to PMOS 10u/0.5u, both cascoded | 12.5 uA |
+| UP source and cascode | PMOS 100u/0.5u, PMOS 94u/0.5u | ratio 10 to the leg |
+| cascode bias | rppd 0.5u x 150u into NMOS 2u/2u and into PMOS 0.3u/2u | |
 | steering switches | PMOS 24u, NMOS 12u, L = 0.13u | |
-| dummy follower | pairs NMOS 8u/0.5u and PMOS 16u/0.5u, tails 12.5 uA each | `dum` holds 1 pF |
-| trim unit | eight NMOS 0.3u/0.5u in series | 146 nA at tt |
-| park switch | NMOS 10u, PMOS 20u, L = 0.13u | |
+| dummy follower | pairs NMOS 8u/0.5u and PMOS 16u/0.5u, rppd tails 0.5u x 50u | `dum` holds 1 pF |
+| trim units | NMOS 0.6u/2u, 1 to 8 fingers | one cascode NMOS 4u/0.5u |
+| code switches | NMOS 1u/0.13u | |
+| park switch | NMOS 20u/0.13u | |
+
+## Device counts
+
+The tracking loop simulates the detector and the pump as transistors over hundreds of
+reference cycles, so both cells were reduced. The counts are flattened MOS devices.
+
+| Cell | Before | After |
+|---|---|---|
+| pfd | 168 | 64 |
+| cp | 128 | 67 |
+
+The pump stays above 60 devices. An uncascoded version with 59 devices failed the
+compliance window and the UP and DN match, as described in the failure notes.
 
 ## Loop filter (lpf)
 
@@ -124,24 +148,28 @@ a sideband with narrow-band FM and K_vco = 600 MHz/V, the largest gain in the de
 
 | Figure | tt | ss | ff | Aim |
 |---|---|---|---|---|
-| comp_lo_v (V) | 0.165 | 0.205 | 0.135 | 0.15 |
-| comp_hi_v (V) | 1.040 | 0.955 | 1.115 | VDD - 0.15 |
-| iup_ua | 124.1 | 134.4 | 118.5 | 125 |
-| idn_ua | 126.4 | 135.7 | 121.4 | 125 |
-| mismatch_pct | 1.81 | 0.90 | 2.39 | |
-| trim_lsb_na | 145.7 | 152.8 | 169.8 | 150 |
-| trim_range_na | 2186 | 2291 | 2548 | 2250 |
-| trim_dnl_lsb | 0.027 | 0.030 | 0.030 | |
-| leak_na | 0.087 | 1.21 | 0.11 | |
-| stop_dv_mv | 12.7 | 14.7 | 12.1 | about 10 |
-| spur_dbc | -55.3 | -54.9 | -53.7 | -45 (stretch) |
+| comp_lo_v (V) | 0.105 | 0.135 | 0.085 | 0.15 |
+| comp_hi_v (V) | 1.030 | 0.950 | 1.085 | VDD - 0.15 |
+| iup_ua | 128.9 | 139.7 | 124.6 | 125 |
+| idn_ua | 128.4 | 139.6 | 123.2 | 125 |
+| mismatch_pct | 0.45 | 0.03 | 1.12 | |
+| trim_lsb_na | 152.9 | 165.0 | 147.8 | 150 |
+| trim_range_na | 2294 | 2475 | 2217 | 2250 |
+| trim_dnl_lsb | 0.079 | 0.090 | 0.072 | |
+| leak_na | 0.043 | 0.68 | 0.074 | |
+| stop_dv_mv | 0.90 | 7.36 | 6.91 | about 10 |
+| spur_dbc | -49.0 | -46.7 | -51.4 | -45 (stretch) |
 
-The full trim moves the feedback edge by 86.4 ps at tt, 84.5 ps at ss and 105.0 ps at ff
-(T I_off / I_cp from the same runs). UP and DN at mid-rail differ by less than 2.4 % at every
-corner, and the trim absorbs the rest in calibration. With these currents and the kit's
-resistor corners (7.8 kOhm at ss, 6.2 kOhm at ff), the crossover I_cp R K_vco / N lies
-between 1.1 MHz (K_vco = 300 MHz/V, ff) and 3.1 MHz (K_vco = 600 MHz/V, ss). The loop's
-own rows are judged by the model with the measured K_vco.
+The full trim moves the feedback edge by 89.3 ps at tt, 88.6 ps at ss and 90.0 ps at ff
+(T I_off / I_cp from the same runs). Because the trim units and the sink are fingers of
+one device shape, this spread is now under 2 ps, against 20 ps in the earlier pump. UP and
+DN at mid-rail differ by less than 1.2 % at every corner. With the kit's resistor corners
+(7.8 kOhm at ss, 6.2 kOhm at ff), the crossover I_cp R K_vco / N lies between 1.1 MHz
+(K_vco = 300 MHz/V, ff) and 3.2 MHz (K_vco = 600 MHz/V, ss). The loop's own rows are
+judged by the model with the measured K_vco.
+
+The earlier pump and detector (168 and 128 devices) gave a spur of -55.3, -54.9 and
+-53.7 dBc and a stop figure of 12.7, 14.7 and 12.1 mV at tt, ss and ff in the same bench.
 
 To rerun one corner, give the corner and a run folder:
 
@@ -149,35 +177,43 @@ To rerun one corner, give the corner and a run folder:
 RUN=pump CORNER=ss /usr/bin/python3 benches/pump.py
 ```
 
-A corner takes about 4.5 minutes on one core, most of it in the five transients.
+A corner takes about 2 minutes on one core, most of it in the five transients.
 
 ## Open points
 
-- The window misses the aim at ss, where it spans 0.205 V to 0.955 V against 0.15 V to
-  0.99 V. Wider steering switches gained only 5 mV, so the sources and cascodes themselves
-  set the limit at 1.14 V and 105 C. The oscillator's range rows must use the measured
-  window, not the aim.
+- The spur is 6 dB worse at tt than with the earlier cells (-49.0 dBc against -55.3 dBc)
+  and -46.7 dBc at ss, close to the -45 dBc stretch row. The cause was not isolated. The
+  candidates are the one-inverter skew between the switch to `vctl` and the switch to
+  `dum` on each side, and the larger cascode drain capacitance on `sn` and `sp`.
+- At ss the stop figure has the wrong sign (V_Ctrl rises by 7.4 mV after the reference
+  stops, where one period of DN should lower it). A likely cause is the dynamic node `x`
+  of the UP flip-flop, which floats while `ref` is held high and may leak until UP fires.
+  This was not checked. At tt the figure is 0.9 mV, which is also smaller than one
+  period of DN charge (about 10 mV), so the stop run needs a closer look before these
+  figures are trusted.
+- The lock window is about 150 ps each side at tt, wider than the 125 ps of the earlier
+  detector, and only tt was swept (scratch runs of `pfd` alone). A slower sampling clock
+  is needed to narrow it, and ss and ff must be swept before the flag is trusted.
+- The detector's flip-flops are dynamic. With the reference or the feedback stopped for
+  microseconds the held states can leak away. `miss` and `lock` are held statically, but
+  UP and DN are not.
+- `rearm` must stay high for longer than one reference period.
+- The trim's differential nonlinearity is 0.07 to 0.09 LSB, against 0.03 LSB before, and no
+  mismatch sample was run. A trim unit has the same gate area as the earlier stack.
+- The compliance window at ss now spans 0.135 V to 0.95 V, so its low end meets the aim
+  but its high end still misses VDD - 0.15 V (0.99 V). The oscillator's range rows must use
+  the measured window.
 - `vmid` is not stiff enough for a fast park. Parking a filter that sits at 0.15 V pulls
   `vmid` down by about 90 mV, and V_Ctrl is still about 50 mV from mid-rail 0.55 us later
-  (scratch run of `bias` and `lpf` at tt, before the final pump). A class-AB follower is the
-  next step. The band search must allow for this, or wait longer after parking.
-- The dummy follower can only sink or source its 12.5 uA tails. When UP or DN is on alone
-  for a long time (frequency acquisition), `dum` runs to a rail and the next pulse starts
-  with a charge-sharing step. In lock both pulses overlap and `dum` stays on `vctl`.
-- The stop figure is 12 mV to 15 mV, above the 10 mV of one period's DN charge. The
-  bench takes its starting value just before the last pulse pair, so the figure also holds
-  that pair's net charge and the drift of the locked-like start. This split was not
-  measured.
-- The lock window follows inverter delay, so it widens at ss and narrows at ff. Only tt was
-  swept (scratch runs of `pfd` alone). At ff the full trim leads the feedback by 105 ps,
-  which may come close to the narrowed window, so ff must be swept before the flag is
-  trusted there.
-- The PFD draws about 0.108 mW at 200 MHz (scratch run at tt, 10 fF loads), a little over
-  its 0.1 mW budget.
+  (scratch run of `bias` and `lpf` at tt, with the earlier pump). A class-AB follower is
+  the next step. The single NMOS park switch was not run in this scratch test.
+- The dummy follower can only sink or source its tail currents. When UP or DN is on
+  alone for a long time (frequency acquisition), `dum` runs to a rail and the next pulse
+  starts with a charge-sharing step. In lock both pulses overlap and `dum` stays on `vctl`.
+- The pump stays at 67 devices, above the aim of 60.
+- The PFD's power was not measured after the change.
 - The spur run emulates lock with a fixed feedback lead from bench sources. No run closes
-  the loop through the oscillator yet, and no mismatch sample was run on the pump.
-- The trim LSB follows I_cp within 13 % over the corners, and ff gives the largest step.
-- At ss the pump current (+8 %) and the resistor (+11 %) both rise, so the crossover
-  reaches 3.1 MHz if K_vco is 600 MHz/V at an ss lock point. That would miss the 3 MHz
-  edge of the bandwidth row. A bias whose current falls with the resistor would hold
-  I_cp R flatter.
+  the loop through the oscillator yet.
+- At ss the pump current (+12 %) and the resistor (+11 %) both rise, so the crossover
+  reaches 3.2 MHz if K_vco is 600 MHz/V at an ss lock point. That would miss the 3 MHz
+  edge of the bandwidth row.
