@@ -178,8 +178,8 @@ settled = locked_phase(data_b)
 before = measure("phase", data_b, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
                  vdd / 2, "--to", (cycles - 10) * tref)
 vctl_settled, vc1_settled = (spicerun.measured(log_b, k) for k in ("vctl_end", "vc1_end"))
-dt_settled = settled["phase_mean_s"]
-drift = dt_settled - before["phase_mean_s"]
+dt_settled = wrap(settled["phase_mean_s"], tref)
+drift = wrap(settled["phase_mean_s"] - before["phase_mean_s"], tref)
 say(f"settling run: feedback {dt_settled * 1e12:.2f} ps after the reference, "
     f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {vctl_settled:.4f} V")
 print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse generator with "
@@ -199,7 +199,7 @@ first, counted = 2, 10
 edges = [tr0 + k * tref for k in range(first, first + counted + 1)]
 probes = "".join(f".meas tran vc1_{k} find v(xtop.xlpf.n1) at={t - 0.1e-9:.6e}\n"
                  for k, t in enumerate(edges))
-tsave, tstop = edges[0] - 0.2e-9, edges[-1] - 0.1e-9
+tsave, tstop = edges[0] - 0.2e-9, edges[-1] + 0.5e-9
 log, data = top("top_lock", vctl_settled, vc1_settled, tr0, ton, tinj, tstop, tsave,
                 ten_cycle_steps, probes)
 count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,

@@ -31,8 +31,8 @@ xpfd ref fb up upb dn dnb lock miss rearm vdd 0 pfd
 xcp up upb dn dnb t0 t1 t2 t3 en miss park pol vctl vmid ib vdd 0 cp
 xlpf vctl 0 lpf
 
-* stand in for the varactors' 2 pF on vctl
-xcvar vctl 0 cap_cmim w=36.5u l=36.5u
+* stand in for the varactors' 0.5 pF on vctl (vco bench)
+xcvar vctl 0 cap_cmim w=18.3u l=18.3u
 
 * load lock like a logic input
 xll lock 0 cap_cmim w=1.8u l=1.8u

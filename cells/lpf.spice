@@ -10,7 +10,7 @@ xc1b n1 vss cap_cmim w=100u l=100u
 xc1c n1 vss cap_cmim w=100u l=100u
 xc1d n1 vss cap_cmim w=100u l=100u
 
-* ripple capacitor, 1 pF
-* The varactors add about 2 pF on vctl, which makes up the 3 pF of C2.
-xc2 vctl vss cap_cmim w=25.8u l=25.8u
+* ripple capacitor, 2.5 pF
+* The varactors add 0.46 to 0.53 pF on vctl (vco bench, all corners), which makes up the 3 pF of C2.
+xc2 vctl vss cap_cmim w=40.8u l=40.8u
 .ends lpf

@@ -39,16 +39,18 @@ not closed.
      - blocker
      - The switch reaches the tank through two cap_cmim and has its source and drain biased near
        ground; it is sized for beta >= 0.7 at ss with qw = 12.
-     - ``inj`` row inj_hold at ss, qw = 12; the switch on-resistance table (``make tables``)
-       covers a source from 0 to 1.14 V.
+     - ``inj`` row inj_hold at ss, qw = 12: 4.4 MHz, not met (schematic). The switch's coupling
+       capacitors load the tank while it is on, so each pulse retards the tank by a near-fixed
+       phase. The switch on-resistance table (``make tables``) covers a source from 0 to 1.14 V.
    * - R4
      - When the reference stops after an edge, DN stays on until the logic acts and V_Ctrl moves
        0.35 V at 125 uA.
      - major
      - A missing-edge latch in the PFD tristates the pump and blocks injection on the second
        feedback edge with no reference edge between.
-     - ``pump`` bench figure stop_dv_mv at every corner. Model relock from that state: not yet
-       run.
+     - ``pump`` bench figure stop_dv_mv: 0.9, 7.4 and 6.9 mV at tt, ss and ff (schematic). At
+       ss V_Ctrl moves up, which needs a look at the PFD's dynamic flip-flop. Model relock from
+       that state: not yet run.
    * - R5
      - Loss of reference during BAND, TRIM or ACQ hangs a window or decides a bit from a stuck
        flag.
@@ -77,7 +79,9 @@ not closed.
      - major
      - The bank is split into groups of unlike threshold, so K_vco at the six lock points stays
        within 300 to 600 MHz/V.
-     - ``vco`` bench figures kvco_6144_mhz_v, kvco_6400_mhz_v and kvco_ratio at every corner.
+     - ``vco`` bench figures kvco_6144_mhz_v, kvco_6400_mhz_v and kvco_ratio: 413 to 472 MHz/V,
+       ratio at most 1.06, at every corner (schematic). The bands tune with opposite signs, so
+       the pump's ``pol`` follows the band.
    * - R9
      - omega_p placed just above the top frequency contradicts xi from 0.5 to 2, and equation
        (2) as printed has a negative radicand for 0.30 < xi < 3.4.
@@ -90,18 +94,20 @@ not closed.
      - major
      - The settling run uses a phase-domain oscillator and dividers fitted at the corner. The
        ten-cycle transistor run starts at the settled state.
-     - ``loop`` bench logs steps and CPU time of each run.
+     - ``loop`` bench logs steps and CPU time of each run. At tt the settling run of 100
+       reference cycles took 288 s. The timed run at ss is the CI run's.
    * - R11
      - With beta = 0.6 and a sinusoidal correction law the hold range is 19.1 MHz.
      - major
      - beta >= 0.7 at ss with qw = 12.
-     - ``inj`` row inj_hold.
+     - ``inj`` row inj_hold: 4.4 MHz with beta 0.30 at ss, not met.
    * - R12
      - The varactors load vctl by 1.4 to 2.9 pF, which adds to C2, and with 3 pF planned the
        worst phase margin is 54.9 deg.
      - minor
      - C2 of 3 pF includes the varactors' load.
-     - ``vco`` figure cvctl_pf and ``blocks`` row ftl_pm (not yet run).
+     - ``vco`` figure cvctl_pf: 0.46 to 0.53 pF, so C2 in ``lpf`` is 2.5 pF. ``blocks`` row ftl_pm:
+       not yet run.
    * - S1
      - A band that misses the reference by 60 MHz makes the feedback slip, which sets ``miss``
        and reads as a lost reference, so start-up restarts at BAND for ever and never reaches
@@ -118,7 +124,8 @@ not closed.
      - major
      - The transistor run is repeated with V_Ctrl moved until the pump's mean net charge per
        reference cycle is zero, and dj is read from that run.
-     - ``loop`` figure dj_ps.
+     - ``loop`` figure tr_net_charge_fc is printed, but the run is not yet repeated at the
+       balanced V_Ctrl, so dj_ps is not yet the settled loop's. Listed as open.
    * - S3
      - The trim is set once at start-up, so a supply or temperature drift that moves the delay
        difference between the injection and feedback paths by 8 ps gives about 6 ps of jitter.
@@ -147,5 +154,6 @@ not closed.
      - major
      - The enable is synchronised once, launched on I's rising edge, and feeds both gates'
        final flops.
-     - ``clk_gate`` block bench sweeping the enable's arrival: see the block note. ``gate``
-       bench: not yet run.
+     - ``benches/blocks/run_blocks.py`` sweeps the enable over eight phases at tt and ss: no
+       runt, no order error and equal I and Q pulse counts (schematic). ``gate`` bench: not yet
+       run.

@@ -23,7 +23,30 @@ the free-running frequency on 32 times the reference, so that injection corrects
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and names the bench run
+that made it. The bench runs are the ones that `signoff run` makes, run by hand at one corner
+(`RUN=<folder> CORNER=<corner> /usr/bin/python3 benches/<bench>.py`, results in
+`build/work/<folder>`). The CI run of `signoff run signoff/bacrys.toml` remeasures every row at
+every corner, and its table is in `build/signoff/bacrys/`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| range_low | at most 6.144 GHz | 6.034, 6.000, 6.053 GHz (tt, ss, ff) | `vco`, each corner |
+| range_high | at least 6.400 GHz | 6.563, 6.483, 6.615 GHz | `vco`, each corner |
+| band_overlap | at least 60 MHz | 94, 85, 102 MHz | `vco`, each corner |
+| K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
+| inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
+| lock_tt | at most 5 ps | 0.38 ps at 192 MHz | `loop`, tt, settling run with injection off |
+| spur (stretch) | at most -45 dBc | -49.0, -46.7, -51.4 dBc | `pump`, each corner |
+| dj, cycle_count, correction_sign, power | see the specification | LOOP_TEN | `loop`, tt, ten-cycle transistor run |
+
+Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and
+`doc/loop_bench.md` says how the loop bench closes the loop.
+
+The oscillator's two bands tune with opposite signs (band 0, V_C = 0, about -450 MHz/V, band 1
+about +450 MHz/V), because with the kit's MOS devices the varactors work in inversion only. The
+pump's `pol` input is therefore driven with the inverse of `band`, so that UP always raises the
+frequency.
 
 ## Commands
 

@@ -126,9 +126,10 @@ compliance window and the UP and DN match, as described in the failure notes.
 ## Loop filter (lpf)
 
 The zero resistor is an rppd of 2u x 53.9u (7 kOhm at tt). C1 is four cap_cmim plates of
-100u x 100u (60 pF), and C2 in the cell is a 25.8u plate (1 pF). The oscillator's
-varactors are taken as 2 pF on `vctl` until their measured load is available, which makes
-up the 3 pF of C2. The bench uses a 2 pF cap_cmim as their stand-in. The filter covers
+100u x 100u (60 pF), and C2 in the cell is a 40.8u plate (2.5 pF). The oscillator's
+varactors put 0.46 to 0.53 pF on `vctl` (`vco` bench, schematic, all corners), which makes up
+the 3 pF of C2. The pump bench stands them in with a 0.5 pF cap_cmim. The pump figures below
+were taken with C2 at 1 pF in the cell and a 2 pF stand-in, the same 3 pF in all. The filter covers
 about 0.041 mm2.
 
 ## Bench results
