@@ -36,9 +36,12 @@ every corner, and its table is in `build/signoff/bacrys/`.
 | band_overlap | at least 60 MHz | 94, 85, 102 MHz | `vco`, each corner |
 | K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
-| lock_tt | at most 5 ps | 0.38 ps at 192 MHz | `loop`, tt, settling run with injection off |
+| lock_tt | at most 5 ps | 0.38 ps at 192 MHz, with C2 still at 1 pF in the cell (the 200 MHz run is the CI run's) | `loop`, tt, settling run with injection off, `build/work/integ_loop2_tt192` |
 | spur (stretch) | at most -45 dBc | -49.0, -46.7, -51.4 dBc | `pump`, each corner |
-| dj, cycle_count, correction_sign, power | see the specification | LOOP_TEN | `loop`, tt, ten-cycle transistor run |
+| cycle_count | exactly 32 | 31, not met | `loop`, tt, 192 MHz, ten-cycle transistor run, `build/work/integ_ten192` |
+| correction_sign | 1 | 1, but confounded by the pulses' drift | the same run |
+| dj | at most 4 ps | 26.1 ps, not met | the same run |
+| power | at most 20 mW at tt | 11.4 mW | the same run |
 
 Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and
 `doc/loop_bench.md` says how the loop bench closes the loop.
