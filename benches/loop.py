@@ -139,7 +139,7 @@ def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, probes=""):
 
 
 code = 8
-log, data = top("top_free", vlock, vlock, never, never, never, 16e-9, 2e-9, 50)
+log, data = top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50)
 free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                "--level", 0, "--each")
 fb_edges = series(free, "edge")
