@@ -23,11 +23,11 @@ the free-running frequency on 32 times the reference, so that injection corrects
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and names the bench run
-that made it. The bench runs are the ones that `signoff run` makes, run by hand at one corner
+Every figure below comes from the schematic (no layout is drawn yet) and names the bench that
+made it. A bench can be run by hand at one corner
 (`RUN=<folder> CORNER=<corner> /usr/bin/python3 benches/<bench>.py`, results in
-`build/work/<folder>`). The CI run of `signoff run signoff/bacrys.toml` remeasures every row at
-every corner, and its table is in `build/signoff/bacrys/`.
+`build/work/<folder>`), and `signoff run signoff/bacrys.toml` runs every bench at every corner,
+with its table in `build/signoff/bacrys/`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -36,12 +36,16 @@ every corner, and its table is in `build/signoff/bacrys/`.
 | band_overlap | at least 60 MHz | 94, 85, 102 MHz | `vco`, each corner |
 | K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
-| lock_tt | at most 5 ps | 0.38 ps at 192 MHz, with C2 still at 1 pF in the cell (the 200 MHz run is the CI run's) | `loop`, tt, settling run with injection off, `build/work/integ_loop2_tt192` |
-| spur (stretch) | at most -45 dBc | -49.0, -46.7, -51.4 dBc | `pump`, each corner |
-| cycle_count | exactly 32 | 31, not met | `loop`, tt, 192 MHz, ten-cycle transistor run, `build/work/integ_ten192` |
-| correction_sign | 1 | 1, but confounded by the pulses' drift | the same run |
-| dj | at most 4 ps | 26.1 ps, not met | the same run |
-| power | at most 20 mW at tt | 11.4 mW | the same run |
+| lock_tt | at most 5 ps | 3.28 ps at 200 MHz, 0.53 ps at 192 MHz | `loop`, tt, settling run with injection off |
+| lock | at most 5 ps | 3.96 ps (ss, 200 MHz), 0.29 ps (ss, 192 MHz) | `loop`, ss, settling run with injection off |
+| cycle_count | exactly 32 | 31 (tt), 33 (ss), not met | `loop`, ten-cycle transistor run |
+| correction_sign | 1 | 1 at tt and ss, but confounded by the pulses' drift | the same runs |
+| dj | at most 4 ps | 24.4 and 26.1 ps (tt), 4.17 and 3.40 ps (ss, 200 and 192 MHz), not met | the same runs |
+| power | at most 20 mW at tt | 11.5 mW (200 MHz), 11.4 mW (192 MHz) | the same runs |
+
+The `loop` figures come from the whole `signoff run` made before this version was committed
+(`build/signoff/bacrys/spec/loop/<corner>_fref_<f>/command.log`). The loop at ff was still running
+when this table was written.
 
 Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and
 `doc/loop_bench.md` says how the loop bench closes the loop.
