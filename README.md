@@ -37,7 +37,7 @@ with its table in `build/signoff/bacrys/`.
 | K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
 | lock_tt | at most 5 ps | 3.28 ps at 200 MHz, 0.53 ps at 192 MHz | `loop`, tt, settling run with injection off |
-| lock | at most 5 ps | 3.96 ps (ss, 200 MHz), 0.29 ps (ss, 192 MHz), 2.59 ps (ff, 200 MHz) | `loop`, settling run with injection off |
+| lock | at most 5 ps | 3.96 and 0.29 ps (ss, 200 and 192 MHz), 2.59 and 0.14 ps (ff) | `loop`, settling run with injection off |
 | cycle_count | exactly 32 | 31 (tt), 33 (ss), 31 (ff, 200 MHz), not met | `loop`, ten-cycle transistor run |
 | correction_sign | 1 | 1 at tt and ss, but confounded by the pulses' drift | the same runs |
 | dj | at most 4 ps | 24.4 and 26.1 ps (tt), 4.17 and 3.40 ps (ss), 34.5 ps (ff, 200 MHz), not met | the same runs |
