@@ -3,7 +3,6 @@
 import concurrent.futures
 import math
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -20,24 +19,17 @@ BETA_DETUNE = 5e6
 STEP = 4e6
 RESOLUTION = 1e6
 LIMIT = 60e6
-MEASURE = spicerun.ROOT / "build" / "bin" / "measure"
 
 
 def loads(corner):
-    """I clock converter and output buffer, or bench stand-ins where the netlist lacks them."""
+    """The I clock's converter and the output buffer into the PHY load."""
     netlist = corner.netlist.read_text().lower()
-    if ".subckt cml2cmos " in netlist:
-        lines = "xconv dip din ip vdd 0 cml2cmos\n"
-    else:
-        # hold the I clock low, which only stops the sampler's output flop
-        lines = "xcip dip 0 cap_cmim w=2.6u l=2.6u\nxcin din 0 cap_cmim w=2.6u l=2.6u\nxrip ip 0 0 rppd w=0.5u l=4u b=0\n"
-    if ".subckt cml_buf " in netlist:
-        return lines + ("xbuf pp pn bop bon ib_buf vdd 0 cml_buf\n"
-                        "xphyp bop 0 cap_cmim w=8.2u l=8.2u\nxphyn bon 0 cap_cmim w=8.2u l=8.2u\n")
-    # take a third of the 40 fF a side the oscillator was designed with
-    side = (40e-15 / 3 / 1.5e-15) ** 0.5
-    return lines + (f"xibuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.26u ng=1\n"
-                    f"xestp pp 0 cap_cmim w={side:.2f}u l={side:.2f}u\nxestn pn 0 cap_cmim w={side:.2f}u l={side:.2f}u\n")
+    missing = [c for c in ("cml2cmos", "cml_buf") if f".subckt {c} " not in netlist]
+    if missing:
+        raise SystemExit(f"inj bench: the netlist lacks the load cells {', '.join(missing)}")
+    return ("xconv dip din ip vdd 0 cml2cmos\n"
+            "xbuf pp pn bop bon ib_buf vdd 0 cml_buf\n"
+            "xphyp bop 0 cap_cmim w=8.2u l=8.2u\nxphyn bon 0 cap_cmim w=8.2u l=8.2u\n")
 
 
 def transient(corner, name, fref, inj, tstop, fosc):
@@ -62,18 +54,10 @@ meas tran pulse_top max v(xinj.g) from={last:.4g}
     return spicerun.run(corner, name, body, params), wave
 
 
-def measure(command, wave, *options):
-    """Figures from the measurement program as a dict."""
-    done = subprocess.run([str(MEASURE), command, *map(str, options), str(wave)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"measure {command} failed on {wave}: {done.stdout}{done.stderr}")
-    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines() if "=" in line}
-
-
 def free_running(corner):
     """Free-running frequency with injection off."""
     log, wave = transient(corner, "inj_free", 200e6, 0, FREE_RUN[1], 6.4e9)
-    figures = measure("freq", wave, "--vec", 1, "--minus", 2, "--level", 0, "--from", FREE_RUN[0])
+    figures = spicerun.measure("freq", wave, "--vec", 1, "--minus", 2, "--level", 0, "--from", FREE_RUN[0])
     return figures["freq_hz"]
 
 
@@ -85,8 +69,8 @@ def lock_run(corner, ffree, delta):
     log, wave = transient(corner, name, fref, 1, tstop, ffree)
     judged = tstop - (JUDGE + 0.5) / fref
     common = ("--vec", 1, "--minus", 2, "--level", 0, "--ref", 0, "--ref-level", corner.vdd / 2)
-    count = measure("count", wave, *common, "--from", judged)
-    phase = measure("phase", wave, *common, "--last", JUDGE)
+    count = spicerun.measure("count", wave, *common, "--from", judged)
+    phase = spicerun.measure("phase", wave, *common, "--last", JUDGE)
     locked = count["count_min"] == 32 and count["count_max"] == 32 and phase["phase_spread_s"] < DRIFT
     result = {"delta": delta, "fref": fref, "locked": locked, "phase": phase["phase_mean_s"],
               "spread": phase["phase_spread_s"], "counts": (count["count_min"], count["count_max"]),

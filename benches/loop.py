@@ -3,16 +3,14 @@
 import math
 import pathlib
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spicerun
-from spicerun import ROOT, say
+from spicerun import ROOT, measure, say
 
 CELLS = ["vco_core", "windings", "ref_rx", "inj_pulse", "div2_cml", "cml2cmos", "tspc_div",
          "retime_ff", "pfd", "cp", "lpf", "bias", "cml_buf", "clk_gate"]
-MEASURE = ROOT / "build" / "bin" / "measure"
 ASSEMBLY = "".join(f".include {ROOT}/benches/assembly/{name}.spice\n"
                    for name in ("divider_chain", "bacrys_top"))
 
@@ -23,19 +21,6 @@ tosc, tref = 1 / fnom, 1 / fref
 never = 1.0
 LSB = -6e-12  # feedback moves earlier by 6 ps a code
 I_CP, C1 = 125e-6, 60e-12
-
-
-def measure(command, path, *options):
-    """Run the measurement program and return the figures it prints."""
-    done = subprocess.run([str(MEASURE), command, *map(str, options), str(path)],
-                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"measure {command} failed on {path}: {done.stderr.strip()}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return figures
 
 
 def series(figures, kind):
@@ -135,7 +120,12 @@ def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, probes=""):
     params = dict(vctl0=vctl0, vc10=vc10, band=band, pol=pol, tr0=tr0, ton=ton, tinj=tinj,
                   tstop=tstop, tsave=tsave, tmax=tosc / per_cycle, **code_bits(code))
     deck = ASSEMBLY + spicerun.deck("loop_top.sp") + filter_ic("xtop.xlpf", vctl0, vc10) + probes
-    return simulate(name, deck, params, "top.txt")
+    log, data = simulate(name, deck, params, "top.txt")
+    held = spicerun.initial(log, "vctl")
+    if abs(held - vctl0) > 1e-3:
+        raise SystemExit(f"run {name}: the operating point did not hold V_Ctrl ({held:.4f} for "
+                         f"{vctl0:.4f} V)")
+    return log, data
 
 
 code = 8
@@ -169,11 +159,17 @@ def locked_phase(data, cycles=10):
 # The first-cut pulse generator shifts the tank's phase by a fixed amount at every pulse, which
 # the phase model does not hold yet, so the settling run is the tracking loop alone (as in ACQ)
 # and injection acts in the ten-cycle transistor run only.
-cycles = round(0.5e-6 / tref)
+cycles = round(1.0e-6 / tref)
 start_error = 20e-12
-ph_start = wrap(phd - 16 - fnom * start_error, 32)
+# The reference's first edge comes at a quarter period, fnom * tref / 4 = 8 oscillator cycles.
+ph_start = wrap(phd - 8 - fnom * start_error, 32)
 log_b, data_b = settle("settle", model, vlock, vlock, ph_start, 0, never, 1, 0, code,
                        cycles * tref, (cycles - 20) * tref, 0.5e-9)
+held = (spicerun.initial(log_b, "xph"), spicerun.initial(log_b, "vctl"))
+if abs(held[0] - ph_start) > 1e-3 or abs(held[1] - vlock) > 1e-3:
+    raise SystemExit(f"settling run: the operating point did not hold the presets (phase "
+                     f"{held[0]:.4f} for {ph_start:.4f} cycles, V_Ctrl {held[1]:.4f} for "
+                     f"{vlock:.4f} V)")
 settled = locked_phase(data_b)
 before = measure("phase", data_b, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
                  vdd / 2, "--to", (cycles - 10) * tref)

@@ -9,7 +9,10 @@
 Vdd vdd 0 {vdd}
 
 * reference, CMOS with real edges through its source resistor
-Vref refs 0 pulse(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
+* Its first edge comes a quarter period in, so that at the operating point neither the reference
+* nor the model's feedback sits on an edge: a clock held at mid-rail there left the operating
+* point unsolved, and ngspice's fallback ignored the preset phase and V_Ctrl.
+Vref refs 0 pulse(0 {vdd} {tref/4} {tedge} {tedge} {tref/2-tedge} {tref})
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
 * logic presets through kit resistors

@@ -97,3 +97,40 @@ def measured(log, key):
             except ValueError:
                 break
     raise RuntimeError(f"no value for {key}")
+
+
+def initial(log, node):
+    """A node's voltage in the log's table of the initial transient solution; missing is an error."""
+    lines = log.splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise RuntimeError("the log has no initial transient solution") from None
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == node.lower():
+            return float(words[1])
+        if line.startswith("Doing analysis") or line.startswith("No. of Data Rows"):
+            break
+    raise RuntimeError(f"no initial voltage for {node}")
+
+
+def measure(command, path, *options):
+    """Figures that the measurement program prints as 'name = number'; any other line is an error."""
+    program = ROOT / "build" / "bin" / "measure"
+    if not program.exists():
+        raise RuntimeError(f"{program} is missing; build it with make measure")
+    done = subprocess.run([str(program), command, *map(str, options), str(path)],
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"measure {command} failed on {path}: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise RuntimeError(f"measure {command} printed an unparsed line: {line!r}") from None
+    if not figures:
+        raise RuntimeError(f"measure {command} printed no figure for {path}")
+    return figures

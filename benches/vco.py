@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Oscillator bands, gain and vctl load
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -13,47 +12,29 @@ POINTS = 6
 SETTLE = 5.5e-9
 TAIL = 2e-9
 RAMP = 0.05
-MEASURE = spicerun.ROOT / "build" / "bin" / "measure"
-LOAD_CELLS = {"div2_cml": 32.5e-15, "cml_buf": 15.3e-15, "inj_pulse": 25.8e-15}
+LOAD_CELLS = ("bias", "div2_cml", "cml_buf", "inj_pulse")
 
 
 def loads(corner):
-    """Bias and tank loads: the real cells where the netlist has them, else kit-part stand-ins."""
+    """Bias and tank loads: the divider, the output buffer into the PHY load, the pulse generator."""
     netlist = corner.netlist.read_text().lower()
-    present = [c for c in (*LOAD_CELLS, "bias") if f".subckt {c} " in netlist]
-    lines = []
-    if "bias" in present:
-        lines += ["xbias ib_vco ib_cp ib_div ib_buf vmid vdda 0 bias",
-                  "xicp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1"]
-    else:
-        # about 50 uA into each 0.77 V mirror input at tt
-        lines += [f"xr{name} vdda {name} 0 rppd w=0.5u l=16.3u b=0" for name in ("ib_vco", "ib_div", "ib_buf")]
-        lines += ["xrmid1 vdda vmid 0 rppd w=0.5u l=100u b=0", "xrmid2 vmid 0 0 rppd w=0.5u l=100u b=0"]
-    if "div2_cml" in present:
-        lines.append("xdiv pp pn dip din dqp dqn ib_div vdda 0 div2_cml")
-    if "cml_buf" in present:
-        lines += ["xbuf pp pn bop bon ib_buf vdda 0 cml_buf",
-                  "xphyp bop 0 cap_cmim w=8.2u l=8.2u",
-                  "xphyn bon 0 cap_cmim w=8.2u l=8.2u"]
-    else:
-        lines.append("xibuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.26u ng=1")
-    if "inj_pulse" in present:
-        # injection and sampler held off
-        lines.append("xinj 0 0 0 pp pn 0 late vdda 0 inj_pulse")
-    # stand in for a missing cell with its measured load on each tank node
-    missing = sum(LOAD_CELLS[c] for c in LOAD_CELLS if c not in present)
+    missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
     if missing:
-        side = (missing / 1.5e-15) ** 0.5
-        lines += [f"xestp pp 0 cap_cmim w={side:.2f}u l={side:.2f}u",
-                  f"xestn pn 0 cap_cmim w={side:.2f}u l={side:.2f}u"]
-    if "div2_cml" not in present:
-        lines.append("xidiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1")
-    return present, "\n".join(lines)
+        raise SystemExit(f"vco bench: the netlist lacks the load cells {', '.join(missing)}")
+    return "\n".join([
+        "xbias ib_vco ib_cp ib_div ib_buf vmid vdda 0 bias",
+        "xicp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1",
+        "xdiv pp pn dip din dqp dqn ib_div vdda 0 div2_cml",
+        "xbuf pp pn bop bon ib_buf vdda 0 cml_buf",
+        "xphyp bop 0 cap_cmim w=8.2u l=8.2u",
+        "xphyn bon 0 cap_cmim w=8.2u l=8.2u",
+        # injection and sampler held off
+        "xinj 0 0 0 pp pn 0 late vdda 0 inj_pulse"])
 
 
 def bench(corner, band, vctl_start, vctl_end, ramp_at):
     """The testbench netlist for one transient, vctl ramped from vctl_start to vctl_end."""
-    _, load_lines = loads(corner)
+    load_lines = loads(corner)
     return f"""
 vddc vddc 0 {{vdd}}
 vdda vdda 0 {{vdd}}
@@ -93,12 +74,9 @@ meas tran i_lock avg i(vddc) from={ramp_at - TAIL:.4g} to={ramp_at:.4g}
 
 def frequency(wave, start, end):
     """Differential tank frequency between start and end (s)."""
-    done = subprocess.run([str(MEASURE), "freq", "--level", "0", "--vec", "0", "--minus", "1",
-                           "--from", f"{start:.6g}", "--to", f"{end:.6g}", str(wave)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"measure freq failed on {wave}: {done.stdout}{done.stderr}")
-    return spicerun.measured(done.stdout, "freq_hz")
+    figures = spicerun.measure("freq", wave, "--level", 0, "--vec", 0, "--minus", 1,
+                               "--from", f"{start:.6g}", "--to", f"{end:.6g}")
+    return figures["freq_hz"]
 
 
 def sweep(corner, band):
@@ -135,12 +113,10 @@ def crossing(points, target):
 
 def main():
     corner = spicerun.Corner()
-    present, _ = loads(corner)
-    cells = [c for c in LOAD_CELLS if c in present]
+    loads(corner)
     spicerun.say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}; "
-                 f"tank loaded by {', '.join(cells) or 'no cell'}"
-                 + ("" if len(cells) == len(LOAD_CELLS) else " and the capacitor estimate")
-                 + ("; bias from the bias cell" if "bias" in present else "; bias from kit resistors"))
+                 f"tank loaded by the divider, the output buffer and the pulse generator, "
+                 f"bias from the bias cell")
 
     # sweep both bands
     bands = {band: sweep(corner, band) for band in (0, 1)}

@@ -2,13 +2,11 @@
 # Block benches of the output and divider path
 import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import spicerun
 
-MEASURE = spicerun.ROOT / "build" / "bin" / "measure"
 TANK = {"tt": (6.4e9, 1.0), "ss": (6.6e9, 0.8), "ff": (6.4e9, 1.0)}
 SLOW_TANK = 6.0e9
 GATE_TANK = 6.4e9
@@ -16,18 +14,11 @@ CHAIN_VECTORS = ["ip", "in", "cki", "ckq", "d1", "d4", "fb", "lclk", "gki", "gkq
 
 
 def measure(command, path, **options):
-    # run the waveform measurement program and return its figures
-    args = [str(MEASURE), command]
+    # the measurement program, with its options given by keyword
+    args = []
     for key, value in options.items():
         args += [f"--{key.replace('_', '-')}", f"{value:g}" if isinstance(value, float) else str(value)]
-    done = subprocess.run(args + [str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"measure {command} failed on {path}: {done.stdout.strip()}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return figures
+    return spicerun.measure(command, path, *args)
 
 
 def deck(name, params):
@@ -131,8 +122,6 @@ def gate(corner, tank_hz, amplitude):
 
 
 def main():
-    if not MEASURE.exists():
-        raise RuntimeError(f"{MEASURE} is missing, build it with make measure")
     corners = [a for a in sys.argv[1:] if a in TANK] or ["tt", "ss"]
     parts = [a for a in sys.argv[1:] if a not in TANK] or ["chain", "buffer", "gate"]
     figures = {}

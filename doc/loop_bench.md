@@ -30,10 +30,20 @@ pulse of the first-cut pulse generator retards the tank by a near-fixed phase as
 model does not hold yet, so the settling run is the tracking loop alone with injection off (the
 ACQ state) at trim code 8.
 
-The run starts at the lock point with the feedback 20 ps after the reference. The pump is
-enabled and the missing-edge latch re-armed 20 ns after the start. It runs 0.5 us and prints
-`lock_err_ps` (the spread of the reference-to-feedback phase over the last ten cycles) and
-`settle_drift_ps` (the change of its mean from the ten cycles before).
+The run starts at the lock point with the model's feedback 20 ps after the reference source's
+first edge, which comes a quarter period after the start, so that neither clock sits on an edge
+at the operating point. The bench reads the model's phase and V_Ctrl back from the initial
+transient solution in the log and stops when they differ from the presets. The pump is enabled
+and the missing-edge latch re-armed 20 ns after the start. The run lasts 1 us (192 or 200
+reference cycles) and prints `lock_err_ps` (the spread of the reference-to-feedback phase over
+the last ten cycles) and `settle_drift_ps` (the change of its mean from the ten cycles before).
+
+The phase at the PFD starts 200 to 300 ps from where the loop settles: the reference reaches the
+PFD through the receiver, and the pump's own imbalance sets the settled offset (see
+`signoff/pending`, pump-offset). The filter's zero at about 380 kHz leaves a slow tail after the
+first overshoot, so the spread over ten cycles is mostly the tail's drift. In settling runs made
+here from the last whole run's fits (schematic, tt and ss at 200 MHz), the spread was 3.1 and
+4.2 ps after 0.5 us and 1.0 and 1.5 ps after 1 us.
 
 ## Ten-cycle run
 
@@ -50,5 +60,6 @@ acts from the third edge on. The run prints:
 | `power_mw` | supply power of the whole IP over the ten cycles |
 | `tr_net_charge_fc` | the pump's mean net charge a cycle over the last six |
 
-The ten-cycle run uses 100 time steps an oscillator cycle, and the fits 50. Every run logs its
-time steps and CPU time.
+Each whole-IP run stops when V_Ctrl in its initial transient solution differs from the preset
+by more than 1 mV. The ten-cycle run uses 100 time steps an oscillator cycle, and the fits 50.
+Every run logs its time steps and CPU time.
