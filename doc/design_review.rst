@@ -94,8 +94,10 @@ not closed.
      - major
      - The settling run uses a phase-domain oscillator and dividers fitted at the corner. The
        ten-cycle transistor run starts at the settled state.
-     - ``loop`` bench logs steps and CPU time of each run. At tt the settling run of 100
-       reference cycles took 288 s. The timed run at ss is the CI run's.
+     - ``loop`` bench logs steps and CPU time of each run. Run by hand at ss and 200 MHz
+       (schematic): six oscillator fits of about 5,150 steps and 60 s each, the free whole-IP
+       run 7,064 steps and 183 s, the settling run of 200 reference cycles 51,476 steps and
+       585 s, the ten-cycle transistor run 40,300 steps and 1,119 s.
    * - R11
      - With beta = 0.6 and a sinusoidal correction law the hold range is 19.1 MHz.
      - major

@@ -36,17 +36,17 @@ with its table in `build/signoff/bacrys/`.
 | band_overlap | at least 60 MHz | 94, 85, 102 MHz | `vco`, each corner |
 | K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
-| lock_tt | at most 5 ps | 3.28 ps at 200 MHz, 0.53 ps at 192 MHz | `loop`, tt, settling run with injection off |
-| lock | at most 5 ps | 3.96 and 0.29 ps (ss, 200 and 192 MHz), 2.59 and 0.14 ps (ff) | `loop`, settling run with injection off |
-| cycle_count | exactly 32 | 31 (tt), 33 (ss), 31 (ff, 200 MHz), not met | `loop`, ten-cycle transistor run |
-| correction_sign | 1 | 1 at tt and ss, but confounded by the pulses' drift | the same runs |
-| dj | at most 4 ps | 24.4 and 26.1 ps (tt), 4.17 and 3.40 ps (ss), 34.5 ps (ff, 200 MHz), not met | the same runs |
+| lock_tt | at most 5 ps | 1.04 ps at 200 MHz, 0.21 ps at 192 MHz | `loop`, tt, settling run with injection off |
+| lock | at most 5 ps | 1.49 and 0.27 ps (ss, 200 and 192 MHz), 0.60 and 0.02 ps (ff) | `loop`, settling run with injection off |
+| cycle_count | exactly 32 | 33 and 32 (tt, 200 and 192 MHz), 32 and 33 (ss), 31 and 31 (ff), not met | `loop`, ten-cycle transistor run |
+| correction_sign | 1 | 1 at tt, at ss and 192 MHz and at ff; 0 at ss and 200 MHz; confounded by the pulses' drift, not met | the same runs |
+| dj | at most 4 ps | 22.7 and 23.2 ps (tt), 5.42 and 3.24 ps (ss), 34.6 and 33.9 ps (ff), not met | the same runs |
 | power | at most 20 mW at tt | 11.5 mW (200 MHz), 11.4 mW (192 MHz) | the same runs |
 
-The `loop` figures come from the whole `signoff run` made before this version was committed
-(`build/signoff/bacrys/spec/loop/<corner>_fref_<f>/command.log`). In that run the loop at ff and
-192 MHz stopped before its ten-cycle run, because its free run was too short, which the last
-version mends.
+The `vco`, `inj` and `loop` figures come from the whole `.ci/run` on a clean clone of the
+version before this one, which differs from it in the documentation alone
+(`build/signoff/bacrys/spec/<bench>/<corner>/command.log`). The settling run lasts 1 us, and
+its reference's first edge comes a quarter period after the start; `doc/loop_bench.md` says why.
 
 Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and
 `doc/loop_bench.md` says how the loop bench closes the loop.
