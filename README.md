@@ -43,8 +43,9 @@ with its table in `build/signoff/bacrys/`.
 | dj | at most 4 ps | 22.7 and 23.2 ps (tt), 5.42 and 3.24 ps (ss), 34.6 and 33.9 ps (ff), not met | the same runs |
 | power | at most 20 mW at tt | 11.5 mW (200 MHz), 11.4 mW (192 MHz) | the same runs |
 
-The `vco`, `inj` and `loop` figures come from the whole `.ci/run` on a clean clone of the
-version before this one, which differs from it in the documentation alone
+The `vco`, `inj` and `loop` figures come from the whole `.ci/run` on a clean clone of commit
+d81dd10 (schematic); the later commits change the documentation and the reasons in
+`signoff/pending` alone
 (`build/signoff/bacrys/spec/<bench>/<corner>/command.log`). The settling run lasts 1 us, and
 its reference's first edge comes a quarter period after the start; `doc/loop_bench.md` says why.
 
