@@ -71,15 +71,18 @@ say(f"corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
 
 
 # Oscillator with its loads, reference held off
-def oscillator(name, band, vctl, tr0=never, injon=0, tstop=16e-9, per_cycle=50):
-    params = dict(vctl0=vctl, band=band, tr0=tr0, injon=injon, tstop=tstop, tsave=4e-9,
+# The frequency is read over 6 to 12 ns. The kicked tank's frequency still creeps up as its
+# amplitude settles: at tt, 6.4 GHz, 6 to 11 ns read 0.24 MHz below 8 to 16 ns, which is 0.5 mV of
+# V_Ctrl and under 0.2 ps of drift a reference cycle.
+def oscillator(name, band, vctl, tr0=never, injon=0, tstop=12e-9, per_cycle=50):
+    params = dict(vctl0=vctl, band=band, tr0=tr0, injon=injon, tstop=tstop, tsave=3e-9,
                   tmax=tosc / per_cycle)
     return simulate(name, spicerun.deck("loop_osc.sp"), params, "osc.txt")
 
 
 def frequency(band, vctl):
     log, data = oscillator(f"osc_b{band}_{round(vctl * 1000)}", band, vctl)
-    f = measure("freq", data, "--vec", 1, "--minus", 2, "--level", 0, "--from", 8e-9)["freq_hz"]
+    f = measure("freq", data, "--vec", 1, "--minus", 2, "--level", 0, "--from", 6e-9)["freq_hz"]
     say(f"band {band} at {vctl:.3f} V: {f / 1e9:.4f} GHz")
     return f
 
@@ -113,7 +116,22 @@ say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V,
 print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 
 # Find the divider's phase and its edges on the whole transistor loop, reference held off
-ten_cycle_steps = 100
+# The ten-cycle run takes 50 steps an oscillator cycle, as the fits and the free run do, so that
+# trap's frequency warping (about -0.13%, -8 MHz) is the same in the model's fit and on the
+# transistors. The tool notes advise 200 for jitter; at 50, steps that shrink at the reference's
+# and the pulses' edges can move an oscillator cycle by at most 0.13% of 156 ps, 0.2 ps, each
+# reference cycle. At 50 the run at tt, 200 MHz took 20438 steps against 39652 at 100, and CI's
+# time needs that.
+ten_cycle_steps = 50
+
+
+def check_presets(name, log, **presets):
+    """Stop when the initial transient solution left a preset node elsewhere than its .ic."""
+    for node, value in presets.items():
+        held = spicerun.initial(log, node)
+        if abs(held - value) > 1e-3:
+            raise SystemExit(f"run {name}: the operating point did not hold {node} ({held:.4f} "
+                             f"for {value:.4f})")
 
 
 def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, probes=""):
@@ -121,10 +139,7 @@ def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, probes=""):
                   tstop=tstop, tsave=tsave, tmax=tosc / per_cycle, **code_bits(code))
     deck = ASSEMBLY + spicerun.deck("loop_top.sp") + filter_ic("xtop.xlpf", vctl0, vc10) + probes
     log, data = simulate(name, deck, params, "top.txt")
-    held = spicerun.initial(log, "vctl")
-    if abs(held - vctl0) > 1e-3:
-        raise SystemExit(f"run {name}: the operating point did not hold V_Ctrl ({held:.4f} for "
-                         f"{vctl0:.4f} V)")
+    check_presets(name, log, vctl=vctl0)
     return log, data
 
 
@@ -139,12 +154,18 @@ say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
 
 
 # Phase-domain model fitted to the transistors
+# The reference's first edge comes a quarter period in (see the deck).
+tfirst = tref / 4
+
+
 def settle(name, model, vref0, vc10, ph0, injon, tinj, cpon, probe, code, tstop, tsave, tmax):
     params = dict(model, vref0=vref0, vc10=vc10, ph0=ph0, injon=injon, tinj=tinj, cpon=cpon,
-                  probe=probe, pol=pol, ton=20e-9, tstop=tstop, tsave=tsave, tmax=tmax,
-                  **code_bits(code))
+                  probe=probe, pol=pol, tfirst=tfirst, ton=20e-9, tstop=tstop, tsave=tsave,
+                  tmax=tmax, **code_bits(code))
     deck = spicerun.deck("loop_settle.sp") + filter_ic("xlpf", vref0, vc10)
-    return simulate(name, deck, params, "settle.txt")
+    log, data = simulate(name, deck, params, "settle.txt")
+    check_presets(name, log, xph=ph0, vctl=vref0)
+    return log, data
 
 
 model = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd, phn=0.0, lam=0.0)
@@ -159,17 +180,25 @@ def locked_phase(data, cycles=10):
 # The first-cut pulse generator shifts the tank's phase by a fixed amount at every pulse, which
 # the phase model does not hold yet, so the settling run is the tracking loop alone (as in ACQ)
 # and injection acts in the ten-cycle transistor run only.
-cycles = round(1.0e-6 / tref)
+# Two runs. The first starts with the feedback 20 ps after the reference's source edge; the
+# receiver's delay and the pump's offset put the settled point 270 to 490 ps further, and the
+# charge that C1 takes on the way leaves a slow tail from the filter's zero (about 380 kHz).
+# The second starts at the phase where the first ended, with C1 and V_Ctrl back at the model's
+# lock point, so it starts some tens of ps from the settled point and its tail is that much
+# smaller. Both run whole reference periods, so a phase at the end of one is a phase at the
+# start of the next.
 start_error = 20e-12
-# The reference's first edge comes at a quarter period, fnom * tref / 4 = 8 oscillator cycles.
-ph_start = wrap(phd - 8 - fnom * start_error, 32)
-log_b, data_b = settle("settle", model, vlock, vlock, ph_start, 0, never, 1, 0, code,
+acquire_cycles, cycles = round(0.3e-6 / tref), round(0.4e-6 / tref)
+ph_start = wrap(phd - fnom * tfirst - fnom * start_error, 32)
+log_a, data_a = settle("acquire", model, vlock, vlock, ph_start, 0, never, 1, 0, code,
+                       acquire_cycles * tref, (acquire_cycles - 10) * tref, 0.5e-9)
+acquired = locked_phase(data_a)
+ph_acquired = wrap(spicerun.measured(log_a, "ph_end"), 32)
+say(f"first settling run: feedback {wrap(acquired['phase_mean_s'], tref) * 1e12:.2f} ps after the "
+    f"reference over its last ten cycles, {acquired['phase_spread_s'] * 1e12:.2f} ps spread, "
+    f"C1 at {spicerun.measured(log_a, 'vc1_end'):.4f} V")
+log_b, data_b = settle("settle", model, vlock, vlock, ph_acquired, 0, never, 1, 0, code,
                        cycles * tref, (cycles - 20) * tref, 0.5e-9)
-held = (spicerun.initial(log_b, "xph"), spicerun.initial(log_b, "vctl"))
-if abs(held[0] - ph_start) > 1e-3 or abs(held[1] - vlock) > 1e-3:
-    raise SystemExit(f"settling run: the operating point did not hold the presets (phase "
-                     f"{held[0]:.4f} for {ph_start:.4f} cycles, V_Ctrl {held[1]:.4f} for "
-                     f"{vlock:.4f} V)")
 settled = locked_phase(data_b)
 before = measure("phase", data_b, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
                  vdd / 2, "--to", (cycles - 10) * tref)

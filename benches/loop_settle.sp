@@ -1,6 +1,6 @@
 * Settling run, transistor pump path with a phase-domain oscillator
 * Set by the driver: fref f0 v0 k1 k2 phd phn lam vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
-* ton tstop tsave tmax
+* tfirst ton tstop tsave tmax
 
 .param fnom={32*fref} tref={1/fref} tedge=50p
 .param vth=0.7
@@ -9,10 +9,10 @@
 Vdd vdd 0 {vdd}
 
 * reference, CMOS with real edges through its source resistor
-* Its first edge comes a quarter period in, so that at the operating point neither the reference
+* Its first edge comes at tfirst, a quarter period in, so that at the operating point neither the reference
 * nor the model's feedback sits on an edge: a clock held at mid-rail there left the operating
 * point unsolved, and ngspice's fallback ignored the preset phase and V_Ctrl.
-Vref refs 0 pulse(0 {vdd} {tref/4} {tedge} {tedge} {tref/2-tedge} {tref})
+Vref refs 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
 * logic presets through kit resistors
@@ -71,7 +71,9 @@ Xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en miss park pol vctl vmid ib_cp vd
 Xlpf vctl 0 lpf
 .ic v(vctl)={vref0} v(xlpf.n1)={vc10}
 
-.options method=trap reltol=1e-4
+* KLU solves the same matrix in less time: a free run of the whole IP took 15% less, its
+* feedback phase within 0.1 ps of the default solver's
+.options method=trap reltol=1e-4 klu
 .tran 2p {tstop} {tsave} {tmax}
 .meas tran vctl_end find v(vctl) at={tstop-2p}
 .meas tran vc1_end find v(xlpf.n1) at={tstop-2p}

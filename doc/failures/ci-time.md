@@ -1,0 +1,33 @@
+# The whole CI run outgrew CI's limit
+
+## Seen
+CI stopped the run of the commit before this note at its limit of 120 minutes, inside `signoff
+run`. The same `.ci/run` on a clean clone here took 99 minutes on one commit and over 100 on the
+next, with ngspice at 82 to 86 % of a core.
+
+## Cause
+The loop bench runs nine times (three corners at 192 and 200 MHz, and the three plain corners
+for the model rows), each about 50 minutes: six oscillator fits of 16 ns, a free run of the whole
+IP, a settling run of 1 us at 15 ms a step (49288 steps at tt, 200 MHz) and a ten-cycle run of the
+whole IP at 100 steps an oscillator cycle (39652 steps at about 40 ms each). With inj (two threads
+for about an hour), ten long jobs shared 8 cores in two waves. In each whole-IP step, loading the
+transistor models took 72 % of the time and factoring the matrix 16 %.
+
+## Fix
+Timed here one run at a time, at tt and 200 MHz, from the fits of the last whole run:
+- KLU solves the matrix: a free run of the whole IP took 266 s against 313 s, with the feedback
+  phase within 0.1 ps.
+- The oscillator fits run 12 ns and read the frequency from 6 ns: 0.24 MHz from the 16 ns fit.
+- The settling run is two runs. The first (0.3 us) starts 20 ps from the model's edge on the
+  reference's source edge; the second (0.4 us) starts at the phase where the first ended with C1
+  and V_Ctrl back at the model's lock point, so the tail that the first leaves in C1 is gone.
+  14682 and 19463 steps against 49288 for the 1 us run, and a spread of 0.11 ps against
+  1.04 ps; a second run of 0.3 us left 1.6 ps.
+- The ten-cycle run takes 50 steps an oscillator cycle, as the fits do: 20438 steps against
+  39652. trap's warping is then the same in the fit and on the transistors; steps that shrink
+  at edges can move one oscillator cycle by at most about 0.2 ps a reference cycle.
+- The inj bench runs its first two detunings (+5 and -5 MHz) together and bisects each sign on
+  its own thread from there, without a run at zero detuning, so it needs four rounds of runs at
+  the slow corner instead of five.
+A settling run at reltol 1e-3 was tried and dropped: the reference's crossings at the PFD moved
+by up to 5 ps from step to step, and the spread read 5.45 ps.
