@@ -99,16 +99,11 @@ def beta_from(low, high, ffree):
     return tref / (ffree * shift / (high["delta"] - low["delta"]) + lead)
 
 
-def hold(corner, ffree, sign, guess, low, high, runs):
-    """Largest held detuning of one sign to RESOLUTION, given a held low and a failed high (or None).
-
-    Steps out by STEP, or first to the guess where there is one, until a run fails; each run is
-    added to runs."""
-    trial = max(guess or 0.0, low + STEP) if high is None else (low + high) / 2
+def hold(corner, ffree, sign, guess, low, high):
+    """Largest held detuning of one sign to RESOLUTION, given a held low and a failed high (or None)."""
+    trial = max(guess, low + STEP) if high is None else (low + high) / 2
     while high is None or high - low > RESOLUTION:
-        result = lock_run(corner, ffree, sign * trial)
-        runs.append(result)
-        if result["locked"]:
+        if lock_run(corner, ffree, sign * trial)["locked"]:
             low = trial
         else:
             high = trial
@@ -129,43 +124,36 @@ def main():
         ffree = free_running(corner)
         spicerun.say(f"free-running at {ffree / 1e9:.4f} GHz with injection off")
 
-        # one run at either sign; beta from them where both hold, for the first step out
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            first = dict(zip((1, -1), pool.map(lambda s: lock_run(corner, ffree, s * BETA_DETUNE), (1, -1))))
-        width = sum(r["pulse_w"] for r in first.values()) / 2
-        top = sum(r["pulse_top"] for r in first.values()) / 2
-        spicerun.say(f"gate pulse {width * 1e12:.1f} ps wide at half swing, peak {top:.3f} V")
+        # lock at zero detuning and either side, the three runs at once; each sign's bisection
+        # then runs on one of two threads
+        with concurrent.futures.ThreadPoolExecutor(3) as pool:
+            zero, plus, minus = pool.map(lambda d: lock_run(corner, ffree, d), (0.0, BETA_DETUNE, -BETA_DETUNE))
+        width = sum(r["pulse_w"] for r in (zero, plus, minus)) / 3
+        spicerun.say(f"gate pulse {width * 1e12:.1f} ps wide at half swing, peak {zero['pulse_top']:.3f} V")
         print(f"pulse_ps = {width * 1e12:.6g}", flush=True)
-        guess = None
-        if first[1]["locked"] and first[-1]["locked"]:
-            beta = beta_from(first[-1], first[1], ffree)
-            guess = round(beta * ffree / 32 / (2 * math.pi) / RESOLUTION) * RESOLUTION
-            spicerun.say(f"beta {beta:.3f} from +-{BETA_DETUNE / 1e6:g} MHz: the sinusoidal law "
-                         f"predicts {guess / 1e6:.0f} MHz of hold range")
-
-        # bisect each sign on its own thread
-        runs = list(first.values())
-        bounds = {s: (BETA_DETUNE, None) if first[s]["locked"] else (0.0, BETA_DETUNE) for s in (1, -1)}
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            held = dict(zip((1, -1), pool.map(lambda s: hold(corner, ffree, s, guess, *bounds[s], runs), (1, -1))))
-        print(f"hold_mhz = {min(held.values()) / 1e6:.6g}")
-        print(f"hold_pos_mhz = {held[1] / 1e6:.6g}")
-        print(f"hold_neg_mhz = {held[-1] / 1e6:.6g}", flush=True)
-
-        # beta from the held runs nearest zero detuning
-        locked = sorted((r for r in runs if r["locked"]), key=lambda r: abs(r["delta"]))
-        below = [r for r in locked if r["delta"] < 0]
-        above = [r for r in locked if r["delta"] > 0]
-        pair = (below[0], above[0]) if below and above else tuple(sorted(locked[:2], key=lambda r: r["delta"]))
-        if len(pair) < 2 or pair[0]["delta"] == pair[1]["delta"]:
-            raise RuntimeError(f"injection held at {len(locked)} detunings, so beta cannot be measured")
+        if not zero["locked"]:
+            raise RuntimeError("no lock at zero detuning, so neither the hold range nor beta can be measured")
+        pair = (minus if minus["locked"] else zero, plus if plus["locked"] else zero)
+        if pair[0] is pair[1]:
+            raise RuntimeError(f"no lock at +-{BETA_DETUNE / 1e6:g} MHz, so beta cannot be measured")
         beta = beta_from(*pair, ffree)
         spicerun.say(f"beta {beta:.3f} from the locked phase at {pair[0]['delta'] / 1e6:+g} "
                      f"and {pair[1]['delta'] / 1e6:+g} MHz")
+
+        # bisect each sign from the sinusoidal law's prediction
+        guess = round(beta * ffree / 32 / (2 * math.pi) / RESOLUTION) * RESOLUTION
+        spicerun.say(f"the sinusoidal law predicts {guess / 1e6:.0f} MHz of hold range")
+        bounds = {1: (BETA_DETUNE, None) if plus["locked"] else (0.0, BETA_DETUNE),
+                  -1: (BETA_DETUNE, None) if minus["locked"] else (0.0, BETA_DETUNE)}
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            held = dict(zip((1, -1), pool.map(lambda s: hold(corner, ffree, s, guess, *bounds[s]), (1, -1))))
     except RuntimeError as error:
         spicerun.say(f"failed: {error}")
         return 1
 
+    print(f"hold_mhz = {min(held.values()) / 1e6:.6g}")
+    print(f"hold_pos_mhz = {held[1] / 1e6:.6g}")
+    print(f"hold_neg_mhz = {held[-1] / 1e6:.6g}")
     print(f"beta = {beta:.6g}")
     return 0
 

@@ -92,12 +92,10 @@ The `inj` bench (`benches/inj.py`, row inj_hold at ss with qw = 12) measures the
 free-running frequency with injection off, then drives the reference at
 (f_free + delta)/32, so a positive delta leaves the oscillator behind the reference. A
 run is locked when each of the last four of its 20 reference periods holds exactly 32
-cycles and the phase spread over them is below 3 ps. The bench runs +5 and -5 MHz
-together, then bisects each sign to 1 MHz on its own thread: from a held first run it steps
-out by 4 MHz (or to the sinusoidal law's prediction, where both first runs held) until a run
-fails, and from a failed one it bisects toward zero. It takes beta from the change of the
-locked phase between the held runs nearest zero detuning, one of each sign where there are
-both. It prints hold_mhz, hold_pos_mhz, hold_neg_mhz, beta and pulse_ps.
+cycles and the phase spread over them is below 3 ps. The bench locks at zero and at
++-5 MHz (three runs at once), takes beta from the change of the locked phase between two
+locked detunings, and bisects each sign to 1 MHz, the two signs on two threads. It prints hold_mhz, hold_pos_mhz, hold_neg_mhz, beta and
+pulse_ps.
 
 | Figure | ss, qw = 12 | Limit |
 |---|---|---|

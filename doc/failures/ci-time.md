@@ -26,8 +26,7 @@ Timed here one run at a time, at tt and 200 MHz, from the fits of the last whole
 - The ten-cycle run takes 50 steps an oscillator cycle, as the fits do: 20438 steps against
   39652. trap's warping is then the same in the fit and on the transistors; steps that shrink
   at edges can move one oscillator cycle by at most about 0.2 ps a reference cycle.
-- The inj bench runs its first two detunings (+5 and -5 MHz) together and bisects each sign on
-  its own thread from there, without a run at zero detuning, so it needs four rounds of runs at
-  the slow corner instead of five.
+- The inj bench runs its first three detunings (0 and +-5 MHz) at once, where it ran two and
+  then one, so it needs four rounds of runs at the slow corner instead of five.
 A settling run at reltol 1e-3 was tried and dropped: the reference's crossings at the PFD moved
 by up to 5 ps from step to step, and the spread read 5.45 ps.
