@@ -190,8 +190,11 @@ def locked_phase(data, cycles=10):
 start_error = 20e-12
 acquire_cycles, cycles = round(0.3e-6 / tref), round(0.4e-6 / tref)
 ph_start = wrap(phd - fnom * tfirst - fnom * start_error, 32)
+# Each run saves its last twenty cycles: where the feedback comes most of a period after the
+# reference, the last reference edge's feedback edge falls past the end and ten saved cycles
+# give nine.
 log_a, data_a = settle("acquire", model, vlock, vlock, ph_start, 0, never, 1, 0, code,
-                       acquire_cycles * tref, (acquire_cycles - 10) * tref, 0.5e-9)
+                       acquire_cycles * tref, (acquire_cycles - 20) * tref, 0.5e-9)
 acquired = locked_phase(data_a)
 ph_acquired = wrap(spicerun.measured(log_a, "ph_end"), 32)
 say(f"first settling run: feedback {wrap(acquired['phase_mean_s'], tref) * 1e12:.2f} ps after the "

@@ -95,9 +95,10 @@ not closed.
      - The settling run uses a phase-domain oscillator and dividers fitted at the corner. The
        ten-cycle transistor run starts at the settled state.
      - ``loop`` bench logs steps and CPU time of each run. Run by hand at ss and 200 MHz
-       (schematic): six oscillator fits of about 5,150 steps and 60 s each, the free whole-IP
-       run 7,064 steps and 183 s, the settling run of 200 reference cycles 51,476 steps and
-       585 s, the ten-cycle transistor run 40,300 steps and 1,119 s.
+       (schematic, with up to four other ngspice runs on the 8 cores): six oscillator fits of
+       3,863 to 3,964 steps and 64 to 76 s each, the free whole-IP run 7,064 steps and 228 s,
+       the two settling runs of 60 and 80 reference cycles 15,125 and 20,594 steps and 172 and
+       245 s, the ten-cycle transistor run 20,255 steps and 622 s; 28 minutes of CPU in all.
    * - R11
      - With beta = 0.6 and a sinusoidal correction law the hold range is 19.1 MHz.
      - major

@@ -46,8 +46,9 @@ with its table in `build/signoff/bacrys/`.
 The `vco`, `inj` and `loop` figures come from the whole `.ci/run` on a clean clone of commit
 d81dd10 (schematic); the later commits change the documentation and the reasons in
 `signoff/pending` alone
-(`build/signoff/bacrys/spec/<bench>/<corner>/command.log`). The settling run lasts 1 us, and
-its reference's first edge comes a quarter period after the start; `doc/loop_bench.md` says why.
+(`build/signoff/bacrys/spec/<bench>/<corner>/command.log`). The settling is two runs of 0.3 and
+0.4 us, the second started where the first ended with C1 back at the model's lock point, and the
+ten-cycle run takes 50 steps an oscillator cycle; `doc/loop_bench.md` says why.
 
 Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and
 `doc/loop_bench.md` says how the loop bench closes the loop.

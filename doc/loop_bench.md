@@ -48,9 +48,10 @@ offset (see `signoff/pending`, pump-offset). The charge that C1 takes on the way
 tail from the filter's zero at about 380 kHz. In a single run of 1 us, as the bench made before
 the split (schematic, tt, 200 MHz), the spread over the last ten cycles was 1.04 ps and the phase was still
 about 11 ps from where a longer settling put it. The first run of the two ends some tens of ps
-from the settled phase (41 ps at tt, 200 MHz); the second, with C1 reset, has only that much to
-take up, and read a spread of 0.11 ps after 0.4 us in a run made here from the same fits
-(0.3 us left 1.6 ps). A run at reltol 1e-3 was tried and dropped: the reference's crossings at
+from the settled phase (41 ps at tt and 53 ps at ss, 200 MHz); the second, with C1 reset, has
+only that much to take up, and read a spread of 0.11 ps after 0.4 us in a run made here from the
+same fits (0.3 us left 1.6 ps). The bench run by hand at tt and ss (200 MHz) printed 0.110 and
+0.111 ps. A run at reltol 1e-3 was tried and dropped: the reference's crossings at
 the PFD moved by up to 5 ps from step to step.
 
 ## Ten-cycle run

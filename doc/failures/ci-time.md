@@ -14,12 +14,13 @@ for about an hour), ten long jobs shared 8 cores in two waves. In each whole-IP 
 transistor models took 72 % of the time and factoring the matrix 16 %.
 
 ## Fix
-Timed here one run at a time, at tt and 200 MHz, from the fits of the last whole run:
+Runs made here on the schematic at tt and 200 MHz, from the fits of the last whole run, with up
+to five runs on the 8 cores at a time:
 - KLU solves the matrix: a free run of the whole IP took 266 s against 313 s, with the feedback
   phase within 0.1 ps.
 - The oscillator fits run 12 ns and read the frequency from 6 ns: 0.24 MHz from the 16 ns fit.
-- The settling run is two runs. The first (0.3 us) starts 20 ps from the model's edge on the
-  reference's source edge; the second (0.4 us) starts at the phase where the first ended with C1
+- The settling run is two runs. The first (0.3 us) starts with the model's feedback 20 ps
+  after the reference's source edge; the second (0.4 us) starts at the phase where the first ended with C1
   and V_Ctrl back at the model's lock point, so the tail that the first leaves in C1 is gone.
   14682 and 19463 steps against 49288 for the 1 us run, and a spread of 0.11 ps against
   1.04 ps; a second run of 0.3 us left 1.6 ps.
