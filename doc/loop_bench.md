@@ -34,8 +34,8 @@ The settling is two runs of the same deck. The first starts at the lock point wi
 feedback 20 ps after the reference source's first edge, which comes a quarter period after the
 start (the driver passes that time to the deck as `tfirst`), so that neither clock sits on an
 edge at the operating point. It lasts 0.3 us. The second starts at the model phase where the
-first ended, with C1 and V_Ctrl back at the model's lock point, and lasts 0.4 us. Both last whole
-reference periods, so a phase at the end of one is a phase at the start of the next. The bench
+first ended, with C1 and V_Ctrl back at the fitted lock point (the model's v0), and lasts
+0.4 us. Both last whole reference periods, so a phase at the end of one is a phase at the start of the next. The bench
 reads the model's phase and V_Ctrl back from each run's initial transient solution and stops when
 they differ from the presets. The pump is enabled and the missing-edge latch re-armed 20 ns after
 each start. The second run prints `lock_err_ps` (the spread of the reference-to-feedback phase
@@ -50,8 +50,11 @@ the split (schematic, tt, 200 MHz), the spread over the last ten cycles was 1.04
 about 11 ps from where a longer settling put it. The first run of the two ends some tens of ps
 from the settled phase (41 ps at tt and 53 ps at ss, 200 MHz); the second, with C1 reset, has
 only that much to take up, and read a spread of 0.11 ps after 0.4 us in a run made here from the
-same fits (0.3 us left 1.6 ps). The bench run by hand at tt and ss (200 MHz) printed 0.110 and
-0.111 ps. A run at reltol 1e-3 was tried and dropped: the reference's crossings at
+same fits (0.3 us left 1.6 ps). In the whole run on commit bc59779 the spread was 0.06 to
+0.24 ps at tt and ss and 0.48 and 0.83 ps at ff (200 and 192 MHz). At ff and 192 MHz V_Ctrl
+settled 1.3 mV from the fitted point, where the fitted model is 0.7 MHz from 32 f_ref, so the
+reset itself left a small tail (0.93 ps of drift over ten cycles); restarting at the model's own
+root of 32 f_ref is listed as loop-settle-reset. A run at reltol 1e-3 was tried and dropped: the reference's crossings at
 the PFD moved by up to 5 ps from step to step.
 
 ## Ten-cycle run
