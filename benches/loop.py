@@ -111,8 +111,21 @@ for _ in range(2):
 k2 = ((fa - fb) / (va - vb) - (fb - fc) / (vb - vc)) / (va - vc)
 k1 = (fa - fb) / (va - vb) - k2 * (va + vb - 2 * vlock)
 f0 = fa - k1 * (va - vlock) - k2 * (va - vlock) ** 2
+# Move the lock point onto the parabola's own root of 32 f_ref, so that the model runs at 32 f_ref
+# where the settling runs preset V_Ctrl and C1. The interpolation above is linear; at ff and
+# 192 MHz its point was 0.7 MHz off, which each settling run then had to take up through C1.
+shift = 0.0
+for _ in range(4):  # Newton's method on f0 + k1 d + k2 d^2 = 32 f_ref
+    shift -= (f0 - fnom + k1 * shift + k2 * shift ** 2) / (k1 + 2 * k2 * shift)
+if abs(shift) > 0.05:
+    raise SystemExit(f"the fitted parabola reaches {fnom / 1e9:.4f} GHz {shift * 1e3:.0f} mV from "
+                     f"the interpolated lock point, too far to trust")
+f0 += k1 * shift + k2 * shift ** 2
+vlock += shift
+k1 += 2 * k2 * shift
 pol = 0 if k1 > 0 else 1
-say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}")
+say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V ({shift * 1e3:+.2f} mV onto the fit's root, "
+    f"{(f0 - fnom) / 1e3:+.1f} kHz from the target), K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}")
 print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 
 # Find the divider's phase and its edges on the whole transistor loop, reference held off
@@ -184,7 +197,7 @@ def locked_phase(data, cycles=10):
 # receiver's delay and the pump's offset put the settled point 270 to 490 ps further, and the
 # charge that C1 takes on the way leaves a slow tail from the filter's zero (about 380 kHz).
 # The second starts at the phase where the first ended, with C1 and V_Ctrl back at the model's
-# lock point, so it starts some tens of ps from the settled point and its tail is that much
+# lock point (where it runs at 32 f_ref), so it starts some tens of ps from the settled point and its tail is that much
 # smaller. Both run whole reference periods, so a phase at the end of one is a phase at the
 # start of the next.
 start_error = 20e-12

@@ -39,8 +39,7 @@ Xinj ref inj_en smp_en pp pn cki late vdd 0 inj_pulse
 
 * A small imbalance starts the divider, which is symmetric.
 .ic v(pp)={vdd+0.1} v(pn)={vdd-0.1} v(ip)=0.1 v(qp)=0.1
-* KLU solves the same matrix in less time: a free run of the whole IP took 15% less, its
-* feedback phase within 0.1 ps of the default solver's
+* KLU, as in loop_top.sp; this deck was not timed without it
 .options method=trap rshunt=1e10 klu
 .tran {tmax} {tstop} {tsave} {tmax}
 .control

@@ -9,9 +9,9 @@
 Vdd vdd 0 {vdd}
 
 * reference, CMOS with real edges through its source resistor
-* Its first edge comes at tfirst, a quarter period in, so that at the operating point neither the reference
-* nor the model's feedback sits on an edge: a clock held at mid-rail there left the operating
-* point unsolved, and ngspice's fallback ignored the preset phase and V_Ctrl.
+* Its first edge comes at tfirst, a quarter period in, so that at the operating point neither
+* the reference nor the model's feedback sits on an edge: a clock held at mid-rail there left the
+* operating point unsolved, and ngspice's fallback ignored the preset phase and V_Ctrl.
 Vref refs 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
@@ -71,8 +71,7 @@ Xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en miss park pol vctl vmid ib_cp vd
 Xlpf vctl 0 lpf
 .ic v(vctl)={vref0} v(xlpf.n1)={vc10}
 
-* KLU solves the same matrix in less time: a free run of the whole IP took 15% less, its
-* feedback phase within 0.1 ps of the default solver's
+* KLU: 0.2 us of this deck (schematic, tt, 200 MHz) took 148 s against 157 s
 .options method=trap reltol=1e-4 klu
 .tran 2p {tstop} {tsave} {tmax}
 .meas tran vctl_end find v(vctl) at={tstop-2p}

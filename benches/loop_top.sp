@@ -52,7 +52,7 @@ XLl lclk 0 cap_cmim w=3.6u l=3.6u
 .ic v(xtop.pp)={vdd+0.1} v(xtop.pn)={vdd-0.1} v(xtop.xdiv.ip)=0.1 v(xtop.xdiv.qp)=0.1
 .ic v(vctl)={vctl0} v(xtop.xlpf.n1)={vc10}
 
-* KLU solves the same matrix in less time: a free run of the whole IP took 15% less, its
+* KLU: a free run of this deck (schematic, tt, 200 MHz) took 266 s against 313 s, with the
 * feedback phase within 0.1 ps of the default solver's
 .options method=trap reltol=1e-3 rshunt=1e10 klu
 .tran {tmax} {tstop} {tsave} {tmax}
