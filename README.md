@@ -36,19 +36,19 @@ with its table in `build/signoff/bacrys/`.
 | band_overlap | at least 60 MHz | 94, 85, 102 MHz | `vco`, each corner |
 | K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
-| lock_tt | at most 5 ps | 0.11 ps at 200 MHz, 0.24 ps at 192 MHz | `loop`, tt, second settling run with injection off |
-| lock | at most 5 ps | 0.11 and 0.06 ps (ss, 200 and 192 MHz), 0.48 and 0.83 ps (ff) | `loop`, second settling run with injection off |
+| lock_tt | at most 5 ps | 0.07 ps at 200 MHz, 0.15 ps at 192 MHz | `loop`, tt, second settling run with injection off |
+| lock | at most 5 ps | 0.06 and 0.02 ps (ss, 200 and 192 MHz), 0.07 and 0.01 ps (ff) | `loop`, second settling run with injection off |
 | cycle_count | exactly 32 | 31 and 31 (tt, 200 and 192 MHz), 32 and 33 (ss), 31 and 31 (ff), not met | `loop`, ten-cycle transistor run |
 | correction_sign | 1 | 1 at tt, at ss and 192 MHz and at ff; 0 at ss and 200 MHz; confounded by the pulses' drift, not met | the same runs |
-| dj | at most 4 ps | 22.3 and 24.6 ps (tt), 5.32 and 4.73 ps (ss), 32.4 and 31.1 ps (ff), not met | the same runs |
+| dj | at most 4 ps | 22.3 and 24.7 ps (tt), 5.32 and 4.73 ps (ss), 33.1 and 33.8 ps (ff), not met | the same runs |
 | power | at most 20 mW at tt | 11.5 mW (200 MHz), 11.4 mW (192 MHz) | the same runs |
 | spur (stretch row) | at most -45 dBc | -49.0, -46.7, -51.4 dBc (tt, ss, ff) | `pump`, each corner, with the oscillator's gain |
 
 The `vco`, `inj`, `pump` and `loop` figures come from the whole `.ci/run` on a clean clone of
-commit bc59779 (schematic); the later commits change the documentation and the reasons in
+commit c1d71aa (schematic); the later commits change the documentation and the reasons in
 `signoff/pending` alone
 (`build/signoff/bacrys/spec/<bench>/<corner>/command.log`). The settling is two runs of 0.3 and
-0.4 us, the second started where the first ended with C1 back at the fitted lock point, and the
+0.4 us, the second started where the first ended with C1 back at the model's lock point, and the
 ten-cycle run takes 50 steps an oscillator cycle; `doc/loop_bench.md` says why.
 
 Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and

@@ -14,7 +14,7 @@ Every fit comes from the bench's own short transistor runs, since benches share 
 
 | Fit | Run | Deck |
 |---|---|---|
-| Band, V_Ctrl at 32 f_ref, K_vco and its curvature | oscillator with its tank loads (divider with converters, output buffer into the PHY load, pulse generator), both bands at the ends of the 0.15 V to VDD - 0.15 V window, then two interpolation steps toward the target; each run lasts 12 ns and the frequency is read from 6 ns | `loop_osc.sp` |
+| Band, V_Ctrl at 32 f_ref, K_vco and its curvature | oscillator with its tank loads (divider with converters, output buffer into the PHY load, pulse generator), both bands at the ends of the 0.15 V to VDD - 0.15 V window, then two interpolation steps toward the target; a parabola through the three points nearest, and the lock point moved onto its root of 32 f_ref; each run lasts 12 ns and the frequency is read from 6 ns | `loop_osc.sp` |
 | Divider phase and feedback edges | the whole IP at the lock point with the reference held low | `loop_top.sp` |
 
 The band is the one that puts the lock point nearest mid-rail. `pol` is 1 where K_vco is
@@ -34,7 +34,7 @@ The settling is two runs of the same deck. The first starts at the lock point wi
 feedback 20 ps after the reference source's first edge, which comes a quarter period after the
 start (the driver passes that time to the deck as `tfirst`), so that neither clock sits on an
 edge at the operating point. It lasts 0.3 us. The second starts at the model phase where the
-first ended, with C1 and V_Ctrl back at the fitted lock point (the model's v0), and lasts
+first ended, with C1 and V_Ctrl back at the model's lock point (v0, where it runs at 32 f_ref), and lasts
 0.4 us. Both last whole reference periods, so a phase at the end of one is a phase at the start of the next. The bench
 reads the model's phase and V_Ctrl back from each run's initial transient solution and stops when
 they differ from the presets. The pump is enabled and the missing-edge latch re-armed 20 ns after
@@ -50,12 +50,12 @@ the split (schematic, tt, 200 MHz), the spread over the last ten cycles was 1.04
 about 11 ps from where a longer settling put it. The first run of the two ends some tens of ps
 from the settled phase (41 ps at tt and 53 ps at ss, 200 MHz); the second, with C1 reset, has
 only that much to take up, and read a spread of 0.11 ps after 0.4 us in a run made here from the
-same fits (0.3 us left 1.6 ps). In the whole run on commit bc59779 the spread was 0.06 to
-0.24 ps at tt and ss and 0.48 and 0.83 ps at ff (200 and 192 MHz). At ff and 192 MHz V_Ctrl
-settled 1.3 mV from the fitted point, where the fitted model is 0.7 MHz from 32 f_ref, so the
-reset itself left a small tail (0.93 ps of drift over ten cycles); restarting at the model's own
-root of 32 f_ref is listed as loop-settle-reset. A run at reltol 1e-3 was tried and dropped: the reference's crossings at
-the PFD moved by up to 5 ps from step to step.
+same fits (0.3 us left 1.6 ps). The reset must be to the model's own root of 32 f_ref: with the
+lock point from a linear interpolation, V_Ctrl at ff and 192 MHz settled 1.3 mV from it and the
+spread was 0.83 ps (doc/failures/loop-lock-point-root.md). In the whole run on commit c1d71aa
+the spread was 0.01 to 0.15 ps at every corner and both reference frequencies. A run at reltol
+1e-3 was tried and dropped: the reference's crossings at the PFD moved by up to 5 ps from step
+to step.
 
 ## Ten-cycle run
 

@@ -21,7 +21,7 @@ to five runs on the 8 cores at a time:
 - The oscillator fits run 12 ns and read the frequency from 6 ns: 0.24 MHz from the 16 ns fit.
 - The settling run is two runs. The first (0.3 us) starts with the model's feedback 20 ps
   after the reference's source edge; the second (0.4 us) starts at the phase where the first ended with C1
-  and V_Ctrl back at the fitted lock point, so most of the tail that the first leaves in C1 is gone.
+  and V_Ctrl back at the model's lock point, so most of the tail that the first leaves in C1 is gone.
   14682 and 19463 steps against 49288 for the 1 us run, and a spread of 0.11 ps against
   1.04 ps; a second run of 0.3 us left 1.6 ps.
 - The ten-cycle run takes 50 steps an oscillator cycle, as the fits do: 20438 steps against
@@ -33,5 +33,6 @@ A settling run at reltol 1e-3 was tried and dropped: the reference's crossings a
 by up to 5 ps from step to step, and the spread read 5.45 ps.
 
 The whole `.ci/run` on a clean clone of commit bc59779 then took 69 minutes here (exit 0,
-SIGNOFF OPEN), with a loop run by hand on the machine beside it for its first 37 minutes. The
+SIGNOFF OPEN), with a loop run by hand on the machine beside it for its first 37 minutes, and on
+commit c1d71aa 67 minutes, with one beside it for its first 25. The
 specification's aim of 30 minutes is still not met; it stands as an open item (ci-time).
