@@ -34,5 +34,5 @@ by up to 5 ps from step to step, and the spread read 5.45 ps.
 
 The whole `.ci/run` on a clean clone of commit bc59779 then took 69 minutes here (exit 0,
 SIGNOFF OPEN), with a loop run by hand on the machine beside it for its first 37 minutes, and on
-commit c1d71aa 67 minutes, with one beside it for its first 25. The
+commit c1d71aa 67 minutes, with one beside it for its first 37. The
 specification's aim of 30 minutes is still not met; it stands as an open item (ci-time).
