@@ -1,0 +1,145 @@
+// Trim search
+
+module bacrys_search
+  import bacrys_pkg::*;
+(
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       start,
+    input  logic       late_sync,
+    input  logic       force_en,
+    input  logic       force_qsel,
+    input  logic [6:0] force_code,
+    output logic       done,
+    output logic       fail,
+    output logic       qsel,
+    output logic [6:0] code
+);
+
+  localparam logic [4:0] SAMPLES = 5'd16;
+  localparam logic [4:0] MAJORITY = 5'd8;
+  localparam logic [2:0] LAST_TRIAL = 3'd6;
+
+  logic       busy;
+  logic       sampling;
+  logic [2:0] trial;
+  logic [5:0] count;
+  logic [4:0] taken;
+  logic [4:0] ones;
+  logic [6:0] accepted;
+
+  logic [4:0] ones_next;
+  logic       late_major;
+  logic [6:0] accepted_next;
+  logic [7:0] candidate;
+
+  // Settle time of each trial before its 16 samples, in clk cycles. Trial 0 is the retiming
+  // bit, then 8, 4, 2 and 1 steps and the two fractional bits; the time falls with the step.
+  function automatic logic [5:0] settle_cycles(input logic [2:0] index);
+    case (index)
+      3'd0:    settle_cycles = 6'd44;
+      3'd1:    settle_cycles = 6'd40;
+      3'd2:    settle_cycles = 6'd34;
+      3'd3:    settle_cycles = 6'd28;
+      3'd4:    settle_cycles = 6'd22;
+      3'd5:    settle_cycles = 6'd16;
+      default: settle_cycles = 6'd10;
+    endcase
+  endfunction
+
+  // Step of each code trial in eighths
+  function automatic logic [6:0] step_size(input logic [2:0] index);
+    case (index)
+      3'd1:    step_size = 7'd64;
+      3'd2:    step_size = 7'd32;
+      3'd3:    step_size = 7'd16;
+      3'd4:    step_size = 7'd8;
+      3'd5:    step_size = 7'd4;
+      default: step_size = 7'd2;
+    endcase
+  endfunction
+
+  // Decide on the samples so far plus this one
+  assign ones_next     = ones + {4'd0, late_sync};
+  assign late_major    = (ones_next >= MAJORITY);
+  assign accepted_next = (trial != 3'd0 && late_major) ? code : accepted;
+  assign candidate     = {1'b0, accepted_next} + {1'b0, step_size(trial + 3'd1)};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy     <= 1'b0;
+      sampling <= 1'b0;
+      trial    <= 3'd0;
+      count    <= 6'd0;
+      taken    <= 5'd0;
+      ones     <= 5'd0;
+      accepted <= 7'd0;
+      done     <= 1'b0;
+      fail     <= 1'b0;
+      qsel     <= 1'b0;
+      code     <= QSEL_TRIAL_CODE;
+    end else begin
+      done <= 1'b0;
+
+      if (!run) begin
+        busy     <= 1'b0;
+        sampling <= 1'b0;
+        qsel     <= 1'b0;
+        code     <= QSEL_TRIAL_CODE;
+
+      // Take a forced code as it is
+      end else if (start && force_en) begin
+        qsel <= force_qsel;
+        code <= (force_code > CODE_MAX) ? CODE_MAX : force_code;
+        fail <= 1'b0;
+        done <= 1'b1;
+
+      // Begin at the retiming trial
+      end else if (start) begin
+        busy     <= 1'b1;
+        sampling <= 1'b0;
+        trial    <= 3'd0;
+        count    <= settle_cycles(3'd0);
+        accepted <= 7'd0;
+        fail     <= 1'b0;
+        qsel     <= 1'b0;
+        code     <= QSEL_TRIAL_CODE;
+
+      // Settle at the trial code
+      end else if (busy && !sampling) begin
+        if (count == 6'd0) begin
+          sampling <= 1'b1;
+          taken    <= 5'd0;
+          ones     <= 5'd0;
+        end else begin
+          count <= count - 6'd1;
+        end
+
+      // Count late readings, one a cycle
+      end else if (busy && taken != SAMPLES - 5'd1) begin
+        taken <= taken + 5'd1;
+        ones  <= ones_next;
+
+      // Decide the trial and set up the next
+      end else if (busy) begin
+        sampling <= 1'b0;
+        accepted <= accepted_next;
+        if (trial == 3'd0) qsel <= !late_major;
+
+        if (trial == LAST_TRIAL || candidate > {1'b0, CODE_MAX}) begin
+          // A search that ends at either end of the range found no lock point
+          busy <= 1'b0;
+          done <= 1'b1;
+          code <= accepted_next;
+          fail <= (accepted_next == 7'd0) || (accepted_next >= CODE_MAX);
+        end else begin
+          trial <= trial + 3'd1;
+          count <= settle_cycles(trial + 3'd1);
+          code  <= candidate[6:0];
+        end
+      end
+    end
+  end
+
+endmodule
