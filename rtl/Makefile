@@ -1,19 +1,67 @@
-# Bacrys control logic: lint, reset test, synthesis check
+# Bacrys control logic: lint, reset test, synthesis check and self-checking testbench
 
 SOURCES := bacrys_pkg.sv bacrys_sync.sv bacrys_reset_sync.sv bacrys_sigma_delta.sv \
            bacrys_ref_domain.sv bacrys_ref_monitor.sv bacrys_search.sv bacrys_track.sv \
            bacrys_seq.sv bacrys_regs.sv bacrys_ctrl.sv
+CASES   := ../tests/cases/logic
 BUILD   := ../build/work/logic-rtl
+LIMIT   := 120
+SHELL   := /bin/bash
 
-.PHONY: all lint clean
+.PHONY: all lint reset_unknowns synth check clean tools-icarus tools-yosys
 
-all: lint
+all: lint reset_unknowns synth check
+
+tools-icarus:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || \
+	  { echo "logic: Icarus Verilog (iverilog, vvp) is not installed"; exit 1; }
+
+tools-yosys:
+	@command -v yosys >/dev/null || { echo "logic: yosys is not installed"; exit 1; }
 
 # Verilator and Icarus must both accept the design without warnings
-lint:
+lint: tools-icarus
 	@mkdir -p $(BUILD)
+	@echo "logic: lint with Verilator"
 	verilator --lint-only -Wall --top-module bacrys_ctrl $(SOURCES)
+	@echo "logic: lint with Icarus"
 	iverilog -g2012 -Wall -o $(BUILD)/lint.vvp $(SOURCES)
+
+# Every output must be 0 or 1 after reset. The figure line and the closing line must both be
+# printed, or the run did not finish.
+reset_unknowns: tools-icarus
+	@mkdir -p $(BUILD)
+	@echo "logic: reset test, compiling with Icarus"
+	iverilog -g2012 -o $(BUILD)/reset_unknowns.vvp $(SOURCES) $(CASES)/reset_unknowns_tb.sv
+	@echo "logic: reset test, running"
+	@set -o pipefail; timeout $(LIMIT) vvp -n $(BUILD)/reset_unknowns.vvp | tee $(BUILD)/reset_unknowns.log
+	@grep -q '^reset test finished$$' $(BUILD)/reset_unknowns.log || \
+	  { echo "logic: reset test did not finish"; exit 1; }
+	@grep -q '^reset_unknowns = 0$$' $(BUILD)/reset_unknowns.log || \
+	  { echo "logic: reset test found unknown outputs"; exit 1; }
+
+# Generic synthesis: no latches and nothing left but gates and flops
+synth: tools-yosys
+	@mkdir -p $(BUILD)
+	@echo "logic: synthesis with yosys"
+	yosys -q -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top bacrys_ctrl; \
+	  synth -top bacrys_ctrl; check -assert; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
+	  select -assert-none t:* t:\$$_*_ %d; \
+	  tee -q -o $(BUILD)/synth_stat.txt stat"
+	@awk '/cells$$/ { print "synth_cells = " $$1; exit }' $(BUILD)/synth_stat.txt
+
+# Sequencer against a behavioural oscillator and PFD
+check: tools-icarus
+	@mkdir -p $(BUILD)
+	@echo "logic: self-checking testbench, compiling with Icarus"
+	iverilog -g2012 -o $(BUILD)/check.vvp $(SOURCES) $(CASES)/ctrl_check_tb.sv
+	@echo "logic: self-checking testbench, running"
+	@set -o pipefail; timeout $(LIMIT) vvp -n $(BUILD)/check.vvp | tee $(BUILD)/check.log
+	@grep -q '^check finished$$' $(BUILD)/check.log || \
+	  { echo "logic: self-checking testbench did not finish"; exit 1; }
+	@grep -q '^check_failures = 0$$' $(BUILD)/check.log || \
+	  { echo "logic: self-checking testbench failed"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

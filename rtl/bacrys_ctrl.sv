@@ -1,5 +1,7 @@
 // Bacrys control logic
 
+`timescale 1ns / 1ps
+
 module bacrys_ctrl (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,5 +1,7 @@
 // Bacrys control constants
 
+`timescale 1ns / 1ps
+
 package bacrys_pkg;
 
   typedef enum logic [3:0] {

@@ -1,5 +1,7 @@
 // Reference prescaler and pulse skipping
 
+`timescale 1ns / 1ps
+
 module bacrys_ref_domain (
     input  logic ref_clk,
     input  logic rst_n,

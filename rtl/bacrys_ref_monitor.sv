@@ -1,5 +1,7 @@
 // Reference activity monitor
 
+`timescale 1ns / 1ps
+
 module bacrys_ref_monitor (
     input  logic clk,
     input  logic rst_n,

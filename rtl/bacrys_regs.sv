@@ -1,5 +1,7 @@
 // APB register block
 
+`timescale 1ns / 1ps
+
 module bacrys_regs
   import bacrys_pkg::*;
 (

@@ -1,5 +1,7 @@
 // Reset synchroniser
 
+`timescale 1ns / 1ps
+
 module bacrys_reset_sync (
     input  logic clk,
     input  logic rst_n,

@@ -1,5 +1,7 @@
 // Trim search
 
+`timescale 1ns / 1ps
+
 module bacrys_search
   import bacrys_pkg::*;
 (

@@ -1,5 +1,7 @@
 // Start-up and relock sequencer
 
+`timescale 1ns / 1ps
+
 module bacrys_seq
   import bacrys_pkg::*;
 (

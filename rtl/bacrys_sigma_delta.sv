@@ -1,5 +1,7 @@
 // First-order trim modulator
 
+`timescale 1ns / 1ps
+
 module bacrys_sigma_delta (
     input  logic       clk,
     input  logic       rst_n,

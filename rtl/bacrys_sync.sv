@@ -1,5 +1,7 @@
 // Two-flop synchroniser
 
+`timescale 1ns / 1ps
+
 module bacrys_sync (
     input  logic clk,
     input  logic rst_n,

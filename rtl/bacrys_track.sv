@@ -1,5 +1,7 @@
 // Locked trim tracking
 
+`timescale 1ns / 1ps
+
 module bacrys_track
   import bacrys_pkg::*;
 (
