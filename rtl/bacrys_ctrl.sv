@@ -71,6 +71,8 @@ module bacrys_ctrl (
   logic       search_fail;
   logic       search_qsel;
   logic [6:0] search_code;
+  logic       half_valid;
+  logic [7:0] half_measured;
   logic       track_qsel;
   logic [6:0] track_code;
   logic [6:0] code;
@@ -157,18 +159,20 @@ module bacrys_ctrl (
   assign search_run = (state_code == bacrys_pkg::ST_TRIM);
 
   bacrys_search search (
-      .clk       (clk),
-      .rst_n     (rst_sync_n),
-      .run       (search_run),
-      .start     (search_start),
-      .late_sync (late_sync),
-      .force_en  (force_code_en),
-      .force_qsel(force_qsel),
-      .force_code(force_code),
-      .done      (search_done),
-      .fail      (search_fail),
-      .qsel      (search_qsel),
-      .code      (search_code)
+      .clk          (clk),
+      .rst_n        (rst_sync_n),
+      .run          (search_run),
+      .start        (search_start),
+      .late_sync    (late_sync),
+      .force_en     (force_code_en),
+      .force_qsel   (force_qsel),
+      .force_code   (force_code),
+      .done         (search_done),
+      .fail         (search_fail),
+      .qsel         (search_qsel),
+      .code         (search_code),
+      .half_valid   (half_valid),
+      .half_measured(half_measured)
   );
 
   bacrys_track track (
@@ -221,6 +225,8 @@ module bacrys_ctrl (
       .code         (code),
       .trim         (trim),
       .band_count   (band_count),
+      .half_valid   (half_valid),
+      .half_measured(half_measured),
       .enable       (enable),
       .keep_gate    (keep_gate),
       .force_band_en(force_band_en),

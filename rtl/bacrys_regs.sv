@@ -24,6 +24,8 @@ module bacrys_regs
     input  logic [6:0]  code,
     input  logic [3:0]  trim,
     input  logic [7:0]  band_count,
+    input  logic        half_valid,
+    input  logic [7:0]  half_measured,
     output logic        enable,
     output logic        keep_gate,
     output logic        force_band_en,
@@ -79,12 +81,12 @@ module bacrys_regs
     if (!rst_n) begin
       ctrl        <= 16'h0001;
       half_period <= HALF_PERIOD_RESET;
-    end else if (psel && penable && pwrite) begin
-      case (word)
-        ADDR_CTRL: ctrl <= {3'd0, pwdata[12:0]};
-        ADDR_HALF: half_period <= pwdata[7:0];
-        default:   ;
-      endcase
+    end else begin
+      if (psel && penable && pwrite && word == ADDR_CTRL) ctrl <= {3'd0, pwdata[12:0]};
+
+      // A measurement from the trim search wins over a write in the same cycle
+      if (half_valid) half_period <= half_measured;
+      else if (psel && penable && pwrite && word == ADDR_HALF) half_period <= pwdata[7:0];
     end
   end
 

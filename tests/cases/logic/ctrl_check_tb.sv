@@ -265,6 +265,11 @@ module ctrl_check_tb;
       check_lock($sformatf("zero %0.1f", zero_list[i]), 8.0, 1'b1);
     end
 
+    // The last zero sits where both halves reach it, so TRIM measured the half-period
+    apb_read(6'h0C, value);
+    $display("  half-period measured %0.3f codes, true %0.3f", value / 8.0, half_true);
+    expect_true(value >= 16'd104 && value <= 16'd109, "half-period measured within 0.4 codes");
+
     // Band 0 picked by the count but short of the target
     scenario(194.0, 8.0);
     band_low[0]  = 6.05;
