@@ -73,6 +73,41 @@ signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pendin
 tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, g++ and GNU make. `.ci/run`
 installs the packages that can be installed and stops when a tool is missing.
 
+## Registers
+
+The control logic's registers sit on an APB-style port in the `clk` domain. A transfer takes a
+setup cycle and an access cycle with no wait states (`pready` is tied high). `paddr` is a byte
+address whose two low bits are ignored. Writes to read-only registers are ignored, and unused
+addresses read 0. `doc/logic.md` describes the sequence that the fields control.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | CTRL | read, write | 0x0001 | control fields below |
+| 0x04 | STATUS | read | 0x0000 | state and flags below |
+| 0x08 | CODE | read | 0x0000 | trim code in eighths of a step (6:0), `qsel` (7), `trim` output (11:8) |
+| 0x0C | HALF | read, write | 0x006A | half an oscillator period in eighths of a step (7:0), measured by TRIM when it can |
+| 0x10 | COUNT | read | 0x0000 | last band count (7:0), 64 at 32 f_ref |
+
+| CTRL bits | Field | Function |
+|---|---|---|
+| 0 | enable | 1 runs the sequence, 0 holds BIAS and clears the status flags |
+| 1 | keep_gate | keeps `gate_en` high through a loss of reference and the relock |
+| 2 | force_band_en | skips the band count and uses force_band (the other band is not tried) |
+| 3 | force_band | band to use |
+| 4 | force_code_en | skips the trim search and LOCKED tracking and uses force_qsel and force_code |
+| 5 | force_qsel | retiming bit to use |
+| 12:6 | force_code | code in eighths of a step, at most 120 |
+
+| STATUS bits | Field |
+|---|---|
+| 3:0 | state (0 BIAS, 1 BAND, 2 TRIM, 3 ACQ, 4 INJ, 5 GATE, 6 LOCKED, 7 LOSS, 8 FAIL) |
+| 4 | `locked` |
+| 5 | `lor` |
+| 6 | `cal_fail` |
+| 7 | `calibrated` |
+| 8 | `band` |
+| 9 | `qsel` |
+
 ## Layout of the repository
 
 | Folder | Contents |
