@@ -8,16 +8,20 @@ BUILD   := ../build/work/logic-rtl
 LIMIT   := 120
 SHELL   := /bin/bash
 
+IVERILOG ?= iverilog
+VVP      ?= vvp
+YOSYS    ?= yosys
+
 .PHONY: all lint reset_unknowns synth check clean tools-icarus tools-yosys
 
 all: lint reset_unknowns synth check
 
 tools-icarus:
-	@command -v iverilog >/dev/null && command -v vvp >/dev/null || \
+	@command -v $(IVERILOG) >/dev/null && command -v $(VVP) >/dev/null || \
 	  { echo "logic: Icarus Verilog (iverilog, vvp) is not installed"; exit 1; }
 
 tools-yosys:
-	@command -v yosys >/dev/null || { echo "logic: yosys is not installed"; exit 1; }
+	@command -v $(YOSYS) >/dev/null || { echo "logic: yosys is not installed"; exit 1; }
 
 # Verilator and Icarus must both accept the design without warnings
 lint: tools-icarus
@@ -25,16 +29,16 @@ lint: tools-icarus
 	@echo "logic: lint with Verilator"
 	verilator --lint-only -Wall --top-module bacrys_ctrl $(SOURCES)
 	@echo "logic: lint with Icarus"
-	iverilog -g2012 -Wall -o $(BUILD)/lint.vvp $(SOURCES)
+	$(IVERILOG) -g2012 -Wall -o $(BUILD)/lint.vvp $(SOURCES)
 
 # Every output must be 0 or 1 after reset. The figure line and the closing line must both be
 # printed, or the run did not finish.
 reset_unknowns: tools-icarus
 	@mkdir -p $(BUILD)
 	@echo "logic: reset test, compiling with Icarus"
-	iverilog -g2012 -o $(BUILD)/reset_unknowns.vvp $(SOURCES) $(CASES)/reset_unknowns_tb.sv
+	$(IVERILOG) -g2012 -o $(BUILD)/reset_unknowns.vvp $(SOURCES) $(CASES)/reset_unknowns_tb.sv
 	@echo "logic: reset test, running"
-	@set -o pipefail; timeout $(LIMIT) vvp -n $(BUILD)/reset_unknowns.vvp | tee $(BUILD)/reset_unknowns.log
+	@set -o pipefail; timeout $(LIMIT) $(VVP) -n $(BUILD)/reset_unknowns.vvp | tee $(BUILD)/reset_unknowns.log
 	@grep -q '^reset test finished$$' $(BUILD)/reset_unknowns.log || \
 	  { echo "logic: reset test did not finish"; exit 1; }
 	@grep -q '^reset_unknowns = 0$$' $(BUILD)/reset_unknowns.log || \
@@ -44,7 +48,7 @@ reset_unknowns: tools-icarus
 synth: tools-yosys
 	@mkdir -p $(BUILD)
 	@echo "logic: synthesis with yosys"
-	yosys -q -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top bacrys_ctrl; \
+	$(YOSYS) -q -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top bacrys_ctrl; \
 	  synth -top bacrys_ctrl; check -assert; \
 	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
 	  select -assert-none t:* t:\$$_*_ %d; \
@@ -55,9 +59,9 @@ synth: tools-yosys
 check: tools-icarus
 	@mkdir -p $(BUILD)
 	@echo "logic: self-checking testbench, compiling with Icarus"
-	iverilog -g2012 -o $(BUILD)/check.vvp $(SOURCES) $(CASES)/ctrl_check_tb.sv
+	$(IVERILOG) -g2012 -o $(BUILD)/check.vvp $(SOURCES) $(CASES)/ctrl_check_tb.sv
 	@echo "logic: self-checking testbench, running"
-	@set -o pipefail; timeout $(LIMIT) vvp -n $(BUILD)/check.vvp | tee $(BUILD)/check.log
+	@set -o pipefail; timeout $(LIMIT) $(VVP) -n $(BUILD)/check.vvp | tee $(BUILD)/check.log
 	@grep -q '^check finished$$' $(BUILD)/check.log || \
 	  { echo "logic: self-checking testbench did not finish"; exit 1; }
 	@grep -q '^check_failures = 0$$' $(BUILD)/check.log || \
