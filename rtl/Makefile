@@ -12,9 +12,9 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
 
-.PHONY: all lint reset_unknowns synth check clean tools-icarus tools-yosys
+.PHONY: all lint reset_unknowns synth check check_verilator clean tools-icarus tools-yosys
 
-all: lint reset_unknowns synth check
+all: lint reset_unknowns synth check check_verilator
 
 tools-icarus:
 	@command -v $(IVERILOG) >/dev/null && command -v $(VVP) >/dev/null || \
@@ -66,6 +66,19 @@ check: tools-icarus
 	  { echo "logic: self-checking testbench did not finish"; exit 1; }
 	@grep -q '^check_failures = 0$$' $(BUILD)/check.log || \
 	  { echo "logic: self-checking testbench failed"; exit 1; }
+
+# The same testbench built by Verilator, as the loop model builds the logic
+check_verilator:
+	@mkdir -p $(BUILD)
+	@echo "logic: self-checking testbench, building with Verilator"
+	verilator --binary --timing -j 1 -Wno-ZERODLY --top-module ctrl_check_tb -Mdir $(BUILD)/verilated_check \
+	  $(SOURCES) $(CASES)/ctrl_check_tb.sv > $(BUILD)/verilated_check.log
+	@echo "logic: self-checking testbench, running the Verilator build"
+	@set -o pipefail; timeout $(LIMIT) $(BUILD)/verilated_check/Vctrl_check_tb | tee $(BUILD)/check_verilator.log
+	@grep -q '^check finished$$' $(BUILD)/check_verilator.log || \
+	  { echo "logic: Verilator testbench did not finish"; exit 1; }
+	@grep -q '^check_failures = 0$$' $(BUILD)/check_verilator.log || \
+	  { echo "logic: Verilator testbench failed"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -56,7 +56,7 @@ module reset_unknowns_tb;
       0: {lock, miss, late} = 3'bxxx;
       1: {lock, miss, late} = 3'b000;
       2: {lock, miss, late} = 3'b111;
-      default: {lock, miss, late} = {$urandom} % 8;
+      default: {lock, miss, late} = 3'($urandom % 8);
     endcase
   end
 

@@ -169,6 +169,7 @@ one make target and reports its progress as it runs.
 | `make reset_unknowns` | Icarus reset test (`tests/cases/logic/reset_unknowns_tb.sv`) |
 | `make synth` | yosys `synth` with no latch and nothing left but gates and flops |
 | `make check` | self-checking testbench against a behavioural loop (`tests/cases/logic/ctrl_check_tb.sv`) |
+| `make check_verilator` | the same testbench built by Verilator with `--timing` |
 
 The reset test resets the logic with `clk` and `ref_clk` running and `lock`, `miss` and `late`
 unknown, low, high and toggling. It checks every output bit in reset, through BIAS and, with known
@@ -185,7 +186,7 @@ the model, gives the figures that count.
 |---|---|---|
 | outputs unknown after reset | 0 | `make reset_unknowns` (Icarus) |
 | cells after generic synthesis | 1417 | `make synth` (yosys) |
-| failed checks, 22 cases | 0 | `make check` (behavioural stand-in) |
+| failed checks, 22 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
 | reset to gate open, 200 MHz and 192 MHz | 5.05 and 5.22 us | the same run |
 | reset to gate open, wrong band first | 6.60 us | the same run |
 | reset to gate open, half-period measured | 5.92 us | the same run |
