@@ -1,0 +1,218 @@
+// Model commands
+#include "commands.hpp"
+
+#include "linear.hpp"
+#include "rig.hpp"
+#include "series.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+
+namespace {
+
+const double us = 1e-6;
+const double ns = 1e-9;
+const double ps = 1e-12;
+
+// Event budgets; a lock from reset takes about 15 events a reference cycle
+const long lock_events = 600000;
+const long relock_events = 200000;
+const long equilibrium_cycles = 8000;
+const long m_cycles = 256;
+const double relock_gap = 1 * us;
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+void note(const std::string& text)
+{
+    std::fprintf(stderr, "bacrys_model: %s\n", text.c_str());
+}
+
+// Lock from reset and run on to the injection-on equilibrium, just past a skipped pulse
+bool reach_equilibrium(Rig& rig)
+{
+    if (std::isnan(rig.lock(lock_events)))
+        return false;
+    rig.loop().run_cycles(equilibrium_cycles);
+    rig.loop().clear_code_mean();
+    if (!rig.to_skipped_pulse(128))
+        return false;
+    rig.loop().run_cycles(8);
+    return rig.gate_open();
+}
+
+const CycleRecord& last_complete(Rig& rig)
+{
+    const auto& records = rig.loop().cycles();
+    return records[records.size() - 2];
+}
+
+}  // namespace
+
+int command_loopgain(const Parameters& p)
+{
+    const int band = right_band(p);
+    if (band < 0)
+        throw ModelError("no band reaches 32 f_ref inside vmin to vmax");
+    const double v = lock_point(p.band[band], 32 * p.fref, p.vmin, p.vmax);
+    const double kvco = p.band[band].gain(v);
+    const LoopGain gain = tracking_loop_gain(p.icp, p.r, p.c1, p.c2, kvco, 32);
+    print("band", band);
+    print("vctl_lock", v);
+    print("kvco_mhz_per_v", kvco / 1e6);
+    print("ftl_bw_mhz", gain.crossover_hz / 1e6);
+    print("ftl_pm_deg", gain.phase_margin_deg);
+    return 0;
+}
+
+int command_lock(const Parameters& p)
+{
+    Rig right(p);
+    const double right_time = right.lock(lock_events);
+    print("lock_right_us", right_time / us);
+    print("lock_right_band", right.out().band);
+
+    std::string shift;
+    Rig wrong(wrong_band(p, 20e6, shift));
+    note("wrong-band run: band 0 tops out 20 MHz below 32 f_ref, " + shift);
+    const double wrong_time = wrong.lock(lock_events);
+    print("lock_wrong_us", wrong_time / us);
+    print("lock_wrong_band", wrong.out().band);
+
+    const double slowest = (std::isnan(right_time) || std::isnan(wrong_time))
+                               ? not_found
+                               : std::max(right_time, wrong_time);
+    print("lock_us", slowest / us);
+    return std::isnan(slowest) ? 1 : 0;
+}
+
+int command_relock(const Parameters& p)
+{
+    double slowest = 0;
+
+    // Return phase swept over a reference period
+    for (int k = 0; k < 8; ++k) {
+        Rig rig(p);
+        double time = rig.lock(lock_events);
+        if (!std::isnan(time)) {
+            rig.loop().run_cycles(200);
+            rig.drop_reference(relock_gap, k / 8.0 / p.fref);
+            time = rig.relock(relock_events);
+        }
+        print("relock_phase" + std::to_string(k) + "_us", time / us);
+        slowest = std::isnan(time) ? not_found : std::max(slowest, time);
+    }
+
+    // A second dropout while the loop relocks
+    Rig rig(p);
+    double time = rig.lock(lock_events);
+    if (!std::isnan(time)) {
+        rig.loop().run_cycles(200);
+        rig.drop_reference(relock_gap, 0);
+        const double back = rig.loop().time() + relock_gap + 2 / p.fref;
+        rig.loop().run_until_time(back + 300 * ns, relock_events);
+        rig.drop_reference(500 * ns, 0);
+        time = rig.relock(relock_events);
+    }
+    print("relock_double_us", time / us);
+    slowest = std::isnan(time) ? not_found : std::max(slowest, time);
+
+    print("relock_us", slowest / us);
+    return std::isnan(slowest) ? 1 : 0;
+}
+
+int command_equilibrium(const Parameters& p)
+{
+    Rig rig(p);
+    if (!reach_equilibrium(rig))
+        throw ModelError("the loop did not reach LOCKED from reset");
+    Loop& loop = rig.loop();
+
+    // Mean net charge over the cycles since the last skipped pulse
+    const auto& records = loop.cycles();
+    double charge = 0;
+    for (std::size_t k = records.size() - 8; k < records.size() - 1; ++k)
+        charge += records[k].charge / 7;
+
+    const double phase = loop.tank().phase;
+    print("band", rig.out().band);
+    print("qsel", rig.out().qsel);
+    print("code", rig.out().trim);
+    print("code_mean", loop.code_mean());
+    print("vctl", loop.tank().v);
+    print("vc1", loop.tank().vc1);
+    print("tank_phase_rad", 2 * M_PI * (phase - std::floor(phase)));
+    print("crossing_ps", last_complete(rig).crossing / ps);
+    print("net_charge_fc", charge / 1e-15);
+    print("time_us", (loop.time() - loop.reset_release()) / us);
+    return 0;
+}
+
+int command_step(const Parameters& p, const std::string& kind, double size, const std::string& out)
+{
+    Rig rig(p);
+    if (!reach_equilibrium(rig))
+        throw ModelError("the loop did not reach LOCKED from reset");
+    Loop& loop = rig.loop();
+
+    StepSeries series;
+    series.kind = kind;
+    series.size = size;
+    series.fref = p.fref;
+    series.base = last_complete(rig).crossing;
+
+    // Step the reference, then record ten whole cycles
+    if (kind == "phase")
+        loop.shift_reference(size);
+    else
+        loop.set_reference_period(1 / (p.fref + size));
+    const std::size_t first = loop.cycles().size();
+    loop.run_cycles(11);
+    for (std::size_t k = first; k < first + 10; ++k) {
+        series.crossing.push_back(loop.cycles()[k].crossing);
+        series.charge.push_back(loop.cycles()[k].charge);
+    }
+
+    const std::string text = format_series(series);
+    if (out.empty()) {
+        std::fputs(text.c_str(), stdout);
+        return 0;
+    }
+    std::ofstream file(out);
+    if (!(file << text))
+        throw ModelError("cannot write '" + out + "'");
+    print("step_cycles", 10);
+    return 0;
+}
+
+int command_compare(const Parameters& p, const std::string& model, const std::string& transistors)
+{
+    const StepSeries a = read_series(model);
+    const StepSeries b = read_series(transistors);
+    const Comparison result = compare_series(a, b, p.icp);
+    print("model_" + a.kind + "_err_pct", result.crossing_pct);
+    print("model_" + a.kind + "_charge_err_pct", result.charge_pct);
+    return 0;
+}
+
+int command_benchmark(const Parameters& p)
+{
+    const std::clock_t start = std::clock();
+    Rig rig(p);
+    const double time = rig.lock(lock_events);
+    const double cpu = double(std::clock() - start) / CLOCKS_PER_SEC;
+    print("lock_us", time / us);
+    print("events", rig.loop().events());
+    print("cpu_ms", cpu * 1e3);
+    return std::isnan(time) ? 1 : 0;
+}

@@ -1,0 +1,74 @@
+// Loop model command
+#include "commands.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage: bacrys_model loopgain|lock|relock|equilibrium|benchmark PARAMS\n"
+    "       bacrys_model step PARAMS --phase SECONDS|--freq HZ [--out FILE]\n"
+    "       bacrys_model compare PARAMS MODEL_SERIES TRANSISTOR_SERIES\n"
+    "       bacrys_model logic PARAMS KNOWN_MISSES";
+
+double parse_number(const std::string& option, const std::string& text)
+{
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value) || value == 0)
+        throw ModelError(option + " needs a nonzero number, got '" + text + "'");
+    return value;
+}
+
+int run(const std::vector<std::string>& args)
+{
+    if (args.size() < 2)
+        throw ModelError(usage);
+    const std::string& command = args[0];
+    const Parameters parameters = read_parameters(args[1]);
+
+    if (args.size() == 2) {
+        if (command == "loopgain")
+            return command_loopgain(parameters);
+        if (command == "lock")
+            return command_lock(parameters);
+        if (command == "relock")
+            return command_relock(parameters);
+        if (command == "equilibrium")
+            return command_equilibrium(parameters);
+        if (command == "benchmark")
+            return command_benchmark(parameters);
+    }
+    if (command == "step" && (args.size() == 4 || args.size() == 6)) {
+        if (args[2] != "--phase" && args[2] != "--freq")
+            throw ModelError(usage);
+        std::string out;
+        if (args.size() == 6) {
+            if (args[4] != "--out")
+                throw ModelError(usage);
+            out = args[5];
+        }
+        return command_step(parameters, args[2].substr(2), parse_number(args[2], args[3]), out);
+    }
+    if (command == "compare" && args.size() == 4)
+        return command_compare(parameters, args[2], args[3]);
+    if (command == "logic" && args.size() == 3)
+        return command_logic(parameters, args[2]);
+    throw ModelError(usage);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(std::vector<std::string>(argv + 1, argv + argc));
+    } catch (const ModelError& error) {
+        std::fprintf(stderr, "bacrys_model: %s\n", error.what());
+        return 2;
+    }
+}

@@ -1,0 +1,320 @@
+// Loop model known-answer tests
+#include "linear.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+#include "tank.hpp"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const double ps = 1e-12;
+
+std::string program_path;
+std::string cases_path;
+std::string scratch_path;
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool ok, const std::string& detail)
+{
+    std::printf("%s %s: %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
+    std::fflush(stdout);
+    ++(ok ? passed : failed);
+}
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+Parameters nominal() { return read_parameters(cases_path + "/nominal.params"); }
+
+// Controller whose outputs the test sets
+class FixedController : public Controller {
+public:
+    ControlOutputs set;
+    void reset(bool, const ControlInputs&) override {}
+    void clock(bool, const ControlInputs&) override {}
+    void reference(bool, const ControlInputs&) override {}
+    ControlOutputs outputs() const override { return set; }
+};
+
+ControlOutputs closed_loop(bool band, int code)
+{
+    ControlOutputs out;
+    out.band = band;
+    out.pol = !band;
+    out.trim = code;
+    out.cp_en = true;
+    out.park = false;
+    out.fb_hold = false;
+    out.rearm = true;
+    return out;
+}
+
+// Linear loop
+
+void test_crossover()
+{
+    const LoopGain slow = tracking_loop_gain(20e-6, 7e3, 60e-12, 3e-12, 450e6, 32);
+    check("crossover at 20 uA", std::fabs(slow.crossover_hz - 0.41e6) < 0.01e6,
+          format("%.3f MHz, %.1f deg, expected 0.41 MHz", slow.crossover_hz / 1e6,
+                 slow.phase_margin_deg));
+
+    const LoopGain design = tracking_loop_gain(125e-6, 7e3, 60e-12, 3e-12, 450e6, 32);
+    check("crossover at 125 uA", std::fabs(design.crossover_hz - 1.854e6) < 0.02e6 &&
+          std::fabs(design.phase_margin_deg - 65.3) < 0.5,
+          format("%.3f MHz, %.1f deg, expected 1.854 MHz and 65.3 deg",
+                 design.crossover_hz / 1e6, design.phase_margin_deg));
+
+    const LoopGain negative = tracking_loop_gain(125e-6, 7e3, 60e-12, 3e-12, -450e6, 32);
+    check("crossover with a negative gain", negative.crossover_hz == design.crossover_hz,
+          format("%.3f MHz", negative.crossover_hz / 1e6));
+}
+
+// Short-pulse map
+
+void test_short_pulse_map()
+{
+    const double beta = 0.7;
+    double largest = 0;
+    for (int k = -20000; k <= 20000; ++k) {
+        const double d = 0.5 * pi * k / 20001.0;
+        largest = std::max(largest, std::fabs(d - short_pulse_map(d, beta)));
+    }
+    const double closed = pi / 2 - 2 * std::atan(std::sqrt(1 - beta));
+    check("short-pulse map at beta 0.7", std::fabs(largest - 0.57) < 0.005 &&
+          std::fabs(largest - closed) < 1e-6,
+          format("largest correction %.4f rad, closed form %.4f rad", largest, closed));
+
+    const double d = 0.2;
+    check("short-pulse map slope", std::fabs(short_pulse_map(1e-6, beta) / 1e-6 - 0.3) < 1e-6 &&
+          short_pulse_map(d, 1.3) < 0 && short_pulse_map(-d, 1.3) > 0,
+          format("slope %.4f, beta 1.3 maps 0.2 rad to %.4f rad", short_pulse_map(1e-6, beta) / 1e-6,
+                 short_pulse_map(d, 1.3)));
+}
+
+// Filter and oscillator
+
+void test_filter_step()
+{
+    const Parameters p = nominal();
+    const double current = 125e-6;
+    const double total = p.c1 + p.c2;
+    const double tau = p.r * p.c1 * p.c2 / total;
+    TankState start;
+    start.v = 0.5;
+    start.vc1 = 0.5;
+
+    // Compare one long stretch and a chain of short ones with the closed form
+    double worst = 0;
+    TankState chained = start;
+    const double dt = 0.37e-9;
+    for (int k = 1; k <= 200; ++k) {
+        chained = Segment(p, p.band[1], chained, current).state(dt);
+        const double t = k * dt;
+        const double closed = 0.5 + current * t / total +
+                              current * p.r * p.c1 * p.c1 / (total * total) * (1 - std::exp(-t / tau));
+        const double single = Segment(p, p.band[1], start, current).voltage(t);
+        worst = std::max({worst, std::fabs(chained.v - closed), std::fabs(single - closed)});
+    }
+    const double jump = current * p.r * p.c1 * p.c1 / (total * total);
+    check("filter step response", worst < 1e-9,
+          format("largest error %.2e V against a %.3f V rise", worst, chained.v - 0.5));
+
+    const double early = Segment(p, p.band[1], start, current).voltage(5 * tau);
+    check("filter step sign and size", std::fabs(early - 0.5 - jump - current * 5 * tau / total) <
+          jump * 0.01, format("%.4f V after 5 tau, expected %.4f V", early - 0.5,
+                              jump + current * 5 * tau / total));
+}
+
+void test_phase_integral()
+{
+    const Parameters p = nominal();
+    TankState start;
+    start.v = 0.3;
+    start.vc1 = 0.7;
+    start.phase = 12.25;
+    const Segment segment(p, p.band[0], start, -60e-6);
+    const double span = 4e-9;
+
+    // Simpson's rule on the closed-form voltage
+    const int steps = 20000;
+    const double h = span / steps;
+    double sum = 0;
+    for (int k = 0; k <= steps; ++k) {
+        const double weight = (k == 0 || k == steps) ? 1 : (k % 2 ? 4 : 2);
+        sum += weight * p.band[0].frequency(segment.voltage(k * h));
+    }
+    const double numeric = start.phase + sum * h / 3;
+    check("phase integral", std::fabs(segment.phase(span) - numeric) < 1e-6,
+          format("closed form %.9f cycles, Simpson %.9f cycles", segment.phase(span), numeric));
+
+    const double target = start.phase + 10.5;
+    const double t = segment.time_to_phase(target, span);
+    check("time to a phase", t > 0 && std::fabs(segment.phase(t) - target) < 1e-9,
+          format("%.4f ns, phase error %.2e cycles", t * 1e9, segment.phase(t) - target));
+}
+
+void test_rail()
+{
+    const Parameters p = nominal();
+    TankState start;
+    start.v = p.vmax - 0.01;
+    start.vc1 = p.vmax - 0.01;
+    const Segment segment(p, p.band[1], start, 125e-6);
+    const double t = segment.time_to_rail(10e-9);
+    check("rail reached", t > 0 && std::fabs(segment.voltage(t) - p.vmax) < 1e-6,
+          format("%.4f ns, V_Ctrl %.6f V", t * 1e9, segment.voltage(t)));
+    const Segment inward(p, p.band[1], start, -125e-6);
+    check("rail not reached inward", inward.time_to_rail(10e-9) < 0, "no rail event");
+}
+
+// Parameter file
+
+void test_parameters()
+{
+    const std::string text = read_text(cases_path + "/nominal.params");
+    bool ok = true;
+    try {
+        const Parameters p = parse_parameters(text, "nominal");
+        ok = p.prc.size() == 32 && p.icp == 125e-6 && p.band[0].k1 == -345e6;
+    } catch (const ModelError&) {
+        ok = false;
+    }
+    check("parameter file read", ok, "nominal set");
+
+    auto fails = [](const std::string& body) {
+        try {
+            parse_parameters(body, "case");
+        } catch (const ModelError& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+
+    // Drop one key at a time
+    int caught = 0;
+    int keys = 0;
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<std::string> all;
+    while (std::getline(lines, line))
+        all.push_back(line);
+    for (std::size_t drop = 0; drop < all.size(); ++drop) {
+        if (all[drop].empty() || all[drop][0] == '#')
+            continue;
+        std::string body;
+        for (std::size_t k = 0; k < all.size(); ++k)
+            if (k != drop)
+                body += all[k] + "\n";
+        ++keys;
+        if (!fails(body).empty())
+            ++caught;
+    }
+    check("every missing key fails", caught == keys, format("%.0f of %.0f caught", caught, keys));
+
+    const std::string garbled = fails(text + "icp2 = 12uA\n");
+    const std::string no_equals = fails(text + "icp 125e-6\n");
+    const std::string twice = fails(text + "icp = 1e-6\n");
+    check("garbled lines fail", !garbled.empty() && !no_equals.empty() && !twice.empty(),
+          garbled + " / " + no_equals + " / " + twice);
+
+    std::string missing;
+    try {
+        read_parameters(scratch_path + "/absent.params");
+    } catch (const ModelError& error) {
+        missing = error.what();
+    }
+    check("missing file fails", !missing.empty(), missing);
+}
+
+// Closed loop with fixed outputs
+
+struct Settled {
+    double crossing;
+    double drift;
+    double charge;
+};
+
+Settled settle(const Parameters& p, const ControlOutputs& out)
+{
+    FixedController controller;
+    controller.set = out;
+    Loop loop(p, controller);
+    loop.power_up(1);
+    loop.run_cycles(3000);
+    const CycleRecord& last = loop.cycles()[loop.cycles().size() - 2];
+    const CycleRecord& earlier = loop.cycles()[loop.cycles().size() - 102];
+    return Settled{last.crossing, last.crossing - earlier.crossing, last.charge};
+}
+
+void test_tracking_null()
+{
+    for (bool band : {false, true})
+        for (int code : {0, 12})
+            for (bool qsel : {false, true}) {
+                // Band 0 cannot reach 32 x 200 MHz
+                Parameters p = nominal();
+                if (!band)
+                    p.fref = 192e6;
+                ControlOutputs out = closed_loop(band, code);
+                out.qsel = qsel;
+                const double period = 1 / (32 * p.fref);
+                const Settled settled = settle(p, out);
+                const double sign = out.pol ? -1 : 1;
+                const double delta = -(sign * p.qoff + code * p.trim_lsb / p.fref) / p.icp;
+                const double crossing = p.t_ref + delta - p.t_fb - (qsel ? period / 2 : 0);
+                double error = std::remainder(settled.crossing - crossing, period);
+                const bool ok = std::fabs(error) < 0.2 * ps && std::fabs(settled.drift) < 0.05 * ps;
+                check(format("tracking null, band %.0f, code %.0f, qsel %.0f", band, code, qsel), ok,
+                      format("crossing %.3f ps off the null, drift %.3f ps in 100 cycles",
+                             error / ps, settled.drift / ps));
+            }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: test_model PROGRAM CASES SCRATCH\n");
+        return 2;
+    }
+    program_path = argv[1];
+    cases_path = argv[2];
+    scratch_path = argv[3];
+    std::system(("mkdir -p " + scratch_path).c_str());
+
+    test_crossover();
+    test_short_pulse_map();
+    test_filter_step();
+    test_phase_integral();
+    test_rail();
+    test_parameters();
+    test_tracking_null();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
