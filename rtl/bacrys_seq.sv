@@ -101,7 +101,7 @@ module bacrys_seq
     end else begin
       case (state)
         ST_BIAS:
-          if (timer == BIAS_CYCLES - 8'd1) begin
+          if (timer >= BIAS_CYCLES - 8'd1) begin
             if (ref_back) next = ST_BAND;
             else next = ST_LOSS;
           end
@@ -129,12 +129,12 @@ module bacrys_seq
           end else begin
             case (phase)
               TRIM_REPARK:
-                if (timer == REPARK_CYCLES - 8'd1) phase_next = TRIM_LOCK;
+                if (timer >= REPARK_CYCLES - 8'd1) phase_next = TRIM_LOCK;
               TRIM_LOCK:
                 if (lock_run >= LOCK_STEADY) begin
                   phase_next   = TRIM_SEARCH;
                   search_start = 1'b1;
-                end else if (timer == LOCK_WAIT_CYCLES - 8'd1) begin
+                end else if (timer >= LOCK_WAIT_CYCLES - 8'd1) begin
                   if (band_switched || force_band_en) begin
                     next = ST_FAIL;
                   end else begin
@@ -154,18 +154,18 @@ module bacrys_seq
         ST_ACQ:
           if (loss) next = ST_LOSS;
           else if (lock_run >= ACQ_LOCK_CYCLES) next = ST_INJ;
-          else if (timer == ACQ_TIMEOUT - 8'd1) begin
+          else if (timer >= ACQ_TIMEOUT - 8'd1) begin
             if (calibrated) next = ST_BAND;
             else next = ST_FAIL;
           end
 
         ST_INJ:
           if (loss) next = ST_LOSS;
-          else if (timer == INJ_CYCLES - 8'd1) next = ST_GATE;
+          else if (timer >= INJ_CYCLES - 8'd1) next = ST_GATE;
 
         ST_GATE:
           if (loss) next = ST_LOSS;
-          else if (timer == GATE_CYCLES - 8'd1) next = ST_LOCKED;
+          else if (timer >= GATE_CYCLES - 8'd1) next = ST_LOCKED;
 
         ST_LOCKED:
           if (loss) next = ST_LOSS;
@@ -196,7 +196,7 @@ module bacrys_seq
   end
 
   assign entering   = (next != state);
-  assign restart    = entering || (phase_next != phase);
+  assign restart    = entering || (phase_next != phase) || !enable;
   assign loss_entry = (next == ST_LOSS) && (state != ST_LOSS);
 
   // State, window timer and lock filters

@@ -291,6 +291,14 @@ module ctrl_check_tb;
     wait_us(8.0);
     expect_true(cal_fail && !inj_en && !gate_en && !locked, "cal_fail after both bands");
 
+    // Retry by clearing and setting the enable bit
+    f_ref_mhz = 200.0;
+    apb_write(6'h00, 16'h0000);
+    wait_us(1.0);
+    expect_true(dut.state_code == ST_BIAS && !cal_fail && park && fb_hold && !cp_en, "disabled in BIAS");
+    apb_write(6'h00, 16'h0001);
+    check_lock("after the retry", 8.0, 1'b1);
+
     // Sampler stuck, so the search finds no lock point
     scenario(200.0, 8.0);
     half_true = 100.0;
