@@ -186,16 +186,16 @@ the model, gives the figures that count.
 |---|---|---|
 | outputs unknown after reset | 0 | `make reset_unknowns` (Icarus) |
 | cells after generic synthesis | 1417 | `make synth` (yosys) |
-| failed checks, 22 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
+| failed checks, 23 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
 | reset to gate open, 200 MHz and 192 MHz | 5.05 and 5.22 us | the same run |
 | reset to gate open, wrong band first | 6.60 us | the same run |
 | reset to gate open, half-period measured | 5.92 us | the same run |
-| reference back to gate open, single and double dropout | 1.01 and 1.00 us | the same run |
+| reference back to gate open, single and double dropout | 1.01 us in both | the same run |
 | null left by TRIM, zero at seven places over a period | within 0.231 codes (1.4 ps) | the same run |
 | half-period measured, 13.3 in the stand-in | 13.375 codes | the same run |
 
 The cases cover both reference ends, the zero across a whole period, the wrong band first, a
-reference outside both bands, no band that locks, a sampler that finds no lock point, reference
+reference outside both bands, no band that locks and a retry by the enable bit, a sampler that finds no lock point, reference
 gaps of 30 ns, 150 ns and 10 us, a second dropout during relock, loss of phase lock in LOCKED,
 the keep-gate bit, forced band and code, an 8 ps drift over 250 us and a drift past the range
 end.
