@@ -4,8 +4,8 @@ The control logic is synthesisable SystemVerilog in `rtl/`, with `bacrys_ctrl` a
 runs on `clk`, the oscillator divided by 64 (96 to 100 MHz), which keeps running when the
 reference stops. It brings the IP from reset to an open gate, calibrates the band and the pump
 trim, tracks slow drift of the trim while locked, and relocks from the held band and code when
-the reference is lost and comes back. Every output is a flop or a gate of two flops, so none of
-them glitches.
+the reference is lost and comes back. Every output is a flop or a single gate on flops, so no
+output carries a decoding glitch.
 
 | Module | Contents |
 |---|---|
@@ -53,9 +53,10 @@ injection, sampler and gate off. The states then follow in order.
 | FAIL | `cal_fail`, injection off, gate shut, parked | disable | |
 
 The divider hold is released by a `clk` flop, and the divider itself restarts on the next
-reference edge, so that the PFD starts near balance. The `lock` filter in ACQ asks for 40 cycles
-(0.4 us) of continuous lock, which covers both the 32-cycle lock flag and the settle time from
-lock. Clearing the enable bit sends the logic to BIAS from any state and clears the status flags,
+reference edge, so that the PFD starts near balance. ACQ ends 40 cycles (0.4 us) after `lock`
+rose, provided that it stayed high for all of them, which includes 32 cycles of steady lock. A
+time-out in ACQ ends in FAIL on the first calibration and restarts at BAND on a relock.
+Clearing the enable bit sends the logic to BIAS from any state and clears the status flags,
 which is also how you retry after `cal_fail`.
 
 ### Band count
@@ -148,7 +149,9 @@ Loss of phase lock in LOCKED (`lock` low for 16 cycles in a row) restarts at BAN
 The prescaler, the skip counter and the pulse gating run on `ref_clk`, with their own reset
 synchroniser. `inj_en` is the AND of a `clk` flop (the state) and a `ref_clk` flop (the skip),
 so injection starts on a reference edge and stops at once on a `clk` edge. `smp_en` in LOCKED is
-likewise the skip flop gated by the state. Every other output changes on `clk`.
+likewise the skip flop gated by the state. Every other output changes on `clk`. Every path
+between the two domains passes a two-flop synchroniser or ends at one of these two gates, so you
+can treat `clk` and `ref_clk` as asynchronous in timing.
 
 The logic relies on the analog blocks for the following:
 
@@ -195,7 +198,7 @@ the model, gives the figures that count.
 | half-period measured, 13.3 in the stand-in | 13.375 codes | the same run |
 
 The cases cover both reference ends, the zero across a whole period, the wrong band first, a
-reference outside both bands, no band that locks and a retry by the enable bit, a sampler that finds no lock point, reference
-gaps of 30 ns, 150 ns and 10 us, a second dropout during relock, loss of phase lock in LOCKED,
-the keep-gate bit, forced band and code, an 8 ps drift over 250 us and a drift past the range
-end.
+reference outside both bands, no band that locks and a retry by the enable bit, a sampler that
+finds no lock point, reference gaps of 30 ns, 150 ns and 10 us, a second dropout during relock,
+loss of phase lock in LOCKED, the keep-gate bit, forced band and code, an 8 ps drift over 250 us
+and a drift past the range end.
