@@ -60,12 +60,22 @@ module reset_unknowns_tb;
     endcase
   end
 
+  // Name an output bit, counted from the least significant end of the output vector
+  function automatic string bit_name(input int index);
+    string names[19] = '{"calibrated", "cal_fail", "lor", "locked", "gate_en", "smp_en", "inj_en",
+                         "fb_hold", "rearm", "park", "cp_en", "qsel", "trim", "trim", "trim", "trim",
+                         "pol", "band", "pready"};
+    if (index >= 19) return $sformatf("prdata[%0d]", index - 19);
+    if (index >= 12 && index <= 15) return $sformatf("trim[%0d]", index - 12);
+    return names[index];
+  endfunction
+
   // Record every output bit that is X or Z
   task automatic check_outputs(input string label);
     checks++;
     for (int i = 0; i < OUTPUT_BITS; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
-        if (!ever_unknown[i]) $display("  unknown output bit %0d (%s) at %0t ns", i, label, $time);
+        if (!ever_unknown[i]) $display("  unknown output %s (%s) at %0.1f ns", bit_name(i), label, $realtime);
         ever_unknown[i] = 1'b1;
       end
     end
