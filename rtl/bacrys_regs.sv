@@ -53,7 +53,7 @@ module bacrys_regs
 
   assign unused_bits = ^{paddr[1:0], pwdata[15:13]};
 
-  // Word address, the two low bits are ignored
+  // Ignore the two low address bits
   assign word   = paddr[5:2];
   assign pready = 1'b1;
 

@@ -82,7 +82,7 @@ module bacrys_seq
 
   assign state_code = state;
 
-  // Reference loss: a stopped prescaler, or in LOCKED the missing-edge latch as well
+  // Count a stopped prescaler as a loss, and in LOCKED a set missing-edge latch as well
   assign loss = ref_stopped || (state == ST_LOCKED && miss_sync);
 
   assign count_now  = (band_count == 8'hFF) ? 8'hFF : band_count + 8'd1;
