@@ -302,7 +302,6 @@ void Loop::reference_rise()
 {
     // PFD reference input
     if (!divider_held_) {
-        feedback_since_reference_ = 0;
         if (up_)
             inputs_.lock = false;
         up_ = true;
@@ -329,13 +328,13 @@ void Loop::feedback_edge()
 {
     if (divider_held_)
         return;
-    if (++feedback_since_reference_ >= 2) {
+
+    // A feedback edge that finds DN still set from the last one had no reference edge between
+    if (down_ && !reset_pending_) {
         if (!outputs_.rearm)
             inputs_.miss = true;
         inputs_.lock = false;
     }
-    if (down_)
-        inputs_.lock = false;
     down_ = true;
     last_feedback_pfd_ = time_;
     if (up_ && !reset_pending_)
@@ -355,7 +354,6 @@ void Loop::hold_pfd()
     up_ = false;
     down_ = false;
     reset_pending_ = false;
-    feedback_since_reference_ = 0;
     inputs_.lock = false;
     feedback_target_ = infinity;
 }

@@ -162,7 +162,6 @@ private:
     bool up_ = false;
     bool down_ = false;
     bool reset_pending_ = false;
-    int feedback_since_reference_ = 0;
     double last_reference_pfd_ = -infinity;
     double last_feedback_pfd_ = -infinity;
 

@@ -26,7 +26,7 @@ double number(const std::string& text, const std::string& where)
 std::string format_series(const StepSeries& series)
 {
     std::ostringstream out;
-    out.precision(9);
+    out.precision(12);
     out << "# cycle, tank crossing after the reference edge (s), pump net charge (C)\n";
     out << "step = " << series.kind << " " << series.size << "\n";
     out << "fref = " << series.fref << "\n";

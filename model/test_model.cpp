@@ -2,6 +2,7 @@
 #include "linear.hpp"
 #include "loop.hpp"
 #include "params.hpp"
+#include "series.hpp"
 #include "tank.hpp"
 
 #include <sys/wait.h>
@@ -294,6 +295,224 @@ void test_tracking_null()
             }
 }
 
+
+// Sampler against the null: a tank early of the sampler's instant reads 0, late reads 1
+void test_sampler()
+{
+    const Parameters p = nominal();
+    FixedController probe;
+    Loop reference(p, probe);
+    for (double want : {-15 * ps, 15 * ps}) {
+        int code = -1;
+        for (int c = 0; c < 16 && code < 0; ++c)
+            for (bool qsel : {false, true})
+                if (code < 0 && std::fabs(reference.null_offset(c, qsel, false) - want) < 4 * ps) {
+                    code = c;
+                    FixedController controller;
+                    controller.set = closed_loop(true, c);
+                    controller.set.qsel = qsel;
+                    controller.set.smp_en = true;
+                    Loop loop(p, controller);
+                    loop.power_up(1);
+                    loop.run_cycles(3000);
+                    const double m = loop.null_offset(c, qsel, false);
+                    const bool late = loop.inputs().late;
+                    check(format("sampler with m at %+.0f ps", want / ps), late == (m < 0),
+                          format("m %+.2f ps, late %.0f", m / ps, late));
+                }
+        if (code < 0)
+            check(format("sampler with m at %+.0f ps", want / ps), false, "no code puts m there");
+    }
+}
+
+// Injection alone holds a detuned tank where the PRC step cancels the detuning
+void test_injection_hold()
+{
+    for (double detuning : {-10e6, 10e6}) {
+        Parameters p = nominal();
+        const double target = 32 * p.fref;
+        p.band[1].f0 += target + detuning - p.band[1].frequency(p.vmid());
+        FixedController controller;
+        controller.set.band = true;
+        controller.set.pol = false;
+        controller.set.park = false;
+        controller.set.fb_hold = false;
+        controller.set.inj_en = true;
+        Loop loop(p, controller);
+        loop.power_up(1);
+        loop.run_cycles(400);
+
+        // Pulse place where the PRC gives back the phase lost a reference period
+        const double need = -2 * pi * detuning / p.fref;
+        const double period = 1 / (32 * p.fref);
+        double low = loop.prc_zero() - period / 4;
+        double high = loop.prc_zero();
+        if (need < 0) {
+            low = loop.prc_zero();
+            high = loop.prc_zero() + period / 4;
+        }
+        for (int k = 0; k < 100; ++k) {
+            const double middle = 0.5 * (low + high);
+            if ((loop.prc(middle) - need) * (loop.prc(low) - need) > 0)
+                low = middle;
+            else
+                high = middle;
+        }
+        const double place = 0.5 * (low + high) / period;
+        const double after = place + need / (2 * pi);
+        const double expected = p.t_pulse + (1 - (after - std::floor(after))) / (target + detuning);
+        const double crossing = loop.cycles()[loop.cycles().size() - 2].crossing;
+        check(format("injection hold at %+.0f MHz", detuning / 1e6),
+              std::fabs(crossing - expected) < 0.3 * ps,
+              format("crossing %.2f ps, expected %.2f ps", crossing / ps, expected / ps));
+    }
+}
+
+// A stopped reference leaves DN on for one feedback period, then the latch tristates the pump
+void test_missing_edge()
+{
+    const Parameters p = nominal();
+    FixedController controller;
+    controller.set = closed_loop(true, 0);
+    Loop loop(p, controller);
+    loop.power_up(1);
+    loop.run_cycles(2000);
+    controller.set.rearm = false;
+    loop.run_cycles(2);
+
+    const double last = loop.reference_edge();
+    loop.stop_reference(last + 0.5 / p.fref);
+    loop.run_until_time(last + p.t_ref + 1e-9, 1000);
+    const double before = loop.charge();
+    loop.run_until_time(last + 12 / p.fref, 10000);
+    const double moved = loop.charge() - before;
+    const double one_period = p.icp / p.fref;
+    check("missing-edge latch", loop.inputs().miss && std::fabs(moved + one_period) < 0.05 * one_period,
+          format("miss %.0f, charge after the stop %.1f fC, one period of DN %.1f fC",
+                 loop.inputs().miss, moved / 1e-15, -one_period / 1e-15));
+}
+
+void test_park()
+{
+    const Parameters p = nominal();
+    FixedController controller;
+    controller.set = closed_loop(true, 15);
+    controller.set.park = true;
+    Loop loop(p, controller);
+    loop.power_up(1);
+    loop.run_cycles(200);
+    check("park holds mid-rail", loop.tank().v == p.vmid() && loop.tank().vc1 == p.vmid(),
+          format("V_Ctrl %.4f V, C1 %.4f V", loop.tank().v, loop.tank().vc1));
+}
+
+// Step series
+
+StepSeries series_case(const std::string& kind, double size)
+{
+    StepSeries series;
+    series.kind = kind;
+    series.size = size;
+    series.fref = 200e6;
+    series.base = 300 * ps;
+    for (int k = 0; k < 10; ++k) {
+        series.crossing.push_back(300 * ps - 20 * ps * std::exp(-k));
+        series.charge.push_back(-1e-15 * std::exp(-k));
+    }
+    return series;
+}
+
+void test_compare()
+{
+    const double icp = 125e-6;
+    StepSeries model = series_case("phase", 20 * ps);
+    StepSeries transistors = model;
+    transistors.crossing[4] += 2 * ps;
+    transistors.crossing[7] -= 1 * ps;
+    transistors.charge[2] += 0.5e-15;
+    const Comparison forward = compare_series(model, transistors, icp);
+    const Comparison backward = compare_series(transistors, model, icp);
+    check("compare a phase step", std::fabs(forward.crossing_pct - 10) < 1e-9 &&
+          forward.crossing_pct == backward.crossing_pct &&
+          std::fabs(forward.charge_pct - 20) < 1e-9,
+          format("%.3f %% and %.3f %% of the step, charge %.3f %%", forward.crossing_pct,
+                 backward.crossing_pct, forward.charge_pct));
+
+    // A base offset alone is no difference
+    transistors = model;
+    for (double& crossing : transistors.crossing)
+        crossing += 7 * ps;
+    transistors.base += 7 * ps;
+    check("compare removes the base", compare_series(model, transistors, icp).crossing_pct < 1e-6,
+          format("%.2e %%", compare_series(model, transistors, icp).crossing_pct));
+
+    StepSeries freq = series_case("freq", 1e6);
+    StepSeries freq_tran = freq;
+    freq_tran.crossing[9] += 5 * ps;
+    check("compare a frequency step",
+          std::fabs(compare_series(freq, freq_tran, icp).crossing_pct - 20) < 1e-9,
+          format("%.3f %% of the 25 ps slip a cycle", compare_series(freq, freq_tran, icp).crossing_pct));
+
+    // Garbled series must fail
+    const std::string good = format_series(model);
+    std::vector<std::pair<std::string, std::string>> bad = {
+        {"no base", good.substr(0, good.find("base")) + good.substr(good.find('\n', good.find("base")) + 1)},
+        {"nine cycles", good.substr(0, good.rfind("9 "))},
+        {"not a number", good + "10 abc 0\n"},
+        {"cycle out of order", good + "12 1e-10 0\n"},
+        {"unknown kind", std::string("step = jump 1\n") + good.substr(good.find("fref"))},
+    };
+    int caught = 0;
+    for (const auto& [name, text] : bad) {
+        try {
+            parse_series(text, name);
+        } catch (const ModelError&) {
+            ++caught;
+        }
+    }
+    bool mismatch = false;
+    try {
+        compare_series(model, freq, icp);
+    } catch (const ModelError&) {
+        mismatch = true;
+    }
+    check("garbled series fail", caught == static_cast<int>(bad.size()) && mismatch,
+          format("%.0f of %.0f garbled series caught, mismatched steps caught %.0f", caught, bad.size(),
+                 mismatch));
+    check("series round trip", compare_series(parse_series(good, "good"), model, icp).crossing_pct < 1e-4,
+          "written and read back");
+}
+
+// Command line
+
+int run(const std::string& command, std::string& output)
+{
+    const std::string path = scratch_path + "/command.out";
+    const int status = std::system((command + " >" + path + " 2>&1").c_str());
+    output = read_text(path);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+void test_command()
+{
+    std::string output;
+    const int good = run(program_path + " loopgain " + cases_path + "/nominal.params", output);
+    const auto at = output.find("ftl_bw_mhz = ");
+    const double bandwidth = at == std::string::npos ? 0 : std::atof(output.c_str() + at + 13);
+    check("loopgain command", good == 0 && std::fabs(bandwidth - 1.623) < 0.01,
+          format("exit %.0f, ftl_bw_mhz %.3f, expected 1.623", good, bandwidth));
+
+    const int missing = run(program_path + " loopgain " + scratch_path + "/absent.params", output);
+    check("command with a missing file fails", missing != 0, output.substr(0, output.find('\n')));
+
+    std::ofstream(scratch_path + "/garbled.params")
+        << read_text(cases_path + "/nominal.params") << "r = seven\n";
+    const int garbled = run(program_path + " loopgain " + scratch_path + "/garbled.params", output);
+    check("command with a garbled file fails", garbled != 0, output.substr(0, output.find('\n')));
+
+    const int unknown = run(program_path + " settle " + cases_path + "/nominal.params", output);
+    check("unknown command fails", unknown != 0, "usage printed");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -314,6 +533,12 @@ int main(int argc, char** argv)
     test_rail();
     test_parameters();
     test_tracking_null();
+    test_sampler();
+    test_injection_hold();
+    test_missing_edge();
+    test_park();
+    test_compare();
+    test_command();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
