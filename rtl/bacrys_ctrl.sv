@@ -167,6 +167,7 @@ module bacrys_ctrl (
       .force_en     (force_code_en),
       .force_qsel   (force_qsel),
       .force_code   (force_code),
+      .half_period  (half_period),
       .done         (search_done),
       .fail         (search_fail),
       .qsel         (search_qsel),

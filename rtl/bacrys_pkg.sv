@@ -19,7 +19,7 @@ package bacrys_pkg;
   // Trim code in eighths of a step, 0 to 15 steps
   localparam logic [6:0] CODE_MAX = 7'd120;
 
-  // The middle of the overlap of the two retiming halves, (15 - 13.25) / 2 steps
+  // Retiming trial at reset, the middle of the overlap of the two halves, (15 - 13.25) / 2 steps
   localparam logic [6:0] QSEL_TRIAL_CODE = 7'd7;
 
   // Half an oscillator period in eighths of a step (13.25), the pump's design ratio

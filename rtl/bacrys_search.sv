@@ -13,6 +13,7 @@ module bacrys_search
     input  logic       force_en,
     input  logic       force_qsel,
     input  logic [6:0] force_code,
+    input  logic [7:0] half_period,
     output logic       done,
     output logic       fail,
     output logic       qsel,
@@ -50,6 +51,7 @@ module bacrys_search
   logic       late_major;
   logic [6:0] accepted_next;
   logic [7:0] candidate;
+  logic [6:0] trial_code;
 
   // Settle time of each trial before its 16 samples, in clk cycles. Trial 0 is the retiming
   // bit, then 8, 4, 2 and 1 steps and the two fractional bits; the time falls with the step.
@@ -81,6 +83,9 @@ module bacrys_search
       default: step_size = 7'd1;
     endcase
   endfunction
+
+  // Place the retiming trial at the middle of the overlap, (15 - H) / 2 steps
+  assign trial_code = (half_period > {1'b0, CODE_MAX}) ? 7'd0 : (CODE_MAX - half_period[6:0]) >> 1;
 
   // Decide on the samples so far plus this one
   assign ones_next     = ones + {4'd0, late_sync};
@@ -119,7 +124,7 @@ module bacrys_search
         busy     <= 1'b0;
         sampling <= 1'b0;
         qsel     <= 1'b0;
-        code     <= QSEL_TRIAL_CODE;
+        code     <= trial_code;
 
       // Take a forced code as it is
       end else if (start && force_en) begin
@@ -137,7 +142,7 @@ module bacrys_search
         accepted <= 7'd0;
         fail     <= 1'b0;
         qsel     <= 1'b0;
-        code     <= QSEL_TRIAL_CODE;
+        code     <= trial_code;
 
       // Settle at the trial code
       end else if (busy && !sampling) begin

@@ -270,6 +270,16 @@ module ctrl_check_tb;
     $display("  half-period measured %0.3f codes, true %0.3f", value / 8.0, half_true);
     expect_true(value >= 16'd104 && value <= 16'd109, "half-period measured within 0.4 codes");
 
+    // Written half-period of 13.0 steps, which moves the retiming trial to code 1.0
+    scenario(200.0, 26.0);
+    half_true = 13.0;
+    start_case("written half-period");
+    wait_us(0.05);
+    apb_write(6'h0C, 16'd104);
+    wait_us(1.5);
+    expect_true(dut.state_code == ST_TRIM && dut.code == 7'd8 && !qsel, "retiming trial at code 1.0");
+    check_lock("half-period 13.0", 8.0, 1'b1);
+
     // Band 0 picked by the count but short of the target
     scenario(194.0, 8.0);
     band_low[0]  = 6.05;

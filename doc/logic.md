@@ -83,7 +83,8 @@ eighths of a trim step, from 0 to 15 steps (0 to 120). A `late` reading of 1 ask
 code, and the search takes 8 or more late readings out of 16 as late.
 
 The first trial decides the retiming bit. It places the null at the middle of the overlap of the
-two halves, code 0.875 with `qsel` at 0. A late reading there puts the restoring zero inside the
+two halves, code (15 - H)/2 with `qsel` at 0, where H is the half-period in the HALF register
+(code 0.875 at its reset value). A late reading there puts the restoring zero inside the
 I half (`qsel` = 0), otherwise it lies inside the Q half. Each half then reaches the zero with at
 least 0.875 steps to spare at either end. The code bits follow as a successive approximation from
 code 0, each trial adding its step and keeping it when the reading is late.
@@ -189,7 +190,7 @@ the model, gives the figures that count.
 |---|---|---|
 | outputs unknown after reset | 0 | `make reset_unknowns` (Icarus) |
 | cells after generic synthesis | 1417 | `make synth` (yosys) |
-| failed checks, 23 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
+| failed checks, 24 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
 | reset to gate open, 200 MHz and 192 MHz | 5.05 and 5.22 us | the same run |
 | reset to gate open, wrong band first | 6.60 us | the same run |
 | reset to gate open, half-period measured | 5.92 us | the same run |
@@ -200,5 +201,5 @@ the model, gives the figures that count.
 The cases cover both reference ends, the zero across a whole period, the wrong band first, a
 reference outside both bands, no band that locks and a retry by the enable bit, a sampler that
 finds no lock point, reference gaps of 30 ns, 150 ns and 10 us, a second dropout during relock,
-loss of phase lock in LOCKED, the keep-gate bit, forced band and code, an 8 ps drift over 250 us
-and a drift past the range end.
+loss of phase lock in LOCKED, the keep-gate bit, forced band and code, a written half-period, an
+8 ps drift over 250 us and a drift past the range end.
