@@ -189,7 +189,7 @@ the model, gives the figures that count.
 | Figure | Value | Run |
 |---|---|---|
 | outputs unknown after reset | 0 | `make reset_unknowns` (Icarus) |
-| cells after generic synthesis | 1417 | `make synth` (yosys) |
+| cells after generic synthesis | 1462 | `make synth` (yosys) |
 | failed checks, 24 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
 | reset to gate open, 200 MHz and 192 MHz | 5.05 and 5.22 us | the same run |
 | reset to gate open, wrong band first | 6.60 us | the same run |
