@@ -37,3 +37,15 @@ run: measure
 
 clean:
 	rm -rf build
+
+# loop model around the Verilated logic, its tests, and one whole lock timed
+.PHONY: model model-test benchmark
+
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
+
+benchmark:
+	$(MAKE) -C model benchmark

@@ -55,9 +55,9 @@ test: all
 logic: $(BIN)/bacrys_model
 	$(BIN)/bacrys_model logic $(PARAMS) $(CASES)/logic_known_misses.txt
 
-# One whole lock, timed
+# One whole lock, timed, with the figures kept in the build folder
 benchmark: $(BIN)/bacrys_model
-	$(BIN)/bacrys_model benchmark $(PARAMS)
+	$(BIN)/bacrys_model benchmark $(PARAMS) | tee $(OBJ)/benchmark.txt
 
 clean:
 	rm -rf $(OBJ) $(BIN)/bacrys_model

@@ -1,0 +1,149 @@
+# Loop model
+
+`bacrys_model` simulates the whole loop event by event around the Verilated `bacrys_ctrl`. The
+oscillator, filter, pump, PFD, dividers, pulse generator and sampler are written as their
+equations, and every stretch between two events is solved in closed form, so the model has no
+time step. A lock from reset takes about 13 000 events and 12 ms of CPU.
+
+You build it with `make -C model` (or `make model` from the top). The logic is verilated from
+`rtl/` at build time into `build/model/verilated`, so Verilator must be installed. Nothing
+generated is kept in the repository.
+
+## Commands
+
+Every command reads one parameter file and prints `name = number` lines. A missing file, a
+missing key or a value that is not a number stops the command with exit code 2.
+
+| Command | Prints |
+|---|---|
+| `loopgain PARAMS` | `ftl_bw_mhz`, `ftl_pm_deg` of the linear tracking loop with injection off, at the lock point of the band that holds 32 f_ref nearest mid-rail (`band`, `vctl_lock`, `kvco_mhz_per_v`) |
+| `lock PARAMS` | reset release to gate open, once as the parameters stand (`lock_right_us`) and once with the first band wrong (`lock_wrong_us`), and `lock_us`, the slower |
+| `relock PARAMS` | reference stopped for 1 us in LOCKED and returned at eight phases over a reference period, then a second dropout of 0.5 us starting 0.3 us after the first return; `relock_us` is the slowest, from the reference's return to gate open |
+| `equilibrium PARAMS` | the injection-on state about 40 us after LOCKED, just after a skipped pulse (see below) |
+| `step PARAMS --phase S` | from the equilibrium, the reference S seconds late, ten cycles as a step series |
+| `step PARAMS --freq HZ` | from the equilibrium, the reference HZ higher, ten cycles as a step series |
+| `compare PARAMS MODEL TRANSISTORS` | `model_phase_err_pct` or `model_freq_err_pct` (after the step kind in the files), and the same for the charge |
+| `benchmark PARAMS` | one lock from reset with its `events` and `cpu_ms` |
+| `logic PARAMS MISSES` | the logic bench (below), `failures` and `cal_fail_flagged` |
+
+A figure that could not be made prints as `nan`, and the command then exits with 1.
+
+For the wrong first band, band 0 is replaced by a flat curve that counts 45 MHz below the target
+at mid-rail and tops out 20 MHz below it, so the band count takes band 0 and TRIM must time out
+and switch. Band 1 stays as fitted where it reaches the target with 30 MHz to spare, else it is
+shifted until it does, which the command writes to standard error.
+
+## Parameter file
+
+Plain lines `name = value` in SI units, `#` starts a comment. Every key below must be present
+exactly once. Keys the model does not know are ignored, so the benches can add their own.
+
+| Key | Meaning |
+|---|---|
+| `fref` | reference frequency (Hz) |
+| `f0_b v0_b k1_b k2_b` | band b (0 or 1) fit f = f0 + k1 (v - v0) + k2 (v - v0)^2 (Hz, V, Hz/V, Hz/V^2) |
+| `vmin vmax` | V_Ctrl range of the fits and the pump's compliance window (V); mid-rail is their mean |
+| `icp` | pump current (A) |
+| `qoff` | pump net charge a cycle with coincident edges at code 0 (C, + raises V_Ctrl, for either `pol`) |
+| `trim_lsb` | trim current a code (A, + raises V_Ctrl at `pol` 0 and lowers it at `pol` 1) |
+| `r c1 c2` | loop filter (Ohm, F, F), R in series with C1, shunted by C2 |
+| `t_fb` | tank rising crossing that ends the count to the feedback edge at the PFD, I retiming (s) |
+| `t_ref` | reference source edge to the PFD's reference input and to `ref_clk` (s) |
+| `t_pulse` | reference source edge to the pulse start (s) |
+| `t_smp` | sampler instant after the pulse start (s) |
+| `pfd_reset` | PFD reset pulse (s) |
+| `lock_window` | PFD lock window (s) |
+| `prc_n` | number of PRC points |
+| `prc_t_k prc_dphi_k` | pulse start after the tank's rising crossing (s, increasing, inside one period 1/(32 fref)), tank phase change (rad, + advances the tank) |
+
+The file `tests/cases/model/nominal.params` is a complete example.
+
+## What the model assumes
+
+- The oscillator's phase is the integral of the band fit over V_Ctrl, cycles counted from a
+  rising crossing. V_Ctrl is held at `vmin` or `vmax` while the pump pushes past it, and C1
+  then charges through R toward it.
+- The pump delivers `icp` while UP or DN is on and the trim current all the time, both turned
+  by `pol`, and `qoff` as a current over the reset pulse, where UP and DN overlap. It is
+  off while `cp_en` is low, `miss` is set or `park` is high. `park` holds V_Ctrl and C1 at
+  mid-rail at once.
+- The feedback divider's hold is sampled at each reference edge after the receiver. On release
+  it counts from the next rising crossing, and its first feedback edge comes 31 crossings later
+  plus `t_fb`, within one oscillator period of balance. The PFD is held in reset with the
+  divider and ignores the release edge. `qsel` takes the falling crossing, half a period later.
+- The PFD's lock flag is set at each reset when the two edges lie within `lock_window`, and is
+  cleared by a second edge of one kind, by `miss` or by the hold. A feedback edge that finds
+  DN still set from the last one sets `miss`, which only `rearm` clears.
+- At each pulse start with `inj_en` high and `miss` clear, the tank's phase steps by the PRC,
+  read by linear interpolation at the pulse's place after the last rising crossing, scaled to the
+  PRC's own period.
+- With `smp_en` high, `late` becomes 1 at `t_smp` after the pulse start when the tank's voltage
+  there is negative, that is, when its rising crossing is still to come. If the switch fires on
+  the same pulse, the sampler reads the crossing phase d through the short-pulse map
+  atan((1 - beta) tan d), with beta the PRC's slope at its restoring zero.
+- `late` = 1 thus asks for a higher code, which moves the null so that the feedback edge comes
+  earlier. m is the distance from the loop's null with injection off to the PRC's restoring
+  zero. The null follows from the mean code over a run:
+  dt = -(s qoff + code trim_lsb / fref) / icp with s = -1 at `pol` 1.
+
+No noise, no change of the pulse with the tank's amplitude, and no sampler offset are modelled.
+
+## Equilibrium and step series
+
+`equilibrium` prints the state for the ten-cycle transistor run:
+
+| Name | Meaning |
+|---|---|
+| `band`, `qsel`, `code` | logic outputs; `code` is the trim in effect, and `code_mean` its mean over the last 8 to 136 cycles, since the sigma-delta dithers it |
+| `vctl`, `vc1` | V_Ctrl and C1 at a reference source edge, where the PFD is idle (V) |
+| `tank_phase_rad` | tank phase at that edge, 0 at a rising crossing |
+| `crossing_ps` | first rising crossing after the pulse start, from the reference source edge |
+| `net_charge_fc` | mean pump net charge a cycle over the seven cycles since the skipped pulse |
+
+A step series is a text file. Lines after `#` are comments. Three header lines give
+`step = phase SECONDS` or `step = freq HZ`, `fref = HZ` and `base = SECONDS`, the crossing before
+the step. Then come ten lines `k crossing charge`, k from 0 in order: the first rising crossing
+of the tank after the pulse start, measured from the reference source edge of cycle k (s), and
+the pump's net charge from that edge to the next (C, + raises V_Ctrl). Cycle 0 is the first
+cycle that has the step. The model applies the step just after a skipped pulse, so no pulse is
+skipped in the ten cycles.
+
+`compare` takes the response of each series as its crossing less its own `base`. The figure is
+the largest difference of the two responses over the ten cycles, in percent of the step's time:
+the step itself for a phase step, and the reference's slip a cycle, HZ / fref^2, for a
+frequency step (25 ps for 1 MHz at 200 MHz). The charge figure is the largest difference of the
+charges in percent of `icp` times that time. The two files must hold the same step and the same
+`fref`.
+
+## Logic bench
+
+`make -C model logic` runs the Verilated logic with the model at `tests/cases/model/nominal.params`,
+typed from the first loop at tt. It prints one line a case as it runs, then `failures = N` and
+`cal_fail_flagged = 0|1`. Every run is bounded by a count of events or reference cycles.
+
+| Cases | Pass when |
+|---|---|
+| lock at 192, 196 and 200 MHz | gate open within 8 us in the band that holds the target, m within 2 ps |
+| first band wrong, band 0's edge 10, 20 and 40 MHz below the target | the same, in band 1 |
+| reference at 180, 187.5, 206.25 and 220 MHz, outside both bands | `cal_fail` set with `inj_en` and `gate_en` low |
+| PRC zero at 16 places over an oscillator period (moved with `t_pulse`) | as lock |
+| PRC zero on the null of codes 0.25 and 14.75, each `qsel` | as lock |
+| reference gaps of 30 ns, 150 ns and 10 us in LOCKED | gate open within 2 us of the return, m within 2 ps |
+| a 150 ns gap in TRIM | gate open within 8 us of the return, m within 2 ps |
+| return phase at eight places over a reference period, and a second dropout during relock | as the gaps |
+| feedback path 8 ps slower or faster in LOCKED, also where the code must cross 15 or 0 | m back within 2 ps after 600 us |
+
+`cal_fail_flagged` is 1 when all four cases outside the bands pass. The file
+`tests/cases/model/logic_known_misses.txt` lists each failing case with its reason, as
+`case | reason`. A listed case still counts in `failures`, and so does a listed case that
+passes, until it is taken off the list.
+
+## Tests
+
+`make -C model test` runs the known-answer tests, which need no logic: the crossover of
+20 uA, 7 kOhm, 60 pF, 3 pF and 450 MHz/V (0.41 MHz), the short-pulse map's largest correction
+at beta 0.7 (0.57 rad), the filter's step response and the phase integral against closed forms,
+the parameter file with each key dropped in turn and with garbled lines, the tracking loop's
+null in both bands, both halves and two codes, the sampler's polarity, injection holding a
+detuned tank, the missing-edge latch, `park`, the step series and `compare`, and the command's
+exit codes. A small controller with fixed outputs stands in for the logic there.
