@@ -4,6 +4,7 @@
 #include "linear.hpp"
 #include "rig.hpp"
 #include "series.hpp"
+#include "worst.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -89,16 +90,14 @@ int command_lock(const Parameters& p)
     print("lock_wrong_us", wrong_time / us);
     print("lock_wrong_band", wrong.out().band);
 
-    const double slowest = (std::isnan(right_time) || std::isnan(wrong_time))
-                               ? not_found
-                               : std::max(right_time, wrong_time);
-    print("lock_us", slowest / us);
-    return std::isnan(slowest) ? 1 : 0;
+    const double lock_time = slowest(right_time, wrong_time);
+    print("lock_us", lock_time / us);
+    return std::isnan(lock_time) ? 1 : 0;
 }
 
 int command_relock(const Parameters& p)
 {
-    double slowest = 0;
+    double relock_time = 0;
 
     // Return phase swept over a reference period
     for (int k = 0; k < 8; ++k) {
@@ -110,7 +109,7 @@ int command_relock(const Parameters& p)
             time = rig.relock(relock_events);
         }
         print("relock_phase" + std::to_string(k) + "_us", time / us);
-        slowest = std::isnan(time) ? not_found : std::max(slowest, time);
+        relock_time = slowest(relock_time, time);
     }
 
     // A second dropout while the loop relocks
@@ -125,10 +124,10 @@ int command_relock(const Parameters& p)
         time = rig.relock(relock_events);
     }
     print("relock_double_us", time / us);
-    slowest = std::isnan(time) ? not_found : std::max(slowest, time);
+    relock_time = slowest(relock_time, time);
 
-    print("relock_us", slowest / us);
-    return std::isnan(slowest) ? 1 : 0;
+    print("relock_us", relock_time / us);
+    return std::isnan(relock_time) ? 1 : 0;
 }
 
 int command_equilibrium(const Parameters& p)
@@ -147,7 +146,7 @@ int command_equilibrium(const Parameters& p)
     const double phase = loop.tank().phase;
     print("band", rig.out().band);
     print("qsel", rig.out().qsel);
-    print("code", rig.out().trim);
+    print("code", std::round(loop.code_mean()));
     print("code_mean", loop.code_mean());
     print("vctl", loop.tank().v);
     print("vc1", loop.tank().vc1);
@@ -170,6 +169,13 @@ int command_step(const Parameters& p, const std::string& kind, double size, cons
     series.size = size;
     series.fref = p.fref;
     series.base = last_complete(rig).crossing;
+
+    // Hold the logic's outputs with the trim at the whole code, as the transistor run has them
+    ControlOutputs held = rig.out();
+    held.trim = static_cast<int>(std::round(loop.code_mean()));
+    held.inj_en = true;
+    held.smp_en = false;
+    loop.freeze_outputs(held);
 
     // Step the reference, then record ten whole cycles
     if (kind == "phase")

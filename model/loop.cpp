@@ -392,9 +392,16 @@ void Loop::clock_edge()
     update_outputs();
 }
 
+void Loop::freeze_outputs(const ControlOutputs& outputs)
+{
+    frozen_ = true;
+    frozen_outputs_ = outputs;
+    update_outputs();
+}
+
 void Loop::update_outputs()
 {
-    outputs_ = controller_.outputs();
+    outputs_ = frozen_ ? frozen_outputs_ : controller_.outputs();
     if (outputs_.rearm)
         inputs_.miss = false;
     if (outputs_.park) {

@@ -88,6 +88,9 @@ public:
     double reference_period() const { return reference_period_; }
     double reference_edge() const { return last_reference_; }
 
+    // Hold the analog part's inputs at fixed values, as a transistor run without logic does
+    void freeze_outputs(const ControlOutputs& outputs);
+
     // Time-weighted mean of the trim code since the last clear
     void clear_code_mean();
     double code_mean() const;
@@ -135,6 +138,8 @@ private:
     Controller& controller_;
     ControlOutputs outputs_;
     ControlInputs inputs_;
+    bool frozen_ = false;
+    ControlOutputs frozen_outputs_;
 
     double time_ = 0;
     TankState state_;

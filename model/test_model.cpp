@@ -4,6 +4,7 @@
 #include "params.hpp"
 #include "series.hpp"
 #include "tank.hpp"
+#include "worst.hpp"
 
 #include <sys/wait.h>
 
@@ -405,6 +406,31 @@ void test_park()
           format("V_Ctrl %.4f V, C1 %.4f V", loop.tank().v, loop.tank().vc1));
 }
 
+// Lock flag against the window, with the null 64 ps from balance at code 12
+void test_lock_window()
+{
+    for (double window : {80 * ps, 50 * ps}) {
+        Parameters p = nominal();
+        p.lock_window = window;
+        FixedController controller;
+        controller.set = closed_loop(true, 12);
+        Loop loop(p, controller);
+        loop.power_up(1);
+        loop.run_cycles(3000);
+        const bool want = window > 64 * ps;
+        check(format("lock flag with a %.0f ps window", window / ps), loop.inputs().lock == want,
+              format("lock %.0f, expected %.0f", loop.inputs().lock, want));
+    }
+}
+
+void test_slowest()
+{
+    const double missing = std::nan("");
+    check("slowest of two", slowest(1.5, 2.5) == 2.5 && slowest(2.5, 1.5) == 2.5 &&
+          std::isnan(slowest(missing, 1.0)) && std::isnan(slowest(1.0, missing)),
+          "both orders, and a missing time in either place");
+}
+
 // Step series
 
 StepSeries series_case(const std::string& kind, double size)
@@ -537,6 +563,8 @@ int main(int argc, char** argv)
     test_injection_hold();
     test_missing_edge();
     test_park();
+    test_lock_window();
+    test_slowest();
     test_compare();
     test_command();
 

@@ -94,7 +94,7 @@ No noise, no change of the pulse with the tank's amplitude, and no sampler offse
 
 | Name | Meaning |
 |---|---|
-| `band`, `qsel`, `code` | logic outputs; `code` is the trim in effect, and `code_mean` its mean over the last 8 to 136 cycles, since the sigma-delta dithers it |
+| `band`, `qsel`, `code` | logic outputs; the sigma-delta dithers the trim, so `code_mean` is its mean over the last 8 to 136 cycles and `code` the nearest whole code |
 | `vctl`, `vc1` | V_Ctrl and C1 at a reference source edge, where the PFD is idle (V) |
 | `tank_phase_rad` | tank phase at that edge, 0 at a rising crossing |
 | `crossing_ps` | first rising crossing after the pulse start, from the reference source edge |
@@ -105,8 +105,9 @@ A step series is a text file. Lines after `#` are comments. Three header lines g
 the step. Then come ten lines `k crossing charge`, k from 0 in order: the first rising crossing
 of the tank after the pulse start, measured from the reference source edge of cycle k (s), and
 the pump's net charge from that edge to the next (C, + raises V_Ctrl). Cycle 0 is the first
-cycle that has the step. The model applies the step just after a skipped pulse, so no pulse is
-skipped in the ten cycles.
+cycle that has the step. The model applies the step eight cycles after a skipped pulse and
+holds the logic's outputs from then on, with the trim at `code` and a pulse on every cycle, as
+the transistor run has them.
 
 `compare` takes the response of each series as its crossing less its own `base`. The figure is
 the largest difference of the two responses over the ten cycles, in percent of the step's time:
