@@ -178,11 +178,29 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
         cases.emplace_back(text("lock_%.0fmhz", fref / 1e6), [p] { return lock_case(p, right_band(p)); });
     }
 
-    // First band wrong
-    for (double delta : {10e6, 20e6, 40e6}) {
-        std::string shift;
-        const Parameters p = wrong_band(at200, delta, shift);
-        cases.emplace_back(text("wrong_band_%.0fmhz", delta / 1e6), [p] { return lock_case(p, 1); });
+    // First band wrong, at both reference ends
+    for (double fref : {192e6, 200e6})
+        for (double delta : {10e6, 20e6, 40e6}) {
+            std::string shift;
+            const Parameters p = wrong_band(at_reference(nominal, fref), delta, shift);
+            cases.emplace_back(text("wrong_band_%.0fmhz_at_%.0fmhz", delta / 1e6, fref / 1e6),
+                               [p] { return lock_case(p, 1); });
+        }
+
+    // Pump offset moving the null by 10 and 48 ps either way
+    for (double offset : {-48 * ps, -10 * ps, 10 * ps, 48 * ps}) {
+        Parameters p = at200;
+        p.qoff += offset * p.icp;
+        cases.emplace_back(text("offset_%+.0fps", offset / ps), [p] { return lock_case(p, 1); });
+    }
+
+    // Weak and strong pulses
+    for (double beta : {0.7, 1.3}) {
+        Parameters p = at200;
+        for (PrcPoint& point : p.prc)
+            point.dphi *= beta / 0.95;
+        cases.emplace_back(text("beta_%.1f", beta), [p] { return lock_case(p, 1); });
+        cases.emplace_back(text("beta_%.1f_drift_+8ps", beta), [p] { return drift_case(p, 8 * ps); });
     }
 
     // Reference outside both bands, near and far

@@ -125,10 +125,12 @@ typed from the first loop at tt. It prints one line a case as it runs, then `fai
 | Cases | Pass when |
 |---|---|
 | lock at 192, 196 and 200 MHz | gate open within 8 us in the band that holds the target, m within 2 ps |
-| first band wrong, band 0's edge 10, 20 and 40 MHz below the target | the same, in band 1 |
+| first band wrong, band 0's edge 10, 20 and 40 MHz below the target, at 192 and 200 MHz | the same, in band 1 |
 | reference at 180, 187.5, 206.25 and 220 MHz, outside both bands | `cal_fail` set with `inj_en` and `gate_en` low |
 | PRC zero at 16 places over an oscillator period (moved with `t_pulse`) | as lock |
 | PRC zero on the null of codes 0.25 and 14.75, each `qsel` | as lock |
+| pump offset moving the null by -48, -10, +10 and +48 ps | as lock |
+| PRC scaled to a slope of 0.7 and 1.3 at its zero, with an 8 ps drift each | as lock, and as the drift |
 | reference gaps of 30 ns, 150 ns and 10 us in LOCKED | gate open within 2 us of the return, m within 2 ps |
 | a 150 ns gap in TRIM | gate open within 8 us of the return, m within 2 ps |
 | return phase at eight places over a reference period, and a second dropout during relock | as the gaps |
