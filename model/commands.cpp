@@ -21,11 +21,10 @@ const double us = 1e-6;
 const double ns = 1e-9;
 const double ps = 1e-12;
 
-// Event budgets; a lock from reset takes about 15 events a reference cycle
+// Event budgets, for about 15 events a reference cycle
 const long lock_events = 600000;
 const long relock_events = 200000;
 const long equilibrium_cycles = 8000;
-const long m_cycles = 256;
 const double relock_gap = 1 * us;
 
 void print(const std::string& name, double value)

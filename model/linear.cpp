@@ -22,7 +22,7 @@ LoopGain tracking_loop_gain(double icp, double r, double c1, double c2, double k
 {
     const double gain = std::fabs(kvco);
 
-    // Bisect on a log scale; the gain falls with frequency everywhere
+    // Bisect on a log scale, since the gain falls with frequency everywhere
     double low = std::log(1e2);
     double high = std::log(1e13);
     for (int iteration = 0; iteration < 200; ++iteration) {

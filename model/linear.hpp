@@ -8,7 +8,7 @@ struct LoopGain {
     double phase_margin_deg;
 };
 
-// Open-loop crossover and phase margin; K_vco in Hz/V, so I_cp R K_vco / N is in rad/s
+// Open-loop crossover and phase margin, K_vco in Hz/V
 LoopGain tracking_loop_gain(double icp, double r, double c1, double c2, double kvco, double n);
 
 // V_Ctrl where a band runs at the target inside the window, or NaN

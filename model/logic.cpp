@@ -37,27 +37,6 @@ void LogicController::reset(bool asserted, const ControlInputs& inputs)
 void LogicController::clock(bool level, const ControlInputs& inputs)
 {
     drive(inputs);
-
-    // Step the register access on the falling edge, so it is steady at the rising one
-    if (!level) {
-        if (access_ == 2) {
-            top_->psel = 0;
-            top_->penable = 0;
-            top_->pwrite = 0;
-            writes_.pop_front();
-            access_ = 0;
-        } else if (access_ == 1) {
-            top_->penable = 1;
-            access_ = 2;
-        } else if (!writes_.empty()) {
-            top_->psel = 1;
-            top_->penable = 0;
-            top_->pwrite = 1;
-            top_->paddr = writes_.front().first;
-            top_->pwdata = writes_.front().second;
-            access_ = 1;
-        }
-    }
     top_->clk = level;
     top_->eval();
 }

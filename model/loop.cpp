@@ -310,7 +310,7 @@ void Loop::reference_rise()
             start_reset(time_ - last_feedback_pfd_);
     }
 
-    // Hold flop clocked by the reference; the PFD leaves reset after this edge
+    // Hold flop clocked by the reference. The PFD leaves reset after this edge.
     if (divider_held_ && !outputs_.fb_hold) {
         divider_held_ = false;
         feedback_target_ = std::ceil(state_.phase) + 31;

@@ -21,7 +21,7 @@ public:
     bool gate_open() const { return out().gate_en && out().locked; }
     bool settled() const { return gate_open() || out().cal_fail; }
 
-    // Run until gate open or cal_fail; the time from reset release, or NaN
+    // Time from reset release to gate open, or NaN
     double lock(long events);
 
     // Distance of the loop's null from the PRC zero, from the mean code over some cycles
@@ -30,7 +30,7 @@ public:
     // Stop the reference after the next edge for a gap, and return it at a phase
     void drop_reference(double gap, double phase);
 
-    // Run until the gate opens again after the reference returned; the time, or NaN
+    // Time from the reference's return to gate open, or NaN
     double relock(long events);
 
     // Run on until a cycle whose pulse was skipped
