@@ -12,12 +12,13 @@
 namespace {
 
 const char* usage =
-    "usage: measure freq|count|phase|tie|hilo --level V [--vec K] [--minus M] [--from T] [--to T]\n"
-    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] FILE";
+    "usage: measure freq|count|phase|tie|hilo|shift --level V [--vec K] [--minus M] [--from T] [--to T]\n"
+    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--base FILE] FILE";
 
 struct Options {
     std::string command;
     std::string file;
+    std::string base;
     double level = std::nan("");
     double reference_level = std::nan("");
     int vec = 0;
@@ -39,6 +40,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"phase", {"--ref", "--ref-level", "--last", "--each"}},
     {"tie", {"--ratio", "--ref", "--ref-level"}},
     {"hilo", {"--runt-pct"}},
+    {"shift", {"--base"}},
 };
 
 double parse_real(const std::string& option, const std::string& text)
@@ -113,6 +115,8 @@ Options parse(int argc, char** argv)
             options.to = parse_real(word, text);
         else if (word == "--runt-pct")
             options.runt_pct = parse_real(word, text);
+        else if (word == "--base")
+            options.base = text;
     }
 
     // Check what the command needs
@@ -122,6 +126,8 @@ Options parse(int argc, char** argv)
         throw MeasureError("--level is required");
     if ((options.command == "count" || options.command == "phase") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
+    if (options.command == "shift" && options.base.empty())
+        throw MeasureError("shift needs --base");
     if (options.command == "tie" && options.ratio < 1)
         throw MeasureError("tie needs --ratio of at least 1");
     if (!seen.count("--ref-level"))
@@ -144,6 +150,12 @@ Figures run(const Options& options)
         return measure_count(reference, edges.rising);
     if (options.command == "phase")
         return measure_phase(reference, edges.rising, options.last, options.each);
+    if (options.command == "shift") {
+        // The base run's edges are taken over its whole length, so a shifted edge always has a partner
+        const Window whole{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+        const Table base = read_table(options.base);
+        return measure_shift(edges.rising, find_edges(select_trace(base, options.vec, options.minus), options.level, whole).rising);
+    }
     if (options.command == "tie")
         return measure_tie(edges.rising, options.ratio, options.ref >= 0 ? &reference : nullptr);
     return measure_hilo(edges, options.runt_pct);

@@ -474,6 +474,45 @@ std::string hilo_runt_limit()
     return expect_near(result, "runts", 39, 0);
 }
 
+// Sine train at 6.4 GHz whose edges from edge 10 on move by the given shifts, taken in turn
+std::string shifted_wave(const std::string& name, const std::vector<double>& shifts)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < 40; ++k)
+        edges.push_back(100 * ps + k / 6.4e9 + (k < 10 || shifts.empty() ? 0 : shifts[k % shifts.size()]));
+    return sawtooth_wave(name, edges, nullptr);
+}
+
+std::string shift_run(const std::string& name, const std::vector<double>& shifts, const std::string& options)
+{
+    const std::string base = shifted_wave(name + "_base", {});
+    const std::string file = shifted_wave(name, shifts);
+    return "shift --level 0 " + options + " --base " + quoted(base) + " " + quoted(file);
+}
+
+std::string shift_single(const std::string& name, double shift)
+{
+    // Keep the window clear of edge 10, where the step is
+    const Result result = run(shift_run(name, {shift}, "--from 2.52e-9"));
+    return all({expect_near(result, "shift_mean_s", shift, 0.02 * ps),
+                expect_near(result, "shift_spread_s", 0, 0.02 * ps), expect_near(result, "edges", 24, 0)});
+}
+
+std::string shift_worst(const std::string& name, double first, double second)
+{
+    const Result result = run(shift_run(name, {first, second}, "--from 2.5e-9"));
+    return all({expect_near(result, "shift_min_s", std::min(first, second), 0.02 * ps),
+                expect_near(result, "shift_max_s", std::max(first, second), 0.02 * ps),
+                expect_near(result, "shift_mean_s", (first + second) / 2, 0.02 * ps)});
+}
+
+std::string shift_before_step()
+{
+    // A window that ends before the step sees no shift
+    const Result result = run(shift_run("shift_before_step", {20 * ps}, "--to 1.5e-9"));
+    return all({expect_near(result, "shift_mean_s", 0, 0.02 * ps), expect_near(result, "edges", 9, 0)});
+}
+
 std::string case_file(const std::string& name)
 {
     return quoted(cases_path + "/" + name);
@@ -507,6 +546,32 @@ const std::vector<Case> cases = {
     {"hilo_high_52", [] { return hilo_duty("hilo_high_52", 0.52); }},
     {"hilo_runt", hilo_runt},
     {"hilo_runt_limit", hilo_runt_limit},
+    {"shift_later", [] { return shift_single("shift_later", 7 * ps); }},
+    {"shift_earlier", [] { return shift_single("shift_earlier", -7 * ps); }},
+    {"shift_large_later", [] { return shift_single("shift_large_later", 60 * ps); }},
+    {"shift_large_earlier", [] { return shift_single("shift_large_earlier", -60 * ps); }},
+    {"shift_worst_low_first", [] { return shift_worst("shift_worst_low_first", 5 * ps, 9 * ps); }},
+    {"shift_worst_high_first", [] { return shift_worst("shift_worst_high_first", 9 * ps, 5 * ps); }},
+    {"shift_before_step", shift_before_step},
+    {"fail_shift_no_base",
+     [] { return expect_failure(run("shift --level 0.6 " + case_file("short_train.txt")), "needs --base"); }},
+    {"fail_shift_missing_base",
+     [] {
+         return expect_failure(run("shift --level 0.6 --base " + case_file("absent.txt") + " " + case_file("short_train.txt")),
+                               "cannot open");
+     }},
+    {"fail_shift_garbled_base",
+     [] {
+         return expect_failure(run("shift --level 0.6 --base " + case_file("garbled_word.txt") + " "
+                                   + case_file("short_train.txt")),
+                               "line 4");
+     }},
+    {"fail_shift_flat_base",
+     [] {
+         return expect_failure(run("shift --level 0.6 --vec 1 --base " + case_file("short_train.txt") + " "
+                                   + case_file("short_train.txt")),
+                               "too few");
+     }},
     {"fail_missing_file", [] { return expect_failure(run("freq --level 0.6 " + case_file("absent.txt")), "cannot open"); }},
     {"fail_garbled_word", [] { return expect_failure(run("freq --level 0.6 " + case_file("garbled_word.txt")), "line 4"); }},
     {"fail_garbled_columns",

@@ -23,6 +23,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `phase` | `--ref R`, `--last N` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles` |
 | `tie` | `--ratio N`, `--ref R` | `dj_pp_s`, `tie_pp_s`, `edges` |
 | `hilo` | `--runt-pct P` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
+| `shift` | `--base FILE` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -35,6 +36,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--last N` | use only the last N reference cycles | all |
 | `--ratio N` | measured edges in one reference period | required by `tie` |
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
+| `--base FILE` | run that `shift` compares with, read with the same `--vec`, `--minus` and `--level` | required by `shift` |
 
 An option that a command does not use is refused. For example, the x32 count of the CML output against the reference is
 
@@ -51,6 +53,8 @@ Edges are the crossings of the level, placed by linear interpolation between the
 `freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
 
 `tie` drops the edges before the first reference edge when `--ref` is given, keeps whole reference periods of `--ratio` edges, and fits a straight line to edge time against edge number. The residuals are averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all residuals. `edges` is the number of edges used. Note that ngspice devices are silent in a transient, so these figures are deterministic jitter and never random jitter.
+
+`shift` compares two runs that are alike up to some event, such as an oscillator with and without one injection pulse. Each rising edge of the measured file inside the window is paired with the nearest rising edge of the base file, taken over the base file's whole length, and the shift is the edge's time less its partner's. A later edge therefore gives a positive shift, and a shift always lies within half a period. An edge more than half a period beyond either end of the base file's edges is an error.
 
 `hilo` takes each high and low pulse as a share of its local period, which runs from the pulse's first edge to the next edge of the same direction. Runts are judged against the median period instead, because a runt also shortens the local periods around it.
 
