@@ -74,6 +74,8 @@ The file `tests/cases/model/nominal.params` is a complete example.
 - The PFD's lock flag is set at each reset when the two edges lie within `lock_window`, and is
   cleared by a second edge of one kind, by `miss` or by the hold. A feedback edge that finds
   DN still set from the last one sets `miss`, which only `rearm` clears.
+- `inj_en` and `smp_en` are read at the pulse start, after the logic has taken the same
+  reference edge, since the pulse comes `t_pulse - t_ref` after `ref_clk`.
 - At each pulse start with `inj_en` high and `miss` clear, the tank's phase steps by the PRC,
   read by linear interpolation at the pulse's place after the last rising crossing, scaled to the
   PRC's own period.
