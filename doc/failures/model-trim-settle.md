@@ -14,7 +14,7 @@ reading flips half an oscillator period (78 ps) away, so the decision has 10 ps 
 bit went to the Q half, where the zero lies below code 0, and the search ended at code 0. At
 13/16 the retiming trial flipped the bit correctly, but the first code trial settles 0.4 us
 after a step of half a period plus 8 codes (120 ps), and the tank was still 16 ps from its null
-when sampled, so code 8 read early and the search ended at 7.75 where 9 was needed.
+when sampled, so code 8 read early and the search ended more than a step below the zero.
 
 ## Fix
 Not made in the model, since the model follows the loop's own dynamics. The three cases stand as
