@@ -378,7 +378,11 @@ void Loop::pulse(std::size_t cycle)
         state_.phase += prc(position) / two_pi;
         cycles_[cycle].injected = true;
     }
-    crossing_targets_.emplace_back(std::ceil(state_.phase), cycle);
+
+    // Record the first rising crossing from half a period after the sampler's instant, where
+    // the pulse has ended and the crossing at lock sits mid-window
+    const double window = p_.t_smp + 0.5 * reference_period_ / 32;
+    crossing_targets_.emplace_back(std::ceil(state_.phase + frequency() * window), cycle);
 }
 
 void Loop::clock_edge()

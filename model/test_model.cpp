@@ -363,8 +363,8 @@ void test_injection_hold()
         const double after = place + need / (2 * pi);
         const double expected = p.t_pulse + (1 - (after - std::floor(after))) / (target + detuning);
         const double crossing = loop.cycles()[loop.cycles().size() - 2].crossing;
-        check(format("injection hold at %+.0f MHz", detuning / 1e6),
-              std::fabs(crossing - expected) < 0.3 * ps,
+        const double error = std::remainder(crossing - expected, 1 / (target + detuning));
+        check(format("injection hold at %+.0f MHz", detuning / 1e6), std::fabs(error) < 0.3 * ps,
               format("crossing %.2f ps, expected %.2f ps", crossing / ps, expected / ps));
     }
 }

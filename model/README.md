@@ -99,14 +99,16 @@ No noise, no change of the pulse with the tank's amplitude, and no sampler offse
 | `band`, `qsel`, `code` | logic outputs; the sigma-delta dithers the trim, so `code_mean` is its mean over the last 8 to 136 cycles and `code` the nearest whole code |
 | `vctl`, `vc1` | V_Ctrl and C1 at a reference source edge, where the PFD is idle (V) |
 | `tank_phase_rad` | tank phase at that edge, 0 at a rising crossing |
-| `crossing_ps` | first rising crossing after the pulse start, from the reference source edge |
+| `crossing_ps` | the tank's crossing in that cycle, measured as in a step series |
 | `net_charge_fc` | mean pump net charge a cycle over the seven cycles since the skipped pulse |
 
 A step series is a text file. Lines after `#` are comments. Three header lines give
 `step = phase SECONDS` or `step = freq HZ`, `fref = HZ` and `base = SECONDS`, the crossing before
-the step. Then come ten lines `k crossing charge`, k from 0 in order: the first rising crossing
-of the tank after the pulse start, measured from the reference source edge of cycle k (s), and
-the pump's net charge from that edge to the next (C, + raises V_Ctrl). Cycle 0 is the first
+the step. Then come ten lines `k crossing charge`, k from 0 in order. The crossing is the
+tank's first rising zero crossing after the pulse start plus `t_smp` plus half an oscillator
+period, 1/(64 fref), measured from the reference source edge of cycle k (s). That crossing comes
+after the pulse has ended, and at lock it sits in the middle of its window. The charge is the
+pump's net charge from that edge to the next (C, + raises V_Ctrl). Cycle 0 is the first
 cycle that has the step. The model applies the step eight cycles after a skipped pulse and
 holds the logic's outputs from then on, with the trim at `code` and a pulse on every cycle, as
 the transistor run has them.
