@@ -406,6 +406,49 @@ void test_park()
           format("V_Ctrl %.4f V, C1 %.4f V", loop.tank().v, loop.tank().vc1));
 }
 
+// Phase step with injection off against the averaged linear loop, integrated here on its own
+void test_tracking_step()
+{
+    const Parameters p = nominal();
+    FixedController controller;
+    controller.set = closed_loop(true, 0);
+    Loop loop(p, controller);
+    loop.power_up(1);
+    loop.run_cycles(3000);
+    const double base = loop.cycles()[loop.cycles().size() - 2].crossing;
+    const double step = 10 * ps;
+    loop.shift_reference(step);
+    const std::size_t first = loop.cycles().size();
+    loop.run_cycles(401);
+
+    // Averaged loop: e is the feedback edge after the reference at the PFD
+    const double v_lock = lock_point(p.band[1], 32 * p.fref, p.vmin, p.vmax);
+    const double gain = p.band[1].gain(v_lock);
+    const double f = 32 * p.fref;
+    double e = -step;
+    double v = v_lock;
+    double vc1 = v_lock;
+    const double dt = 0.05e-9;
+    const int per_cycle = static_cast<int>(std::round(1 / (p.fref * dt)));
+    double worst = 0;
+    double peak = 0;
+    for (std::size_t k = 0; k < 400; ++k) {
+        const double response = loop.cycles()[first + k].crossing - base;
+        worst = std::max(worst, std::fabs(response - e));
+        peak = std::max(peak, std::fabs(response));
+        for (int n = 0; n < per_cycle; ++n) {
+            const double current = p.icp * e * p.fref;
+            const double through = (v - vc1) / p.r;
+            v += dt * (current - through) / p.c2;
+            vc1 += dt * through / p.c1;
+            e -= dt * gain * (v - v_lock) / f;
+        }
+    }
+    check("phase step against the linear loop", worst < 0.1 * step && peak > 0.9 * step,
+          format("largest difference %.2f ps over 400 cycles of a %.0f ps step", worst / ps,
+                 step / ps));
+}
+
 // Lock flag against the window, with the null 64 ps from balance at code 12
 void test_lock_window()
 {
@@ -559,6 +602,7 @@ int main(int argc, char** argv)
     test_rail();
     test_parameters();
     test_tracking_null();
+    test_tracking_step();
     test_sampler();
     test_injection_hold();
     test_missing_edge();

@@ -151,6 +151,7 @@ passes, until it is taken off the list.
 20 uA, 7 kOhm, 60 pF, 3 pF and 450 MHz/V (0.41 MHz), the short-pulse map's largest correction
 at beta 0.7 (0.57 rad), the filter's step response and the phase integral against closed forms,
 the parameter file with each key dropped in turn and with garbled lines, the tracking loop's
-null in both bands, both halves and two codes, the sampler's polarity, injection holding a
+null in both bands, both halves and two codes, a 10 ps phase step with injection off against
+the averaged linear loop (within 10 % of the step over 400 cycles), the sampler's polarity, injection holding a
 detuned tank, the missing-edge latch, `park`, the step series and `compare`, and the command's
 exit codes. A small controller with fixed outputs stands in for the logic there.
