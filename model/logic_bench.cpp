@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <fstream>
 #include <functional>
 #include <map>
@@ -30,6 +31,7 @@ const double m_limit = 2 * ps;
 struct Outcome {
     bool ok;
     std::string detail;
+    long events;
 };
 
 std::string text(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0,
@@ -46,12 +48,13 @@ Outcome lock_case(const Parameters& p, int band)
     Rig rig(p);
     const double time = rig.lock(lock_events);
     if (std::isnan(time))
-        return {false, rig.out().cal_fail ? "cal_fail raised" : "no gate open within the event budget"};
+        return {false, rig.out().cal_fail ? "cal_fail raised" : "no gate open within the event budget",
+                rig.loop().events()};
     const double m = rig.measure_m(m_cycles);
     const bool ok = time <= lock_limit && rig.out().band == band && std::fabs(m) <= m_limit &&
                     rig.gate_open();
     return {ok, text("lock %.2f us, band %.0f (want %.0f), m %.2f ps", time / us, rig.out().band,
-                     band, m / ps)};
+                     band, m / ps), rig.loop().events()};
 }
 
 Outcome cal_fail_case(const Parameters& p)
@@ -63,7 +66,7 @@ Outcome cal_fail_case(const Parameters& p)
     const bool ok = ended && out.cal_fail && !out.inj_en && !out.gate_en && !out.locked;
     return {ok, text("cal_fail %.0f, inj_en %.0f, gate_en %.0f, locked %.0f after %.2f us",
                      out.cal_fail, out.inj_en, out.gate_en, out.locked,
-                     (rig.loop().time() - rig.loop().reset_release()) / us)};
+                     (rig.loop().time() - rig.loop().reset_release()) / us), rig.loop().events()};
 }
 
 // Drop the reference in LOCKED and check the relock
@@ -71,7 +74,7 @@ Outcome gap_case(const Parameters& p, double gap, double phase, double second_ga
 {
     Rig rig(p);
     if (std::isnan(rig.lock(lock_events)))
-        return {false, "no first lock"};
+        return {false, "no first lock", rig.loop().events()};
     rig.loop().run_cycles(200);
     rig.drop_reference(gap, phase);
     if (second_gap > 0) {
@@ -82,11 +85,12 @@ Outcome gap_case(const Parameters& p, double gap, double phase, double second_ga
     const bool flagged_before = rig.out().lor || !rig.gate_open();
     const double time = rig.relock(relock_events);
     if (std::isnan(time))
-        return {false, text("no relock, lor %.0f, cal_fail %.0f", rig.out().lor, rig.out().cal_fail)};
+        return {false, text("no relock, lor %.0f, cal_fail %.0f", rig.out().lor, rig.out().cal_fail),
+                rig.loop().events()};
     const double m = rig.measure_m(m_cycles);
     const bool ok = time <= relock_limit && std::fabs(m) <= m_limit;
     return {ok, text("relock %.3f us, m %.2f ps, lost before the return %.0f", time / us, m / ps,
-                     flagged_before)};
+                     flagged_before), rig.loop().events()};
 }
 
 // A gap while the trim search runs restarts at BAND
@@ -97,17 +101,19 @@ Outcome trim_gap_case(const Parameters& p, double gap)
     const bool in_trim = loop.run(
         [&] { return rig.out().smp_en && !rig.out().inj_en && rig.out().cp_en; }, lock_events);
     if (!in_trim)
-        return {false, "TRIM never reached"};
+        return {false, "TRIM never reached", rig.loop().events()};
     loop.run_until_time(loop.time() + 1 * us, relock_events);
     rig.drop_reference(gap, 0);
     const double back = loop.time() + gap + 2 / p.fref;
     if (!loop.run([&] { return rig.settled() && loop.time() > back; }, lock_events) ||
         rig.out().cal_fail)
-        return {false, text("no lock after the gap, cal_fail %.0f", rig.out().cal_fail)};
+        return {false, text("no lock after the gap, cal_fail %.0f", rig.out().cal_fail),
+                rig.loop().events()};
     const double time = loop.time() - back;
     const double m = rig.measure_m(m_cycles);
     const bool ok = time <= lock_limit && std::fabs(m) <= m_limit;
-    return {ok, text("lock %.2f us after the return, m %.2f ps", time / us, m / ps)};
+    return {ok, text("lock %.2f us after the return, m %.2f ps", time / us, m / ps),
+            rig.loop().events()};
 }
 
 // Move the feedback path's delay in LOCKED and let the tracker follow
@@ -116,7 +122,7 @@ Outcome drift_case(const Parameters& p, double drift)
     Rig rig(p);
     Loop& loop = rig.loop();
     if (std::isnan(rig.lock(lock_events)))
-        return {false, "no first lock"};
+        return {false, "no first lock", rig.loop().events()};
     const double before = rig.measure_m(m_cycles);
     loop.parameters().t_fb += drift;
     const double moved = loop.null_offset(loop.code_mean(), rig.out().qsel, rig.out().pol);
@@ -124,7 +130,7 @@ Outcome drift_case(const Parameters& p, double drift)
     const double after = rig.measure_m(m_cycles);
     const bool ok = std::fabs(after) <= m_limit && rig.gate_open();
     return {ok, text("m %.2f ps, %.2f ps after the drift, %.2f ps %.0f us later", before / ps,
-                     moved / ps, after / ps, drift_cycles / p.fref / us)};
+                     moved / ps, after / ps, drift_cycles / p.fref / us), rig.loop().events()};
 }
 
 // Pulse delay that puts the PRC zero on the null of a code
@@ -167,6 +173,8 @@ std::map<std::string, std::string> read_known_misses(const std::string& path)
 
 int command_logic(const Parameters& nominal, const std::string& known_misses)
 {
+    const std::clock_t start = std::clock();
+    long events = 0;
     const std::map<std::string, std::string> misses = read_known_misses(known_misses);
     std::vector<std::pair<std::string, std::function<Outcome()>>> cases;
     const Parameters at200 = nominal;
@@ -256,6 +264,7 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
     for (const auto& [name, run] : cases) {
         const Outcome outcome = run();
         result[name] = outcome.ok;
+        events += outcome.events;
         const auto miss = misses.find(name);
         std::string verdict = outcome.ok ? "pass" : "FAIL";
         if (!outcome.ok && miss != misses.end())
@@ -266,7 +275,8 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
         }
         if (!outcome.ok)
             ++failures;
-        std::printf("case %s: %s, %s\n", name.c_str(), verdict.c_str(), outcome.detail.c_str());
+        std::printf("case %s: %s, %s (%ld events)\n", name.c_str(), verdict.c_str(),
+                    outcome.detail.c_str(), outcome.events);
         std::fflush(stdout);
     }
     for (const auto& [name, reason] : misses)
@@ -278,6 +288,8 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
     bool flagged = true;
     for (const std::string& name : fail_names)
         flagged = flagged && result[name];
+    std::printf("logic bench: %zu cases, %ld events, %.1f s of CPU\n", cases.size(), events,
+                double(std::clock() - start) / CLOCKS_PER_SEC);
     std::printf("failures = %d\n", failures);
     std::printf("cal_fail_flagged = %d\n", flagged ? 1 : 0);
     return 0;
