@@ -33,7 +33,7 @@ point in band 0 and +389 MHz/V at the 200 MHz lock point in band 1, I_cp 125 uA,
 and 3 pF, and a PRC with one restoring zero of slope 0.95. At that zero the tank's crossing
 comes 0.75 ps after the sampler's instant, half the search's last step, so that the search
 rounds to the nearest step. Every figure below comes from the model, with the logic at commit
-f78731b.
+f78731b, and you can make each again with the command beside it.
 
 | Figure | Value | Command |
 |---|---|---|
@@ -50,8 +50,8 @@ band 1, as the sequencer intends, so both runs of `lock` take the longer path.
 
 ## Logic bench
 
-`make -C model logic` (58 cases, 5.5 s of CPU) ends with `failures = 3` and
-`cal_fail_flagged = 1`. Every case outside the bands ends in `cal_fail` with injection off and
+You run the logic bench with `make -C model logic`. Its 58 cases take 7.4 million events and
+5.4 s of CPU, and it ends with `failures = 3` and `cal_fail_flagged = 1`. Every case outside the bands ends in `cal_fail` with injection off and
 the gate shut. Every other lock case opens the gate within 7.8 us with m from -1.4 to +1.7 ps,
 every relock takes 0.84 to 0.91 us (1.36 us with a second dropout), and every drift case,
 including both crossings of a range end, tracks back to within 1.4 ps in 600 us. The three
@@ -64,12 +64,12 @@ misses are listed with their reasons in `tests/cases/model/logic_known_misses.tx
 | zero_13_of_16 | m = -6.7 ps | The first code trial after a flip of the retiming bit settles 0.4 us, which is too short for the half-period step with the code step. It reads early at code 8, and the search ends more than a step low. |
 
 The first two need a longer settle before the retiming decision, and the third a settle after a
-flip in proportion to the half-period step (0.6 us or more), as the plan's Tracking loop section
-asks.
+flip in proportion to the half-period step (0.6 us or more). `doc/failures/model-trim-settle.md`
+gives the runs.
 
 ## Limits of the model
 
 The model holds no noise, so it gives no random jitter. It takes the pulse's effect from the
 PRC alone, without the tank's amplitude, and the sampler without offset. The pump's compliance
-is a hard edge at `vmin` and `vmax`. A failure met while building the model is kept in
-`doc/failures/model-missing-edge.md`.
+is a hard edge at `vmin` and `vmax`. A fault of the model's own missing-edge latch, found and
+mended while the bench was built, is kept in `doc/failures/model-missing-edge.md`.
