@@ -127,12 +127,20 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     for (int k = 0; k < static_cast<int>(count); ++k) {
         const std::string index = std::to_string(k);
         const PrcPoint point{table.get("prc_t_" + index), table.get("prc_dphi_" + index)};
-        if (point.time < 0 || point.time > period * 1.001)
+        if (point.time < 0 || point.time >= period * 1.05)
             throw ModelError(source + ": prc_t_" + index + " lies outside one oscillator period");
         if (!p.prc.empty() && !(point.time > p.prc.back().time))
             throw ModelError(source + ": prc_t_" + index + " does not increase");
         p.prc.push_back(point);
     }
+
+    // A table taken at a free-running frequency below 32 f_ref spans a longer period, so
+    // scale it onto 1/(32 f_ref)
+    const double last = p.prc.back().time;
+    const double span = last + (last - p.prc.front().time) / (p.prc.size() - 1);
+    if (span > period)
+        for (PrcPoint& point : p.prc)
+            point.time *= period / span;
     return p;
 }
 

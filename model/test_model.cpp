@@ -243,6 +243,21 @@ void test_parameters()
     check("garbled lines fail", !garbled.empty() && !no_equals.empty() && !twice.empty(),
           garbled + " / " + no_equals + " / " + twice);
 
+    // A table over a period 0.3 % long keeps its zero
+    Parameters stretched_source = parse_parameters(text, "nominal");
+    std::string stretched_text = text;
+    for (std::size_t k = 0; k < stretched_source.prc.size(); ++k) {
+        const std::string key = "prc_t_" + std::to_string(k) + " = ";
+        const auto at = stretched_text.find(key);
+        const auto end = stretched_text.find('\n', at);
+        stretched_text.replace(at, end - at, key + format("%.9e", stretched_source.prc[k].time * 1.003));
+    }
+    const Parameters stretched = parse_parameters(stretched_text, "stretched");
+    double moved = 0;
+    for (std::size_t k = 0; k < stretched.prc.size(); ++k)
+        moved = std::max(moved, std::fabs(stretched.prc[k].time - stretched_source.prc[k].time));
+    check("PRC over a longer period", moved < 0.01 * ps, format("points moved %.4f ps", moved / ps));
+
     std::string missing;
     try {
         read_parameters(scratch_path + "/absent.params");

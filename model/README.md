@@ -54,7 +54,7 @@ exactly once. Keys the model does not know are ignored, so the benches can add t
 | `pfd_reset` | PFD reset pulse (s) |
 | `lock_window` | PFD lock window (s) |
 | `prc_n` | number of PRC points |
-| `prc_t_k prc_dphi_k` | pulse start after the tank's rising crossing (s, increasing, inside one period 1/(32 fref)), tank phase change (rad, + advances the tank) |
+| `prc_t_k prc_dphi_k` | pulse start after the tank's rising crossing (s, increasing from 0), tank phase change (rad, + advances the tank); a table that spans more than 1/(32 fref), by up to 5 %, is scaled onto it |
 
 The file `tests/cases/model/nominal.params` is a complete example.
 
