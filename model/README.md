@@ -20,9 +20,9 @@ missing key or a value that is not a number stops the command with exit code 2.
 | `lock PARAMS` | reset release to gate open, once as the parameters stand (`lock_right_us`) and once with the first band wrong (`lock_wrong_us`), and `lock_us`, the slower |
 | `relock PARAMS` | reference stopped for 1 us in LOCKED and returned at eight phases over a reference period, then a second dropout of 0.5 us starting 0.3 us after the first return; `relock_us` is the slowest, from the reference's return to gate open |
 | `equilibrium PARAMS` | the injection-on state about 40 us after LOCKED, just after a skipped pulse (see below) |
-| `step PARAMS --phase S` | from the equilibrium, the reference S seconds late, ten cycles as a step series |
-| `step PARAMS --freq HZ` | from the equilibrium, the reference HZ higher, ten cycles as a step series |
-| `compare PARAMS MODEL TRANSISTORS` | `model_phase_err_pct` or `model_freq_err_pct` (after the step kind in the files), and the same for the charge |
+| `step PARAMS --phase S [--out FILE]` | from the equilibrium, the reference S seconds late, ten cycles as a step series, to FILE or to standard output |
+| `step PARAMS --freq HZ [--out FILE]` | from the equilibrium, the reference HZ higher, ten cycles as a step series |
+| `compare PARAMS MODEL TRANSISTORS` | `model_phase_err_pct` or `model_freq_err_pct` (after the step kind in the files), and `model_phase_charge_err_pct` or `model_freq_charge_err_pct` |
 | `benchmark PARAMS` | one lock from reset with its `events` and `cpu_ms` |
 | `logic PARAMS MISSES` | the logic bench (below), `failures` and `cal_fail_flagged` |
 
