@@ -77,9 +77,13 @@ int command_loopgain(const Parameters& p)
 
 int command_lock(const Parameters& p)
 {
+    // Note the band that the count takes, at the first closing of the loop in TRIM
     Rig right(p);
+    right.loop().run([&] { return right.out().cp_en; }, lock_events);
+    const int first_band = right.out().band;
     const double right_time = right.lock(lock_events);
     print("lock_right_us", right_time / us);
+    print("lock_right_first_band", first_band);
     print("lock_right_band", right.out().band);
 
     std::string shift;

@@ -17,7 +17,7 @@ missing key or a value that is not a number stops the command with exit code 2.
 | Command | Prints |
 |---|---|
 | `loopgain PARAMS` | `ftl_bw_mhz`, `ftl_pm_deg` of the linear tracking loop with injection off, at the lock point of the band that holds 32 f_ref nearest mid-rail (`band`, `vctl_lock`, `kvco_mhz_per_v`) |
-| `lock PARAMS` | reset release to gate open, once as the parameters stand (`lock_right_us`) and once with the first band wrong (`lock_wrong_us`), and `lock_us`, the slower |
+| `lock PARAMS` | reset release to gate open, once as the parameters stand (`lock_right_us`, with the band that the count took first and the band it ended in) and once with the first band wrong (`lock_wrong_us`), and `lock_us`, the slower |
 | `relock PARAMS` | reference stopped for 1 us in LOCKED and returned at eight phases over a reference period, then a second dropout of 0.5 us starting 0.3 us after the first return; `relock_us` is the slowest, from the reference's return to gate open |
 | `equilibrium PARAMS` | the injection-on state about 40 us after LOCKED, just after a skipped pulse (see below) |
 | `step PARAMS --phase S [--out FILE]` | from the equilibrium, the reference S seconds late, ten cycles as a step series, to FILE or to standard output |
