@@ -3,9 +3,9 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean
+.PHONY: all measure tables test unit signoff pending run clean logic-bench
 
-all: measure
+all: measure model
 
 # measurement program
 measure:
@@ -17,12 +17,14 @@ tables:
 	@set -e; for script in benches/tables/*.py; do \
 	  echo "tables: running $$script"; $(PYTHON) $$script; done
 
-# unit tests of the product code
-unit: measure
+# unit tests of the product code: measurement program, loop model, logic
+unit: measure model
 	$(MAKE) -C measure test
+	$(MAKE) -C model test
+	$(MAKE) -C rtl lint synth check
 
 # every configuration, whole
-signoff: measure
+signoff: measure model
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff: running $$config"; signoff run $$config; done
 
@@ -31,8 +33,13 @@ pending:
 
 test: unit signoff pending
 
+# logic bench for signoff: reset test in Icarus, then the bench on the loop model
+logic-bench: model
+	@$(MAKE) -s -C rtl reset_unknowns
+	@$(MAKE) -s -C model logic
+
 # locked loop at tt, with its figures
-run: measure
+run: measure model
 	signoff sim signoff/bacrys.toml loop --corner tt
 
 clean:

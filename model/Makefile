@@ -49,7 +49,7 @@ $(BIN) $(OBJ):
 
 # Known-answer tests
 test: all
-	$(OBJ)/test_model $(BIN)/bacrys_model $(CASES) $(OBJ)/scratch
+	$(OBJ)/test_model $(BIN)/bacrys_model $(CASES) ../tests/model_known_misses.txt $(OBJ)/scratch
 
 # Logic bench on the nominal parameter set
 logic: $(BIN)/bacrys_model

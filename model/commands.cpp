@@ -155,6 +155,7 @@ int command_equilibrium(const Parameters& p)
     print("vc1", loop.tank().vc1);
     print("tank_phase_rad", 2 * M_PI * (phase - std::floor(phase)));
     print("crossing_ps", last_complete(rig).crossing / ps);
+    print("dt_fb", loop.pfd_offset());
     print("net_charge_fc", charge / 1e-15);
     print("time_us", (loop.time() - loop.reset_release()) / us);
     return 0;

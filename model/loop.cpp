@@ -324,6 +324,12 @@ void Loop::reference_rise()
     update_outputs();
 }
 
+double Loop::pfd_offset() const
+{
+    const double offset = last_feedback_pfd_ - last_reference_pfd_;
+    return offset - reference_period_ * std::floor(offset / reference_period_ + 0.5);
+}
+
 void Loop::feedback_edge()
 {
     if (divider_held_)

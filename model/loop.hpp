@@ -63,6 +63,9 @@ public:
     void resume_reference(double at);
     bool reference_running() const { return next_reference_ < infinity; }
 
+    // Last feedback edge at the PFD less the last reference edge there, folded into half a period
+    double pfd_offset() const;
+
     // Run until done() holds after an event, or the event count runs out
     bool run(const std::function<bool()>& done, long events);
     bool run_cycles(long cycles, long events_per_cycle = 200);

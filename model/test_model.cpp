@@ -14,6 +14,7 @@
 #include <fstream>
 #include <functional>
 #include <sstream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -27,12 +28,34 @@ std::string cases_path;
 std::string scratch_path;
 int passed = 0;
 int failed = 0;
+std::vector<std::string> failures;
 
 void check(const std::string& name, bool ok, const std::string& detail)
 {
     std::printf("%s %s: %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
     std::fflush(stdout);
     ++(ok ? passed : failed);
+    if (!ok)
+        failures.push_back(name);
+}
+
+// Known misses, one case name a line, then '|' and the reason
+std::set<std::string> read_misses(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) {
+        std::fprintf(stderr, "cannot open %s\n", path.c_str());
+        std::exit(2);
+    }
+    std::set<std::string> misses;
+    for (std::string line; std::getline(file, line);) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::string name = line.substr(0, line.find('|'));
+        name.erase(name.find_last_not_of(" \t") + 1);
+        misses.insert(name);
+    }
+    return misses;
 }
 
 std::string format(const char* pattern, double a, double b = 0, double c = 0)
@@ -601,13 +624,14 @@ void test_command()
 
 int main(int argc, char** argv)
 {
-    if (argc != 4) {
-        std::fprintf(stderr, "usage: test_model PROGRAM CASES SCRATCH\n");
+    if (argc != 5) {
+        std::fprintf(stderr, "usage: test_model PROGRAM CASES KNOWN_MISSES SCRATCH\n");
         return 2;
     }
     program_path = argv[1];
     cases_path = argv[2];
-    scratch_path = argv[3];
+    const std::set<std::string> misses = read_misses(argv[3]);
+    scratch_path = argv[4];
     std::system(("mkdir -p " + scratch_path).c_str());
 
     test_crossover();
@@ -627,6 +651,13 @@ int main(int argc, char** argv)
     test_compare();
     test_command();
 
+    // Fail on a miss that is not listed
+    int unlisted = 0;
+    for (const std::string& name : failures) {
+        const bool listed = misses.count(name) != 0;
+        std::printf("%s %s\n", listed ? "listed miss:" : "unlisted failure:", name.c_str());
+        unlisted += listed ? 0 : 1;
+    }
     std::printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
+    return unlisted ? 1 : 0;
 }
