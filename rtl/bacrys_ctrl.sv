@@ -66,6 +66,7 @@ module bacrys_ctrl (
   logic [7:0] half_period;
 
   logic       search_run;
+  logic       band_switched;
   logic       search_start;
   logic       search_done;
   logic       search_fail;
@@ -141,6 +142,7 @@ module bacrys_ctrl (
       .loss_entry   (loss_entry),
       .band_count   (band_count),
       .band         (band),
+      .band_switched(band_switched),
       .cp_en        (cp_en),
       .park         (park),
       .fb_hold      (fb_hold),
@@ -168,6 +170,7 @@ module bacrys_ctrl (
       .force_qsel   (force_qsel),
       .force_code   (force_code),
       .half_period  (half_period),
+      .measure_half (!band_switched),
       .done         (search_done),
       .fail         (search_fail),
       .qsel         (search_qsel),

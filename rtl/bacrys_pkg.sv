@@ -19,8 +19,9 @@ package bacrys_pkg;
   // Trim code in eighths of a step, 0 to 15 steps
   localparam logic [6:0] CODE_MAX = 7'd120;
 
-  // Retiming trial at reset, the middle of the overlap of the two halves, (15 - 13.25) / 2 steps
-  localparam logic [6:0] QSEL_TRIAL_CODE = 7'd7;
+  // First trial at reset, in the Q half at the middle of the overlap of the two halves,
+  // (15 - 13.25) / 2 steps
+  localparam logic [6:0] SEARCH_START_CODE = 7'd7;
 
   // Half an oscillator period in eighths of a step (13.25), the pump's design ratio
   localparam logic [7:0] HALF_PERIOD_RESET = 8'd106;

@@ -14,6 +14,7 @@ module bacrys_search
     input  logic       force_qsel,
     input  logic [6:0] force_code,
     input  logic [7:0] half_period,
+    input  logic       measure_half,
     output logic       done,
     output logic       fail,
     output logic       qsel,
@@ -24,96 +25,139 @@ module bacrys_search
 
   localparam logic [4:0] SAMPLES = 5'd16;
   localparam logic [4:0] MAJORITY = 5'd8;
-  localparam logic [3:0] LAST_TRIAL = 4'd6;
-  localparam logic [3:0] MIRROR_TRIAL = 4'd7;
-  localparam logic [3:0] MIRROR_LAST = 4'd9;
+  localparam logic [3:0] LAST_TRIAL = 4'd7;
+  localparam logic [3:0] MIRROR_TRIAL = 4'd8;
+  localparam logic [3:0] MIRROR_LAST = 4'd10;
+  localparam logic [7:0] LSB = 8'd2;
 
-  // The other half reaches the zero only near either end of the range
+  // Near the top of the I half the bottom of the Q half reaches the same null
   // (half-periods of 12.75 to 13.625 steps)
-  localparam logic [6:0] MIRROR_BELOW = 7'd11;
   localparam logic [6:0] MIRROR_ABOVE = 7'd109;
-  localparam logic [6:0] MIRROR_SPAN = 7'd102;
 
   logic       busy;
   logic       sampling;
   logic [3:0] trial;
-  logic [5:0] count;
+  logic [6:0] count;
   logic [4:0] taken;
   logic [4:0] ones;
+  logic [7:0] position;
   logic [6:0] accepted;
   logic [6:0] result;
-  logic       mirror_up;
+
+  logic [6:0] half;
+  logic [7:0] middle;
+  logic [7:0] top;
+  logic [7:0] quarter;
+  logic [6:0] start_code;
+  logic [4:0] ones_next;
+  logic       late_major;
+  logic [7:0] step;
+  logic [8:0] raised;
+  logic [7:0] lowered;
+  logic [7:0] next_position;
+  logic       next_qsel;
+  logic [6:0] next_code;
+  logic [7:0] final_position;
+  logic       final_qsel;
+  logic [6:0] final_code;
   logic       search_fail;
   logic       mirror;
   logic [6:0] mirror_base;
+  logic [6:0] mirror_next;
+  logic [6:0] mirror_candidate;
 
-  logic [4:0] ones_next;
-  logic       late_major;
-  logic [6:0] accepted_next;
-  logic [7:0] candidate;
-  logic [6:0] trial_code;
-
-  // Settle time of each trial before its 16 samples, in clk cycles. Trial 0 is the retiming
-  // bit, then 8, 4, 2 and 1 steps and the two fractional bits; the time falls with the step.
-  // Trials 7 to 9 find the same zero in the other half to measure the half-period.
-  function automatic logic [5:0] settle_cycles(input logic [3:0] index);
+  // Settle time of each trial before its 16 samples, in clk cycles. The first trial waits out the
+  // tail of the acquisition, because its far flip has only 0.875 steps of margin and no later
+  // trial can undo a decision there.
+  function automatic logic [6:0] settle_cycles(input logic [3:0] index);
     case (index)
-      4'd0:    settle_cycles = 6'd44;
-      4'd1:    settle_cycles = 6'd40;
-      4'd2:    settle_cycles = 6'd34;
-      4'd3:    settle_cycles = 6'd28;
-      4'd4:    settle_cycles = 6'd22;
-      4'd5:    settle_cycles = 6'd16;
-      4'd7:    settle_cycles = 6'd16;
-      default: settle_cycles = 6'd10;
+      4'd0:    settle_cycles = 7'd90;
+      4'd1:    settle_cycles = 7'd12;
+      4'd2:    settle_cycles = 7'd32;
+      4'd3:    settle_cycles = 7'd32;
+      4'd4:    settle_cycles = 7'd24;
+      4'd5:    settle_cycles = 7'd20;
+      4'd6:    settle_cycles = 7'd18;
+      4'd7:    settle_cycles = 7'd14;
+      4'd8:    settle_cycles = 7'd16;
+      default: settle_cycles = 7'd10;
     endcase
   endfunction
 
-  // Step of each code trial in eighths
-  function automatic logic [6:0] step_size(input logic [3:0] index);
+  // Step into each trial in eighths. The steps after the first shrink slower than by half, so
+  // that a decision taken while the loop still rings can be undone by the trials after it.
+  function automatic logic [7:0] step_size(input logic [3:0] index, input logic [7:0] first);
     case (index)
-      4'd1:    step_size = 7'd64;
-      4'd2:    step_size = 7'd32;
-      4'd3:    step_size = 7'd16;
-      4'd4:    step_size = 7'd8;
-      4'd5:    step_size = 7'd4;
-      4'd6:    step_size = 7'd2;
-      4'd7:    step_size = 7'd4;
-      4'd8:    step_size = 7'd2;
-      default: step_size = 7'd1;
+      4'd1:    step_size = first;
+      4'd2:    step_size = 8'd24;
+      4'd3:    step_size = 8'd16;
+      4'd4:    step_size = 8'd10;
+      4'd5:    step_size = 8'd6;
+      4'd6:    step_size = 8'd4;
+      4'd7:    step_size = 8'd2;
+      4'd9:    step_size = 8'd2;
+      4'd10:   step_size = 8'd1;
+      default: step_size = 8'd4;
     endcase
   endfunction
 
-  // Place the retiming trial at the middle of the overlap, (15 - H) / 2 steps
-  assign trial_code = (half_period > {1'b0, CODE_MAX}) ? 7'd0 : (CODE_MAX - half_period[6:0]) >> 1;
+  // Keep a written half-period inside the range of the code
+  assign half = (half_period > {1'b0, CODE_MAX}) ? CODE_MAX :
+                (half_period < 8'd8) ? 7'd8 : half_period[6:0];
+
+  // Positions in eighths run over both halves: the I half up to code 15, then the Q half, whose
+  // code is the position less the half-period
+  assign middle = ({1'b0, CODE_MAX} + {1'b0, half}) >> 1;
+  assign top    = {1'b0, CODE_MAX} + {1'b0, half};
+
+  // Start in the middle of the overlap as the Q code (15 - H) / 2. The I code of the same null
+  // would offset the PFD by some 90 ps of trim current and slow the phase lock.
+  assign start_code = 7'(middle - {1'b0, half});
+
+  // The first step goes to the middle of the chosen half, a quarter period away
+  assign quarter = {2'd0, half[6:1]};
 
   // Decide on the samples so far plus this one
-  assign ones_next     = ones + {4'd0, late_sync};
-  assign late_major    = (ones_next >= MAJORITY);
-  assign accepted_next = (trial != 4'd0 && late_major) ? code : accepted;
-  assign candidate     = {1'b0, accepted_next} + {1'b0, step_size(trial + 4'd1)};
+  assign ones_next  = ones + {4'd0, late_sync};
+  assign late_major = (ones_next >= MAJORITY);
+
+  // Move the position up on a late reading and down otherwise, inside the range
+  assign step          = step_size(trial + 4'd1, quarter);
+  assign raised        = {1'b0, position} + {1'b0, step};
+  assign lowered       = (position > step) ? position - step : 8'd0;
+  assign next_position = late_major ? ((raised > {1'b0, top}) ? top : raised[7:0]) : lowered;
+  assign next_qsel     = (next_position > {1'b0, CODE_MAX});
+  assign next_code     = next_qsel ? 7'(next_position - {1'b0, half}) : next_position[6:0];
+
+  // The last reading rounds down by one LSB when early
+  assign final_position = late_major ? position : ((position > LSB) ? position - LSB : 8'd0);
+  assign final_qsel     = (final_position > {1'b0, CODE_MAX});
+  assign final_code     = final_qsel ? 7'(final_position - {1'b0, half}) : final_position[6:0];
 
   // A search that ends at either end of the range found no lock point
-  assign search_fail = (accepted_next == 7'd0) || (accepted_next >= CODE_MAX);
-  assign mirror      = !search_fail && (accepted_next <= MIRROR_BELOW || accepted_next >= MIRROR_ABOVE);
-  assign mirror_base = (accepted_next <= MIRROR_BELOW) ? accepted_next + MIRROR_SPAN
-                                                       : accepted_next - MIRROR_ABOVE;
+  assign search_fail = (final_position == 8'd0) || (final_position >= top);
+  assign mirror      = measure_half && !search_fail && !final_qsel && (final_code >= MIRROR_ABOVE);
+  assign mirror_base = final_code - MIRROR_ABOVE;
+
+  // The half-period trials add their step on a late reading
+  assign mirror_next      = late_major ? code : accepted;
+  assign mirror_candidate = mirror_next + 7'(step);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy          <= 1'b0;
       sampling      <= 1'b0;
       trial         <= 4'd0;
-      count         <= 6'd0;
+      count         <= 7'd0;
       taken         <= 5'd0;
       ones          <= 5'd0;
+      position      <= 8'd0;
       accepted      <= 7'd0;
       result        <= 7'd0;
-      mirror_up     <= 1'b0;
       done          <= 1'b0;
       fail          <= 1'b0;
-      qsel          <= 1'b0;
-      code          <= QSEL_TRIAL_CODE;
+      code          <= SEARCH_START_CODE;
+      qsel          <= 1'b1;
       half_valid    <= 1'b0;
       half_measured <= 8'd0;
     end else begin
@@ -123,8 +167,9 @@ module bacrys_search
       if (!run) begin
         busy     <= 1'b0;
         sampling <= 1'b0;
-        qsel     <= 1'b0;
-        code     <= trial_code;
+        position <= middle;
+        qsel     <= 1'b1;
+        code     <= start_code;
 
       // Take a forced code as it is
       end else if (start && force_en) begin
@@ -133,25 +178,25 @@ module bacrys_search
         fail <= 1'b0;
         done <= 1'b1;
 
-      // Begin at the retiming trial
+      // Begin in the middle of the overlap of the two halves
       end else if (start) begin
         busy     <= 1'b1;
         sampling <= 1'b0;
         trial    <= 4'd0;
         count    <= settle_cycles(4'd0);
-        accepted <= 7'd0;
+        position <= middle;
         fail     <= 1'b0;
-        qsel     <= 1'b0;
-        code     <= trial_code;
+        qsel     <= 1'b1;
+        code     <= start_code;
 
       // Settle at the trial code
       end else if (busy && !sampling) begin
-        if (count == 6'd0) begin
+        if (count == 7'd0) begin
           sampling <= 1'b1;
           taken    <= 5'd0;
           ones     <= 5'd0;
         end else begin
-          count <= count - 6'd1;
+          count <= count - 7'd1;
         end
 
       // Count late readings, one a cycle
@@ -162,34 +207,39 @@ module bacrys_search
       // Decide the trial and set up the next
       end else if (busy) begin
         sampling <= 1'b0;
-        accepted <= accepted_next;
-        if (trial == 4'd0) qsel <= !late_major;
 
         if (trial == MIRROR_LAST) begin
-          // Store the distance between the two codes of the zero and return to the first
+          // Store the distance between the two codes of the null and return to the I code
           busy          <= 1'b0;
           done          <= 1'b1;
-          qsel          <= !qsel;
+          qsel          <= 1'b0;
           code          <= result;
           half_valid    <= 1'b1;
-          half_measured <= mirror_up ? {1'b0, accepted_next - result} : {1'b0, result - accepted_next};
+          half_measured <= {1'b0, result - mirror_next};
+        end else if (trial >= MIRROR_TRIAL) begin
+          accepted <= mirror_next;
+          trial    <= trial + 4'd1;
+          count    <= settle_cycles(trial + 4'd1);
+          code     <= mirror_candidate;
         end else if (trial == LAST_TRIAL && mirror) begin
-          result    <= accepted_next;
-          mirror_up <= (accepted_next <= MIRROR_BELOW);
-          accepted  <= mirror_base;
-          qsel      <= !qsel;
-          trial     <= MIRROR_TRIAL;
-          count     <= settle_cycles(MIRROR_TRIAL);
-          code      <= mirror_base + step_size(MIRROR_TRIAL);
-        end else if (trial == LAST_TRIAL || candidate > {1'b0, CODE_MAX}) begin
+          result   <= final_code;
+          accepted <= mirror_base;
+          qsel     <= 1'b1;
+          trial    <= MIRROR_TRIAL;
+          count    <= settle_cycles(MIRROR_TRIAL);
+          code     <= mirror_base + 7'(step_size(MIRROR_TRIAL, quarter));
+        end else if (trial == LAST_TRIAL) begin
           busy <= 1'b0;
           done <= 1'b1;
-          code <= accepted_next;
+          qsel <= final_qsel;
+          code <= final_code;
           fail <= search_fail;
         end else begin
-          trial <= trial + 4'd1;
-          count <= settle_cycles(trial + 4'd1);
-          code  <= candidate[6:0];
+          trial    <= trial + 4'd1;
+          count    <= settle_cycles(trial + 4'd1);
+          position <= next_position;
+          qsel     <= next_qsel;
+          code     <= next_code;
         end
       end
     end

@@ -23,6 +23,7 @@ module bacrys_seq
     output logic       loss_entry,
     output logic [7:0] band_count,
     output logic       band,
+    output logic       band_switched,
     output logic       cp_en,
     output logic       park,
     output logic       fb_hold,
@@ -68,7 +69,6 @@ module bacrys_seq
   logic [5:0]  lock_run;
   logic [4:0]  unlock_run;
   logic        band_next;
-  logic        band_switched;
   logic        band_switched_next;
   logic        counting;
   logic [4:0]  periods;
@@ -218,7 +218,8 @@ module bacrys_seq
       if (restart) timer <= 8'd0;
       else if (timer != 8'hFF) timer <= timer + 8'd1;
 
-      if (restart || !lock_sync) lock_run <= 6'd0;
+      // Keep counting lock from TRIM into ACQ, where the loop stays closed
+      if ((restart && !(state == ST_TRIM && next == ST_ACQ)) || !lock_sync) lock_run <= 6'd0;
       else if (lock_run != 6'h3F) lock_run <= lock_run + 6'd1;
 
       if (restart || lock_sync) unlock_run <= 5'd0;

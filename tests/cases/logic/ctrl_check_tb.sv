@@ -144,7 +144,8 @@ module ctrl_check_tb;
     if (!closed) closed_since = $realtime;
     lock <= closed && reachable && ($realtime - closed_since > 250.0) && !force_unlock;
 
-    position = position + (qsel * half_true - real'(trim) - position) * dt / 80.0;
+    // A higher code and the Q retiming both move the null earlier, as in the loop model
+    position = position - (qsel * half_true + real'(trim) + position) * dt / 80.0;
     zero_pos = zero_pos + zero_rate * dt / 1000.0;
 
     if (dut.state_code == ST_BAND) saw_band = 1'b1;
@@ -237,7 +238,7 @@ module ctrl_check_tb;
   logic [6:0]  held_code;
   logic        held_band;
   logic        held_qsel;
-  real         zero_list[7] = '{0.3, 1.0, 6.6, 13.0, 13.6, 20.0, 25.9};
+  real         zero_list[7] = '{0.3, 1.0, 6.6, 13.0, 20.0, 25.9, 12.3};
 
   initial begin
     $display("check: bacrys_ctrl against a behavioural oscillator, PFD and sampler");
@@ -265,19 +266,20 @@ module ctrl_check_tb;
       check_lock($sformatf("zero %0.1f", zero_list[i]), 8.0, 1'b1);
     end
 
-    // The last zero sits where both halves reach it, so TRIM measured the half-period
+    // The last zero lies where the top of the I half and the bottom of the Q half both reach it,
+    // so TRIM measured the half-period
     apb_read(6'h0C, value);
     $display("  half-period measured %0.3f codes, true %0.3f", value / 8.0, half_true);
     expect_true(value >= 16'd104 && value <= 16'd109, "half-period measured within 0.4 codes");
 
-    // Written half-period of 13.0 steps, which moves the retiming trial to code 1.0
+    // Written half-period of 13.0 steps, which moves the first trial to code 1.0
     scenario(200.0, 26.0);
     half_true = 13.0;
     start_case("written half-period");
     wait_us(0.05);
     apb_write(6'h0C, 16'd104);
     wait_us(1.5);
-    expect_true(dut.state_code == ST_TRIM && dut.code == 7'd8 && !qsel, "retiming trial at code 1.0");
+    expect_true(dut.state_code == ST_TRIM && dut.code == 7'd8 && qsel, "first trial at code 1.0 in the Q half");
     check_lock("half-period 13.0", 8.0, 1'b1);
 
     // Band 0 picked by the count but short of the target

@@ -54,8 +54,11 @@ injection, sampler and gate off. The states then follow in order.
 
 The divider hold is released by a `clk` flop, and the divider itself restarts on the next
 reference edge, so that the PFD starts near balance. ACQ ends 40 cycles (0.4 us) after `lock`
-rose, provided that it stayed high for all of them, which includes 32 cycles of steady lock. A
-time-out in ACQ ends in FAIL on the first calibration and restarts at BAND on a relock.
+rose, provided that it stayed high for all of them, which includes 32 cycles of steady lock.
+The loop stays closed from TRIM into ACQ, so a `lock` that rose during the search counts as
+well, and ACQ after TRIM usually ends on its first cycle. The last trials have already held the
+loop at the final code for longer than the wait. A time-out in ACQ ends in FAIL on the first
+calibration and restarts at BAND on a relock.
 Clearing the enable bit sends the logic to BIAS from any state and clears the status flags,
 which is also how you retry after `cal_fail`.
 
@@ -82,31 +85,46 @@ The search runs with injection off and the sampler enabled on every pulse. Codes
 eighths of a trim step, from 0 to 15 steps (0 to 120). A `late` reading of 1 asks for a higher
 code, and the search takes 8 or more late readings out of 16 as late.
 
-The first trial decides the retiming bit. It places the null at the middle of the overlap of the
-two halves, code (15 - H)/2 with `qsel` at 0, where H is the half-period in the HALF register
-(code 0.875 at its reset value). A late reading there puts the restoring zero inside the
-I half (`qsel` = 0), otherwise it lies inside the Q half. Each half then reaches the zero with at
-least 0.875 steps to spare at either end. The code bits follow as a successive approximation from
-code 0, each trial adding its step and keeping it when the reading is late.
+A higher code and the Q retiming both move the loop's null earlier, so the two halves join into
+one line of positions. Position p (in eighths) is the I code p up to code 15 and above that the
+Q code p - H, where H is the half-period in the HALF register (13.25 steps at reset). The line
+runs from 0 to 15 + H steps, a little more than one oscillator period, so it holds the restoring
+zero once or twice. The overlap of the halves covers codes H to 15 of the I half, where the Q
+half reaches the same null with codes 0 to 15 - H.
 
-| Trial | Step (codes) | Settle (cycles) | Samples (cycles) |
-|---|---|---|---|
-| retiming bit | half a period | 44 | 16 |
-| code bit 3 | 8 | 40 | 16 |
-| code bit 2 | 4 | 34 | 16 |
-| code bit 1 | 2 | 28 | 16 |
-| code bit 0 | 1 | 22 | 16 |
-| fraction 1/2 | 0.5 | 16 | 16 |
-| fraction 1/4 | 0.25 | 10 | 16 |
+The first trial sits in the middle of that overlap, (15 + H)/2 on the line. It is put in place
+as the Q code (15 - H)/2 (0.875 at reset) while TRIM waits for phase lock, because the I code of
+the same null would offset the PFD by some 90 ps of trim current and slow the lock. Each trial
+then moves the position up on a late reading and down otherwise. The first step is H/2, which
+reaches the middle of either half, and the later steps shrink more slowly than by half, so that
+a decision taken while the loop still rings is undone by the trials after it. A last early
+reading rounds the position down by one LSB (0.25 step).
 
-The seven trials take 313 cycles, 3.1 to 3.3 us. A search that ends at code 0 or at 15 found no
-lock point, and the logic goes to FAIL.
+| Trial | Step into the trial (eighths) | Settle (cycles) | Samples (cycles) | Wrong reading undone up to |
+|---|---|---|---|---|
+| 0 | none | 90 | 16 | 1.4 steps on the near side, 0.875 steps at the far flip |
+| 1 | H/2 (53) | 12 | 16 | 2 steps |
+| 2 | 24 | 32 | 16 | 1 step |
+| 3 | 16 | 32 | 16 | 0.5 step |
+| 4 | 10 | 24 | 16 | 0.25 step |
+| 5 | 6 | 20 | 16 | none |
+| 6 | 4 | 18 | 16 | none |
+| 7 | 2 | 14 | 16 | none |
 
-When the zero found lies within 1.375 steps of either end of its half, the other half reaches the
-same zero as well. The search then flips `qsel`, finds the zero there with three more trials
-(steps 0.5, 0.25 and 0.125, 87 cycles), stores the distance between the two codes as the
-half-period in the HALF register, and goes back to the first code. Otherwise HALF keeps its reset
-value of 13.25 steps, or the value that you wrote.
+The loop's response to a step undershoots and then recovers with the slow mode of the filter's
+zero (R C1 = 420 ns), so the tail of each step still moves the tank during the next two or three
+trials. The redundancy covers that tail in trials 1 to 4. Trial 0 must
+wait for the tail of the acquisition itself, because its far flip lies half a period away where
+the line has only 0.875 steps to spare at either end, and no later trial can move the position
+by a whole period. The eight trials take 378 cycles (3.8 to 3.9 us). A search that ends at
+either end of the line found no lock point, and the logic goes to FAIL.
+
+When the result is an I code of 13.625 or more, the bottom of the Q half reaches the same null
+with almost no move of the loop. If the first band locked, the search then finds the null in the
+Q half with three more trials (steps 0.5, 0.25 and 0.125, 87 cycles) in a window of 12.75 to
+13.625 steps below the result, stores the distance as the half-period in the HALF register, and
+goes back to the I code. Otherwise, or after a band switch, which leaves no time for it within
+the lock budget, HALF keeps its reset value or the value that you wrote.
 
 ### Code modulator
 
@@ -189,17 +207,35 @@ the model, gives the figures that count.
 | Figure | Value | Run |
 |---|---|---|
 | outputs unknown after reset | 0 | `make reset_unknowns` (Icarus) |
-| cells after generic synthesis | 1462 | `make synth` (yosys) |
-| failed checks, 24 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
-| reset to gate open, 200 MHz and 192 MHz | 5.05 and 5.22 us | the same run |
-| reset to gate open, wrong band first | 6.60 us | the same run |
-| reset to gate open, half-period measured | 5.92 us | the same run |
-| reference back to gate open, single and double dropout | 1.01 us in both | the same run |
-| null left by TRIM, zero at seven places over a period | within 0.231 codes (1.4 ps) | the same run |
-| half-period measured, 13.3 in the stand-in | 13.375 codes | the same run |
+| cells after generic synthesis | 1809 | `make synth` (yosys) |
+| failed checks, 23 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
+| reset to gate open, 200 MHz and 192 MHz | 5.30 and 6.38 us | the same run |
+| reset to gate open, wrong band first | 6.86 us | the same run |
+| reset to gate open, half-period measured | 6.16 us | the same run |
+| reference back to gate open, single and double dropout | 0.99 and 1.00 us | the same run |
+| null at gate open, zero at seven places over a period | within 0.302 codes (1.8 ps) | the same run |
+| half-period measured, 13.3 in the stand-in | 13.25 codes | the same run |
 
 The cases cover both reference ends, the zero across a whole period, the wrong band first, a
 reference outside both bands, no band that locks and a retry by the enable bit, a sampler that
 finds no lock point, reference gaps of 30 ns, 150 ns and 10 us, a second dropout during relock,
 loss of phase lock in LOCKED, the keep-gate bit, forced band and code, a written half-period, an
 8 ps drift over 250 us and a drift past the range end.
+
+### Figures on the loop model
+
+The figures below come from the model (`make -C model logic`, `bacrys_model lock` and
+`bacrys_model relock` at the nominal parameter set `tests/cases/model/nominal.params`), with the
+model at commit a0f581e and the logic of this note.
+
+| Figure | Value | Run |
+|---|---|---|
+| `failures`, 58 cases | 0 | logic bench |
+| `cal_fail_flagged` | 1 | logic bench |
+| reset to gate open, slowest case | 7.76 us (192 MHz, band 0 40 MHz short) | logic bench |
+| m after gate open, every lock case | -1.43 to +1.12 ps | logic bench |
+| m 600 us after an 8 ps drift, both range ends included | within 1.38 ps | logic bench |
+| reference back to gate open | 0.835 to 0.907 us, 1.357 us with a second dropout | logic bench |
+| `lock_us` (first band right and wrong, 200 MHz) | 7.15 us | `lock` |
+| `relock_us` | 1.36 us | `relock` |
+
