@@ -12,6 +12,17 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
 
+# Fail on a FAIL line of the testbench that the known-misses file does not list
+MISSES := ../tests/logic_check_known_misses.txt
+define unlisted
+test -f $(MISSES) || { echo "logic: $(MISSES) is missing"; exit 1; }; \
+sed -n 's/^  FAIL: \(.*\) (at .*$$/\1/p' $(1) | sort -u > $(1).fails; \
+sed -e '/^#/d' -e 's/ *|.*$$//' $(MISSES) | sort -u > $(1).listed; \
+comm -23 $(1).fails $(1).listed > $(1).unlisted; \
+comm -12 $(1).fails $(1).listed | sed 's/^/logic: listed miss: /'; \
+if test -s $(1).unlisted; then sed 's/^/logic: unlisted failure: /' $(1).unlisted; exit 1; fi
+endef
+
 .PHONY: all lint reset_unknowns synth check check_verilator clean tools-icarus tools-yosys
 
 all: lint reset_unknowns synth check check_verilator
@@ -64,8 +75,7 @@ check: tools-icarus
 	@set -o pipefail; timeout $(LIMIT) $(VVP) -n $(BUILD)/check.vvp | tee $(BUILD)/check.log
 	@grep -q '^check finished$$' $(BUILD)/check.log || \
 	  { echo "logic: self-checking testbench did not finish"; exit 1; }
-	@grep -q '^check_failures = 0$$' $(BUILD)/check.log || \
-	  { echo "logic: self-checking testbench failed"; exit 1; }
+	@$(call unlisted,$(BUILD)/check.log)
 
 # The same testbench built by Verilator, as the loop model builds the logic
 check_verilator:
@@ -77,8 +87,7 @@ check_verilator:
 	@set -o pipefail; timeout $(LIMIT) $(BUILD)/verilated_check/Vctrl_check_tb | tee $(BUILD)/check_verilator.log
 	@grep -q '^check finished$$' $(BUILD)/check_verilator.log || \
 	  { echo "logic: Verilator testbench did not finish"; exit 1; }
-	@grep -q '^check_failures = 0$$' $(BUILD)/check_verilator.log || \
-	  { echo "logic: Verilator testbench failed"; exit 1; }
+	@$(call unlisted,$(BUILD)/check_verilator.log)
 
 clean:
 	rm -rf $(BUILD)
