@@ -10,6 +10,10 @@ import spicerun
 KVCO = 600e6  # Hz/V, the largest oscillator gain in the design range
 STOP_POINTS = (0.2, 0.45, 0.7, 0.95)
 EDGE = 50e-12
+SETTLE_CYCLES = 4
+WALK_STEP = 20e-12
+WALK_CYCLES = 14
+OFFSET_STEP = 5e-12  # checked against 2 ps at tt: 0.015 fC apart
 
 
 def table(path):
@@ -161,12 +165,137 @@ def spur(corner, figures):
     return 20 * math.log10(beta / 2)
 
 
+def crossings(time, wave, level, start, stop):
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside] - level
+    index = np.nonzero(np.sign(v[1:]) != np.sign(v[:-1]))[0]
+    return [t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in index]
+
+
+def walk(corner, sign, pol=0, vctl=None, cycles=WALK_CYCLES):
+    """Net charge and lock flag a cycle, feedback edges first on the reference edges, then
+    moving by WALK_STEP a cycle (sign +1 late, -1 early), V_Ctrl held by a source."""
+    period = 1 / corner.fref
+    start = 2.5e-9
+    hold = corner.vdd / 2 if vctl is None else vctl
+    total = SETTLE_CYCLES + cycles
+    offsets = [0.0] * SETTLE_CYCLES + [sign * WALK_STEP * (k + 1) for k in range(cycles)]
+
+    # write the feedback edges
+    points = [0.0, 0.0]
+    for k, offset in enumerate(offsets + [offsets[-1]]):
+        edge = start + k * period + offset
+        points += [edge, 0.0, edge + EDGE, corner.vdd, edge + period / 2, corner.vdd,
+                   edge + period / 2 + EDGE, 0.0]
+    end = start + total * period
+    name = f"pump_walk_{'late' if sign > 0 else 'early'}_pol{pol}_{hold * 1e3:.0f}mv"
+    body = (spicerun.deck("pump_offset.sp")
+            .replace("FBPOINTS", " ".join(f"{v:.6g}" for v in points))
+            .replace("TSTEP", f"{OFFSET_STEP:.6g}")
+            .replace("TEND", f"{end:.6g}")
+            .replace("OUTFILE", f"{name}.txt"))
+    params = dict(pol=pol, vhold=f"{hold:.6g}", tstart=f"{start:.6g}", tedge=f"{EDGE:g}")
+    spicerun.run(corner, name, body, params)
+    data = np.loadtxt(corner.workdir / f"{name}.txt")
+    time, up, dn, lock, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+    # integrate each cycle and read the flag before the next edge
+    charge, flag = [], []
+    for k in range(total):
+        lo = start + k * period - 0.5e-9
+        hi = lo + period
+        inside = (time >= lo) & (time <= hi)
+        charge.append(float(np.trapezoid(current[inside], time[inside])))
+        flag.append(float(np.interp(hi, time, lock)) > corner.vdd / 2)
+
+    # take the reset pulse from the last cycle with coincident edges
+    lo = start + (SETTLE_CYCLES - 1) * period - 0.5e-9
+    widths = []
+    for wave in (up, dn):
+        edges = crossings(time, wave, corner.vdd / 2, lo, lo + period)
+        if len(edges) != 2:
+            raise RuntimeError(f"{len(edges)} crossings of an output pulse in one cycle")
+        widths.append(edges[1] - edges[0])
+    return {"offset": np.array(offsets), "charge": np.array(charge), "lock": flag, "widths": widths}
+
+
+def coincident(corner, run):
+    """Net charge a cycle with coincident edges, checked for settling."""
+    first, last = run["charge"][SETTLE_CYCLES - 2:SETTLE_CYCLES]
+    if abs(last - first) > 0.2e-15:
+        raise RuntimeError(f"coincident charge not settled: {first * 1e15:.3f} then {last * 1e15:.3f} fC")
+    return last
+
+
+def lock_edge(run):
+    """Largest offset at which the lock flag stays high, half a step before it drops."""
+    flags = run["lock"][SETTLE_CYCLES - 1:]
+    offsets = np.abs(run["offset"][SETTLE_CYCLES - 1:])
+    if not flags[0]:
+        raise RuntimeError("lock is low with coincident edges")
+    drop = next((k for k, high in enumerate(flags) if not high), None)
+    if drop is None:
+        raise RuntimeError(f"lock stays high up to {offsets[-1] * 1e12:.0f} ps")
+    if not all(not high for high in flags[drop:]):
+        raise RuntimeError("lock rises again beyond its window")
+    return offsets[drop] - WALK_STEP / 2
+
+
+def gain(run, icp):
+    """Charge a cycle gained over the first step against the pump current, 1 without a dead zone."""
+    charge = run["charge"][SETTLE_CYCLES:SETTLE_CYCLES + 1] - run["charge"][SETTLE_CYCLES - 1]
+    return float(charge[0] / (run["offset"][SETTLE_CYCLES] * icp))
+
+
+def characterise(corner, vctl=None, pol=0):
+    """Pump and detector figures for the loop model, in SI units."""
+    figures = static(corner)
+    late = walk(corner, +1, pol, vctl)
+    early = walk(corner, -1, pol, vctl)
+    return {
+        "icp": (figures["_iup"] + figures["_idn"]) / 2,
+        "qoff": coincident(corner, late),
+        "trim_lsb": figures["_ioff"] / 15,
+        "pfd_reset": float(np.mean(late["widths"])),
+        "lock_window": min(lock_edge(late), lock_edge(early)),
+    }
+
+
+def offsets(corner, figures):
+    spicerun.say("feedback walking late from coincident edges, V_Ctrl held at mid-rail")
+    late = walk(corner, +1)
+    spicerun.say("feedback walking early from coincident edges")
+    early = walk(corner, -1)
+    icp = (figures["_iup"] + figures["_idn"]) / 2
+    result = {
+        "coincident_fc": coincident(corner, late) * 1e15,
+        "pfd_reset_ps": float(np.mean(late["widths"])) * 1e12,
+        "lock_late_ps": lock_edge(late) * 1e12,
+        "lock_early_ps": lock_edge(early) * 1e12,
+        "pfd_gain": min(gain(late, icp), gain(early, icp)),
+    }
+    spicerun.say(f"coincident charge {result['coincident_fc']:.3f} fC, reset {result['pfd_reset_ps']:.0f} ps, "
+                 f"UP and DN {late['widths'][0] * 1e12:.0f} and {late['widths'][1] * 1e12:.0f} ps")
+
+    # repeat with pol high and at two other V_Ctrl levels
+    spicerun.say("coincident edges with pol high")
+    result["coincident_pol1_fc"] = coincident(corner, walk(corner, +1, pol=1, cycles=0)) * 1e15
+    level = {}
+    for shift in (-0.25, 0.25):
+        hold = corner.vdd / 2 + shift
+        spicerun.say(f"coincident edges with V_Ctrl held at {hold:.2f} V")
+        level[shift] = coincident(corner, walk(corner, +1, vctl=hold, cycles=0))
+    result["coincident_slope_fc_per_v"] = (level[0.25] - level[-0.25]) / 0.5 * 1e15
+    return result
+
+
 def main():
     corner = spicerun.Corner()
     spicerun.say(f"corner {corner.name}, VDD {corner.vdd:g} V, {corner.temp:g} C, fref {corner.fref:g} Hz")
     figures = static(corner)
     figures["stop_dv_mv"] = stops(corner, dict(b0=0, b1=0, b2=0, b3=0))
     figures["spur_dbc"] = spur(corner, figures)
+    figures.update(offsets(corner, figures))
     for key, value in figures.items():
         if not key.startswith("_"):
             print(f"{key} = {value:.6g}", flush=True)

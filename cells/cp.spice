@@ -1,7 +1,6 @@
 * Charge pump with offset trim
 .subckt cp up upb dn dnb trim0 trim1 trim2 trim3 cp_en miss park pol vctl vmid ib vdd vss
 * Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
-* upb and dnb are kept as ports but are not used inside the cell.
 
 * input diode and pump sink, 0.6u/2u fingers
 * One finger carries the 150 nA trim unit, so the input diode has 333 fingers and
@@ -51,16 +50,19 @@ xcd dum vss cap_cmim w=25.8u l=25.8u
 xe0 cp_en cp_enb vdd vss cp_inv
 xe1 miss cp_enb en vdd vss cp_nor2
 
-* polarity swap
+* polarity swap, true inputs to the sink and complements to the source
 xo0 pol polb vdd vss cp_inv
-xm1 up a polb pol vdd vss cp_tg
-xm2 dn a pol polb vdd vss cp_tg
 xm3 dn c polb pol vdd vss cp_tg
 xm4 up c pol polb vdd vss cp_tg
+xm5 upb ab polb pol vdd vss cp_tg
+xm6 dnb ab pol polb vdd vss cp_tg
 
-* switch drive
-xg1 a en srcb vdd vss cp_nand2
-xg2 srcb src vdd vss cp_inv2
+* switch drive, the same two gates on both sides
+* Each pair's dummy switch turns off one gate before its vctl switch turns on, so the
+* charge that the pump node holds through that gap reaches vctl alike on both sides.
+xe2 en enb vdd vss cp_inv
+xg1 ab enb src vdd vss cp_nor2s
+xg2 src srcb vdd vss cp_inv2
 xg3 c en snkb vdd vss cp_nand2
 xg4 snkb snk vdd vss cp_inv2
 
@@ -111,11 +113,21 @@ xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends cp_inv2
 
 .subckt cp_nand2 a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xna y a m vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnb m b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpa y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xpb y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xna y a m vss sg13_lv_nmos w=4u l=0.13u ng=2
+xnb m b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends cp_nand2
+
+* source driver
+* The NMOS width sets the fall that ends the source's share of each pulse, and so trims the
+* net charge with coincident edges. A change of 0.1 um moves it by about 0.7 fC.
+.subckt cp_nor2s a b y vdd vss
+xpa m a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xpb y b m vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xna y a vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
+.ends cp_nor2s
 
 .subckt cp_nor2 a b y vdd vss
 xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -126,6 +138,7 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * transmission gate
 .subckt cp_tg a y gn gp vdd vss
-xn a gn y vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp a gp y vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn a gn y vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp a gp y vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends cp_tg
+

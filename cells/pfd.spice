@@ -6,25 +6,29 @@
 xfu ref rst yu up vdd vss pfd_edge
 xfd fb rst yd dn vdd vss pfd_edge
 
-* pump drive
-xbu1 yu up vdd vss pfd_inv4
+* pump drive, one inverter from each flip-flop
+xbu1 yu up vdd vss pfd_inv8
+xbd1 yd dn vdd vss pfd_inv8
 xbu2 up upb vdd vss pfd_inv4
-xbd1 yd dn vdd vss pfd_inv4
 xbd2 dn dnb vdd vss pfd_inv4
 
 * reset when both outputs are high
-* The slow NOR sets the shortest UP and DN pulse, so the pump switches turn
-* fully on and there is no dead zone.
+* The NOR reads upb and dnb, which are one light inverter behind up and dn. The reset then
+* starts only once both outputs have crossed mid-rail, so the pump switches turn fully on
+* and there is no dead zone.
 xr upb dnb rst vdd vss pfd_nor
 
-* lock flag, sampled once a cycle by each edge
-* Each side samples the other output a window after its own edge. A side that
-* finds the other still low has led by more than the window.
-xlu1 upb cku vdd vss pfd_dly
-xlu2 dn cku lbu vdd vss pfd_tspc
-xld1 dnb ckd vdd vss pfd_dly
-xld2 up ckd lbd vdd vss pfd_tspc
-xlk lbu lbd lock vdd vss pfd_nor
+* lock flag, sampled once a cycle by each input
+* Each input samples the other input a window after its own edge. A side that finds the other
+* still low has led by more than the window. The inputs are read rather than up and dn,
+* because the short reset would end before the window. A set miss latch clears the flag.
+xlu1 ref cu1 vdd vss pfd_dly
+xlu2 cu1 cku vdd vss pfd_dly
+xlu3 fb cku lbu vdd vss pfd_tspc
+xld1 fb cd1 vdd vss pfd_dly
+xld2 cd1 ckd vdd vss pfd_dly
+xld3 ref ckd lbd vdd vss pfd_tspc
+xlk lbu lbd miss lock vdd vss pfd_nor3
 
 * missing-edge latch
 * A feedback edge that finds DN already high discharges mb and sets miss. The
@@ -45,9 +49,9 @@ xcw_ref ref vss cap_cmim w=2.5u l=2.5u
 xcw_fb fb vss cap_cmim w=2.5u l=2.5u
 xcw_rst rst vss cap_cmim w=1.8u l=1.8u
 xcw_up up vss cap_cmim w=3.5u l=3.5u
-xcw_upb upb vss cap_cmim w=3.5u l=3.5u
+xcw_upb upb vss cap_cmim w=1.8u l=1.8u
 xcw_dn dn vss cap_cmim w=3.5u l=3.5u
-xcw_dnb dnb vss cap_cmim w=3.5u l=3.5u
+xcw_dnb dnb vss cap_cmim w=1.8u l=1.8u
 xcw_lock lock vss cap_cmim w=1.8u l=1.8u
 xcw_miss miss vss cap_cmim w=2.5u l=2.5u
 .ends pfd
@@ -59,10 +63,10 @@ xcw_miss miss vss cap_cmim w=2.5u l=2.5u
 .subckt pfd_edge ck rst y q vdd vss
 xp1 x1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xp2 x ck x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn1 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp3 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn2 y ck y1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xn3 y1 x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xn1 x rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp3 y x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xn2 y ck y1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xn3 y1 x vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xpk y q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 .ends pfd_edge
 
@@ -90,6 +94,11 @@ xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 .ends pfd_inv4
 
+.subckt pfd_inv8 a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xn y a vss vss sg13_lv_nmos w=3u l=0.13u ng=3
+.ends pfd_inv8
+
 .subckt pfd_weak a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xn y a vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
@@ -97,20 +106,22 @@ xn y a vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
 * long-channel inverter for the lock window
 .subckt pfd_dly a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1
 .ends pfd_dly
 
 .subckt pfd_nor a b y vdd vss
-xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpb y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpa m a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpb y b m vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd_nor
 
-.subckt pfd_nor_slow a b y vdd vss
-xpa m a vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
-xpb y b m vdd sg13_lv_pmos w=1u l=0.2u ng=1
+.subckt pfd_nor3 a b c y vdd vss
+xpa m1 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb m2 b m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpc y c m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends pfd_nor_slow
+xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends pfd_nor3
