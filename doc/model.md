@@ -33,15 +33,15 @@ point in band 0 and +389 MHz/V at the 200 MHz lock point in band 1, I_cp 125 uA,
 and 3 pF, and a PRC with one restoring zero of slope 0.95. At that zero the tank's crossing
 comes 0.75 ps after the sampler's instant, half the search's last step, so that the search
 rounds to the nearest step. Every figure below comes from the model, with the logic at commit
-f78731b, and you can make each again with the command beside it.
+305464b, and you can make each again with the command beside it.
 
 | Figure | Value | Command |
 |---|---|---|
 | ftl_bw_mhz, ftl_pm_deg | 1.62 MHz, 65.3 deg (band 1, 389 MHz/V) | `loopgain` |
-| lock_us | 6.91 us, 6.90 us with band 0 wrong first | `lock` |
+| lock_us | 7.15 us, 7.12 us with band 0 wrong first | `lock` |
 | relock_us | 0.84 us over the return phase, 1.36 us with a second dropout | `relock` |
-| equilibrium | band 1, qsel 1, code 4 (mean 4.11), V_Ctrl 0.7033 V, C1 0.7029 V, net charge 0.05 fC a cycle | `equilibrium` |
-| one lock from reset | 13 135 events, 13 ms of CPU | `make benchmark` |
+| equilibrium | band 1, qsel 1, code 4 (mean 4.15), V_Ctrl 0.7036 V, C1 0.7029 V, feedback 16.6 ps before the reference at the PFD, net charge 0.08 fC a cycle | `equilibrium` |
+| one lock from reset | 13 695 events, 6 ms of CPU | `make benchmark` |
 
 At 200 MHz the band count takes band 0 first even in the nominal set. Band 0 at mid-rail
 counts 62.3 against the split at 63, and a count of 128 reference cycles can read one count
@@ -51,21 +51,14 @@ band 1, as the sequencer intends, so both runs of `lock` take the longer path.
 ## Logic bench
 
 You run the logic bench with `make -C model logic`. Its 58 cases take 7.4 million events and
-5.4 s of CPU, and it ends with `failures = 3` and `cal_fail_flagged = 1`. Every case outside the bands ends in `cal_fail` with injection off and
-the gate shut. Every other lock case opens the gate within 7.8 us with m from -1.4 to +1.7 ps,
-every relock takes 0.84 to 0.91 us (1.36 us with a second dropout), and every drift case,
-including both crossings of a range end, tracks back to within 1.4 ps in 600 us. The three
-misses are listed with their reasons in `tests/cases/model/logic_known_misses.txt`:
-
-| Case | Result | Cause |
-|---|---|---|
-| zero_03_of_16 | cal_fail | The retiming bit is read 0.44 us after the loop locks, while the tail of the filter's zero (R C1 = 420 ns) still holds the tank 10 to 20 ps from its null. Here the zero lies 10 ps from the reading's far flip, so the bit goes to the wrong half and the search ends at code 0. |
-| zero_11_of_16 | cal_fail | The same with the halves swapped. |
-| zero_13_of_16 | m = -6.7 ps | The first code trial after a flip of the retiming bit settles 0.4 us, which is too short for the half-period step with the code step. It reads early at code 8, and the search ends more than a step low. |
-
-The first two need a longer settle before the retiming decision, and the third a settle after a
-flip in proportion to the half-period step (0.6 us or more). `doc/failures/model-trim-settle.md`
-gives the runs.
+5.8 s of CPU, and it ends with `failures = 0` and `cal_fail_flagged = 1` (logic at commit
+305464b). Every case outside the bands ends in `cal_fail` with injection off and the gate shut.
+Every other lock case opens the gate within 7.8 us with m from -1.4 to +1.1 ps, every relock
+takes 0.84 to 0.91 us (1.36 us with a second dropout), and every drift case, including both
+crossings of a range end, tracks back to within 1.4 ps in 600 us. A case that fails is listed
+with its reason in `tests/cases/model/logic_known_misses.txt` and still counts in `failures`.
+The list is empty now. The three trim cases that it held before the trim search was reworked
+are described in `doc/failures/model-trim-settle.md`.
 
 ## Limits of the model
 

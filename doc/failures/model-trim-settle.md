@@ -17,6 +17,8 @@ after a step of half a period plus 8 codes (120 ps), and the tank was still 16 p
 when sampled, so code 8 read early and the search ended more than a step below the zero.
 
 ## Fix
-Not made in the model, since the model follows the loop's own dynamics. The three cases stand as
-listed misses in `tests/cases/model/logic_known_misses.txt` until the search settles longer
-before the retiming decision and after a flip of the retiming bit.
+Not made in the model, since the model follows the loop's own dynamics. The trim search in the
+logic was reworked instead (commit 305464b): one search over both halves with redundant steps,
+a first trial that settles past the acquisition tail, and a first code step of at most 43 ps
+(`doc/failures/logic-trim-ringing.md`). The logic bench then ended with `failures = 0`, and the
+three cases left the list of misses.
