@@ -1,160 +1,158 @@
 #!/usr/bin/env python3
-# Injection hold range
+# Injection PRC and hold range
 import concurrent.futures
 import math
+import os
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import prc
 import spicerun
 
 BAND = 0
 STEPS = 50
 START = 2e-9
-FREE_RUN = (6e-9, 12e-9)
+EDGE = 50e-12
 PERIODS = 20
 JUDGE = 4
 DRIFT = 3e-12
-BETA_DETUNE = 5e6
-STEP = 4e6
-RESOLUTION = 1e6
-LIMIT = 60e6
+# first round either side of the PRC's prediction, as shares of it
+BRACKET = (0.8, 1.1)
+LOW_SHARE = 0.5
+SMALLEST = 1e6
+WORKERS = int(os.environ.get("INJ_WORKERS", "4"))
 
 
-def loads(corner):
-    """The I clock's converter and the output buffer into the PHY load."""
-    netlist = corner.netlist.read_text().lower()
-    missing = [c for c in ("cml2cmos", "cml_buf") if f".subckt {c} " not in netlist]
-    if missing:
-        raise SystemExit(f"inj bench: the netlist lacks the load cells {', '.join(missing)}")
-    return ("xconv dip din ip vdd 0 cml2cmos\n"
-            "xbuf pp pn bop bon ib_buf vdd 0 cml_buf\n"
-            "xphyp bop 0 cap_cmim w=8.2u l=8.2u\nxphyn bon 0 cap_cmim w=8.2u l=8.2u\n")
-
-
-def transient(corner, name, fref, inj, tstop, fosc):
-    """One run of the bench; returns the log and the waveform file (ref, pp, pn)."""
-    wave = corner.workdir / f"{name}.txt"
-    step = 1 / (fosc * STEPS)
-    half = corner.vdd / 2
-    last = tstop - 1.5 / fref
-    body = spicerun.deck("inj_top.sp") + "\n" + loads(corner) + f"""
-.control
-set num_threads=1
-tran {step:.4g} {tstop:.4g} 0 {step:.4g}
-wrdata {wave} v(ref) v(pp) v(pn)
-"""
-    if inj:
-        body += f"""meas tran pulse_w trig v(xinj.g) val={half:.4g} rise=1 td={last:.4g} targ v(xinj.g) val={half:.4g} fall=1 td={last:.4g}
-meas tran pulse_d trig v(ref) val={half:.4g} rise=1 td={last:.4g} targ v(xinj.g) val={half:.4g} rise=1 td={last:.4g}
-meas tran pulse_top max v(xinj.g) from={last:.4g}
-"""
-    body += ".endc\n"
-    params = {"fref": f"{fref:.9g}", "band": BAND, "vctl": f"{corner.vdd / 2:.4g}", "inj": inj, "tr0": START}
-    return spicerun.run(corner, name, body, params), wave
-
-
-def free_running(corner):
-    """Free-running frequency with injection off."""
-    log, wave = transient(corner, "inj_free", 200e6, 0, FREE_RUN[1], 6.4e9)
-    figures = spicerun.measure("freq", wave, "--vec", 1, "--minus", 2, "--level", 0, "--from", FREE_RUN[0])
-    return figures["freq_hz"]
-
-
-def lock_run(corner, ffree, delta):
-    """Run at a detuning and judge lock over the last reference periods."""
+def lock_run(corner, vctl, ffree, delta):
+    """Run at a detuning with injection on and judge lock over the last reference periods."""
     fref = (ffree + delta) / 32
     tstop = START + PERIODS / fref
     name = f"inj_{'p' if delta >= 0 else 'n'}{abs(delta) / 1e5:.0f}"
-    log, wave = transient(corner, name, fref, 1, tstop, ffree)
+    wave = corner.workdir / f"{name}.txt"
+    step = 1 / (ffree * STEPS)
+    body = spicerun.deck("inj_top.sp") + f"""
+vref refs 0 pulse(0 {corner.vdd:.4g} {START:.4g} {EDGE:.4g} {EDGE:.4g} {1 / fref / 2 - EDGE:.6g} {1 / fref:.6g})
+vinj injs 0 {corner.vdd:.4g}
+vsmp smps 0 0
+.control
+set num_threads=1
+tran {step:.4g} {tstop:.4g} 0 {step:.4g}
+meas tran node_min min v(xinj.sa)
+meas tran node_min_b min v(xinj.sb)
+wrdata {wave} v(ref) v(pp) v(pn)
+.endc
+"""
+    log = spicerun.run(corner, name, body, {"band": BAND, "vctl": f"{vctl:.4g}"})
     judged = tstop - (JUDGE + 0.5) / fref
     common = ("--vec", 1, "--minus", 2, "--level", 0, "--ref", 0, "--ref-level", corner.vdd / 2)
     count = spicerun.measure("count", wave, *common, "--from", judged)
     phase = spicerun.measure("phase", wave, *common, "--last", JUDGE)
     locked = count["count_min"] == 32 and count["count_max"] == 32 and phase["phase_spread_s"] < DRIFT
-    result = {"delta": delta, "fref": fref, "locked": locked, "phase": phase["phase_mean_s"],
-              "spread": phase["phase_spread_s"], "counts": (count["count_min"], count["count_max"]),
-              "pulse_w": spicerun.measured(log, "pulse_w"), "pulse_d": spicerun.measured(log, "pulse_d"),
-              "pulse_top": spicerun.measured(log, "pulse_top")}
-    spicerun.say(f"{delta / 1e6:+.1f} MHz: {'locked' if locked else 'not locked'}, "
-                 f"{result['counts'][0]:.0f} to {result['counts'][1]:.0f} cycles a period, "
-                 f"phase {result['phase'] * 1e12:.1f} ps with {result['spread'] * 1e12:.2f} ps spread")
-    return result
+    node_min = min(spicerun.measured(log, "node_min"), spicerun.measured(log, "node_min_b"))
+    spicerun.say(f"{delta / 1e6:+.2f} MHz: {'locked' if locked else 'not locked'}, "
+                 f"{count['count_min']:.0f} to {count['count_max']:.0f} cycles a period, "
+                 f"phase {phase['phase_mean_s'] * 1e12:.1f} ps with {phase['phase_spread_s'] * 1e12:.2f} ps spread, "
+                 f"switch side down to {node_min:.3f} V")
+    return {"delta": delta, "locked": locked, "node_min_v": node_min}
 
 
-def beta_from(low, high, ffree):
-    """Share of phase error removed by one pulse, from the locked phase at two detunings."""
-    period = 1 / ffree
-    # a higher reference leaves the oscillator behind, so its crossing comes later
-    shift = high["phase"] - low["phase"]
-    if shift > period / 2:
-        shift -= period
-    elif shift < -period / 2:
-        shift += period
-    if shift <= 0:
-        raise RuntimeError(f"locked phase moves the wrong way with detuning ({shift * 1e12:.2f} ps)")
-    # correct for the crossing measured ahead of the pulse centre
-    lead = sum(r["pulse_d"] + r["pulse_w"] / 2 - r["phase"] for r in (low, high)) / 2
-    tref = 2 / (low["fref"] + high["fref"])
-    return tref / (ffree * shift / (high["delta"] - low["delta"]) + lead)
+def hold_search(corner, vctl, ffree, predicted):
+    """Largest held detuning of each sign in two rounds, bracketed from the PRC's prediction."""
+    runs = []
 
+    def batch(trials):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            found = list(pool.map(lambda t: lock_run(corner, vctl, ffree, t[0] * t[1]), trials))
+        runs.extend(found)
+        return found
 
-def hold(corner, ffree, sign, guess, low, high):
-    """Largest held detuning of one sign to RESOLUTION, given a held low and a failed high (or None)."""
-    trial = max(guess, low + STEP) if high is None else (low + high) / 2
-    while high is None or high - low > RESOLUTION:
-        if lock_run(corner, ffree, sign * trial)["locked"]:
-            low = trial
+    # round one: each sign below and above its prediction, or at the smallest step when the
+    # PRC has no correction of that sign
+    trials = [(sign, max(predicted[sign], SMALLEST / BRACKET[0]) * share) for sign in (1, -1) for share in BRACKET]
+    first = batch(trials)
+    brackets = {}
+    for sign in (1, -1):
+        low, high = [r for r, t in zip(first, trials) if t[0] == sign]
+        if not low["locked"] and abs(low["delta"]) <= SMALLEST * 1.001:
+            brackets[sign] = (0.0, 0.0)
+        elif low["locked"] and high["locked"]:
+            brackets[sign] = (abs(high["delta"]), None)
+        elif low["locked"]:
+            brackets[sign] = (abs(low["delta"]), abs(high["delta"]))
         else:
-            high = trial
-        if high is None:
-            if low >= LIMIT:
-                break
-            trial = low + STEP
+            brackets[sign] = (0.0, abs(low["delta"]))
+
+    # round two: two points inside each open bracket, or below a failed one
+    trials = []
+    for sign, (low, high) in brackets.items():
+        if high is None or high == 0.0:
+            continue
+        if low == 0.0:
+            points = (LOW_SHARE * high, (1 + LOW_SHARE) / 2 * high)
         else:
-            trial = (low + high) / 2
-    return low
+            points = (low + (high - low) / 3, low + 2 * (high - low) / 3)
+        trials += [(sign, p) for p in points]
+    held = {sign: low for sign, (low, _) in brackets.items()}
+    if trials:
+        for result, (sign, size) in zip(batch(trials), trials):
+            if result["locked"] and size > held[sign]:
+                held[sign] = size
+    return held, runs
 
 
 def main():
     corner = spicerun.Corner()
+    vctl = corner.vdd / 2
     spicerun.say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, band {BAND}, "
-                 f"vctl {corner.vdd / 2:g} V")
+                 f"vctl {vctl:g} V")
     try:
-        ffree = free_running(corner)
-        spicerun.say(f"free-running at {ffree / 1e9:.4f} GHz with injection off")
+        curve = prc.measure(corner, BAND, vctl, positions=16, workers=WORKERS)
+    except RuntimeError as error:
+        spicerun.say(f"failed: {error}")
+        return 1
+    ffree = curve["f_osc"]
 
-        # lock at zero detuning and either side, the three runs at once; each sign's bisection
-        # then runs on one of two threads
-        with concurrent.futures.ThreadPoolExecutor(3) as pool:
-            zero, plus, minus = pool.map(lambda d: lock_run(corner, ffree, d), (0.0, BETA_DETUNE, -BETA_DETUNE))
-        width = sum(r["pulse_w"] for r in (zero, plus, minus)) / 3
-        spicerun.say(f"gate pulse {width * 1e12:.1f} ps wide at half swing, peak {zero['pulse_top']:.3f} V")
-        print(f"pulse_ps = {width * 1e12:.6g}", flush=True)
-        if not zero["locked"]:
-            raise RuntimeError("no lock at zero detuning, so neither the hold range nor beta can be measured")
-        pair = (minus if minus["locked"] else zero, plus if plus["locked"] else zero)
-        if pair[0] is pair[1]:
-            raise RuntimeError(f"no lock at +-{BETA_DETUNE / 1e6:g} MHz, so beta cannot be measured")
-        beta = beta_from(*pair, ffree)
-        spicerun.say(f"beta {beta:.3f} from the locked phase at {pair[0]['delta'] / 1e6:+g} "
-                     f"and {pair[1]['delta'] / 1e6:+g} MHz")
+    # PRC figures
+    print(f"prc_zeros = {len(curve['zeros'])}", flush=True)
+    print(f"sw_node_prc_min_v = {curve['node_min_v']:.6g}")
+    print(f"sw_off_ua = {curve['off_current_a'] * 1e6:.6g}")
+    print(f"sw_bias_v = {curve['vb_v']:.6g}")
+    print(f"pulse_ps = {curve['width_s'] * 1e12:.6g}")
+    print(f"amp_diff_v = {curve['amp_v']:.6g}")
+    print(f"prc_t_pulse_ps = {curve['t_pulse_s'] * 1e12:.6g}")
+    print(f"prc_peak_lo_rad = {curve['peak_lo_rad']:.6g}")
+    print(f"prc_peak_hi_rad = {curve['peak_hi_rad']:.6g}", flush=True)
+    if "beta" in curve:
+        print(f"prc_zero_ps = {curve['zero_s'] * 1e12:.6g}")
+        print(f"prc_beta = {curve['beta']:.6g}")
+        print(f"prc_t_smp_ps = {curve['t_smp_s'] * 1e12:.6g}")
+        print(f"sampler_err_ps = {curve['sampler_err_s'] * 1e12:.6g}")
+        print(f"prc_polarity_ok = {1 if curve['polarity_ok'] else 0}", flush=True)
+        spicerun.say(f"the restoring zero sits at a {curve['polarity']} crossing of the tank; a late tank "
+                     f"{'reads' if curve['polarity_ok'] else 'does not read'} late there, "
+                     f"{'as' if curve['polarity_ok'] else 'against'} the fixed sampler convention")
+    else:
+        spicerun.say("no restoring zero, so the zero, beta and the sampler are not measured")
 
-        # bisect each sign from the sinusoidal law's prediction
-        guess = round(beta * ffree / 32 / (2 * math.pi) / RESOLUTION) * RESOLUTION
-        spicerun.say(f"the sinusoidal law predicts {guess / 1e6:.0f} MHz of hold range")
-        bounds = {1: (BETA_DETUNE, None) if plus["locked"] else (0.0, BETA_DETUNE),
-                  -1: (BETA_DETUNE, None) if minus["locked"] else (0.0, BETA_DETUNE)}
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            held = dict(zip((1, -1), pool.map(lambda s: hold(corner, ffree, s, guess, *bounds[s]), (1, -1))))
+    # a positive detuning leaves the tank behind, so the advancing peak holds it
+    predicted = {1: max(curve["peak_lo_rad"], 0.0) * ffree / 32 / (2 * math.pi),
+                 -1: max(curve["peak_hi_rad"], 0.0) * ffree / 32 / (2 * math.pi)}
+    spicerun.say(f"free-running at {ffree / 1e9:.4f} GHz; the PRC's peaks predict {predicted[1] / 1e6:.1f} MHz "
+                 f"above and {predicted[-1] / 1e6:.1f} MHz below")
+    try:
+        held, runs = hold_search(corner, vctl, ffree, predicted)
     except RuntimeError as error:
         spicerun.say(f"failed: {error}")
         return 1
 
-    print(f"hold_mhz = {min(held.values()) / 1e6:.6g}")
+    print(f"sw_node_min_v = {min([curve['node_min_v']] + [r['node_min_v'] for r in runs if r['locked']]):.6g}")
     print(f"hold_pos_mhz = {held[1] / 1e6:.6g}")
     print(f"hold_neg_mhz = {held[-1] / 1e6:.6g}")
-    print(f"beta = {beta:.6g}")
+    print(f"hold_mhz = {min(held.values()) / 1e6:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spicerun.say(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.1f} min")
     return 0
 
 

@@ -1,7 +1,5 @@
-* Injection bench, oscillator with receiver and pulse generator
-* Set by the script: fref band vctl inj tr0
-
-.param tref={1/fref} tedge=50p
+* Injection bench, oscillator with its loads, receiver and pulse generator
+* Set by the script: band vctl, and the sources vref (refs), vinj (injs), vsmp (smps)
 
 * power the bench
 vdd vdd 0 {vdd}
@@ -16,30 +14,31 @@ xrband bands band 0 rppd w=0.5u l=4u b=0
 vctl ctls 0 {vctl}
 xrctl ctls vctl 0 rppd w=0.5u l=4u b=0
 
-* tie the primary centre tap to VDD
+* oscillator, primary centre tap at VDD
 xwind pp pn vdd sp sn sct windings
 xcore pp pn sp sn sct vctl band vmid ib_vco vdd 0 vco_core
 
-* load the tank with the divider
+* load the tank with the divider, its converters and the output buffer into the PHY load
 xdiv pp pn dip din dqp dqn ib_div vdd 0 div2_cml
-xlq dqp 0 cap_cmim w=2.6u l=2.6u
-xlqn dqn 0 cap_cmim w=2.6u l=2.6u
+xconvi dip din ip vdd 0 cml2cmos
+xconvq dqp dqn iq vdd 0 cml2cmos
 xlip ip 0 cap_cmim w=3.6u l=3.6u
+xliq iq 0 cap_cmim w=3.6u l=3.6u
+xbuf pp pn bop bon ib_buf vdd 0 cml_buf
+xphyp bop 0 cap_cmim w=8.2u l=8.2u
+xphyn bon 0 cap_cmim w=8.2u l=8.2u
 
-* drive the reference with 50 ps edges through the source resistor
-vref refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
+* receive the reference through the source resistor
 xrs refs refin 0 rppd w=1u l=2u b=0
 xrx refin ref vdd 0 ref_rx
 * estimate the PFD input
 xlref ref 0 cap_cmim w=2u l=2u
 
 * set the enables through kit resistors
-vinj injs 0 {inj*vdd}
 xrinj injs inj_en 0 rppd w=0.5u l=4u b=0
-vsmp smps 0 0
 xrsmp smps smp_en 0 rppd w=0.5u l=4u b=0
 xinj ref inj_en smp_en pp pn ip late vdd 0 inj_pulse
 
 * start the tank from a kick
-.ic v(pp)={vdd+0.1} v(pn)={vdd-0.1}
+.ic v(pp)={vdd+0.1} v(pn)={vdd-0.1} v(dip)=0.1 v(dqp)=0.1
 .options method=trap klu

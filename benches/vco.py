@@ -13,6 +13,10 @@ SETTLE = 5.5e-9
 TAIL = 2e-9
 RAMP = 0.05
 LOAD_CELLS = ("bias", "div2_cml", "cml_buf", "inj_pulse")
+CORE_PORTS = ("pp", "pn", "sp", "sn", "sct", "vctl", "band", "vmid", "ib_vco", "vddc", "0")
+# SG13G2 Process Specification Rev. 1.2, sections 2.1 and 2.2: VGS at most 1.65 V for the
+# low-voltage devices. The same value is held on Vds and Vgd, below the 2.0 V minimum of BVDSS.
+VOLTAGE_LIMIT = 1.65
 
 
 def loads(corner):
@@ -30,6 +34,29 @@ def loads(corner):
         "xphyn bon 0 cap_cmim w=8.2u l=8.2u",
         # injection and sampler held off
         "xinj 0 0 0 pp pn 0 late vdda 0 inj_pulse"])
+
+
+def stress_pairs(corner):
+    """Terminal pairs (kind, node, node) of every MOS device in vco_core, as top-level vectors."""
+    lines = corner.netlist.read_text().lower().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.startswith(".subckt vco_core "))
+    ports = lines[start].split()[2:]
+    rename = dict(zip(ports, CORE_PORTS))
+    pairs = set()
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("x") or not words[5].startswith("sg13_lv_"):
+            continue
+        drain, gate, source = (("0" if rename[n] == "0" else f"v({rename[n]})") if n in rename else f"v(xcore.{n})"
+                               for n in words[1:4])
+        for kind, a, b in (("ds", drain, source), ("gs", gate, source), ("gd", gate, drain)):
+            if a != b:
+                pairs.add((kind, a, b))
+    if not pairs:
+        raise SystemExit("vco bench: no MOS device found in vco_core")
+    return sorted(pairs)
 
 
 def bench(corner, band, vctl_start, vctl_end, ramp_at):
@@ -61,6 +88,9 @@ let vd = v(pp) - v(pn)
 meas tran vd_max max vd from={tstop - TAIL:.4g}
 meas tran vd_min min vd from={tstop - TAIL:.4g}
 """
+    for k, (kind, a, b) in enumerate(stress_pairs(corner)):
+        body += (f"let stress_{k} = abs({a} - {b})\n"
+                 f"meas tran stress_{kind}_{k} max stress_{k} from={tstop - TAIL:.4g}\n")
     if ramp:
         # whole cycles on both sides of the ramp, so the ripple charge cancels
         body += f"""meas tran t_before when vd=0 rise=1 from={ramp_at - 0.3e-9:.4g}
@@ -79,6 +109,9 @@ def frequency(wave, start, end):
     return figures["freq_hz"]
 
 
+STRESS = {"ds": 0.0, "gs": 0.0, "gd": 0.0}
+
+
 def sweep(corner, band):
     """Frequency and amplitude over the pump's window of vctl."""
     low, high = COMPLIANCE, corner.vdd - COMPLIANCE
@@ -89,6 +122,8 @@ def sweep(corner, band):
         freq = frequency(wave, SETTLE, SETTLE + TAIL)
         amp = (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2
         points.append((vctl, freq, amp))
+        for k, (kind, _, _) in enumerate(stress_pairs(corner)):
+            STRESS[kind] = max(STRESS[kind], spicerun.measured(log, f"stress_{kind}_{k}"))
         spicerun.say(f"band {band} at vctl {vctl:.3f} V oscillates at {freq / 1e9:.4f} GHz "
                      f"with {amp:.3f} V differential amplitude")
     return points
@@ -133,6 +168,13 @@ def main():
         if any(s * rise <= 0 for s in steps):
             spicerun.say(f"band {band} is not monotonic in vctl")
     figures["amp_diff_v"] = min(p[2] for pts in bands.values() for p in pts)
+    figures["amp_max_v"] = max(p[2] for pts in bands.values() for p in pts)
+    for kind, value in STRESS.items():
+        figures[f"v{kind}_max_v"] = value
+    figures["vmax_margin_v"] = VOLTAGE_LIMIT - max(STRESS.values())
+    spicerun.say(f"tank amplitude {figures['amp_diff_v']:.3f} to {figures['amp_max_v']:.3f} V differential peak; "
+                 f"largest Vds {STRESS['ds']:.3f} V, Vgs {STRESS['gs']:.3f} V, Vgd {STRESS['gd']:.3f} V "
+                 f"on the core's devices against {VOLTAGE_LIMIT} V")
 
     # lock points, each in the band that puts vctl nearest the window's centre
     centre = corner.vdd / 2
@@ -173,7 +215,8 @@ def main():
 
     # report
     for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_6144_mhz_v", "kvco_6400_mhz_v", "kvco_ratio",
-                 "kvco_sign_band0", "kvco_sign_band1", "cvctl_pf", "amp_diff_v", "core_mw"):
+                 "kvco_sign_band0", "kvco_sign_band1", "cvctl_pf", "amp_diff_v", "amp_max_v", "vds_max_v",
+                 "vgs_max_v", "vgd_max_v", "vmax_margin_v", "core_mw"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)

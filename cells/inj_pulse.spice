@@ -66,7 +66,7 @@ xfsmp smp_en refb smp_q smp_qb vdd vss dff
 * The starving is heavy, against the usual advice for jitter, because nothing else in
 * the cell tracks the corners.
 xdp refd_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xds refd_b nb ds vss sg13_lv_nmos w=5u l=0.5u ng=2
+xds refd_b nb ds vss sg13_lv_nmos w=4u l=0.5u ng=2
 xdn ds ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xdi1 refd_b refd vdd vss inv wn=1u wp=2u
 xdi2 refd refd_x vdd vss inv wn=2u wp=4u
@@ -89,35 +89,66 @@ xgd2 gp1 gp2 vdd vss inv wn=5u wp=10u
 xgd3 gp2 g vdd vss inv wn=12u wp=24u
 
 * couple the switch to the tank
-* Source and drain sit at 0.3 V, so the gate has about 0.85 V of drive at the tank's
-* zero crossing and the off switch stays below threshold on the negative swing.
-xcca pp sa cap_cmim w=23u l=23u
-xccb pn sb cap_cmim w=23u l=23u
+* 4.5 pF a side keeps omega R_on C_c/2 above 3, so the branch is resistive while it is on.
+xcca pp sa cap_cmim w=55u l=55u
+xccb pn sb cap_cmim w=55u l=55u
 xsw sa g sb vss sg13_lv_nmos w=20u l=0.13u ng=10
+
+* bias the switch side from a replica of the on switch
+* The replica carries a beta-multiplier current with its gate at VDD, so vb sits one on-state
+* Vgs below VDD. Its gm, and so the switch's R_on, is then held over corners as long as the gate
+* pulse reaches VDD. 0.7 um puts vb near 0.4 V, so the troughs stay above -0.2 V.
+xrepm vb nb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xrep vdd vdd vb vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xcvb vb vss cap_cmim w=20u l=20u
 xrva vb sa vss rppd w=0.5u l=40u b=0
 xrvb vb sb vss rppd w=0.5u l=40u b=0
-xrv1 vdd vb vss rppd w=0.5u l=150u b=0
-xrv2 vb vss vss rppd w=0.5u l=50u b=0
-xcvb vb vss cap_cmim w=8u l=8u
 
-* clock the sampler at the pulse centre
-* The half-delay stage shares the bias and this path has as many gates as the switch
-* path, so the sampling instant follows the pulse centre across corners.
+* time the sampler from a second starved stage
+* The stage shares the bias and its path has as many gates as the switch's, so the hold
+* instant follows the pulse across corners. 8 um puts it at 0.62 of the pulse width, where the
+* PRC has its restoring zero.
 xhp refh_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xhs refh_b nb hs vss sg13_lv_nmos w=10u l=0.5u ng=4
-xhn hs ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xhs refh_b nb hs vss sg13_lv_nmos w=6.4u l=0.5u ng=4
+xhn hs ref vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xhi1 refh_b refh1 vdd vss inv wn=1u wp=2u
 xhi2 refh1 refh2 vdd vss inv wn=2u wp=4u
+
+* track from the reference edge to the half-delayed edge
+* The track gate has its own reference buffer, so it leaves the pulse gate's edges alone.
+xti1 ref ref_t1 vdd vss inv wn=1u wp=2u
+xti2 ref_t1 ref_t vdd vss inv wn=1u wp=2u
+xtp1 ntrack ref_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtp2 ntrack refh2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtp3 ntrack smp_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtn1 ntrack ref_t tm1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtn2 tm1 refh2 tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtn3 tm2 smp_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtd1 ntrack track1 vdd vss inv wn=2u wp=4u
+xtd2 track1 track2 vdd vss inv wn=3u wp=6u
+xtd3 track2 track vdd vss inv wn=5u wp=10u
+
+* track and hold the coupled tank nodes
+* Hold the nodes so that the sampling instant is the track gate's fall. Sampled directly, the
+* latch decided about 50 ps after its clock at tt, and that delay follows the corner.
+xtha sa track ha vss sg13_lv_nmos w=2u l=0.13u ng=1
+xthb sb track hb vss sg13_lv_nmos w=2u l=0.13u ng=1
+xcha ha vss cap_cmim w=2.5u l=2.5u
+xchb hb vss cap_cmim w=2.5u l=2.5u
+
+* clock the latch after the hold
 xhi3 refh2 refh vdd vss inv wn=2u wp=4u
 xsclk refh smp_q nsclk0 vdd vss nand2
 xsd1 nsclk0 nsclk1 vdd vss inv wn=1u wp=2u
-xsd2 nsclk1 nsclk vdd vss inv wn=2u wp=4u
+xsd2 nsclk1 nsclk2 vdd vss inv wn=1u wp=2u
+xsd3 nsclk2 nsclk3 vdd vss inv wn=1u wp=2u
+xsd4 nsclk3 nsclk vdd vss inv wn=2u wp=4u
 
-* sample the coupled tank nodes
-* The input pair is PMOS because the switch nodes sit at 0.3 V.
+* compare the held nodes
+* The input pair is PMOS because the switch nodes sit near 0.4 V.
 xlt lt nsclk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xli1 ld1 sa lt vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xli2 ld2 sb lt vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xli1 ld1 ha lt vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xli2 ld2 hb lt vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xlc1 lo1 lo2 ld1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlc2 lo2 lo1 ld2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xln1 lo1 lo2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -142,4 +173,5 @@ xcw_sa sa vss cap_cmim w=2.5u l=2.5u
 xcw_sb sb vss cap_cmim w=2.5u l=2.5u
 xcw_refh refh_b vss cap_cmim w=1u l=1u
 xcw_nsclk nsclk vss cap_cmim w=1.5u l=1.5u
+xcw_track track vss cap_cmim w=1.5u l=1.5u
 .ends inj_pulse

@@ -21,10 +21,10 @@ xccn pp gn cap_cmim w=16u l=16u
 xm1 pp gp tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 xm2 pn gn tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 
-* tail source, 28 x the diode
-* The tail current sets the secondary swing, which spreads the varactors' inversion step over
-* the vctl window and so keeps K_vco below 600 MHz/V. Less current steepens the tuning curve.
-xmtail tail nb vss vss sg13_lv_nmos w=56u l=0.5u ng=28
+* tail source, 16 x the diode
+* The tail current sets the amplitude, 0.8 to 1.1 V differential peak from ss to ff cold, which
+* keeps the injection switch's nodes above -0.2 V and the devices inside their voltage limits.
+xmtail tail nb vss vss sg13_lv_nmos w=32u l=0.5u ng=16
 * 2.4 pF holds the tail through the short conduction angle
 xctail tail vss cap_cmim w=40u l=40u
 

@@ -1,0 +1,263 @@
+# Phase response of the tank to one injection pulse
+import concurrent.futures
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun
+
+STEPS = 80
+EDGE = 50e-12
+REF_FALL = 1.5e-9
+SETTLE = 7e-9
+AFTER = 5.1e-9
+JUDGE = (4.0e-9, 5.0e-9)
+PULSE_GUESS = 0.45e-9
+SAMPLER_OFFSETS = [k * 2e-12 for k in range(-6, 7)]
+SAMPLER_SPACING = 0.8e-9
+LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "windings", "div2_cml", "cml2cmos", "cml_buf", "bias")
+SWITCH = "@n.xinj.xsw.nsg13_lv_nmos[ids]"
+
+
+def check_cells(corner):
+    """Refuse a netlist without the oscillator's real loads."""
+    netlist = corner.netlist.read_text().lower()
+    missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
+    if missing:
+        raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
+
+
+def reference(corner, rising):
+    """PWL reference source: high from the start, low at REF_FALL, then a high pulse at each rising time."""
+    high = corner.vdd
+    points = [(0, high), (REF_FALL, high), (REF_FALL + EDGE, 0)]
+    for time in rising:
+        points += [(time, 0), (time + EDGE, high), (time + 0.4e-9, high), (time + 0.4e-9 + EDGE, 0)]
+    return "vref refs 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def transient(corner, name, band, vctl, rising, inj, smp, tstop, measures, saves=""):
+    """One run of inj_top.sp; returns the log and the waveform file (pp, pn)."""
+    wave = corner.workdir / f"{name}.txt"
+    step = 1 / (6.4e9 * STEPS)
+    body = spicerun.deck("inj_top.sp") + "\n" + reference(corner, rising) + f"""
+vinj injs 0 {inj * corner.vdd:.4g}
+vsmp smps 0 {smp * corner.vdd:.4g}
+.control
+set num_threads=1
+{saves}
+tran {step:.4g} {tstop:.4g} 0 {step:.4g}
+let vd = v(pp) - v(pn)
+{measures}
+wrdata {wave} v(pp) v(pn) vd
+.endc
+"""
+    return spicerun.run(corner, name, body, {"band": band, "vctl": f"{vctl:.4g}"}), wave
+
+
+def free_run(corner, band, vctl, tstop):
+    """The run without a pulse: frequency, a rising crossing after SETTLE, switch-side minimum, off current."""
+    half = corner.vdd / 2
+    measures = f"""meas tran t_cross when vd=0 rise=1 from={SETTLE:.4g}
+meas tran node_min min v(xinj.sa) from={SETTLE:.4g}
+meas tran node_min_b min v(xinj.sb) from={SETTLE:.4g}
+let ioff = abs({SWITCH})
+meas tran off_current max ioff from={SETTLE:.4g}
+meas tran vb_mean avg v(xinj.vb) from={SETTLE:.4g}
+meas tran vd_max max vd from={SETTLE:.4g}
+meas tran vd_min min vd from={SETTLE:.4g}
+"""
+    log, wave = transient(corner, "prc_free", band, vctl, [], 1, 0, tstop, measures, f"save all {SWITCH}")
+    freq = spicerun.measure("freq", wave, "--vec", 0, "--minus", 1, "--level", 0,
+                            "--from", SETTLE - 1.5e-9)["freq_hz"]
+    listing = spicerun.measure("phase", wave, "--vec", 2, "--level", 0, "--ref", 2, "--each")
+    crossings = sorted(v for k, v in listing.items() if k.startswith("edge_"))
+    return {"wave": wave, "f_osc": freq, "t_cross": spicerun.measured(log, "t_cross"), "crossings": crossings,
+            "node_min_v": min(spicerun.measured(log, "node_min"), spicerun.measured(log, "node_min_b")),
+            "off_current_a": spicerun.measured(log, "off_current"), "vb_v": spicerun.measured(log, "vb_mean"),
+            "amp_v": (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2}
+
+
+def pulse_run(corner, band, vctl, k, edge, period, base, tstop):
+    """One pulse from the reference edge at edge; returns the point of the curve."""
+    half = corner.vdd / 2
+    measures = f"""meas tran t_gate when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}
+meas tran t_gate_fall when v(xinj.g)={half:.4g} fall=1 from={edge:.6g}
+meas tran gate_top max v(xinj.g) from={edge:.6g}
+meas tran t_before when vd=0 rise=1 from={edge + PULSE_GUESS - 1.5 * period:.6g}
+meas tran node_min min v(xinj.sa) from={edge:.6g}
+meas tran node_min_b min v(xinj.sb) from={edge:.6g}
+"""
+    log, wave = transient(corner, f"prc_{k:02d}", band, vctl, [edge], 1, 0, tstop, measures)
+    start = spicerun.measured(log, "t_gate")
+    common = ("--vec", 0, "--minus", 1, "--level", 0, "--base", base)
+    whole = spicerun.measure("shift", wave, *common, "--from", start + JUDGE[0], "--to", start + JUDGE[1])
+    middle = (JUDGE[0] + JUDGE[1]) / 2
+    early = spicerun.measure("shift", wave, *common, "--from", start + JUDGE[0], "--to", start + middle)
+    late = spicerun.measure("shift", wave, *common, "--from", start + middle, "--to", start + JUDGE[1])
+    position = (start - spicerun.measured(log, "t_before")) % period
+    # an earlier crossing is an advance
+    dphi = -2 * math.pi * whole["shift_mean_s"] / period
+    return {"t_s": position, "dphi_rad": dphi, "start": start, "t_pulse_s": start - (edge + EDGE / 2),
+            "width_s": spicerun.measured(log, "t_gate_fall") - start,
+            "gate_top_v": spicerun.measured(log, "gate_top"),
+            "drift_rad": -2 * math.pi * (late["shift_mean_s"] - early["shift_mean_s"]) / period,
+            "node_min_v": min(spicerun.measured(log, "node_min"), spicerun.measured(log, "node_min_b"))}
+
+
+def zeros_of(table, period):
+    """Zeros of the periodic curve, by the secant of each bracketing pair, with the local slope."""
+    found = []
+    count = len(table)
+    for i in range(count):
+        (t0, y0), (t1, y1) = table[i], table[(i + 1) % count]
+        if i == count - 1:
+            t1 += period
+        if y0 == 0 or (y0 > 0) == (y1 > 0):
+            continue
+        # skip a wrap of the phase through pi, which is no zero
+        if abs(y1 - y0) > math.pi:
+            continue
+        zero = (t0 - y0 * (t1 - t0) / (y1 - y0)) % period
+        # slope from a line through two points either side
+        near = [table[(i + j) % count] for j in (-1, 0, 1, 2)]
+        xs = unwrap_positions([table[(i + j) % count][0] for j in (-1, 0, 1, 2)], period)
+        ys = [p[1] for p in near]
+        mean_x, mean_y = sum(xs) / 4, sum(ys) / 4
+        slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
+                 / sum((x - mean_x) ** 2 for x in xs))
+        restoring = y0 > 0
+        # the first tank crossing after the pulse start, and its polarity
+        half = period / 2
+        after = (half - zero % half) % half
+        polarity = "rising" if zero >= half else "falling"
+        found.append({"t_s": zero, "after_s": after, "polarity": polarity, "restoring": restoring,
+                      "beta": -slope * period / (2 * math.pi), "index": i})
+    return found
+
+
+def unwrap_positions(times, period):
+    """Positions made increasing across the period's end."""
+    out = [times[0]]
+    for t in times[1:]:
+        while t < out[-1]:
+            t += period
+        out.append(t)
+    return out
+
+
+def sampler_run(corner, band, vctl, free, zero, t_pulse, period, polarity):
+    """Sweep the tank's crossing across the sampler's instant with the switch off; returns readings."""
+    half = corner.vdd / 2
+    # place each tank crossing by the free run, extrapolated past its end at its last period
+    crossings = free["crossings"]
+    late_period = (crossings[-1] - crossings[-9]) / 8
+    shift = period / 2 if polarity == "falling" else 0
+
+    def crossing_after(time):
+        for c in crossings:
+            if c + shift >= time:
+                return c + shift
+        return crossings[-1] + shift + math.ceil((time - crossings[-1] - shift) / late_period) * late_period
+
+    edges = []
+    for k, offset in enumerate(SAMPLER_OFFSETS):
+        nominal = SETTLE + k * SAMPLER_SPACING
+        target = crossing_after(nominal + t_pulse + zero) - offset
+        edges.append(target - zero - t_pulse - EDGE / 2)
+    tstop = edges[-1] + SAMPLER_SPACING
+    lines = []
+    for k, edge in enumerate(edges):
+        expect = edge + EDGE / 2 + t_pulse + zero
+        kind = "rise" if polarity == "rising" else "fall"
+        lines.append(f"meas tran c_{k} when vd=0 {kind}=1 from={expect - period / 2:.6g}")
+        lines.append(f"meas tran clock_{k} when v(xinj.nsclk)={half:.4g} fall=1 from={edge:.6g}")
+        lines.append(f"meas tran read_{k} find v(xinj.dq) at={edge + SAMPLER_SPACING - 0.05e-9:.6g}")
+    log, _ = transient(corner, "prc_sampler", band, vctl, edges, 0, 1, tstop, "\n".join(lines))
+    readings = []
+    for k, edge in enumerate(edges):
+        pulse_start = edge + EDGE / 2 + t_pulse
+        offset = spicerun.measured(log, f"c_{k}") - (pulse_start + zero)
+        clock = spicerun.measured(log, f"clock_{k}") - pulse_start
+        late = spicerun.measured(log, f"read_{k}") > half
+        readings.append({"offset_s": offset, "late": late, "t_smp_s": clock})
+    return readings
+
+
+def sampler_figures(readings):
+    """The flip's offset and whether a late tank reads late there."""
+    ordered = sorted(readings, key=lambda r: r["offset_s"])
+    flips = [(a, b) for a, b in zip(ordered, ordered[1:]) if a["late"] != b["late"]]
+    t_smp = sum(r["t_smp_s"] for r in readings) / len(readings)
+    if len(flips) != 1:
+        return {"t_smp_s": t_smp, "flip_s": None, "polarity_ok": None,
+                "pattern": "".join("1" if r["late"] else "0" for r in ordered)}
+    low, high = flips[0]
+    return {"t_smp_s": t_smp, "flip_s": (low["offset_s"] + high["offset_s"]) / 2,
+            "polarity_ok": high["late"] and not low["late"],
+            "pattern": "".join("1" if r["late"] else "0" for r in ordered)}
+
+
+def measure(corner, band, vctl, positions=16, workers=4):
+    """The PRC at the corner, with the sampler's instant against its restoring zero."""
+    check_cells(corner)
+    spicerun.say(f"PRC at {corner.name}, band {band}, vctl {vctl:.3f} V, {positions} positions")
+
+    # run without the pulse, long enough for every pulse run
+    tstop = SETTLE + 3 / 6e9 + 0.3e-9 + AFTER
+    free = free_run(corner, band, vctl, tstop)
+    period = 1 / free["f_osc"]
+    edges = [free["t_cross"] + period * (1 + k / positions) - PULSE_GUESS for k in range(positions)]
+    spicerun.say(f"free-running at {free['f_osc'] / 1e9:.4f} GHz with {free['amp_v']:.3f} V differential peak, switch side at {free['vb_v']:.3f} V "
+                 f"with minimum {free['node_min_v']:.3f} V, off current {free['off_current_a'] * 1e6:.3f} uA")
+
+    # one pulse at each position
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        points = list(pool.map(lambda a: pulse_run(corner, band, vctl, a[0], a[1], period, free["wave"], tstop),
+                               enumerate(edges)))
+    points.sort(key=lambda p: p["t_s"])
+    for p in points:
+        spicerun.say(f"pulse {p['t_s'] * 1e12:6.1f} ps after the rising crossing: {p['dphi_rad']:+.3f} rad "
+                     f"(settling {p['drift_rad']:+.3f} rad), gate {p['width_s'] * 1e12:.1f} ps to "
+                     f"{p['gate_top_v']:.3f} V, node minimum {p['node_min_v']:.3f} V")
+    table = [(p["t_s"], p["dphi_rad"]) for p in points]
+    t_pulse = sum(p["t_pulse_s"] for p in points) / len(points)
+    result = {"table": table, "f_osc": free["f_osc"], "t_pulse_s": t_pulse,
+              "node_min_v": min([free["node_min_v"]] + [p["node_min_v"] for p in points]),
+              "off_current_a": free["off_current_a"], "vb_v": free["vb_v"], "amp_v": free["amp_v"],
+              "width_s": sum(p["width_s"] for p in points) / len(points),
+              "gate_top_v": min(p["gate_top_v"] for p in points),
+              "settling_rad": max(abs(p["drift_rad"]) for p in points)}
+
+    # zeros, the restoring one and the peaks either side
+    zeros = zeros_of(table, period)
+    result["zeros"] = zeros
+    for z in zeros:
+        spicerun.say(f"{'restoring' if z['restoring'] else 'repelling'} zero with the pulse "
+                     f"{z['t_s'] * 1e12:.1f} ps after the rising crossing, the {z['polarity']} crossing "
+                     f"{z['after_s'] * 1e12:.1f} ps after the pulse start, slope {z['beta']:.3f}")
+    result.update(peak_lo_rad=max(y for _, y in table), peak_hi_rad=-min(y for _, y in table))
+    restoring = [z for z in zeros if z["restoring"]]
+    if not restoring:
+        spicerun.say(f"the PRC has no restoring zero; it runs from {-result['peak_hi_rad']:+.3f} to "
+                     f"{result['peak_lo_rad']:+.3f} rad")
+        return result
+    best = max(restoring, key=lambda z: z["beta"])
+    result.update(zero_s=best["after_s"], beta=best["beta"], polarity=best["polarity"])
+
+    # sampler against the zero, switch off
+    readings = sampler_run(corner, band, vctl, free, best["after_s"], t_pulse, period, best["polarity"])
+    sampler = sampler_figures(readings)
+    result["t_smp_s"] = sampler["t_smp_s"]
+    result["sampler_pattern"] = sampler["pattern"]
+    result["polarity_ok"] = sampler["polarity_ok"]
+    if sampler["flip_s"] is None:
+        result["sampler_err_s"] = result["t_smp_s"] - best["after_s"]
+        spicerun.say(f"the sampler's reading does not flip once over the sweep ({sampler['pattern']}), "
+                     f"so its error is taken from its clock")
+    else:
+        result["sampler_err_s"] = sampler["flip_s"]
+    spicerun.say(f"sampler clock {result['t_smp_s'] * 1e12:.1f} ps after the pulse start, readings "
+                 f"{sampler['pattern']} from early to late, error {result['sampler_err_s'] * 1e12:+.2f} ps")
+    return result
