@@ -41,17 +41,23 @@ These come from a scratch DC run of `bias` with four diode loads at each corner.
 Two true single-phase flip-flops with D tied high are clocked by `ref` and `fb`. In each,
 node `x` is precharged while the clock is low and `y` falls on the rising edge. The reset
 pulls `x` low, so a reset that ends while the clock is still high cannot set the output
-again. A weak PMOS on `y`, gated by the output, holds `y` high between edges. The reset is
-the NOR of `upb` and `dnb`, which gives a minimum pulse of about 360 ps at tt on UP and DN,
-so there is no dead zone. `upb` and `dnb` are one inverter behind `up` and `dn`. The pump
-no longer reads them, and they remain as ports.
+again. A weak PMOS on `y`, gated by the output, holds `y` high between edges. `up` and `dn`
+are one wide inverter behind `y`, and `upb` and `dnb` one more inverter behind them. The pump
+reads all four, the true outputs for its sink and the complements for its source.
 
-The lock flag is evaluated on every edge. Each side's complement output clocks a
-true single-phase sampling flip-flop, through one inverter, that reads the other side's
-output. A side that finds the other still low has led by more than the window, and `lock`
-is the NOR of both inverted samples. At tt the flag stays high with the feedback up to
-150 ps late or early and drops at 1 ns (scratch runs of `pfd` alone, see the open
-points). If the reference stops, the DN side's clock stays high and holds `lock` low.
+The reset is the NOR of `upb` and `dnb`, so it starts only once both outputs have crossed
+mid-rail. With coincident edges the UP and DN pulses are 240 ps wide at tt (346 ps at ss and
+171 ps at ff). The pulse cannot be made much shorter, because the pump's source drive
+passes through the complement output, the polarity swap, a NOR and an inverter, and it must
+reach the rail before the pulse ends. Reading the flip-flop nodes directly gave 100 to 180 ps
+and runt pulses at the source switch (see the failure notes).
+
+The lock flag samples the inputs rather than the outputs. Each input, delayed by two
+inverters of 0.25 um length, clocks a true single-phase flip-flop that reads the other input.
+A side that finds the other input still low has led by more than the window, and `lock` is
+the NOR of both inverted samples and `miss`. Because the window no longer depends on the reset,
+it can stay wider than the trim's largest offset (about 90 ps) while the reset is short. A set
+`miss` clears the flag, which covers a reference that stops high.
 
 The missing-edge latch is the first two stages of a sampling flip-flop clocked by `fb`,
 reading `dnb`, followed by a static latch. A feedback edge that finds DN still high has
@@ -62,10 +68,11 @@ wins over it. The pump reads `miss` directly and tristates at once.
 
 | Device | Size | Note |
 |---|---|---|
-| flip-flop devices | NMOS 0.5u or 1u, PMOS 1u, L = 0.13u | series devices 1u |
+| flip-flop devices | NMOS 1u to 2u, PMOS 1u to 3u, L = 0.13u | `y` pull-down 2u, `x` reset 1.5u |
 | output hold on `y` | PMOS 0.15u/1u | weak |
-| reset NOR | NMOS 0.5u, PMOS 2u, L = 0.13u | |
-| output drivers | NMOS 1u, PMOS 2u | `up`, `upb`, `dn`, `dnb` |
+| reset NOR | NMOS 0.5u, PMOS 6u (2 fingers), L = 0.13u | |
+| output drivers | NMOS 3u, PMOS 6u for `up`, `dn`; NMOS 1u, PMOS 2u for `upb`, `dnb` | wide, so the pump's load does not skew UP against DN |
+| lock delay | NMOS 0.5u, PMOS 1u, L = 0.25u | sets the lock window |
 | latch hold inverter | NMOS 0.15u/0.5u, PMOS 0.3u/0.5u | weak, so set and `rearm` win |
 
 ## Charge pump (cp)
@@ -85,10 +92,17 @@ a unit has the area of the earlier stack of eight 0.3u/0.5u devices. The cascode
 come from rppd resistors into diodes. All cascodes are needed, because the kit's NMOS in
 weak inversion moves its current by about 3.5 % for 100 mV of drain voltage even at 2 um.
 
-`pol` exchanges UP and DN in front of the switch drivers through two transmission-gate
-muxes. With `pol` low, UP raises `vctl`. A NAND with `en` drives each switch to `vctl`,
-and an inverter after it drives the switch to `dum`. `cp_en` low or `miss` high takes
-`en` low and steers both currents to `dum`.
+`pol` exchanges UP and DN in front of the switch drivers through transmission-gate muxes,
+the true outputs into the sink's NAND and the complements into the source's NOR. With `pol`
+low, UP raises `vctl`. On each side the NAND or NOR drives the dummy switch, and an inverter
+after it drives the switch to `vctl`. Both sides therefore pass the same two gates, and each
+side's dummy switch turns off one gate before its `vctl` switch turns on. The pump node of a
+side (`sp`, `sn`) carries a wide cascode drain and cannot follow the switch edges, so it drifts
+through that gap, and the charge reaches `vctl` when the `vctl` switch closes. Because both
+sides have the gap in the same place, the two charges cancel. The width of the source NOR's
+NMOS sets the end of the source's share of the pulse and trims what is left (0.1 um moves the
+net charge by about 0.7 fC). `cp_en` low or `miss` high takes `en` low and steers both
+currents to `dum`.
 
 The summed trim current passes the enable switch and a shared cascode, which holds the
 unit drains near the input diode's drain voltage. With `pol` high it is sunk from `vctl`.
@@ -105,6 +119,8 @@ threshold.
 | UP source and cascode | PMOS 100u/0.5u, PMOS 94u/0.5u | ratio 10 to the leg |
 | cascode bias | rppd 0.5u x 150u into NMOS 2u/2u and into PMOS 0.3u/2u | |
 | steering switches | PMOS 24u, NMOS 12u, L = 0.13u | |
+| switch drive | NAND NMOS and PMOS 4u; NOR PMOS 12u, NMOS 1.7u; inverters PMOS 4u, NMOS 2u | NOR NMOS trims the offset |
+| polarity swap | transmission gates NMOS 1u, PMOS 2u | |
 | dummy follower | pairs NMOS 8u/0.5u and PMOS 16u/0.5u, rppd tails 0.5u x 50u | `dum` holds 1 pF |
 | trim units | NMOS 0.6u/2u, 1 to 8 fingers | one cascode NMOS 4u/0.5u |
 | code switches | NMOS 1u/0.13u | |
@@ -115,13 +131,14 @@ threshold.
 The tracking loop simulates the detector and the pump as transistors over hundreds of
 reference cycles, so both cells were reduced. The counts are flattened MOS devices.
 
-| Cell | Before | After |
-|---|---|---|
-| pfd | 168 | 64 |
-| cp | 128 | 67 |
+| Cell | First cut | Reduced | Balanced drive |
+|---|---|---|---|
+| pfd | 168 | 64 | 70 |
+| cp | 128 | 67 | 69 |
 
-The pump stays above 60 devices. An uncascoded version with 59 devices failed the
-compliance window and the UP and DN match, as described in the failure notes.
+The balanced drive added the source NOR, two muxes for the complements and the lock flag's
+third input. An uncascoded pump with 59 devices failed the compliance window and the UP and
+DN match, as described in the failure notes.
 
 ## Loop filter (lpf)
 
@@ -139,13 +156,23 @@ range where UP and DN each stay within 10 % of their own value at mid-rail. Leak
 largest current into `vctl` with the pump tristated (by `cp_en` or by `miss`), full trim,
 either pump input high, and `vctl` at 0.15 V, mid-rail and VDD - 0.15 V.
 
-For the two transient figures the pump, PFD, filter and bias run together, with reference and
+For the transient figures the pump, PFD, filter and bias run together, with reference and
 feedback from bench sources through 1 kOhm rppd source resistors (50 ps edges). The stop figure
 is the change of `vctl`, once settled, after the reference stops at 0.2, 0.45, 0.7 and 0.95 of
 a cycle after an edge, with the feedback still running. The spur is the first harmonic of the
 `vctl` ripple in a locked-like run with the full trim code, the feedback leading by
 T I_off / I_cp so that the net charge is near zero, with the drift removed. It is turned into
 a sideband with narrow-band FM and K_vco = 600 MHz/V, the largest gain in the design range.
+
+The offset figures come from two runs with `vctl` held at mid-rail by a bench source, so that
+the charge of each cycle is read from that source. The feedback edges first coincide with the
+reference edges for four cycles, and then walk away from them by 20 ps a cycle, later in one
+run and earlier in the other. `coincident_fc` is the charge of the fourth cycle (it must agree
+with the third within 0.2 fC), with trim code 0. `pfd_reset_ps` is the mean width of UP and
+DN in that cycle. The lock window is the last offset at which `lock` is still high, plus half
+a step. `pfd_gain` is the charge gained over the first 20 ps step against I_cp times the step,
+the smaller of the two directions. Two short runs repeat the coincident charge with `pol` high
+and with `vctl` 0.25 V above and below mid-rail, which gives the slope.
 
 | Figure | tt | ss | ff | Aim |
 |---|---|---|---|---|
@@ -158,19 +185,30 @@ a sideband with narrow-band FM and K_vco = 600 MHz/V, the largest gain in the de
 | trim_range_na | 2294 | 2475 | 2217 | 2250 |
 | trim_dnl_lsb | 0.079 | 0.090 | 0.072 | |
 | leak_na | 0.043 | 0.68 | 0.074 | |
-| stop_dv_mv | 0.90 | 7.36 | 6.91 | about 10 |
-| spur_dbc | -49.0 | -46.7 | -51.4 | -45 (stretch) |
+| stop_dv_mv | 13.7 | 17.5 | 11.6 | one period's charge, about 10 |
+| spur_dbc | -53.2 | -50.0 | -53.6 | -45 (stretch) |
+| coincident_fc | 0.59 | 1.01 | -0.78 | within 2 |
+| coincident_pol1_fc | 0.91 | 1.71 | -0.96 | within 2 |
+| coincident_slope_fc_per_v | -21.0 | -25.3 | -21.9 | |
+| pfd_reset_ps | 237 | 342 | 168 | near 150 |
+| lock_late_ps, lock_early_ps | 170, 170 | 230, 230 | 110, 130 | above the trim's 90 |
+| pfd_gain | 1.30 | 1.27 | 1.31 | 1 |
+
+These come from the `pump` bench at each corner on the cells of commit c09b1c6 (schematic, run
+folders `build/work/pump-tt`, `pump-ss` and `pump-ff`), taking 8.4, 7.4 and 8.2 minutes of CPU.
 
 The full trim moves the feedback edge by 89.3 ps at tt, 88.6 ps at ss and 90.0 ps at ff
 (T I_off / I_cp from the same runs). Because the trim units and the sink are fingers of
-one device shape, this spread is now under 2 ps, against 20 ps in the earlier pump. UP and
-DN at mid-rail differ by less than 1.2 % at every corner. With the kit's resistor corners
-(7.8 kOhm at ss, 6.2 kOhm at ff), the crossover I_cp R K_vco / N lies between 1.1 MHz
-(K_vco = 300 MHz/V, ff) and 3.2 MHz (K_vco = 600 MHz/V, ss). The loop's own rows are
-judged by the model with the measured K_vco.
+one device shape, this spread is under 2 ps. UP and DN at mid-rail differ by less than 1.2 %
+at every corner. With the kit's resistor corners (7.8 kOhm at ss, 6.2 kOhm at ff), the
+crossover I_cp R K_vco / N lies between 1.1 MHz (K_vco = 300 MHz/V, ff) and 3.2 MHz
+(K_vco = 600 MHz/V, ss). The loop's own rows are judged by the model with the measured K_vco.
 
-The earlier pump and detector (168 and 128 devices) gave a spur of -55.3, -54.9 and
--53.7 dBc and a stop figure of 12.7, 14.7 and 12.1 mV at tt, ss and ff in the same bench.
+The pump's characterisation is also a function, `characterise(corner, vctl=None, pol=0)`
+in `benches/pump.py`, which another bench can import. It runs the static sweep and the two
+walking runs at the caller's corner and returns `icp`, `qoff`, `trim_lsb`, `pfd_reset` and
+`lock_window` in SI units, as the model's parameter file takes them. Pass the lock point's
+V_Ctrl, because the coincident charge moves with it.
 
 To rerun one corner, give the corner and a run folder:
 
@@ -178,30 +216,32 @@ To rerun one corner, give the corner and a run folder:
 RUN=pump CORNER=ss /usr/bin/python3 benches/pump.py
 ```
 
-A corner takes about 2 minutes on one core, most of it in the five transients.
+A corner takes 7 to 9 minutes on one core, most of it in the ten transients.
 
 ## Open points
 
-- The spur is 6 dB worse at tt than with the earlier cells (-49.0 dBc against -55.3 dBc)
-  and -46.7 dBc at ss, close to the -45 dBc stretch row. The cause was not isolated. The
-  candidates are the one-inverter skew between the switch to `vctl` and the switch to
-  `dum` on each side, and the larger cascode drain capacitance on `sn` and `sp`.
-- At ss the stop figure has the wrong sign (V_Ctrl rises by 7.4 mV after the reference
-  stops, where one period of DN should lower it). A likely cause is the dynamic node `x`
-  of the UP flip-flop, which floats while `ref` is held high and may leak until UP fires.
-  This was not checked. At tt the figure is 0.9 mV, which is also smaller than one
-  period of DN charge (about 10 mV), so the stop run needs a closer look before these
-  figures are trusted.
-- The lock window is about 150 ps each side at tt, wider than the 125 ps of the earlier
-  detector, and only tt was swept (scratch runs of `pfd` alone). A slower sampling clock
-  is needed to narrow it, and ss and ff must be swept before the flag is trusted.
+- The coincident charge moves with V_Ctrl, by -21 fC/V at tt, -25 fC/V at ss and -22 fC/V
+  at ff. At 125 uA that is about 170 ps of null a volt, so a trim code found at one V_Ctrl
+  no longer holds once V_Ctrl follows the oscillator over temperature and supply. The
+  budget of 3 ps of drift would need V_Ctrl to move less than about 18 mV. The cause is the
+  gap in each side's steering, whose length depends on where the switch gates cross the
+  thresholds set by V_Ctrl. Faster switch edges or smaller pump nodes would shrink it.
+- The pump's gain near zero phase error is 1.27 to 1.31 times I_cp, and it falls to about
+  0.94 beyond 100 ps (walking runs at tt). The loop's bandwidth in lock is then about 30 %
+  above the figure from I_cp alone, so the model should take the gain from these runs.
+- The reset pulse is 237 ps at tt and 342 ps at ss, still above the 150 ps aimed at. The
+  source's drive path sets the limit, as described under the detector.
+- With `pol` high the coincident charge is 1.71 fC at ss, close to the 2 fC aim.
+- The stop figure is 11.6 to 17.5 mV, above the charge of one period of DN (about 10 mV at
+  tt). In the stop run at tt, `miss` sets on the second feedback edge after the stop, so DN
+  runs for one period, and the excess was not traced.
 - The detector's flip-flops are dynamic. With the reference or the feedback stopped for
   microseconds the held states can leak away. `miss` and `lock` are held statically, but
   UP and DN are not.
 - `rearm` must stay high for longer than one reference period.
 - The trim's differential nonlinearity is 0.07 to 0.09 LSB, against 0.03 LSB before, and no
   mismatch sample was run. A trim unit has the same gate area as the earlier stack.
-- The compliance window at ss now spans 0.135 V to 0.95 V, so its low end meets the aim
+- The compliance window at ss spans 0.135 V to 0.95 V, so its low end meets the aim
   but its high end still misses VDD - 0.15 V (0.99 V). The oscillator's range rows must use
   the measured window.
 - `vmid` is not stiff enough for a fast park. Parking a filter that sits at 0.15 V pulls
@@ -211,7 +251,7 @@ A corner takes about 2 minutes on one core, most of it in the five transients.
 - The dummy follower can only sink or source its tail currents. When UP or DN is on
   alone for a long time (frequency acquisition), `dum` runs to a rail and the next pulse
   starts with a charge-sharing step. In lock both pulses overlap and `dum` stays on `vctl`.
-- The pump stays at 67 devices, above the aim of 60.
+- The pump has 69 devices, above the aim of 60.
 - The PFD's power was not measured after the change.
 - The spur run emulates lock with a fixed feedback lead from bench sources. No run closes
   the loop through the oscillator yet.
