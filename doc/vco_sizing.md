@@ -58,7 +58,7 @@ run of `vco` must list these cells in its netlist.
 | Gate feeds xrgp, xrgn | 7.9 kOhm rppd | a time constant of about 3.5 ns for the class-C gate level |
 | Lift xrlift | 4.3 kOhm rppd | gate bias about 0.2 V above the diode |
 | Mirror diode xmref | 2u/0.5u | |
-| Tail xmtail | 56u/0.5u, ng 28 | 28 times the diode, sets the amplitude and the secondary swing |
+| Tail xmtail | 32u/0.5u, ng 16 | 16 times the diode, sets the amplitude (0.8 to 1.1 V differential peak) and the secondary swing |
 | Tail capacitor xctail | 2.4 pF | holds the tail through the conduction angle |
 | V_C driver | 8u and 4u at 0.13u, 600 fF on sct | |
 | Wire loads | 10 fF on pp, pn, sp, sn, 5 fF on gp, gn | `xcw_*` kit capacitors |
@@ -100,31 +100,45 @@ over a 50 mV ramp across the lock point. The amplitude is the peak of v(pp) - v(
 core power is the supply of the core and the windings at the 6.4 GHz lock point (the bias cell's
 50 uA is not included).
 
-The figures below come from the schematic, from the `vco` bench run once at each corner
-(`RUN=vco_tt`, `vco_ss` and `vco_ff`). A repeat at tt with the bench's final script
-(`RUN=vco_tt2`) gave the same figures.
+The bench also prints the largest magnitude of Vds, Vgs and Vgd that any MOS device of
+`vco_core` sees in the last 2 ns of every sweep point, and `vmax_margin_v`, which is 1.65 V less
+the largest of the three. The 1.65 V comes from the SG13G2 Process Specification (Rev. 1.2,
+sections 2.1 and 2.2, the VGS limit of the low-voltage NMOS and PMOS). The same value is held on
+Vds and Vgd, which stays below the 2.0 V minimum of the drain breakdown in the same sections.
+
+The figures below come from the schematic, from the `vco` bench run once at each corner with
+the 16-unit tail and the resistive injection branch (`RUN=inj-vco-tt`, `inj-vco-ss` and
+`inj-vco-ff`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 0 (GHz) | 6.034 to 6.351 | 6.000 to 6.292 | 6.053 to 6.389 |
-| Band 1 (GHz) | 6.257 to 6.563 | 6.206 to 6.483 | 6.287 to 6.615 |
-| fmin_ghz | 6.034 | 6.000 | 6.053 |
-| fmax_ghz | 6.563 | 6.483 | 6.615 |
-| Margin below 6.144 GHz, above 6.400 GHz (%) | 1.8, 2.5 | 2.4, 1.3 | 1.5, 3.4 |
-| overlap_mhz | 94 | 85 | 102 |
-| 6.144 GHz lock point, band and vctl (V) | 0, 0.659 | 0, 0.562 | 0, 0.690 |
-| 6.400 GHz lock point, band and vctl (V) | 1, 0.641 | 1, 0.731 | 1, 0.639 |
-| kvco_6144_mhz_v | 444 | 437 | 449 |
-| kvco_6400_mhz_v | 455 | 413 | 472 |
-| kvco_ratio | 1.02 | 1.06 | 1.05 |
-| kvco_sign_band0, kvco_sign_band1 | -1, +1 | -1, +1 | -1, +1 |
-| cvctl_pf | 0.50 | 0.46 | 0.53 |
-| amp_diff_v | 1.38 | 1.31 | 1.43 |
-| core_mw | 1.55 | 1.51 | 1.58 |
+| Band 0 (GHz) | 6.026 to 6.377 | 6.009 to 6.340 | 6.033 to 6.403 |
+| Band 1 (GHz) | 6.258 to 6.598 | 6.225 to 6.541 | 6.281 to 6.638 |
+| fmin_ghz | 6.026 | 6.009 | 6.033 |
+| fmax_ghz | 6.598 | 6.541 | 6.638 |
+| overlap_mhz | 119 | 115 | 121 |
+| 6.144 GHz lock point, band and vctl (V) | 0, 0.605 | 0, 0.570 | 0, 0.615 |
+| 6.400 GHz lock point, band and vctl (V) | 1, 0.630 | 1, 0.625 | 1, 0.674 |
+| kvco_6144_mhz_v | 748 | 724 | 730 |
+| kvco_6400_mhz_v | 689 | 648 | 661 |
+| kvco_ratio | 1.09 | 1.12 | 1.10 |
+| cvctl_pf | 0.49 | 0.47 | 0.53 |
+| amp_diff_v, amp_max_v | 0.99, 1.13 | 0.90, 1.00 | 1.05, 1.33 |
+| vds_max_v, vgs_max_v, vgd_max_v | 1.34, 1.54, 1.54 | 1.21, 1.46, 1.46 | 1.51, 1.65, 1.85 |
+| vmax_margin_v | 0.11 | 0.19 | -0.20 |
+| core_mw | 0.87 | 0.89 | 0.81 |
 
-Each band spans about 5%, the two bands together cover 6.144 to 6.400 GHz at every corner with
-at least 85 MHz of overlap, and the gain at the six lock points stays within 413 to 472 MHz/V. The
-varactors put at most 0.53 pF on vctl, which is part of the loop filter's C2.
+Range and overlap hold at every corner. The gain at the lock points does not: at 648 to
+748 MHz/V it is above the 600 MHz/V budget everywhere, because the smaller secondary swing
+spreads the varactors' inversion step less (doc/failures/inj-vco-kvco-swing.md).
+
+Note that the envelope of the tank rings after the kick with a period of about 3.5 ns and
+decays over tens of nanoseconds, and the bench reads its amplitude and stress in a 2 ns window
+after 5.5 ns. At ff, band 0, vctl 0.53 V, the 0.5 ns envelope ran 1.34, 0.64, 1.29, 0.70 and
+1.22 V at the peaks and troughs of that ring, so `amp_max_v`, the stress figures and
+`vmax_margin_v` read near a peak of the ring. The PRC's run without a pulse, 7 to 13 ns after the
+kick (band 0, vctl = VDD/2, qw = 12), gave 0.98 V at ss, 0.92 V at ff and 0.88 V at tt (`inj`
+bench, `RUN=inj-ss2`, `inj-ff1` and `inj-tt1`).
 
 ## Open points
 
@@ -132,9 +146,11 @@ These were not run or are not met:
 
 - The bench takes about 8 minutes a corner on one core, against an aim of 5 minutes. The real
   load cells set the pace, and `inj_pulse` alone doubles the time of a step.
-- The tank peaks near 1.85 V on pp and pn at tt (same point), so the pair sees up to about
-  1.5 V from drain to source, and the band 1 NMOS varactors see up to about 1.5 V from gate to
-  channel. These stresses have not been checked against the kit's limits.
+- K_vco at the lock points is 648 to 748 MHz/V, above the 300 to 600 MHz/V budget.
+- The envelope ring after start-up is not settled when the bench reads amplitude and stress, so
+  `amp_max_v` at ff (1.33 V, against at most 1.1 V at ff cold) and `vmax_margin_v` at ff
+  (-0.20 V) are read near the ring's peak. A longer settling time or a damped tail node would
+  give the settled figures.
 - The bands keep less than the planned 2.5% of margin at some corners, 1.3% above 6.4 GHz at
   ss and 1.5% below 6.144 GHz at ff. Widening them means a larger capacitance ratio and so a
   higher K_vco.
