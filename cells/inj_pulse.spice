@@ -131,10 +131,12 @@ xtd3 track2 track vdd vss inv wn=5u wp=10u
 * track and hold the coupled tank nodes
 * Hold the nodes so that the sampling instant is the track gate's fall. Sampled directly, the
 * latch decided about 50 ps after its clock at tt, and that delay follows the corner.
-xtha sa track ha vss sg13_lv_nmos w=2u l=0.13u ng=1
-xthb sb track hb vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcha ha vss cap_cmim w=2.5u l=2.5u
-xchb hb vss cap_cmim w=2.5u l=2.5u
+* The switches are 12 um and the holding capacitors small, so the held nodes follow a 6 GHz
+* swing. 2 um switches on 9 fF lagged by about 30 ps and left one side stuck near 0.8 V.
+xtha sa track ha vss sg13_lv_nmos w=12u l=0.13u ng=6
+xthb sb track hb vss sg13_lv_nmos w=12u l=0.13u ng=6
+xcha ha vss cap_cmim w=1u l=1u
+xchb hb vss cap_cmim w=1u l=1u
 
 * clock the latch after the hold
 xhi3 refh2 refh vdd vss inv wn=2u wp=4u

@@ -20,109 +20,158 @@ three drive `ref`, which feeds one PFD input and the pulse generator.
 
 ## Pulse generator (inj_pulse)
 
-Each rising edge of `ref` fires one gate pulse on the injection switch. A NAND3 combines
-`ref`, a delayed and inverted `ref`, and `inj_en` retimed on the falling edge of `ref`, so
-enabling or disabling never cuts a pulse short. Both NAND inputs pass two plain inverters
-of the same size, so the pulse width is set by the one delay stage. A three-stage driver
-follows.
+Each rising edge of `ref` fires one gate pulse on a switch that is coupled across the tank.
+A NAND3 combines `ref`, a delayed and inverted `ref`, and `inj_en` retimed on the falling edge
+of `ref`, so enabling or disabling never cuts a pulse short. Both NAND inputs pass two plain
+inverters of the same size, so the pulse width is set by the one delay stage, and a three-stage
+driver follows.
 
-The delay stage is an inverter whose pull-down is starved from a beta-multiplier inside
-the cell. Plain inverter delays change by a factor of 1.9 between ss and ff, and the
-pulse must stay within a factor of 1.31. The beta-multiplier current goes as
-1/(mu R^2), which rises at 105 C and cancels the slower gates around the stage. The
-starving is heavier than the usual advice for jitter because nothing else tracks.
-
-The switch reaches the tank through two cap_cmim. Its source and drain sit at 0.3 V on
-rppd feeds, which gives about 0.85 V of gate drive at the tank's zero crossing and keeps
-the off switch below threshold on the negative swing. The on-resistance table
-(`make tables`, build/tables/switch_ron.txt) shows why the coupling is needed: the same
-switch has 33 Ohm at a 0 V source and 2.5 GOhm at 1.14 V (tt), where a switch tied
-straight across the tank would sit.
+The delay stage is an inverter whose pull-down is starved from a beta-multiplier inside the
+cell. Note that most of its delay comes from the dip that its own falling edge couples into the
+bias node `nb` through the starved device's gate, not from the mirrored current. A stiff `nb`
+(600 fF) removed the pulse at every corner, and a truly starved 0.6 um device gave 167 to
+291 ps from ff to ss (see doc/failures/inj-ss-no-zero.md). You must therefore recheck the pulse
+width at all three corners after any change to a device on `nb`.
 
 | Device | Size | Note |
 |---|---|---|
-| bias core | NMOS diode 0.5u/0.5u, K = 4, rppd 8u/0.5u, PMOS mirror 4u/1u | start-up leg off once `nb` rises |
-| delay stage | starved NMOS 5u/0.5u, switch NMOS 2u, PMOS 1u | sets the pulse width |
+| bias core | NMOS diode 0.5u/0.5u, K = 4, rppd 8u/0.5u, PMOS mirror 4u/1u, 54 fF on `nb` | start-up leg off once `nb` rises |
+| delay stage | starved NMOS 4u/0.5u (2 fingers), switch NMOS 2u, PMOS 1u | sets the pulse width, 92 to 120 ps |
 | matching inverters | 1u/2u then 2u/4u (N/P) on both NAND inputs | |
 | pulse NAND3 | NMOS 4u, PMOS 2u | third input is the retimed `inj_en` |
 | driver | 2u/4u, 5u/10u, 12u/24u (N/P) | |
-| switch | NMOS 20u/0.13u, 10 fingers | 33, 44 and 28 Ohm at a 0 V source (tt, ss, ff) |
-| coupling | two cap_cmim 23u x 23u (0.79 pF at tt) | |
-| switch bias | 0.3 V from an rppd divider, 21 kOhm feeds | |
+
+## Injection branch
+
+While the switch is on, the branch across the primary is R_on in series with C_c/2, and it must
+act as a conductance. The couplers are 4.5 pF a side (cap_cmim 55u x 55u), so C_c/2 is
+11 Ohm at 6.3 GHz, and the 20 um switch stays well above that while it is on. The switch side
+swings with the tank's full single-ended swing about its bias, so the bias sets both the
+trough, where the off switch must stay off, and the overdrive at the crossing.
+
+The switch side is fed from a replica of the on switch, an NMOS with its gate and drain at VDD
+and a beta-multiplier current pulling its source down. vb then sits one on-state Vgs below VDD.
+The replica's gm follows the bias resistor rather than the corner, and so does the switch's
+R_on once its gate reaches the rail. The 21 kOhm feeds load the tank with 42 kOhm differential.
+
+| Device | Size | Note |
+|---|---|---|
+| couplers | two cap_cmim 55u x 55u (4.5 pF) | omega R_on C_c/2 at least 3 |
+| switch | NMOS 20u/0.13u, 10 fingers | |
+| replica | NMOS 0.7u/0.13u, gate and drain at VDD, 43 uA at tt from a 0.5u/0.5u mirror on `nb` | vb 0.39, 0.43 and 0.48 V (ss, tt, ff) |
+| vb decoupling | cap_cmim 20u x 20u (0.6 pF) | |
+| feeds | rppd 40u/0.5u (21 kOhm) to each switch node | |
 
 ## Timing sampler
 
-With `smp_en` high the pulse generator also clocks a StrongARM latch on the two switch
-nodes (`sa`, `sb`), which carry the tank's differential signal at a 0.3 V common mode.
-The latch has a PMOS input pair for that common mode. Its clock comes from a second
-starved stage with twice the current, so it falls half a pulse width after the switch
-gate rises and follows the pulse centre across corners. A NOR latch holds the decision
-and a flop retimes it on the I clock (`ip`). `late` is high when `pp` is below `pn` at the
-sampling instant, which for a rising crossing of `pp - pn` means the crossing comes after
-the pulse centre. Set `inj_en` low while you sample, or the switch will short the tank at
-the sampling instant.
+With `smp_en` high the cell samples the switch nodes (`sa`, `sb`), which carry the tank's
+differential signal at the bias level. Two NMOS track switches (12u) follow the nodes onto
+1.5 fF holding capacitors and the latch's input gates while a track pulse is high, and the pulse's fall is the sampling
+instant. A StrongARM latch with a PMOS input pair then compares the held voltages, a NOR latch
+holds the decision and a flop retimes it on the I clock (`ip`). `late` is high when `pp` is
+below `pn` at the sampling instant, which for a rising crossing of `pp - pn` means that the
+crossing comes after the instant and the tank is late. Set `inj_en` low while you sample, or
+the switch will short the tank at the sampling instant.
 
-| Corner | Pulse centre after `ref` | Sampler clock after `ref` | Offset |
-|---|---|---|---|
-| tt | 274.6 ps | 279.7 ps | +5 ps |
-| ss | 374.5 ps | 386.9 ps | +12 ps |
-| ff | 208.1 ps | 211.8 ps | +4 ps |
+The track pulse is formed like the gate pulse. A NAND3 of `ref` (through its own two
+inverters), `ref` delayed by a second starved stage (6.4u/0.5u, 4 fingers) and the retimed
+`smp_en` drives three inverters (2u/4u, 3u/6u, 5u/10u). The path has as many gates as the
+switch's, so the instant follows the pulse across corners. The latch is clocked four inverters
+after the hold.
 
-These come from a scratch transient of ref_rx and inj_pulse with `pp` and `pn` held at
-VDD (schematic). The latch's own aperture is not included, and the sampler has not yet
-been run against a live tank.
+The latch once sampled the switch nodes directly and decided about 50 ps after its clock, a
+gate delay that follows the corner (doc/failures/inj-sampler-latch-delay.md).
 
-## Pulse width
+## Phase response
 
-| Figure | tt | ss | ff | Run |
+`benches/prc.py` measures the PRC on transistors and is shared by the `inj` and `loop` benches,
+each calling it at its own corner (`prc.measure(corner, band, vctl, positions=16, workers=4)`).
+It runs `benches/inj_top.sp`, which loads the tank with the divider and both converters and with
+the output buffer into the PHY load, as the loop's decks do. One run without a pulse is the base.
+In it, the reference is high from the start and falls at 1.5 ns, which loads `inj_en` into the
+pulse generator, and the tank settles for 7 ns. Each of 16 runs then adds one rising reference
+edge, placed so that the pulse starts at 16 positions over one oscillator period. Up to that edge
+every run is the base run, so one base serves all of them.
+
+The phase change is read 4 to 5 ns after the pulse start, about one reference period later,
+which is what the next pulse sees, with `measure shift` against the base. A crossing that comes
+earlier is an advance (dphi > 0). The position is the pulse start (gate at half swing) after the
+tank's last rising differential crossing before it. The bench also prints how far the phase
+still moved between the two halves of that window.
+
+A restoring zero is where dphi falls through zero as the position grows. Its slope, taken from
+a line through two points either side, gives beta as -d(dphi)/d(omega t), the slope of the
+short-pulse map. `prc_zero_ps` is the time from the pulse start to the tank's first crossing after
+it, when the pulse sits on the restoring zero, and the bench names that crossing's polarity. The
+peaks are the largest advance and the largest retard on the curve.
+
+The sampler is checked in one more run with the switch off and `smp_en` high. Thirteen reference
+edges 0.8 ns apart place the zero's crossing from 12 ps before to 12 ps after the sampler's
+nominal instant (the zero after the pulse start). The latch's decision (`dq`) is read before each
+next edge, against the crossing's measured offset. `sampler_err_ps` is the offset where the
+reading flips, so a positive error means that the effective instant comes after the zero. The
+polarity check passes when a late tank (positive offset) reads late, which is the fixed
+convention that a higher trim code advances the tank (R26).
+
+## PRC results
+
+The figures below come from the schematic, from the `inj` bench run by hand with qw = 12 at each
+corner (`RUN=inj-tt1`, `inj-ss2` and `inj-ff1`, band 0, vctl = VDD/2), on the cell of commit
+13bb3b6, which had 2 um track switches on 9 fF. The PRC's runs keep `smp_en` low, but the
+present 12 um track switches add a few femtofarads to each switch node, so the tank and the
+curve move slightly and these figures must be remade.
+
+| Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| gate pulse at half swing | 98 ps | 90 ps | 90 ps | scratch transient of ref_rx and inj_pulse, `pp` and `pn` at VDD |
-| gate pulse peak | 1.26 V | 1.01 V | 1.34 V | same |
-| gate pulse at half swing, on the live tank | not run | 81 ps | not run | `inj` bench, qw = 12 |
-| supply, ref_rx and inj_pulse together | 274 uW | 221 uW | 330 uW | scratch transient, injection on |
+| free-running frequency (GHz) | 6.1667 | 6.1661 | 6.1346 | |
+| tank amplitude, 7 to 13 ns (V differential peak) | 0.98 | 0.98 | 0.92 | 0.8 to 1.1 |
+| gate pulse, width at half swing (ps) and peak (V) | 105, 1.26 to 1.28 | 119, 1.16 to 1.19 | 92, 1.33 to 1.35 | |
+| reference source edge to pulse start, `prc_t_pulse_ps` | 427 | 609 | 311 | |
+| switch side, `sw_bias_v` (V) | 0.424 | 0.387 | 0.475 | 0.3 to 0.45 |
+| R_on at that bias, gate at VDD (Ohm) | 116 | 152 | 92 | |
+| omega R_on C_c/2 at 6.15 GHz | 10 | 13 | 8 | at least 3 |
+| restoring zeros, `prc_zeros` | 1 | 0 | 1 | 1 |
+| `prc_zero_ps` and the crossing there | 70.5, rising | none | 60.1, rising | |
+| `prc_beta` | 1.17 | none | 1.22 | 0.7 to 1.3 |
+| `prc_peak_lo_rad` (largest advance) | 3.00 | -0.16 | 2.20 | at least 0.8 |
+| `prc_peak_hi_rad` (largest retard) | 2.54 | 2.08 | 3.05 | at least 0.8 |
+| phase still moving 4 to 5 ns after the pulse (rad) | up to 0.09 | up to 0.02 | up to 0.07 | |
+| switch side minimum without a pulse (V) | -0.197 | -0.224 | -0.112 | above -0.2 |
+| switch side minimum in the pulse runs, `sw_node_prc_min_v` (V) | -0.352 | -0.320 | -0.297 | above -0.2 |
+| off switch's current at the trough, `sw_off_ua` (uA) | 0.27 | 0.92 | 0.006 | negligible at ff cold |
+| `sampler_err_ps`, `prc_polarity_ok` | not resolved, 0 | not run | not resolved, 0 | within 1.5 ps, 1 |
 
-The window is 62 to 81 ps (0.4 to 0.5 of the oscillator period). On the live tank at ss
-the pulse just meets it, and with the tank nodes held at VDD it misses by 9 to 17 ps.
-Below about 90 ps the pulse no longer reaches full swing at ss, because the gates after
-the delay stage are too slow there, and at ss it peaks at 1.0 V of 1.14 V already.
+R_on comes from the switch table (`make tables`, build/tables/switch_ron.txt) at each corner's
+bias. At tt and ff the curve has one restoring zero, at a rising crossing of the tank, with a
+slope inside the budget and more than 2 rad of correction on both sides. At ss it has none. Every
+position there retards the tank, by 0.16 to 2.08 rad, so no positive detuning can be held
+(doc/failures/inj-ss-no-zero.md). With those track switches the sampler read `late` on every
+edge, so neither its error nor its polarity could be measured
+(doc/failures/inj-sampler-latch-delay.md).
 
-## Injection and the hold range
+The pulses drive the switch side below its budget. One pulse takes it 0.1 to 0.15 V below the
+trough that it has without a pulse, and in the hold runs at ss, which did not lock, it reached
+-0.63 V.
 
-The `inj` bench (`benches/inj.py`, row inj_hold at ss with qw = 12) measures the
-free-running frequency with injection off, then drives the reference at
-(f_free + delta)/32, so a positive delta leaves the oscillator behind the reference. A
-run is locked when each of the last four of its 20 reference periods holds exactly 32
-cycles and the phase spread over them is below 3 ps. The bench locks at zero and at
-+-5 MHz (three runs at once), takes beta from the change of the locked phase between two
-locked detunings, and bisects each sign to 1 MHz, the two signs on two threads. It prints hold_mhz, hold_pos_mhz, hold_neg_mhz, beta and
-pulse_ps.
+## Hold range
 
-| Figure | ss, qw = 12 | Limit |
-|---|---|---|
-| hold_mhz | 4.375 MHz | at least 20 MHz (unmet) |
-| hold_pos_mhz | 7 MHz (8 MHz not held) | |
-| hold_neg_mhz | 4.375 MHz (5 MHz not held) | |
-| beta | 0.30 (locked phase at 0 and +5 MHz) | at least 0.7 (unmet) |
-| pulse_ps | 80.7 ps, peak 0.99 V | 62 to 81 ps |
-| free-running frequency | 6.1229 GHz, band 0, vctl 0.57 V | |
+After the PRC, the bench holds the oscillator at detunings of each sign, with the reference at
+(f_free + delta)/32, so a positive delta leaves the free-running tank behind the reference and
+needs the curve's advance. The largest correction of a sign predicts the hold as
+peak f_free / (64 pi). The first round runs 0.8 and 1.1 times that prediction for each sign
+(1 and 1.375 MHz when the curve has no correction of that sign), and the second round places two
+more runs inside each open bracket, or at a half and three quarters of a failed first point, so
+the search takes two rounds of at most four runs. A run is locked when each of the last four of
+its 20 reference periods holds exactly 32 cycles and the phase spread over them is below 3 ps.
+It prints `hold_pos_mhz`, `hold_neg_mhz` and `hold_mhz`, the smaller of the two.
 
-These come from one run of `benches/inj.py` at ss with qw = 12 (build/work/inj_ss3,
-schematic, about 38 minutes on two ngspice runs at a time). The bench was not run at tt
-or ff with the present cell.
-
-The lock range is not centred on the injection-off frequency. Each pulse of nearly half a
-period puts the series coupling capacitors across the tank, which shifts the phase by a
-fixed amount on top of the locking correction (see doc/failures/inj-static-retard.md).
-At tt, with earlier versions of the cell, the shift was a retard of about 1 rad a pulse
-and no run near zero detuning locked. The hold row is therefore unmet, and sizing the switch alone will not meet
-it.
+At ss with qw = 12 (`RUN=inj-ss2`) neither +1.0 nor +1.375 MHz locked, so `hold_mhz` is 0,
+against at least 20 MHz. Neither -51 nor -70 MHz locked either, and the second round for the
+negative sign is in the bench's log.
 
 ## Load on the tank
 
-With the switch off the cell loads each tank node with 26.7 fF at tt (27.7 fF at ss,
-25.8 fF at ff), from an AC run of the cell alone at 6.3 GHz with `pp` and `pn` in
-antiphase (scratch deck, schematic). That is most of the 40 fF a side that the oscillator
-was designed with for all its loads.
-
-The cell draws 99 uA of static current at tt (91 uA at ss, 182 uA at ff), almost all of it
-in the bias core and the 0.3 V divider.
+With the switch off, the cell's couplers are large enough that each tank node sees the switch
+side's own capacitance almost in full: the switch's junctions, the track switches, the sampler's
+input gates and the 21 kOhm feeds, which load the primary with 42 kOhm differential. This load
+has not been measured by an AC run since the branch was changed.

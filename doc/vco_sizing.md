@@ -108,7 +108,9 @@ Vds and Vgd, which stays below the 2.0 V minimum of the drain breakdown in the s
 
 The figures below come from the schematic, from the `vco` bench run once at each corner with
 the 16-unit tail and the resistive injection branch (`RUN=inj-vco-tt`, `inj-vco-ss` and
-`inj-vco-ff`).
+`inj-vco-ff`, cells of commit 13bb3b6). The sampler's track switches have since grown from 2 um
+to 12 um, which adds a few femtofarads to each tank node through the couplers and moves the
+bands down, so these figures must be remade.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,7 +139,7 @@ decays over tens of nanoseconds, and the bench reads its amplitude and stress in
 after 5.5 ns. At ff, band 0, vctl 0.53 V, the 0.5 ns envelope ran 1.34, 0.64, 1.29, 0.70 and
 1.22 V at the peaks and troughs of that ring, so `amp_max_v`, the stress figures and
 `vmax_margin_v` read near a peak of the ring. The PRC's run without a pulse, 7 to 13 ns after the
-kick (band 0, vctl = VDD/2, qw = 12), gave 0.98 V at ss, 0.92 V at ff and 0.88 V at tt (`inj`
+kick (band 0, vctl = VDD/2, qw = 12), gave 0.98 V at ss, 0.92 V at ff and 0.98 V at tt (`inj`
 bench, `RUN=inj-ss2`, `inj-ff1` and `inj-tt1`).
 
 ## Open points

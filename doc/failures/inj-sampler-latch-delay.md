@@ -19,4 +19,16 @@ The switch nodes are held on small capacitors by NMOS track switches whose gate 
 sampling instant, and the latch compares the held voltages a few gates later. The track pulse
 is formed like the switch's gate pulse (a NAND3 of the reference, a half-delayed reference
 from a second starved stage and the retimed enable, then three inverters), so the instant
-follows the pulse across corners. The figures after the fix are in the injection sizing note.
+follows the pulse across corners.
+
+## Second miss: track switches too slow
+With 2 um track switches and 9 fF holding capacitors, the sampler read `late` on every edge of
+the sweep at tt and ff, including crossings 25 to 32 ps before its instant (`inj` bench,
+build/work/inj-tt1 and inj-ff1, schematic). A traced rerun at tt (build/work/inj-smp/a) showed
+why. The switches lagged the 6 GHz swing by about 30 ps, so one held node stayed near 0.8 V from
+the last crest while the other crept up, and the held pair no longer matched the tank at the
+instant. 12 um switches on 1.5 fF (build/work/inj-smp/d) read early crossings (48 to 74 ps
+early) as 0 and a late one (61 ps) as 1, so that version is the one in the cell. In that run
+the sweep missed its target range, because the wider switches load the switch nodes and the
+tank's crossings drifted from the run without a pulse that placed the edges. The flip was
+therefore not resolved, and the sampler's error against the zero is still open.
