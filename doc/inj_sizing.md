@@ -146,8 +146,11 @@ bias. At tt and ff the curve has one restoring zero, at a rising crossing of the
 slope inside the budget and more than 2 rad of correction on both sides. At ss it has none. Every
 position there retards the tank, by 0.16 to 2.08 rad, so no positive detuning can be held
 (doc/failures/inj-ss-no-zero.md). With those track switches the sampler read `late` on every
-edge, so neither its error nor its polarity could be measured
-(doc/failures/inj-sampler-latch-delay.md).
+edge, so neither its error nor its polarity could be measured. With the present 12 um switches
+a late tank reads late and an early one reads early at tt, but the reading flips 17 to 48 ps
+before the zero, so `sampler_err_ps` is not met (doc/failures/inj-sampler-latch-delay.md). The
+12 um switches also moved the free-running frequency at tt from 6.1667 to 6.1145 GHz
+(build/work/inj-smp/tt-fresh).
 
 The pulses drive the switch side below its budget. One pulse takes it 0.1 to 0.15 V below the
 trough that it has without a pulse, and in the hold runs at ss, which did not lock, it reached

@@ -31,4 +31,8 @@ instant. 12 um switches on 1.5 fF (build/work/inj-smp/d) read early crossings (4
 early) as 0 and a late one (61 ps) as 1, so that version is the one in the cell. In that run
 the sweep missed its target range, because the wider switches load the switch nodes and the
 tank's crossings drifted from the run without a pulse that placed the edges. The flip was
-therefore not resolved, and the sampler's error against the zero is still open.
+therefore not resolved. A rerun at tt with its own run without a pulse
+(build/work/inj-smp/tt-fresh) placed the crossing 17 ps before the zero to 17 ps after it, and
+every edge read `late`. Together the two runs put the effective instant 17 to 48 ps before the
+zero, where the track gate's fall (72 ps after the pulse start at tt) would put it within a few
+picoseconds. The cause of that lead is not found yet, and the sampler's error is still open.
