@@ -168,9 +168,12 @@ the search takes two rounds of at most four runs. A run is locked when each of t
 its 20 reference periods holds exactly 32 cycles and the phase spread over them is below 3 ps.
 It prints `hold_pos_mhz`, `hold_neg_mhz` and `hold_mhz`, the smaller of the two.
 
-At ss with qw = 12 (`RUN=inj-ss2`) neither +1.0 nor +1.375 MHz locked, so `hold_mhz` is 0,
-against at least 20 MHz. Neither -51 nor -70 MHz locked either, and the second round for the
-negative sign is in the bench's log.
+At ss with qw = 12 (`RUN=inj-ss2`) neither +1.0 nor +1.375 MHz locked, so `hold_pos_mhz` and
+`hold_mhz` are 0, against at least 20 MHz. On the negative side -51 and -70 MHz failed in the
+first round and -25.5 and -38.3 MHz in the second, so `hold_neg_mhz` is 0 as well, because the
+bench does not search below half of a failed first point. The whole run took 59 minutes on two
+ngspice runs at a time and 99 minutes of ngspice CPU (PRC 39, hold runs about 12.5 each), so
+it fits in about 35 minutes on four.
 
 ## Load on the tank
 

@@ -110,7 +110,10 @@ The figures below come from the schematic, from the `vco` bench run once at each
 the 16-unit tail and the resistive injection branch (`RUN=inj-vco-tt`, `inj-vco-ss` and
 `inj-vco-ff`, cells of commit 13bb3b6). The sampler's track switches have since grown from 2 um
 to 12 um, which adds a few femtofarads to each tank node through the couplers and moves the
-bands down, so these figures must be remade.
+bands down. A rerun at ss on the present cells (`RUN=inj-vco-ss2`) gave fmin_ghz 5.960,
+fmax_ghz 6.475, overlap_mhz 111, kvco_6144_mhz_v 643 (band 0, vctl 0.495 V), kvco_6400_mhz_v
+546 (band 1, vctl 0.733 V), amp_diff_v 0.90, amp_max_v 1.00 and vmax_margin_v 0.19, so the
+range rows still hold there with 80 MHz above 6.400 GHz. tt and ff must be remade.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
