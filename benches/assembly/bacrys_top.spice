@@ -1,6 +1,6 @@
 * Bacrys top level, every analog block
 .subckt bacrys_top refin ck6g4p ck6g4n gki gkq fb lclk vctl band pol inj_en smp_en cp_en park
-+ rearm trim0 trim1 trim2 trim3 gate_en lock miss late vdd vss
++ rearm trim0 trim1 trim2 trim3 gate_en lock miss late qsel fb_hold vdd vss
 
 * bias and references
 xbias ib_vco ib_cp ib_div ib_buf vmid vdd vss bias
@@ -15,7 +15,7 @@ xinj ref inj_en smp_en pp pn cki late vdd vss inj_pulse
 
 * output buffer and divider chain
 xbuf pp pn ck6g4p ck6g4n ib_buf vdd vss cml_buf
-xdiv pp pn ib_div gate_en cki ckq fb lclk gki gkq vdd vss divider_chain
+xdiv pp pn ib_div gate_en ref fb_hold qsel cki ckq fb lclk gki gkq vdd vss divider_chain
 
 * tracking loop
 xpfd ref fb up upb dn dnb lock miss rearm vdd vss pfd

@@ -17,6 +17,11 @@ Vtn tn 0 sin({vdd} {atank/2} {ftank} 0 0 180)
 xrsp tp ckp 0 rppd w=2u l=0.77u b=0
 xrsn tn ckn 0 rppd w=2u l=0.77u b=0
 
+* hold and qsel low through kit resistors, as the logic leaves them when locked
+Vlow lows 0 0
+xrhold lows hold 0 rppd w=0.5u l=4u b=0
+xrqsel lows qsel 0 rppd w=0.5u l=4u b=0
+
 * gate enable from a logic-like edge
 Ven env 0 pwl(0 0 {ton} 0 {ton+40e-12} {vdd} {toff} {vdd} {toff+40e-12} 0)
 xren env gate_en 0 rppd w=1u l=2u b=0
@@ -26,11 +31,14 @@ xdiv ckp ckn ip in qp qn ib vdd_div 0 div2_cml
 xcvi ip in cki vdd_cvt 0 cml2cmos
 xcvq qp qn ckq vdd_cvt 0 cml2cmos
 xd1 cki d1 d1b vdd_tspc 0 tspc_div
-xd2 d1 d2 d2b vdd_tspc 0 tspc_div
-xd3 d2 d3 d3b vdd_tspc 0 tspc_div
-xd4 d3 d4 d4b vdd_tspc 0 tspc_div
-xd5 d4 lclk d5b vdd_tspc 0 tspc_div
-xrt d4b d1 cki fb vdd_ret 0 retime_ff
+xl2 d1 l2 l2b vdd_tspc 0 tspc_div
+xl3 l2 l3 l3b vdd_tspc 0 tspc_div
+xl4 l3 l4 l4b vdd_tspc 0 tspc_div
+xl5 l4 lclk l5b vdd_tspc 0 tspc_div
+xd2 d1 hold d2 d2b vdd_tspc 0 tspc_div_holdhi
+xd3 d2 hold d3 d3b vdd_tspc 0 tspc_div_holdlo
+xd4 d3 hold d4 d4b vdd_tspc 0 tspc_div_holdhi
+xrt d4b d1 cki ckq qsel fb vdd_ret 0 retime_ff
 xgate cki ckq gate_en gki gkq vdd_gate 0 clk_gate
 
 * loads: a PFD-like input on fb, a logic clock input on lclk, 50 fF on each gated clock

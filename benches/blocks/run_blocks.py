@@ -10,7 +10,11 @@ import spicerun
 TANK = {"tt": (6.4e9, 1.0), "ss": (6.6e9, 0.8), "ff": (6.4e9, 1.0)}
 SLOW_TANK = 6.0e9
 GATE_TANK = 6.4e9
+# The hold runs at ss use the top of the operating range, because at 6.6 GHz the retiming
+# flops already lose their window at ss without any hold.
+HOLD_TANK = {"tt": 6.4e9, "ss": 6.4e9, "ff": 6.4e9}
 CHAIN_VECTORS = ["ip", "in", "cki", "ckq", "d1", "d4", "fb", "lclk", "gki", "gkq"]
+HOLD_VECTORS = ["ref", "hold", "release", "fb", "lclk", "cki", "ckq"]
 
 
 def measure(command, path, **options):
@@ -121,9 +125,81 @@ def gate(corner, tank_hz, amplitude):
     return worst
 
 
+def hold(corner, tank_hz, amplitude):
+    # hold the feedback for four reference periods and release it, on I, on Q, and on I with
+    # the reference half a first-stage period later
+    tref = 32 / tank_hz
+    level = corner.vdd / 2
+    figures = {}
+    runs = {}
+    for tag, qsel, late in (("i", 0, 0.0), ("q", 1, 0.0), ("i_late", 0, 2 / tank_hz)):
+        tref0 = 1e-9 + late
+        thold = tref0 + 3.4 * tref
+        trel = tref0 + 7.4 * tref
+        release_edge = tref0 + 8 * tref
+        stop = tref0 + 10.6 * tref
+        params = {"ftank": tank_hz, "atank": amplitude, "fref": tank_hz / 32, "tref0": tref0,
+                  "thold": thold, "trel": trel, "qsel": qsel, "tstep": f"{1 / tank_hz / 50:.4g}",
+                  "tstop": stop}
+        spicerun.say(f"running the divider chain with a hold, run {tag}, corner {corner.name}")
+        spicerun.run(corner, f"hold_{tag}", deck("blocks/hold.sp", params) + "\n" + assembly(), params)
+        path = corner.workdir / f"hold_{tag}.txt"
+        (corner.workdir / "hold.txt").rename(path)
+        runs[tag] = path
+
+        # the hold follows a reference edge on both changes
+        taken = measure("phase", path, level=level, ref=hold_vec("ref"), vec=hold_vec("hold"),
+                        **{"from": thold, "to": thold + tref})
+        freed = measure("phase", path, level=level, ref=hold_vec("ref"), vec=hold_vec("release"),
+                        **{"from": trel, "to": trel + tref})
+        figures[f"hold_set_delay_ps_{tag}"] = taken["phase_mean_s"] * 1e12
+        figures[f"hold_release_delay_ps_{tag}"] = freed["phase_mean_s"] * 1e12
+
+        # feedback periods lost to the hold, one edge a period after release, the logic clock throughout
+        gap = measure("count", path, level=level, ref=hold_vec("fb"), vec=hold_vec("ref"),
+                      **{"from": thold - tref, "to": stop})
+        figures[f"fb_periods_held_{tag}"] = gap["count_max"] - 1
+        after = measure("count", path, level=level, ref=hold_vec("ref"), vec=hold_vec("fb"),
+                        **{"from": release_edge + 0.5 * tref, "to": stop})
+        if after["count_min"] != 1 or after["count_max"] != 1:
+            raise RuntimeError(f"{after['count_min']:g} to {after['count_max']:g} feedback edges a period after release")
+        logic = measure("freq", path, level=level, vec=hold_vec("lclk"), **{"from": thold, "to": release_edge})
+        figures[f"lclk_held_mhz_{tag}"] = logic["freq_hz"] / 1e6
+
+        # feedback against the next reference edge, a lead read as negative
+        phase = measure("phase", path, level=level, ref=hold_vec("ref"), vec=hold_vec("fb"),
+                        **{"from": release_edge + 0.5 * tref, "to": stop})
+        offset = phase["phase_mean_s"]
+        figures[f"release_offset_ps_{tag}"] = (offset - tref if offset > tref / 2 else offset) * 1e12
+        spicerun.say(f"run {tag}: hold taken {taken['phase_mean_s'] * 1e12:.0f} ps and released "
+                     f"{freed['phase_mean_s'] * 1e12:.0f} ps after a reference edge, "
+                     f"{gap['count_max'] - 1:g} feedback periods held, logic clock "
+                     f"{logic['freq_hz'] / 1e6:.2f} MHz while held, feedback "
+                     f"{figures[f'release_offset_ps_{tag}']:.0f} ps from the reference after release")
+
+    # Q retiming against I, from the same release
+    shift = measure("shift", runs["q"], level=level, vec=hold_vec("fb"), base=runs["i"],
+                    **{"from": 1e-9 + 8.5 * tref})
+    figures["qsel_shift_ps"] = shift["shift_mean_s"] * 1e12
+    figures["qsel_shift_spread_ps"] = shift["shift_spread_s"] * 1e12
+    figures["half_period_ps"] = 0.5e12 / tank_hz
+    spicerun.say(f"qsel moves the feedback by {figures['qsel_shift_ps']:.1f} ps, half an oscillator period "
+                 f"is {figures['half_period_ps']:.1f} ps")
+    return figures
+
+
+def hold_vec(name):
+    return HOLD_VECTORS.index(name)
+
+
+def assembly():
+    # the divider chain as the top level includes it
+    return (spicerun.ROOT / "benches" / "assembly" / "divider_chain.spice").read_text()
+
+
 def main():
     corners = [a for a in sys.argv[1:] if a in TANK] or ["tt", "ss"]
-    parts = [a for a in sys.argv[1:] if a not in TANK] or ["chain", "buffer", "gate"]
+    parts = [a for a in sys.argv[1:] if a not in TANK] or ["chain", "buffer", "gate", "hold"]
     figures = {}
     for name in corners:
         corner = spicerun.Corner(name)
@@ -137,6 +213,8 @@ def main():
             results.update(buffer(corner, tank_hz, amplitude))
         if "gate" in parts:
             results.update(gate(corner, GATE_TANK, amplitude))
+        if "hold" in parts:
+            results.update(hold(corner, HOLD_TANK[name], amplitude))
         figures.update({f"{key}_{name}": value for key, value in results.items()})
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

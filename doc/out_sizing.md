@@ -1,9 +1,9 @@
 # Output and divider path
 
 The tank nodes drive `div2_cml`, whose I outputs feed one `cml2cmos` and whose Q outputs feed
-another. The CMOS I clock clocks five `tspc_div` stages (1.6 GHz down to the 100 MHz logic clock),
-`retime_ff` returns the fourth stage to the I clock as the 200 MHz feedback `fb`, and `clk_gate`
-gates the I and Q clocks. `cml_buf` drives the PHY's CML clock from the same tank nodes. The
+another. The CMOS I clock clocks the first `tspc_div` stage (1.6 GHz). Four more stages on their
+own branch give the 100 MHz logic clock `lclk`, and three held stages give the 200 MHz feedback,
+which `retime_ff` returns to the I or the Q clock as `fb`. `clk_gate` gates the I and Q clocks. `cml_buf` drives the PHY's CML clock from the same tank nodes. The
 assembly `benches/assembly/divider_chain.spice` wires the path together.
 
 Every figure in this note comes from the schematic, since no layout exists yet, and names the
@@ -16,10 +16,12 @@ run that made it.
 | div2_cml | ckp ckn ip in qp qn ib vdd vss | ib is the drain of a diode-connected NMOS (2u/0.26u), Q lags I by a quarter period |
 | cml2cmos | inp inn out vdd vss | out is in phase with inp |
 | tspc_div | ck q qb vdd vss | toggles on the rising edge of ck |
-| retime_ff | d ckd ck q vdd vss | d from the fourth stage's qb, ckd from the first stage's q, ck is the I clock |
+| tspc_div_holdhi, tspc_div_holdlo | ck hold q qb vdd vss | as tspc_div, qb held high or low while hold is high (in `tspc_div.spice`) |
+| fb_hold_ff | ref d hold vdd vss | hold takes d on the rising edge of ref (in `tspc_div.spice`) |
+| retime_ff | d ckd cki ckq qsel q vdd vss | d from the fourth stage's qb, ckd from the first stage's q, qsel 1 samples on ckq instead of cki |
 | clk_gate | cki ckq en outi outq vdd vss | en is the asynchronous gate enable, outi and outq are the gated clocks |
 | cml_buf | inp inn outp outn ib vdd vss | ib as in div2_cml |
-| divider_chain | ckp ckn ib gate_en cki ckq fb lclk gki gkq vdd vss | assembly, not a signoff cell |
+| divider_chain | ckp ckn ib gate_en ref fb_hold qsel cki ckq fb lclk gki gkq vdd vss | assembly, not a signoff cell |
 
 ## Design
 
@@ -35,8 +37,31 @@ The P/N ratio of 2.55 centres the gated clocks at ss.
 
 The fourth TSPC stage trails the I clock by one to two I periods, depending on the corner, so
 `retime_ff` first samples it on the 1.6 GHz output of the first stage and then on the I clock,
-delayed inside the cell by two inverters. The feedback edge then keeps a fixed place in the I
-period.
+delayed inside the cell by two inverters. A second copy of that flop samples on the Q clock
+behind its own two inverters, and a NAND mux after the two flops passes the I copy with `qsel`
+low and the Q copy with `qsel` high. The feedback edge then keeps a fixed place in the period of
+the chosen clock, and `qsel` high moves it by the spacing of the CMOS I and Q clocks, which is
+ideally a quarter I period, half an oscillator period. A clock select in front of a single flop
+moved the sampling window at ss (see the failure notes).
+
+`fb_hold` stops the feedback. A true single-phase flip-flop clocked by the reference samples it,
+so the hold is taken and released on a rising reference edge. While `hold` is high the second,
+third and fourth stages are held at a preset count, and the feedback stays high. On release they
+count on from the preset on each rising edge of the first stage, and the first rising `fb` comes
+about one reference period after the releasing edge. The first stage is never held, and the
+logic clock branches off it, so `lclk` keeps running through a hold. The preset (qb4 qb3 qb2 =
+1 0 1) sets where the first feedback edge lands. Because the release is not aligned with the
+first stage, that place moves with the reference's phase over one first-stage period (625 ps at
+6.4 GHz).
+
+The held stages use two variants of `tspc_div`. `tspc_div_holdhi` pulls its middle node low and
+cuts its precharge, so qb is driven high. `tspc_div_holdlo` pulls qb low and cuts its pull-up.
+Note that a `tspc_div_holdlo` released while its clock is high lets qb rise at once, which counts
+as an edge, so it is not used next to the free-running first stage.
+
+The hold flop's output node floats while the reference is low, so at power-up the node shunts of
+the decks take it low and the divider runs. Its state lasts only while the reference runs, like
+the other TSPC flops.
 
 `clk_gate` synchronises the enable with two TSPC flops on the rising I edge, and a static
 inverter after the second gives the inverted enable. A latch that is transparent while the I
@@ -58,16 +83,18 @@ clock returns. The stopped clock has not been simulated.
 ## Device count
 
 The transistor run time of the whole loop grows with the number of MOS devices, and the divider
-chain holds 228 of them.
+chain holds 320 of them.
 
 | Cell | Instances in the chain | Transistors each | Transistors in the chain |
 |---|---|---|---|
 | div2_cml | 1 | 15 | 15 |
 | cml2cmos | 2 | 26 | 52 |
 | tspc_div | 5 | 11 | 55 |
-| retime_ff | 1 | 44 | 44 |
+| tspc_div_holdhi, tspc_div_holdlo | 3 | 13 | 39 |
+| fb_hold_ff | 1 | 15 | 15 |
+| retime_ff | 1 | 82 | 82 |
 | clk_gate | 1 | 62 | 62 |
-| divider_chain | | | 228 |
+| divider_chain | | | 320 |
 
 ## Running the benches
 
@@ -78,13 +105,22 @@ RUN=out /usr/bin/python3 benches/blocks/run_blocks.py tt ss
 ```
 
 Corners and parts can be named on the command line (`tt`, `ss`, `ff`, `chain`, `buffer`,
-`gate`). The chain bench drives the tank nodes with a differential sine about VDD through kit
+`gate`, `hold`). The chain bench drives the tank nodes with a differential sine about VDD through kit
 resistors (1.0 V peak differential at tt and ff, 0.8 V at ss), and every block is loaded by its
 real next stage. Each gated clock carries 50 fF, an estimate of the PHY's clock input, since
 the specification gives no figure. The gate part opens and closes the gate at eight phases of
 the I clock with a 6.4 GHz tank. The bench sets an initial imbalance on the divider, because a
 noiseless simulation would keep its symmetric state. You must do the same in any deck that
 includes the divider.
+
+The hold part (`benches/blocks/hold.sp`) runs the whole `divider_chain` assembly on the same
+tank drive with a 50 ps reference at a 32nd of the tank frequency, both through kit resistors.
+`fb_hold` rises 3.4 reference periods in and falls four periods later, each between reference
+edges, and the run goes on for 2.6 periods after the release. It runs three times: on I, on Q,
+and on I with the reference half a first-stage period later. It prints when the hold follows
+the reference edge on both changes, how many feedback periods the hold removed, the logic
+clock's frequency while held, where the feedback lands against the next reference edge after
+release (a lead is negative), and how far `qsel` moves the feedback edges after release.
 
 The sizing tables are written by `make tables` to `build/tables/`: gm/ID, ID/W, fT and gm/gds
 against VGS for both lv devices (`gmid_*.txt`), FO4 delay (`fo4.txt`) and the highest clock that
@@ -95,6 +131,9 @@ a `tspc_div` stage halves (`tspc_toggle.txt`).
 Figures from `benches/blocks/run_blocks.py`, schematic. The ff column, apart from its delay-table
 rows, was measured before the synchronising flops of `clk_gate` became TSPC flops, and it has
 not been rerun since. For its rows outside the gate, only the load on the I clock has changed.
+None of the chain, gate and power figures below has been rerun since the logic clock got its own
+branch, three stages became held stages and the retiming flop got its Q copy, so they describe
+the earlier chain.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -121,7 +160,46 @@ open (a separate tt run of the chain bench, averaged from 11 to 18 ns while the 
 | retime_ff | 0.17 | |
 | cml_buf, 2 x 100 fF | 3.23 | 3.6 |
 
+### Feedback hold and I or Q retiming
+
+Figures from the hold part of `benches/blocks/run_blocks.py` (schematic, 6.4 GHz tank at both
+corners, run folders `build/work/pump-blk-tt2` and `pump-blk-ss3`).
+
+| Figure | tt | ss |
+|---|---|---|
+| hold taken after the reference edge (ps) | 195 | 268 |
+| hold released after the reference edge (ps) | 132 | 179 |
+| feedback periods removed by a four-period hold | 4, 5 with the later reference | 4 |
+| logic clock while held (MHz) | 100.0 | 100.0 |
+| first feedback edge after the next reference edge, on I (ps) | 640 | 1095 |
+| the same with the reference half a first-stage period later (ps) | 327 | 782 |
+| feedback moved by `qsel` (ps) | 59.6 | -180, or -24 modulo an oscillator period |
+| half an oscillator period (ps) | 78.1 | 78.1 |
+
+The hold stops the feedback and keeps the logic clock at f_vco/64, and the release follows the
+reference edge. The feedback then starts 0.33 to 1.1 ns after the reference edge, against up to a
+whole reference period before. The Q retiming moves the feedback as intended at tt only.
+
 ## Open problems
+
+`qsel` moves the feedback by 59.6 ps at tt rather than the 78 ps of half an oscillator
+period, because the CMOS Q clock trails the I clock by 67 ps there and the two flop copies and
+the mux inputs add their own difference. At ss it moves the feedback by -180 ps, which is -24 ps modulo an oscillator period, so the Q retiming does not work at ss. One of the two flop copies samples near its setup or hold boundary there, and the sampling windows must be placed again for both clocks. The search still covers a whole period
+if the trim's span (about 90 ps) exceeds the period less the shift, but the overlap of the two
+halves shrinks.
+
+The first feedback edge after release lands 0.33 to 1.1 ns after the next reference edge, not
+around it, because the retiming latency grew with the mux and the release is not aligned with
+the first stage. A preset one count lower would centre it, but it needs a stage held with qb low
+next to the first stage, and such a stage counts an edge on release whenever the first stage is
+high.
+
+The hold flop is a TSPC flop whose state lasts only while the reference runs, and its power-up
+state comes from the node shunts of the decks.
+
+With a 6.6 GHz tank at ss the second retiming flop loses its window with or without `qsel`
+(hold runs at ss on the earlier cells gave -162 ps and -1 ps of shift), which is above the
+operating range but shows how little margin the retiming has at ss.
 
 The converters and the gate take 3.6 mW at tt with the gate open, against a budget of 3.0 mW.
 The two 50 fF output loads account for about 0.55 mW of it.
