@@ -12,9 +12,10 @@ retiming latency.
 
 ## Fix
 The preset is now 5 (1 0 1), with the second stage held with qb high, so no edge is counted
-on release. The feedback now comes 568 ps and 255 ps after the next reference edge at two
-phases of the reference half a first-stage period apart, which is inside one first-stage
-period (625 ps).
+on release. The feedback then came 568 ps and 255 ps after the next reference edge at two
+phases of the reference half a first-stage period apart. With the retiming flop's Q copy and
+its output mux it comes 640 ps and 327 ps after it at tt and 782 ps to 1095 ps at ss, so the
+start is still late rather than centred.
 
 ## Run
 `benches/blocks/run_blocks.py tt hold`, before and after the change.
