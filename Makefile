@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine
 
 all: measure model
 
@@ -41,6 +41,11 @@ logic-bench: model
 # locked loop at tt, with its figures
 run: measure model
 	signoff sim signoff/bacrys.toml loop --corner tt
+
+# the loop bench at tt with its ten-cycle run at 200 steps an oscillator cycle and the
+# frequency-step run, outside CI
+loop-fine: measure model
+	TEN_CYCLE_STEPS=200 LOOP_FREQ_STEP=1 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
 
 clean:
 	rm -rf build

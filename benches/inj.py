@@ -108,7 +108,7 @@ def main():
     spicerun.say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, band {BAND}, "
                  f"vctl {vctl:g} V")
     try:
-        curve = prc.measure(corner, BAND, vctl, positions=16, workers=WORKERS)
+        curve = prc.measure(corner, BAND, vctl, positions=16, workers=WORKERS, steps=STEPS)
     except RuntimeError as error:
         spicerun.say(f"failed: {error}")
         return 1

@@ -1,34 +1,32 @@
 #!/usr/bin/python3
-# Loop bench
+# Loop and blocks benches
 import math
+import os
 import pathlib
 import resource
+import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spicerun
 from spicerun import ROOT, measure, say
 
+MODE = sys.argv[1] if len(sys.argv) > 1 else "loop"
+if MODE not in ("blocks", "loop"):
+    raise SystemExit(f"unknown mode {MODE}: blocks or loop")
+
 CELLS = ["vco_core", "windings", "ref_rx", "inj_pulse", "div2_cml", "cml2cmos", "tspc_div",
          "retime_ff", "pfd", "cp", "lpf", "bias", "cml_buf", "clk_gate"]
 ASSEMBLY = "".join(f".include {ROOT}/benches/assembly/{name}.spice\n"
                    for name in ("divider_chain", "bacrys_top"))
+MODEL = ROOT / "build" / "bin" / "bacrys_model"
 
 corner = spicerun.Corner(cells=CELLS)
 vdd, fref = corner.vdd, corner.fref
 fnom = 32 * fref
 tosc, tref = 1 / fnom, 1 / fref
 never = 1.0
-LSB = -6e-12  # feedback moves earlier by 6 ps a code
-I_CP, C1 = 125e-6, 60e-12
-
-
-def series(figures, kind):
-    """The per-cycle list that phase --each prints as KIND_0_s, KIND_1_s, ..."""
-    values = []
-    while f"{kind}_{len(values)}_s" in figures:
-        values.append(figures[f"{kind}_{len(values)}_s"])
-    return values
+C1 = 60e-12
 
 
 def simulate(name, deck, params, data):
@@ -40,8 +38,26 @@ def simulate(name, deck, params, data):
                   if "Transient timepoints" in l), "unknown")
     say(f"run {name}: {steps} time steps, {cpu:.0f} s CPU")
     target = corner.workdir / f"{name}.txt"
-    (corner.workdir / data).replace(target)
+    if data:
+        (corner.workdir / data).replace(target)
     return log, target
+
+
+def series(figures, kind):
+    """The per-cycle list that phase --each prints as KIND_0_s, KIND_1_s, ..."""
+    values = []
+    while f"{kind}_{len(values)}_s" in figures:
+        values.append(figures[f"{kind}_{len(values)}_s"])
+    return values
+
+
+def wrap(value, period):
+    """value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def code_bits(code):
+    return {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
 def filter_ic(prefix, vctl, vc1):
@@ -57,87 +73,6 @@ def filter_ic(prefix, vctl, vc1):
     return "\n".join(lines) + "\n"
 
 
-def code_bits(code):
-    return {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-
-
-def wrap(value, period):
-    """value folded into [-period/2, period/2)."""
-    return (value + period / 2) % period - period / 2
-
-
-say(f"corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
-    f"reference {fref / 1e6:.0f} MHz, oscillator target {fnom / 1e9:.4f} GHz")
-
-
-# Oscillator with its loads, reference held off
-# The frequency is read over 6 to 12 ns. The kicked tank's frequency still creeps up as its
-# amplitude settles: at tt, 6.4 GHz, 6 to 11 ns read 0.24 MHz below 8 to 16 ns, which is 0.5 mV of
-# V_Ctrl and under 0.2 ps of drift a reference cycle.
-def oscillator(name, band, vctl, tr0=never, injon=0, tstop=12e-9, per_cycle=50):
-    params = dict(vctl0=vctl, band=band, tr0=tr0, injon=injon, tstop=tstop, tsave=3e-9,
-                  tmax=tosc / per_cycle)
-    return simulate(name, spicerun.deck("loop_osc.sp"), params, "osc.txt")
-
-
-def frequency(band, vctl):
-    log, data = oscillator(f"osc_b{band}_{round(vctl * 1000)}", band, vctl)
-    f = measure("freq", data, "--vec", 1, "--minus", 2, "--level", 0, "--from", 6e-9)["freq_hz"]
-    say(f"band {band} at {vctl:.3f} V: {f / 1e9:.4f} GHz")
-    return f
-
-
-# Choose the band, then find V_Ctrl on the target
-window = (0.15, vdd - 0.15)
-curves = {band: [(v, frequency(band, v)) for v in window] for band in (0, 1)}
-candidates = []
-for band, ((v1, f1), (v2, f2)) in curves.items():
-    if min(f1, f2) <= fnom <= max(f1, f2):
-        vlock = v1 + (fnom - f1) * (v2 - v1) / (f2 - f1)
-        candidates.append((abs(vlock - vdd / 2), band, vlock))
-if not candidates:
-    raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
-_, band, vlock = min(candidates)
-points = list(curves[band])
-for _ in range(2):
-    points.append((vlock, frequency(band, vlock)))
-    below = max((p for p in points if p[1] <= fnom), key=lambda p: p[1])
-    above = min((p for p in points if p[1] > fnom), key=lambda p: p[1])
-    (va, fa), (vb, fb) = below, above
-    vlock = va + (fnom - fa) * (vb - va) / (fb - fa)
-
-# Fit a parabola through the three points nearest the lock point
-(va, fa), (vb, fb), (vc, fc) = sorted(points, key=lambda p: abs(p[0] - vlock))[:3]
-k2 = ((fa - fb) / (va - vb) - (fb - fc) / (vb - vc)) / (va - vc)
-k1 = (fa - fb) / (va - vb) - k2 * (va + vb - 2 * vlock)
-f0 = fa - k1 * (va - vlock) - k2 * (va - vlock) ** 2
-# Move the lock point onto the parabola's own root of 32 f_ref, so that the model runs at 32 f_ref
-# where the settling runs preset V_Ctrl and C1. The interpolation above is linear; at ff and
-# 192 MHz its point was 0.7 MHz off, which each settling run then had to take up through C1.
-shift = 0.0
-for _ in range(4):  # Newton's method on f0 + k1 d + k2 d^2 = 32 f_ref
-    shift -= (f0 - fnom + k1 * shift + k2 * shift ** 2) / (k1 + 2 * k2 * shift)
-if abs(shift) > 0.05:
-    raise SystemExit(f"the fitted parabola reaches {fnom / 1e9:.4f} GHz {shift * 1e3:.0f} mV from "
-                     f"the interpolated lock point, too far to trust")
-f0 += k1 * shift + k2 * shift ** 2
-vlock += shift
-k1 += 2 * k2 * shift
-pol = 0 if k1 > 0 else 1
-say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V ({shift * 1e3:+.2f} mV onto the fit's root, "
-    f"{(f0 - fnom) / 1e3:+.1f} kHz from the target), K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}")
-print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
-
-# Find the divider's phase and its edges on the whole transistor loop, reference held off
-# The ten-cycle run takes 50 steps an oscillator cycle, as the fits and the free run do, so that
-# trap's frequency warping (about -0.13%, -8 MHz) is the same in the model's fit and on the
-# transistors. The tool notes advise 200 for jitter; at 50, steps that shrink at the reference's
-# and the pulses' edges can move an oscillator cycle by at most 0.13% of 156 ps, 0.2 ps, each
-# reference cycle. At 50 the run at tt, 200 MHz took 20438 steps against 39652 at 100, and CI's
-# time needs that.
-ten_cycle_steps = 50
-
-
 def check_presets(name, log, **presets):
     """Stop when the initial transient solution left a preset node elsewhere than its .ic."""
     for node, value in presets.items():
@@ -147,17 +82,239 @@ def check_presets(name, log, **presets):
                              f"for {value:.4f})")
 
 
-def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, probes=""):
-    params = dict(vctl0=vctl0, vc10=vc10, band=band, pol=pol, tr0=tr0, ton=ton, tinj=tinj,
+class ModelFailed(Exception):
+    pass
+
+
+def model(command, *options):
+    """Figures that the loop model prints as 'name = number'."""
+    if not MODEL.exists():
+        raise SystemExit(f"{MODEL} is missing; build it with make model")
+    done = subprocess.run([str(MODEL), command, *map(str, options)], stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    if done.returncode != 0:
+        raise ModelFailed(f"model {command} failed: {done.stderr.strip()[-2000:]}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            say(f"model: {line}")
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise SystemExit(f"model {command} printed an unparsed line: {line!r}") from None
+    return figures
+
+
+say(f"{MODE} bench at corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
+    f"reference {fref / 1e6:.0f} MHz, oscillator target {fnom / 1e9:.4f} GHz")
+
+
+# Oscillator with its loads, reference held off
+# The frequency is read over 6 to 12 ns. The kicked tank's frequency still creeps up as its
+# amplitude settles: at tt, 6.4 GHz, 6 to 11 ns read 0.24 MHz below 8 to 16 ns, which is 0.5 mV of
+# V_Ctrl and under 0.2 ps of drift a reference cycle.
+def oscillator(name, band, vctl, ramp=0.0, tramp=never, tstop=12e-9, probes=""):
+    params = dict(vctl0=vctl, ramp=ramp, tramp=tramp, band=band, tr0=never, injon=0, tstop=tstop,
+                  tsave=3e-9, tmax=tosc / 50)
+    deck = spicerun.deck("loop_osc.sp").replace("\nrun\n", "\nrun\n" + probes)
+    return simulate(name, deck, params, "osc.txt")
+
+
+def frequency(band, vctl, **ramp):
+    log, data = oscillator(f"osc_b{band}_{round(vctl * 1000)}", band, vctl, **ramp)
+    f = measure("freq", data, "--vec", 1, "--minus", 2, "--level", 0, "--from", 6e-9,
+                "--to", 12e-9)["freq_hz"]
+    say(f"band {band} at {vctl:.3f} V: {f / 1e9:.4f} GHz")
+    return f, log
+
+
+def parabola(points, centre):
+    """f0, k1, k2 of f = f0 + k1 (v - centre) + k2 (v - centre)^2 through three points."""
+    (va, fa), (vb, fb), (vc, fc) = points
+    k2 = ((fa - fb) / (va - vb) - (fb - fc) / (vb - vc)) / (va - vc)
+    k1 = (fa - fb) / (va - vb) - k2 * (va + vb - 2 * centre)
+    f0 = fa - k1 * (va - centre) - k2 * (va - centre) ** 2
+    return f0, k1, k2
+
+
+def root(f0, k1, k2, target):
+    """Offset from the parabola's centre where it reaches target, by Newton's method."""
+    shift = 0.0
+    for _ in range(8):
+        shift -= (f0 - target + k1 * shift + k2 * shift ** 2) / (k1 + 2 * k2 * shift)
+    return shift
+
+
+# Fit both bands over the pump's window
+window = (0.15, vdd / 2, vdd - 0.15)
+curves = {band: [(v, frequency(band, v)[0]) for v in window] for band in (0, 1)}
+fits = {band: parabola(points, vdd / 2) for band, points in curves.items()}
+candidates = []
+for band, (f0, k1, k2) in fits.items():
+    freqs = [f for _, f in curves[band]]
+    if min(freqs) <= fnom <= max(freqs):
+        candidates.append((abs(root(f0, k1, k2, fnom)), band))
+if not candidates:
+    raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
+band = min(candidates)[1]
+
+# Refit the chosen band about its lock point, with the varactors' charge from a step of V_Ctrl
+# The step comes after the frequency window and is read over whole tank cycles.
+RAMP, TRAMP = 0.05, 12.3e-9
+charge = (f"meas tran t_before when v(pp)=v(pn) rise=1 from={TRAMP - 0.3e-9:.4g}\n"
+          f"meas tran t_after when v(pp)=v(pn) rise=1 from={TRAMP + 2.0e-9:.4g}\n"
+          "meas tran q_ramp integ i(vctl) from=t_before to=t_after\n")
+vguess = vdd / 2 + root(*fits[band], fnom)
+points = list(curves[band])
+for attempt in range(3):
+    fguess, log = frequency(band, vguess, ramp=RAMP, tramp=TRAMP, tstop=TRAMP + 2.6e-9, probes=charge)
+    cvar = abs(spicerun.measured(log, "q_ramp")) / RAMP
+    points.append((vguess, fguess))
+    near = sorted(points, key=lambda p: abs(p[0] - vguess))[:3]
+    f0, k1, k2 = parabola(near, vguess)
+    shift = root(f0, k1, k2, fnom)
+    if abs(shift) < 5e-3:
+        break
+    vguess += shift
+else:
+    raise SystemExit(f"the fit of band {band} is still {shift * 1e3:.0f} mV from {fnom / 1e9:.4f} GHz "
+                     f"after three runs")
+vlock = vguess + shift
+f0, k1 = fnom, k1 + 2 * k2 * shift
+pol = 0 if k1 > 0 else 1
+say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
+    f"the varactors put {cvar * 1e12:.3f} pF on vctl")
+print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
+
+
+# Loop filter at the corner, from its admittance
+def filter_values():
+    body = """
+Iac 0 vctl dc 0 ac 1
+Xlpf vctl 0 lpf
+.control
+set num_threads=1
+ac lin 1 1e3 1e3
+let ylow = imag(1/v(vctl))
+print ylow
+ac lin 1 1e8 1e8
+let yre = real(1/v(vctl))
+let yim = imag(1/v(vctl))
+print yre yim
+quit
+.endc
+"""
+    log = spicerun.run(corner, "filter", body)
+    ylow, yre, yim = (spicerun.measured(log, k) for k in ("ylow", "yre", "yim"))
+    total = ylow / (2 * math.pi * 1e3)
+    resistance = 1 / yre
+    c2 = yim / (2 * math.pi * 1e8)
+    return resistance, total - c2, c2
+
+
+r_lpf, c1_lpf, c2_lpf = filter_values()
+say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
+
+
+# Receiver and pulse generator edges, tank held at VDD
+def edge_times():
+    third = 1e-9 + 2 / fref
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vref refs 0 pulse(0 {{vdd}} 1n 50p 50p {{1/(2*fref)-50p}} {{1/fref}})
+Xrs refs refin 0 rppd w=1u l=2u b=0
+Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
+Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+Xldiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u
+Xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+Xrx refin ref vdd 0 ref_rx
+Vhigh highs 0 {{vdd}}
+Xrinj highs inj_en 0 rppd w=0.5u l=4u b=0
+Vlow lows 0 0
+Xrsmp highs smp_en 0 rppd w=0.5u l=4u b=0
+Xrip lows ip 0 rppd w=0.5u l=4u b=0
+Xinj ref inj_en smp_en vdd vdd ip late vdd 0 inj_pulse
+Xrfb lows fb 0 rppd w=1u l=2u b=0
+Xpfd ref fb up upb dn dnb lock miss lows vdd 0 pfd
+.options method=trap klu
+.tran 2p {1 / fref * 3.5 + 1e-9:.4g} 0 5p
+.meas tran t_ref trig v(refs) val={{vdd/2}} rise=3 targ v(ref) val={{vdd/2}} rise=1 td={third:.4g}
+.meas tran t_pulse trig v(refs) val={{vdd/2}} rise=3 targ v(xinj.g) val={{vdd/2}} rise=1 td={third:.4g}
+.meas tran t_width trig v(xinj.g) val={{vdd/2}} rise=1 td={third:.4g} targ v(xinj.g) val={{vdd/2}} fall=1 td={third:.4g}
+.meas tran t_sample trig v(xinj.g) val={{vdd/2}} rise=1 td={third:.4g} targ v(xinj.nsclk) val={{vdd/2}} fall=1 td={third:.4g}
+.control
+set num_threads=1
+run
+quit
+.endc
+"""
+    log = spicerun.run(corner, "edges", body)
+    return tuple(spicerun.measured(log, k) for k in ("t_ref", "t_pulse", "t_width", "t_sample"))
+
+
+t_ref, t_pulse, t_width, t_sample = edge_times()
+say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse * 1e12:.1f} ps, "
+    f"pulse {t_width * 1e12:.1f} ps wide, sampler clock {t_sample * 1e12:.1f} ps after the pulse start")
+
+
+# Phase response and pump at the corner
+import prc  # noqa: E402
+import pump  # noqa: E402
+
+# One-pulse runs at 50 steps a cycle, as the fits take: sixteen positions for the loop bench, which
+# prints the curve's figures, and eight for the blocks bench, whose model rows depend little on
+# the curve's shape.
+response = prc.measure(corner, band, vlock, positions=16 if MODE == "loop" else 8, workers=2, steps=50)
+restoring = [z for z in response["zeros"] if z["restoring"]]
+print(f"prc_zeros = {len(response['zeros'])}")
+print(f"prc_restoring_zeros = {len(restoring)}")
+print(f"prc_peak_lo_rad = {response['peak_lo_rad']:.4f}")
+print(f"prc_peak_hi_rad = {response['peak_hi_rad']:.4f}")
+print(f"sw_node_min_v = {response['node_min_v']:.4f}")
+print(f"sw_off_ua = {response['off_current_a'] * 1e6:.4f}")
+if restoring:
+    print(f"prc_zero_ps = {response['zero_s'] * 1e12:.3f}")
+    print(f"prc_beta = {response['beta']:.4f}")
+    print(f"prc_polarity_ok = {1 if response['polarity_ok'] else 0}")
+    print(f"sampler_err_ps = {response['sampler_err_s'] * 1e12:.3f}")
+else:
+    say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
+        "the model and the runs below go on with the curve as measured")
+t_smp = response.get("t_smp_s", t_sample)
+charge_pump = pump.characterise(corner, vctl=vlock, pol=pol)
+say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
+
+
+# Divider phase on the whole transistor IP, reference held off
+def reference(tr0, tstop, step_at=None, step=0.0, edge=50e-12):
+    """The reference source, rising at tr0 and every period after, STEP hertz faster from step_at."""
+    if tr0 >= tstop:
+        return "Vref refs 0 0\n"
+    points, t, period = ["0 0"], tr0, tref
+    while t < tstop:
+        if step_at is not None and t >= step_at:
+            period = 1 / (fref + step)
+        points += [f"{t:.6e} 0", f"{t + edge:.6e} {vdd:g}", f"{t + period / 2:.6e} {vdd:g}",
+                   f"{t + period / 2 + edge:.6e} 0"]
+        t += period
+    return "Vref refs 0 pwl(" + "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4)) + ")\n"
+
+
+def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, code, qsel, probes="",
+        step_at=None, step=0.0):
+    params = dict(vctl0=vctl0, vc10=vc10, band=band, pol=pol, qsel=qsel, tr0=tr0, ton=ton, tinj=tinj,
                   tstop=tstop, tsave=tsave, tmax=tosc / per_cycle, **code_bits(code))
-    deck = ASSEMBLY + spicerun.deck("loop_top.sp") + filter_ic("xtop.xlpf", vctl0, vc10) + probes
+    deck = (ASSEMBLY + spicerun.deck("loop_top.sp") + "\n" + reference(tr0, tstop, step_at, step)
+            + filter_ic("xtop.xlpf", vctl0, vc10) + probes)
     log, data = simulate(name, deck, params, "top.txt")
     check_presets(name, log, vctl=vctl0)
     return log, data
 
 
-code = 8
-log, data = top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50)
+log, data = top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0)
 free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                "--level", 0, "--each")
 fb_edges = series(free, "edge")
@@ -166,22 +323,83 @@ say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
     f"{len(fb_edges)} edges in the free run")
 
 
-# Phase-domain model fitted to the transistors
-# The reference's first edge comes a quarter period in (see the deck).
-tfirst = tref / 4
+# Parameters of the loop model at this corner
+params_file = corner.workdir / "model.params"
+lines = [f"# {corner.name}, {vdd:g} V, {corner.temp:g} C, written by the {MODE} bench",
+         f"fref = {fref:.9g}"]
+for b, (bf0, bk1, bk2) in fits.items():
+    if b == band:
+        bf0, bk1, bk2, bv0 = f0, k1, k2, vlock
+    else:
+        bv0 = vdd / 2
+    lines += [f"f0_{b} = {bf0:.9g}", f"v0_{b} = {bv0:.6g}", f"k1_{b} = {bk1:.6g}", f"k2_{b} = {bk2:.6g}"]
+lines += [f"vmin = {window[0]:.4g}", f"vmax = {window[-1]:.4g}",
+          f"icp = {charge_pump['icp']:.6g}", f"qoff = {charge_pump['qoff']:.6g}",
+          f"trim_lsb = {charge_pump['trim_lsb']:.6g}", f"pfd_reset = {charge_pump['pfd_reset']:.6g}",
+          f"lock_window = {charge_pump['lock_window']:.6g}",
+          f"r = {r_lpf:.6g}", f"c1 = {c1_lpf:.6g}", f"c2 = {c2_lpf + cvar:.6g}",
+          f"t_fb = {phd * tosc:.6g}", f"t_ref = {t_ref:.6g}", f"t_pulse = {response['t_pulse_s']:.6g}",
+          f"t_smp = {t_smp:.6g}", f"prc_n = {len(response['table'])}"]
+for k, (t, dphi) in enumerate(response["table"]):
+    lines += [f"prc_t_{k} = {t:.6g}", f"prc_dphi_{k} = {dphi:.6g}"]
+params_file.write_text("\n".join(lines) + "\n")
+say(f"model parameters in {params_file}")
 
 
-def settle(name, model, vref0, vc10, ph0, injon, tinj, cpon, probe, code, tstop, tsave, tmax):
-    params = dict(model, vref0=vref0, vc10=vc10, ph0=ph0, injon=injon, tinj=tinj, cpon=cpon,
-                  probe=probe, pol=pol, tfirst=tfirst, ton=20e-9, tstop=tstop, tsave=tsave,
-                  tmax=tmax, **code_bits(code))
-    deck = spicerun.deck("loop_settle.sp") + filter_ic("xlpf", vref0, vc10)
+# Tracking loop, lock and relock in the model
+if MODE == "blocks":
+    gain = model("loopgain", params_file)
+    print(f"ftl_bw_mhz = {gain['ftl_bw_mhz']:.4f}")
+    print(f"ftl_pm_deg = {gain['ftl_pm_deg']:.3f}")
+    print(f"lock_us = {model('lock', params_file)['lock_us']:.4f}")
+    print(f"relock_us = {model('relock', params_file)['relock_us']:.4f}")
+    sys.exit(0)
+
+
+# Injection-on equilibrium in the model
+# Where the model reaches none, the runs below start from code 8 and I retiming at the fitted lock
+# point, and the model rows get no figure.
+try:
+    state = model("equilibrium", params_file)
+    code, qsel = int(state["code"]), int(state["qsel"])
+    vctl_eq, vc1_eq, dt_eq = state["vctl"], state["vc1"], state["dt_fb"]
+    say(f"model equilibrium: code {code}, qsel {qsel}, V_Ctrl {vctl_eq:.4f} V, C1 {vc1_eq:.4f} V, "
+        f"feedback {dt_eq * 1e12:.2f} ps after the reference at the PFD")
+except ModelFailed as error:
+    state = None
+    code, qsel, vctl_eq, vc1_eq, dt_eq = 8, 0, vlock, vlock, 0.0
+    say(f"{error}; the runs start from code 8, I retiming and the fitted lock point instead")
+
+
+# Feedback edges with Q retiming, where the equilibrium takes it, for placing the reference
+# and for the settling run's divider phase
+phd_run = phd
+if qsel:
+    log, data = top("top_free_q", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 1)
+    free_q = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                     "--level", 0, "--each")
+    fb_edges = series(free_q, "edge")
+    phd_run = (1 - free_q["phase_mean_s"] * fnom) % 1.0
+    say(f"divider with Q retiming: feedback edge {phd_run:.3f} cycles after a tank rising crossing")
+
+
+# Settling run from the equilibrium's codes and a phase error, the tracking loop closed 20 ns in
+# and injection on ten reference cycles later
+def settle(name, vref0, vc10, ph0, tstop, tsave):
+    table = sorted(response["table"])
+    table = [(table[-1][0] - tosc, table[-1][1])] + table + [(table[0][0] + tosc, table[0][1])]
+    prc_pairs = ", ".join(f"{t / tosc:.6f},{dphi / (2 * math.pi):.6f}" for t, dphi in table)
+    params = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd_run, tw=t_width,
+                  vref0=vref0, vc10=vc10, ph0=ph0, injon=1, tinj=20e-9 + 10 * tref, cpon=1, probe=0,
+                  pol=pol, tfirst=tfirst, ton=20e-9, tstop=tstop, tsave=tsave, tmax=0.5e-9,
+                  **code_bits(code))
+    cside = math.sqrt(cvar / 1.5e-15) * 1e-6
+    deck = (spicerun.deck("loop_settle.sp") + "\n" + filter_ic("xlpf", vref0, vc10)
+            + f".func prc(x) {{pwl(x, {prc_pairs})}}\n"
+            + f"* varactors' load on vctl\nXcvar vctl 0 cap_cmim w={cside:.4g} l={cside:.4g}\n")
     log, data = simulate(name, deck, params, "settle.txt")
     check_presets(name, log, xph=ph0, vctl=vref0)
     return log, data
-
-
-model = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd, phn=0.0, lam=0.0)
 
 
 def locked_phase(data, cycles=10):
@@ -189,74 +407,111 @@ def locked_phase(data, cycles=10):
                    vdd / 2, "--last", cycles)
 
 
-# Settle from a phase error at the lock point, injection off
-# The first-cut pulse generator shifts the tank's phase by a fixed amount at every pulse, which
-# the phase model does not hold yet, so the settling run is the tracking loop alone (as in ACQ)
-# and injection acts in the ten-cycle transistor run only.
-# Two runs. The first starts with the feedback 20 ps after the reference's source edge; the
-# receiver's delay and the pump's offset put the settled point 270 to 490 ps further, and the
-# charge that C1 takes on the way leaves a slow tail from the filter's zero (about 380 kHz).
-# The second starts at the phase where the first ended, with C1 and V_Ctrl back at the model's
-# lock point (where it runs at 32 f_ref), so it starts some tens of ps from the settled point and its tail is that much
-# smaller. Both run whole reference periods, so a phase at the end of one is a phase at the
-# start of the next.
+# The reference's first edge comes a quarter period in (see the deck).
+tfirst = tref / 4
 start_error = 20e-12
-acquire_cycles, cycles = round(0.3e-6 / tref), round(0.4e-6 / tref)
-ph_start = wrap(phd - fnom * tfirst - fnom * start_error, 32)
-# Each run saves its last twenty cycles: where the feedback comes most of a period after the
-# reference, the last reference edge's feedback edge falls past the end and ten saved cycles
-# give nine.
-log_a, data_a = settle("acquire", model, vlock, vlock, ph_start, 0, never, 1, 0, code,
-                       acquire_cycles * tref, (acquire_cycles - 20) * tref, 0.5e-9)
-acquired = locked_phase(data_a)
-ph_acquired = wrap(spicerun.measured(log_a, "ph_end"), 32)
-say(f"first settling run: feedback {wrap(acquired['phase_mean_s'], tref) * 1e12:.2f} ps after the "
-    f"reference over its last ten cycles, {acquired['phase_spread_s'] * 1e12:.2f} ps spread, "
-    f"C1 at {spicerun.measured(log_a, 'vc1_end'):.4f} V")
-log_b, data_b = settle("settle", model, vlock, vlock, ph_acquired, 0, never, 1, 0, code,
-                       cycles * tref, (cycles - 20) * tref, 0.5e-9)
-settled = locked_phase(data_b)
-before = measure("phase", data_b, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
+cycles = round(0.4e-6 / tref)
+ph_start = wrap(phd_run - fnom * (tfirst + t_ref + dt_eq + start_error), 32)
+log_s, data_s = settle("settle", vctl_eq, vc1_eq, ph_start, cycles * tref, (cycles - 20) * tref)
+settled = locked_phase(data_s)
+before = measure("phase", data_s, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
                  vdd / 2, "--to", (cycles - 10) * tref)
-vctl_settled, vc1_settled = (spicerun.measured(log_b, k) for k in ("vctl_end", "vc1_end"))
 dt_settled = wrap(settled["phase_mean_s"], tref)
 drift = wrap(settled["phase_mean_s"] - before["phase_mean_s"], tref)
 say(f"settling run: feedback {dt_settled * 1e12:.2f} ps after the reference, "
-    f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {vctl_settled:.4f} V")
-print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse generator with "
-      "injection off; phase-domain oscillator and dividers):")
+    f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {spicerun.measured(log_s, 'vctl_end'):.4f} V")
+print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse generator, injection on "
+      "through the measured phase response; phase-domain oscillator and dividers):")
 print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
 print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
 
-# Ten reference cycles on transistors, started in lock with a phase error
-late = 20e-12
-t_fb = next((t for t in fb_edges if t - dt_settled + late - 2 * tref > 1e-9), None)
-if t_fb is None:
-    raise SystemExit("transistor run: no feedback edge late enough in the free run")
-tr0 = t_fb - dt_settled + late - 2 * tref
-ton = tr0 + tref + max(dt_settled, 0) + 0.3e-9
-tinj = tr0 + 1.5 * tref
-first, counted = 2, 10
-edges = [tr0 + k * tref for k in range(first, first + counted + 1)]
-probes = "".join(f".meas tran vc1_{k} find v(xtop.xlpf.n1) at={t - 0.1e-9:.6e}\n"
-                 for k, t in enumerate(edges))
-tsave, tstop = edges[0] - 0.2e-9, edges[-1] + 0.5e-9
-log, data = top("top_lock", vctl_settled, vc1_settled, tr0, ton, tinj, tstop, tsave,
-                ten_cycle_steps, probes)
+
+# Ten reference cycles on transistors, started at the model's equilibrium
+def ten_cycles(name, offset, counted, step=0.0, per_cycle=50):
+    """Whole-IP run with the reference OFFSET late and, from its third edge on, STEP hertz faster."""
+    t_fb = next((t for t in fb_edges if t - dt_eq - t_ref + offset - 2 * tref > 1e-9), None)
+    if t_fb is None:
+        raise SystemExit("transistor run: no feedback edge late enough in the free run")
+    tr0 = t_fb - dt_eq - t_ref + offset - 2 * tref
+    ton = tr0 + tref + max(dt_eq, 0) + 0.3e-9
+    tinj = tr0 + 1.5 * tref
+    edges = [tr0 + k * tref for k in range(2, 2 + counted + 1)]
+    if step:
+        edges = edges[:1] + [edges[0] + k / (fref + step) for k in range(1, counted + 1)]
+    probes = "".join(f".meas tran vc1_{k} find v(xtop.xlpf.n1) at={t - 0.1e-9:.6e}\n"
+                     f".meas tran vctl_{k} find v(vctl) at={t - 0.1e-9:.6e}\n"
+                     for k, t in enumerate(edges))
+    log, data = top(name, vctl_eq, vc1_eq, tr0, ton, tinj, edges[-1] + 0.5e-9, edges[0] - 0.2e-9,
+                    per_cycle, code, qsel, probes, step_at=edges[0] - tref / 2 if step else None,
+                    step=step)
+    charges = []
+    for k in range(counted):
+        dv1 = spicerun.measured(log, f"vc1_{k + 1}") - spicerun.measured(log, f"vc1_{k}")
+        dv = spicerun.measured(log, f"vctl_{k + 1}") - spicerun.measured(log, f"vctl_{k}")
+        charges.append(c1_lpf * dv1 + (c2_lpf + cvar) * dv)
+    crossings = measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                        "--level", 0, "--from", edges[0] - 0.2e-9, "--each")
+    # Count each cycle's crossing as the model does, the first after the pulse and the sampler's
+    # instant plus a quarter of an I period, from the reference source edge
+    after = response["t_pulse_s"] + t_smp + 1 / (64 * fref)
+    crossings = [d + t_ref + tosc * math.ceil((after - d - t_ref) / tosc)
+                 for d in series(crossings, "delay")][:counted]
+    return log, data, edges, charges, crossings
+
+
+def write_series(path, kind, size, crossings, charges):
+    """The transistor run's cycles in the model's step-series format."""
+    lines = ["# cycle, tank crossing after the reference edge (s), pump net charge (C)",
+             f"step = {kind} {size:.12g}", f"fref = {fref:.12g}", f"base = {crossings[0]:.12g}"]
+    lines += [f"{k} {x:.12g} {q:.12g}" for k, (x, q) in enumerate(zip(crossings, charges))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# The ten-cycle runs take 50 steps an oscillator cycle, as the fits and the free run do, so that
+# trap's frequency warping (about -0.13 %) is the same in the model's fit and on the
+# transistors. `make loop-fine` repeats the run at 200 steps a cycle.
+late, freq_step = 20e-12, 0.2e6
+per_cycle = int(os.environ.get("TEN_CYCLE_STEPS", "50"))
+log, data, edges, charges, crossings = ten_cycles("top_lock", late, 10, per_cycle=per_cycle)
 count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
-                "--level", 0, "--from", tsave)
+                "--level", 0, "--from", edges[0] - 0.2e-9)
 tie = measure("tie", data, "--vec", 2, "--minus", 3, "--level", 0, "--ratio", 32, "--ref", 0,
               "--ref-level", vdd / 2, "--from", edges[3])
 power = -spicerun.measured(log, "idd_avg") * vdd
-steps = [spicerun.measured(log, f"vc1_{k + 1}") - spicerun.measured(log, f"vc1_{k}")
-         for k in range(counted)]
-baseline = sum(steps[4:]) / len(steps[4:])
-push = math.copysign(1, k1) * (steps[0] - baseline)
-say("C1 steps a cycle (uV): " + ", ".join(f"{s * 1e6:.1f}" for s in steps))
+net = sum(charges[3:]) / len(charges[3:])
+say("pump charge a cycle (fC): " + ", ".join(f"{q * 1e15:.2f}" for q in charges))
+say("tank crossing after the reference (ps): " + ", ".join(f"{x * 1e12:.2f}" for x in crossings))
+_, _, _, early_charges, _ = ten_cycles("top_early", -late, 1)
+push = math.copysign(1, k1) * (charges[0] - early_charges[0])
 worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
-print("Transistor run, ten reference cycles started in lock with the reference 20 ps late:")
+print("Transistor runs, ten reference cycles started at the model's equilibrium with the "
+      "reference 20 ps late, and one cycle with it 20 ps early:")
 print(f"tr_count = {worst:.0f}")
 print(f"tr_sign = {1 if push < 0 else 0}")
 print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
 print(f"power_mw = {power * 1e3:.3f}")
-print(f"tr_net_charge_fc = {C1 * baseline * 1e15:.2f}")
+print(f"tr_net_charge_fc = {net * 1e15:.3f}")
+
+# Model against transistors, phase and frequency steps
+# The frequency-step run is left out of the CI run for its time (about 12 minutes of CPU at each
+# of six points); LOOP_FREQ_STEP=1 turns it on, as `make loop-fine` does.
+if state is None:
+    say("the model reached no equilibrium, so it is not compared with the transistor runs")
+    sys.exit(0)
+write_series(corner.workdir / "phase_transistors.series", "phase", late, crossings, charges)
+kinds = ["phase"]
+try:
+    model("step", params_file, "--phase", late, "--out", corner.workdir / "phase_model.series")
+    if os.environ.get("LOOP_FREQ_STEP") == "1":
+        _, _, _, step_charges, step_crossings = ten_cycles("top_step", 0.0, 10, freq_step)
+        write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
+                     step_charges)
+        model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")
+        kinds.append("freq")
+    print("Model against the transistor runs, largest difference a cycle as a share of the step:")
+    for kind in kinds:
+        compared = model("compare", params_file, corner.workdir / f"{kind}_model.series",
+                         corner.workdir / f"{kind}_transistors.series")
+        print(f"model_{kind}_err_pct = {compared[f'model_{kind}_err_pct']:.3f}")
+except ModelFailed as error:
+    say(f"{error}; the model rows get no figure")

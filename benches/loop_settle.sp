@@ -1,9 +1,9 @@
 * Settling run, transistor pump path with a phase-domain oscillator
-* Set by the driver: fref f0 v0 k1 k2 phd phn lam vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
-* tfirst ton tstop tsave tmax
+* Set by the driver: fref f0 v0 k1 k2 phd tw vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
+* tfirst ton tstop tsave tmax, and the function prc(x) from the corner's phase response
 
 .param fnom={32*fref} tref={1/fref} tedge=50p
-.param vth=0.7
+
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -52,10 +52,15 @@ Xrip lows ip 0 rppd w=0.5u l=4u b=0
 Xinj ref inj_en smp_en vdd vdd ip late vdd 0 inj_pulse
 
 * phase-domain oscillator, excess phase in cycles on xph
-* The pulse generator's switch gate pulls the phase toward the tank's zero crossing.
+* Injection steps the phase by the measured response while the switch gate is on. The table is
+* read at the pulse centre's phase less half the pulse width, so that over the pulse it averages
+* to the response at the pulse's own start position; near the restoring zero, where the table is
+* straight, that is exact.
+.param vth={vdd/2}
 Cph xph 0 1p
 Bph 0 xph I = 1e-12*( f0 + k1*(v(vctl)-v0) + k2*(v(vctl)-v0)*(v(vctl)-v0) - fnom
-+ - lam*max(v(xinj.g)-vth, 0)/(vdd-vth)*sin(4*pi*(fnom*time + v(xph) - phn))/(4*pi) )
++ + 0.5*(1 + tanh((v(xinj.g)-vth)/0.03))/tw
++ * prc(fnom*time + v(xph) - fnom*tw/2 - floor(fnom*time + v(xph) - fnom*tw/2)) )
 .ic v(xph)={ph0}
 
 * model tank, probed only where the driver asks for it

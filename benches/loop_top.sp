@@ -1,13 +1,12 @@
 * Whole loop on transistors
-* Set by the driver: fref vctl0 vc10 band pol code0..code3 tr0 ton tinj tstop tsave tmax
+* Set by the driver: fref vctl0 vc10 band pol qsel code0..code3 tr0 ton tinj tstop tsave tmax
 
 .param tref={1/fref} tedge=50p
 
 * supplies
 Vdd vdd 0 {vdd}
 
-* reference, held low until its first rising edge at tr0
-Vref refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
+* reference through its source resistor; the driver adds the source Vref, held low until tr0
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
 * logic presets through kit resistors; the pump is enabled and the latch re-armed at ton,
@@ -26,6 +25,9 @@ Vband bands 0 {band*vdd}
 Xrband bands band 0 rppd w=0.5u l=4u b=0
 Vpol pols 0 {pol*vdd}
 Xrpol pols pol 0 rppd w=0.5u l=4u b=0
+Vqsel qsels 0 {qsel*vdd}
+Xrqsel qsels qsel 0 rppd w=0.5u l=4u b=0
+Xrhold lows fb_hold 0 rppd w=0.5u l=4u b=0
 Vt0 t0s 0 {code0*vdd}
 Xrt0 t0s trim0 0 rppd w=0.5u l=4u b=0
 Vt1 t1s 0 {code1*vdd}
@@ -38,7 +40,7 @@ Xrt3 t3s trim3 0 rppd w=0.5u l=4u b=0
 * the IP
 Xgate highs gate_en 0 rppd w=0.5u l=4u b=0
 Xtop refin ck6g4p ck6g4n gki gkq fb lclk vctl band pol inj_en smp_en cp_en park rearm
-+ trim0 trim1 trim2 trim3 gate_en lock miss late vdd 0 bacrys_top
++ trim0 trim1 trim2 trim3 gate_en lock miss late qsel fb_hold vdd 0 bacrys_top
 
 * PHY and logic loads
 XLp ck6g4p 0 cap_cmim w=8.2u l=8.2u

@@ -37,10 +37,10 @@ def reference(corner, rising):
     return "vref refs 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def transient(corner, name, band, vctl, rising, inj, smp, tstop, measures, saves=""):
+def transient(corner, name, band, vctl, rising, inj, smp, tstop, measures, saves="", steps=STEPS):
     """One run of inj_top.sp; returns the log and the waveform file (pp, pn)."""
     wave = corner.workdir / f"{name}.txt"
-    step = 1 / (6.4e9 * STEPS)
+    step = 1 / (6.4e9 * steps)
     body = spicerun.deck("inj_top.sp") + "\n" + reference(corner, rising) + f"""
 vinj injs 0 {inj * corner.vdd:.4g}
 vsmp smps 0 {smp * corner.vdd:.4g}
@@ -56,7 +56,7 @@ wrdata {wave} v(pp) v(pn) vd
     return spicerun.run(corner, name, body, {"band": band, "vctl": f"{vctl:.4g}"}), wave
 
 
-def free_run(corner, band, vctl, tstop):
+def free_run(corner, band, vctl, tstop, steps=STEPS):
     """The run without a pulse: frequency, a rising crossing after SETTLE, switch-side minimum, off current."""
     half = corner.vdd / 2
     measures = f"""meas tran t_cross when vd=0 rise=1 from={SETTLE:.4g}
@@ -68,7 +68,8 @@ meas tran vb_mean avg v(xinj.vb) from={SETTLE:.4g}
 meas tran vd_max max vd from={SETTLE:.4g}
 meas tran vd_min min vd from={SETTLE:.4g}
 """
-    log, wave = transient(corner, "prc_free", band, vctl, [], 1, 0, tstop, measures, f"save all {SWITCH}")
+    log, wave = transient(corner, "prc_free", band, vctl, [], 1, 0, tstop, measures, f"save all {SWITCH}",
+                          steps)
     freq = spicerun.measure("freq", wave, "--vec", 0, "--minus", 1, "--level", 0,
                             "--from", SETTLE - 1.5e-9)["freq_hz"]
     listing = spicerun.measure("phase", wave, "--vec", 2, "--level", 0, "--ref", 2, "--each")
@@ -79,7 +80,7 @@ meas tran vd_min min vd from={SETTLE:.4g}
             "amp_v": (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2}
 
 
-def pulse_run(corner, band, vctl, k, edge, period, base, tstop):
+def pulse_run(corner, band, vctl, k, edge, period, base, tstop, steps=STEPS):
     """One pulse from the reference edge at edge; returns the point of the curve."""
     half = corner.vdd / 2
     measures = f"""meas tran t_gate when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}
@@ -89,7 +90,7 @@ meas tran t_before when vd=0 rise=1 from={edge + PULSE_GUESS - 1.5 * period:.6g}
 meas tran node_min min v(xinj.sa) from={edge:.6g}
 meas tran node_min_b min v(xinj.sb) from={edge:.6g}
 """
-    log, wave = transient(corner, f"prc_{k:02d}", band, vctl, [edge], 1, 0, tstop, measures)
+    log, wave = transient(corner, f"prc_{k:02d}", band, vctl, [edge], 1, 0, tstop, measures, steps=steps)
     start = spicerun.measured(log, "t_gate")
     common = ("--vec", 0, "--minus", 1, "--level", 0, "--base", base)
     whole = spicerun.measure("shift", wave, *common, "--from", start + JUDGE[0], "--to", start + JUDGE[1])
@@ -147,7 +148,7 @@ def unwrap_positions(times, period):
     return out
 
 
-def sampler_run(corner, band, vctl, free, zero, t_pulse, period, polarity):
+def sampler_run(corner, band, vctl, free, zero, t_pulse, period, polarity, steps=STEPS):
     """Sweep the tank's crossing across the sampler's instant with the switch off; returns readings."""
     half = corner.vdd / 2
     # place each tank crossing by the free run, extrapolated past its end at its last period
@@ -174,7 +175,7 @@ def sampler_run(corner, band, vctl, free, zero, t_pulse, period, polarity):
         lines.append(f"meas tran c_{k} when vd=0 {kind}=1 from={expect - period / 2:.6g}")
         lines.append(f"meas tran clock_{k} when v(xinj.nsclk)={half:.4g} fall=1 from={edge:.6g}")
         lines.append(f"meas tran read_{k} find v(xinj.dq) at={edge + SAMPLER_SPACING - 0.05e-9:.6g}")
-    log, _ = transient(corner, "prc_sampler", band, vctl, edges, 0, 1, tstop, "\n".join(lines))
+    log, _ = transient(corner, "prc_sampler", band, vctl, edges, 0, 1, tstop, "\n".join(lines), steps=steps)
     readings = []
     for k, edge in enumerate(edges):
         pulse_start = edge + EDGE / 2 + t_pulse
@@ -199,14 +200,14 @@ def sampler_figures(readings):
             "pattern": "".join("1" if r["late"] else "0" for r in ordered)}
 
 
-def measure(corner, band, vctl, positions=16, workers=4):
+def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS):
     """The PRC at the corner, with the sampler's instant against its restoring zero."""
     check_cells(corner)
     spicerun.say(f"PRC at {corner.name}, band {band}, vctl {vctl:.3f} V, {positions} positions")
 
     # run without the pulse, long enough for every pulse run
     tstop = SETTLE + 3 / 6e9 + 0.3e-9 + AFTER
-    free = free_run(corner, band, vctl, tstop)
+    free = free_run(corner, band, vctl, tstop, steps)
     period = 1 / free["f_osc"]
     edges = [free["t_cross"] + period * (1 + k / positions) - PULSE_GUESS for k in range(positions)]
     spicerun.say(f"free-running at {free['f_osc'] / 1e9:.4f} GHz with {free['amp_v']:.3f} V differential peak, switch side at {free['vb_v']:.3f} V "
@@ -214,8 +215,8 @@ def measure(corner, band, vctl, positions=16, workers=4):
 
     # one pulse at each position
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        points = list(pool.map(lambda a: pulse_run(corner, band, vctl, a[0], a[1], period, free["wave"], tstop),
-                               enumerate(edges)))
+        points = list(pool.map(lambda a: pulse_run(corner, band, vctl, a[0], a[1], period, free["wave"], tstop,
+                                                   steps), enumerate(edges)))
     points.sort(key=lambda p: p["t_s"])
     for p in points:
         spicerun.say(f"pulse {p['t_s'] * 1e12:6.1f} ps after the rising crossing: {p['dphi_rad']:+.3f} rad "
@@ -247,7 +248,7 @@ def measure(corner, band, vctl, positions=16, workers=4):
     result.update(zero_s=best["after_s"], beta=best["beta"], polarity=best["polarity"])
 
     # sampler against the zero, switch off
-    readings = sampler_run(corner, band, vctl, free, best["after_s"], t_pulse, period, best["polarity"])
+    readings = sampler_run(corner, band, vctl, free, best["after_s"], t_pulse, period, best["polarity"], steps)
     sampler = sampler_figures(readings)
     result["t_smp_s"] = sampler["t_smp_s"]
     result["sampler_pattern"] = sampler["pattern"]

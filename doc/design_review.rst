@@ -4,8 +4,8 @@ Design review
 The architecture plan was reviewed before any circuit was designed, by reviewers who had no part
 in it and worked from the specification and the plan alone. A second reading of the plan added
 cases S1 to S6. Each row gives the failing case, its severity, the fix taken into the plan and
-the test or run that covers it. A run marked "not yet run" does not exist yet, so the finding is
-not closed.
+the test or run that covers it. A run marked "not yet run" or "not made yet" does not exist yet,
+so the finding is not closed.
 
 .. list-table::
    :header-rows: 1
@@ -22,17 +22,19 @@ not closed.
      - blocker
      - I_cp = 125 uA, which gives 1.01 to 2.97 MHz and at least 59 deg over K_vco 300 to
        600 MHz/V, R and C within 10% and I_cp within 15%.
-     - ``blocks`` rows ftl_bw and ftl_pm: not yet run (the model is not built). The behavioural
-       closure deck (``benches/closure``) settles with the design values.
+     - ``blocks`` rows ftl_bw and ftl_pm in the CI run, and the model's known-answer test (20 uA,
+       450 MHz/V: 0.407 MHz). The behavioural closure deck (``benches/closure``) settles with the
+       design values.
    * - R2
      - Trim with trial injection: injection pins the phase, so each bit is decided by noise and
        a residual of several LSB gives 7 to 29 ps of deterministic jitter.
      - blocker
      - Each bit is decided with injection off, by a sampler clocked by the pulse generator's
        drive while the loop settles at the trial code.
-     - Logic bench with the neutral phase at +-10 and +-48 ps: not yet run. The sampler is in
-       ``inj_pulse``; a transistor run showing ``late`` change sign at the right code is not yet
-       run.
+     - Logic bench on the model with the zero at 32 positions and the pump offset at +-48 ps at
+       200 MHz: m within 2 ps. The sampler is in ``inj_pulse``; its reading flips 17 to 48 ps
+       before the zero at tt (R18), and a transistor run showing ``late`` change sign at the
+       right code is not made yet.
    * - R3
      - At ss the NMOS switch tied across a tank centred on VDD has Vgs = 0 at the zero crossing,
        so beta falls far below what +-20 MHz needs.
@@ -48,23 +50,25 @@ not closed.
      - major
      - A missing-edge latch in the PFD tristates the pump and blocks injection on the second
        feedback edge with no reference edge between.
-     - ``pump`` bench figure stop_dv_mv: 0.9, 7.4 and 6.9 mV at tt, ss and ff (schematic). At
-       ss V_Ctrl moves up, which needs a look at the PFD's dynamic flip-flop. Model relock from
-       that state: not yet run.
+     - ``pump`` bench figure stop_dv_mv: 13.7, 17.5 and 11.6 mV at tt, ss and ff with the
+       rebuilt pump drive (schematic), above one period's charge of about 10 mV, cause not
+       traced. The model's relock holds the latch and its one period of charge.
    * - R5
      - Loss of reference during BAND, TRIM or ACQ hangs a window or decides a bit from a stuck
        flag.
      - major
      - Loss detector in every state after BIAS, a time-out on every window, restart at BAND on a
        loss before LOCKED.
-     - Logic bench with reference gaps of 30 ns, 150 ns and 10 us: not yet run.
+     - Logic bench on the model with reference gaps of 30 ns, 150 ns and 10 us, one during TRIM:
+       pass.
    * - R6
      - ACQ exits on a frequency count, which cannot see phase, and on relock with the gate open
        the first pulses move an edge by up to 47 ps.
      - major
      - ACQ exits on the PFD's phase-window lock flag plus a settle time. The gate closes
        glitch-free on loss and reopens in GATE.
-     - Model relock over a swept return phase and the ``gate`` bench runts row: not yet run.
+     - Model relock over a swept return phase (logic bench and ``blocks`` relock_time); the
+       ``gate`` bench runts row is not built yet.
        The lock flag is in ``pfd``.
    * - R7
      - At ss and 6.400 GHz band 0 tops out 30 MHz short, a 128-cycle count picks the wrong band,
@@ -72,7 +76,8 @@ not closed.
      - major
      - The band is verified by phase lock within 1.2 us and switched once. Unlock in LOCKED
        restarts at BAND, and ``cal_fail`` is raised when neither band locks.
-     - Logic bench with the target 10, 20 and 40 MHz beyond band 0's edge: not yet run.
+     - Logic bench on the model with the target 10, 20 and 40 MHz beyond band 0's edge: the
+       right band at the end of each.
    * - R8
      - An S-shaped C-V gives a K_vco spread of 5 to 7 within a band, so the bandwidth spans 0.8
        to over 3.5 MHz.
@@ -103,7 +108,8 @@ not closed.
      - With beta = 0.6 and a sinusoidal correction law the hold range is 19.1 MHz.
      - major
      - beta >= 0.7 at ss with qw = 12.
-     - ``inj`` row inj_hold: 4.4 MHz with beta 0.30 at ss, not met.
+     - ``inj`` row inj_hold: 0 MHz at ss with the resistive branch, which has no restoring zero
+       there (R13), not met.
    * - R12
      - The varactors load vctl by 1.4 to 2.9 pF, which adds to C2, and with 3 pF planned the
        worst phase margin is 54.9 deg.
@@ -119,7 +125,8 @@ not closed.
      - Before LOCKED the logic re-arms the missing-edge latch while its reference prescaler
        still counts, and only a stopped prescaler counts as loss. The logic bench gets a
        ``cal_fail`` case with the reference below both bands.
-     - Logic bench: not yet run (the logic is not built).
+     - Logic bench on the model: the cases with the reference below both bands and above both
+       end in ``cal_fail`` with injection off and the gate shut (``cal_fail_flagged`` = 1).
    * - S2
      - The ten-cycle transistor run started at the model's equilibrium cannot show the
        deterministic jitter of the settled loop, since the loop moves V_Ctrl by only 0.16 mV in
@@ -127,8 +134,8 @@ not closed.
      - major
      - The transistor run is repeated with V_Ctrl moved until the pump's mean net charge per
        reference cycle is zero, and dj is read from that run.
-     - ``loop`` figure tr_net_charge_fc is printed, but the run is not yet repeated at the
-       balanced V_Ctrl, so dj_ps is not yet the settled loop's. Listed as open.
+     - Superseded by R20: the ten-cycle run starts at the model's injection-on equilibrium and
+       prints tr_net_charge_fc beside dj_ps at every point of the CI run.
    * - S3
      - The trim is set once at start-up, so a supply or temperature drift that moves the delay
        difference between the injection and feedback paths by 8 ps gives about 6 ps of jitter.
@@ -136,21 +143,25 @@ not closed.
      - In LOCKED the logic samples the tank at each pulse and steps the trim one code on a
        sustained majority. A dj case trimmed at one temperature and supply and run at another is
        added.
-     - Logic bench and the drift case: not yet run (the logic is not built).
+     - LOCKED tracks the fraction from ``late`` on skipped pulses (R27). The logic bench's 8 ps
+       drift cases pass on the model. A dj case trimmed at one temperature and supply and run
+       at another is not made yet.
    * - S4
      - TRIM needs six trials of 0.76 us but is budgeted for four, so lock takes 8.6 us when the
        first band is wrong.
      - major
      - The search checks one end only, compares each trial with it, and decides on 16 samples.
        The lock_time bench starts once in the wrong band and reports the slowest case.
-     - ``blocks`` row lock_time: not yet run (the model is not built).
+     - The trim search was reworked as one search over both halves with redundant steps (R19).
+       Model lock from reset 7.15 us at the nominal set; ``blocks`` row lock_time in the CI run.
    * - S5
      - A second reference dropout during relock sends the logic from ACQ to BAND, so the gate
        opens at least 5.8 us after the final return.
      - major
      - A calibrated flag is kept. While it is set, a loss in ACQ, INJ or GATE returns to the
        held-band relock. The relock bench gets a double dropout.
-     - ``blocks`` row relock_time with a double dropout: not yet run.
+     - Model relock with a second dropout 1.36 us at the nominal set; ``blocks`` row
+       relock_time in the CI run.
    * - S6
      - The I and Q gates each synchronise the enable on their own clock, so Q can open three
        quarters of a cycle before I and a burst can hold one more pulse on one clock.
@@ -160,3 +171,156 @@ not closed.
      - ``benches/blocks/run_blocks.py`` sweeps the enable over eight phases at tt and ss: no
        runt, no order error and equal I and Q pulse counts (schematic). ``gate`` bench: not yet
        run.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read as a design review: its netlists, its failure notes, the
+figures of a whole CI run, and a ten-cycle run at tt in which the tank's crossing jumps about
+16 ps later at each pulse and then drifts back. The plan was revised after it (injection,
+tracking loop, logic, benches), and a second and a third reading of the revised plan added R18
+to R29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R13
+     - The first injection branch (33 Ohm, two 0.79 pF couplers, 100 ps pulse) has omega R_on
+       C_c/2 of about 0.5, so it is a 0.3 pF capacitor switched across the tank: about 1 rad of
+       retard a pulse at any alignment, hold 4.4 MHz at ss, dj 22 to 34 ps.
+     - blocker
+     - The branch acts as a conductance while on (omega R_on C_c/2 >= 3), budgeted by the
+       measured phase response (PRC).
+     - ``inj`` bench by hand (schematic, qw = 12): a restoring zero with slope 1.17 at tt and 1.22
+       at ff, omega R_on C_c/2 of 8 to 13; at ss no restoring zero and inj_hold 0 MHz, not met.
+       ``inj`` runs at ss in CI.
+   * - R14
+     - The settling run kept injection off, so the lock rows showed the tracking loop alone and
+       the ten-cycle run started where injection had not acted.
+     - major
+     - The settling run has injection on through the measured PRC. The ten-cycle run starts at
+       the model's injection-on equilibrium and prints the pump's net charge beside dj.
+     - ``loop`` bench (``benches/loop.py``): the settling run has injection on through the phase
+       response measured at the corner, and the ten-cycle runs start at the model's equilibrium and
+       print tr_net_charge_fc at every point of the CI run.
+   * - R15
+     - The pump's UP switch was driven through one gate and DN through two, with a reset of 370
+       to 540 ps, so the net charge with coincident edges was 13.5 to 15 fC.
+     - major
+     - The same gate count on both switches, a reset near 150 ps, the coincident net charge
+       within 2 fC, and the offset's drift at most 3 ps over supply and temperature.
+     - ``pump`` bench: coincident charge 0.59 and 0.91 fC at tt, 1.01 and 1.71 fC at ss, -0.78 and
+       -0.96 fC at ff (pol 0 and 1, schematic), met. Reset 237, 342 and 168 ps, and the offset's
+       drift over supply and temperature 8.2 ps at ss in the pump crossings, not met.
+   * - R16
+     - The tank swung 3 V peak to peak differential, so the pair's drains and the band 1
+       varactors saw more than the kit allows for thin-oxide devices.
+     - major
+     - The amplitude comes down to 0.8 to 1.1 V differential peak, and the largest terminal
+       voltages are printed at each corner and held to the kit's limits.
+     - ``vco`` bench figure vmax_margin_v, row vco_stress: 0.11, 0.19 and -0.20 V at tt, ss and ff
+       (schematic), not met at ff, where the bench reads it on a ring of the envelope after the
+       kick.
+   * - R17
+     - The constant-gm bias makes I_cp follow 1/R^2, so with the passives opposite the
+       transistors I_cp moves by about a quarter.
+     - major
+     - The passives' spread is part of the bandwidth budget, and the crossings include the pump
+       and bias with the passives opposite the transistors.
+     - Pump crossings (``doc/crossings.md``): I_cp 81 uA at ss -40 C, 95 uA at ff with high-
+       resistance passives, 204 uA at ff 105 C 1.14 V. The blocks bandwidth at the crossings is not
+       run.
+   * - R18
+     - A static retard of the pulse costs jitter wherever the lock point is not the PRC's zero.
+     - blocker
+     - The lock point is the PRC's restoring zero, where a pulse changes nothing. The trim aims
+       at it through a sampler clocked there, and the pulse is strong (beta 0.7 to 1.3, at least
+       0.8 rad either side).
+     - ``inj`` prints the zero and the sampler's error. At tt the sampler's reading flips 17 to 48
+       ps before the zero (runs by hand), not met.
+   * - R19
+     - A 4-bit search leaves m anywhere in 0 to 6 ps, and LOCKED stepping whole codes toggles
+       between two codes.
+     - major
+     - Rounding by half an LSB, trials settled in proportion to their step, a fractional
+       accumulator with a first-order sigma-delta, and LOCKED stepping at most once each 20 us.
+     - Logic bench on the model (nominal parameter set): m after TRIM from -1.43 to +1.12 ps, and
+       the 8 ps drift cases tracked back to within 1.38 ps in 600 us.
+   * - R20
+     - Ten reference cycles cannot move the 4 to 7 us slow mode, so a V_Ctrl error carried in
+       stays as detuning.
+     - major
+     - The ten-cycle run starts at the model's injection-on equilibrium, and the charge from the
+       fourth cycle on is printed beside dj.
+     - ``loop`` figure tr_net_charge_fc at every point of the CI run.
+   * - R21
+     - The reference returns with a random phase, so relock takes 1.6 to 2.5 us against 2 us.
+     - major
+     - The feedback divider is held and released on a reference edge, and ACQ's wait counts
+       from lock.
+     - Hold bench (``benches/blocks``) at tt and ss: the feedback stops and is released after a
+       reference edge, but its first edge comes 0.33 to 1.1 ns late. Model relock 0.84 to 0.91 us,
+       1.36 us with a second dropout (nominal set); ``blocks`` row relock_time in the CI run.
+   * - R22
+     - With large couplers the switch-side nodes follow the tank's full swing, so nodes biased
+       near ground swing below -0.4 V and the off switch conducts at each trough.
+     - major
+     - The switch side is biased at 0.3 to 0.45 V and the amplitude is at most 1.1 V
+       differential peak at ff cold.
+     - The switch side is biased from a replica at 0.39 to 0.48 V; its minimum is -0.20 V without a
+       pulse and -0.30 to -0.35 V after one (``inj`` by hand), not met.
+   * - R23
+     - The PRC has one restoring zero per oscillator period, so a 90 ps trim reaches one in only
+       half of the cases.
+     - major
+     - The feedback is retimed by I or by Q, one bit that the search takes first.
+     - ``retime_ff`` has I and Q copies of its second flop: the shift is 59.6 ps at tt against 78 ps
+       and wrong at ss (hold bench), not met. The logic bench with the zero across a whole period
+       passes on the model.
+   * - R24
+     - The switch's strength followed the corner in the plan's feasibility runs (slope 1.2 at tt,
+       1.7 at ff, no zero at ss).
+     - major
+     - The switch's overdrive is held over corners by its drive or bias.
+     - The replica bias holds the switch's R_on over corners, but at ss the phase response still has
+       no restoring zero (``inj``), not met.
+   * - R25
+     - Through 21 kOhm feeds the pulses pumped the switch-side nodes down to -0.27 to -0.37 V.
+     - minor
+     - Stiffer feeds for the switch side.
+     - Replica feed for the switch side: the nodes still reach -0.30 V after a pulse, not met.
+   * - R26
+     - With one zero per period a polarity taken from a range-end trial lands the search on the
+       wrong flip in half of all calibrations.
+     - blocker
+     - The decision's polarity is a design value from the PRC, checked by the ``inj`` bench at
+       each corner.
+     - ``inj`` prints prc_polarity_ok; shown at tt on one run by hand. The logic bench with the zero
+       across a whole period passes on the model.
+   * - R27
+     - In LOCKED the sampler reads with the switch on, which magnifies its offset and inverts
+       the sign above beta = 1.
+     - major
+     - LOCKED reads ``late`` only on pulses that the switch skips (one in 64).
+     - ``rtl/bacrys_track.sv`` reads ``late`` on the skipped pulses only; the logic bench's drift
+       cases pass on the model. A transistor run of the sampler on a skipped pulse is not made yet.
+   * - R28
+     - The retiming bit decided at the edge of a half leaves no room for drift.
+     - major
+     - The bit is decided at the middle of the overlap, and LOCKED flips it and moves the code
+       by half a period at a range end.
+     - Logic bench cases with the zero near each half's end and the drift past either range end pass
+       on the model.
+   * - R29
+     - Whole codes of 6 ps leave up to 3.1 ps of rounding, 4.6 to 6 ps of dj with the sampler's
+       error.
+     - major
+     - TRIM resolves two fractional bits, each trial settling in proportion to its step.
+     - Logic bench on the model: m after TRIM within 1.43 ps and lock from reset in 7.15 us at the
+       nominal parameter set; ``blocks`` row lock_time in the CI run.

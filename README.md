@@ -10,68 +10,63 @@ the reference. A frequency-tracking loop of about 2 MHz (PFD, charge pump, passi
 the free-running frequency on 32 times the reference, so that injection corrects phase only.
 
 ```
- refin -> ref_rx --+--> inj_pulse (AC-coupled NMOS across pp/pn, timing sampler) --+
-                   |                                                               v
+ refin -> ref_rx --+--> inj_pulse (NMOS through 4.5 pF couplers across pp/pn, timing sampler) --+
+                   |                                                                             v
                    +--> pfd --> cp --> lpf --> vctl --> vco_core <--> windings (k = 0.76)
                    |     ^                             |  primary pp/pn, secondary sp/sn, V_C
                    |     |                             +--> cml_buf ------------> ck6g4 (CML)
                    |     |                             +--> div2_cml (I, Q at 3.2 GHz)
                    |     |                                   |--> cml2cmos -> clk_gate -> gki, gkq
-                   |     +-- fb (retimed by I) <-- tspc_div x5
+                   |     +-- fb (retimed by I or Q) <-- tspc_div x4, held and released on ref
+                   +--> bacrys_ctrl (clk = f_vco/64 on its own branch): band, trim, qsel, enables
  bias (constant-gm) --> tails, pump, divider and buffer currents, mid-rail
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and names the bench that
-made it. A bench can be run by hand at one corner
+The circuits are schematics (no layout is drawn yet). Each figure names the run that made it.
+A bench can be run by hand at one corner
 (`RUN=<folder> CORNER=<corner> /usr/bin/python3 benches/<bench>.py`, results in
 `build/work/<folder>`), and `signoff run signoff/bacrys.toml` runs every bench at every corner,
-with its table in `build/signoff/bacrys/`.
+with its table in `build/signoff/bacrys/`. The loop bench's own figures at every corner come
+from the CI run and are read from that table.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Run, source |
 |---|---|---|---|
-| range_low | at most 6.144 GHz | 6.034, 6.000, 6.053 GHz (tt, ss, ff) | `vco`, each corner |
-| range_high | at least 6.400 GHz | 6.563, 6.483, 6.615 GHz | `vco`, each corner |
-| band_overlap | at least 60 MHz | 94, 85, 102 MHz | `vco`, each corner |
-| K_vco at the lock points | 300 to 600 MHz/V (plan) | 413 to 472 MHz/V, ratio at most 1.06 | `vco`, each corner |
-| inj_hold | at least 20 MHz at ss, qw = 12 | 4.4 MHz, not met | `inj`, ss |
-| lock_tt | at most 5 ps | 0.07 ps at 200 MHz, 0.15 ps at 192 MHz | `loop`, tt, second settling run with injection off |
-| lock | at most 5 ps | 0.06 and 0.02 ps (ss, 200 and 192 MHz), 0.07 and 0.01 ps (ff) | `loop`, second settling run with injection off |
-| cycle_count | exactly 32 | 31 and 31 (tt, 200 and 192 MHz), 32 and 33 (ss), 31 and 31 (ff), not met | `loop`, ten-cycle transistor run |
-| correction_sign | 1 | 1 at tt, at ss and 192 MHz and at ff; 0 at ss and 200 MHz; confounded by the pulses' drift, not met | the same runs |
-| dj | at most 4 ps | 22.3 and 24.7 ps (tt), 5.32 and 4.73 ps (ss), 33.1 and 33.8 ps (ff), not met | the same runs |
-| power | at most 20 mW at tt | 11.5 mW (200 MHz), 11.4 mW (192 MHz) | the same runs |
-| spur (stretch row) | at most -45 dBc | -49.0, -46.7, -51.4 dBc (tt, ss, ff) | `pump`, each corner, with the oscillator's gain |
+| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 6.026 to 6.598, 6.009 to 6.541, 6.033 to 6.638 GHz (tt, ss, ff) | `vco` by hand at each corner, schematic |
+| band_overlap | at least 60 MHz | 119, 115, 121 MHz | the same runs |
+| K_vco at the lock points | 300 to 600 MHz/V (plan) | 648 to 748 MHz/V, not met | the same runs |
+| vco_stress (own row) | at least 0 V | 0.11, 0.19, -0.20 V, not met at ff | the same runs |
+| inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz, no restoring zero at ss, not met | `inj` by hand at ss, schematic |
+| coincident charge (plan) | within 2 fC | 0.59, 1.01, -0.78 fC (pol 0) | `pump` by hand at each corner, schematic |
+| logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench (model, nominal parameter set; Icarus) |
+| ftl_bw, ftl_pm, lock_time, relock_time | 1 to 3 MHz, at least 55 deg, at most 8 us, at most 2 us | 1.62 MHz, 65.3 deg, 7.15 us, 1.36 us at the nominal parameter set | `bacrys_model` (model); the `blocks` bench gives them at every corner |
+| spur (stretch row) | at most -45 dBc | -53.2, -50.0, -53.6 dBc, taken with the bench's gain of 600 MHz/V, below the gain now measured | `pump` by hand at each corner, schematic |
 
-The `vco`, `inj`, `pump` and `loop` figures come from the whole `.ci/run` on a clean clone of
-commit c1d71aa (schematic); the later commits change the documentation and the reasons in
-`signoff/pending` alone
-(`build/signoff/bacrys/spec/<bench>/<corner>/command.log`). The settling is two runs of 0.3 and
-0.4 us, the second started where the first ended with C1 back at the model's lock point, and the
-ten-cycle run takes 50 steps an oscillator cycle; `doc/loop_bench.md` says why.
+`signoff/pending` lists every row and part that is not met or not built, with its reason, and
+`doc/loop_bench.md` says how the loop and blocks benches close the loop.
 
-Rows not listed here are not built yet. `signoff/pending` lists each with its reason, and
-`doc/loop_bench.md` says how the loop bench closes the loop.
-
-The oscillator's two bands tune with opposite signs (band 0, V_C = 0, about -450 MHz/V, band 1
-about +450 MHz/V), because with the kit's MOS devices the varactors work in inversion only. The
-pump's `pol` input is therefore driven with the inverse of `band`, so that UP always raises the
-frequency.
+The oscillator's two bands tune with opposite signs (band 0, V_C = 0, tunes down; band 1 tunes
+up), because with the kit's MOS devices the varactors work in inversion only. The pump's `pol`
+input is driven with the inverse of `band`, so that UP always raises the frequency.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make run` | The locked loop at tt (`signoff sim signoff/bacrys.toml loop --corner tt`), printing its figures |
-| `make test` | The measurement program's known-answer tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | The known-answer tests of the measurement program and the loop model, the logic's lint, synthesis check and own testbench, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make tables` | The sizing tables (gm/ID, delay, varactor C-V, switch on-resistance) in `build/tables/` |
+| `make logic-bench` | The logic's reset test in Icarus and its bench on the loop model, as signoff runs them |
+| `make benchmark` | One whole lock from reset in the loop model, timed |
+| `make loop-fine` | The loop bench at tt with its ten-cycle run at 200 steps an oscillator cycle and the frequency-step run, outside CI |
 
 `make test` needs the `signoff` command, which is the project's sign-off and is installed on
 the project's machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The other
-tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, g++ and GNU make. `.ci/run`
-installs the packages that can be installed and stops when a tool is missing.
+tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog,
+Yosys, g++ and GNU make. `.ci/run` installs the packages that can be installed and stops when a
+tool is missing.
 
 ## Registers
 
@@ -115,6 +110,8 @@ addresses read 0. `doc/logic.md` describes the sequence that the fields control.
 | `cells/` | one block a file, hand-written SPICE subcircuits |
 | `benches/` | ngspice decks and the bench scripts that signoff runs, `assembly/` (top level and divider chain), `tables/`, `closure/` |
 | `measure/` | the C++ measurement program and its tests |
+| `rtl/` | the control logic in SystemVerilog, its lint, synthesis check and testbenches |
+| `model/` | the event-driven C++ loop model around the Verilated logic, its tests and the logic bench |
 | `signoff/` | the configuration, the locked limits copy, `pending` |
 | `doc/` | design notes, the design review table, failure notes |
 | `tests/` | test inputs (`cases/`), taken files (`fixtures/`), planted faults (`faults/`) |
