@@ -33,14 +33,14 @@ from the CI run and are read from that table.
 
 | Row | Limit | Figure | Run, source |
 |---|---|---|---|
-| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 6.026 to 6.598, 6.009 to 6.541, 6.033 to 6.638 GHz (tt, ss, ff) | `vco` by hand at each corner, schematic |
-| band_overlap | at least 60 MHz | 119, 115, 121 MHz | the same runs |
-| K_vco at the lock points | 300 to 600 MHz/V (plan) | 648 to 748 MHz/V, not met | the same runs |
+| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 5.978 to 6.531, 5.960 to 6.475, 5.985 to 6.573 GHz (tt, ss, ff) | `vco` at each corner in a CI run of commit c976188 that was stopped after the `vco` bench, schematic |
+| band_overlap | at least 60 MHz | 116, 111, 118 MHz | the same runs |
+| K_vco at the lock points | 300 to 600 MHz/V (plan) | 546 to 717 MHz/V, not met | the same runs |
 | vco_stress (own row) | at least 0 V | 0.11, 0.19, -0.20 V, not met at ff | the same runs |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz, no restoring zero at ss, not met | `inj` by hand at ss, schematic |
 | coincident charge (plan) | within 2 fC | 0.59, 1.01, -0.78 fC (pol 0) | `pump` by hand at each corner, schematic |
 | logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench (model, nominal parameter set; Icarus) |
-| ftl_bw, ftl_pm, lock_time, relock_time | 1 to 3 MHz, at least 55 deg, at most 8 us, at most 2 us | 1.62 MHz, 65.3 deg, 7.15 us, 1.36 us at the nominal parameter set | `bacrys_model` (model); the `blocks` bench gives them at every corner |
+| ftl_bw, ftl_pm, lock_time, relock_time | 1 to 3 MHz, at least 55 deg, at most 8 us, at most 2 us | 1.62 MHz, 65.3 deg, 7.15 us, 1.36 us at the nominal parameter set | `bacrys_model` (model); the `blocks` bench that gives them at each corner is left out of the CI run for its time |
 | spur (stretch row) | at most -45 dBc | -53.2, -50.0, -53.6 dBc, taken with the bench's gain of 600 MHz/V, below the gain now measured | `pump` by hand at each corner, schematic |
 
 `signoff/pending` lists every row and part that is not met or not built, with its reason, and

@@ -4,9 +4,11 @@ One script, `benches/loop.py`, serves two signoff benches. As `blocks` it measur
 the corner, writes the loop model's parameter file and runs the model for the tracking loop's
 bandwidth and phase margin, the lock time and the relock time. As `loop` it makes the same block
 runs and goes on to the closed loop: a settling run with injection on and three short runs of the
-whole IP on transistors, which it compares with the model. signoff runs both at every corner and
-at both ends of the reference range, and `make run` runs `loop` at tt. Benches share no results,
-so each run makes its own fits.
+whole IP on transistors, which it compares with the model. signoff runs `loop` at every corner
+and at both ends of the reference range, and `make run` runs it at tt. The `blocks` bench is
+left out of `signoff/bacrys.toml` for now, because beside the loop bench's six runs it took the
+CI run past its time limit; you run it by hand with `/usr/bin/python3 benches/loop.py blocks`.
+Benches share no results, so each run makes its own fits.
 
 ## Block runs
 
