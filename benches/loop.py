@@ -264,10 +264,9 @@ say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse *
 import prc  # noqa: E402
 import pump  # noqa: E402
 
-# One-pulse runs at 50 steps a cycle, as the fits take: sixteen positions for the loop bench, which
-# prints the curve's figures, and eight for the blocks bench, whose model rows depend little on
-# the curve's shape.
-response = prc.measure(corner, band, vlock, positions=16 if MODE == "loop" else 8, workers=2, steps=50)
+# Eight one-pulse runs at 50 steps a cycle, as the fits take, one at a time. Sixteen, as the inj
+# bench takes, put the CI run past its time limit with six loop runs.
+response = prc.measure(corner, band, vlock, positions=8, workers=1, steps=50)
 restoring = [z for z in response["zeros"] if z["restoring"]]
 print(f"prc_zeros = {len(response['zeros'])}")
 print(f"prc_restoring_zeros = {len(restoring)}")

@@ -19,7 +19,7 @@ Benches share no results, so each run makes its own fits.
 | Varactors' load on vctl | a 50 mV step of V_Ctrl after the frequency window of each refit run, its charge read over whole tank cycles | `loop_osc.sp` |
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
 | Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD | inline transient |
-| Phase response | `benches/prc.py` at the lock point | `inj_top.sp` |
+| Phase response | `benches/prc.py` at the lock point, eight one-pulse runs at 50 steps a cycle (sixteen put the CI run past its limit) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
 | Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing | `loop_top.sp` |
 
