@@ -16,7 +16,8 @@ if MODE not in ("blocks", "loop"):
     raise SystemExit(f"unknown mode {MODE}: blocks or loop")
 
 CELLS = ["vco_core", "windings", "ref_rx", "inj_pulse", "div2_cml", "cml2cmos", "tspc_div",
-         "retime_ff", "pfd", "cp", "lpf", "bias", "cml_buf", "clk_gate"]
+         "tspc_div_holdhi", "tspc_div_holdlo", "fb_hold_ff", "retime_ff", "pfd", "cp", "lpf", "bias",
+         "cml_buf", "clk_gate"]
 ASSEMBLY = "".join(f".include {ROOT}/benches/assembly/{name}.spice\n"
                    for name in ("divider_chain", "bacrys_top"))
 MODEL = ROOT / "build" / "bin" / "bacrys_model"
