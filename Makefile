@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine crossings
 
 all: measure model
 
@@ -33,10 +33,13 @@ pending:
 
 test: unit signoff pending
 
-# logic bench for signoff: reset test in Icarus, then the bench on the loop model
+# logic bench for signoff: reset test in Icarus, then the bench on the loop model with the
+# filter taken from its cell at tt
 logic-bench: model
 	@$(MAKE) -s -C rtl reset_unknowns
-	@$(MAKE) -s -C model logic
+	@mkdir -p build/work/logic
+	@$(PYTHON) benches/logic_params.py build/work/logic/nominal.params
+	@$(MAKE) -s -C model logic PARAMS=$(CURDIR)/build/work/logic/nominal.params
 
 # locked loop at tt, with its figures
 run: measure model
@@ -46,6 +49,10 @@ run: measure model
 # frequency-step run, outside CI
 loop-fine: measure model
 	TEN_CYCLE_STEPS=200 LOOP_FREQ_STEP=1 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings: measure model
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

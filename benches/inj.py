@@ -4,7 +4,6 @@ import concurrent.futures
 import math
 import os
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -151,8 +150,7 @@ def main():
     print(f"hold_pos_mhz = {held[1] / 1e6:.6g}")
     print(f"hold_neg_mhz = {held[-1] / 1e6:.6g}")
     print(f"hold_mhz = {min(held.values()) / 1e6:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spicerun.say(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.1f} min")
+    spicerun.report_cpu()
     return 0
 
 

@@ -1,9 +1,10 @@
 #!/usr/bin/python3
 # Loop and blocks benches
+import atexit
+import concurrent.futures
 import math
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -28,19 +29,24 @@ fnom = 32 * fref
 tosc, tref = 1 / fnom, 1 / fref
 never = 1.0
 C1 = 60e-12
+# ngspice runs side by side within one point
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
+POOL = concurrent.futures.ThreadPoolExecutor(WORKERS)
+atexit.register(spicerun.report_cpu)
 
 
 def simulate(name, deck, params, data):
     """One ngspice run, its steps and CPU time logged; returns the log and the data file."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = spicerun.run(corner, name, deck, params)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    steps = next((l.split("=")[-1].strip() for l in log.splitlines()
-                  if "Transient timepoints" in l), "unknown")
-    say(f"run {name}: {steps} time steps, {cpu:.0f} s CPU")
     target = corner.workdir / f"{name}.txt"
     if data:
-        (corner.workdir / data).replace(target)
+        # each run writes its own data file, since runs of one deck go side by side
+        if f"wrdata {data} " not in deck:
+            raise SystemExit(f"run {name}: the deck writes no {data}")
+        deck = deck.replace(f"wrdata {data} ", f"wrdata {target.name} ")
+    log = spicerun.run(corner, name, deck, params)
+    steps = next((l.split("=")[-1].strip() for l in log.splitlines()
+                  if "Transient timepoints" in l), "unknown")
+    say(f"run {name}: {steps} time steps, {spicerun.CPU[name]:.0f} s CPU")
     return log, target
 
 
@@ -148,48 +154,6 @@ def root(f0, k1, k2, target):
     return shift
 
 
-# Fit both bands over the pump's window
-window = (0.15, vdd / 2, vdd - 0.15)
-curves = {band: [(v, frequency(band, v)[0]) for v in window] for band in (0, 1)}
-fits = {band: parabola(points, vdd / 2) for band, points in curves.items()}
-candidates = []
-for band, (f0, k1, k2) in fits.items():
-    freqs = [f for _, f in curves[band]]
-    if min(freqs) <= fnom <= max(freqs):
-        candidates.append((abs(root(f0, k1, k2, fnom)), band))
-if not candidates:
-    raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
-band = min(candidates)[1]
-
-# Refit the chosen band about its lock point, with the varactors' charge from a step of V_Ctrl
-# The step comes after the frequency window and is read over whole tank cycles.
-RAMP, TRAMP = 0.05, 12.3e-9
-charge = (f"meas tran t_before when v(pp)=v(pn) rise=1 from={TRAMP - 0.3e-9:.4g}\n"
-          f"meas tran t_after when v(pp)=v(pn) rise=1 from={TRAMP + 2.0e-9:.4g}\n"
-          "meas tran q_ramp integ i(vctl) from=t_before to=t_after\n")
-vguess = vdd / 2 + root(*fits[band], fnom)
-points = list(curves[band])
-for attempt in range(3):
-    fguess, log = frequency(band, vguess, ramp=RAMP, tramp=TRAMP, tstop=TRAMP + 2.6e-9, probes=charge)
-    cvar = abs(spicerun.measured(log, "q_ramp")) / RAMP
-    points.append((vguess, fguess))
-    near = sorted(points, key=lambda p: abs(p[0] - vguess))[:3]
-    f0, k1, k2 = parabola(near, vguess)
-    shift = root(f0, k1, k2, fnom)
-    if abs(shift) < 5e-3:
-        break
-    vguess += shift
-else:
-    raise SystemExit(f"the fit of band {band} is still {shift * 1e3:.0f} mV from {fnom / 1e9:.4f} GHz "
-                     f"after three runs")
-vlock = vguess + shift
-f0, k1 = fnom, k1 + 2 * k2 * shift
-pol = 0 if k1 > 0 else 1
-say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
-    f"the varactors put {cvar * 1e12:.3f} pF on vctl")
-print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
-
-
 # Loop filter at the corner, from its admittance
 def filter_values():
     body = """
@@ -213,10 +177,6 @@ quit
     resistance = 1 / yre
     c2 = yim / (2 * math.pi * 1e8)
     return resistance, total - c2, c2
-
-
-r_lpf, c1_lpf, c2_lpf = filter_values()
-say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
 
 
 # Receiver and pulse generator edges, tank held at VDD
@@ -256,36 +216,56 @@ quit
     return tuple(spicerun.measured(log, k) for k in ("t_ref", "t_pulse", "t_width", "t_sample"))
 
 
-t_ref, t_pulse, t_width, t_sample = edge_times()
+# Fit both bands over the pump's window
+# The filter and the edges run beside the fits.
+window = (0.15, vdd / 2, vdd - 0.15)
+pairs = [(band, v) for band in (0, 1) for v in window]
+filter_job = POOL.submit(lambda: filter_values())
+edges_job = POOL.submit(lambda: edge_times())
+fitted = list(POOL.map(lambda p: frequency(*p)[0], pairs))
+curves = {band: [(v, f) for (b, v), f in zip(pairs, fitted) if b == band] for band in (0, 1)}
+fits = {band: parabola(points, vdd / 2) for band, points in curves.items()}
+candidates = []
+for band, (f0, k1, k2) in fits.items():
+    freqs = [f for _, f in curves[band]]
+    if min(freqs) <= fnom <= max(freqs):
+        candidates.append((abs(root(f0, k1, k2, fnom)), band))
+if not candidates:
+    raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
+band = min(candidates)[1]
+
+# Refit the chosen band about its lock point, with the varactors' charge from a step of V_Ctrl
+# The step comes after the frequency window and is read over whole tank cycles.
+RAMP, TRAMP = 0.05, 12.3e-9
+charge = (f"meas tran t_before when v(pp)=v(pn) rise=1 from={TRAMP - 0.3e-9:.4g}\n"
+          f"meas tran t_after when v(pp)=v(pn) rise=1 from={TRAMP + 2.0e-9:.4g}\n"
+          "meas tran q_ramp integ i(vctl) from=t_before to=t_after\n")
+vguess = vdd / 2 + root(*fits[band], fnom)
+points = list(curves[band])
+for attempt in range(3):
+    fguess, log = frequency(band, vguess, ramp=RAMP, tramp=TRAMP, tstop=TRAMP + 2.6e-9, probes=charge)
+    cvar = abs(spicerun.measured(log, "q_ramp")) / RAMP
+    points.append((vguess, fguess))
+    near = sorted(points, key=lambda p: abs(p[0] - vguess))[:3]
+    f0, k1, k2 = parabola(near, vguess)
+    shift = root(f0, k1, k2, fnom)
+    if abs(shift) < 5e-3:
+        break
+    vguess += shift
+else:
+    raise SystemExit(f"the fit of band {band} is still {shift * 1e3:.0f} mV from {fnom / 1e9:.4f} GHz "
+                     f"after three runs")
+vlock = vguess + shift
+f0, k1 = fnom, k1 + 2 * k2 * shift
+pol = 0 if k1 > 0 else 1
+say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
+    f"the varactors put {cvar * 1e12:.3f} pF on vctl")
+print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
+r_lpf, c1_lpf, c2_lpf = filter_job.result()
+say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
+t_ref, t_pulse, t_width, t_sample = edges_job.result()
 say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse * 1e12:.1f} ps, "
     f"pulse {t_width * 1e12:.1f} ps wide, sampler clock {t_sample * 1e12:.1f} ps after the pulse start")
-
-
-# Phase response and pump at the corner
-import prc  # noqa: E402
-import pump  # noqa: E402
-
-# Eight one-pulse runs at 50 steps a cycle, as the fits take, one at a time. Sixteen, as the inj
-# bench takes, put the CI run past its time limit with six loop runs.
-response = prc.measure(corner, band, vlock, positions=8, workers=1, steps=50)
-restoring = [z for z in response["zeros"] if z["restoring"]]
-print(f"prc_zeros = {len(response['zeros'])}")
-print(f"prc_restoring_zeros = {len(restoring)}")
-print(f"prc_peak_lo_rad = {response['peak_lo_rad']:.4f}")
-print(f"prc_peak_hi_rad = {response['peak_hi_rad']:.4f}")
-print(f"sw_node_min_v = {response['node_min_v']:.4f}")
-print(f"sw_off_ua = {response['off_current_a'] * 1e6:.4f}")
-if restoring:
-    print(f"prc_zero_ps = {response['zero_s'] * 1e12:.3f}")
-    print(f"prc_beta = {response['beta']:.4f}")
-    print(f"prc_polarity_ok = {1 if response['polarity_ok'] else 0}")
-    print(f"sampler_err_ps = {response['sampler_err_s'] * 1e12:.3f}")
-else:
-    say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
-        "the model and the runs below go on with the curve as measured")
-t_smp = response.get("t_smp_s", t_sample)
-charge_pump = pump.characterise(corner, vctl=vlock, pol=pol)
-say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
 
 
 # Divider phase on the whole transistor IP, reference held off
@@ -314,7 +294,35 @@ def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, code, qsel, 
     return log, data
 
 
-log, data = top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0)
+# Phase response and pump at the corner
+import prc  # noqa: E402
+import pump  # noqa: E402
+
+# Run the pump and the free run beside the phase response's eight one-pulse runs
+# The one-pulse runs take 50 steps a cycle, as the fits do. Sixteen, as the inj bench takes, put
+# the CI run past its time limit with six loop runs.
+pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
+free_job = POOL.submit(lambda: top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0))
+response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50)
+restoring = [z for z in response["zeros"] if z["restoring"]]
+print(f"prc_zeros = {len(response['zeros'])}")
+print(f"prc_restoring_zeros = {len(restoring)}")
+print(f"prc_peak_lo_rad = {response['peak_lo_rad']:.4f}")
+print(f"prc_peak_hi_rad = {response['peak_hi_rad']:.4f}")
+print(f"sw_node_min_v = {response['node_min_v']:.4f}")
+print(f"sw_off_ua = {response['off_current_a'] * 1e6:.4f}")
+if restoring:
+    print(f"prc_zero_ps = {response['zero_s'] * 1e12:.3f}")
+    print(f"prc_beta = {response['beta']:.4f}")
+    print(f"prc_polarity_ok = {1 if response['polarity_ok'] else 0}")
+    print(f"sampler_err_ps = {response['sampler_err_s'] * 1e12:.3f}")
+else:
+    say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
+        "the model and the runs below go on with the curve as measured")
+t_smp = response.get("t_smp_s", t_sample)
+charge_pump = pump_job.result()
+say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
+log, data = free_job.result()
 free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                "--level", 0, "--each")
 fb_edges = series(free, "edge")
@@ -412,18 +420,8 @@ tfirst = tref / 4
 start_error = 20e-12
 cycles = round(0.4e-6 / tref)
 ph_start = wrap(phd_run - fnom * (tfirst + t_ref + dt_eq + start_error), 32)
-log_s, data_s = settle("settle", vctl_eq, vc1_eq, ph_start, cycles * tref, (cycles - 20) * tref)
-settled = locked_phase(data_s)
-before = measure("phase", data_s, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
-                 vdd / 2, "--to", (cycles - 10) * tref)
-dt_settled = wrap(settled["phase_mean_s"], tref)
-drift = wrap(settled["phase_mean_s"] - before["phase_mean_s"], tref)
-say(f"settling run: feedback {dt_settled * 1e12:.2f} ps after the reference, "
-    f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {spicerun.measured(log_s, 'vctl_end'):.4f} V")
-print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse generator, injection on "
-      "through the measured phase response; phase-domain oscillator and dividers):")
-print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
-print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
+settle_job = POOL.submit(lambda: settle("settle", vctl_eq, vc1_eq, ph_start, cycles * tref,
+                                        (cycles - 20) * tref))
 
 
 # Ten reference cycles on transistors, started at the model's equilibrium
@@ -472,6 +470,9 @@ def write_series(path, kind, size, crossings, charges):
 # transistors. `make loop-fine` repeats the run at 200 steps a cycle.
 late, freq_step = 20e-12, 0.2e6
 per_cycle = int(os.environ.get("TEN_CYCLE_STEPS", "50"))
+early_job = POOL.submit(lambda: ten_cycles("top_early", -late, 1))
+if os.environ.get("LOOP_FREQ_STEP") == "1":
+    step_job = POOL.submit(lambda: ten_cycles("top_step", 0.0, 10, freq_step))
 log, data, edges, charges, crossings = ten_cycles("top_lock", late, 10, per_cycle=per_cycle)
 count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                 "--level", 0, "--from", edges[0] - 0.2e-9)
@@ -481,7 +482,7 @@ power = -spicerun.measured(log, "idd_avg") * vdd
 net = sum(charges[3:]) / len(charges[3:])
 say("pump charge a cycle (fC): " + ", ".join(f"{q * 1e15:.2f}" for q in charges))
 say("tank crossing after the reference (ps): " + ", ".join(f"{x * 1e12:.2f}" for x in crossings))
-_, _, _, early_charges, _ = ten_cycles("top_early", -late, 1)
+_, _, _, early_charges, _ = early_job.result()
 push = math.copysign(1, k1) * (charges[0] - early_charges[0])
 worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
 print("Transistor runs, ten reference cycles started at the model's equilibrium with the "
@@ -491,6 +492,19 @@ print(f"tr_sign = {1 if push < 0 else 0}")
 print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
 print(f"power_mw = {power * 1e3:.3f}")
 print(f"tr_net_charge_fc = {net * 1e15:.3f}")
+
+log_s, data_s = settle_job.result()
+settled = locked_phase(data_s)
+before = measure("phase", data_s, "--ref", 0, "--ref-level", vdd / 2, "--vec", 1, "--level",
+                 vdd / 2, "--to", (cycles - 10) * tref)
+dt_settled = wrap(settled["phase_mean_s"], tref)
+drift = wrap(settled["phase_mean_s"] - before["phase_mean_s"], tref)
+say(f"settling run: feedback {dt_settled * 1e12:.2f} ps after the reference, "
+    f"{drift * 1e12:.2f} ps from the ten cycles before, V_Ctrl {spicerun.measured(log_s, 'vctl_end'):.4f} V")
+print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse generator, injection on "
+      "through the measured phase response; phase-domain oscillator and dividers):")
+print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
+print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
 
 # Model against transistors, phase and frequency steps
 # The frequency-step run is left out of the CI run for its time (about 12 minutes of CPU at each
@@ -503,7 +517,7 @@ kinds = ["phase"]
 try:
     model("step", params_file, "--phase", late, "--out", corner.workdir / "phase_model.series")
     if os.environ.get("LOOP_FREQ_STEP") == "1":
-        _, _, _, step_charges, step_crossings = ten_cycles("top_step", 0.0, 10, freq_step)
+        _, _, _, step_charges, step_crossings = step_job.result()
         write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
                      step_charges)
         model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")

@@ -56,7 +56,9 @@ XLl lclk 0 cap_cmim w=3.6u l=3.6u
 
 * KLU: a free run of this deck (schematic, tt, 200 MHz) took 266 s against 313 s, with the
 * feedback phase within 0.1 ps of the default solver's
-.options method=trap reltol=1e-3 rshunt=1e10 klu
+* Allow 1000 Newton iterations for the initial point. At ss and 192 MHz it needs more than the
+* default 100, and ngspice's fallbacks then ran the free run past the bench's time limit.
+.options method=trap reltol=1e-3 rshunt=1e10 klu itl1=1000
 .tran {tmax} {tstop} {tsave} {tmax}
 .meas tran idd_avg avg i(vdd) from={tsave} to={tstop}
 .meas tran vc1_start find v(xtop.xlpf.n1) at={tsave+0.1n}

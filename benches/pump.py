@@ -304,6 +304,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spicerun.report_cpu()
     except Exception as error:
         spicerun.say(f"failed: {error}")
         sys.exit(1)

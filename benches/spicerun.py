@@ -3,11 +3,15 @@ import os
 import pathlib
 import subprocess
 import sys
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LOCK = threading.Lock()
+# CPU seconds of each run, by deck name
+CPU = {}
 
 
 def say(text):
@@ -17,8 +21,8 @@ def say(text):
 class Corner:
     """The corner of this run: from signoff's environment, else from the locked limits."""
 
-    def __init__(self, name=None, cells=None):
-        if os.environ.get("SIGNOFF_HEADER"):
+    def __init__(self, name=None, cells=None, own=False):
+        if os.environ.get("SIGNOFF_HEADER") and not own:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.process = os.environ["SIGNOFF_PROCESS"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -62,7 +66,14 @@ def run(corner, name, body, params=None):
     """Write deck NAME in the corner's folder, run ngspice on one thread, return the log."""
     folder = corner.workdir
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{KIT}/osdi/{o}'\n" for o in OSDI))
+    init = "".join(f"osdi '{KIT}/osdi/{o}'\n" for o in OSDI)
+    spiceinit = folder / ".spiceinit"
+    # write it once, since runs on other threads may be reading it
+    with LOCK:
+        if not spiceinit.exists() or spiceinit.read_text() != init:
+            spare = folder / f".spiceinit.{threading.get_ident()}"
+            spare.write_text(init)
+            spare.replace(spiceinit)
     lines = [f"* {name}", f".include {corner.header}", f".include {corner.netlist}"]
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
@@ -70,15 +81,26 @@ def run(corner, name, body, params=None):
     deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
     log = folder / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    bad = [l for l in done.stdout.splitlines()
+    # wait4 gives this run's own CPU time, which holds when other threads run ngspice too
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = usage.ru_utime + usage.ru_stime
+    log.write_text(output)
+    bad = [l for l in output.splitlines()
            if l.lower().startswith(("error", "fatal")) or "simulation interrupted" in l.lower()
            or "timestep too small" in l.lower() or "measure failed" in l.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck}: {bad[:3] or done.returncode}")
-    return done.stdout
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck}: {bad[:3] or process.returncode}")
+    return output
+
+
+def report_cpu():
+    """Log the CPU time of every ngspice run this process made."""
+    say(f"ngspice CPU time {sum(CPU.values()) / 60:.1f} min over {len(CPU)} runs")
 
 
 def deck(path):

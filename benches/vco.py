@@ -227,4 +227,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    spicerun.report_cpu()
+    sys.exit(code)

@@ -4,11 +4,15 @@ One script, `benches/loop.py`, serves two signoff benches. As `blocks` it measur
 the corner, writes the loop model's parameter file and runs the model for the tracking loop's
 bandwidth and phase margin, the lock time and the relock time. As `loop` it makes the same block
 runs and goes on to the closed loop: a settling run with injection on and three short runs of the
-whole IP on transistors, which it compares with the model. signoff runs `loop` at every corner
-and at both ends of the reference range, and `make run` runs it at tt. The `blocks` bench is
-left out of `signoff/bacrys.toml` for now, because beside the loop bench's six runs it took the
-CI run past its time limit; you run it by hand with `/usr/bin/python3 benches/loop.py blocks`.
-Benches share no results, so each run makes its own fits.
+whole IP on transistors, which it compares with the model. signoff runs both benches at every
+corner and at both ends of the reference range, and `make run` runs `loop` at tt. Benches share
+no results, so each run makes its own fits.
+
+Inside one run, up to three ngspice processes go side by side (`LOOP_WORKERS`, default 3): the
+six oscillator runs of the fits with the filter and edge runs, then the phase response's
+one-pulse runs with the pump and the free run of the whole IP, then the settling run with the
+transistor runs. Each run writes its own data file, logs its time steps and CPU time, and the
+bench logs the total CPU time of its ngspice runs at the end.
 
 ## Block runs
 
