@@ -35,7 +35,7 @@ POOL = concurrent.futures.ThreadPoolExecutor(WORKERS)
 atexit.register(spicerun.report_cpu)
 
 
-def simulate(name, deck, params, data):
+def simulate(name, deck, params, data, fallback=None):
     """One ngspice run, its steps and CPU time logged; returns the log and the data file."""
     target = corner.workdir / f"{name}.txt"
     if data:
@@ -43,7 +43,7 @@ def simulate(name, deck, params, data):
         if f"wrdata {data} " not in deck:
             raise SystemExit(f"run {name}: the deck writes no {data}")
         deck = deck.replace(f"wrdata {data} ", f"wrdata {target.name} ")
-    log = spicerun.run(corner, name, deck, params)
+    log = spicerun.run(corner, name, deck, params, fallback)
     steps = next((l.split("=")[-1].strip() for l in log.splitlines()
                   if "Transient timepoints" in l), "unknown")
     say(f"run {name}: {steps} time steps, {spicerun.CPU[name]:.0f} s CPU")
@@ -283,13 +283,18 @@ def reference(tr0, tstop, step_at=None, step=0.0, edge=50e-12):
     return "Vref refs 0 pwl(" + "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4)) + ")\n"
 
 
+# At ss and 192 MHz the whole IP's initial point failed even with 1000 Newton iterations at the
+# model's equilibrium, and converged in seconds with ten times the default gmin.
+TOP_FALLBACK = ".options gmin=1e-11\n"
+
+
 def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, code, qsel, probes="",
         step_at=None, step=0.0):
     params = dict(vctl0=vctl0, vc10=vc10, band=band, pol=pol, qsel=qsel, tr0=tr0, ton=ton, tinj=tinj,
                   tstop=tstop, tsave=tsave, tmax=tosc / per_cycle, **code_bits(code))
     deck = (ASSEMBLY + spicerun.deck("loop_top.sp") + "\n" + reference(tr0, tstop, step_at, step)
             + filter_ic("xtop.xlpf", vctl0, vc10) + probes)
-    log, data = simulate(name, deck, params, "top.txt")
+    log, data = simulate(name, deck, params, "top.txt", fallback=TOP_FALLBACK)
     check_presets(name, log, vctl=vctl0)
     return log, data
 

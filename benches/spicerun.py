@@ -62,8 +62,12 @@ class Corner:
         self.netlist.write_text("".join(f.read_text() + "\n" for f in files))
 
 
-def run(corner, name, body, params=None):
-    """Write deck NAME in the corner's folder, run ngspice on one thread, return the log."""
+def run(corner, name, body, params=None, fallback=None):
+    """Write deck NAME in the corner's folder, run ngspice on one thread, return the log.
+
+    With FALLBACK (deck lines), a run whose initial transient point falls back to ngspice's
+    pseudo-transient operating point is stopped at once and run again with those lines added.
+    """
     folder = corner.workdir
     folder.mkdir(parents=True, exist_ok=True)
     init = "".join(f"osdi '{KIT}/osdi/{o}'\n" for o in OSDI)
@@ -80,22 +84,42 @@ def run(corner, name, body, params=None):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
     log = folder / f"{name}.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    # wait4 gives this run's own CPU time, which holds when other threads run ngspice too
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    output = process.stdout.read()
-    process.stdout.close()
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    CPU[name] = usage.ru_utime + usage.ru_stime
+    output, code, cpu = _ngspice(folder, deck, stop_at="Transient op started" if fallback else None)
+    CPU[name] = cpu
+    if code is None:
+        # the pseudo-transient operating point crawls on these circuits
+        log.with_suffix(".first.log").write_text(output)
+        say(f"run {name}: the initial point did not converge; running it again with {fallback.strip()}")
+        deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n" + fallback.rstrip() + "\n.end\n")
+        output, code, cpu = _ngspice(folder, deck)
+        CPU[name] += cpu
     log.write_text(output)
     bad = [l for l in output.splitlines()
            if l.lower().startswith(("error", "fatal")) or "simulation interrupted" in l.lower()
            or "timestep too small" in l.lower() or "measure failed" in l.lower()]
-    if process.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck}: {bad[:3] or process.returncode}")
+    if code != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck}: {bad[:3] or code}")
     return output
+
+
+def _ngspice(folder, deck, stop_at=None):
+    """Output, exit code (None when stopped at STOP_AT) and CPU seconds of one ngspice run."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines, stopped = [], False
+    for line in process.stdout:
+        lines.append(line)
+        if stop_at and stop_at in line:
+            process.kill()
+            stopped = True
+            break
+    process.stdout.close()
+    # wait4 gives this run's own CPU time, which holds when other threads run ngspice too
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    code = None if stopped else process.returncode
+    return "".join(lines), code, usage.ru_utime + usage.ru_stime
 
 
 def report_cpu():

@@ -74,4 +74,8 @@ held at the whole code (`bacrys_model step`), and `bacrys_model compare` prints
 `model_phase_err_pct` and `model_freq_err_pct`, the largest difference of the tank's crossing a
 cycle as a share of the step. The transistor runs take 50 steps an oscillator cycle, as the fits
 do, so that trap's frequency warping is the same in the fit and on the transistors.
-`make loop-fine` repeats `top_lock` at 200 steps a cycle at tt with the frequency step. Every deck solves with KLU, and every run logs its time steps and CPU time.
+`make loop-fine` repeats `top_lock` at 200 steps a cycle at tt with the frequency step. On commit
+9ef58b0 at tt and 200 MHz it gave dj 176.1 ps, a count of 28 and a correction sign of 1, against
+14.6 ps, 33 and 0 at 50 steps a cycle in the CI-equivalent run, and a frequency-step error of
+2119 % (schematic). Neither run is in lock, so the figures differ with the step
+(doc/failures/loop-ten-cycle-steps.md). Every deck solves with KLU, and every run logs its time steps and CPU time.

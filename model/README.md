@@ -125,6 +125,11 @@ charges in percent of `icp` times that time. The two files must hold the same st
 `make -C model logic` runs the Verilated logic with the model at `tests/cases/model/nominal.params`,
 typed from the first loop at tt. It prints one line a case as it runs, then `failures = N` and
 `cal_fail_flagged = 0|1`. Every run is bounded by a count of events or reference cycles.
+`make logic-bench`, which signoff runs, first replaces the set's R, C1 and C2 by the `lpf` cell's
+own values at tt (`benches/logic_params.py`, an AC run of the cell, with 0.5 pF of varactors added
+to C2) and passes that file as `PARAMS`, so that a slip in the filter's cell reaches the bench.
+The planted fault `tests/faults/lpf_resistor_length.patch` (the zero resistor drawn ten times too
+long) gave 51 failures on a copy of the project here, against 0 for the clean cell.
 
 | Cases | Pass when |
 |---|---|

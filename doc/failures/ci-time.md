@@ -36,3 +36,20 @@ The whole `.ci/run` on a clean clone of commit bc59779 then took 69 minutes here
 SIGNOFF OPEN), with a loop run by hand on the machine beside it for its first 37 minutes, and on
 commit c1d71aa 67 minutes, with one beside it for its first 37. The
 specification's aim of 30 minutes is still not met; it stands as an open item (ci-time).
+
+## Seen again, with the blocks bench
+A clean-clone `make test` here on commit 9ef58b0 took 112 minutes (435 minutes of CPU) without
+the blocks bench, and failed: the loop run at ss and 192 MHz stopped at its 110-minute limit
+inside its free run (doc/failures/loop-free-run-op.md). Each loop point ran its ngspice runs one
+at a time, so the last points ran on a few cores while the rest of the machine idled. The inj
+bench took 74 minutes of CPU, and one blocks point (tt, 192 MHz, the loop bench's block runs
+alone) 30 minutes of CPU over 24 runs.
+
+## Fix
+A loop or blocks point now runs up to three ngspice processes side by side (the oscillator fits
+with the filter and edge runs, the phase response with the pump and the free run, and the
+settling run with the transistor runs), and logs the CPU time of every run and its total. The
+free run's initial point converges at every point. The blocks bench is back in the CI run,
+listed after the loop and inj benches. The frequency-step transistor run stays out, and the aims
+of 30 and 75 minutes are not met; the whole run needs about 10 hours of CPU, which 8 cores can
+finish in about 80 minutes at best.
