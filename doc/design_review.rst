@@ -115,8 +115,9 @@ so the finding is not closed.
        worst phase margin is 54.9 deg.
      - minor
      - C2 of 3 pF includes the varactors' load.
-     - ``vco`` figure cvctl_pf: 0.46 to 0.53 pF, so C2 in ``lpf`` is 2.5 pF. ``blocks`` row ftl_pm:
-       not yet run.
+     - ``vco`` figure cvctl_pf: 0.46 to 0.53 pF, so C2 in ``lpf`` is 2.5 pF. ftl_pm 59.0 to 64.5
+       deg at the six points, from the model at the loop bench's block runs of commit 9ef58b0 (the
+       ``blocks`` bench's own runs, now in CI).
    * - S1
      - A band that misses the reference by 60 MHz makes the feedback slip, which sets ``miss``
        and reads as a lost reference, so start-up restarts at BAND for ever and never reaches
@@ -198,8 +199,8 @@ to R29.
      - The branch acts as a conductance while on (omega R_on C_c/2 >= 3), budgeted by the
        measured phase response (PRC).
      - ``inj`` bench by hand (schematic, qw = 12): a restoring zero with slope 1.17 at tt and 1.22
-       at ff, omega R_on C_c/2 of 8 to 13; at ss no restoring zero and inj_hold 0 MHz, not met.
-       ``inj`` runs at ss in CI.
+       at ff, omega R_on C_c/2 of 8 to 13. ``inj`` at ss in a clean-clone run of commit 9ef58b0:
+       no restoring zero, -24 MHz held and +1 MHz not, inj_hold 0 MHz, not met.
    * - R14
      - The settling run kept injection off, so the lock rows showed the tracking loop alone and
        the ten-cycle run started where injection had not acted.
@@ -208,7 +209,9 @@ to R29.
        the model's injection-on equilibrium and prints the pump's net charge beside dj.
      - ``loop`` bench (``benches/loop.py``): the settling run has injection on through the phase
        response measured at the corner, and the ten-cycle runs start at the model's equilibrium and
-       print tr_net_charge_fc at every point of the CI run.
+       print tr_net_charge_fc at every point of the CI run. In the run of commit 9ef58b0 the net
+       charge was -261 to +232 fC a cycle, so the transistors are not at the model's equilibrium,
+       not met.
    * - R15
      - The pump's UP switch was driven through one gate and DN through two, with a reset of 370
        to 540 ps, so the net charge with coincident edges was 13.5 to 15 fC.
@@ -233,9 +236,9 @@ to R29.
      - major
      - The passives' spread is part of the bandwidth budget, and the crossings include the pump
        and bias with the passives opposite the transistors.
-     - Pump crossings (``doc/crossings.md``): I_cp 81 uA at ss -40 C, 95 uA at ff with high-
-       resistance passives, 204 uA at ff 105 C 1.14 V. The blocks bandwidth at the crossings is not
-       run.
+     - Crossings (``make crossings``, ``doc/crossings.md``): I_cp 81 uA at ss -40 C, 204 uA at ff
+       105 C 1.14 V, 95 uA at ff with high-resistance passives and 183 uA at ss with
+       low-resistance passives, not met. The blocks bandwidth at the crossings is not run.
    * - R18
      - A static retard of the pulse costs jitter wherever the lock point is not the PRC's zero.
      - blocker

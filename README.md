@@ -33,28 +33,25 @@ from the CI run and are read from that table.
 
 | Row | Limit | Figure (tt, ss, ff; 192 and 200 MHz where both) | Run, source |
 |---|---|---|---|
-| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 5.978 to 6.531, 5.960 to 6.475, 5.985 to 6.573 GHz | `vco` bench in run A, schematic |
+| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 5.978 to 6.531, 5.960 to 6.475, 5.985 to 6.573 GHz | `vco` bench in the CI run, schematic |
 | band_overlap | at least 60 MHz | 116, 111, 118 MHz | the same runs |
-| K_vco at the lock points | 300 to 600 MHz/V (plan) | 751 and 725, 680 and 575, 821 and 817 MHz/V, not met | `loop` bench in run A, schematic |
-| vco_stress (own row) | at least 0 V | 0.11, 0.19, -0.20 V, not met at ff | `vco` bench in run A, schematic |
-| inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz (-24 MHz held, +1 MHz not), not met | `inj` bench in run A, schematic |
-| lock_tt, lock | at most 5 ps | 1.84 and 2.16, 1.56 and 2.08, 2.27 and 2.55 ps | `loop` bench's settling run in run A and, at ss 192 MHz, run B (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator and dividers) |
-| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 27 and 33, n/a and 33, 33 and 30; 1 and 0, n/a and 1, 0 and 0; 200.1 and 14.6, n/a and 7.5, 9.0 and 52.8 ps, not met | `loop` bench's ten-cycle runs of the whole IP in run A and run B, schematic |
+| K_vco at the lock points | 300 to 600 MHz/V (plan) | 751 and 725, 680 and 575, 821 and 817 MHz/V, not met | `loop` bench in the CI run, schematic |
+| vco_stress (own row) | at least 0 V | 0.11, 0.19, -0.20 V, not met at ff | `vco` bench in the CI run, schematic |
+| inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz (-24 MHz held, +1 MHz not), not met | `inj` bench in the CI run, schematic |
+| lock_tt, lock | at most 5 ps | 1.84 and 2.16, 1.57 and 2.08, 2.27 and 2.55 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator and dividers) |
+| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 27 and 33, 33 and 33, 33 and 30; 1 and 0, 0 and 1, 0 and 0; 200.1 and 14.6, 6.2 and 7.5, 9.0 and 52.8 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, schematic |
 | power | at most 20 mW at tt | 9.80 and 10.19 mW | the same runs |
-| model_phase_step | at most 20 % | 694 and 658, n/a and 739, 555 and 439 %, not met | the same runs against `bacrys_model step` |
-| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 3.02 and 2.94, 3.19 and 2.77, 2.91 and 2.91 MHz (not met at two points); 62.3 and 63.0, 59.0 and 61.4, 64.1 and 64.5 deg | `bacrys_model loopgain` at the parameter files of the `loop` bench's block runs in run A and run B (model); the `blocks` bench makes the same runs |
-| lock_time, relock_time | at most 8 us, at most 2 us | 7.73 and 7.12, 7.78 and 7.13, 7.60 and 7.27 us; 1.26 and 1.28, 1.06 and 1.14, 1.36 and 1.37 us | `bacrys_model lock` and `relock` at the same files (model) |
-| logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench in run A (model with the nominal parameter set; Icarus) |
-| coincident charge (plan) | within 2 fC | 0.59, 1.01, -0.78 fC (pol 0) | `pump` bench in run A, schematic |
-| spur (stretch row) | at most -45 dBc | -53.2, -50.0, -53.6 dBc | `pump` bench in run A, schematic |
+| model_phase_step | at most 20 % | 694 and 658, 350 and 739, 555 and 439 %, not met | the same runs against `bacrys_model step` |
+| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 3.02 and 2.94, 3.19 and 2.77, 2.91 and 2.91 MHz (not met at two points); 62.3 and 63.0, 59.0 and 61.4, 64.1 and 64.5 deg | `blocks` bench in the CI run (model at the bench's own block runs) |
+| lock_time, relock_time | at most 8 us, at most 2 us | 7.73 and 7.12, 7.78 and 7.13, 7.60 and 7.27 us; 1.26 and 1.28, 1.06 and 1.14, 1.36 and 1.37 us | the same runs |
+| logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench in the CI run (model with the nominal parameter set and the filter from its cell; Icarus) |
+| coincident charge (plan) | within 2 fC | 0.59, 1.01, -0.78 fC (pol 0) | `pump` bench in the CI run, schematic |
+| spur (stretch row) | at most -45 dBc | -53.2, -50.0, -53.6 dBc | `pump` bench in the CI run, schematic |
 
-Run A is a clean-clone run of `make test` here on commit 9ef58b0, whose loop run at ss and 192 MHz
-stopped at its time limit (doc/failures/loop-free-run-op.md). Run B is that point run by hand
-after the first fix (`signoff sim signoff/bacrys.toml loop --corner ss --at fref=192e6`), read up
-to its settling run; its ten-cycle runs met the same failure of the initial point and were
-stopped, so n/a marks their figures, which the CI run gives. The blocks
-bench runs exactly the loop bench's block runs, and its parameter file at tt and 192 MHz was
-checked identical to the loop bench's. The crossings of the corners are in doc/crossings.md.
+The CI run is a clean-clone `.ci/run` here of commit 4e91cdc (79 minutes, SIGNOFF OPEN). An
+earlier clean-clone run of commit 9ef58b0 printed the same figures wherever it finished; its loop
+run at ss and 192 MHz stopped at its time limit (doc/failures/loop-free-run-op.md). The crossings
+of the corners are in doc/crossings.md.
 
 `signoff/pending` lists every row and part that is not met or not built, with its reason, and
 `doc/loop_bench.md` says how the loop and blocks benches close the loop.

@@ -50,6 +50,20 @@ A loop or blocks point now runs up to three ngspice processes side by side (the 
 with the filter and edge runs, the phase response with the pump and the free run, and the
 settling run with the transistor runs), and logs the CPU time of every run and its total. The
 free run's initial point converges at every point. The blocks bench is back in the CI run,
-listed after the loop and inj benches. The frequency-step transistor run stays out, and the aims
-of 30 and 75 minutes are not met; the whole run needs about 10 hours of CPU, which 8 cores can
-finish in about 80 minutes at best.
+listed after the loop and inj benches. The frequency-step transistor run stays out.
+
+The clean-clone `.ci/run` of commit 4e91cdc then took 79 minutes here (608 minutes of CPU) and
+ended SIGNOFF OPEN. The aims of 30 and 75 minutes are not met. The benches' ngspice CPU time, as
+each logged it in that run:
+
+| Bench | Points | CPU a point (min) |
+|---|---|---|
+| loop | tt, ss, ff at 192 and 200 MHz | 49.4 to 55.8 |
+| blocks | the same | 26.2 to 29.3 |
+| inj | ss, qw = 12 | 74.5 |
+| vco | tt, ss, ff | 9.4 to 9.5 |
+| pump | tt, ss, ff | 4.6 to 6.4 |
+| logic | one | under 1 |
+
+The last points to start were blocks runs, which signoff queued behind the loop runs, so the
+last ten minutes or so ran on a few cores.
