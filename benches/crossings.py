@@ -74,19 +74,9 @@ def prepare(crossing, bench):
     for old in ("figures.txt", "result.txt"):
         (folder / old).unlink(missing_ok=True)
 
-    # transistors and diodes from the process, passives from the crossing
-    mos = f"mos_{s['process']}"
-    libs = [("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos), ("cornerRES.lib", f"res_{s['passives']}"),
-            ("cornerCAP.lib", f"cap_{s['passives']}"), ("cornerHBT.lib", f"hbt_{s['passives']}"),
-            ("cornerDIO.lib", f"dio_{s['process']}")]
-    lines = [f"* {crossing}"] + [f".lib {spicerun.KIT}/models/{f} {section}" for f, section in libs]
-    lines += [f".temp {s['temp']:g}", f".param vdd={s['vdd']:g}", f".param fref={s['fref']:g}",
-              f".param qw={s['qw']:g}"]
-    (folder / "header.spice").write_text("\n".join(lines) + "\n")
-
-    # the bench's cells only
-    files = [ROOT / "cells" / f"{name}.spice" for name in cells_of(bench)]
-    (folder / "cells.spice").write_text("".join(f.read_text() + "\n" for f in files))
+    (folder / "header.spice").write_text(spicerun.header_text(
+        crossing, s["process"], s["passives"], s["vdd"], s["temp"], s["fref"], s["qw"]))
+    (folder / "cells.spice").write_text(spicerun.netlist_text(cells_of(bench)))
     return folder
 
 

@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lpf
 import spicerun
 from spicerun import ROOT, measure, say
 
@@ -154,31 +155,6 @@ def root(f0, k1, k2, target):
     return shift
 
 
-# Loop filter at the corner, from its admittance
-def filter_values():
-    body = """
-Iac 0 vctl dc 0 ac 1
-Xlpf vctl 0 lpf
-.control
-set num_threads=1
-ac lin 1 1e3 1e3
-let ylow = imag(1/v(vctl))
-print ylow
-ac lin 1 1e8 1e8
-let yre = real(1/v(vctl))
-let yim = imag(1/v(vctl))
-print yre yim
-quit
-.endc
-"""
-    log = spicerun.run(corner, "filter", body)
-    ylow, yre, yim = (spicerun.measured(log, k) for k in ("ylow", "yre", "yim"))
-    total = ylow / (2 * math.pi * 1e3)
-    resistance = 1 / yre
-    c2 = yim / (2 * math.pi * 1e8)
-    return resistance, total - c2, c2
-
-
 # Receiver and pulse generator edges, tank held at VDD
 def edge_times():
     third = 1e-9 + 2 / fref
@@ -220,7 +196,7 @@ quit
 # The filter and the edges run beside the fits.
 window = (0.15, vdd / 2, vdd - 0.15)
 pairs = [(band, v) for band in (0, 1) for v in window]
-filter_job = POOL.submit(lambda: filter_values())
+filter_job = POOL.submit(lambda: lpf.values(corner))
 edges_job = POOL.submit(lambda: edge_times())
 fitted = list(POOL.map(lambda p: frequency(*p)[0], pairs))
 curves = {band: [(v, f) for (b, v), f in zip(pairs, fitted) if b == band] for band in (0, 1)}

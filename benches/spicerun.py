@@ -47,19 +47,28 @@ class Corner:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.header = self.workdir / "header.spice"
         self.netlist = self.workdir / "cells.spice"
-        mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[self.process]
-        rc = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[self.process]
-        libs = [("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos), ("cornerRES.lib", f"res_{rc}"),
-                ("cornerCAP.lib", f"cap_{rc}"), ("cornerHBT.lib", f"hbt_{rc}"),
-                ("cornerDIO.lib", {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[self.process])]
-        lines = [f"* {self.name}"] + [f".lib {KIT}/models/{f} {s}" for f, s in libs]
-        lines += [f".temp {self.temp:g}", f".param vdd={self.vdd:g}", f".param fref={self.fref:g}",
-                  f".param qw={self.qw:g}"]
-        self.header.write_text("\n".join(lines) + "\n")
+        passives = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[self.process]
+        self.header.write_text(header_text(self.name, self.process, passives, self.vdd, self.temp,
+                                           self.fref, self.qw))
         # outside signoff, only the bench's own cells (all of them when none are named)
-        names = cells or os.environ.get("CELLS", "").split()
-        files = [ROOT / "cells" / f"{n}.spice" for n in names] or sorted((ROOT / "cells").glob("*.spice"))
-        self.netlist.write_text("".join(f.read_text() + "\n" for f in files))
+        self.netlist.write_text(netlist_text(cells or os.environ.get("CELLS", "").split()))
+
+
+def header_text(name, process, passives, vdd, temp, fref, qw):
+    """Model header: transistors and diodes at PROCESS, resistors, capacitors and HBTs at PASSIVES."""
+    mos = f"mos_{process}"
+    libs = [("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos), ("cornerRES.lib", f"res_{passives}"),
+            ("cornerCAP.lib", f"cap_{passives}"), ("cornerHBT.lib", f"hbt_{passives}"),
+            ("cornerDIO.lib", f"dio_{process}")]
+    lines = [f"* {name}"] + [f".lib {KIT}/models/{f} {section}" for f, section in libs]
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}", f".param fref={fref:g}", f".param qw={qw:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(names):
+    """The named cells' netlists, or every cell's when none are named."""
+    files = [ROOT / "cells" / f"{n}.spice" for n in names] or sorted((ROOT / "cells").glob("*.spice"))
+    return "".join(f.read_text() + "\n" for f in files)
 
 
 def run(corner, name, body, params=None, fallback=None):
