@@ -45,10 +45,9 @@ logic-bench: model
 run: measure model
 	signoff sim signoff/bacrys.toml loop --corner tt
 
-# the loop bench at tt with its ten-cycle run at 200 steps an oscillator cycle and the
-# frequency-step run, outside CI
+# the loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI
 loop-fine: measure model
-	TEN_CYCLE_STEPS=200 LOOP_FREQ_STEP=1 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
+	TEN_CYCLE_STEPS=200 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: measure model

@@ -452,8 +452,7 @@ def write_series(path, kind, size, crossings, charges):
 late, freq_step = 20e-12, 0.2e6
 per_cycle = int(os.environ.get("TEN_CYCLE_STEPS", "50"))
 early_job = POOL.submit(lambda: ten_cycles("top_early", -late, 1))
-if os.environ.get("LOOP_FREQ_STEP") == "1":
-    step_job = POOL.submit(lambda: ten_cycles("top_step", 0.0, 10, freq_step))
+step_job = POOL.submit(lambda: ten_cycles("top_step", 0.0, 10, freq_step))
 log, data, edges, charges, crossings = ten_cycles("top_lock", late, 10, per_cycle=per_cycle)
 count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                 "--level", 0, "--from", edges[0] - 0.2e-9)
@@ -488,8 +487,6 @@ print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
 print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
 
 # Model against transistors, phase and frequency steps
-# The frequency-step run is left out of the CI run for its time (about 12 minutes of CPU at each
-# of six points); LOOP_FREQ_STEP=1 turns it on, as `make loop-fine` does.
 if state is None:
     say("the model reached no equilibrium, so it is not compared with the transistor runs")
     sys.exit(0)
@@ -497,12 +494,11 @@ write_series(corner.workdir / "phase_transistors.series", "phase", late, crossin
 kinds = ["phase"]
 try:
     model("step", params_file, "--phase", late, "--out", corner.workdir / "phase_model.series")
-    if os.environ.get("LOOP_FREQ_STEP") == "1":
-        _, _, _, step_charges, step_crossings = step_job.result()
-        write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
-                     step_charges)
-        model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")
-        kinds.append("freq")
+    _, _, _, step_charges, step_crossings = step_job.result()
+    write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
+                 step_charges)
+    model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")
+    kinds.append("freq")
     print("Model against the transistor runs, largest difference a cycle as a share of the step:")
     for kind in kinds:
         compared = model("compare", params_file, corner.workdir / f"{kind}_model.series",

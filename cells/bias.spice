@@ -20,7 +20,9 @@ xms3 pb su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * output mirrors, 4 x core = 50 uA
 xmo1 ib_vco pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8
-xmo2 ib_cp pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+* pump: 3.5 x core = 43.75 uA, 110 uA of I_cp; eight fingers put the tracking loop above 3 MHz
+* where the oscillator is steepest, and one finger fewer keeps the trim unit a fixed share of I_cp
+xmo2 ib_cp pb vdd vdd sg13_lv_pmos w=14u l=1u ng=7
 xmo3 ib_div pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 xmo4 ib_buf pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 

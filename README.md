@@ -69,7 +69,7 @@ input is driven with the inverse of `band`, so that UP always raises the frequen
 | `make tables` | The sizing tables (gm/ID, delay, varactor C-V, switch on-resistance) in `build/tables/` |
 | `make logic-bench` | The logic's reset test in Icarus and its bench on the loop model, as signoff runs them |
 | `make benchmark` | One whole lock from reset in the loop model, timed |
-| `make loop-fine` | The loop bench at tt with its ten-cycle run at 200 steps an oscillator cycle and the frequency-step run, outside CI |
+| `make loop-fine` | The loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI |
 | `make crossings` | Each block's shortest bench at the four crossings of the corners, outside CI (doc/crossings.md) |
 
 `make test` needs the `signoff` command, which is the project's sign-off and is installed on

@@ -67,14 +67,14 @@ equilibrium's offset, and the pump and injection start before that edge.
 |---|---|---|
 | `top_lock` | 20 ps late, ten cycles counted | `tr_count` (the cycle count furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings over a reference period, from the fourth cycle on), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
 | `top_early` | 20 ps early, one cycle counted | `tr_sign`: 1 where the first cycle's charge, late less early, slows the oscillator |
-| `top_step` | 0.2 MHz faster from the third edge, ten cycles counted | the frequency step; left out of the CI run for its time (about 12 minutes of CPU at each of the six points) and made by `make loop-fine` |
+| `top_step` | 0.2 MHz faster from the third edge, ten cycles counted | the frequency step, compared cycle by cycle with the model's `step --freq` |
 
 The model runs the same phase and frequency steps from its equilibrium with the logic's outputs
 held at the whole code (`bacrys_model step`), and `bacrys_model compare` prints
 `model_phase_err_pct` and `model_freq_err_pct`, the largest difference of the tank's crossing a
 cycle as a share of the step. The transistor runs take 50 steps an oscillator cycle, as the fits
 do, so that trap's frequency warping is the same in the fit and on the transistors.
-`make loop-fine` repeats `top_lock` at 200 steps a cycle at tt with the frequency step. On commit
+`make loop-fine` repeats `top_lock` at 200 steps a cycle at tt. On commit
 9ef58b0 at tt and 200 MHz it gave dj 176.1 ps, a count of 28 and a correction sign of 1, against
 14.6 ps, 33 and 0 at 50 steps a cycle in the CI-equivalent run, and a frequency-step error of
 2119 % (schematic). Neither run is in lock, so the figures differ with the step
