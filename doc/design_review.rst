@@ -22,9 +22,12 @@ so the finding is not closed.
      - blocker
      - I_cp = 125 uA, which gives 1.01 to 2.97 MHz and at least 59 deg over K_vco 300 to
        600 MHz/V, R and C within 10% and I_cp within 15%.
-     - ``blocks`` rows ftl_bw and ftl_pm in the CI run, and the model's known-answer test (20 uA,
-       450 MHz/V: 0.407 MHz). The behavioural closure deck (``benches/closure``) settles with the
-       design values.
+     - ``blocks`` rows ftl_bw and ftl_pm in the CI run of 41b00ea: 2.47 to 2.85 MHz and 60.7 to
+       65.1 deg at the six points (model at the bench's block runs, schematic), with the pump
+       mirror cut to seven fingers (about 110 uA) because K_vco is 575 to 822 MHz/V at the lock
+       points; the pump's small-signal gain of about 1.3 is not in the model (open item
+       pump-gain). The model's known-answer test (20 uA, 450 MHz/V: 0.407 MHz). The behavioural
+       closure deck (``benches/closure``) settles with the design values.
    * - R2
      - Trim with trial injection: injection pins the phase, so each bit is decided by noise and
        a residual of several LSB gives 7 to 29 ps of deterministic jitter.

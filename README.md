@@ -33,25 +33,25 @@ from the CI run and are read from that table.
 
 | Row | Limit | Figure (tt, ss, ff; 192 and 200 MHz where both) | Run, source |
 |---|---|---|---|
-| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 5.978 to 6.531, 5.960 to 6.475, 5.985 to 6.573 GHz | `vco` bench in the CI run, schematic |
+| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 5.978 to 6.531, 5.960 to 6.475, 5.985 to 6.572 GHz | `vco` bench in the CI run, schematic |
 | band_overlap | at least 60 MHz | 116, 111, 118 MHz | the same runs |
-| K_vco at the lock points | 300 to 600 MHz/V (plan) | 751 and 725, 680 and 575, 821 and 817 MHz/V, not met | `loop` bench in the CI run, schematic |
+| K_vco at the lock points | 300 to 600 MHz/V (plan) | 751 and 725, 680 and 575, 822 and 817 MHz/V, not met | `loop` bench in the CI run, schematic |
 | vco_stress (own row) | at least 0 V | 0.11, 0.19, -0.20 V, not met at ff | `vco` bench in the CI run, schematic |
 | inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz (-24 MHz held, +1 MHz not), not met | `inj` bench in the CI run, schematic |
-| lock_tt, lock | at most 5 ps | 1.84 and 2.16, 1.57 and 2.08, 2.27 and 2.55 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator and dividers) |
-| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 27 and 33, 33 and 33, 33 and 30; 1 and 0, 0 and 1, 0 and 0; 200.1 and 14.6, 6.2 and 7.5, 9.0 and 52.8 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, schematic |
-| power | at most 20 mW at tt | 9.80 and 10.19 mW | the same runs |
-| model_phase_step | at most 20 % | 694 and 658, 350 and 739, 555 and 439 %, not met | the same runs against `bacrys_model step` |
-| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 3.02 and 2.94, 3.19 and 2.77, 2.91 and 2.91 MHz (not met at two points); 62.3 and 63.0, 59.0 and 61.4, 64.1 and 64.5 deg | `blocks` bench in the CI run (model at the bench's own block runs) |
-| lock_time, relock_time | at most 8 us, at most 2 us | 7.73 and 7.12, 7.78 and 7.13, 7.60 and 7.27 us; 1.26 and 1.28, 1.06 and 1.14, 1.36 and 1.37 us | the same runs |
+| lock_tt, lock | at most 5 ps | 1.14 and 1.43, 0.96 and 2.97, 2.99 and 2.15 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator and dividers) |
+| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 29 and 33, 33 and 33, 28 and 30; 1 and 0, 0 and 1, 0 and 1; 136.6 and 10.2, 6.3 and 7.1, 312.6 and 86.0 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, schematic |
+| power | at most 20 mW at tt | 9.90 and 10.19 mW | the same runs |
+| model_phase_step, model_freq_step | at most 20 % | 631 and 683, 421 and 734, 343 and 374 %; 2371 and 2301, 2133 and 2408, 1214 and 1726 %, not met | the same runs against `bacrys_model step` |
+| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.69 and 2.61, 2.85 and 2.47, 2.59 and 2.58 MHz; 63.5 and 64.1, 60.7 and 62.9, 64.7 and 65.1 deg (the model's pump, without the transistors' small-signal gain of about 1.3: open item pump-gain) | `blocks` bench in the CI run (model at the bench's own block runs) |
+| lock_time, relock_time | at most 8 us, at most 2 us | 7.78 and 7.17, 7.83 and 7.20, 7.67 and 7.32 us; 1.28 and 1.32, 1.16 and 1.06, 1.38 and 1.40 us | the same runs |
 | logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench in the CI run (model with the nominal parameter set and the filter from its cell; Icarus) |
-| coincident charge (plan) | within 2 fC | 0.59, 1.01, -0.78 fC (pol 0) | `pump` bench in the CI run, schematic |
-| spur (stretch row) | at most -45 dBc | -53.2, -50.0, -53.6 dBc | `pump` bench in the CI run, schematic |
+| I_cp (plan) | 125 uA within 15 % | 113, 123, 109 uA | `pump` bench in the CI run, schematic |
+| coincident charge (plan) | within 2 fC | 0.30, 0.66, -0.87 fC (pol 0) | the same runs |
+| spur (stretch row) | at most -45 dBc | -54.2, -51.0, -54.7 dBc | the same runs |
 
-The CI run is a clean-clone `.ci/run` here of commit 4e91cdc (79 minutes, SIGNOFF OPEN). An
-earlier clean-clone run of commit 9ef58b0 printed the same figures wherever it finished; its loop
-run at ss and 192 MHz stopped at its time limit (doc/failures/loop-free-run-op.md). The crossings
-of the corners are in doc/crossings.md.
+The CI run is a clean-clone `.ci/run` here of commit 41b00ea (72 minutes, 555 minutes of CPU,
+SIGNOFF OPEN, both planted faults caught). The crossings of the corners are in doc/crossings.md;
+they were run with the pump mirror of eight fingers.
 
 `signoff/pending` lists every row and part that is not met or not built, with its reason, and
 `doc/loop_bench.md` says how the loop and blocks benches close the loop.

@@ -10,8 +10,10 @@ the repository.
 A beta multiplier with K = 4 and an 8.4 kOhm rppd sets 12.5 uA in each branch. Its current
 goes as 1/(mu Rs^2), so it rises at 105 C. A start-up leg (a 10 um long PMOS pull-up and an
 inverter on `nb`) pulls `pb` down until `nb` rises, and then draws under 1 uA. Four PMOS
-mirrors at four times the core width source the 50 uA outputs. All core and mirror devices
-are 1 um long.
+mirrors at four times the core width source the 50 uA outputs, except the pump's, which has
+seven fingers (43.75 uA, about 110 uA of I_cp at tt): with eight the tracking loop crossed over
+above 3 MHz where the oscillator is steepest (doc/failures/ftl-bw-kvco.md). All core and mirror
+devices are 1 um long. The pump figures below were taken with eight fingers.
 
 The mid-rail `vmid` comes from an rppd divider (6 uA) and a five-transistor follower with an
 80 uA tail and a 5.4 pF reservoir. The tail is that large because parking a filter that
@@ -22,7 +24,7 @@ sits at a rail draws up to 65 uA through the 7 kOhm resistor (see the open point
 | core NMOS | 2u/1u diode, 8u/1u (4 fingers) | K = 4 |
 | Rs | rppd 1u x 32.2u | about 8.4 kOhm at tt |
 | core PMOS | 4u/1u | 1:1 mirror |
-| outputs | PMOS 16u/1u, 8 fingers | 4 x core |
+| outputs | PMOS 16u/1u, 8 fingers; pump PMOS 14u/1u, 7 fingers | 4 x core; 3.5 x core |
 | start-up | PMOS 0.15u/10u, NMOS 1u/0.5u and 0.5u/0.5u | |
 | divider | two rppd 0.5u x 200u | |
 | follower | pair NMOS 20u/0.5u, load PMOS 16u/0.5u, tail NMOS 14u/1u | tail 7 x core |

@@ -67,3 +67,21 @@ each logged it in that run:
 
 The last points to start were blocks runs, which signoff queued behind the loop runs, so the
 last ten minutes or so ran on a few cores.
+
+## With the frequency-step run
+Each loop point now also runs the frequency-step transistor run beside the ten-cycle run. The
+clean-clone `.ci/run` of commit 41b00ea took 72 minutes here (555 minutes of CPU) and ended
+SIGNOFF OPEN with both planted faults caught. The benches' ngspice CPU time, as each logged it:
+
+| Bench | Points | CPU a point (min) |
+|---|---|---|
+| loop | tt, ss, ff at 192 and 200 MHz | 46.4 to 57.4 |
+| blocks | the same | 22.2 to 27.1 |
+| inj | ss, qw = 12 | 56.8 |
+| vco | tt, ss, ff | 6.9 to 7.1 |
+| pump | tt, ss, ff | 4.3 to 5.9 |
+| logic | one | under 1 |
+
+The inj bench took 57 minutes of CPU against 75 in the run of 4e91cdc, with the same cells; the
+cause of that difference was not looked into. The 75 minutes planned for this stage are met in
+this run, and the specification's aim of 30 minutes is not (ci-time).

@@ -30,12 +30,16 @@ trim step stays the same share of I_cp and the trim search's steps do not move. 
 `loopgain`, `lock` and `relock` on the six loop parameter files of the CI run of 4e91cdc with
 I_cp, the trim unit and the coincident charge scaled by 7/8 read 2.47 to 2.85 MHz, 60.7 to 65.1
 degrees, 7.16 to 7.83 us and 1.06 to 1.43 us. The figures of the runs after the change are in the
-README.
+README: the clean-clone CI run of commit 41b00ea read 2.47 to 2.85 MHz, 60.7 to 65.1 degrees,
+7.17 to 7.83 us and 1.06 to 1.40 us (blocks bench, schematic), and I_cp of 113, 123 and 109 uA at
+tt, ss and ff (pump bench).
 
 ## Not held
 The pump bench's walk at tt (feedback stepped by 20 ps a cycle from coincident edges, V_Ctrl held
 at mid-rail, eight mirror fingers) delivers 1.44 times I_cp for the first 20 ps late and 1.30
 times for the first 20 ps early, falling to 0.93 to 0.95 times beyond 150 ps. The model's pump
 delivers I_cp at every width, so the bandwidth that it reads is that of a pump without this
-excess; at a small-signal gain of 1.37 the loop would cross over about 1.3 times higher. This
-stands as an open item (pump-gain).
+excess. With I_cp scaled by 1.3 (the pump bench's gain over the first 20 ps at tt, ss and ff is
+1.28 to 1.31), `loopgain` on the six blocks parameter files of the CI run of 41b00ea reads 3.10 to
+3.55 MHz and 57.0 to 63.6 degrees, so the row is met for the model's pump and not for the
+transistors' small-signal gain. This stands as an open item (pump-gain).
