@@ -340,6 +340,18 @@ if MODE == "blocks":
     gain = model("loopgain", params_file)
     print(f"ftl_bw_mhz = {gain['ftl_bw_mhz']:.4f}")
     print(f"ftl_pm_deg = {gain['ftl_pm_deg']:.3f}")
+    # The model's pump delivers I_cp at every width; near lock the pump gives pfd_gain times that.
+    # The same linear loop with I_cp scaled by it, printed beside the rows and judged by none.
+    scaled = corner.workdir / "model_pump_gain.params"
+    icp_line = f"icp = {charge_pump['icp']:.6g}"
+    if lines.count(icp_line) != 1:
+        raise SystemExit("the model parameters have no single I_cp line to scale")
+    scaled.write_text("\n".join(f"icp = {charge_pump['icp'] * charge_pump['pfd_gain']:.6g}"
+                                 if line == icp_line else line for line in lines) + "\n")
+    small = model("loopgain", scaled)
+    print(f"pfd_gain = {charge_pump['pfd_gain']:.4f}")
+    print(f"ftl_bw_pump_gain_mhz = {small['ftl_bw_mhz']:.4f}")
+    print(f"ftl_pm_pump_gain_deg = {small['ftl_pm_deg']:.3f}")
     print(f"lock_us = {model('lock', params_file)['lock_us']:.4f}")
     print(f"relock_us = {model('relock', params_file)['relock_us']:.4f}")
     sys.exit(0)

@@ -248,16 +248,20 @@ def gain(run, icp):
 
 
 def characterise(corner, vctl=None, pol=0):
-    """Pump and detector figures for the loop model, in SI units."""
+    """Pump and detector figures for the loop model, in SI units, and the pump's charge gain over
+    the first 20 ps either side of coincident edges (pfd_gain), which the model does not hold."""
     figures = static(corner)
     late = walk(corner, +1, pol, vctl)
     early = walk(corner, -1, pol, vctl)
+    icp = (figures["_iup"] + figures["_idn"]) / 2
     return {
-        "icp": (figures["_iup"] + figures["_idn"]) / 2,
+        "icp": icp,
         "qoff": coincident(corner, late),
         "trim_lsb": figures["_ioff"] / 15,
         "pfd_reset": float(np.mean(late["widths"])),
         "lock_window": min(lock_edge(late), lock_edge(early)),
+        # pol = 1 turns the pump around, so a late feedback then draws charge
+        "pfd_gain": (-1 if pol else 1) * (gain(late, icp) + gain(early, icp)) / 2,
     }
 
 

@@ -3,14 +3,15 @@
 * Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
 
 * input diode and pump sink, 0.6u/2u fingers
-* One finger carries the 150 nA trim unit, so the input diode has 333 fingers and
-* the sink 833. Every trim unit is then a finger of the same device shape.
+* The 43.75 uA from the bias enters 333 fingers, so one finger carries the 131 nA trim
+* unit and the 833-finger sink 109 uA (measured 113 uA at tt). Every trim unit is then a
+* finger of the same device shape, so the trim step is a fixed share of I_cp.
 xnbc ib ncas nbs vss sg13_lv_nmos w=80u l=0.5u ng=20
 xnb nbs ib vss vss sg13_lv_nmos w=199.8u l=2u ng=333
 xsnc sn ncas snc vss sg13_lv_nmos w=200u l=0.5u ng=50
 xsnk snc ib vss vss sg13_lv_nmos w=499.8u l=2u ng=833
 
-* PMOS bias leg, 12.5 uA, and pump source
+* PMOS bias leg, 10.9 uA, and pump source at ten times the leg
 xnpc pg ncas nps vss sg13_lv_nmos w=20u l=0.5u ng=5
 xnp nps ib vss vss sg13_lv_nmos w=49.8u l=2u ng=83
 xpdc pg pcas pds vdd sg13_lv_pmos w=10u l=0.5u ng=5

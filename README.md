@@ -6,7 +6,7 @@ the PHY a 6.144 to 6.400 GHz CML clock and gated 3.072 to 3.200 GHz CMOS clocks 
 The oscillator is a class-C LC VCO whose varactors sit on the secondary of a transformer
 (k = 0.76). The secondary's centre tap V_C selects one of two bands and V_Ctrl tunes inside it.
 Each reference edge fires a short pulse that shorts the tank, so the oscillator's phase follows
-the reference. A frequency-tracking loop of about 2 MHz (PFD, charge pump, passive filter) keeps
+the reference. A frequency-tracking loop of about 2.5 MHz (PFD, charge pump, passive filter) keeps
 the free-running frequency on 32 times the reference, so that injection corrects phase only.
 
 ```

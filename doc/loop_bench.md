@@ -39,6 +39,13 @@ the slower of a start in the right band and a start in the wrong one (`lock_us`)
 from the reference's return to gate open as the slowest over the return phase and a second
 dropout (`relock_us`).
 
+The model's pump delivers I_cp at every pulse width, but the pump's own walk at the lock point
+(the runs that give `qoff` and `lock_window`) delivers more charge over the first 20 ps either
+side of coincident edges. The blocks bench prints that gain (`pfd_gain`, the mean of the late
+and early first steps over I_cp) and the same linear loop with I_cp scaled by it
+(`ftl_bw_pump_gain_mhz`, `ftl_pm_pump_gain_deg`). No row judges these three; they show how far
+the model's bandwidth is from the transistors' small-signal gain (open item pump-gain).
+
 ## Settling run (loop)
 
 The settling run keeps the PFD, the pump, the filter, the bias, the reference receiver and the

@@ -115,9 +115,9 @@ threshold.
 
 | Device | Size | Note |
 |---|---|---|
-| input diode and cascode | NMOS 199.8u/2u (333 fingers), NMOS 80u/0.5u | 50 uA from `ib_cp` |
-| DN sink and cascode | NMOS 499.8u/2u (833 fingers), NMOS 200u/0.5u | 125 uA |
-| PMOS bias leg | NMOS 49.8u/2u (83 fingers) to PMOS 10u/0.5u, both cascoded | 12.5 uA |
+| input diode and cascode | NMOS 199.8u/2u (333 fingers), NMOS 80u/0.5u | 50 uA from `ib_cp`, 43.75 uA with the seven-finger mirror |
+| DN sink and cascode | NMOS 499.8u/2u (833 fingers), NMOS 200u/0.5u | 125 uA, 109 uA with the seven-finger mirror |
+| PMOS bias leg | NMOS 49.8u/2u (83 fingers) to PMOS 10u/0.5u, both cascoded | 12.5 uA, 10.9 uA with the seven-finger mirror |
 | UP source and cascode | PMOS 100u/0.5u, PMOS 94u/0.5u | ratio 10 to the leg |
 | cascode bias | rppd 0.5u x 150u into NMOS 2u/2u and into PMOS 0.3u/2u | |
 | steering switches | PMOS 24u, NMOS 12u, L = 0.13u | |
