@@ -42,7 +42,8 @@ from the CI run and are read from that table.
 | cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 29 and 33, 33 and 33, 28 and 30; 1 and 0, 0 and 1, 0 and 1; 136.6 and 10.2, 6.3 and 7.1, 312.6 and 86.0 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, schematic |
 | power | at most 20 mW at tt | 9.90 and 10.19 mW | the same runs |
 | model_phase_step, model_freq_step | at most 20 % | 631 and 683, 421 and 734, 343 and 374 %; 2371 and 2301, 2133 and 2408, 1214 and 1726 %, not met | the same runs against `bacrys_model step` |
-| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.69 and 2.61, 2.85 and 2.47, 2.59 and 2.58 MHz; 63.5 and 64.1, 60.7 and 62.9, 64.7 and 65.1 deg (the model's pump, without the transistors' small-signal gain of about 1.3: open item pump-gain) | `blocks` bench in the CI run (model at the bench's own block runs) |
+| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.69 and 2.61, 2.85 and 2.47, 2.59 and 2.58 MHz; 63.5 and 64.1, 60.7 and 62.9, 64.7 and 65.1 deg | `blocks` bench in the CI run (model at the bench's own block runs) |
+| the same with the pump's small-signal gain (no row) | | gain 1.21 and 1.32, 1.18 and 1.24, 1.24 and 1.39; 3.17 and 3.35, 3.29 and 2.98, 3.14 and 3.48 MHz, above 3 MHz at five points (open item pump-gain) | `blocks` bench in the second CI run (model, I_cp scaled by the pump's gain at the lock point) |
 | lock_time, relock_time | at most 8 us, at most 2 us | 7.78 and 7.17, 7.83 and 7.20, 7.67 and 7.32 us; 1.28 and 1.32, 1.16 and 1.06, 1.38 and 1.40 us | the same runs |
 | logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench in the CI run (model with the nominal parameter set and the filter from its cell; Icarus) |
 | I_cp (plan) | 125 uA within 15 % | 113, 123, 109 uA | `pump` bench in the CI run, schematic |
@@ -50,7 +51,8 @@ from the CI run and are read from that table.
 | spur (stretch row) | at most -45 dBc | -54.2, -51.0, -54.7 dBc | the same runs |
 
 The CI run is a clean-clone `.ci/run` here of commit 41b00ea (72 minutes, 555 minutes of CPU,
-SIGNOFF OPEN, both planted faults caught). The crossings of the corners are in doc/crossings.md;
+SIGNOFF OPEN, both planted faults caught). The second CI run, of commit 3586a32, printed the same
+figures for every row (83 minutes, 641 minutes of CPU, SIGNOFF OPEN, both faults caught). The crossings of the corners are in doc/crossings.md;
 they were run with the pump mirror of eight fingers.
 
 `signoff/pending` lists every row and part that is not met or not built, with its reason, and

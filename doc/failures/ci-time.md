@@ -85,3 +85,9 @@ SIGNOFF OPEN with both planted faults caught. The benches' ngspice CPU time, as 
 The inj bench took 57 minutes of CPU against 75 in the run of 4e91cdc, with the same cells; the
 cause of that difference was not looked into. The 75 minutes planned for this stage are met in
 this run, and the specification's aim of 30 minutes is not (ci-time).
+
+The next clean-clone run, of commit 3586a32, made the same ngspice runs (it adds only two model
+calls at each blocks point) and took 83 minutes here (641 minutes of CPU), with every run's CPU
+time 10 to 20 % above the run of 41b00ea (loop 55.4 to 65.8, blocks 25.7 to 29.2, inj 67.7, vco
+7.9 to 8.2, pump 5.5 to 6.5 minutes a point). The cause of the spread between the two runs was
+not looked into; the 75 minutes planned for this stage are not met in the second run.

@@ -35,11 +35,13 @@ README: the clean-clone CI run of commit 41b00ea read 2.47 to 2.85 MHz, 60.7 to 
 tt, ss and ff (pump bench).
 
 ## Not held
-The pump bench's walk at tt (feedback stepped by 20 ps a cycle from coincident edges, V_Ctrl held
-at mid-rail, eight mirror fingers) delivers 1.44 times I_cp for the first 20 ps late and 1.30
-times for the first 20 ps early, falling to 0.93 to 0.95 times beyond 150 ps. The model's pump
-delivers I_cp at every width, so the bandwidth that it reads is that of a pump without this
-excess. With I_cp scaled by 1.3 (the pump bench's gain over the first 20 ps at tt, ss and ff is
-1.28 to 1.31), `loopgain` on the six blocks parameter files of the CI run of 41b00ea reads 3.10 to
-3.55 MHz and 57.0 to 63.6 degrees, so the row is met for the model's pump and not for the
-transistors' small-signal gain. This stands as an open item (pump-gain).
+The pump delivers more charge than I_cp for a small phase error. A walk run here by hand at tt
+(feedback stepped by 20 ps a cycle from coincident edges, V_Ctrl held at mid-rail, eight mirror
+fingers) gave 1.44 times I_cp for the first 20 ps late and 1.30 times for the first 20 ps early,
+falling to 0.93 to 0.95 times beyond 150 ps. The blocks bench now prints the same gain from its
+own walks at the lock point (`pfd_gain`) and the linear loop with I_cp scaled by it: in the
+clean-clone CI run of commit 3586a32 the gain is 1.18 to 1.39 and that loop crosses over at 2.98
+to 3.48 MHz with 58.4 to 63.5 degrees (schematic, model at the bench's block runs). The model's
+pump delivers I_cp at every width, so ftl_bw is met for the model's pump and not for the
+transistors' small-signal gain at five of the six points. This stands as an open item
+(pump-gain); holding the gain in the model's pump and sizing the loop for it is the next step.
