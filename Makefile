@@ -3,9 +3,29 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine crossings
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine crossings gds extracted layout-plot
 
 all: measure model
+
+# the oscillator core's layout: the kit's PCells through the klayout module of $(PYTHON_EXE),
+# placed and wired with gdstk from PyPI in a virtual environment under build/
+LAYOUT_PYTHON := build/venv/bin/python
+$(LAYOUT_PYTHON):
+	$${PYTHON_EXE:-/opt/eda/bin/python3} -m venv --system-site-packages build/venv
+	build/venv/bin/pip install -q gdstk==1.0.2
+
+gds: $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/vco_core.py
+
+# Magic's extraction of the core through signoff, then its fingers joined into the schematic's units
+extracted: gds
+	signoff extract -D joined= signoff/vco_core.toml vco_core
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice cells/vco_core.spice build/merged/vco_core.spice
+
+# the layout plot in doc/, from the built GDS
+layout-plot: gds
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
 
 # measurement program
 measure:
@@ -23,10 +43,14 @@ unit: measure model
 	$(MAKE) -C model test
 	$(MAKE) -C rtl lint synth check
 
-# every configuration, whole
-signoff: measure model
-	@set -e; for config in $(CONFIGS); do \
-	  echo "signoff: running $$config"; signoff run $$config; done
+# every configuration, whole, side by side (the core's is short); each one's output after both end
+signoff: measure model extracted
+	@mkdir -p build/logs; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff: running $$config"; \
+	  (signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.rc) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff: $$config"; cat build/logs/signoff-$$name.log; \
+	  test "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -42,15 +66,15 @@ logic-bench: model
 	@$(MAKE) -s -C model logic PARAMS=$(CURDIR)/build/work/logic/nominal.params
 
 # locked loop at tt, with its figures
-run: measure model
+run: measure model extracted
 	signoff sim signoff/bacrys.toml loop --corner tt
 
 # the loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI
-loop-fine: measure model
+loop-fine: measure model extracted
 	TEN_CYCLE_STEPS=200 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings: measure model
+crossings: measure model extracted
 	$(PYTHON) benches/crossings.py
 
 clean:

@@ -65,9 +65,19 @@ def header_text(name, process, passives, vdd, temp, fref, qw):
     return "\n".join(lines) + "\n"
 
 
+# drawn cells: outside signoff, runs take their extraction (make extracted) in place of the schematic
+DRAWN = {"vco_core": ROOT / "build" / "merged" / "vco_core.spice"}
+
+
 def netlist_text(names):
-    """The named cells' netlists, or every cell's when none are named."""
-    files = [ROOT / "cells" / f"{n}.spice" for n in names] or sorted((ROOT / "cells").glob("*.spice"))
+    """The named cells' netlists, or every cell's when none are named; a drawn cell's extraction."""
+    names = list(names) or sorted(f.stem for f in (ROOT / "cells").glob("*.spice"))
+    files = []
+    for name in names:
+        path = DRAWN.get(name, ROOT / "cells" / f"{name}.spice")
+        if not path.exists():
+            raise SystemExit(f"{path} is missing" + ("; make extracted writes it" if name in DRAWN else ""))
+        files.append(path)
     return "".join(f.read_text() + "\n" for f in files)
 
 

@@ -21,12 +21,15 @@ xccn pp gn cap_cmim w=16u l=16u
 xm1 pp gp tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 xm2 pn gn tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 
-* tail source, 16 x the diode
+* tail source, 14 x the diode
 * The tail current sets the amplitude, 0.8 to 1.1 V differential peak from ss to ff cold, which
 * keeps the injection switch's nodes above -0.2 V and the devices inside their voltage limits.
-xmtail tail nb vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-* 2.4 pF holds the tail through the short conduction angle
-xctail tail vss cap_cmim w=40u l=40u
+* 14 rather than 16: on the extracted core's larger tank the phase response at ss had no
+* restoring zero at 0.91 V (16 x), and one with 0.75 V.
+xmtail tail nb vss vss sg13_lv_nmos w=28u l=0.5u ng=14
+* 2.4 pF holds the tail through the short conduction angle; its top plate is on vss, so that the
+* tail reaches the bottom plate on Metal5 under the primary's TopMetal wires
+xctail vss tail cap_cmim w=40u l=40u
 
 * V_C driver
 xmbp bandb band vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -38,6 +41,8 @@ xcsct sct vss cap_cmim w=20u l=20u
 * band 0 tuning, PMOS with S/D on vctl and well on vdd
 * Every varactor works in inversion with L = 0.18 um. At 6.3 GHz the kit's NQS model gives
 * the accumulation branch a Q of 1 to 5, so no well or bulk sits below its gate's DC level.
+* 16 units a side: on the extracted core (the kit's post-layout device terms, wiring in) a unit
+* tunes about a third less than in the schematic, so the bank is 1.33 times the first cut's.
 xvbp1 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbp2 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbp3 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
@@ -50,6 +55,10 @@ xvbp9 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbp10 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbp11 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbp12 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbp13 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbp14 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbp15 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbp16 vctl sp vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn1 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn2 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn3 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
@@ -62,28 +71,45 @@ xvbn9 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn10 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn11 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn12 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbn13 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbn14 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbn15 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvbn16 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 
-* band 1 tuning, NMOS with S/D on vctl
-xvap1 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap2 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap3 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap4 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap5 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap6 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap7 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap8 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap9 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvap10 vctl sp vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan1 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan2 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan3 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan4 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan5 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan6 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan7 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan8 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan9 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
-xvan10 vctl sn vctl vss sg13_lv_nmos w=4u l=0.18u ng=8 rfmode=1
+* band 1 tuning, NMOS with S/D on vctl: 16 units of 3.5 um a side, 1.4 times the first cut's, on
+* the same 8-column grid as the PMOS banks
+xvap1 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap2 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap3 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap4 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap5 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap6 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap7 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap8 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap9 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap10 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap11 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap12 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap13 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap14 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap15 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap16 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan1 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan2 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan3 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan4 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan5 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan6 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan7 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan8 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan9 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan10 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan11 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan12 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan13 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan14 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan15 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan16 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
 
 * band offset, PMOS on vdd, inverted in band 0 only
 * The unit count sets the band offset and so the overlap of the bands.
@@ -93,21 +119,18 @@ xvop3 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvop4 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvop5 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvop6 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop7 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop8 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon1 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon2 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon3 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon4 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon5 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon6 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon7 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon8 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 
-* fixed secondary capacitance
-xcfix sp sn cap_cmim w=5.33u l=5.33u
+* no fixed secondary capacitor: the drawn core's gate buses and spines put about 45 fF across the
+* secondary
 
-* wire loads
-xcw_pp pp vss cap_cmim w=2.6u l=2.6u
-xcw_pn pn vss cap_cmim w=2.6u l=2.6u
-xcw_sp sp vss cap_cmim w=2.6u l=2.6u
-xcw_sn sn vss cap_cmim w=2.6u l=2.6u
-xcw_gp gp vss cap_cmim w=1.8u l=1.8u
-xcw_gn gn vss cap_cmim w=1.8u l=1.8u
 .ends vco_core

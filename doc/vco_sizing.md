@@ -5,8 +5,26 @@ of its tuning on the secondary. The primary centre tap sits at VDD, so the tank 
 about VDD. The pair's gates are AC-coupled from the opposite drains and biased about 0.2 V above
 the tail mirror's diode, so the pair conducts only near the peaks once the amplitude has built
 up. The secondary carries the varactor bank, and its centre tap (V_C) is driven to 0 (band 0)
-or VDD (band 1) by a CMOS driver inside `vco_core`. Every figure below comes from the schematic
-(no layout exists yet) and names the run that made it.
+or VDD (band 1) by a CMOS driver inside `vco_core`. Every figure below comes from the first
+cut's schematic, before the core was drawn, and names the run that made it.
+
+## The drawn core
+
+The core is now drawn (doc/vco_core_layout.md), and every bench simulates its extraction. Its
+first extraction put the bands 12 % lower (doc/failures/core-extraction-shift.md), so the drawn
+core and its windings differ from the first cut below:
+
+| Item | First cut | Drawn core | Reason |
+|---|---|---|---|
+| L_P, L_S | 4.89, 2.05 nH | 4.37, 1.835 nH | the extraction's wiring and the kit's post-layout device terms |
+| band-0 PMOS units a side | 12 of 4u | 16 of 4u | a unit tunes about a third less on the extraction |
+| band-1 NMOS units a side | 10 of 4u | 16 of 3.5u | the same, on the same column grid |
+| offset PMOS units a side | 6 of 4u | 8 of 4u | the same |
+| fixed capacitor sp to sn | 42.6 fF | none | the gate buses give 36 fF across the secondary |
+| tail | 16 x the diode (32u) | 14 x (28u) | at 0.91 V the phase response at ss had no restoring zero on the larger tank |
+| wire loads | `xcw_*` kit capacitors | none | the extraction holds the wiring |
+
+The figures of the drawn core are in the README's results table, each with its run.
 
 ## Ports
 
