@@ -11,7 +11,7 @@ import spicerun  # noqa: E402
 import vco  # noqa: E402
 
 # cells around the core, from their schematics: its configuration lists vco_core alone
-LOAD_CELLS = ("windings", "bias", "div2_cml", "cml_buf", "inj_pulse")
+LOAD_CELLS = ("windings",) + vco.LOAD_CELLS
 
 
 def main():
@@ -26,14 +26,9 @@ def main():
     spicerun.say(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}; "
                  f"vco_core as signoff gives it, the windings and loads from their schematics")
 
-    bands = {band: vco.sweep(corner, band) for band in (0, 1)}
-    ranges = {b: (min(p[1] for p in pts), max(p[1] for p in pts)) for b, pts in bands.items()}
-    for band, (low, high) in ranges.items():
-        spicerun.say(f"band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    overlap = min(r[1] for r in ranges.values()) - max(r[0] for r in ranges.values())
-    print(f"fmin_ghz = {min(r[0] for r in ranges.values()) / 1e9:.6g}")
-    print(f"fmax_ghz = {max(r[1] for r in ranges.values()) / 1e9:.6g}")
-    print(f"overlap_mhz = {overlap / 1e6:.6g}", flush=True)
+    figures = vco.band_figures({band: vco.sweep(corner, band) for band in (0, 1)})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
     return 0
 
 

@@ -411,7 +411,10 @@ def locked_phase(data, cycles=10):
 # The reference's first edge comes a quarter period in (see the deck).
 tfirst = tref / 4
 start_error = 20e-12
-cycles = round(0.4e-6 / tref)
+# 0.8 us: with the extracted core at tt and 200 MHz the loop was still moving at 0.4 us (5.04 ps of
+# spread over the last ten cycles, the mean 4.6 ps from the ten before) and had settled from
+# 0.6 us on (0.25 to 0.35 ps); doc/failures/loop-settle-length.md
+cycles = round(0.8e-6 / tref)
 ph_start = wrap(phd_run - fnom * (tfirst + t_ref + dt_eq + start_error), 32)
 settle_job = POOL.submit(lambda: settle("settle", vctl_eq, vc1_eq, ph_start, cycles * tref,
                                         (cycles - 20) * tref))

@@ -146,6 +146,16 @@ def crossing(points, target):
     return None
 
 
+def band_figures(bands):
+    """fmin_ghz, fmax_ghz and overlap_mhz of the two bands' sweeps."""
+    ranges = {b: (min(p[1] for p in pts), max(p[1] for p in pts)) for b, pts in bands.items()}
+    for band, (low, high) in ranges.items():
+        spicerun.say(f"band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    return {"fmin_ghz": min(r[0] for r in ranges.values()) / 1e9,
+            "fmax_ghz": max(r[1] for r in ranges.values()) / 1e9,
+            "overlap_mhz": (min(r[1] for r in ranges.values()) - max(r[0] for r in ranges.values())) / 1e6}
+
+
 def main():
     corner = spicerun.Corner()
     loads(corner)
@@ -155,12 +165,8 @@ def main():
 
     # sweep both bands
     bands = {band: sweep(corner, band) for band in (0, 1)}
-    figures = {}
+    figures = band_figures(bands)
     failed = []
-    ranges = {b: (min(p[1] for p in pts), max(p[1] for p in pts)) for b, pts in bands.items()}
-    figures["fmin_ghz"] = min(r[0] for r in ranges.values()) / 1e9
-    figures["fmax_ghz"] = max(r[1] for r in ranges.values()) / 1e9
-    figures["overlap_mhz"] = (min(r[1] for r in ranges.values()) - max(r[0] for r in ranges.values())) / 1e6
     for band, pts in bands.items():
         rise = pts[-1][1] - pts[0][1]
         figures[f"kvco_sign_band{band}"] = 1 if rise > 0 else -1

@@ -25,7 +25,7 @@ xm2 pn gn tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 * The tail current sets the amplitude, 0.8 to 1.1 V differential peak from ss to ff cold, which
 * keeps the injection switch's nodes above -0.2 V and the devices inside their voltage limits.
 * 14 rather than 16: on the extracted core's larger tank the phase response at ss had no
-* restoring zero at 0.91 V (16 x), and one with 0.75 V.
+* restoring zero at 0.91 V (16 x), and one with 0.78 V.
 xmtail tail nb vss vss sg13_lv_nmos w=28u l=0.5u ng=14
 * 2.4 pF holds the tail through the short conduction angle; its top plate is on vss, so that the
 * tail reaches the bottom plate on Metal5 under the primary's TopMetal wires
@@ -130,7 +130,6 @@ xvon6 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon7 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvon8 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 
-* no fixed secondary capacitor: the drawn core's gate buses and spines put about 45 fF across the
-* secondary
+* no fixed secondary capacitor: the drawn core's gate buses put 36 fF across the secondary
 
 .ends vco_core

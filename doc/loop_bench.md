@@ -60,7 +60,8 @@ the measured size stands in for the varactors' load on vctl.
 The run starts at the model's injection-on equilibrium (`bacrys_model equilibrium`): its trim
 code, retiming bit, V_Ctrl and C1, with the feedback 20 ps later than the equilibrium's offset
 at the PFD. The pump is enabled 20 ns in and injection ten reference cycles later, and the run
-lasts 0.4 us. It prints `lock_err_ps` (the spread of the reference-to-feedback phase over its last
+lasts 0.8 us (0.4 us left the extracted core at tt and 200 MHz unsettled;
+doc/failures/loop-settle-length.md). It prints `lock_err_ps` (the spread of the reference-to-feedback phase over its last
 ten cycles) and `settle_drift_ps` (the change of its mean from the ten cycles before).
 
 ## Transistor runs (loop)

@@ -22,14 +22,18 @@ Three things, each checked in the same AC run by changing one:
   same fingers joined into the drawn units (see core-merged-instances.md).
 
 ## Fix
-- The buses of a row are 0.8 um apart (sp to sn 34 fF with twice the units).
+- The buses of a row are 0.8 um apart, sp's bus runs next to the units in one row and sn's in the
+  other, and the outer buses of two banks that meet are of one net (36 fF from sp to sn with
+  twice the units, and equal loads on sp and sn to within 1 fF).
 - The tuning banks are 1.33 (PMOS, 16 units of 4 um a side) and 1.4 (NMOS, 16 units of 3.5 um a
   side) times the first cut's, and the offset bank 1.33 times (8 units a side), all on one grid
-  of eight columns, so that each band again tunes about 275 to 330 MHz.
-- The fixed capacitor is gone: the buses give the bands' overlap its fixed part.
-- The windings are 0.90 times the first cut's (4.41 and 1.85 nH), which puts the bands back on
+  of eight columns, so that each band again tunes about 270 to 330 MHz.
+- The fixed capacitor is gone: the buses give the secondary its fixed part.
+- The tail is 14 times the mirror diode instead of 16: on the larger tank the phase response at
+  ss and 192 MHz had no restoring zero at 0.91 V of amplitude (largest value -0.043 rad, and
+  -0.011 rad with four more positions beside its top), and with 14 it has one of slope 0.10
+  at 0.78 V (runs here by hand on a scratch driver around benches/prc.py, extracted).
+- The windings are 0.89 times the first cut's (4.37 and 1.835 nH), which puts the bands back on
   6.144 to 6.400 GHz.
 
-With these, the `core` bench on the joined netlist reads 6.054 to 6.498 GHz with 161.6 MHz of
-overlap at tt, and the `vco` bench at ff 6.019 to 6.478 GHz with 585 and 589 MHz/V at the lock
-points (both run here by hand with `signoff sim`, extracted).
+The figures of the result are in the README, from the CI run.
