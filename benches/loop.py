@@ -2,6 +2,9 @@
 # Loop and blocks benches
 import atexit
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import math
 import os
 import pathlib
@@ -192,56 +195,83 @@ quit
     return tuple(spicerun.measured(log, k) for k in ("t_ref", "t_pulse", "t_width", "t_sample"))
 
 
-# Fit both bands over the pump's window
-# The filter and the edges run beside the fits.
+# the pump's window, over which both bands are fitted
 window = (0.15, vdd / 2, vdd - 0.15)
-pairs = [(band, v) for band in (0, 1) for v in window]
-filter_job = POOL.submit(lambda: lpf.values(corner))
-edges_job = POOL.submit(lambda: edge_times())
-fitted = list(POOL.map(lambda p: frequency(*p)[0], pairs))
-curves = {band: [(v, f) for (b, v), f in zip(pairs, fitted) if b == band] for band in (0, 1)}
-fits = {band: parabola(points, vdd / 2) for band, points in curves.items()}
-candidates = []
-for band, (f0, k1, k2) in fits.items():
-    freqs = [f for _, f in curves[band]]
-    if min(freqs) <= fnom <= max(freqs):
-        candidates.append((abs(root(f0, k1, k2, fnom)), band))
-if not candidates:
-    raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
-band = min(candidates)[1]
 
-# Refit the chosen band about its lock point, with the varactors' charge from a step of V_Ctrl
-# The step comes after the frequency window and is read over whole tank cycles.
-RAMP, TRAMP = 0.05, 12.3e-9
-charge = (f"meas tran t_before when v(pp)=v(pn) rise=1 from={TRAMP - 0.3e-9:.4g}\n"
-          f"meas tran t_after when v(pp)=v(pn) rise=1 from={TRAMP + 2.0e-9:.4g}\n"
-          "meas tran q_ramp integ i(vctl) from=t_before to=t_after\n")
-vguess = vdd / 2 + root(*fits[band], fnom)
-points = list(curves[band])
-for attempt in range(3):
-    fguess, log = frequency(band, vguess, ramp=RAMP, tramp=TRAMP, tstop=TRAMP + 2.6e-9, probes=charge)
-    cvar = abs(spicerun.measured(log, "q_ramp")) / RAMP
-    points.append((vguess, fguess))
-    near = sorted(points, key=lambda p: abs(p[0] - vguess))[:3]
-    f0, k1, k2 = parabola(near, vguess)
-    shift = root(f0, k1, k2, fnom)
-    if abs(shift) < 5e-3:
-        break
-    vguess += shift
-else:
-    raise SystemExit(f"the fit of band {band} is still {shift * 1e3:.0f} mV from {fnom / 1e9:.4f} GHz "
-                     f"after three runs")
-vlock = vguess + shift
-f0, k1 = fnom, k1 + 2 * k2 * shift
-pol = 0 if k1 > 0 else 1
-say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
-    f"the varactors put {cvar * 1e12:.3f} pF on vctl")
-print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
-r_lpf, c1_lpf, c2_lpf = filter_job.result()
-say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
-t_ref, t_pulse, t_width, t_sample = edges_job.result()
-say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse * 1e12:.1f} ps, "
-    f"pulse {t_width * 1e12:.1f} ps wide, sampler clock {t_sample * 1e12:.1f} ps after the pulse start")
+
+# Block runs at this point: both bands' fits, the filter, the edges, the phase response, the
+# pump and the free run of the whole IP
+def block_runs():
+    global band, pol
+    # Fit both bands over the pump's window
+    # The filter and the edges run beside the fits.
+    pairs = [(band, v) for band in (0, 1) for v in window]
+    filter_job = POOL.submit(lambda: lpf.values(corner))
+    edges_job = POOL.submit(lambda: edge_times())
+    fitted = list(POOL.map(lambda p: frequency(*p)[0], pairs))
+    curves = {band: [(v, f) for (b, v), f in zip(pairs, fitted) if b == band] for band in (0, 1)}
+    fits = {band: parabola(points, vdd / 2) for band, points in curves.items()}
+    candidates = []
+    for band, (f0, k1, k2) in fits.items():
+        freqs = [f for _, f in curves[band]]
+        if min(freqs) <= fnom <= max(freqs):
+            candidates.append((abs(root(f0, k1, k2, fnom)), band))
+    if not candidates:
+        raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
+    band = min(candidates)[1]
+
+    # Refit the chosen band about its lock point, with the varactors' charge from a step of V_Ctrl
+    # The step comes after the frequency window and is read over whole tank cycles.
+    RAMP, TRAMP = 0.05, 12.3e-9
+    charge = (f"meas tran t_before when v(pp)=v(pn) rise=1 from={TRAMP - 0.3e-9:.4g}\n"
+              f"meas tran t_after when v(pp)=v(pn) rise=1 from={TRAMP + 2.0e-9:.4g}\n"
+              "meas tran q_ramp integ i(vctl) from=t_before to=t_after\n")
+    vguess = vdd / 2 + root(*fits[band], fnom)
+    points = list(curves[band])
+    for attempt in range(3):
+        fguess, log = frequency(band, vguess, ramp=RAMP, tramp=TRAMP, tstop=TRAMP + 2.6e-9, probes=charge)
+        cvar = abs(spicerun.measured(log, "q_ramp")) / RAMP
+        points.append((vguess, fguess))
+        near = sorted(points, key=lambda p: abs(p[0] - vguess))[:3]
+        f0, k1, k2 = parabola(near, vguess)
+        shift = root(f0, k1, k2, fnom)
+        if abs(shift) < 5e-3:
+            break
+        vguess += shift
+    else:
+        raise SystemExit(f"the fit of band {band} is still {shift * 1e3:.0f} mV from {fnom / 1e9:.4f} GHz "
+                         f"after three runs")
+    vlock = vguess + shift
+    f0, k1 = fnom, k1 + 2 * k2 * shift
+    pol = 0 if k1 > 0 else 1
+    say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
+        f"the varactors put {cvar * 1e12:.3f} pF on vctl")
+    r_lpf, c1_lpf, c2_lpf = filter_job.result()
+    say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
+    t_ref, t_pulse, t_width, t_sample = edges_job.result()
+    say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse * 1e12:.1f} ps, "
+        f"pulse {t_width * 1e12:.1f} ps wide, sampler clock {t_sample * 1e12:.1f} ps after the pulse start")
+
+    # Run the pump and the free run beside the phase response's eight one-pulse runs
+    # The one-pulse runs take 50 steps a cycle, as the fits do. Sixteen, as the inj bench takes, put
+    # the CI run past its time limit with six loop runs.
+    pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
+    free_job = POOL.submit(lambda: top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0))
+    response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50)
+    charge_pump = pump_job.result()
+    say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
+    log, data = free_job.result()
+    free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                   "--level", 0, "--each")
+    fb_edges = series(free, "edge")
+    phd = (1 - free["phase_mean_s"] * fnom) % 1.0
+    say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
+        f"{len(fb_edges)} edges in the free run")
+    return dict(fits={b: list(v) for b, v in fits.items()}, band=band, vlock=vlock, f0=f0, k1=k1,
+                k2=k2, cvar=cvar, pol=pol, r_lpf=r_lpf, c1_lpf=c1_lpf, c2_lpf=c2_lpf, t_ref=t_ref,
+                t_pulse=t_pulse, t_width=t_width, t_sample=t_sample, response=response,
+                charge_pump=charge_pump, fb_edges=fb_edges, phd=phd)
+
 
 
 # Divider phase on the whole transistor IP, reference held off
@@ -279,12 +309,51 @@ def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, code, qsel, 
 import prc  # noqa: E402
 import pump  # noqa: E402
 
-# Run the pump and the free run beside the phase response's eight one-pulse runs
-# The one-pulse runs take 50 steps a cycle, as the fits do. Sixteen, as the inj bench takes, put
-# the CI run past its time limit with six loop runs.
-pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
-free_job = POOL.submit(lambda: top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0))
-response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50)
+
+
+# The loop and blocks benches make the same block runs at each point. Whichever comes first makes
+# them and records their figures under build/shared/, keyed by the corner, the netlists, the
+# benches' sources and the measurement program; the other waits for that record and reads it.
+# The runs' CPU time is logged by the bench that made them.
+def shared_block_runs():
+    digest = hashlib.sha256()
+    digest.update(f"{corner.name} {corner.process} {vdd!r} {corner.temp!r} {fref!r} {corner.qw!r}\n".encode())
+    # the header's and netlist's text without comments (signoff names the bench in them)
+    for path in (corner.header, corner.netlist):
+        digest.update("".join(l for l in path.read_text().splitlines(True)
+                              if not l.lstrip().startswith("*")).encode())
+    sources = [ROOT / "build" / "bin" / "measure", ROOT / "build" / "bin" / "bacrys_model"]
+    sources += sorted(p for p in (ROOT / "benches").rglob("*") if p.is_file() and p.suffix in (".py", ".sp", ".spice"))
+    for path in sources:
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes())
+    folder = ROOT / "build" / "shared" / f"{corner.name}_{fref / 1e6:.0f}MHz_{digest.hexdigest()[:16]}"
+    folder.mkdir(parents=True, exist_ok=True)
+    record = folder / "blocks.json"
+    with open(folder / "lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        if record.exists():
+            values = json.loads(record.read_text())
+            say(f"block runs: read from {record}, which the {values['mode']} bench wrote at this point "
+                f"({values['cpu_min']:.1f} min of ngspice CPU, logged there)")
+        else:
+            values = block_runs()
+            values.update(mode=MODE, cpu_min=sum(spicerun.CPU.values()) / 60)
+            spare = folder / f"blocks.json.{os.getpid()}"
+            spare.write_text(json.dumps(values, indent=1, default=float))
+            spare.replace(record)
+    values["fits"] = {int(b): tuple(v) for b, v in values["fits"].items()}
+    return values
+
+
+blocks = shared_block_runs()
+fits, band, vlock, pol, cvar = blocks["fits"], blocks["band"], blocks["vlock"], blocks["pol"], blocks["cvar"]
+f0, k1, k2 = blocks["f0"], blocks["k1"], blocks["k2"]
+r_lpf, c1_lpf, c2_lpf = blocks["r_lpf"], blocks["c1_lpf"], blocks["c2_lpf"]
+t_ref, t_pulse, t_width, t_sample = (blocks[k] for k in ("t_ref", "t_pulse", "t_width", "t_sample"))
+response, charge_pump = blocks["response"], blocks["charge_pump"]
+fb_edges, phd = blocks["fb_edges"], blocks["phd"]
+print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 restoring = [z for z in response["zeros"] if z["restoring"]]
 print(f"prc_zeros = {len(response['zeros'])}")
 print(f"prc_restoring_zeros = {len(restoring)}")
@@ -301,15 +370,6 @@ else:
     say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
         "the model and the runs below go on with the curve as measured")
 t_smp = response.get("t_smp_s", t_sample)
-charge_pump = pump_job.result()
-say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
-log, data = free_job.result()
-free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
-               "--level", 0, "--each")
-fb_edges = series(free, "edge")
-phd = (1 - free["phase_mean_s"] * fnom) % 1.0
-say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
-    f"{len(fb_edges)} edges in the free run")
 
 
 # Parameters of the loop model at this corner
@@ -384,14 +444,16 @@ if qsel:
     say(f"divider with Q retiming: feedback edge {phd_run:.3f} cycles after a tank rising crossing")
 
 
-# Settling run from the equilibrium's codes and a phase error, the tracking loop closed 20 ns in
-# and injection on ten reference cycles later
+# Settling run from the equilibrium's codes and a phase error, injection on before the first
+# reference edge and the tracking loop closed 20 ns in. The equilibrium holds the tank with
+# injection on; with it off for the first cycles the detuned tank drifted by more than a cycle
+# and was caught in another slot (doc/failures/loop-settle-prc-smear.md).
 def settle(name, vref0, vc10, ph0, tstop, tsave):
     table = sorted(response["table"])
     table = [(table[-1][0] - tosc, table[-1][1])] + table + [(table[0][0] + tosc, table[0][1])]
     prc_pairs = ", ".join(f"{t / tosc:.6f},{dphi / (2 * math.pi):.6f}" for t, dphi in table)
-    params = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd_run, tw=t_width,
-                  vref0=vref0, vc10=vc10, ph0=ph0, injon=1, tinj=20e-9 + 10 * tref, cpon=1, probe=0,
+    params = dict(f0=f0, v0=vlock, k1=k1, k2=k2, phd=phd_run, tw=t_width, tpul=t_pulse,
+                  vref0=vref0, vc10=vc10, ph0=ph0, injon=1, tinj=0.2e-9, cpon=1, probe=0,
                   pol=pol, tfirst=tfirst, ton=20e-9, tstop=tstop, tsave=tsave, tmax=0.5e-9,
                   **code_bits(code))
     cside = math.sqrt(cvar / 1.5e-15) * 1e-6

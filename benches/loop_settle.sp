@@ -1,5 +1,5 @@
 * Settling run, transistor pump path with a phase-domain oscillator
-* Set by the driver: fref f0 v0 k1 k2 phd tw vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
+* Set by the driver: fref f0 v0 k1 k2 phd tw tpul vref0 vc10 ph0 injon tinj cpon probe code0..code3 pol
 * tfirst ton tstop tsave tmax, and the function prc(x) from the corner's phase response
 
 .param fnom={32*fref} tref={1/fref} tedge=50p
@@ -52,16 +52,22 @@ Xrip lows ip 0 rppd w=0.5u l=4u b=0
 Xinj ref inj_en smp_en vdd vdd ip late vdd 0 inj_pulse
 
 * phase-domain oscillator, excess phase in cycles on xph
-* Injection steps the phase by the measured response while the switch gate is on. The table is
-* read at the pulse centre's phase less half the pulse width, so that over the pulse it averages
-* to the response at the pulse's own start position; near the restoring zero, where the table is
-* straight, that is exact.
-.param vth={vdd/2}
+* Injection steps the phase by the measured response while the switch gate is on, the table read
+* at the pulse's start position. That position is held over the pulse: xhold follows xph with a
+* 0.25 ns lag while the gate is off and keeps its value while it is on. The pulse starts tpul
+* after each reference source edge's mid-point, which falls on a whole number of nominal cycles
+* (tfirst is eight of them and a reference period 32), so its position is c0 + xhold.
+* Reading the table at the moving phase over the pulse, as this deck once did, averaged it over
+* 0.6 of a cycle and cut its peaks (doc/failures/loop-settle-prc-smear.md).
+* The 0.25 ns lag is half of tmax, so trap's steps let the hold settle without ringing; it puts
+* xhold behind xph by 0.25 ns of the detuning, 0.0075 of a cycle at 30 MHz.
+.param vth={vdd/2} c0={fnom*(tedge/2 + tpul) - floor(fnom*(tedge/2 + tpul))} thold=0.25n
 Cph xph 0 1p
 Bph 0 xph I = 1e-12*( f0 + k1*(v(vctl)-v0) + k2*(v(vctl)-v0)*(v(vctl)-v0) - fnom
-+ + 0.5*(1 + tanh((v(xinj.g)-vth)/0.03))/tw
-+ * prc(fnom*time + v(xph) - fnom*tw/2 - floor(fnom*time + v(xph) - fnom*tw/2)) )
-.ic v(xph)={ph0}
++ + 0.5*(1 + tanh((v(xinj.g)-vth)/0.03))/tw * prc(c0 + v(xhold) - floor(c0 + v(xhold))) )
+Chold xhold 0 1p
+Bhold 0 xhold I = 1e-12/thold*0.5*(1 - tanh((v(xinj.g)-vth)/0.03))*(v(xph) - v(xhold))
+.ic v(xph)={ph0} v(xhold)={ph0}
 
 * model tank, probed only where the driver asks for it
 Btank tank 0 V = probe*sin(2*pi*(fnom*time + v(xph)))

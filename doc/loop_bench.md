@@ -5,8 +5,12 @@ the corner, writes the loop model's parameter file and runs the model for the tr
 bandwidth and phase margin, the lock time and the relock time. As `loop` it makes the same block
 runs and goes on to the closed loop: a settling run with injection on and three short runs of the
 whole IP on transistors, which it compares with the model. signoff runs both benches at every
-corner and at both ends of the reference range, and `make run` runs `loop` at tt. Benches share
-no results, so each run makes its own fits.
+corner and at both ends of the reference range, and `make run` runs `loop` at tt. The two
+benches share their block runs at each point: whichever starts first makes them and records their
+figures in `build/shared/`, in a folder keyed by the corner, its parameters, the netlists, the
+benches' sources and the measurement program, and the other waits on that folder's lock and reads
+the record. Each bench logs where its block runs came from, and the CPU time of the runs is
+logged by the bench that made them.
 
 Inside one run, up to three ngspice processes go side by side (`LOOP_WORKERS`, default 3): the
 six oscillator runs of the fits with the filter and edge runs, then the phase response's
@@ -52,14 +56,18 @@ The settling run keeps the PFD, the pump, the filter, the bias, the reference re
 pulse generator as transistors, and replaces the oscillator and the dividers by a phase-domain
 model fitted at the corner (`loop_settle.sp`). Its excess phase (node `xph`, in oscillator cycles)
 integrates the fitted frequency less 32 f_ref. While the switch gate is on, injection adds the
-measured phase response: the table is read at the tank's phase less half the gate width, and
-divided over the gate pulse, so that over one pulse it adds the response at the pulse's start
-position. Near the restoring zero, where the table is straight, that is exact. A kit capacitor of
-the measured size stands in for the varactors' load on vctl.
+measured phase response, divided over the gate pulse and read at the pulse's start position:
+node `xhold` follows `xph` with a 0.25 ns lag while the gate is off and holds while it is on,
+and the pulse starts a fixed time (the edge run's reference-to-pulse delay) after each reference
+edge, which falls on a whole number of nominal cycles. An earlier form read the table at the
+moving phase over the pulse, which averaged it over 0.6 of a cycle and cut its peaks
+(doc/failures/loop-settle-prc-smear.md). A kit capacitor of the measured size stands in for the
+varactors' load on vctl.
 
 The run starts at the model's injection-on equilibrium (`bacrys_model equilibrium`): its trim
 code, retiming bit, V_Ctrl and C1, with the feedback 20 ps later than the equilibrium's offset
-at the PFD. The pump is enabled 20 ns in and injection ten reference cycles later, and the run
+at the PFD. Injection is on before the first reference edge, since the equilibrium holds the
+tank with it, and the pump is enabled 20 ns in; the run
 lasts 0.8 us (0.4 us left the extracted core at tt and 200 MHz unsettled;
 doc/failures/loop-settle-length.md). It prints `lock_err_ps` (the spread of the reference-to-feedback phase over its last
 ten cycles) and `settle_drift_ps` (the change of its mean from the ten cycles before).

@@ -91,3 +91,16 @@ calls at each blocks point) and took 83 minutes here (641 minutes of CPU), with 
 time 10 to 20 % above the run of 41b00ea (loop 55.4 to 65.8, blocks 25.7 to 29.2, inj 67.7, vco
 7.9 to 8.2, pump 5.5 to 6.5 minutes a point). The cause of the spread between the two runs was
 not looked into; the 75 minutes planned for this stage are not met in the second run.
+
+## Over the limit again with the drawn core
+The clean-clone CI run of commit 936afa1 (extracted core, settling run of 0.8 us) took 83 minutes
+by the record of that run, against the 75 minutes planned for this stage; the loop bench took 61
+to 65 and the blocks bench 25 to 30 minutes of CPU a point in the run before it. The blocks
+bench repeated at each point every block run that the loop bench makes there.
+
+## Fix
+The two benches share their block runs at each point (doc/loop_bench.md): the first to start makes
+them and records their figures under `build/shared/`, and the other waits on the record's lock and
+reads it. `signoff sim` of the loop and blocks benches side by side at tt and at ff, 200 MHz, read
+the record once each (the loop bench had made 22.7 and 21.0 minutes of CPU of block runs there),
+and the blocks bench then made no ngspice run of its own.

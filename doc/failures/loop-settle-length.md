@@ -19,3 +19,8 @@ where the schematic's `vco` bench gave 0.406 pF at 6.4 GHz and tt (CI run of 41b
 ## Fix
 The settling run lasts 0.8 us, which the specification's "runs until that has settled" asks of
 it; `settle_drift_ps` is still printed beside `lock_err_ps`. No bound changed.
+
+## Later
+The figures above came from a deck that averaged the phase response over the gate pulse and
+started injection ten cycles late; both were mended after the next CI run failed at tt and
+192 MHz (doc/failures/loop-settle-prc-smear.md). The run still lasts 0.8 us.
