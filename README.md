@@ -24,8 +24,12 @@ the free-running frequency on 32 times the reference, so that injection corrects
 
 ## Results
 
-The circuits are schematics (no layout is drawn yet). Each figure names the run that made it.
-A bench can be run by hand at one corner
+The oscillator core is drawn (`layout/vco_core.py`, doc/vco_core_layout.md), and every bench that
+holds it simulates its extracted netlist: Magic's extraction through signoff, with the gate
+fingers joined into the schematic's units and every wiring capacitance and resistor kept
+(`make extracted`). The other blocks are schematics. Each figure names the run that made it and
+its source: extracted (the drawn core with the other blocks' schematics), schematic (no core in
+the bench) or model. A bench can be run by hand at one corner
 (`RUN=<folder> CORNER=<corner> /usr/bin/python3 benches/<bench>.py`, results in
 `build/work/<folder>`), and `signoff run signoff/bacrys.toml` runs every bench at every corner,
 with its table in `build/signoff/bacrys/`. The loop bench's own figures at every corner come
@@ -33,27 +37,31 @@ from the CI run and are read from that table.
 
 | Row | Limit | Figure (tt, ss, ff; 192 and 200 MHz where both) | Run, source |
 |---|---|---|---|
-| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 5.978 to 6.531, 5.960 to 6.475, 5.985 to 6.572 GHz | `vco` bench in the CI run, schematic |
-| band_overlap | at least 60 MHz | 116, 111, 118 MHz | the same runs |
-| K_vco at the lock points | 300 to 600 MHz/V (plan) | 751 and 725, 680 and 575, 822 and 817 MHz/V, not met | `loop` bench in the CI run, schematic |
-| vco_stress (own row) | at least 0 V | 0.11, 0.19, -0.20 V, not met at ff | `vco` bench in the CI run, schematic |
-| inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz (-24 MHz held, +1 MHz not), not met | `inj` bench in the CI run, schematic |
-| lock_tt, lock | at most 5 ps | 1.14 and 1.43, 0.96 and 2.97, 2.99 and 2.15 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator and dividers) |
-| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 29 and 33, 33 and 33, 28 and 30; 1 and 0, 0 and 1, 0 and 1; 136.6 and 10.2, 6.3 and 7.1, 312.6 and 86.0 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, schematic |
-| power | at most 20 mW at tt | 9.90 and 10.19 mW | the same runs |
-| model_phase_step, model_freq_step | at most 20 % | 631 and 683, 421 and 734, 343 and 374 %; 2371 and 2301, 2133 and 2408, 1214 and 1726 %, not met | the same runs against `bacrys_model step` |
-| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.69 and 2.61, 2.85 and 2.47, 2.59 and 2.58 MHz; 63.5 and 64.1, 60.7 and 62.9, 64.7 and 65.1 deg | `blocks` bench in the CI run (model at the bench's own block runs) |
-| the same with the pump's small-signal gain (no row) | | gain 1.21 and 1.32, 1.18 and 1.24, 1.24 and 1.39; 3.17 and 3.35, 3.29 and 2.98, 3.14 and 3.48 MHz, above 3 MHz at five points (open item pump-gain) | `blocks` bench in the second CI run (model, I_cp scaled by the pump's gain at the lock point) |
-| lock_time, relock_time | at most 8 us, at most 2 us | 7.78 and 7.17, 7.83 and 7.20, 7.67 and 7.32 us; 1.28 and 1.32, 1.16 and 1.06, 1.38 and 1.40 us | the same runs |
+| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 6.052 to 6.494, 6.079 to 6.505, 6.017 to 6.474 GHz | `vco` bench in the CI run, extracted |
+| band_overlap, core_overlap | at least 60 MHz | 161, 159, 165 MHz | the same runs; `core` bench of the core's own configuration in the CI run (core with its windings, divider, output buffer and pulse generator as loads), extracted |
+| K_vco at the lock points | 300 to 600 MHz/V (plan) | 676 and 750, 530 and 723, 755 and 725 MHz/V, not met at five points | `loop` bench in the CI run, extracted |
+| vco_stress | at least 0 V | 0.17, 0.23, -0.07 V, not met at ff | `vco` bench in the CI run, extracted |
+| inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz: the phase response at this point has no restoring zero, not met | `inj` bench in the CI run, extracted |
+| lock_tt, lock | at most 5 ps | 0.94 and 0.42, 0.17 and 1.14, 0.19 and 0.38 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator whose phase response and gain are read from runs of the extracted core) |
+| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 23 and 31, 33 and 33, 27 and 29; 1 and 1, 1 and 0, 0 and 0; 267.1 and 67.2, 4.2 and 5.9, 257.2 and 101.6 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, extracted |
+| power | at most 20 mW at tt | 9.60 and 9.75 mW | the same runs |
+| model_phase_step, model_freq_step | at most 20 % | 531 and 512, 508 and 679, 300 % and no value; 2782 and 2649, 2286 and 3995, 952 % and no value, not met (at ff and 200 MHz the model did not reach LOCKED from reset, so it gave no equilibrium) | the same runs against `bacrys_model step` |
+| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.43 and 2.67, 2.27 and 2.98, 2.39 and 2.30 MHz; 63.3 and 62.8, 62.1 and 59.0, 64.4 and 64.9 deg | `blocks` bench in the CI run (model, fitted to the block runs of the extracted core at the point) |
+| the same with the pump's small-signal gain (no row) | | gain 1.21 and 1.30, 1.16 and 1.28, 1.24 and 1.29; 2.88 and 3.34, 2.58 and 3.64, 2.89 and 2.91 MHz, above 3 MHz at two points (open item pump-gain) | the same runs (model, I_cp scaled by the pump's gain at the lock point) |
+| lock_time, relock_time | at most 8 us, at most 2 us | 7.77 and 7.27, 7.80 and 6.98, 7.61 and 7.48 us; 1.28 and 1.40, 1.12 and 1.12, 1.43 and 1.66 us | the same runs (model) |
 | logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 58 cases, 1, 0 | `logic` bench in the CI run (model with the nominal parameter set and the filter from its cell; Icarus) |
 | I_cp (plan) | 125 uA within 15 % | 113, 123, 109 uA | `pump` bench in the CI run, schematic |
 | coincident charge (plan) | within 2 fC | 0.30, 0.66, -0.87 fC (pol 0) | the same runs |
 | spur (stretch row) | at most -45 dBc | -54.2, -51.0, -54.7 dBc | the same runs |
+| core's DRC, LVS, extraction | none, match | no violation; 96 devices and 11 ports match; 390 fF and 3 resistors of wiring; 10580 um2 | the core's configuration in the CI run, drawn core |
 
-The CI run is a clean-clone `.ci/run` here of commit 41b00ea (72 minutes, 555 minutes of CPU,
-SIGNOFF OPEN, both planted faults caught). The second CI run, of commit 3586a32, printed the same
-figures for every row (83 minutes, 641 minutes of CPU, SIGNOFF OPEN, both faults caught). The crossings of the corners are in doc/crossings.md;
-they were run with the pump mirror of eight fingers.
+The CI run is a clean-clone `.ci/run` here of commit 2390845: 66 minutes, 490 minutes of CPU,
+SIGNOFF OPEN for the IP (every failing row in `signoff/pending`, both planted logic faults caught)
+and SIGNOFF PASS for the core (its planted layout fault, a V_C switch's drain left open, caught by
+LVS). The rows noise, gate and flow have no bench yet. The crossings of the corners in
+doc/crossings.md were run on the schematic core, with the pump mirror of eight fingers.
+Magic's own netlist, one device a gate finger, is not simulated; its bands lie lower than the
+joined netlist's (doc/failures/core-merged-instances.md).
 
 `signoff/pending` lists every row and part that is not met or not built, with its reason, and
 `doc/loop_bench.md` says how the loop and blocks benches close the loop.
@@ -73,12 +81,17 @@ input is driven with the inverse of `band`, so that UP always raises the frequen
 | `make benchmark` | One whole lock from reset in the loop model, timed |
 | `make loop-fine` | The loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI |
 | `make crossings` | Each block's shortest bench at the four crossings of the corners, outside CI (doc/crossings.md) |
+| `make gds` | The oscillator core's layout, `build/gds/vco_core.gds` |
+| `make extracted` | Its extraction through signoff, with the fingers joined into the schematic's units (`build/merged/vco_core.spice`) |
+| `make layout-plot` | The layout plot `doc/vco_core_layout.png` from the built GDS |
 
 `make test` needs the `signoff` command, which is the project's sign-off and is installed on
 the project's machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The other
 tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog,
-Yosys, g++ and GNU make. `.ci/run` installs the packages that can be installed and stops when a
+Yosys, g++, GNU make, the klayout module of the EDA Python (`$PYTHON_EXE`, for the kit's PCells)
+and gdstk, which `.ci/run` installs from PyPI in `build/venv`; signoff runs KLayout, Magic and
+netgen for the core's checks. `.ci/run` installs the packages that can be installed and stops when a
 tool is missing.
 
 ## Registers
@@ -121,6 +134,7 @@ addresses read 0. `doc/logic.md` describes the sequence that the fields control.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits |
+| `layout/` | the oscillator core's layout script, the finger-joining script for its extraction, the plot script |
 | `benches/` | ngspice decks and the bench scripts that signoff runs, `assembly/` (top level and divider chain), `tables/`, `closure/` |
 | `measure/` | the C++ measurement program and its tests |
 | `rtl/` | the control logic in SystemVerilog, its lint, synthesis check and testbenches |

@@ -2,7 +2,7 @@
 
 The reference receiver squares up the PHY's reference, and the pulse generator turns each
 of its rising edges into a gate pulse on a switch that is coupled to the oscillator tank.
-Every figure here comes from the schematic (no layout exists yet) and names its run.
+Every figure here comes from the schematic core (drawn since; doc/vco_core_layout.md) and names its run.
 
 ## Reference receiver (ref_rx)
 

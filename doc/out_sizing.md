@@ -6,7 +6,7 @@ own branch give the 100 MHz logic clock `lclk`, and three held stages give the 2
 which `retime_ff` returns to the I or the Q clock as `fb`. `clk_gate` gates the I and Q clocks. `cml_buf` drives the PHY's CML clock from the same tank nodes. The
 assembly `benches/assembly/divider_chain.spice` wires the path together.
 
-Every figure in this note comes from the schematic, since no layout exists yet, and names the
+Every figure in this note comes from the schematic, in runs made before the core was drawn, and names the
 run that made it.
 
 ## Ports

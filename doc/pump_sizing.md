@@ -1,6 +1,6 @@
 # PFD, charge pump, loop filter and bias
 
-Every figure here comes from the schematic (no layout exists yet) and names the run that
+Every figure here comes from the schematic (the pump is not drawn) and names the run that
 made it. The `pump` bench (`benches/pump.py`) ran once at each corner with the cells as they
 stand, with fref at 200 MHz. Figures marked as scratch runs come from decks that are not part of
 the repository.

@@ -104,3 +104,21 @@ them and records their figures under `build/shared/`, and the other waits on the
 reads it. `signoff sim` of the loop and blocks benches side by side at tt and at ff, 200 MHz, read
 the record once each (the loop bench had made 22.7 and 21.0 minutes of CPU of block runs there),
 and the blocks bench then made no ngspice run of its own.
+
+## After the fix
+The clean-clone `.ci/run` of commit 2390845 took 66 minutes here (490 minutes of CPU) and ended
+SIGNOFF OPEN for the IP and SIGNOFF PASS for the core, with every planted fault caught. The
+benches' ngspice CPU time, as each logged it:
+
+| Bench | Points | CPU a point (min) |
+|---|---|---|
+| loop | tt, ss, ff at 192 and 200 MHz | 56.4 to 62.1, of which the block runs 24.3 to 29.8 |
+| blocks | the same | none: each read the loop bench's record at its point |
+| inj | ss, qw = 12 | 69.4 |
+| vco | tt, ss, ff | 7.5 to 7.7 |
+| core (the core's configuration) | tt, ss, ff | 6.1 to 6.2 |
+| pump | tt, ss, ff | 5.3 to 5.4 |
+| logic | one | under 1 |
+
+The 75 minutes planned for this stage are met; the specification's aim of 30 minutes is not
+(ci-time).

@@ -38,3 +38,7 @@ from the ten cycles before. The loop is still moving slowly at 0.8 us, and its f
 agree on the equilibrium, as the model rows already show. Run on to 1.6 us at tt and 192 MHz,
 the mended deck did not slip: the feedback reached -69 ps with V_Ctrl at 0.616 V, 0.833 ps of
 spread and 0.648 ps of change over the last ten cycles. No bound changed.
+
+## In CI
+The clean-clone CI run of commit 2390845 read `lock_err_ps` of 0.936, 0.418, 0.170, 1.144, 0.186
+and 0.375 ps at tt, ss and ff, 192 and 200 MHz (extracted core), and rows lock_tt and lock passed.
