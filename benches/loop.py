@@ -244,13 +244,8 @@ def block_runs():
     vlock = vguess + shift
     f0, k1 = fnom, k1 + 2 * k2 * shift
     pol = 0 if k1 > 0 else 1
-    say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
-        f"the varactors put {cvar * 1e12:.3f} pF on vctl")
     r_lpf, c1_lpf, c2_lpf = filter_job.result()
-    say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
     t_ref, t_pulse, t_width, t_sample = edges_job.result()
-    say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse * 1e12:.1f} ps, "
-        f"pulse {t_width * 1e12:.1f} ps wide, sampler clock {t_sample * 1e12:.1f} ps after the pulse start")
 
     # Run the pump and the free run beside the phase response's eight one-pulse runs
     # The one-pulse runs take 50 steps a cycle, as the fits do. Sixteen, as the inj bench takes, put
@@ -259,14 +254,11 @@ def block_runs():
     free_job = POOL.submit(lambda: top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0))
     response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50)
     charge_pump = pump_job.result()
-    say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
     log, data = free_job.result()
     free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                    "--level", 0, "--each")
     fb_edges = series(free, "edge")
     phd = (1 - free["phase_mean_s"] * fnom) % 1.0
-    say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
-        f"{len(fb_edges)} edges in the free run")
     return dict(fits={b: list(v) for b, v in fits.items()}, band=band, vlock=vlock, f0=f0, k1=k1,
                 k2=k2, cvar=cvar, pol=pol, r_lpf=r_lpf, c1_lpf=c1_lpf, c2_lpf=c2_lpf, t_ref=t_ref,
                 t_pulse=t_pulse, t_width=t_width, t_sample=t_sample, response=response,
@@ -353,6 +345,15 @@ r_lpf, c1_lpf, c2_lpf = blocks["r_lpf"], blocks["c1_lpf"], blocks["c2_lpf"]
 t_ref, t_pulse, t_width, t_sample = (blocks[k] for k in ("t_ref", "t_pulse", "t_width", "t_sample"))
 response, charge_pump = blocks["response"], blocks["charge_pump"]
 fb_edges, phd = blocks["fb_edges"], blocks["phd"]
+# both benches log the block runs' results, whichever made them
+say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
+    f"the varactors put {cvar * 1e12:.3f} pF on vctl")
+say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
+say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse * 1e12:.1f} ps, "
+    f"pulse {t_width * 1e12:.1f} ps wide, sampler clock {t_sample * 1e12:.1f} ps after the pulse start")
+say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
+say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
+    f"{len(fb_edges)} edges in the free run")
 print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 restoring = [z for z in response["zeros"] if z["restoring"]]
 print(f"prc_zeros = {len(response['zeros'])}")

@@ -38,17 +38,22 @@ void note(const std::string& text)
     std::fprintf(stderr, "bacrys_model: %s\n", text.c_str());
 }
 
-// Lock from reset and run on to the injection-on equilibrium, just past a skipped pulse
-bool reach_equilibrium(Rig& rig)
+// Lock from reset and run on to the injection-on equilibrium, just past a skipped pulse; throws
+// with the step that failed
+void reach_equilibrium(Rig& rig)
 {
     if (std::isnan(rig.lock(lock_events)))
-        return false;
+        throw ModelError("the loop did not reach LOCKED from reset");
     rig.loop().run_cycles(equilibrium_cycles);
+    if (!rig.gate_open())
+        throw ModelError("the loop left LOCKED in the " + std::to_string(equilibrium_cycles) +
+                         " cycles after it");
     rig.loop().clear_code_mean();
     if (!rig.to_skipped_pulse(128))
-        return false;
+        throw ModelError("no pulse was skipped in the 128 cycles after the loop had locked");
     rig.loop().run_cycles(8);
-    return rig.gate_open();
+    if (!rig.gate_open())
+        throw ModelError("the loop left LOCKED after the skipped pulse");
 }
 
 const CycleRecord& last_complete(Rig& rig)
@@ -136,8 +141,7 @@ int command_relock(const Parameters& p)
 int command_equilibrium(const Parameters& p)
 {
     Rig rig(p);
-    if (!reach_equilibrium(rig))
-        throw ModelError("the loop did not reach LOCKED from reset");
+    reach_equilibrium(rig);
     Loop& loop = rig.loop();
 
     // Mean net charge over the cycles since the last skipped pulse
@@ -164,8 +168,7 @@ int command_equilibrium(const Parameters& p)
 int command_step(const Parameters& p, const std::string& kind, double size, const std::string& out)
 {
     Rig rig(p);
-    if (!reach_equilibrium(rig))
-        throw ModelError("the loop did not reach LOCKED from reset");
+    reach_equilibrium(rig);
     Loop& loop = rig.loop();
 
     StepSeries series;

@@ -45,7 +45,7 @@ from the CI run and are read from that table.
 | lock_tt, lock | at most 5 ps | 0.94 and 0.42, 0.17 and 1.14, 0.19 and 0.38 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator whose phase response and gain are read from runs of the extracted core) |
 | cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 23 and 31, 33 and 33, 27 and 29; 1 and 1, 1 and 0, 0 and 0; 267.1 and 67.2, 4.2 and 5.9, 257.2 and 101.6 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, extracted |
 | power | at most 20 mW at tt | 9.60 and 9.75 mW | the same runs |
-| model_phase_step, model_freq_step | at most 20 % | 531 and 512, 508 and 679, 300 % and no value; 2782 and 2649, 2286 and 3995, 952 % and no value, not met (at ff and 200 MHz the model did not reach LOCKED from reset, so it gave no equilibrium) | the same runs against `bacrys_model step` |
+| model_phase_step, model_freq_step | at most 20 % | 531 and 512, 508 and 679, 300 % and no value; 2782 and 2649, 2286 and 3995, 952 % and no value, not met (at ff and 200 MHz the model locks and leaves LOCKED 9 us later, so it gave no equilibrium; open item loop-locked-drift) | the same runs against `bacrys_model step` |
 | ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.43 and 2.67, 2.27 and 2.98, 2.39 and 2.30 MHz; 63.3 and 62.8, 62.1 and 59.0, 64.4 and 64.9 deg | `blocks` bench in the CI run (model, fitted to the block runs of the extracted core at the point) |
 | the same with the pump's small-signal gain (no row) | | gain 1.21 and 1.30, 1.16 and 1.28, 1.24 and 1.29; 2.88 and 3.34, 2.58 and 3.64, 2.89 and 2.91 MHz, above 3 MHz at two points (open item pump-gain) | the same runs (model, I_cp scaled by the pump's gain at the lock point) |
 | lock_time, relock_time | at most 8 us, at most 2 us | 7.77 and 7.27, 7.80 and 6.98, 7.61 and 7.48 us; 1.28 and 1.40, 1.12 and 1.12, 1.43 and 1.66 us | the same runs (model) |
