@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine crossings gds extracted layout-plot
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings gds extracted layout-plot
 
 all: measure model
 
@@ -72,6 +72,10 @@ run: measure model extracted
 # the loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI
 loop-fine: measure model extracted
 	TEN_CYCLE_STEPS=200 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
+
+# the loop bench at tt over the reference range, outside CI, its table in doc/loop_sweep.md
+loop-sweep: measure model extracted
+	$(PYTHON) benches/loop_sweep.py
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: measure model extracted

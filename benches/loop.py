@@ -2,9 +2,6 @@
 # Loop and blocks benches
 import atexit
 import concurrent.futures
-import fcntl
-import hashlib
-import json
 import math
 import os
 import pathlib
@@ -199,28 +196,32 @@ quit
 window = (0.15, vdd / 2, vdd - 0.15)
 
 
-# Block runs at this point: both bands' fits, the filter, the edges, the phase response, the
-# pump and the free run of the whole IP
-def block_runs():
-    global band, pol
-    # Fit both bands over the pump's window
-    # The filter and the edges run beside the fits.
-    pairs = [(band, v) for band in (0, 1) for v in window]
+# Both bands' fits over the pump's window, beside the filter and the edges
+def fit_bands():
+    pairs = [(b, v) for b in (0, 1) for v in window]
     filter_job = POOL.submit(lambda: lpf.values(corner))
     edges_job = POOL.submit(lambda: edge_times())
     fitted = list(POOL.map(lambda p: frequency(*p)[0], pairs))
-    curves = {band: [(v, f) for (b, v), f in zip(pairs, fitted) if b == band] for band in (0, 1)}
-    fits = {band: parabola(points, vdd / 2) for band, points in curves.items()}
+    curves = {b: [(v, f) for (c, v), f in zip(pairs, fitted) if c == b] for b in (0, 1)}
+    fits = {b: parabola(points, vdd / 2) for b, points in curves.items()}
+    return curves, fits, filter_job.result(), edges_job.result()
+
+
+def nearest_mid_rail(curves, fits):
+    """The band whose fit reaches 32 f_ref nearest mid-rail, as a first guess at the logic's band."""
     candidates = []
-    for band, (f0, k1, k2) in fits.items():
-        freqs = [f for _, f in curves[band]]
+    for b, (bf0, bk1, bk2) in fits.items():
+        freqs = [f for _, f in curves[b]]
         if min(freqs) <= fnom <= max(freqs):
-            candidates.append((abs(root(f0, k1, k2, fnom)), band))
+            candidates.append((abs(root(bf0, bk1, bk2, fnom)), b))
     if not candidates:
         raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
-    band = min(candidates)[1]
+    return min(candidates)[1]
 
-    # Refit the chosen band about its lock point, with the varactors' charge from a step of V_Ctrl
+
+# Lock point, phase response, pump and divider phase in one band
+def band_runs(band, curves, fits):
+    # Refit the band about its lock point, with the varactors' charge from a step of V_Ctrl
     # The step comes after the frequency window and is read over whole tank cycles.
     RAMP, TRAMP = 0.05, 12.3e-9
     charge = (f"meas tran t_before when v(pp)=v(pn) rise=1 from={TRAMP - 0.3e-9:.4g}\n"
@@ -242,28 +243,46 @@ def block_runs():
         raise SystemExit(f"the fit of band {band} is still {shift * 1e3:.0f} mV from {fnom / 1e9:.4f} GHz "
                          f"after three runs")
     vlock = vguess + shift
-    f0, k1 = fnom, k1 + 2 * k2 * shift
+    k1 = k1 + 2 * k2 * shift
     pol = 0 if k1 > 0 else 1
-    r_lpf, c1_lpf, c2_lpf = filter_job.result()
-    t_ref, t_pulse, t_width, t_sample = edges_job.result()
 
     # Run the pump and the free run beside the phase response's eight one-pulse runs
     # The one-pulse runs take 50 steps a cycle, as the fits do. Sixteen, as the inj bench takes, put
     # the CI run past its time limit with six loop runs.
     pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
-    free_job = POOL.submit(lambda: top("top_free", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 0))
+    free_job = POOL.submit(lambda: top(f"top_free_b{band}", band, pol, vlock, vlock, never, never, never,
+                                       22e-9, 2e-9, 50, 8, 0))
     response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50)
     charge_pump = pump_job.result()
     log, data = free_job.result()
     free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                    "--level", 0, "--each")
-    fb_edges = series(free, "edge")
-    phd = (1 - free["phase_mean_s"] * fnom) % 1.0
-    return dict(fits={b: list(v) for b, v in fits.items()}, band=band, vlock=vlock, f0=f0, k1=k1,
-                k2=k2, cvar=cvar, pol=pol, r_lpf=r_lpf, c1_lpf=c1_lpf, c2_lpf=c2_lpf, t_ref=t_ref,
-                t_pulse=t_pulse, t_width=t_width, t_sample=t_sample, response=response,
-                charge_pump=charge_pump, fb_edges=fb_edges, phd=phd)
+    return dict(band=band, vlock=vlock, f0=fnom, k1=k1, k2=k2, cvar=cvar, pol=pol, response=response,
+                charge_pump=charge_pump, fb_edges=series(free, "edge"),
+                phd=(1 - free["phase_mean_s"] * fnom) % 1.0)
 
+
+def write_params(path, runs):
+    """The loop model's parameter file from the fits and one band's runs."""
+    lines = [f"# {corner.name}, {vdd:g} V, {corner.temp:g} C, band {runs['band']}, written by the {MODE} bench",
+             f"fref = {fref:.9g}"]
+    for b, (bf0, bk1, bk2) in fits.items():
+        bv0 = vdd / 2
+        if b == runs["band"]:
+            bf0, bk1, bk2, bv0 = runs["f0"], runs["k1"], runs["k2"], runs["vlock"]
+        lines += [f"f0_{b} = {bf0:.9g}", f"v0_{b} = {bv0:.6g}", f"k1_{b} = {bk1:.6g}", f"k2_{b} = {bk2:.6g}"]
+    pump_figures, response = runs["charge_pump"], runs["response"]
+    lines += [f"vmin = {window[0]:.4g}", f"vmax = {window[-1]:.4g}",
+              f"icp = {pump_figures['icp']:.6g}", f"qoff = {pump_figures['qoff']:.6g}",
+              f"trim_lsb = {pump_figures['trim_lsb']:.6g}", f"pfd_reset = {pump_figures['pfd_reset']:.6g}",
+              f"lock_window = {pump_figures['lock_window']:.6g}",
+              f"r = {r_lpf:.6g}", f"c1 = {c1_lpf:.6g}", f"c2 = {c2_lpf + runs['cvar']:.6g}",
+              f"t_fb = {runs['phd'] * tosc:.6g}", f"t_ref = {t_ref:.6g}", f"t_pulse = {response['t_pulse_s']:.6g}",
+              f"t_smp = {response.get('t_smp_s', t_sample):.6g}", f"prc_n = {len(response['table'])}"]
+    for k, (t, dphi) in enumerate(response["table"]):
+        lines += [f"prc_t_{k} = {t:.6g}", f"prc_dphi_{k} = {dphi:.6g}"]
+    path.write_text("\n".join(lines) + "\n")
+    return lines
 
 
 # Divider phase on the whole transistor IP, reference held off
@@ -286,9 +305,12 @@ def reference(tr0, tstop, step_at=None, step=0.0, edge=50e-12):
 TOP_FALLBACK = ".options gmin=1e-11\n"
 
 
-def top(name, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, code, qsel, probes="",
-        step_at=None, step=0.0):
+def top(name, band, pol, vctl0, vc10, tr0, ton, tinj, tstop, tsave, per_cycle, code, qsel, probes="",
+        step_at=None, step=0.0, skip_at=None):
+    """Whole-IP run; injection is off for one reference period about skip_at."""
+    skip_at = 2 * never if skip_at is None else skip_at
     params = dict(vctl0=vctl0, vc10=vc10, band=band, pol=pol, qsel=qsel, tr0=tr0, ton=ton, tinj=tinj,
+                  tskip=skip_at - tref / 2, tback=skip_at + tref / 2,
                   tstop=tstop, tsave=tsave, tmax=tosc / per_cycle, **code_bits(code))
     deck = (ASSEMBLY + spicerun.deck("loop_top.sp") + "\n" + reference(tr0, tstop, step_at, step)
             + filter_ic("xtop.xlpf", vctl0, vc10) + probes)
@@ -303,49 +325,31 @@ import pump  # noqa: E402
 
 
 
-# The loop and blocks benches make the same block runs at each point. Whichever comes first makes
-# them and records their figures under build/shared/, keyed by the corner, the netlists, the
-# benches' sources and the measurement program; the other waits for that record and reads it.
-# The runs' CPU time is logged by the bench that made them.
-def shared_block_runs():
-    digest = hashlib.sha256()
-    digest.update(f"{corner.name} {corner.process} {vdd!r} {corner.temp!r} {fref!r} {corner.qw!r}\n".encode())
-    # the header's and netlist's text without comments (signoff names the bench in them)
-    for path in (corner.header, corner.netlist):
-        digest.update("".join(l for l in path.read_text().splitlines(True)
-                              if not l.lstrip().startswith("*")).encode())
-    sources = [ROOT / "build" / "bin" / "measure", ROOT / "build" / "bin" / "bacrys_model"]
-    sources += sorted(p for p in (ROOT / "benches").rglob("*") if p.is_file() and p.suffix in (".py", ".sp", ".spice"))
-    for path in sources:
-        digest.update(str(path.relative_to(ROOT)).encode())
-        digest.update(path.read_bytes())
-    folder = ROOT / "build" / "shared" / f"{corner.name}_{fref / 1e6:.0f}MHz_{digest.hexdigest()[:16]}"
-    folder.mkdir(parents=True, exist_ok=True)
-    record = folder / "blocks.json"
-    with open(folder / "lock", "w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX)
-        if record.exists():
-            values = json.loads(record.read_text())
-            say(f"block runs: read from {record}, which the {values['mode']} bench wrote at this point "
-                f"({values['cpu_min']:.1f} min of ngspice CPU, logged there)")
-        else:
-            values = block_runs()
-            values.update(mode=MODE, cpu_min=sum(spicerun.CPU.values()) / 60)
-            spare = folder / f"blocks.json.{os.getpid()}"
-            spare.write_text(json.dumps(values, indent=1, default=float))
-            spare.replace(record)
-    values["fits"] = {int(b): tuple(v) for b, v in values["fits"].items()}
-    return values
-
-
-blocks = shared_block_runs()
-fits, band, vlock, pol, cvar = blocks["fits"], blocks["band"], blocks["vlock"], blocks["pol"], blocks["cvar"]
-f0, k1, k2 = blocks["f0"], blocks["k1"], blocks["k2"]
-r_lpf, c1_lpf, c2_lpf = blocks["r_lpf"], blocks["c1_lpf"], blocks["c2_lpf"]
-t_ref, t_pulse, t_width, t_sample = (blocks[k] for k in ("t_ref", "t_pulse", "t_width", "t_sample"))
-response, charge_pump = blocks["response"], blocks["charge_pump"]
-fb_edges, phd = blocks["fb_edges"], blocks["phd"]
-# both benches log the block runs' results, whichever made them
+# Block runs at this point, in the band that the logic takes
+# The first guess is the band whose fit reaches 32 f_ref nearest mid-rail; the model's logic then
+# counts the band from the fits, and where it takes the other one, that band's runs are made and
+# the model asked again.
+curves, fits, (r_lpf, c1_lpf, c2_lpf), (t_ref, t_pulse, t_width, t_sample) = fit_bands()
+guess = nearest_mid_rail(curves, fits)
+params_file = corner.workdir / "model.params"
+runs = band_runs(guess, curves, fits)
+for attempt in range(2):
+    lines = write_params(params_file, runs)
+    chosen = model("band", params_file)
+    taken = int(chosen["band"])
+    say(f"band: the model's count takes band {int(chosen['band_counted'])} and the logic enables "
+        f"injection in band {taken}; the runs were made in band {runs['band']}")
+    if taken == runs["band"]:
+        break
+    if attempt == 1:
+        raise SystemExit(f"the runs were made in band {runs['band']} and the model's logic takes band "
+                         f"{taken} with their parameters; no band serves both")
+    say(f"band: making the runs again in band {taken}")
+    runs = band_runs(taken, curves, fits)
+band, vlock, pol, cvar = runs["band"], runs["vlock"], runs["pol"], runs["cvar"]
+f0, k1, k2 = runs["f0"], runs["k1"], runs["k2"]
+response, charge_pump = runs["response"], runs["charge_pump"]
+fb_edges, phd = runs["fb_edges"], runs["phd"]
 say(f"lock point: band {band}, V_Ctrl {vlock:.4f} V, K_vco {k1 / 1e6:.0f} MHz/V, pol {pol}; "
     f"the varactors put {cvar * 1e12:.3f} pF on vctl")
 say(f"filter: R {r_lpf / 1e3:.2f} kOhm, C1 {c1_lpf * 1e12:.2f} pF, C2 {c2_lpf * 1e12:.2f} pF")
@@ -354,6 +358,7 @@ say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse *
 say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
 say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
     f"{len(fb_edges)} edges in the free run")
+print(f"band = {band}")
 print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 restoring = [z for z in response["zeros"] if z["restoring"]]
 print(f"prc_zeros = {len(response['zeros'])}")
@@ -371,29 +376,14 @@ else:
     say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
         "the model and the runs below go on with the curve as measured")
 t_smp = response.get("t_smp_s", t_sample)
-
-
-# Parameters of the loop model at this corner
-params_file = corner.workdir / "model.params"
-lines = [f"# {corner.name}, {vdd:g} V, {corner.temp:g} C, written by the {MODE} bench",
-         f"fref = {fref:.9g}"]
-for b, (bf0, bk1, bk2) in fits.items():
-    if b == band:
-        bf0, bk1, bk2, bv0 = f0, k1, k2, vlock
-    else:
-        bv0 = vdd / 2
-    lines += [f"f0_{b} = {bf0:.9g}", f"v0_{b} = {bv0:.6g}", f"k1_{b} = {bk1:.6g}", f"k2_{b} = {bk2:.6g}"]
-lines += [f"vmin = {window[0]:.4g}", f"vmax = {window[-1]:.4g}",
-          f"icp = {charge_pump['icp']:.6g}", f"qoff = {charge_pump['qoff']:.6g}",
-          f"trim_lsb = {charge_pump['trim_lsb']:.6g}", f"pfd_reset = {charge_pump['pfd_reset']:.6g}",
-          f"lock_window = {charge_pump['lock_window']:.6g}",
-          f"r = {r_lpf:.6g}", f"c1 = {c1_lpf:.6g}", f"c2 = {c2_lpf + cvar:.6g}",
-          f"t_fb = {phd * tosc:.6g}", f"t_ref = {t_ref:.6g}", f"t_pulse = {response['t_pulse_s']:.6g}",
-          f"t_smp = {t_smp:.6g}", f"prc_n = {len(response['table'])}"]
-for k, (t, dphi) in enumerate(response["table"]):
-    lines += [f"prc_t_{k} = {t:.6g}", f"prc_dphi_{k} = {dphi:.6g}"]
-params_file.write_text("\n".join(lines) + "\n")
 say(f"model parameters in {params_file}")
+
+
+def same_band(source, figures, key="band"):
+    """Stop where a model run of this point ended in another band than the bench's runs."""
+    if int(figures[key]) != band:
+        raise SystemExit(f"{source} ends in band {int(figures[key])} and the bench's runs are in band "
+                         f"{band}")
 
 
 # Tracking loop, lock and relock in the model
@@ -413,7 +403,9 @@ if MODE == "blocks":
     print(f"pfd_gain = {charge_pump['pfd_gain']:.4f}")
     print(f"ftl_bw_pump_gain_mhz = {small['ftl_bw_mhz']:.4f}")
     print(f"ftl_pm_pump_gain_deg = {small['ftl_pm_deg']:.3f}")
-    print(f"lock_us = {model('lock', params_file)['lock_us']:.4f}")
+    locking = model("lock", params_file)
+    same_band("the model's lock from reset", locking, "lock_right_band")
+    print(f"lock_us = {locking['lock_us']:.4f}")
     print(f"relock_us = {model('relock', params_file)['relock_us']:.4f}")
     sys.exit(0)
 
@@ -423,6 +415,7 @@ if MODE == "blocks":
 # point, and the model rows get no figure.
 try:
     state = model("equilibrium", params_file)
+    same_band("the model's equilibrium", state)
     code, qsel = int(state["code"]), int(state["qsel"])
     vctl_eq, vc1_eq, dt_eq = state["vctl"], state["vc1"], state["dt_fb"]
     say(f"model equilibrium: code {code}, qsel {qsel}, V_Ctrl {vctl_eq:.4f} V, C1 {vc1_eq:.4f} V, "
@@ -437,7 +430,7 @@ except ModelFailed as error:
 # and for the settling run's divider phase
 phd_run = phd
 if qsel:
-    log, data = top("top_free_q", vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 1)
+    log, data = top("top_free_q", band, pol, vlock, vlock, never, never, never, 22e-9, 2e-9, 50, 8, 1)
     free_q = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                      "--level", 0, "--each")
     fb_edges = series(free_q, "edge")
@@ -484,8 +477,9 @@ settle_job = POOL.submit(lambda: settle("settle", vctl_eq, vc1_eq, ph_start, cyc
 
 
 # Ten reference cycles on transistors, started at the model's equilibrium
-def ten_cycles(name, offset, counted, step=0.0, per_cycle=50):
-    """Whole-IP run with the reference OFFSET late and, from its third edge on, STEP hertz faster."""
+def ten_cycles(name, offset, counted, step=0.0, per_cycle=50, skip=None):
+    """Whole-IP run with the reference OFFSET late and, from its third edge on, STEP hertz faster;
+    counted cycle SKIP fires no pulse."""
     t_fb = next((t for t in fb_edges if t - dt_eq - t_ref + offset - 2 * tref > 1e-9), None)
     if t_fb is None:
         raise SystemExit("transistor run: no feedback edge late enough in the free run")
@@ -498,9 +492,9 @@ def ten_cycles(name, offset, counted, step=0.0, per_cycle=50):
     probes = "".join(f".meas tran vc1_{k} find v(xtop.xlpf.n1) at={t - 0.1e-9:.6e}\n"
                      f".meas tran vctl_{k} find v(vctl) at={t - 0.1e-9:.6e}\n"
                      for k, t in enumerate(edges))
-    log, data = top(name, vctl_eq, vc1_eq, tr0, ton, tinj, edges[-1] + 0.5e-9, edges[0] - 0.2e-9,
+    log, data = top(name, band, pol, vctl_eq, vc1_eq, tr0, ton, tinj, edges[-1] + 0.5e-9, edges[0] - 0.2e-9,
                     per_cycle, code, qsel, probes, step_at=edges[0] - tref / 2 if step else None,
-                    step=step)
+                    step=step, skip_at=None if skip is None else edges[skip])
     charges = []
     for k in range(counted):
         dv1 = spicerun.measured(log, f"vc1_{k + 1}") - spicerun.measured(log, f"vc1_{k}")
@@ -527,13 +521,20 @@ def write_series(path, kind, size, crossings, charges):
 # The ten-cycle runs take 50 steps an oscillator cycle, as the fits and the free run do, so that
 # trap's frequency warping (about -0.13 %) is the same in the model's fit and on the
 # transistors. `make loop-fine` repeats the run at 200 steps a cycle.
+# The lock run skips the fifth counted cycle's pulse, as LOCKED skips one in 64, and its dj,
+# read from the fourth cycle on, covers the skipped cycle and the one after it.
 late, freq_step = 20e-12, 0.2e6
+SKIP = 4
 per_cycle = int(os.environ.get("TEN_CYCLE_STEPS", "50"))
 early_job = POOL.submit(lambda: ten_cycles("top_early", -late, 1))
 step_job = POOL.submit(lambda: ten_cycles("top_step", 0.0, 10, freq_step))
-log, data, edges, charges, crossings = ten_cycles("top_lock", late, 10, per_cycle=per_cycle)
+log, data, edges, charges, crossings = ten_cycles("top_lock", late, 10, per_cycle=per_cycle, skip=SKIP)
 count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                 "--level", 0, "--from", edges[0] - 0.2e-9)
+half = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 4, "--level", vdd / 2,
+               "--from", edges[0] - 0.2e-9)
+fb_cycles = measure("count", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                    "--level", 0, "--from", edges[0] - 0.2e-9)
 tie = measure("tie", data, "--vec", 2, "--minus", 3, "--level", 0, "--ratio", 32, "--ref", 0,
               "--ref-level", vdd / 2, "--from", edges[3])
 power = -spicerun.measured(log, "idd_avg") * vdd
@@ -543,9 +544,19 @@ say("tank crossing after the reference (ps): " + ", ".join(f"{x * 1e12:.2f}" for
 _, _, _, early_charges, _ = early_job.result()
 push = math.copysign(1, k1) * (charges[0] - early_charges[0])
 worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
-print("Transistor runs, ten reference cycles started at the model's equilibrium with the "
-      "reference 20 ps late, and one cycle with it 20 ps early:")
+worst_half = max((half["count_min"], half["count_max"]), key=lambda n: abs(n - 16))
+worst_fb = max((fb_cycles["count_min"], fb_cycles["count_max"]), key=lambda n: abs(n - 32))
+say(f"counts a reference period: tank {count['count_min']:.0f} to {count['count_max']:.0f}, CMOS I clock "
+    f"{half['count_min']:.0f} to {half['count_max']:.0f}; tank cycles a feedback period "
+    f"{fb_cycles['count_min']:.0f} to {fb_cycles['count_max']:.0f}")
+# The I clock may gain or lose one edge in a period where the tank gains or loses one
+if 2 * half["count_min"] < count["count_min"] - 1 or 2 * half["count_max"] > count["count_max"] + 1:
+    say("the CMOS I clock's count is not explained by the tank's count: a divider fault, not jitter")
+print(f"Transistor runs, ten reference cycles started at the model's equilibrium with the "
+      f"reference 20 ps late and cycle {SKIP} without a pulse, and one cycle with it 20 ps early:")
 print(f"tr_count = {worst:.0f}")
+print(f"tr_half_count = {worst_half:.0f}")
+print(f"tr_fb_cycles = {worst_fb:.0f}")
 print(f"tr_sign = {1 if push < 0 else 0}")
 print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
 print(f"power_mw = {power * 1e3:.3f}")
@@ -571,7 +582,8 @@ if state is None:
 write_series(corner.workdir / "phase_transistors.series", "phase", late, crossings, charges)
 kinds = ["phase"]
 try:
-    model("step", params_file, "--phase", late, "--out", corner.workdir / "phase_model.series")
+    model("step", params_file, "--phase", late, "--skip", SKIP, "--out",
+          corner.workdir / "phase_model.series")
     _, _, _, step_charges, step_crossings = step_job.result()
     write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
                  step_charges)

@@ -1,5 +1,6 @@
 * Whole loop on transistors
-* Set by the driver: fref vctl0 vc10 band pol qsel code0..code3 tr0 ton tinj tstop tsave tmax
+* Set by the driver: fref vctl0 vc10 band pol qsel code0..code3 tr0 ton tinj tskip tback tstop
+* tsave tmax
 
 .param tref={1/fref} tedge=50p
 
@@ -10,10 +11,10 @@ Vdd vdd 0 {vdd}
 Xrs refs refin 0 rppd w=1u l=2u b=0
 
 * logic presets through kit resistors; the pump is enabled and the latch re-armed at ton,
-* injection is enabled at tinj
+* injection is enabled at tinj and off from tskip to tback
 Vhigh highs 0 {vdd}
 Vlow lows 0 0
-Vinj injs 0 pwl(0 0 {tinj} 0 {tinj+tedge} {vdd})
+Vinj injs 0 pwl(0 0 {tinj} 0 {tinj+tedge} {vdd} {tskip} {vdd} {tskip+tedge} 0 {tback} 0 {tback+tedge} {vdd})
 Xrinj injs inj_en 0 rppd w=0.5u l=4u b=0
 Xrsmp lows smp_en 0 rppd w=0.5u l=4u b=0
 Xrpark lows park 0 rppd w=0.5u l=4u b=0

@@ -80,6 +80,22 @@ int command_loopgain(const Parameters& p)
     return 0;
 }
 
+int command_band(const Parameters& p)
+{
+    // Run from reset until injection is enabled: the count, and TRIM's lock that may switch bands
+    Rig rig(p);
+    rig.loop().run([&] { return rig.out().cp_en; }, lock_events);
+    const int counted = rig.out().band;
+    const bool reached = rig.loop().run([&] { return rig.out().inj_en || rig.out().cal_fail; },
+                                        lock_events);
+    if (!reached || rig.out().cal_fail)
+        throw ModelError("the logic enabled no injection from reset (cal_fail " +
+                         std::to_string(rig.out().cal_fail) + ")");
+    print("band_counted", counted);
+    print("band", rig.out().band);
+    return 0;
+}
+
 int command_lock(const Parameters& p)
 {
     // Note the band that the count takes, at the first closing of the loop in TRIM
@@ -165,7 +181,8 @@ int command_equilibrium(const Parameters& p)
     return 0;
 }
 
-int command_step(const Parameters& p, const std::string& kind, double size, const std::string& out)
+int command_step(const Parameters& p, const std::string& kind, double size, int skip,
+                 const std::string& out)
 {
     Rig rig(p);
     reach_equilibrium(rig);
@@ -184,13 +201,26 @@ int command_step(const Parameters& p, const std::string& kind, double size, cons
     held.smp_en = false;
     loop.freeze_outputs(held);
 
-    // Step the reference, then record ten whole cycles
+    // Step the reference
     if (kind == "phase")
         loop.shift_reference(size);
     else
         loop.set_reference_period(1 / (p.fref + size));
+
+    // Record ten whole cycles, from the one whose pulse is still to come; where asked, cycle
+    // SKIP fires no pulse, as LOCKED's skipped pulse and the transistor run have it
     const std::size_t first = loop.cycles().size();
-    loop.run_cycles(11);
+    if (skip >= 0 && skip < 10) {
+        loop.run_cycles(skip + 1);
+        held.inj_en = false;
+        loop.freeze_outputs(held);
+        loop.run_cycles(1);
+        held.inj_en = true;
+        loop.freeze_outputs(held);
+        loop.run_cycles(9 - skip);
+    } else {
+        loop.run_cycles(11);
+    }
     for (std::size_t k = first; k < first + 10; ++k) {
         series.crossing.push_back(loop.cycles()[k].crossing);
         series.charge.push_back(loop.cycles()[k].charge);

@@ -7,10 +7,11 @@
 #include <vector>
 
 int command_loopgain(const Parameters& parameters);
+int command_band(const Parameters& parameters);
 int command_lock(const Parameters& parameters);
 int command_relock(const Parameters& parameters);
 int command_equilibrium(const Parameters& parameters);
-int command_step(const Parameters& parameters, const std::string& kind, double size,
+int command_step(const Parameters& parameters, const std::string& kind, double size, int skip,
                  const std::string& out);
 int command_compare(const Parameters& parameters, const std::string& model,
                     const std::string& transistors);

@@ -10,8 +10,8 @@
 namespace {
 
 const char* usage =
-    "usage: bacrys_model loopgain|lock|relock|equilibrium|benchmark PARAMS\n"
-    "       bacrys_model step PARAMS --phase SECONDS|--freq HZ [--out FILE]\n"
+    "usage: bacrys_model loopgain|band|lock|relock|equilibrium|benchmark PARAMS\n"
+    "       bacrys_model step PARAMS --phase SECONDS|--freq HZ [--skip CYCLE] [--out FILE]\n"
     "       bacrys_model compare PARAMS MODEL_SERIES TRANSISTOR_SERIES\n"
     "       bacrys_model logic PARAMS KNOWN_MISSES";
 
@@ -24,6 +24,15 @@ double parse_number(const std::string& option, const std::string& text)
     return value;
 }
 
+int parse_count(const std::string& option, const std::string& text)
+{
+    char* end = nullptr;
+    const long value = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end != '\0' || value < 0 || value > 9)
+        throw ModelError(option + " needs a cycle from 0 to 9, got '" + text + "'");
+    return static_cast<int>(value);
+}
+
 int run(const std::vector<std::string>& args)
 {
     if (args.size() < 2)
@@ -34,6 +43,8 @@ int run(const std::vector<std::string>& args)
     if (args.size() == 2) {
         if (command == "loopgain")
             return command_loopgain(parameters);
+        if (command == "band")
+            return command_band(parameters);
         if (command == "lock")
             return command_lock(parameters);
         if (command == "relock")
@@ -43,16 +54,22 @@ int run(const std::vector<std::string>& args)
         if (command == "benchmark")
             return command_benchmark(parameters);
     }
-    if (command == "step" && (args.size() == 4 || args.size() == 6)) {
+    if (command == "step" && args.size() >= 4) {
         if (args[2] != "--phase" && args[2] != "--freq")
             throw ModelError(usage);
+        int skip = -1;
         std::string out;
-        if (args.size() == 6) {
-            if (args[4] != "--out")
+        for (std::size_t k = 4; k < args.size(); k += 2) {
+            if (k + 1 >= args.size())
                 throw ModelError(usage);
-            out = args[5];
+            if (args[k] == "--out" && out.empty())
+                out = args[k + 1];
+            else if (args[k] == "--skip" && skip < 0)
+                skip = parse_count(args[k], args[k + 1]);
+            else
+                throw ModelError(usage);
         }
-        return command_step(parameters, args[2].substr(2), parse_number(args[2], args[3]), out);
+        return command_step(parameters, args[2].substr(2), parse_number(args[2], args[3]), skip, out);
     }
     if (command == "compare" && args.size() == 4)
         return command_compare(parameters, args[2], args[3]);

@@ -5,12 +5,19 @@ the corner, writes the loop model's parameter file and runs the model for the tr
 bandwidth and phase margin, the lock time and the relock time. As `loop` it makes the same block
 runs and goes on to the closed loop: a settling run with injection on and three short runs of the
 whole IP on transistors, which it compares with the model. signoff runs both benches at every
-corner and at both ends of the reference range, and `make run` runs `loop` at tt. The two
-benches share their block runs at each point: whichever starts first makes them and records their
-figures in `build/shared/`, in a folder keyed by the corner, its parameters, the netlists, the
-benches' sources and the measurement program, and the other waits on that folder's lock and reads
-the record. Each bench logs where its block runs came from, and the CPU time of the runs is
-logged by the bench that made them.
+corner and at both ends of the reference range, and `make run` runs `loop` at tt. Each bench makes
+its own block runs, and neither reads the other's results.
+
+Every run of a point is made in one band, the band that the logic takes there. The bench fits both
+bands, makes the lock point, the phase response, the pump and the divider phase in the band whose
+fit reaches 32 f_ref nearest mid-rail, and writes the model's parameter file with that band's
+phase response and sampler instant. `bacrys_model band` then runs the logic from reset on those
+parameters up to the point where it enables injection, past the band count and TRIM's phase lock.
+Where it takes the other band, the bench makes the band's runs again in that band and asks the
+model once more, and it stops with both bands named when they still differ. The model's lock
+from reset and its equilibrium must end in the same band, or the bench stops there too. The log
+names the band that the count took, the band in which the logic enabled injection and the band
+of the runs.
 
 Inside one run, up to three ngspice processes go side by side (`LOOP_WORKERS`, default 3): the
 six oscillator runs of the fits with the filter and edge runs, then the phase response's
@@ -23,7 +30,7 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Fit | Run | Deck |
 |---|---|---|
 | Both bands | oscillator with its tank loads (divider with converters, output buffer into the PHY load, pulse generator), V_Ctrl at 0.15 V, mid-rail and VDD - 0.15 V in each band; a parabola through each band's three points | `loop_osc.sp` |
-| Lock point | the band whose parabola reaches 32 f_ref nearest mid-rail, refitted about its lock point from up to three more runs there, until the parabola's root is within 5 mV of the last run | `loop_osc.sp` |
+| Lock point | the logic's band (above), refitted about its lock point from up to three more runs there, until the parabola's root is within 5 mV of the last run | `loop_osc.sp` |
 | Varactors' load on vctl | a 50 mV step of V_Ctrl after the frequency window of each refit run, its charge read over whole tank cycles | `loop_osc.sp` |
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
 | Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD | inline transient |
@@ -81,12 +88,15 @@ equilibrium's offset, and the pump and injection start before that edge.
 
 | Run | Reference | Figures |
 |---|---|---|
-| `top_lock` | 20 ps late, ten cycles counted | `tr_count` (the cycle count furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings over a reference period, from the fourth cycle on), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
+| `top_lock` | 20 ps late, ten cycles counted, injection off for the fifth cycle as LOCKED's skipped pulse | `tr_count` (the tank's cycles in the reference period furthest from 32), `tr_half_count` (the CMOS I clock's rising edges in the reference period furthest from 16), `tr_fb_cycles` (the tank's cycles in the feedback period furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings over a reference period, from the fourth cycle on, so the skipped cycle and the one after it are in), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
 | `top_early` | 20 ps early, one cycle counted | `tr_sign`: 1 where the first cycle's charge, late less early, slows the oscillator |
 | `top_step` | 0.2 MHz faster from the third edge, ten cycles counted | the frequency step, compared cycle by cycle with the model's `step --freq` |
 
+The I clock may gain or lose an edge in a period where the tank gains or loses a cycle. Where its
+count lies outside what the tank's count allows, the log calls it a divider fault, not jitter.
+
 The model runs the same phase and frequency steps from its equilibrium with the logic's outputs
-held at the whole code (`bacrys_model step`), and `bacrys_model compare` prints
+held at the whole code and the same pulse skipped in the phase step (`bacrys_model step`), and `bacrys_model compare` prints
 `model_phase_err_pct` and `model_freq_err_pct`, the largest difference of the tank's crossing a
 cycle as a share of the step. The transistor runs take 50 steps an oscillator cycle, as the fits
 do, so that trap's frequency warping is the same in the fit and on the transistors.
