@@ -262,6 +262,16 @@ def band_runs(band, curves, fits):
                 phd=(1 - free["phase_mean_s"] * fnom) % 1.0)
 
 
+def sampler_instant(response):
+    """Where the sampler's reading flips, after the pulse start: the restoring zero's crossing
+    plus the sampler's measured error. Its clock edge comes 26 to 30 ps later, and a model that
+    took the edge put its null that far from the zero and walked the locked loop off by 25 MHz
+    and more (doc/failures/model-locked-drift.md)."""
+    if "zero_s" not in response:
+        return t_sample
+    return response["zero_s"] + response["sampler_err_s"]
+
+
 def write_params(path, runs):
     """The loop model's parameter file from the fits and one band's runs."""
     lines = [f"# {corner.name}, {vdd:g} V, {corner.temp:g} C, band {runs['band']}, written by the {MODE} bench",
@@ -278,7 +288,7 @@ def write_params(path, runs):
               f"lock_window = {pump_figures['lock_window']:.6g}",
               f"r = {r_lpf:.6g}", f"c1 = {c1_lpf:.6g}", f"c2 = {c2_lpf + runs['cvar']:.6g}",
               f"t_fb = {runs['phd'] * tosc:.6g}", f"t_ref = {t_ref:.6g}", f"t_pulse = {response['t_pulse_s']:.6g}",
-              f"t_smp = {response.get('t_smp_s', t_sample):.6g}", f"prc_n = {len(response['table'])}"]
+              f"t_smp = {sampler_instant(response):.6g}", f"prc_n = {len(response['table'])}"]
     for k, (t, dphi) in enumerate(response["table"]):
         lines += [f"prc_t_{k} = {t:.6g}", f"prc_dphi_{k} = {dphi:.6g}"]
     path.write_text("\n".join(lines) + "\n")
@@ -375,7 +385,8 @@ if restoring:
 else:
     say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
         "the model and the runs below go on with the curve as measured")
-t_smp = response.get("t_smp_s", t_sample)
+t_smp = sampler_instant(response)
+say(f"sampler instant in the model: {t_smp * 1e12:.1f} ps after the pulse start")
 say(f"model parameters in {params_file}")
 
 
@@ -407,6 +418,15 @@ if MODE == "blocks":
     same_band("the model's lock from reset", locking, "lock_right_band")
     print(f"lock_us = {locking['lock_us']:.4f}")
     print(f"relock_us = {model('relock', params_file)['relock_us']:.4f}")
+    # LOCKED held for 50 us from lock, beside the rows and judged by none
+    try:
+        held = model("locked", params_file)
+        same_band("the model's 50 us in LOCKED", held)
+        print(f"locked_offset_mhz = {held['locked_offset_mhz']:.4f}")
+        print(f"locked_held = {held['locked_held']:.0f}")
+    except ModelFailed as error:
+        say(f"{error}; the model did not complete 50 us in LOCKED, so LOCKED is not shown held")
+        print("locked_held = 0")
     sys.exit(0)
 
 

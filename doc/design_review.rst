@@ -330,3 +330,120 @@ to R29.
      - TRIM resolves two fractional bits, each trial settling in proportion to its step.
      - Logic bench on the model: m after TRIM within 1.43 ps and lock from reset in 7.15 us at the
        nominal parameter set; ``blocks`` row lock_time in the CI run.
+
+Review of the drawn core and the injected loop
+----------------------------------------------
+
+The loop with the drawn core was read again as a design review: the loop bench's runs at tt with
+a reference inside the range, traced further than the bench prints, and scratch runs of the
+pulse and the core. R30 to R44 came from it. Where a row says "none yet", no run covers the
+finding so far and it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R30
+     - With injection on, the whole IP's CML divide-by-2 counted 17 to 19 edges a reference
+       period and the CMOS I clock 7 to 12, against 16, because the 94 ps pulse empties the tank
+       at tt and the envelope rings after it.
+     - blocker
+     - A pulse of 0.2 to 0.3 of an oscillator period taking at most 30 % of the tank's energy,
+       an envelope that recovers without a ring, and a divider that counts through a pulse.
+     - ``loop`` prints tr_half_count and tr_fb_cycles at every point (row half_rate_count): in
+       CIRUN_HALF. The ``divider`` bench (row divider_through_pulse) is not built yet, and the
+       pulse and core are not redesigned yet, so the finding stays open.
+   * - R31
+     - The loop bench took V_Ctrl and the code from the model's equilibrium in band 0 but made
+       its phase response, settling run and transistor runs in band 1.
+     - blocker
+     - One band a point, the one that the model's logic takes; the bench stops with both bands
+       named where they differ.
+     - ``loop`` and ``blocks`` logs at every point of CIRUN_BAND (doc/failures/loop-band-mismatch.md);
+       ``make loop-sweep`` over five references at tt (doc/loop_sweep.md).
+   * - R32
+     - The loop and blocks benches shared their block runs through a folder keyed by the corner
+       and the sources, a cache between benches.
+     - major
+     - Each bench makes its own block runs.
+     - ``benches/loop.py`` was read in full here after the change: the folder, its lock and its
+       record are gone, and each bench logs its own runs' CPU time (doc/failures/ci-time.md).
+   * - R33
+     - At ss the phase response has no restoring zero, because a pulse of 0.6 to 0.75 of a period
+       takes energy wherever it sits and the core runs slow while its amplitude recovers.
+     - major
+     - The short pulse of R30, with at most 30 % of the tank's energy taken at the lock point.
+     - None yet. ``inj`` row inj_hold at ss still reads 0 MHz with the present pulse.
+   * - R34
+     - The tank's amplitude follows the bias, 0.54 V at ss -40 C and 1.14 to 1.23 V at ff 105 C
+       1.14 V.
+     - major
+     - The amplitude held by the bias over the corners and the crossings.
+     - None yet.
+   * - R35
+     - With eight pump mirror fingers I_cp moved from 95 to 183 uA with the passives against the
+       transistors, since a constant-gm current goes as 1 / R^2.
+     - major
+     - Hold I_cp R rather than I_cp.
+     - None yet (open item bias-icp-crossings).
+   * - R36
+     - The sampler misses the phase response's zero by 3.7 to 85 ps and its polarity check
+       fails at three of six points; at one reference inside the range its reading did not flip.
+     - major
+     - Check it again after R30, and read it differentially if it is not within 3 ps.
+     - ``loop`` sampler_err_ps and prc_polarity_ok at every point of CIRUN_SAMPLER, and over the
+       reference in doc/loop_sweep.md. The pulse of R30 is not built yet, so the check after it
+       is not made.
+   * - R37
+     - The settling run stopped with "Timestep too small" at node cp_en at a reference inside
+       the range at tt.
+     - major
+     - A reference sweep of the loop bench at tt outside CI, every stopped run mended.
+     - ``make loop-sweep`` (doc/loop_sweep.md) SWEEP_RESULT.
+   * - R38
+     - A hard short moves the zero to where the window ends and keeps under 10 % of the energy.
+     - blocker
+     - The window and the switch sized together for a partial collapse.
+     - None yet.
+   * - R39
+     - The pulse formed behind inj_en leaves the sampler without a clock in TRIM and on skipped
+       pulses.
+     - major
+     - A matched copy of the last stage, enabled by smp_en, clocks the sampler.
+     - None yet.
+   * - R40
+     - At ss the switch conducts only while its gate is above V_b + V_th, 0 to 12 ps of a
+       33 to 47 ps pulse.
+     - major
+     - A conduction window of 0.15 to 0.3 T formed at the gate by its last stage.
+     - None yet.
+   * - R41
+     - Near the voltage peak no divider counts through a pulse of the needed strength.
+     - major
+     - The row covers a quarter period either side of the zero; positions beyond are printed.
+     - None yet (``divider`` bench not built).
+   * - R42
+     - The skipped pulse of LOCKED doubles that period's drift, so m = 2 ps gives 4.1 to 6.2 ps
+       of dj.
+     - major
+     - m within 1.9 ps at beta 1 and 1.3 ps at beta 1.3; the ten-cycle run includes a skipped
+       pulse.
+     - ``loop`` lock run with the fifth cycle's pulse skipped, dj read over it and the cycle after
+       it, in CIRUN_DJ; the model's phase step skips the same pulse.
+   * - R43
+     - Every phase response of the short window was retard-dominated, because the core turns the
+       energy a pulse takes into frequency and its envelope overshoots after a hit.
+     - blocker
+     - The core's conversion at most 0.3 MHz per % at every lock point, the envelope back within
+       10 % in 1 ns, and at least 0.63 rad each way at ss.
+     - None yet.
+   * - R44
+     - The retard after a pulse at the zero costs about its own size in dj.
+     - major
+     - At most 0.1 rad of retard after a pulse at the zero.
+     - None yet.

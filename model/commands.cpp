@@ -25,6 +25,7 @@ const double ps = 1e-12;
 const long lock_events = 600000;
 const long relock_events = 200000;
 const long equilibrium_cycles = 8000;
+const double locked_span = 50 * us;
 const double relock_gap = 1 * us;
 
 void print(const std::string& name, double value)
@@ -117,6 +118,32 @@ int command_lock(const Parameters& p)
     const double lock_time = slowest(right_time, wrong_time);
     print("lock_us", lock_time / us);
     return std::isnan(lock_time) ? 1 : 0;
+}
+
+int command_locked(const Parameters& p)
+{
+    Rig rig(p);
+    const double lock_time = rig.lock(lock_events);
+    print("lock_us", lock_time / us);
+    if (std::isnan(lock_time)) {
+        print("locked_offset_mhz", not_found);
+        print("locked_held", not_found);
+        return 1;
+    }
+    print("band", rig.out().band);
+
+    // Run on in LOCKED with the logic free
+    const Rig::Hold hold = rig.hold(locked_span);
+    print("code_start", hold.code_start);
+    print("m_start_ps", hold.m_start / ps);
+    print("code_end", hold.code_end);
+    print("locked_offset_mhz", hold.worst_offset / 1e6);
+    print("locked_held", hold.complete ? hold.held : not_found);
+    if (!std::isnan(hold.left)) {
+        print("left_locked_us", hold.left / us);
+        print("offset_before_leaving_mhz", hold.worst_held / 1e6);
+    }
+    return hold.complete ? 0 : 1;
 }
 
 int command_relock(const Parameters& p)

@@ -9,6 +9,7 @@
 int command_loopgain(const Parameters& parameters);
 int command_band(const Parameters& parameters);
 int command_lock(const Parameters& parameters);
+int command_locked(const Parameters& parameters);
 int command_relock(const Parameters& parameters);
 int command_equilibrium(const Parameters& parameters);
 int command_step(const Parameters& parameters, const std::string& kind, double size, int skip,

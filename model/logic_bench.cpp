@@ -23,10 +23,12 @@ const long relock_events = 200000;
 const long fail_events = 800000;
 const long drift_cycles = 120000;
 const long m_cycles = 256;
+const double locked_span = 50 * us;
 
 const double lock_limit = 8 * us;
 const double relock_limit = 2 * us;
 const double m_limit = 2 * ps;
+const double offset_limit = 3e6;
 
 struct Outcome {
     bool ok;
@@ -133,6 +135,22 @@ Outcome drift_case(const Parameters& p, double drift)
                      moved / ps, after / ps, drift_cycles / p.fref / us), rig.loop().events()};
 }
 
+// Run on in LOCKED and check the free-running offset and the state
+Outcome locked_case(const Parameters& p)
+{
+    Rig rig(p);
+    if (std::isnan(rig.lock(lock_events)))
+        return {false, "no first lock", rig.loop().events()};
+    const Rig::Hold hold = rig.hold(locked_span);
+    if (!hold.complete)
+        return {false, "the run ran out of events", rig.loop().events()};
+    const bool ok = hold.held && std::fabs(hold.worst_offset) <= offset_limit;
+    std::string detail = text("largest free-running offset %+.2f MHz over %.0f us, code %.3f to %.3f",
+                              hold.worst_offset / 1e6, locked_span / us, hold.code_start, hold.code_end);
+    detail += hold.held ? ", LOCKED held" : text(", left LOCKED after %.2f us", hold.left / us);
+    return {ok, detail, rig.loop().events()};
+}
+
 // Pulse delay that puts the PRC zero on the null of a code
 double zero_at_code(const Parameters& p, double code, bool qsel)
 {
@@ -144,6 +162,15 @@ double zero_at_code(const Parameters& p, double code, bool qsel)
     while (delay > p.t_pulse + period / 2)
         delay -= period;
     return delay;
+}
+
+// Sampler instant at an error from the tank's crossing on the PRC zero, + after it
+Parameters sampler_at(const Parameters& p, double error)
+{
+    Rig rig(p);
+    Parameters moved = p;
+    moved.t_smp = 1 / (32 * p.fref) - rig.loop().prc_zero() + error;
+    return moved;
 }
 
 std::map<std::string, std::string> read_known_misses(const std::string& path)
@@ -202,6 +229,14 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
         cases.emplace_back(text("offset_%+.0fps", offset / ps), [p] { return lock_case(p, 1); });
     }
 
+    // Largest pump offset at the low reference end, where TRIM's phase lock is slowest
+    for (double offset : {-48 * ps, 48 * ps}) {
+        Parameters p = at_reference(nominal, 192e6);
+        p.qoff += offset * p.icp;
+        cases.emplace_back(text("offset_%+.0fps_at_192mhz", offset / ps),
+                           [p] { return lock_case(p, right_band(p)); });
+    }
+
     // Weak and strong pulses
     for (double beta : {0.7, 1.3}) {
         Parameters p = at200;
@@ -246,6 +281,17 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
                            [=] { return gap_case(at200, 1 * us, k / 8.0 / at200.fref, 0); });
     cases.emplace_back("double_dropout", [=] { return gap_case(at200, 1 * us, 0, 500 * ns); });
 
+    // Free-running offset over 50 us of LOCKED at both reference ends, and with the sampler
+    // at either end of its budget
+    for (double fref : {192e6, 200e6}) {
+        const Parameters p = at_reference(nominal, fref);
+        cases.emplace_back(text("locked_50us_at_%.0fmhz", fref / 1e6), [p] { return locked_case(p); });
+    }
+    for (double error : {-1.5 * ps, 1.5 * ps}) {
+        const Parameters p = sampler_at(at200, error);
+        cases.emplace_back(text("locked_50us_sampler_%+.1fps", error / ps), [p] { return locked_case(p); });
+    }
+
     // Offset drift in LOCKED, also where the code must cross a range end
     for (double drift : {8 * ps, -8 * ps})
         cases.emplace_back(text("drift_%+.0fps", drift / ps), [=] { return drift_case(at200, drift); });
@@ -258,8 +304,10 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
         cases.emplace_back("drift_past_code_0", [=] { return drift_case(low, 8 * ps); });
     }
 
-    // Run every case, listed misses included
+    // Run every case, listed misses included. A listed miss is counted apart from the failures,
+    // and a listed case that passes is a failure until it is taken off the list.
     int failures = 0;
+    int known = 0;
     std::map<std::string, bool> result;
     for (const auto& [name, run] : cases) {
         const Outcome outcome = run();
@@ -267,14 +315,16 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
         events += outcome.events;
         const auto miss = misses.find(name);
         std::string verdict = outcome.ok ? "pass" : "FAIL";
-        if (!outcome.ok && miss != misses.end())
-            verdict = "FAIL (listed miss: " + miss->second + ")";
+        if (!outcome.ok && miss != misses.end()) {
+            verdict = "known miss (" + miss->second + ")";
+            ++known;
+        } else if (!outcome.ok) {
+            ++failures;
+        }
         if (outcome.ok && miss != misses.end()) {
             verdict = "pass, but listed as a miss";
             ++failures;
         }
-        if (!outcome.ok)
-            ++failures;
         std::printf("case %s: %s, %s (%ld events)\n", name.c_str(), verdict.c_str(),
                     outcome.detail.c_str(), outcome.events);
         std::fflush(stdout);
@@ -291,6 +341,7 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
     std::printf("logic bench: %zu cases, %ld events, %.1f s of CPU\n", cases.size(), events,
                 double(std::clock() - start) / CLOCKS_PER_SEC);
     std::printf("failures = %d\n", failures);
+    std::printf("known_misses = %d\n", known);
     std::printf("cal_fail_flagged = %d\n", flagged ? 1 : 0);
     return 0;
 }

@@ -23,7 +23,8 @@ Loop::Loop(const Parameters& parameters, Controller& controller)
     state_.v = p_.vmid();
     state_.vc1 = p_.vmid();
 
-    // Find the restoring zero, where the PRC falls through zero
+    // Find the restoring zero, where the PRC falls through zero. A fall of more than pi is a
+    // wrap of the phase, not a zero.
     prc_zero_ = std::numeric_limits<double>::quiet_NaN();
     const std::size_t count = p_.prc.size();
     for (std::size_t k = 0; k < count; ++k) {
@@ -31,7 +32,7 @@ Loop::Loop(const Parameters& parameters, Controller& controller)
         PrcPoint b = p_.prc[(k + 1) % count];
         if (k + 1 == count)
             b.time += prc_period_;
-        if (a.dphi > 0 && b.dphi <= 0) {
+        if (a.dphi > 0 && b.dphi <= 0 && a.dphi - b.dphi < two_pi / 2) {
             prc_zero_ = std::fmod(a.time + (b.time - a.time) * a.dphi / (a.dphi - b.dphi),
                                   prc_period_);
             beta_ = -(b.dphi - a.dphi) / ((b.time - a.time) * two_pi / prc_period_);
@@ -64,7 +65,10 @@ double Loop::prc(double position) const
         a = *(upper - 1);
         b = *upper;
     }
-    return a.dphi + (b.dphi - a.dphi) * (position - a.time) / (b.time - a.time);
+
+    // Take the shorter way across a wrap of the phase through pi
+    const double rise = std::remainder(b.dphi - a.dphi, two_pi);
+    return std::remainder(a.dphi + rise * (position - a.time) / (b.time - a.time), two_pi);
 }
 
 void Loop::schedule(double time, Kind kind, bool value, std::size_t cycle)

@@ -10,7 +10,7 @@
 namespace {
 
 const char* usage =
-    "usage: bacrys_model loopgain|band|lock|relock|equilibrium|benchmark PARAMS\n"
+    "usage: bacrys_model loopgain|band|lock|locked|relock|equilibrium|benchmark PARAMS\n"
     "       bacrys_model step PARAMS --phase SECONDS|--freq HZ [--skip CYCLE] [--out FILE]\n"
     "       bacrys_model compare PARAMS MODEL_SERIES TRANSISTOR_SERIES\n"
     "       bacrys_model logic PARAMS KNOWN_MISSES";
@@ -47,6 +47,8 @@ int run(const std::vector<std::string>& args)
             return command_band(parameters);
         if (command == "lock")
             return command_lock(parameters);
+        if (command == "locked")
+            return command_locked(parameters);
         if (command == "relock")
             return command_relock(parameters);
         if (command == "equilibrium")

@@ -58,6 +58,56 @@ bool Rig::to_skipped_pulse(long cycles)
         cycles * 200);
 }
 
+// The free-running offset is read at each reference source edge, where the PFD is idle. The code's
+// means are taken over the first and last microsecond of the span.
+Rig::Hold Rig::hold(double span)
+{
+    Hold result;
+    const double start = loop_.time();
+    const double target = 32 / loop_.reference_period();
+    const long cycles = std::lround(span / loop_.reference_period());
+    const std::size_t last = loop_.cycles().size() + cycles;
+    std::size_t seen = loop_.cycles().size();
+    double worst = 0;
+    double worst_held = 0;
+    bool held = gate_open();
+    bool end_window = false;
+    loop_.clear_code_mean();
+
+    // Watch every event, and read the offset once a cycle
+    auto watch = [&] {
+        if (held && !gate_open()) {
+            held = false;
+            result.left = loop_.time() - start;
+        }
+        if (loop_.cycles().size() != seen) {
+            seen = loop_.cycles().size();
+            const double offset = loop_.frequency() - target;
+            if (std::fabs(offset) > std::fabs(worst))
+                worst = offset;
+            if (held && std::fabs(offset) > std::fabs(worst_held))
+                worst_held = offset;
+        }
+        if (std::isnan(result.code_start) && loop_.time() >= start + 1e-6) {
+            result.code_start = loop_.code_mean();
+            result.m_start = loop_.null_offset(result.code_start, out().qsel, out().pol);
+        }
+        if (!end_window && loop_.time() >= start + span - 1e-6) {
+            end_window = true;
+            loop_.clear_code_mean();
+        }
+        return seen >= last;
+    };
+    result.complete = loop_.run(watch, cycles * 200);
+    if (!result.complete)
+        return result;
+    result.held = held;
+    result.worst_offset = worst;
+    result.worst_held = worst_held;
+    result.code_end = loop_.code_mean();
+    return result;
+}
+
 Parameters at_reference(const Parameters& parameters, double fref)
 {
     Parameters moved = parameters;

@@ -36,6 +36,19 @@ public:
     // Run on until a cycle whose pulse was skipped
     bool to_skipped_pulse(long cycles);
 
+    // Run on with the logic free for a span of whole reference cycles
+    struct Hold {
+        bool complete = false;
+        bool held = false;
+        double worst_offset = not_found;
+        double worst_held = not_found;
+        double left = not_found;
+        double code_start = not_found;
+        double m_start = not_found;
+        double code_end = not_found;
+    };
+    Hold hold(double span);
+
 private:
     Parameters parameters_;
     LogicController logic_;

@@ -8,6 +8,7 @@
 
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -487,6 +488,38 @@ void test_tracking_step()
                  step / ps));
 }
 
+// A table whose phase wraps through pi between two points, and the same table negated
+void test_prc_wrap()
+{
+    const std::vector<double> wrapped = {-0.57, -1.08, -1.77, -3.03, 1.82, 0.50, -0.27, -0.44};
+    const Parameters base = nominal();
+    const double period = 1 / (32 * base.fref);
+    auto table = [&](double sign) {
+        Parameters p = base;
+        p.prc.clear();
+        for (std::size_t k = 0; k < wrapped.size(); ++k)
+            p.prc.push_back({k * period / 8, sign * wrapped[k]});
+        return p;
+    };
+
+    // Interpolate the shorter way, and find the zero past the wrap
+    const Parameters p = table(1);
+    FixedController controller;
+    const Loop loop(p, controller);
+    const double across = loop.prc(3.5 * period / 8);
+    const double zero = (5 + 0.50 / 0.77) * period / 8;
+    check("PRC across a wrap through pi", std::fabs(across - 2.538) < 0.01 &&
+          std::fabs(loop.prc_zero() - zero) < 0.01 * ps,
+          format("%.3f rad between -3.03 and +1.82 rad, expected 2.538 rad; zero %.3f ps, expected %.3f ps",
+                 across, loop.prc_zero() / ps, zero / ps));
+
+    // A fall through the wrap is no restoring zero
+    const Parameters negated = table(-1);
+    const Loop other(negated, controller);
+    check("PRC wrap is no zero", std::isnan(other.prc_zero()),
+          format("zero %.3f ps, expected none", other.prc_zero() / ps));
+}
+
 // Lock flag against the window, with the null 64 ps from balance at code 12
 void test_lock_window()
 {
@@ -620,6 +653,82 @@ void test_command()
     check("unknown command fails", unknown != 0, "usage printed");
 }
 
+// Figure NAME from a command's output, or NaN
+double figure(const std::string& output, const std::string& name)
+{
+    const auto at = output.find(name + " = ");
+    if (at == std::string::npos || (at > 0 && output[at - 1] != '\n'))
+        return std::nan("");
+    return std::atof(output.c_str() + at + name.size() + 3);
+}
+
+// The count takes band 0 on the nominal set, and TRIM switches to band 1
+void test_band_command()
+{
+    std::string output;
+    const int status = run(program_path + " band " + cases_path + "/nominal.params", output);
+    const double counted = figure(output, "band_counted");
+    const double band = figure(output, "band");
+    check("band command", status == 0 && counted == 0 && band == 1,
+          format("exit %.0f, band_counted %.0f, band %.0f, expected 0 and 1", status, counted, band));
+}
+
+// The locked run on the nominal set, and on bands that cannot reach the target
+void test_locked_command()
+{
+    std::string output;
+    const int status = run(program_path + " locked " + cases_path + "/nominal.params", output);
+    const double offset = figure(output, "locked_offset_mhz");
+    const double held = figure(output, "locked_held");
+    check("locked command", status == 0 && held == 1 && std::fabs(offset) < 3,
+          format("exit %.0f, locked_offset_mhz %.3f, locked_held %.0f", status, offset, held));
+
+    // Move both bands 1 GHz up, past the band count's top
+    std::string text = read_text(cases_path + "/nominal.params");
+    text.replace(text.find("f0_0 = 6.2338e9"), 15, "f0_0 = 7.2338e9");
+    text.replace(text.find("f0_1 = 6.3632e9"), 15, "f0_1 = 7.3632e9");
+    std::ofstream(scratch_path + "/outside.params") << text;
+    const int outside = run(program_path + " locked " + scratch_path + "/outside.params", output);
+    check("locked command without a lock", outside == 1 && std::isnan(figure(output, "locked_held")),
+          format("exit %.0f, expected 1 with locked_held nan", outside));
+}
+
+// A skipped pulse in cycle 4 leaves cycles 0 to 3 as they were and moves cycle 4
+void test_step_skip()
+{
+    const std::string command = program_path + " step " + cases_path + "/nominal.params --phase 20e-12";
+    std::string plain_text;
+    std::string skipped_text;
+    const int plain_status = run(command, plain_text);
+    const int skipped_status = run(command + " --skip 4", skipped_text);
+    bool parsed = plain_status == 0 && skipped_status == 0;
+    double before = 0;
+    double moved = 0;
+    if (parsed) {
+        try {
+            const StepSeries plain = parse_series(plain_text, "step");
+            const StepSeries skipped = parse_series(skipped_text, "step --skip 4");
+            for (int k = 0; k < 4; ++k)
+                before = std::max({before, std::fabs(skipped.crossing[k] - plain.crossing[k]) / ps,
+                                   std::fabs(skipped.charge[k] - plain.charge[k]) / 1e-15});
+            moved = std::fabs(skipped.crossing[4] - plain.crossing[4]) / ps;
+        } catch (const ModelError& error) {
+            parsed = false;
+            skipped_text = error.what();
+        }
+    }
+    check("step with a skipped pulse", parsed && before < 1e-3 && moved > 0.1,
+          parsed ? format("cycles 0 to 3 differ by %.2e ps or fC, cycle 4 by %.3f ps", before, moved)
+                 : "no series: " + skipped_text.substr(0, skipped_text.find('\n')));
+
+    // Reject a cycle outside the ten and a word
+    std::string output;
+    const int beyond = run(command + " --skip 12", output);
+    const int word = run(command + " --skip x", output);
+    check("step with a bad skip fails", beyond == 2 && word == 2,
+          format("exit %.0f for --skip 12 and %.0f for --skip x, expected 2", beyond, word));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -647,9 +756,13 @@ int main(int argc, char** argv)
     test_missing_edge();
     test_park();
     test_lock_window();
+    test_prc_wrap();
     test_slowest();
     test_compare();
     test_command();
+    test_band_command();
+    test_locked_command();
+    test_step_skip();
 
     // Fail on a miss that is not listed
     int unlisted = 0;

@@ -130,11 +130,13 @@ module bacrys_seq
             case (phase)
               TRIM_REPARK:
                 if (timer >= REPARK_CYCLES - 8'd1) phase_next = TRIM_LOCK;
+              // Hold a window that ends while lock is high, for 16 cycles at most, so that a
+              // slow phase lock in the right band is not taken for a wrong band
               TRIM_LOCK:
                 if (lock_run >= LOCK_STEADY) begin
                   phase_next   = TRIM_SEARCH;
                   search_start = 1'b1;
-                end else if (timer >= LOCK_WAIT_CYCLES - 8'd1) begin
+                end else if (timer >= LOCK_WAIT_CYCLES - 8'd1 && !lock_sync) begin
                   if (band_switched || force_band_en) begin
                     next = ST_FAIL;
                   end else begin

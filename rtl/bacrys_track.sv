@@ -23,6 +23,7 @@ module bacrys_track
   localparam logic signed [7:0] STEP_THRESHOLD = 8'sd16;
 
   logic [WINDOW_BITS-1:0] window;
+  logic                   settled;
   logic signed [7:0]      tally;
   logic signed [7:0]      tally_next;
   logic [6:0]             half;
@@ -46,33 +47,42 @@ module bacrys_track
   assign up_code   = (code == CODE_MAX) ? code + 7'd1 - half : code + 7'd1;
   assign down_code = (code == 7'd0) ? half - 7'd1 : code - 7'd1;
 
+  // Count only the second half of the first window and of each window after a step. The tank
+  // takes some 10 us to settle after injection starts or the code moves, and readings taken
+  // before then step the code past the sampler's instant.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window <= '0;
-      tally  <= 8'sd0;
-      qsel   <= 1'b0;
-      code   <= 7'd0;
+      window  <= '0;
+      settled <= 1'b0;
+      tally   <= 8'sd0;
+      qsel    <= 1'b0;
+      code    <= 7'd0;
     end else if (load) begin
-      window <= '0;
-      tally  <= 8'sd0;
-      qsel   <= load_qsel;
-      code   <= load_code;
+      window  <= '0;
+      settled <= 1'b0;
+      tally   <= 8'sd0;
+      qsel    <= load_qsel;
+      code    <= load_code;
     end else if (!run) begin
-      window <= '0;
-      tally  <= 8'sd0;
+      window  <= '0;
+      settled <= 1'b0;
+      tally   <= 8'sd0;
     end else begin
       window <= window + 1'b1;
 
       if (&window) begin
-        tally <= 8'sd0;
+        tally   <= 8'sd0;
+        settled <= 1'b1;
         if (tally_next >= STEP_THRESHOLD) begin
-          code <= up_code;
+          code    <= up_code;
+          settled <= 1'b0;
           if (code == CODE_MAX) qsel <= !qsel;
         end else if (tally_next <= -STEP_THRESHOLD) begin
-          code <= down_code;
+          code    <= down_code;
+          settled <= 1'b0;
           if (code == 7'd0) qsel <= !qsel;
         end
-      end else begin
+      end else if (settled || window[WINDOW_BITS-1]) begin
         tally <= tally_next;
       end
     end

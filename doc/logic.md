@@ -44,7 +44,7 @@ injection, sampler and gate off. The states then follow in order.
 |---|---|---|---|
 | BIAS | reset values | 20 cycles, to BAND if the reference runs, else to LOSS | 20 cycles |
 | BAND | band 0, pump off, `park`, `fb_hold` | band count done | count saturates at 255 cycles |
-| TRIM | pump on, divider released, `smp_en` high, injection off | search done | 120 cycles for phase lock in each band |
+| TRIM | pump on, divider released, `smp_en` high, injection off | search done | 120 cycles for phase lock in each band, up to 16 more while `lock` is high |
 | ACQ | pump on with the final code, divider released | `lock` for 40 cycles in a row | 200 cycles |
 | INJ | `inj_en` | 16 cycles | |
 | GATE | `gate_en` | 10 cycles | |
@@ -78,6 +78,13 @@ The count is coarse, so TRIM verifies the band by phase lock. If `lock` does not
 16 cycles within 120 cycles of the divider's release, the logic parks V_Ctrl for 16 cycles,
 switches to the other band and waits again. A second miss, or a miss in a band forced by the
 register, ends in FAIL.
+
+A window that ends while `lock` is high stays open until `lock` has held for 16 cycles or
+falls, so it lasts 16 cycles longer at most. The slowest phase lock in the right band needs
+this. At 192 MHz on the model's nominal set, with the pump offset moving the null by -48 ps,
+band 0 starts 90 MHz fast at mid-rail, and `lock` rises 1.1 us after the release, too late to
+hold for 16 cycles within the 1.25 us of the window. In a wrong band V_Ctrl sits at its rail and
+the edges slip, so `lock` is low when the window ends and the switch comes as early as before.
 
 ### Trim search
 
@@ -140,6 +147,19 @@ later it toggles a read request, which crosses into `clk`. The logic then adds +
 synchronised `late` to a tally. Every 2048 cycles (20.5 to 21.3 us) it moves the code by one
 eighth when the tally has reached +16 or -16, and clears the tally. The code therefore moves at
 most once every 20 us.
+
+In the first window after LOCKED is entered, and in each window after a step, the tally takes
+only the readings of the second half. With injection just on, or after the code has moved, the
+tank takes some 10 us to settle on the new null, and the readings taken before then stepped the
+code past the sampler's instant. At the nominal parameter set, whole windows gave a largest
+free-running offset of 1.97 MHz over 50 us of LOCKED, and the half windows give 1.36 MHz.
+
+The tracker holds the loop's null on the sampler's instant, since the sampler is all that it
+sees. An instant off the PRC zero therefore leaves the null off the zero, and injection then
+holds the tank there with the free-running frequency off 32 f_ref, by 0.9 to 1.3 MHz for each
+picosecond in the model's runs on the nominal set and on the core's fits at tt and ff. The 3 MHz
+that the plan allows in LOCKED thus rests on the sampler's own budget of 1.5 ps, as the
+failure note on the locked loop's walk in the model describes.
 
 At either end of the range the step flips `qsel` and moves the code by the half-period in the
 HALF register, so the null stays where it was. A step up from 15.0 gives 15.125 less the
@@ -207,7 +227,7 @@ the model, gives the figures that count.
 | Figure | Value | Run |
 |---|---|---|
 | outputs unknown after reset | 0 | `make reset_unknowns` (Icarus) |
-| cells after generic synthesis | 1809 | `make synth` (yosys) |
+| cells after generic synthesis | 1791 | `make synth` (yosys) |
 | failed checks, 23 cases | 0 | `make check` and `make check_verilator` (behavioural stand-in) |
 | reset to gate open, 200 MHz and 192 MHz | 5.30 and 6.38 us | the same run |
 | reset to gate open, wrong band first | 6.86 us | the same run |
@@ -226,15 +246,17 @@ loss of phase lock in LOCKED, the keep-gate bit, forced band and code, a written
 
 The figures below come from the model (`make -C model logic`, `bacrys_model lock` and
 `bacrys_model relock` at the nominal parameter set `tests/cases/model/nominal.params`), with the
-model at commit a0f581e and the logic of this note.
+model and the logic of this note.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures`, 58 cases | 0 | logic bench |
+| `failures`, 64 cases | 0, and one listed miss | logic bench |
 | `cal_fail_flagged` | 1 | logic bench |
 | reset to gate open, slowest case | 7.76 us (192 MHz, band 0 40 MHz short) | logic bench |
 | m after gate open, every lock case | -1.43 to +1.12 ps | logic bench |
 | m 600 us after an 8 ps drift, both range ends included | within 1.38 ps | logic bench |
+| largest free-running offset over 50 us of LOCKED | +0.89 MHz at 192 MHz, +1.36 MHz at 200 MHz | logic bench |
+| the same with the sampler 1.5 ps before and after the tank's crossing on the PRC zero | +2.30 MHz, and -3.20 MHz against 3 MHz (listed miss) | logic bench |
 | reference back to gate open | 0.835 to 0.907 us, 1.357 us with a second dropout | logic bench |
 | `lock_us` (first band right and wrong, 200 MHz) | 7.15 us | `lock` |
 | `relock_us` | 1.36 us | `relock` |

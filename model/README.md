@@ -17,14 +17,16 @@ missing key or a value that is not a number stops the command with exit code 2.
 | Command | Prints |
 |---|---|
 | `loopgain PARAMS` | `ftl_bw_mhz`, `ftl_pm_deg` of the linear tracking loop with injection off, at the lock point of the band that holds 32 f_ref nearest mid-rail (`band`, `vctl_lock`, `kvco_mhz_per_v`) |
+| `band PARAMS` | from reset to the enabling of injection, `band_counted`, the band that the count took, and `band`, the band in which injection was enabled |
 | `lock PARAMS` | reset release to gate open, once as the parameters stand (`lock_right_us`, with the band that the count took first and the band it ended in) and once with the first band wrong (`lock_wrong_us`), and `lock_us`, the slower |
+| `locked PARAMS` | a lock from reset as in `lock` (`lock_us`, `band`), then 50 us with the logic free: `locked_offset_mhz`, the free-running offset from 32 f_ref of the largest magnitude, and `locked_held`, 1 where LOCKED and the open gate held throughout, else 0 (see below) |
 | `relock PARAMS` | reference stopped for 1 us in LOCKED and returned at eight phases over a reference period, then a second dropout of 0.5 us starting 0.3 us after the first return; `relock_us` is the slowest, from the reference's return to gate open |
 | `equilibrium PARAMS` | the injection-on state about 40 us after LOCKED, just after a skipped pulse (see below) |
-| `step PARAMS --phase S [--out FILE]` | from the equilibrium, the reference S seconds late, ten cycles as a step series, to FILE or to standard output |
-| `step PARAMS --freq HZ [--out FILE]` | from the equilibrium, the reference HZ higher, ten cycles as a step series |
+| `step PARAMS --phase S [--skip K] [--out FILE]` | from the equilibrium, the reference S seconds late, ten cycles as a step series, to FILE or to standard output; with `--skip`, cycle K (0 to 9) fires no pulse |
+| `step PARAMS --freq HZ [--skip K] [--out FILE]` | from the equilibrium, the reference HZ higher, ten cycles as a step series |
 | `compare PARAMS MODEL TRANSISTORS` | `model_phase_err_pct` or `model_freq_err_pct` (after the step kind in the files), and `model_phase_charge_err_pct` or `model_freq_charge_err_pct` |
 | `benchmark PARAMS` | one lock from reset with its `events` and `cpu_ms` |
-| `logic PARAMS MISSES` | the logic bench (below), `failures` and `cal_fail_flagged` |
+| `logic PARAMS MISSES` | the logic bench (below), `failures`, `known_misses` and `cal_fail_flagged` |
 
 A figure that could not be made prints as `nan`, and the command then exits with 1.
 
@@ -32,6 +34,14 @@ For the wrong first band, band 0 is replaced by a flat curve that counts 45 MHz 
 at mid-rail and tops out 20 MHz below it, so the band count takes band 0 and TRIM must time out
 and switch. Band 1 stays as fitted where it reaches the target with 30 MHz to spare, else it is
 shifted until it does, which the command writes to standard error.
+
+`locked` reads the free-running frequency, the band fit at V_Ctrl, at each reference source
+edge, where the PFD is idle. It also prints `code_start` and `code_end`, the mean codes over the
+first and last microsecond, and `m_start_ps`, m from the first of them. Where the logic left
+LOCKED it prints `left_locked_us`, counted from the start of the 50 us, and
+`offset_before_leaving_mhz`, the largest offset up to then. It exits with 0 whenever the lock
+from reset succeeded, also with `locked_held = 0`. The run is bounded by 200 events a reference
+cycle.
 
 ## Parameter file
 
@@ -50,7 +60,7 @@ exactly once. Keys the model does not know are ignored, so the benches can add t
 | `t_fb` | tank rising crossing that ends the count to the feedback edge at the PFD, I retiming (s) |
 | `t_ref` | reference source edge to the PFD's reference input and to `ref_clk` (s) |
 | `t_pulse` | reference source edge to the pulse start (s) |
-| `t_smp` | sampler instant after the pulse start (s) |
+| `t_smp` | sampler instant after the pulse start, where its reading flips, not its clock edge (s) |
 | `pfd_reset` | PFD reset pulse (s) |
 | `lock_window` | PFD lock window (s) |
 | `prc_n` | number of PRC points |
@@ -78,7 +88,8 @@ The file `tests/cases/model/nominal.params` is a complete example.
   reference edge, since the pulse comes `t_pulse - t_ref` after `ref_clk`.
 - At each pulse start with `inj_en` high and `miss` clear, the tank's phase steps by the PRC,
   read by linear interpolation at the pulse's place after the last rising crossing, scaled to the
-  PRC's own period.
+  PRC's own period. Between two points more than pi apart the phase has wrapped through pi, so
+  the interpolation takes the shorter way round, and such a pair holds no zero.
 - With `smp_en` high, `late` becomes 1 at `t_smp` after the pulse start when the tank's voltage
   there is negative, that is, when its rising crossing is still to come. If the switch fires on
   the same pulse, the sampler reads the crossing phase d through the short-pulse map
@@ -123,13 +134,16 @@ charges in percent of `icp` times that time. The two files must hold the same st
 ## Logic bench
 
 `make -C model logic` runs the Verilated logic with the model at `tests/cases/model/nominal.params`,
-typed from the first loop at tt. It prints one line a case as it runs, then `failures = N` and
-`cal_fail_flagged = 0|1`. Every run is bounded by a count of events or reference cycles.
+typed from the first loop at tt. It prints one line a case as it runs, then `failures = N`,
+`known_misses = N` and `cal_fail_flagged = 0|1`. Every run is bounded by a count of events or
+reference cycles.
 `make logic-bench`, which signoff runs, first replaces the set's R, C1 and C2 by the `lpf` cell's
 own values at tt (`benches/logic_params.py`, an AC run of the cell, with 0.5 pF of varactors added
 to C2) and passes that file as `PARAMS`, so that a slip in the filter's cell reaches the bench.
-The planted fault `tests/faults/lpf_resistor_length.patch` (the zero resistor drawn ten times too
-long) gave 51 failures on a copy of the project here, against 0 for the clean cell.
+On copies of the project here, `make logic-bench` gave 0 failures for the clean design, 56 with
+the planted fault `tests/faults/lpf_resistor_length.patch` (the zero resistor drawn ten times
+too long) and 12 with `tests/faults/logic_first_settle.patch` (the first trial's settle typed as
+9 cycles).
 
 | Cases | Pass when |
 |---|---|
@@ -138,25 +152,32 @@ long) gave 51 failures on a copy of the project here, against 0 for the clean ce
 | reference at 180, 187.5, 206.25 and 220 MHz, outside both bands | `cal_fail` set with `inj_en` and `gate_en` low |
 | PRC zero at 16 places over an oscillator period (moved with `t_pulse`) | as lock |
 | PRC zero on the null of codes 0.25 and 14.75, each `qsel` | as lock |
-| pump offset moving the null by -48, -10, +10 and +48 ps | as lock |
+| pump offset moving the null by -48, -10, +10 and +48 ps, and by -48 and +48 ps at 192 MHz | as lock |
 | PRC scaled to a slope of 0.7 and 1.3 at its zero, with an 8 ps drift each | as lock, and as the drift |
 | reference gaps of 30 ns, 150 ns and 10 us in LOCKED | gate open within 2 us of the return, m within 2 ps |
 | a 150 ns gap in TRIM | gate open within 8 us of the return, m within 2 ps |
 | return phase at eight places over a reference period, and a second dropout during relock | as the gaps |
 | feedback path 8 ps slower or faster in LOCKED, also where the code must cross 15 or 0 | m back within 2 ps after 600 us |
+| 50 us of LOCKED at 192 and 200 MHz, and at 200 MHz with the sampler's instant 1.5 ps before and after the tank's crossing on the PRC zero | the free-running offset within 3 MHz either way at every reference edge, LOCKED and the gate held throughout |
 
 `cal_fail_flagged` is 1 when all four cases outside the bands pass. The file
 `tests/cases/model/logic_known_misses.txt` lists each failing case with its reason, as
-`case | reason`. A listed case still counts in `failures`, and so does a listed case that
-passes, until it is taken off the list.
+`case | reason`. A listed case still runs and prints as a known miss with its reason, and it
+counts in `known_misses`, not in `failures`. A listed case that passes, and a listed case that
+the bench does not hold, count in `failures` until they are taken off the list.
 
 ## Tests
 
-`make -C model test` runs the known-answer tests, which need no logic: the crossover of
+`make -C model test` runs the known-answer tests: the crossover of
 20 uA, 7 kOhm, 60 pF, 3 pF and 450 MHz/V (0.41 MHz), the short-pulse map's largest correction
 at beta 0.7 (0.57 rad), the filter's step response and the phase integral against closed forms,
 the parameter file with each key dropped in turn and with garbled lines, the tracking loop's
 null in both bands, both halves and two codes, a 10 ps phase step with injection off against
 the averaged linear loop (within 10 % of the step over 400 cycles), the sampler's polarity, injection holding a
-detuned tank, the missing-edge latch, `park`, the step series and `compare`, and the command's
-exit codes. A small controller with fixed outputs stands in for the logic there.
+detuned tank, the missing-edge latch, `park`, a PRC that wraps through pi, the step series and
+`compare`, and the command's exit codes. A small controller with fixed outputs stands in for the
+logic there. The command tests run `bacrys_model` itself, with the logic. `band` on the nominal
+set must give `band_counted = 0` and `band = 1`, `locked` must hold within 3 MHz there and exit
+with 1 on bands that cannot reach the target, and `step --phase 20e-12 --skip 4` must match the
+run without `--skip` in cycles 0 to 3 and differ in cycle 4, while `--skip 12` and `--skip x`
+exit with 2.

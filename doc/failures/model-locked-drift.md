@@ -1,37 +1,70 @@
-# Loop model: the locked loop walks to the hold range's edge at 200 MHz
+# Loop model: the locked loop walks off 32 f_ref at 200 MHz
 
 ## Seen
-In the clean-clone CI run of commit 2390845 the loop bench at ff and 200 MHz printed no
-model_phase_err_pct or model_freq_err_pct: `bacrys_model equilibrium` stopped with "the loop did
-not reach LOCKED from reset", although the blocks bench's `lock` on the same parameters read
-7.48 us. That message covered every step of the equilibrium's search; the model now names the step
-that fails, and at this point it is "the loop left LOCKED in the 8000 cycles after it".
+The model was run on the parameter files that the blocks bench (ff) and the loop bench (tt)
+wrote at 200 MHz from the extracted core, both with the phase response of band 1, the band that
+`bacrys_model band` gives there. A small program around the model's rig printed V_Ctrl, the trim
+code, the PFD offset, the free-running offset and the tank's place at each pulse against the PRC
+zero once a reference cycle, and `bacrys_model locked` gave the figures below.
 
-The model was run here, outside the benches, on the parameter files that the CI run's loop bench
-wrote (fitted to the extracted core at each point), with a trace of the tank every reference cycle
-after lock. Figures below are from the model.
-- ff, 200 MHz: locked at 6.11 us with the trim code at 2 to 3 and the free-running frequency
-  3.2 MHz below 32 f_ref. While LOCKED, V_Ctrl fell from 0.867 to 0.840 V and the free-running
-  offset grew to -24.8 MHz over 9 us, with the feedback 17 to 35 ps after the reference at the
-  PFD and the trim code still at 2 to 3. At 15.15 us the tank slipped one cycle (feedback at
-  181 ps, outside the 110 ps lock window), and after 16 logic clocks the logic left LOCKED for
-  BAND. With the pump's offset charge set to 0 in the file the same walk came (to -20 MHz by
-  11 us) and the loop left LOCKED at 16.6 us.
-- tt, 200 MHz: the same walk, to -24.5 MHz by 11 us, then a slip; the lock window held across it,
-  and the free-running offset swung between -25 and +40 MHz for the rest of the 8000 cycles. The
-  equilibrium that the loop bench took there is a point on that cycle (net charge -6.0 fC a
-  cycle, against under 1 fC at the other points).
-- ff 192 MHz and ss 200 MHz: the offset settled at -12.4 and -7.0 MHz with the feedback 68 and
-  37 ps before the reference.
+At ff the loop locked in 6.11 us with the free-running frequency 3.2 MHz below 32 f_ref. In
+LOCKED, V_Ctrl fell from 0.867 to 0.829 V, the offset reached -25.0 MHz 9 us after gate open and
+up to -34.0 MHz within the 50 us, and the feedback lay 17 to 66 ps after the reference at the
+PFD. The trim code stayed within one eighth of 2.25. The pulse after each skipped one landed
+about 27 ps from the zero, in the PRC's strong retard. The tank slipped there and the logic left
+LOCKED 9.1 us after gate open with the model's PRC as it was, and 36 us after it with the PRC
+mended and the tracker as it was (both below). With both mends LOCKED held over the 50 us. At tt
+the offset swung between -33 and +45 MHz with cycle slips inside the lock window. At ff the walk
+matched the one recorded on the files written before the bench took the model's band (-24.8 MHz
+9 us after gate open), so the other band's PRC was not its cause.
+
+| Parameter set | `t_smp` (ps) | `m_start_ps` | `locked_offset_mhz` | `locked_held` |
+|---|---|---|---|---|
+| nominal | 64.0 | 0.13 | +1.36 | 1 |
+| ff, as written | 65.7 | -26.08 | -33.96 | 1 |
+| tt, as written | 80.9 | -29.85 | +45.37 | 1 |
+| ff, `t_smp` on the zero's crossing (39.45 ps) | 39.45 | -0.72 | +0.61 | 1 |
+| tt, `t_smp` on the zero's crossing (51.19 ps) | 51.19 | -0.79 | +0.75 | 1 |
+| ff, 3.7 ps before the zero's crossing | 35.75 | 3.76 | +3.87 | 1 |
+| tt, 6.1 ps before the zero's crossing | 45.09 | 5.16 | +4.67 | 1 |
 
 ## Cause
-Not found. The walk is slow (V_Ctrl moves about 7 mV a microsecond at first) and the trim code
-does not move with it, so the sampler, which sets the trim in LOCKED, reads the tank as on its
-null while the tracking loop drives it off. The sampler's error from the phase response's zero at
-these points (3.7 and 6.1 ps in the blocks bench), as a phase times the curve's slope once a
-reference cycle, accounts for 4 to 5 MHz of offset, not 25.
-The transistor settling run lasts 0.8 us, too short to show a walk of this rate, so the lock rows
-do not see it.
+The trim search and the tracker put the loop's null on the sampler's instant. In both files
+`t_smp` is the sampler's clock edge after the pulse start, 26 ps (ff) and 30 ps (tt) after the
+tank's crossing when the pulse sits on the PRC zero, while the model takes `t_smp` as the
+instant where the reading flips. On transistors the reading flipped 3.7 ps (ff) and 6.1 ps (tt)
+before the zero's crossing in the loop bench's runs on the extracted core at commit 2390845, about
+30 ps before the clock. The failure note "inj_pulse: the sampler decides about 50 ps after its
+clock" follows that lead, whose cause is not found.
+With injection on, the pump holds the tank's crossing on its null, so injection must make up
+the distance from the zero every reference cycle, and V_Ctrl walks with the pump and injection's
+time constant of 5 to 10 us to the free-running offset that the PRC needs there.
+
+The same mechanism comes back whenever the sampler's instant is off the zero, by 0.9 to 1.3 MHz a
+picosecond in these runs. The logic does not correct it, since the sampler is its only view of
+the tank in LOCKED. With those sampler errors the offset is 3.9 MHz at ff and 4.7 MHz at tt,
+against the plan's 3 MHz.
+
+The trim's step rate in LOCKED is not the cause, because the walk is over before the first
+step can come. It added about 0.6 MHz, though, since the first window after LOCKED and each
+window after a step counted readings from before the tank had settled on the new null.
 
 ## Fix
-None yet; the open item loop-locked-drift in signoff/pending holds it. No bound changed.
+The model and the logic were mended where the runs showed them wrong. The parameter files come
+from the benches and were left as they are.
+- The model's PRC interpolated straight across the phase's wrap through pi, which both core
+  tables have, and could take such a wrap for a restoring zero. It now takes the shorter way
+  round and skips the wrap when it looks for the zero.
+- The tracker now counts only the second half of the first window after LOCKED and of each
+  window after a step. The largest offset over 50 us at the nominal set fell from 1.97 to
+  1.36 MHz.
+- `bacrys_model locked` and the logic bench's cases `locked_50us_*` check the offset and LOCKED
+  over 50 us. With the sampler 1.5 ps after the zero's crossing the offset reaches -3.20 MHz, a
+  listed miss.
+
+- The loop and blocks benches write the sampler's effective instant, the zero's crossing plus
+  the measured error, as `t_smp`, in place of its clock edge.
+
+The offset stays above 3 MHz wherever the sampler misses the zero by more than about 2 ps, so
+the sampler's own error (open item inj-sampler) now sets it. The blocks bench prints
+`locked_offset_mhz` and `locked_held` at every CI point.
