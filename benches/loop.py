@@ -288,7 +288,8 @@ def write_params(path, runs):
               f"lock_window = {pump_figures['lock_window']:.6g}",
               f"r = {r_lpf:.6g}", f"c1 = {c1_lpf:.6g}", f"c2 = {c2_lpf + runs['cvar']:.6g}",
               f"t_fb = {runs['phd'] * tosc:.6g}", f"t_ref = {t_ref:.6g}", f"t_pulse = {response['t_pulse_s']:.6g}",
-              f"t_smp = {sampler_instant(response):.6g}", f"prc_n = {len(response['table'])}"]
+              f"t_smp = {sampler_instant(response):.6g}",
+              f"prc_period = {1 / response['f_osc']:.6g}", f"prc_n = {len(response['table'])}"]
     for k, (t, dphi) in enumerate(response["table"]):
         lines += [f"prc_t_{k} = {t:.6g}", f"prc_dphi_{k} = {dphi:.6g}"]
     path.write_text("\n".join(lines) + "\n")

@@ -124,23 +124,22 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     if (count < 2 || count > 10000 || count != std::floor(count))
         throw ModelError(source + ": prc_n must be a whole number from 2 to 10000");
     const double period = 1 / (32 * p.fref);
+    const double table_period = table.positive("prc_period");
+    if (table_period < 0.95 * period || table_period > 1.05 * period)
+        throw ModelError(source + ": prc_period lies more than 5 % from 1/(32 fref)");
     for (int k = 0; k < static_cast<int>(count); ++k) {
         const std::string index = std::to_string(k);
         const PrcPoint point{table.get("prc_t_" + index), table.get("prc_dphi_" + index)};
-        if (point.time < 0 || point.time >= period * 1.05)
-            throw ModelError(source + ": prc_t_" + index + " lies outside one oscillator period");
+        if (point.time < 0 || point.time >= table_period)
+            throw ModelError(source + ": prc_t_" + index + " lies outside prc_period");
         if (!p.prc.empty() && !(point.time > p.prc.back().time))
             throw ModelError(source + ": prc_t_" + index + " does not increase");
         p.prc.push_back(point);
     }
 
-    // A table taken at a free-running frequency below 32 f_ref spans a longer period, so
-    // scale it onto 1/(32 f_ref)
-    const double last = p.prc.back().time;
-    const double span = last + (last - p.prc.front().time) / (p.prc.size() - 1);
-    if (span > period)
-        for (PrcPoint& point : p.prc)
-            point.time *= period / span;
+    // Scale the table from the tank's period where it was taken onto 1/(32 f_ref)
+    for (PrcPoint& point : p.prc)
+        point.time *= period / table_period;
     return p;
 }
 
@@ -168,7 +167,7 @@ std::string format_parameters(const Parameters& p)
         << "\nc1 = " << p.c1 << "\nc2 = " << p.c2 << "\nt_fb = " << p.t_fb
         << "\nt_ref = " << p.t_ref << "\nt_pulse = " << p.t_pulse << "\nt_smp = " << p.t_smp
         << "\npfd_reset = " << p.pfd_reset << "\nlock_window = " << p.lock_window
-        << "\nprc_n = " << p.prc.size() << "\n";
+        << "\nprc_period = " << 1 / (32 * p.fref) << "\nprc_n = " << p.prc.size() << "\n";
     for (std::size_t k = 0; k < p.prc.size(); ++k)
         out << "prc_t_" << k << " = " << p.prc[k].time << "\nprc_dphi_" << k << " = "
             << p.prc[k].dphi << "\n";

@@ -276,11 +276,25 @@ void test_parameters()
         const auto end = stretched_text.find('\n', at);
         stretched_text.replace(at, end - at, key + format("%.9e", stretched_source.prc[k].time * 1.003));
     }
+    const std::string period_key = "prc_period = ";
+    const auto period_at = stretched_text.find(period_key);
+    stretched_text.replace(period_at, stretched_text.find('\n', period_at) - period_at,
+                           period_key + format("%.9e", 1.003 / (32 * stretched_source.fref)));
     const Parameters stretched = parse_parameters(stretched_text, "stretched");
     double moved = 0;
     for (std::size_t k = 0; k < stretched.prc.size(); ++k)
         moved = std::max(moved, std::fabs(stretched.prc[k].time - stretched_source.prc[k].time));
     check("PRC over a longer period", moved < 0.01 * ps, format("points moved %.4f ps", moved / ps));
+
+    // Unevenly spaced points over the nominal period stay where they were taken
+    std::string uneven_text = text;
+    const auto table_at = uneven_text.find("prc_n = ");
+    uneven_text.erase(table_at);
+    uneven_text += "prc_n = 3\nprc_t_0 = 0\nprc_dphi_0 = 0.5\nprc_t_1 = 1.0e-10\nprc_dphi_1 = -0.5\n"
+                   "prc_t_2 = 1.1e-10\nprc_dphi_2 = -0.2\n";
+    const Parameters uneven = parse_parameters(uneven_text, "uneven");
+    check("PRC with uneven spacing", std::fabs(uneven.prc[2].time - 110 * ps) < 0.01 * ps,
+          format("last point at %.3f ps, taken at 110 ps", uneven.prc[2].time / ps));
 
     std::string missing;
     try {

@@ -80,6 +80,7 @@ input is driven with the inverse of `band`, so that UP always raises the frequen
 | `make logic-bench` | The logic's reset test in Icarus and its bench on the loop model, as signoff runs them |
 | `make benchmark` | One whole lock from reset in the loop model, timed |
 | `make loop-fine` | The loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI |
+| `make loop-sweep` | The loop bench at tt at five references from 192 to 200 MHz, outside CI, its table in `doc/loop_sweep.md` |
 | `make crossings` | Each block's shortest bench at the four crossings of the corners, outside CI (doc/crossings.md) |
 | `make gds` | The oscillator core's layout, `build/gds/vco_core.gds` |
 | `make extracted` | Its extraction through signoff, with the fingers joined into the schematic's units (`build/merged/vco_core.spice`) |

@@ -63,8 +63,9 @@ exactly once. Keys the model does not know are ignored, so the benches can add t
 | `t_smp` | sampler instant after the pulse start, where its reading flips, not its clock edge (s) |
 | `pfd_reset` | PFD reset pulse (s) |
 | `lock_window` | PFD lock window (s) |
+| `prc_period` | the tank's period where the PRC was taken (s), within 5 % of 1/(32 fref); the table is scaled from it onto 1/(32 fref) |
 | `prc_n` | number of PRC points |
-| `prc_t_k prc_dphi_k` | pulse start after the tank's rising crossing (s, increasing from 0), tank phase change (rad, + advances the tank); a table that spans more than 1/(32 fref), by up to 5 %, is scaled onto it |
+| `prc_t_k prc_dphi_k` | pulse start after the tank's rising crossing (s, increasing from 0), tank phase change (rad, + advances the tank), each inside `prc_period` |
 
 The file `tests/cases/model/nominal.params` is a complete example.
 

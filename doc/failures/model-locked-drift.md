@@ -63,7 +63,14 @@ from the benches and were left as they are.
   listed miss.
 
 - The loop and blocks benches write the sampler's effective instant, the zero's crossing plus
-  the measured error, as `t_smp`, in place of its clock edge.
+  the measured error, as `t_smp`, in place of its clock edge. With that alone the blocks bench
+  at tt and ff, 200 MHz, still read 6.18 and 7.10 MHz. The model had scaled the table onto
+  1/(32 f_ref) from a span estimated from the points' mean spacing, and the eight positions of
+  the core's table are not evenly spaced (one gap of 30 ps among gaps of 20 ps), so at ff the
+  zero moved by 3.9 ps from where the bench found it. The parameter file now carries the tank's
+  period where the table was taken (`prc_period`), and the model scales by that. The same files
+  then read +3.79 MHz at ff and +4.78 MHz at tt, with the null 3.0 and 4.8 ps from the zero,
+  which is the sampler's own error.
 
 The offset stays above 3 MHz wherever the sampler misses the zero by more than about 2 ps, so
 the sampler's own error (open item inj-sampler) now sets it. The blocks bench prints
