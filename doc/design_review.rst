@@ -404,7 +404,8 @@ finding so far and it stays open.
        the range at tt.
      - major
      - A reference sweep of the loop bench at tt outside CI, every stopped run mended.
-     - ``make loop-sweep`` (doc/loop_sweep.md) SWEEP_RESULT.
+     - ``make loop-sweep`` on commit 6768d64 (doc/loop_sweep.md): no run stopped at 192 to 200 MHz;
+       its misses are in doc/failures/loop-sweep-misses.md.
    * - R38
      - A hard short moves the zero to where the window ends and keeps under 10 % of the energy.
      - blocker

@@ -39,8 +39,11 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing | `loop_top.sp` |
 
 Each oscillator run lasts 12 ns and its frequency is read from 6 to 12 ns. The model's C2 is the
-filter's C2 plus the varactors' load. The parameter file is `model.params` in the run folder,
-and `model/README.md` defines its keys.
+filter's C2 plus the varactors' load. The model's sampler instant (`t_smp`) is written as the
+sampler's clock edge, although its reading flips 26 to 30 ps earlier, because the logic's search
+fails at ss and 200 MHz with the flip's instant (doc/failures/logic-search-settle-tail.md). The
+phase response carries the tank's period where it was taken (`prc_period`).
+The parameter file is `model.params` in the run folder, and `model/README.md` defines its keys.
 
 ## Model figures (blocks)
 
@@ -48,7 +51,10 @@ The model (`build/bin/bacrys_model`) prints the tracking loop's crossover and ph
 lock point with injection off (`ftl_bw_mhz`, `ftl_pm_deg`), the time from reset to gate open as
 the slower of a start in the right band and a start in the wrong one (`lock_us`), and the time
 from the reference's return to gate open as the slowest over the return phase and a second
-dropout (`relock_us`).
+dropout (`relock_us`). It also holds the logic in LOCKED for 50 us from lock (`bacrys_model
+locked`) and prints the free-running offset from 32 f_ref with the largest magnitude over that
+span (`locked_offset_mhz`, budget 3 MHz either way) and whether LOCKED held with the gate open
+throughout (`locked_held`). No row judges these two.
 
 The model's pump delivers I_cp at every pulse width, but the pump's own walk at the lock point
 (the runs that give `qoff` and `lock_window`) delivers more charge over the first 20 ps either

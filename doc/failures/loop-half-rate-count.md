@@ -3,9 +3,9 @@
 ## Seen
 The lock run of the loop bench now counts the CMOS I clock's rising edges in each reference
 period (`tr_half_count`, 16 exactly) and the tank's cycles in each feedback period
-(`tr_fb_cycles`). At tt over 192 to 200 MHz (`make loop-sweep` on commit 08bf531, extracted core)
-the I clock gave 6 to 9 edges in its worst period against 16, and the feedback period held 54 to
-62 tank cycles against 32, while the tank itself counted 26 to 33 cycles a reference period.
+(`tr_fb_cycles`). At tt over 192 to 200 MHz (`make loop-sweep` on commit 6768d64, extracted core)
+the I clock gave 7 to 9 edges in its worst period against 16, and the feedback period held 53 to
+60 tank cycles against 32, while the tank itself counted 28 to 33 cycles a reference period.
 The bench logs every point as a divider fault, since the tank's count does not explain the I
 clock's.
 

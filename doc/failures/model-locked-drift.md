@@ -50,8 +50,7 @@ step can come. It added about 0.6 MHz, though, since the first window after LOCK
 window after a step counted readings from before the tank had settled on the new null.
 
 ## Fix
-The model and the logic were mended where the runs showed them wrong. The parameter files come
-from the benches and were left as they are.
+The model and the logic were mended where the runs showed them wrong.
 - The model's PRC interpolated straight across the phase's wrap through pi, which both core
   tables have, and could take such a wrap for a restoring zero. It now takes the shorter way
   round and skips the wrap when it looks for the zero.
@@ -61,17 +60,16 @@ from the benches and were left as they are.
 - `bacrys_model locked` and the logic bench's cases `locked_50us_*` check the offset and LOCKED
   over 50 us. With the sampler 1.5 ps after the zero's crossing the offset reaches -3.20 MHz, a
   listed miss.
+- The parameter file carries the tank's period where the table was taken (`prc_period`), and
+  the model scales the table by that. It had scaled it onto 1/(32 f_ref) from a span estimated
+  from the points' mean spacing, and the eight positions of the core's table are not evenly
+  spaced (one gap of 30 ps among gaps of 20 ps), so at ff the zero moved by 3.9 ps from where the
+  bench found it.
 
-- The loop and blocks benches write the sampler's effective instant, the zero's crossing plus
-  the measured error, as `t_smp`, in place of its clock edge. With that alone the blocks bench
-  at tt and ff, 200 MHz, still read 6.18 and 7.10 MHz. The model had scaled the table onto
-  1/(32 f_ref) from a span estimated from the points' mean spacing, and the eight positions of
-  the core's table are not evenly spaced (one gap of 30 ps among gaps of 20 ps), so at ff the
-  zero moved by 3.9 ps from where the bench found it. The parameter file now carries the tank's
-  period where the table was taken (`prc_period`), and the model scales by that. The same files
-  then read +3.79 MHz at ff and +4.78 MHz at tt, with the null 3.0 and 4.8 ps from the zero,
-  which is the sampler's own error.
-
-The offset stays above 3 MHz wherever the sampler misses the zero by more than about 2 ps, so
-the sampler's own error (open item inj-sampler) now sets it. The blocks bench prints
-`locked_offset_mhz` and `locked_held` at every CI point.
+With the effective instant written as `t_smp` and the table scaled by its period, the same files
+read +3.79 MHz at ff and +4.78 MHz at tt, with the null 3.0 and 4.8 ps from the zero, which is
+the sampler's own error (open item inj-sampler). The benches wrote that instant in the
+clean-clone CI run here of commit 390371d, and the logic's trim search then failed to calibrate
+at ss and 200 MHz (doc/failures/logic-search-settle-tail.md). The benches therefore write the
+sampler's clock edge again until the search is mended, and the walk stays at the CI points. The
+blocks bench prints `locked_offset_mhz` and `locked_held` at every CI point.
