@@ -263,13 +263,13 @@ def band_runs(band, curves, fits):
 
 
 def sampler_instant(response):
-    """The model's sampler instant after the pulse start: the sampler's clock edge.
-    Its reading flips 26 to 30 ps earlier, at the restoring zero's crossing plus its measured
-    error. With that instant the model's null sat on the zero, but the logic's trim search then
-    failed to calibrate at ss, 200 MHz (doc/failures/logic-search-settle-tail.md), so the clock
-    edge stays until the search is mended, and the locked walk with it
-    (doc/failures/model-locked-drift.md)."""
-    return response.get("t_smp_s", t_sample)
+    """Where the sampler's reading flips, after the pulse start: the restoring zero's crossing
+    plus the sampler's measured error. Its clock edge comes 26 to 30 ps later, and a model that
+    took the edge put its null that far from the zero and walked the locked loop off by 25 MHz
+    and more (doc/failures/model-locked-drift.md)."""
+    if "zero_s" not in response:
+        return response.get("t_smp_s", t_sample)
+    return response["zero_s"] + response["sampler_err_s"]
 
 
 def write_params(path, runs):

@@ -71,6 +71,25 @@ Outcome cal_fail_case(const Parameters& p)
                      (rig.loop().time() - rig.loop().reset_release()) / us), rig.loop().events()};
 }
 
+// Lock from reset and check time, band and the null against the sampler's instant
+Outcome sampler_lock_case(const Parameters& p, int band)
+{
+    Rig rig(p);
+    const double time = rig.lock(lock_events);
+    if (std::isnan(time))
+        return {false, rig.out().cal_fail ? "cal_fail raised" : "no gate open within the event budget",
+                rig.loop().events()};
+    const double period = 1 / (32 * p.fref);
+    const double error = p.t_smp - (period - rig.loop().prc_zero());
+    const double m = rig.measure_m(m_cycles);
+    const double null = m + error - period * std::round((m + error) / period);
+    const bool ok = time <= lock_limit && rig.out().band == band && std::fabs(null) <= m_limit &&
+                    rig.gate_open();
+    return {ok, text("lock %.2f us, band %.0f (want %.0f), null %.2f ps from the sampler's instant "
+                     "%.2f ps after the pulse start", time / us, rig.out().band, band, null / ps,
+                     p.t_smp / ps), rig.loop().events()};
+}
+
 // Drop the reference in LOCKED and check the relock
 Outcome gap_case(const Parameters& p, double gap, double phase, double second_gap)
 {
@@ -171,6 +190,12 @@ Parameters sampler_at(const Parameters& p, double error)
     Parameters moved = p;
     moved.t_smp = 1 / (32 * p.fref) - rig.loop().prc_zero() + error;
     return moved;
+}
+
+std::string folder_of(const std::string& path)
+{
+    const auto slash = path.find_last_of('/');
+    return slash == std::string::npos ? "." : path.substr(0, slash);
 }
 
 std::map<std::string, std::string> read_known_misses(const std::string& path)
@@ -290,6 +315,19 @@ int command_logic(const Parameters& nominal, const std::string& known_misses)
     for (double error : {-1.5 * ps, 1.5 * ps}) {
         const Parameters p = sampler_at(at200, error);
         cases.emplace_back(text("locked_50us_sampler_%+.1fps", error / ps), [p] { return locked_case(p); });
+    }
+
+    // Sampler instant where its reading flips at ss and 200 MHz, where the first trial reads the
+    // acquisition's tail, and later in the period where the null lies near the first trial
+    {
+        const Parameters ss200 = read_parameters(folder_of(known_misses) + "/ss200_sampler_flip.params");
+        cases.emplace_back("ss200_sampler_flip", [=] { return sampler_lock_case(ss200, 1); });
+        std::string shift;
+        const Parameters wrong = wrong_band(ss200, 20e6, shift);
+        cases.emplace_back("ss200_sampler_flip_wrong_band", [=] { return sampler_lock_case(wrong, 1); });
+        Parameters late = ss200;
+        late.t_smp = 135 * ps;
+        cases.emplace_back("ss200_sampler_135ps", [=] { return sampler_lock_case(late, 1); });
     }
 
     // Offset drift in LOCKED, also where the code must cross a range end

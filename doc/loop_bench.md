@@ -39,9 +39,10 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing | `loop_top.sp` |
 
 Each oscillator run lasts 12 ns and its frequency is read from 6 to 12 ns. The model's C2 is the
-filter's C2 plus the varactors' load. The model's sampler instant (`t_smp`) is written as the
-sampler's clock edge, although its reading flips 26 to 30 ps earlier, because the logic's search
-fails at ss and 200 MHz with the flip's instant (doc/failures/logic-search-settle-tail.md). The
+filter's C2 plus the varactors' load. The model's sampler instant (`t_smp`) is where the
+sampler's reading flips, the restoring zero's crossing plus the sampler's measured error, which
+lies 26 to 30 ps before its clock edge. Where the phase response has no restoring zero, the clock
+edge is written. The
 phase response carries the tank's period where it was taken (`prc_period`).
 The parameter file is `model.params` in the run folder, and `model/README.md` defines its keys.
 

@@ -144,7 +144,8 @@ to C2) and passes that file as `PARAMS`, so that a slip in the filter's cell rea
 On copies of the project here, `make logic-bench` gave 0 failures for the clean design, 56 with
 the planted fault `tests/faults/lpf_resistor_length.patch` (the zero resistor drawn ten times
 too long) and 12 with `tests/faults/logic_first_settle.patch` (the first trial's settle typed as
-9 cycles).
+9 cycles). With the search's end trial and wider steps, `make -C model logic` on the nominal set
+reported 9 failures with that fault.
 
 | Cases | Pass when |
 |---|---|
@@ -160,6 +161,7 @@ too long) and 12 with `tests/faults/logic_first_settle.patch` (the first trial's
 | return phase at eight places over a reference period, and a second dropout during relock | as the gaps |
 | feedback path 8 ps slower or faster in LOCKED, also where the code must cross 15 or 0 | m back within 2 ps after 600 us |
 | 50 us of LOCKED at 192 and 200 MHz, and at 200 MHz with the sampler's instant 1.5 ps before and after the tank's crossing on the PRC zero | the free-running offset within 3 MHz either way at every reference edge, LOCKED and the gate held throughout |
+| lock on the blocks bench's ss, 200 MHz set (`tests/cases/model/ss200_sampler_flip.params`) with the sampler's instant where its reading flips, with the first band wrong, and with the instant at 135 ps | gate open within 8 us in band 1, the null within 2 ps of the sampler's instant |
 
 `cal_fail_flagged` is 1 when all four cases outside the bands pass. The file
 `tests/cases/model/logic_known_misses.txt` lists each failing case with its reason, as

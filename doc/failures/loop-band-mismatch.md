@@ -21,5 +21,7 @@ the logic takes the other band, the bench makes the lock point, the phase respon
 and the divider phase again in that band and asks once more, and it stops with both bands named
 where they still differ. The model's lock, its equilibrium and its 50 us in LOCKED must end in
 the same band, or the bench stops. The pump polarity follows the band's slope. Every run of a
-point now logs its band and the reason, and `make loop-sweep` (doc/loop_sweep.md) runs the bench
-at five references over the range at tt.
+point now logs its band and the reason. `make loop-sweep` (doc/loop_sweep.md) ran the bench at
+five references over the range at tt on commit 6768d64. At 196 MHz the first guess took band 1,
+the model's logic took band 0, and the bench made the band's runs again in band 0, after which
+both agreed; at the other four points the first guess was the logic's band.

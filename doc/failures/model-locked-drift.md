@@ -70,6 +70,10 @@ With the effective instant written as `t_smp` and the table scaled by its period
 read +3.79 MHz at ff and +4.78 MHz at tt, with the null 3.0 and 4.8 ps from the zero, which is
 the sampler's own error (open item inj-sampler). The benches wrote that instant in the
 clean-clone CI run here of commit 390371d, and the logic's trim search then failed to calibrate
-at ss and 200 MHz (doc/failures/logic-search-settle-tail.md). The benches therefore write the
-sampler's clock edge again until the search is mended, and the walk stays at the CI points. The
-blocks bench prints `locked_offset_mhz` and `locked_held` at every CI point.
+at ss and 200 MHz (doc/failures/logic-search-settle-tail.md). The benches wrote the sampler's
+clock edge again in the clean-clone CI run here of commit a9ea8de, where `locked_offset_mhz` read
+38.8 and 44.9 MHz at tt, 6.8 and 42.6 MHz at ss and -19.6 and -319 MHz at ff (192 and 200 MHz), and
+the logic left LOCKED at ff and 200 MHz. The search was then mended (an end trial and wider steps,
+in the same note), and the benches write the flip instant again. On the ss and 200 MHz file of
+that run the model then read +4.32 MHz, with LOCKED held. The blocks bench prints
+`locked_offset_mhz` and `locked_held` at every CI point.
