@@ -3,9 +3,9 @@
 ## Seen
 `make loop-sweep` on commit 6768d64 ran the loop bench at tt at 192, 194, 196, 198 and 200 MHz
 on the extracted core (doc/loop_sweep.md). At that commit the model's sampler instant was the
-point where the sampler's reading flips; the bench now writes its clock edge
-(doc/failures/logic-search-settle-tail.md), which moves the model's equilibrium and so the
-transistor runs' start, and the sweep was not run again after that change. No run stopped. The settling run's "Timestep too
+point where the sampler's reading flips, as it is now, but the logic's trim search has since
+been changed (doc/failures/logic-search-settle-tail.md), which can move the model's equilibrium
+and so the transistor runs' start, and the sweep was not run again after that change. No run stopped. The settling run's "Timestep too
 small" at node cp_en, seen once before at a reference inside the range, did not come back at
 these five points, whose settling runs started from the model's band. Every run's lock_err is
 within 5 ps (0.15 to 4.12 ps). These miss:
