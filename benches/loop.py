@@ -252,7 +252,8 @@ def band_runs(band, curves, fits):
     pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
     free_job = POOL.submit(lambda: top(f"top_free_b{band}", band, pol, vlock, vlock, never, never, never,
                                        22e-9, 2e-9, 50, 8, 0))
-    response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50)
+    response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50,
+                           ref_period=1 / fref)
     charge_pump = pump_job.result()
     log, data = free_job.result()
     free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
@@ -264,7 +265,7 @@ def band_runs(band, curves, fits):
 
 def sampler_instant(response):
     """Where the sampler's reading flips, after the pulse start: the restoring zero's crossing
-    plus the sampler's measured error. Its clock edge comes 26 to 30 ps later, and a model that
+    plus the sampler's measured error. Its clock edge comes 22 to 72 ps later, and a model that
     took the edge put its null that far from the zero and walked the locked loop off by 25 MHz
     and more (doc/failures/model-locked-drift.md)."""
     if "zero_s" not in response:

@@ -14,8 +14,11 @@ SETTLE = 7e-9
 AFTER = 5.1e-9
 JUDGE = (4.0e-9, 5.0e-9)
 PULSE_GUESS = 0.45e-9
-SAMPLER_OFFSETS = [k * 2e-12 for k in range(-6, 7)]
-SAMPLER_SPACING = 0.8e-9
+# the sampler's sweeps, after two reference cycles unread: nine reads 9 ps apart about the zero,
+# then nine 2 ps apart about the flip that the first found
+SAMPLER_COARSE = [k * 9e-12 for k in range(-4, 5)]
+SAMPLER_FINE = [k * 2e-12 for k in range(-4, 5)]
+SAMPLER_LEAD = 2
 LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "windings", "div2_cml", "cml2cmos", "cml_buf", "bias")
 SWITCH = "@n.xinj.xsw.nsg13_lv_nmos[ids]"
 
@@ -28,20 +31,20 @@ def check_cells(corner):
         raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
 
 
-def reference(corner, rising):
-    """PWL reference source: high from the start, low at REF_FALL, then a high pulse at each rising time."""
+def reference(corner, rising, width=0.4e-9):
+    """PWL reference source: high from the start, low at REF_FALL, then high for width from each rising time."""
     high = corner.vdd
     points = [(0, high), (REF_FALL, high), (REF_FALL + EDGE, 0)]
     for time in rising:
-        points += [(time, 0), (time + EDGE, high), (time + 0.4e-9, high), (time + 0.4e-9 + EDGE, 0)]
+        points += [(time, 0), (time + EDGE, high), (time + width, high), (time + width + EDGE, 0)]
     return "vref refs 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def transient(corner, name, band, vctl, rising, inj, smp, tstop, measures, saves="", steps=STEPS):
+def transient(corner, name, band, vctl, rising, inj, smp, tstop, measures, saves="", steps=STEPS, width=0.4e-9):
     """One run of inj_top.sp; returns the log and the waveform file (pp, pn)."""
     wave = corner.workdir / f"{name}.txt"
     step = 1 / (6.4e9 * steps)
-    body = spicerun.deck("inj_top.sp") + "\n" + reference(corner, rising) + f"""
+    body = spicerun.deck("inj_top.sp") + "\n" + reference(corner, rising, width) + f"""
 vinj injs 0 {inj * corner.vdd:.4g}
 vsmp smps 0 {smp * corner.vdd:.4g}
 .control
@@ -148,41 +151,55 @@ def unwrap_positions(times, period):
     return out
 
 
-def sampler_run(corner, band, vctl, free, zero, t_pulse, period, polarity, steps=STEPS):
-    """Sweep the tank's crossing across the sampler's instant with the switch off; returns readings."""
+def sampler_run(corner, name, offsets, band, vctl, free, zero, t_pulse, period, polarity, ref_period, steps=STEPS):
+    """Sweep the tank's crossing over offsets from the zero, across the sampler's instant with the
+    switch off; returns readings.
+    The reference runs as in the loop, a clock of ref_period at half duty, and each read edge is moved
+    by its offset from the one nearest the nominal period. The sampler's starved delay follows the
+    edges before it: at 0.8 ns a read its clock drifted by 12 to 48 ps over the sweep and lost the
+    edge that came 0.65 ns after the last (doc/failures/inj-sampler-rate.md)."""
     half = corner.vdd / 2
     # place each tank crossing by the free run, extrapolated past its end at its last period
     crossings = free["crossings"]
     late_period = (crossings[-1] - crossings[-9]) / 8
     shift = period / 2 if polarity == "falling" else 0
 
-    def crossing_after(time):
-        for c in crossings:
-            if c + shift >= time:
-                return c + shift
-        return crossings[-1] + shift + math.ceil((time - crossings[-1] - shift) / late_period) * late_period
+    def crossing_near(time):
+        last = crossings[-1] + shift
+        if time > last:
+            return last + round((time - last) / late_period) * late_period
+        return min((c + shift for c in crossings), key=lambda c: abs(c - time))
 
+    # unread cycles from the first edge after the reference falls, then one read a cycle
+    first = SETTLE - ref_period * math.floor((SETTLE - REF_FALL - 2 * EDGE) / ref_period)
+    lead = [first + j * ref_period for j in range(round((SETTLE - first) / ref_period) + SAMPLER_LEAD)]
     edges = []
-    for k, offset in enumerate(SAMPLER_OFFSETS):
-        nominal = SETTLE + k * SAMPLER_SPACING
-        target = crossing_after(nominal + t_pulse + zero) - offset
+    for k, offset in enumerate(offsets):
+        nominal = lead[-1] + (k + 1) * ref_period
+        target = crossing_near(nominal + EDGE / 2 + t_pulse + zero) - offset
         edges.append(target - zero - t_pulse - EDGE / 2)
-    tstop = edges[-1] + SAMPLER_SPACING
+    tstop = edges[-1] + ref_period
     lines = []
     for k, edge in enumerate(edges):
         expect = edge + EDGE / 2 + t_pulse + zero
         kind = "rise" if polarity == "rising" else "fall"
-        lines.append(f"meas tran c_{k} when vd=0 {kind}=1 from={expect - period / 2:.6g}")
+        lines.append(f"meas tran c_{k} when vd=0 {kind}=1 from={expect + offsets[k] - period / 2:.6g}")
         lines.append(f"meas tran clock_{k} when v(xinj.nsclk)={half:.4g} fall=1 from={edge:.6g}")
-        lines.append(f"meas tran read_{k} find v(xinj.dq) at={edge + SAMPLER_SPACING - 0.05e-9:.6g}")
-    log, _ = transient(corner, "prc_sampler", band, vctl, edges, 0, 1, tstop, "\n".join(lines), steps=steps)
+        lines.append(f"meas tran read_{k} find v(xinj.dq) at={edge + ref_period - 0.05e-9:.6g}")
+    log, _ = transient(corner, name, band, vctl, lead + edges, 0, 1, tstop, "\n".join(lines),
+                       steps=steps, width=ref_period / 2)
     readings = []
     for k, edge in enumerate(edges):
         pulse_start = edge + EDGE / 2 + t_pulse
         offset = spicerun.measured(log, f"c_{k}") - (pulse_start + zero)
         clock = spicerun.measured(log, f"clock_{k}") - pulse_start
-        late = spicerun.measured(log, f"read_{k}") > half
-        readings.append({"offset_s": offset, "late": late, "t_smp_s": clock})
+        if not 0 < clock + t_pulse < ref_period / 2:
+            raise RuntimeError(f"the sampler's clock did not fall within the reference's high half at read {k} "
+                               f"({clock * 1e12:.1f} ps after the pulse start)")
+        read = spicerun.measured(log, f"read_{k}")
+        if 0.2 * corner.vdd < read < 0.8 * corner.vdd:
+            raise RuntimeError(f"the sampler's output is undecided at read {k} ({read:.3f} V)")
+        readings.append({"offset_s": offset, "late": read > half, "t_smp_s": clock})
     return readings
 
 
@@ -200,8 +217,9 @@ def sampler_figures(readings):
             "pattern": "".join("1" if r["late"] else "0" for r in ordered)}
 
 
-def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS):
-    """The PRC at the corner, with the sampler's instant against its restoring zero."""
+def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period=None):
+    """The PRC at the corner, with the sampler's instant against its restoring zero; the sampler runs
+    with the reference at ref_period, or at a 32nd of the tank's frequency when none is given."""
     check_cells(corner)
     spicerun.say(f"PRC at {corner.name}, band {band}, vctl {vctl:.3f} V, {positions} positions")
 
@@ -247,15 +265,37 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS):
     best = max(restoring, key=lambda z: z["beta"])
     result.update(zero_s=best["after_s"], beta=best["beta"], polarity=best["polarity"])
 
-    # sampler against the zero, switch off
-    readings = sampler_run(corner, band, vctl, free, best["after_s"], t_pulse, period, best["polarity"], steps)
+    # sampler against the zero, switch off: a coarse sweep, then a fine one about its flip
+    args = (band, vctl, free, best["after_s"], t_pulse, period, best["polarity"], ref_period or 32 * period, steps)
+    readings = sampler_run(corner, "prc_sampler", SAMPLER_COARSE, *args)
     sampler = sampler_figures(readings)
+    if sampler["flip_s"] is not None:
+        coarse = sampler
+        # The tank with the sampler on runs slightly off the free run that placed the edges, so each
+        # read's crossing slips by a steady few picoseconds (5 ps a read at tt); aim the fine sweep
+        # with the slip that the coarse one measured.
+        slip = [r["offset_s"] - o for r, o in zip(readings, SAMPLER_COARSE)]
+        mean_k, mean_s = (len(slip) - 1) / 2, sum(slip) / len(slip)
+        rate = (sum((k - mean_k) * (s - mean_s) for k, s in enumerate(slip))
+                / sum((k - mean_k) ** 2 for k in range(len(slip))))
+        spicerun.say(f"coarse sweep {sampler['pattern']}: flip {sampler['flip_s'] * 1e12:+.1f} ps from the zero, "
+                     f"crossings slipping {rate * 1e12:+.2f} ps a read")
+        fine = [sampler["flip_s"] + o - (mean_s + rate * (k - mean_k)) for k, o in enumerate(SAMPLER_FINE)]
+        readings = sampler_run(corner, "prc_sampler_fine", fine, *args)
+        sampler = sampler_figures(readings)
+        if sampler["flip_s"] is None:
+            spicerun.say(f"the fine sweep does not flip once ({sampler['pattern']}); the coarse sweep's flip "
+                         f"({coarse['pattern']}) stands, to within half its spacing")
+            sampler = dict(coarse, pattern=f"{coarse['pattern']}/{sampler['pattern']}")
+        else:
+            sampler["pattern"] = f"{coarse['pattern']}/{sampler['pattern']}"
     result["t_smp_s"] = sampler["t_smp_s"]
     result["sampler_pattern"] = sampler["pattern"]
     result["polarity_ok"] = sampler["polarity_ok"]
     if sampler["flip_s"] is None:
         result["sampler_err_s"] = result["t_smp_s"] - best["after_s"]
-        spicerun.say(f"the sampler's reading does not flip once over the sweep ({sampler['pattern']}), "
+        spicerun.say(f"the sampler's reading does not flip once over {SAMPLER_COARSE[0] * 1e12:+.0f} to "
+                     f"{SAMPLER_COARSE[-1] * 1e12:+.0f} ps from the zero ({sampler['pattern']}), "
                      f"so its error is taken from its clock")
     else:
         result["sampler_err_s"] = sampler["flip_s"]

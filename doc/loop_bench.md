@@ -35,13 +35,14 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
 | Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD | inline transient |
 | Phase response | `benches/prc.py` at the lock point, eight one-pulse runs at 50 steps a cycle (sixteen put the CI run past its limit) | `inj_top.sp` |
+| Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found (doc/failures/inj-sampler-rate.md) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
 | Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing | `loop_top.sp` |
 
 Each oscillator run lasts 12 ns and its frequency is read from 6 to 12 ns. The model's C2 is the
 filter's C2 plus the varactors' load. The model's sampler instant (`t_smp`) is where the
 sampler's reading flips, the restoring zero's crossing plus the sampler's measured error, which
-lies 26 to 30 ps before its clock edge. Where the phase response has no restoring zero, the clock
+lies 22 to 72 ps before its clock edge (doc/failures/inj-sampler-rate.md). Where the phase response has no restoring zero, the clock
 edge is written. The
 phase response carries the tank's period where it was taken (`prc_period`).
 The parameter file is `model.params` in the run folder, and `model/README.md` defines its keys.
