@@ -203,18 +203,23 @@ def sampler_run(corner, name, offsets, band, vctl, free, zero, t_pulse, period, 
     return readings
 
 
-def sampler_figures(readings):
-    """The flip's offset and whether a late tank reads late there."""
+def sampler_figures(readings, period):
+    """The flip's offset and whether a late tank reads late there. The sampler reads the sign of the
+    tank's differential voltage, which turns every half period, so a sweep wider than that flips
+    twice, half a period apart; the flip nearest the zero is the sampler's. Flips spaced otherwise
+    are no flip."""
     ordered = sorted(readings, key=lambda r: r["offset_s"])
+    pattern = "".join("1" if r["late"] else "0" for r in ordered)
     flips = [(a, b) for a, b in zip(ordered, ordered[1:]) if a["late"] != b["late"]]
+    middles = [(a["offset_s"] + b["offset_s"]) / 2 for a, b in flips]
     t_smp = sum(r["t_smp_s"] for r in readings) / len(readings)
-    if len(flips) != 1:
-        return {"t_smp_s": t_smp, "flip_s": None, "polarity_ok": None,
-                "pattern": "".join("1" if r["late"] else "0" for r in ordered)}
-    low, high = flips[0]
-    return {"t_smp_s": t_smp, "flip_s": (low["offset_s"] + high["offset_s"]) / 2,
-            "polarity_ok": high["late"] and not low["late"],
-            "pattern": "".join("1" if r["late"] else "0" for r in ordered)}
+    if not flips or any(abs(abs(later - earlier) - period / 2) > period / 8
+                        for earlier, later in zip(middles, middles[1:])):
+        return {"t_smp_s": t_smp, "flip_s": None, "polarity_ok": None, "pattern": pattern}
+    nearest = min(range(len(flips)), key=lambda i: abs(middles[i]))
+    low, high = flips[nearest]
+    return {"t_smp_s": t_smp, "flip_s": middles[nearest], "polarity_ok": high["late"] and not low["late"],
+            "pattern": pattern}
 
 
 def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period=None):
@@ -268,7 +273,7 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
     # sampler against the zero, switch off: a coarse sweep, then a fine one about its flip
     args = (band, vctl, free, best["after_s"], t_pulse, period, best["polarity"], ref_period or 32 * period, steps)
     readings = sampler_run(corner, "prc_sampler", SAMPLER_COARSE, *args)
-    sampler = sampler_figures(readings)
+    sampler = sampler_figures(readings, period)
     if sampler["flip_s"] is not None:
         coarse = sampler
         # The tank with the sampler on runs slightly off the free run that placed the edges, so each
@@ -282,9 +287,9 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
                      f"crossings slipping {rate * 1e12:+.2f} ps a read")
         fine = [sampler["flip_s"] + o - (mean_s + rate * (k - mean_k)) for k, o in enumerate(SAMPLER_FINE)]
         readings = sampler_run(corner, "prc_sampler_fine", fine, *args)
-        sampler = sampler_figures(readings)
+        sampler = sampler_figures(readings, period)
         if sampler["flip_s"] is None:
-            spicerun.say(f"the fine sweep does not flip once ({sampler['pattern']}); the coarse sweep's flip "
+            spicerun.say(f"the fine sweep finds no flip ({sampler['pattern']}); the coarse sweep's flip "
                          f"({coarse['pattern']}) stands, to within half its spacing")
             sampler = dict(coarse, pattern=f"{coarse['pattern']}/{sampler['pattern']}")
         else:
@@ -294,9 +299,9 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
     result["polarity_ok"] = sampler["polarity_ok"]
     if sampler["flip_s"] is None:
         result["sampler_err_s"] = result["t_smp_s"] - best["after_s"]
-        spicerun.say(f"the sampler's reading does not flip once over {SAMPLER_COARSE[0] * 1e12:+.0f} to "
-                     f"{SAMPLER_COARSE[-1] * 1e12:+.0f} ps from the zero ({sampler['pattern']}), "
-                     f"so its error is taken from its clock")
+        spicerun.say(f"the sampler's reading does not flip, or flips other than half a period apart, over "
+                     f"{SAMPLER_COARSE[0] * 1e12:+.0f} to {SAMPLER_COARSE[-1] * 1e12:+.0f} ps from the zero "
+                     f"({sampler['pattern']}), so its error is taken from its clock")
     else:
         result["sampler_err_s"] = sampler["flip_s"]
     spicerun.say(f"sampler clock {result['t_smp_s'] * 1e12:.1f} ps after the pulse start, readings "

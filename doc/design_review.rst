@@ -356,7 +356,7 @@ finding so far and it stays open.
      - A pulse of 0.2 to 0.3 of an oscillator period taking at most 30 % of the tank's energy,
        an envelope that recovers without a ring, and a divider that counts through a pulse.
      - ``loop`` prints tr_half_count and tr_fb_cycles at every point (row half_rate_count): in
-       CIRUN_HALF. The ``divider`` bench (row divider_through_pulse) is not built yet, and the
+       the clean-clone CI run here of commit 0fd8e4d. The ``divider`` bench (row divider_through_pulse) is not built yet, and the
        pulse and core are not redesigned yet, so the finding stays open.
    * - R31
      - The loop bench took V_Ctrl and the code from the model's equilibrium in band 0 but made
@@ -364,7 +364,7 @@ finding so far and it stays open.
      - blocker
      - One band a point, the one that the model's logic takes; the bench stops with both bands
        named where they differ.
-     - ``loop`` and ``blocks`` logs at every point of CIRUN_BAND (doc/failures/loop-band-mismatch.md);
+     - ``loop`` and ``blocks`` logs at every point of the clean-clone CI run here of commit 0fd8e4d (doc/failures/loop-band-mismatch.md);
        ``make loop-sweep`` over five references at tt (doc/loop_sweep.md).
    * - R32
      - The loop and blocks benches shared their block runs through a folder keyed by the corner
@@ -396,7 +396,7 @@ finding so far and it stays open.
        fails at three of six points; at one reference inside the range its reading did not flip.
      - major
      - Check it again after R30, and read it differentially if it is not within 3 ps.
-     - ``loop`` sampler_err_ps and prc_polarity_ok at every point of CIRUN_SAMPLER, and over the
+     - ``loop`` sampler_err_ps and prc_polarity_ok at every point of the clean-clone CI run here of commit 0fd8e4d, and over the
        reference in doc/loop_sweep.md. The pulse of R30 is not built yet, so the check after it
        is not made.
    * - R37
@@ -435,7 +435,7 @@ finding so far and it stays open.
      - m within 1.9 ps at beta 1 and 1.3 ps at beta 1.3; the ten-cycle run includes a skipped
        pulse.
      - ``loop`` lock run with the fifth cycle's pulse skipped, dj read over it and the cycle after
-       it, in CIRUN_DJ; the model's phase step skips the same pulse.
+       it, in the clean-clone CI run here of commit 0fd8e4d; the model's phase step skips the same pulse.
    * - R43
      - Every phase response of the short window was retard-dominated, because the core turns the
        energy a pulse takes into frequency and its envelope overshoots after a hit.
