@@ -356,7 +356,9 @@ finding so far and it stays open.
      - A pulse of 0.2 to 0.3 of an oscillator period taking at most 30 % of the tank's energy,
        an envelope that recovers without a ring, and a divider that counts through a pulse.
      - ``loop`` prints tr_half_count and tr_fb_cycles at every point (row half_rate_count): in
-       the clean-clone CI run here of commit 0fd8e4d. The ``divider`` bench (row divider_through_pulse) is not built yet, and the
+       the clean-clone CI run here of commit 0fd8e4d they read 4 to 9 and 53 to 92, and the log
+       names the count a divider fault at every point. The ``divider`` bench (row
+       divider_through_pulse) is not built yet, and the
        pulse and core are not redesigned yet, so the finding stays open.
    * - R31
      - The loop bench took V_Ctrl and the code from the model's equilibrium in band 0 but made
@@ -364,8 +366,11 @@ finding so far and it stays open.
      - blocker
      - One band a point, the one that the model's logic takes; the bench stops with both bands
        named where they differ.
-     - ``loop`` and ``blocks`` logs at every point of the clean-clone CI run here of commit 0fd8e4d (doc/failures/loop-band-mismatch.md);
-       ``make loop-sweep`` over five references at tt (doc/loop_sweep.md).
+     - ``loop`` and ``blocks`` logs at every point of the clean-clone CI run here of commit
+       0fd8e4d, each of which says that the model's count, the logic and the runs took one band
+       (doc/failures/loop-band-mismatch.md); ``make loop-sweep`` over five references at tt on
+       the same commit (doc/loop_sweep.md), where at 196 MHz the bench made the runs again in the
+       model's band.
    * - R32
      - The loop and blocks benches shared their block runs through a folder keyed by the corner
        and the sources, a cache between benches.
@@ -396,15 +401,16 @@ finding so far and it stays open.
        fails at three of six points; at one reference inside the range its reading did not flip.
      - major
      - Check it again after R30, and read it differentially if it is not within 3 ps.
-     - ``loop`` sampler_err_ps and prc_polarity_ok at every point of the clean-clone CI run here of commit 0fd8e4d, and over the
-       reference in doc/loop_sweep.md. The pulse of R30 is not built yet, so the check after it
-       is not made.
+     - ``loop`` sampler_err_ps and prc_polarity_ok at every point of the clean-clone CI run here
+       of commit 0fd8e4d: -22.99 to +13.21 ps, polarity 1 at every point, with the sweep run at
+       the reference's rate (doc/failures/inj-sampler-rate.md), and over the reference in
+       doc/loop_sweep.md. The pulse of R30 is not built yet, so the check after it is not made.
    * - R37
      - The settling run stopped with "Timestep too small" at node cp_en at a reference inside
        the range at tt.
      - major
      - A reference sweep of the loop bench at tt outside CI, every stopped run mended.
-     - ``make loop-sweep`` on commit 6768d64 (doc/loop_sweep.md): no run stopped at 192 to 200 MHz;
+     - ``make loop-sweep`` on commit 0fd8e4d (doc/loop_sweep.md): no run stopped at 192 to 200 MHz;
        its misses are in doc/failures/loop-sweep-misses.md.
    * - R38
      - A hard short moves the zero to where the window ends and keeps under 10 % of the energy.
@@ -435,7 +441,9 @@ finding so far and it stays open.
      - m within 1.9 ps at beta 1 and 1.3 ps at beta 1.3; the ten-cycle run includes a skipped
        pulse.
      - ``loop`` lock run with the fifth cycle's pulse skipped, dj read over it and the cycle after
-       it, in the clean-clone CI run here of commit 0fd8e4d; the model's phase step skips the same pulse.
+       it, in the clean-clone CI run here of commit 0fd8e4d (3.30 and 3.63 ps at ss, 12.2 to
+       179.3 ps at tt and ff, where the whole IP does not lock, R30); the model's phase step
+       skips the same pulse.
    * - R43
      - Every phase response of the short window was retard-dominated, because the core turns the
        energy a pulse takes into frequency and its envelope overshoots after a hit.

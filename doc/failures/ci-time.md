@@ -122,3 +122,29 @@ benches' ngspice CPU time, as each logged it:
 
 The 75 minutes planned for this stage are met; the specification's aim of 30 minutes is not
 (ci-time).
+
+## Each bench makes its own block runs
+The shared record was a cache between benches, which the specification's check rules out, so the
+loop and blocks benches each make their own block runs again, and the record, its folder and its
+lock are gone. The clean-clone `.ci/run` of commit d1ab006, alone on the machine, took 47 minutes
+(SIGNOFF OPEN for the IP, every failing row in pending; SIGNOFF PASS for the core). The sampler's
+sweep then moved to the reference's own rate (doc/failures/inj-sampler-rate.md), which added
+about 4.5 minutes of CPU at each loop and blocks point, and the clean-clone run of commit 0fd8e4d
+took 84 minutes (439 minutes of CPU) with `make loop-sweep` on the same 8 cores throughout. The
+benches' ngspice CPU time, as each logged it:
+
+| Bench | Points | d1ab006 (min a point) | 0fd8e4d (min a point) |
+|---|---|---|---|
+| loop | tt, ss, ff at 192 and 200 MHz | 30.2 to 34.7 | 37.6 to 42.7 |
+| blocks | the same | 13.7 to 15.7 | 19.0 to 21.6 |
+| inj | ss, qw = 12 | 35.7 | 39.0 |
+| vco | tt, ss, ff | 4.2 to 4.3 | 4.5 to 4.6 |
+| core (the core's configuration) | tt, ss, ff | 3.4 | 3.7 to 3.8 |
+| pump | tt, ss, ff | 2.5 to 3.0 | 2.6 to 3.0 |
+| logic | one | under 1 | under 1 |
+
+The second run's figures for the benches whose decks did not change (inj at ss runs no sampler
+sweep, since its phase response has no restoring zero; vco, core, pump) are 3 to 12 % above the
+first's, which is what sharing the cores cost them. The first run's total CPU time was not
+recorded. Both runs are within the 100 minutes set for this stage; the specification's aim of
+30 minutes is not met (ci-time).

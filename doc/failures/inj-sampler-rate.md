@@ -56,3 +56,16 @@ old one.
 
 The sampler's error is now read at every point, and it is 4.8 to 23 ps, against the plan's
 1.5 ps (open item inj-sampler). Its flip lies 22 to 72 ps before its clock.
+
+## In the CI run and the reference sweep
+The clean-clone CI run here of commit 0fd8e4d read -4.75 and +5.49 ps at tt, -22.99 and
+-18.85 ps at ss and -3.34 and +13.21 ps at ff (192 and 200 MHz), with one flip in every sweep and
+the polarity check 1 at every point. `make loop-sweep` on the same commit read -4.7, +2.4, +14.0
+and +5.5 ps at 192, 194, 196 and 200 MHz. At 198 MHz the first sweep read 001111110: with the
+sampler on, the tank's crossings slipped 4.5 ps a read, the nine reads spanned 108 ps, more than
+half the tank's period, and the sweep caught the tank's next sign change as well as the flip.
+
+## Second fix
+Where a sweep flips twice half a period apart, the bench takes the flip nearest the zero; flips
+spaced otherwise are no flip (doc/failures/loop-sweep-misses.md). The 198 MHz first sweep, read
+again from its log, gives -5.9 ps with the polarity check 1.

@@ -77,3 +77,26 @@ the logic left LOCKED at ff and 200 MHz. The search was then mended (an end tria
 in the same note), and the benches write the flip instant again. On the ss and 200 MHz file of
 that run the model then read +4.32 MHz, with LOCKED held. The blocks bench prints
 `locked_offset_mhz` and `locked_held` at every CI point.
+
+## In the CI runs after the mends
+In the clean-clone CI run here of commit d1ab006 (flip instant, search mended), LOCKED held at
+every point and `locked_offset_mhz` read 38.8 and 4.69 MHz at tt, 6.90 and 4.32 MHz at ss and
+5.92 and 3.68 MHz at ff (192 and 200 MHz). At tt and 192 MHz the sampler's sweep found no single
+flip, so the bench wrote its clock, 85 ps from the zero. That was a fault of the sweep, which ran
+the reference at 1.25 GHz (doc/failures/inj-sampler-rate.md). With the sweep mended, the
+clean-clone CI run here of commit 0fd8e4d read, with LOCKED held at every point:
+
+| Point | Sampler error (ps) | `locked_offset_mhz` |
+|---|---|---|
+| tt, 192 MHz | -4.75 | +3.72 |
+| tt, 200 MHz | +5.49 | -3.71 |
+| ss, 192 MHz | -22.99 | +7.22 |
+| ss, 200 MHz | -18.85 | +6.20 |
+| ff, 192 MHz | -3.34 | +3.41 |
+| ff, 200 MHz | +13.21 | -10.97 |
+
+The offset has the opposite sign of the sampler's error at every point, about 0.7 to 0.8 MHz a
+picosecond at tt and ff and 0.3 MHz a picosecond at ss, where the phase response is shallow. What
+is left of the walk is the sampler's own error (open item inj-sampler), which the model reproduces
+and which the logic cannot see; it stays as open item loop-locked-drift until the sampler is
+within the plan's 1.5 ps.
