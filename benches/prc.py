@@ -59,6 +59,12 @@ wrdata {wave} v(pp) v(pn) vd
     return spicerun.run(corner, name, body, {"band": band, "vctl": f"{vctl:.4g}"}), wave
 
 
+def rising(wave):
+    """The tank's rising differential crossings in a run's waveform file."""
+    listing = spicerun.measure("phase", wave, "--vec", 2, "--level", 0, "--ref", 2, "--each")
+    return sorted(v for k, v in listing.items() if k.startswith("edge_"))
+
+
 def free_run(corner, band, vctl, tstop, steps=STEPS):
     """The run without a pulse: frequency, a rising crossing after SETTLE, switch-side minimum, off current."""
     half = corner.vdd / 2
@@ -75,9 +81,7 @@ meas tran vd_min min vd from={SETTLE:.4g}
                           steps)
     freq = spicerun.measure("freq", wave, "--vec", 0, "--minus", 1, "--level", 0,
                             "--from", SETTLE - 1.5e-9)["freq_hz"]
-    listing = spicerun.measure("phase", wave, "--vec", 2, "--level", 0, "--ref", 2, "--each")
-    crossings = sorted(v for k, v in listing.items() if k.startswith("edge_"))
-    return {"wave": wave, "f_osc": freq, "t_cross": spicerun.measured(log, "t_cross"), "crossings": crossings,
+    return {"wave": wave, "f_osc": freq, "t_cross": spicerun.measured(log, "t_cross"), "crossings": rising(wave),
             "node_min_v": min(spicerun.measured(log, "node_min"), spicerun.measured(log, "node_min_b")),
             "off_current_a": spicerun.measured(log, "off_current"), "vb_v": spicerun.measured(log, "vb_mean"),
             "amp_v": (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2}
@@ -151,16 +155,17 @@ def unwrap_positions(times, period):
     return out
 
 
-def sampler_run(corner, name, offsets, band, vctl, free, zero, t_pulse, period, polarity, ref_period, steps=STEPS):
+def sampler_run(corner, name, offsets, crossings, band, vctl, zero, t_pulse, period, polarity, ref_period,
+                steps=STEPS):
     """Sweep the tank's crossing over offsets from the zero, across the sampler's instant with the
-    switch off; returns readings.
+    switch off, placing the edges on the tank's rising crossings given; returns the readings and
+    this run's own rising crossings.
     The reference runs as in the loop, a clock of ref_period at half duty, and each read edge is moved
     by its offset from the one nearest the nominal period. The sampler's starved delay follows the
     edges before it: at 0.8 ns a read its clock drifted by 12 to 48 ps over the sweep and lost the
     edge that came 0.65 ns after the last (doc/failures/inj-sampler-rate.md)."""
     half = corner.vdd / 2
-    # place each tank crossing by the free run, extrapolated past its end at its last period
-    crossings = free["crossings"]
+    # place each tank crossing by the crossings given, extrapolated past their end at the last period
     late_period = (crossings[-1] - crossings[-9]) / 8
     shift = period / 2 if polarity == "falling" else 0
 
@@ -186,7 +191,7 @@ def sampler_run(corner, name, offsets, band, vctl, free, zero, t_pulse, period, 
         lines.append(f"meas tran c_{k} when vd=0 {kind}=1 from={expect + offsets[k] - period / 2:.6g}")
         lines.append(f"meas tran clock_{k} when v(xinj.nsclk)={half:.4g} fall=1 from={edge:.6g}")
         lines.append(f"meas tran read_{k} find v(xinj.dq) at={edge + ref_period - 0.05e-9:.6g}")
-    log, _ = transient(corner, name, band, vctl, lead + edges, 0, 1, tstop, "\n".join(lines),
+    log, wave = transient(corner, name, band, vctl, lead + edges, 0, 1, tstop, "\n".join(lines),
                        steps=steps, width=ref_period / 2)
     readings = []
     for k, edge in enumerate(edges):
@@ -200,7 +205,7 @@ def sampler_run(corner, name, offsets, band, vctl, free, zero, t_pulse, period, 
         if 0.2 * corner.vdd < read < 0.8 * corner.vdd:
             raise RuntimeError(f"the sampler's output is undecided at read {k} ({read:.3f} V)")
         readings.append({"offset_s": offset, "late": read > half, "t_smp_s": clock})
-    return readings
+    return readings, rising(wave)
 
 
 def sampler_figures(readings, period):
@@ -270,23 +275,17 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
     best = max(restoring, key=lambda z: z["beta"])
     result.update(zero_s=best["after_s"], beta=best["beta"], polarity=best["polarity"])
 
-    # sampler against the zero, switch off: a coarse sweep, then a fine one about its flip
-    args = (band, vctl, free, best["after_s"], t_pulse, period, best["polarity"], ref_period or 32 * period, steps)
-    readings = sampler_run(corner, "prc_sampler", SAMPLER_COARSE, *args)
+    # sampler against the zero, switch off: a coarse sweep placed by the free run, then a fine one
+    # about its flip placed by the coarse run's own crossings. The free run ends at 13 ns, and past
+    # it the tank's crossings slipped from its extrapolation by -1.6 to +4.8 ps a read.
+    args = (band, vctl, best["after_s"], t_pulse, period, best["polarity"], ref_period or 32 * period, steps)
+    readings, crossings = sampler_run(corner, "prc_sampler", SAMPLER_COARSE, free["crossings"], *args)
     sampler = sampler_figures(readings, period)
     if sampler["flip_s"] is not None:
         coarse = sampler
-        # The tank with the sampler on runs slightly off the free run that placed the edges, so each
-        # read's crossing slips by a steady few picoseconds (5 ps a read at tt); aim the fine sweep
-        # with the slip that the coarse one measured.
-        slip = [r["offset_s"] - o for r, o in zip(readings, SAMPLER_COARSE)]
-        mean_k, mean_s = (len(slip) - 1) / 2, sum(slip) / len(slip)
-        rate = (sum((k - mean_k) * (s - mean_s) for k, s in enumerate(slip))
-                / sum((k - mean_k) ** 2 for k in range(len(slip))))
-        spicerun.say(f"coarse sweep {sampler['pattern']}: flip {sampler['flip_s'] * 1e12:+.1f} ps from the zero, "
-                     f"crossings slipping {rate * 1e12:+.2f} ps a read")
-        fine = [sampler["flip_s"] + o - (mean_s + rate * (k - mean_k)) for k, o in enumerate(SAMPLER_FINE)]
-        readings = sampler_run(corner, "prc_sampler_fine", fine, *args)
+        spicerun.say(f"coarse sweep {sampler['pattern']}: flip {sampler['flip_s'] * 1e12:+.1f} ps from the zero")
+        fine = [sampler["flip_s"] + o for o in SAMPLER_FINE]
+        readings, _ = sampler_run(corner, "prc_sampler_fine", fine, crossings, *args)
         sampler = sampler_figures(readings, period)
         if sampler["flip_s"] is None:
             spicerun.say(f"the fine sweep finds no flip ({sampler['pattern']}); the coarse sweep's flip "

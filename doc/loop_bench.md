@@ -42,8 +42,8 @@ bench logs the total CPU time of its ngspice runs at the end.
 Each oscillator run lasts 12 ns and its frequency is read from 6 to 12 ns. The model's C2 is the
 filter's C2 plus the varactors' load. The model's sampler instant (`t_smp`) is where the
 sampler's reading flips, the restoring zero's crossing plus the sampler's measured error, which
-lies 22 to 72 ps before its clock edge (doc/failures/inj-sampler-rate.md). Where the phase response has no restoring zero, the clock
-edge is written. The
+lies 22 to 72 ps before its clock edge (doc/failures/inj-sampler-rate.md). Where the phase response has no restoring zero, or the
+sampler's first sweep finds no flip, its clock edge is written. The
 phase response carries the tank's period where it was taken (`prc_period`).
 The parameter file is `model.params` in the run folder, and `model/README.md` defines its keys.
 

@@ -49,9 +49,11 @@ where the old sweep gave -21.60 ps from its clock without a flip. Each read's cl
 the same delay from its edge to within 0.2 ps over both sweeps (542.2 ps at tt, 407.7 ps at ff,
 749.3 ps at ss), and every output is at a rail. A first try of the new sweep with 17 reads 2 ps
 apart gave -4.49 ps at tt, 192 MHz, and at ss found no flip within 16 ps of the zero, which is
-why the coarse sweep comes first. With the sampler on, the tank's crossings slip against the
-free run's by -1.6 to +4.8 ps a read, so the fine sweep is aimed with the slip that the coarse
-one measured. The two sweeps take 270 to 320 s of CPU at a point, against about 35 s for the
+why the coarse sweep comes first. The edges are placed on the free run's crossings, and that run
+ends at 13 ns; past its end, the tank's crossings slipped from its extrapolation by -1.6 to
++4.8 ps a read (why was not looked into: the tank still settling, or the sampler's load). The fine
+sweep was first aimed with a line fitted to the slip that the coarse sweep measured; it is now
+placed on the coarse run's own crossings, which were taken under the same conditions. The two sweeps take 270 to 320 s of CPU at a point, against about 35 s for the
 old one.
 
 The sampler's error is now read at every point, and it is 4.8 to 23 ps, against the plan's
@@ -61,11 +63,19 @@ The sampler's error is now read at every point, and it is 4.8 to 23 ps, against 
 The clean-clone CI run here of commit 0fd8e4d read -4.75 and +5.49 ps at tt, -22.99 and
 -18.85 ps at ss and -3.34 and +13.21 ps at ff (192 and 200 MHz), with one flip in every sweep and
 the polarity check 1 at every point. `make loop-sweep` on the same commit read -4.7, +2.4, +14.0
-and +5.5 ps at 192, 194, 196 and 200 MHz. At 198 MHz the first sweep read 001111110: with the
-sampler on, the tank's crossings slipped 4.5 ps a read, the nine reads spanned 108 ps, more than
+and +5.5 ps at 192, 194, 196 and 200 MHz. At 198 MHz the first sweep read 001111110: the tank's
+crossings slipped 4.5 ps a read from the free run's extrapolation, the nine reads spanned 108 ps, more than
 half the tank's period, and the sweep caught the tank's next sign change as well as the flip.
 
 ## Second fix
 Where a sweep flips twice half a period apart, the bench takes the flip nearest the zero; flips
 spaced otherwise are no flip (doc/failures/loop-sweep-misses.md). The 198 MHz first sweep, read
 again from its log, gives -5.9 ps with the polarity check 1.
+
+## Placement of the fine sweep
+Runs of `benches/prc.py` alone at tt 192 MHz, ff 200 MHz and ss 200 MHz (extracted core, the
+lock points above), with the fine sweep placed on the coarse run's own crossings, read -4.28,
++13.20 and -19.29 ps, against -4.75, +13.21 and -18.85 ps with the fitted line, within the fine
+sweep's 2 ps spacing. The fine reads landed 0.1 to 1.0 ps (ss), -0.3 to 2.6 ps (tt) and 1.5 to
+4.9 ps (ff) from where they were aimed, the error growing over the sweep, so the crossings still
+move a little with the edges.

@@ -27,8 +27,8 @@ The counts and dj come from the divider losing edges under the 94 ps pulse
 pump moves -284 to +194 fC a cycle on average from the fourth cycle on, against 0.2 fC.
 
 The sampler reads the sign of the tank's differential voltage, which turns every half period
-(79 ps at 198 MHz). With the sampler on, the tank's crossings slipped by about 4.5 ps a read
-against the free run that placed them, so the first sweep's nine reads spanned 108 ps rather
+(79 ps at 198 MHz). Past the end of the free run that placed them, the tank's crossings
+slipped by about 4.5 ps a read from its extrapolation, so the first sweep's nine reads spanned 108 ps rather
 than 72 ps, more than half a period, and caught the sign change after the sampler's flip as well
 as the flip itself (at -5.9 ps and +74.4 ps from the zero, 80 ps apart).
 
