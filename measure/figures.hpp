@@ -15,4 +15,5 @@ Figures measure_phase(const std::vector<double>& reference, const std::vector<do
                       bool each);
 Figures measure_tie(std::vector<double> rising, int ratio, const std::vector<double>* reference);
 Figures measure_hilo(const Edges& edges, double runt_pct);
+Figures measure_slip(const std::vector<double>& reference, const std::vector<double>& rising, int ratio);
 Figures measure_shift(const std::vector<double>& rising, const std::vector<double>& base);

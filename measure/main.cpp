@@ -12,7 +12,7 @@
 namespace {
 
 const char* usage =
-    "usage: measure freq|count|phase|tie|hilo|shift --level V [--vec K] [--minus M] [--from T] [--to T]\n"
+    "usage: measure freq|count|phase|tie|hilo|shift|slip --level V [--vec K] [--minus M] [--from T] [--to T]\n"
     "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--base FILE] FILE";
 
 struct Options {
@@ -41,6 +41,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"tie", {"--ratio", "--ref", "--ref-level"}},
     {"hilo", {"--runt-pct"}},
     {"shift", {"--base"}},
+    {"slip", {"--ref", "--ref-level", "--ratio"}},
 };
 
 double parse_real(const std::string& option, const std::string& text)
@@ -124,12 +125,14 @@ Options parse(int argc, char** argv)
         throw MeasureError("no file given\n" + std::string(usage));
     if (!seen.count("--level"))
         throw MeasureError("--level is required");
-    if ((options.command == "count" || options.command == "phase") && options.ref < 0)
+    if ((options.command == "count" || options.command == "phase" || options.command == "slip") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
     if (options.command == "shift" && options.base.empty())
         throw MeasureError("shift needs --base");
     if (options.command == "tie" && options.ratio < 1)
         throw MeasureError("tie needs --ratio of at least 1");
+    if (options.command == "slip" && options.ratio < 1)
+        throw MeasureError("slip needs --ratio of at least 1");
     if (!seen.count("--ref-level"))
         options.reference_level = options.level;
     return options;
@@ -156,6 +159,8 @@ Figures run(const Options& options)
         const Table base = read_table(options.base);
         return measure_shift(edges.rising, find_edges(select_trace(base, options.vec, options.minus), options.level, whole).rising);
     }
+    if (options.command == "slip")
+        return measure_slip(reference, edges.rising, options.ratio);
     if (options.command == "tie")
         return measure_tie(edges.rising, options.ratio, options.ref >= 0 ? &reference : nullptr);
     return measure_hilo(edges, options.runt_pct);

@@ -513,6 +513,124 @@ std::string shift_before_step()
     return all({expect_near(result, "shift_mean_s", 0, 0.02 * ps), expect_near(result, "edges", 9, 0)});
 }
 
+std::vector<double> tank_edges(int count, int slow_from, int slow_cycles, double slow_period)
+{
+    std::vector<double> edges;
+    double time = 100 * ps;
+    for (int k = 0; k < count; ++k) {
+        edges.push_back(time);
+        time += k >= slow_from && k < slow_from + slow_cycles ? slow_period : 156.25 * ps;
+    }
+    return edges;
+}
+
+// Tank at 6.4 GHz with the given rising crossings, and a clock whose rising edges follow every ratio-th
+// crossing by delay, with pulses added and dropped by crossing number
+struct SlipWave {
+    std::vector<double> tank;
+    int ratio = 2;
+    std::vector<double> delays = {40 * ps};
+    std::vector<int> extra;
+    std::vector<int> dropped;
+    bool flat = false;
+};
+
+SlipWave steady_wave()
+{
+    SlipWave wave;
+    wave.tank = tank_edges(40, 0, 0, 0);
+    return wave;
+}
+
+std::string slip_wave(const std::string& name, const SlipWave& wave)
+{
+    const std::vector<double>& tank = wave.tank;
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (std::size_t k = 0; k < tank.size(); k += wave.ratio) {
+        if (wave.flat || std::find(wave.dropped.begin(), wave.dropped.end(), static_cast<int>(k)) != wave.dropped.end())
+            continue;
+        const double delay = wave.delays[(k / wave.ratio) % wave.delays.size()];
+        rising.push_back(tank[k] + delay);
+        falling.push_back(tank[k] + delay + wave.ratio * 156.25 * ps / 2);
+    }
+
+    // Add a short pulse in the clock's low half
+    for (int k : wave.extra) {
+        rising.push_back(tank[k + 1] + wave.delays[0] + 0.3 * (tank[k + 2] - tank[k + 1]));
+        falling.push_back(tank[k + 1] + wave.delays[0] + 0.7 * (tank[k + 2] - tank[k + 1]));
+    }
+    std::sort(rising.begin(), rising.end());
+    std::sort(falling.begin(), falling.end());
+    const Pwl clock = clock_pwl(rising, falling, 20 * ps);
+    return write_wave(name, grid(tank.back() + 50 * ps, 3 * ps, {&clock}), {clock, phase_modulated(tank)});
+}
+
+std::string slip_options(int ratio)
+{
+    return "slip --level 0.6 --vec 0 --ref 1 --ref-level 0 --ratio " + std::to_string(ratio) + " ";
+}
+
+std::string slip_exact()
+{
+    // 40 crossings give 38 whole cycles with a closing edge after the window's end
+    const Result result = run(slip_options(2) + quoted(slip_wave("slip_exact", steady_wave())));
+    return all({expect_near(result, "slip", 0, 0), expect_near(result, "count", 19, 0),
+                expect_near(result, "expected", 19, 0), expect_near(result, "ref_cycles", 38, 0),
+                expect_near(result, "margin_s", 78.125 * ps, 0.5 * ps)});
+}
+
+std::string slip_seat(const std::string& name, double delay)
+{
+    SlipWave wave = steady_wave();
+    wave.delays = {delay};
+    const Result result = run(slip_options(2) + quoted(slip_wave(name, wave)));
+    return all({expect_near(result, "slip", 0, 0), expect_near(result, "margin_s", 78.125 * ps, 0.5 * ps)});
+}
+
+std::string slip_extra_edge()
+{
+    SlipWave wave = steady_wave();
+    wave.extra = {20};
+    const Result result = run(slip_options(2) + quoted(slip_wave("slip_extra_edge", wave)));
+    return all({expect_near(result, "slip", 1, 0), expect_near(result, "count", 20, 0)});
+}
+
+std::string slip_missing_edge()
+{
+    SlipWave wave = steady_wave();
+    wave.dropped = {20};
+    const Result result = run(slip_options(2) + quoted(slip_wave("slip_missing_edge", wave)));
+    return all({expect_near(result, "slip", -1, 0), expect_near(result, "count", 18, 0)});
+}
+
+std::string slip_ratio_high()
+{
+    // A divide-by-2 counted as a divide-by-4 has twice the edges
+    const Result result = run(slip_options(4) + quoted(slip_wave("slip_ratio_high", steady_wave())));
+    return all({expect_near(result, "slip", 9, 0), expect_near(result, "expected", 9, 0),
+                expect_near(result, "ref_cycles", 36, 0)});
+}
+
+std::string slip_ratio_low()
+{
+    // A divide-by-4 counted as a divide-by-2 has half the edges, 9 or 10 by where the window falls
+    SlipWave wave = steady_wave();
+    wave.ratio = 4;
+    const Result result = run(slip_options(2) + quoted(slip_wave("slip_ratio_low", wave)));
+    return all({expect_near(result, "slip", -9.5, 0.5), expect_near(result, "expected", 19, 0)});
+}
+
+std::string slip_wander()
+{
+    // Let the edges wander by a third of a tank period, and slow the tank for three cycles, as a pulse does
+    SlipWave wave = steady_wave();
+    wave.tank = tank_edges(40, 17, 3, 190 * ps);
+    wave.delays = {40 * ps, 90 * ps, -10 * ps};
+    const Result result = run(slip_options(2) + quoted(slip_wave("slip_wander", wave)));
+    return all({expect_near(result, "slip", 0, 0), expect_near(result, "count", 19, 0)});
+}
+
 std::string case_file(const std::string& name)
 {
     return quoted(cases_path + "/" + name);
@@ -572,6 +690,35 @@ const std::vector<Case> cases = {
                                    + case_file("short_train.txt")),
                                "too few");
      }},
+    {"slip_exact", slip_exact},
+    {"slip_seat_early", [] { return slip_seat("slip_seat_early", 5 * ps); }},
+    {"slip_seat_late", [] { return slip_seat("slip_seat_late", 150 * ps); }},
+    {"slip_extra_edge", slip_extra_edge},
+    {"slip_missing_edge", slip_missing_edge},
+    {"slip_ratio_high", slip_ratio_high},
+    {"slip_ratio_low", slip_ratio_low},
+    {"slip_wander", slip_wander},
+    {"fail_slip_no_ratio",
+     [] { return expect_failure(run("slip --level 0.6 --ref 0 " + case_file("short_train.txt")), "needs --ratio"); }},
+    {"fail_slip_no_ref",
+     [] { return expect_failure(run("slip --level 0.6 --ratio 2 " + case_file("short_train.txt")), "needs --ref"); }},
+    {"fail_slip_short_reference",
+     [] {
+         return expect_failure(run("slip --level 0.6 --ref 0 --ratio 2 " + case_file("short_train.txt")),
+                               "too few reference edges");
+     }},
+    {"fail_slip_flat_reference",
+     [] { return expect_failure(run("slip --level 0.6 --ref 1 --ratio 2 " + case_file("short_train.txt")), "no edges"); }},
+    {"fail_slip_flat_vector",
+     [] {
+         SlipWave wave = steady_wave();
+         wave.flat = true;
+         return expect_failure(run(slip_options(2) + quoted(slip_wave("fail_slip_flat_vector", wave))), "too few edges");
+     }},
+    {"fail_slip_missing_file",
+     [] { return expect_failure(run(slip_options(2) + case_file("absent.txt")), "cannot open"); }},
+    {"fail_slip_garbled",
+     [] { return expect_failure(run(slip_options(2) + case_file("garbled_word.txt")), "line 4"); }},
     {"fail_missing_file", [] { return expect_failure(run("freq --level 0.6 " + case_file("absent.txt")), "cannot open"); }},
     {"fail_garbled_word", [] { return expect_failure(run("freq --level 0.6 " + case_file("garbled_word.txt")), "line 4"); }},
     {"fail_garbled_columns",

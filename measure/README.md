@@ -24,6 +24,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `tie` | `--ratio N`, `--ref R` | `dj_pp_s`, `tie_pp_s`, `edges` |
 | `hilo` | `--runt-pct P` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
 | `shift` | `--base FILE` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
+| `slip` | `--ref R`, `--ratio N` | `count`, `expected`, `slip`, `ref_cycles`, `window_from_s`, `window_to_s`, `margin_s` |
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -34,7 +35,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--ref R` | reference vector, always single-ended | none |
 | `--ref-level V` | crossing level of the reference (V) | `--level` |
 | `--last N` | use only the last N reference cycles | all |
-| `--ratio N` | measured edges in one reference period | required by `tie` |
+| `--ratio N` | measured edges in one reference period for `tie`, reference cycles in one measured period for `slip` | required by `tie` and `slip` |
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
 | `--base FILE` | run that `shift` compares with, read with the same `--vec`, `--minus` and `--level` | required by `shift` |
 
@@ -55,6 +56,10 @@ Edges are the crossings of the level, placed by linear interpolation between the
 `tie` drops the edges before the first reference edge when `--ref` is given, keeps whole reference periods of `--ratio` edges, and fits a straight line to edge time against edge number. The residuals are averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all residuals. `edges` is the number of edges used. Note that ngspice devices are silent in a transient, so these figures are deterministic jitter and never random jitter.
 
 `shift` compares two runs that are alike up to some event, such as an oscillator with and without one injection pulse. Each rising edge of the measured file inside the window is paired with the nearest rising edge of the base file, taken over the base file's whole length, and the shift is the edge's time less its partner's. A later edge therefore gives a positive shift, and a shift always lies within half a period. An edge more than half a period beyond either end of the base file's edges is an error.
+
+`slip` checks that a divider counts. The reference is the clock being divided (for a tank, its differential voltage written as a vector of its own, at level 0), and the measured vector is the divided clock. The window runs over whole reference cycles, as many as fit in a multiple of `--ratio`, and starts and ends at the same phase of the reference cycle. That phase lies half a cycle away from the mean position of the measured edges within their reference cycles, so a working divider's edges stay clear of both ends. The rising edges inside the window are counted, `expected` is the window's reference cycles divided by `--ratio`, and `slip` is the count less `expected`, so a gained edge gives +1 and a lost one -1. `margin_s` is the distance from the nearest measured edge to a window end, and a value well under half a reference cycle means that an edge has moved towards an end, which makes the count depend on where the window falls. The command needs `--ratio` + 2 rising reference edges.
+
+Note that a divide-by-2 that moves by a single reference cycle moves its edges to the other phase of its own period, and such a slip reads as -1 or 0 by its direction.
 
 `hilo` takes each high and low pulse as a share of its local period, which runs from the pulse's first edge to the next edge of the same direction. Runts are judged against the median period instead, because a runt also shortens the local periods around it.
 

@@ -1,0 +1,31 @@
+# Divider bench: the CML divide-by-2 stops after each pulse
+
+## Seen
+The divider bench at tt (`signoff sim signoff/bacrys.toml divider --corner tt`, extracted core,
+every other cell its schematic) gave `lost_edges` 107 against at most 0. The tank ran free at
+6.3995 GHz (band 1, V_Ctrl 0.7451 V), the gate pulse was 104.7 to 106.8 ps wide at half supply,
+and the restoring zero sat 105.2 ps after the tank's rising crossing. Each of the 16 positions
+within a quarter period of the zero lost 5 to 8 edges of the CMOS I clock, and the 8 positions
+beyond lost 5 to 8 each (`lost_edges_outside` 53). No position gained an edge. The run without a
+pulse counted 20 I clock edges over 40 tank cycles, a slip of 0.
+
+One pulse at the zero was run again with the divider's outputs written (the bench's first
+version, with the pulse 6 ns after the tank's kick, deck `build/work/div_diag/diag_pulse.sp`,
+a slip of -6). The pulse started at 6.31 ns. The tank's differential peak fell from 0.71 V to
+0.16 V within 0.2 ns, came back to 0.3 V by 7.2 ns and 0.8 V by 7.9 ns, and overshot to 1.20 V
+at 8.5 ns. The divider's I output, 0.31 V differential before the pulse, decayed to 4 mV by
+7.2 ns and stayed at 1 mV from 7.4 to 7.8 ns while the tank swung 0.4 to 0.8 V. From 8.0 ns it
+grew by about a factor of two every 0.1 ns and was back to full swing at 8.7 ns. The I clock sat
+high from 6.9 to 8.6 ns, and the Q output and clock behaved alike.
+
+## Cause
+The 94 ps pulse of the present generator (about 105 ps at the gate in these runs) empties the
+tank, as in the whole-IP runs of the loop bench. With the clock swing gone, both latches of the
+divide-by-2 fall to their balanced point, and once the tank is back they must regenerate from a
+millivolt, which takes about 0.7 ns after the tank has passed 0.8 V. The divider is therefore
+silent for about 1.7 ns after every pulse wherever the pulse sits.
+
+## Fix
+Not made. The short pulse of the pulse generator's redesign takes at most 30 % of the tank's
+energy, so the divider's clock no longer collapses. The divider's own recovery from a collapsed
+clock has not been looked into. Until then the row divider_through_pulse fails at tt with 107.
