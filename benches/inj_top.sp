@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 * bias the blocks, with a diode load on the pump output
 xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
 xicp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
+xtref ib_vco ib_tail vdd 0 tail_ref
 
 * set band and tuning voltage through kit resistors
 vband bands 0 {band*vdd}
@@ -16,7 +17,7 @@ xrctl ctls vctl 0 rppd w=0.5u l=4u b=0
 
 * oscillator, primary centre tap at VDD
 xwind pp pn vdd sp sn sct windings
-xcore pp pn sp sn sct vctl band vmid ib_vco vdd 0 vco_core
+xcore pp pn sp sn sct vctl band vmid ib_tail vdd 0 vco_core
 
 * load the tank with the divider, its converters and the output buffer into the PHY load
 xdiv pp pn dip din dqp dqn ib_div vdd 0 div2_cml

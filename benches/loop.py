@@ -19,7 +19,7 @@ if MODE not in ("blocks", "loop"):
 
 CELLS = ["vco_core", "windings", "ref_rx", "inj_pulse", "div2_cml", "cml2cmos", "tspc_div",
          "tspc_div_holdhi", "tspc_div_holdlo", "fb_hold_ff", "retime_ff", "pfd", "cp", "lpf", "bias",
-         "cml_buf", "clk_gate"]
+         "tail_ref", "cml_buf", "clk_gate"]
 ASSEMBLY = "".join(f".include {ROOT}/benches/assembly/{name}.spice\n"
                    for name in ("divider_chain", "bacrys_top"))
 MODEL = ROOT / "build" / "bin" / "bacrys_model"
@@ -163,7 +163,7 @@ Vdd vdd 0 {{vdd}}
 Vref refs 0 pulse(0 {{vdd}} 1n 50p 50p {{1/(2*fref)-50p}} {{1/fref}})
 Xrs refs refin 0 rppd w=1u l=2u b=0
 Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
-Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=16u l=1u ng=8
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 Xldiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u
 Xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u

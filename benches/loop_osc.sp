@@ -7,6 +7,7 @@
 Vdd vdd 0 {vdd}
 Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+Xtref ib_vco ib_tail vdd 0 tail_ref
 
 * V_Ctrl held by the bench, stepped by ramp at tramp, band through a kit resistor
 Vctl vctl 0 pwl(0 {vctl0} {tramp} {vctl0} {tramp+0.5n} {vctl0+ramp})
@@ -15,7 +16,7 @@ Xrband bands band 0 rppd w=0.5u l=4u b=0
 
 * oscillator, primary centre tap at VDD
 Xw pp pn vdd sp sn sct windings
-Xcore pp pn sp sn sct vctl band vmid ib_vco vdd 0 vco_core
+Xcore pp pn sp sn sct vctl band vmid ib_tail vdd 0 vco_core
 
 * tank loads: divider with its converters, output buffer into the PHY load
 Xdiv pp pn ip in qp qn ib_div vdd 0 div2_cml

@@ -40,7 +40,7 @@ Xrt3 t3s trim3 0 rppd w=0.5u l=4u b=0
 
 * bias, with the unused outputs in diode loads
 Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
-Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=16u l=1u ng=8
 Xldiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u
 Xlbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-# Oscillator bands, gain and vctl load
+# Oscillator bands, gain, vctl load and amplitude-to-frequency conversion
+import copy
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -12,8 +14,10 @@ POINTS = 6
 SETTLE = 5.5e-9
 TAIL = 2e-9
 RAMP = 0.05
-LOAD_CELLS = ("bias", "div2_cml", "cml_buf", "inj_pulse")
-CORE_PORTS = ("pp", "pn", "sp", "sn", "sct", "vctl", "band", "vmid", "ib_vco", "vddc", "0")
+LOAD_CELLS = ("bias", "tail_ref", "div2_cml", "cml_buf", "inj_pulse")
+CORE_PORTS = ("pp", "pn", "sp", "sn", "sct", "vctl", "band", "vmid", "ib_tail", "vddc", "0")
+# tail reference resistor scaled by these for the amplitude steps (about -5 % and +5 % of tail current)
+BIAS_STEPS = (1.05, 0.95)
 # SG13G2 Process Specification Rev. 1.2, sections 2.1 and 2.2: VGS at most 1.65 V for the
 # low-voltage devices. The same value is held on Vds and Vgd, below the 2.0 V minimum of BVDSS.
 VOLTAGE_LIMIT = 1.65
@@ -28,6 +32,7 @@ def loads(corner):
     return "\n".join([
         "xbias ib_vco ib_cp ib_div ib_buf vmid vdda 0 bias",
         "xicp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1",
+        "xtref ib_vco ib_tail vdda 0 tail_ref",
         "xdiv pp pn dip din dqp dqn ib_div vdda 0 div2_cml",
         "xbuf pp pn bop bon ib_buf vdda 0 cml_buf",
         "xphyp bop 0 cap_cmim w=8.2u l=8.2u",
@@ -67,7 +72,7 @@ vddc vddc 0 {{vdd}}
 vdda vdda 0 {{vdd}}
 vband band 0 {{{band}*vdd}}
 vctl vctl 0 pwl(0 {vctl_start} {ramp_at} {vctl_start} {ramp_at + 0.5e-9} {vctl_end})
-xcore pp pn sp sn sct vctl band vmid ib_vco vddc 0 vco_core
+xcore pp pn sp sn sct vctl band vmid ib_tail vddc 0 vco_core
 xwind pp pn vddc sp sn sct windings
 {load_lines}
 .ic v(pp)={{vdd+0.1}} v(pn)={{vdd-0.1}}
@@ -107,6 +112,42 @@ def frequency(wave, start, end):
     figures = spicerun.measure("freq", wave, "--level", 0, "--vec", 0, "--minus", 1,
                                "--from", f"{start:.6g}", "--to", f"{end:.6g}")
     return figures["freq_hz"]
+
+
+def stepped(corner, scale):
+    """The corner with the tail reference's resistor length scaled, in a netlist of its own."""
+    text = corner.netlist.read_text()
+    start = text.lower().find(".subckt tail_ref ")
+    end = text.lower().find(".ends", start)
+    if start < 0 or end < 0:
+        raise SystemExit("vco bench: the netlist lacks tail_ref")
+    body = text[start:end]
+    found = re.findall(r"^(x\S+ \S+ \S+ \S+ rppd .*?\bl=)([0-9.]+)u", body, flags=re.M | re.I)
+    if len(found) != 1:
+        raise SystemExit(f"vco bench: tail_ref has {len(found)} resistors, not one")
+    head, length = found[0]
+    body = body.replace(head + length + "u", f"{head}{float(length) * scale:.4g}u")
+    moved = copy.copy(corner)
+    moved.netlist = corner.workdir / f"cells_tail_{scale:g}.spice"
+    moved.netlist.write_text(text[:start] + body + text[end:])
+    return moved
+
+
+def conversion(corner, label, band, vctl):
+    """Frequency change (MHz) per % of amplitude change with the tail current stepped either way."""
+    runs = []
+    for scale in BIAS_STEPS:
+        log, wave = transient(stepped(corner, scale), f"vco_ampm_{label}_{scale:g}", band, vctl, SETTLE + TAIL)
+        amp = (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2
+        runs.append((amp, frequency(wave, SETTLE, SETTLE + TAIL)))
+    (amp_low, f_low), (amp_high, f_high) = runs
+    if amp_high <= amp_low:
+        raise SystemExit(f"vco bench: the amplitude did not rise with the tail current at {label}")
+    percent = 100 * (amp_high - amp_low) / ((amp_high + amp_low) / 2)
+    slope = (f_high - f_low) / 1e6 / percent
+    spicerun.say(f"at {label} MHz lock: {amp_low:.3f} V gives {f_low / 1e9:.5f} GHz, {amp_high:.3f} V gives "
+                 f"{f_high / 1e9:.5f} GHz, {slope:+.3f} MHz per % of amplitude")
+    return slope
 
 
 STRESS = {"ds": 0.0, "gs": 0.0, "gd": 0.0}
@@ -206,6 +247,7 @@ def main():
         before = frequency(wave, SETTLE - TAIL, SETTLE)
         spicerun.say(f"at {target / 1e9:.3f} GHz the varactors put {abs(cap) * 1e12:.3f} pF on vctl; "
                      f"the run before its ramp gave {before / 1e9:.4f} GHz")
+        figures[f"ampm_{label}_mhz_per_pct"] = abs(conversion(corner, label, band, vctl))
         if label == "6400":
             figures["core_mw"] = abs(spicerun.measured(log, "i_lock")) * corner.vdd * 1e3
     if len(gains) == 2:
@@ -218,11 +260,17 @@ def main():
         failed.append("cvctl_pf")
     if "core_mw" not in figures:
         failed.append("core_mw")
+    slopes = [figures[k] for k in ("ampm_6144_mhz_per_pct", "ampm_6400_mhz_per_pct") if k in figures]
+    if len(slopes) == 2:
+        figures["ampm_mhz_per_pct"] = max(slopes)
+    else:
+        failed.append("ampm_mhz_per_pct")
 
     # report
     for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_6144_mhz_v", "kvco_6400_mhz_v", "kvco_ratio",
                  "kvco_sign_band0", "kvco_sign_band1", "cvctl_pf", "amp_diff_v", "amp_max_v", "vds_max_v",
-                 "vgs_max_v", "vgd_max_v", "vmax_margin_v", "core_mw"):
+                 "vgs_max_v", "vgd_max_v", "vmax_margin_v", "core_mw", "ampm_6144_mhz_per_pct",
+                 "ampm_6400_mhz_per_pct", "ampm_mhz_per_pct"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)

@@ -3,7 +3,7 @@
 * Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
 * vmid is not used by this bank.
 
-* bias leg, 50 uA from ib
+* bias leg, about 54 uA from tail_ref into ib
 * The lift resistor puts the gate bias about 0.2 V above the mirror diode, which gives the pair
 * enough drive to start while the tail stays in saturation.
 xrlift ib nb vss rppd w=0.5u l=8u b=0
@@ -22,14 +22,14 @@ xm1 pp gp tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 xm2 pn gn tail vss sg13_lv_nmos w=20u l=0.13u ng=10
 
 * tail source, 14 x the diode
-* The tail current sets the amplitude, 0.8 to 1.1 V differential peak from ss to ff cold, which
-* keeps the injection switch's nodes above -0.2 V and the devices inside their voltage limits.
+* The tail current sets the amplitude, about 0.9 V differential peak at tt, which keeps the
+* injection switch's nodes above -0.2 V and the devices inside their voltage limits.
 * 14 rather than 16: on the extracted core's larger tank the phase response at ss had no
 * restoring zero at 0.91 V (16 x), and one with 0.78 V.
 xmtail tail nb vss vss sg13_lv_nmos w=28u l=0.5u ng=14
-* 2.4 pF holds the tail through the short conduction angle; its top plate is on vss, so that the
-* tail reaches the bottom plate on Metal5 under the primary's TopMetal wires
-xctail vss tail cap_cmim w=40u l=40u
+* 0.6 pF: with 2.4 pF the tail node and the gate bias squegged after start-up and after a hit
+* (envelope ring of about 3.5 ns); top plate on vss, bottom plate on Metal5 from the tail
+xctail vss tail cap_cmim w=20u l=20u
 
 * V_C driver
 xmbp bandb band vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -309,7 +309,7 @@ def primary():
     # coupling capacitors (top plate on the far drain) and the tail capacitor (top plate on vss)
     mim(-42.0, -40.0, 16, 16)     # pn to gp
     mim(26.0, -40.0, 16, 16)      # pp to gn
-    mim(-20.0, -64.0, 40, 40)     # vss to tail
+    mim(-10.0, -44.0, 20, 20)     # vss to tail
     for x0, y0, xa, xb, xv in ((-7.2, -15.0, -7.2, 34.0, 30.0), (2.2, -19.0, -34.0, 7.2, -34.0)):
         cuts("tm1", x0, y0, x0 + 5.0, y0 + 2.0)
         rect("tm1", xa, y0, xb, y0 + 2.0)
@@ -364,7 +364,7 @@ def primary():
     ptap_strip(-42.0, 42.0, -74.0, step=7.0)
     stack("m1", "m5", -42.0, -74.0, 42.0, -72.0)
     stack("m5", "tm1", -6.0, -74.0, 6.0, -72.0)
-    rect("tm1", -6.0, -74.0, 6.0, -64.6)
+    rect("tm1", -6.0, -74.0, 6.0, -44.6)
     for x in (-32.0, 30.0):
         rect("m5", x, -72.0, x + 2.0, -60.0 if x < 0 else -70.0)
     label("m1", "vss", -2.0, -74.0, 2.0, -72.8)

@@ -4,11 +4,12 @@
 
 * bias and references
 xbias ib_vco ib_cp ib_div ib_buf vmid vdd vss bias
+xtref ib_vco ib_tail vdd vss tail_ref
 xrx refin ref vdd vss ref_rx
 
 * oscillator and windings, primary centre tap at VDD
 xw pp pn vdd sp sn sct windings
-xcore pp pn sp sn sct vctl band vmid ib_vco vdd vss vco_core
+xcore pp pn sp sn sct vctl band vmid ib_tail vdd vss vco_core
 
 * injection and timing sampler
 xinj ref inj_en smp_en pp pn cki late vdd vss inj_pulse

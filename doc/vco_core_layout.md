@@ -20,7 +20,7 @@ x = 0, the tank's axis, and runs from the secondary at the top to the supply rai
 | n-well | one well under the three PMOS banks, tied to vdd by four taps in the offset bank's rail (which is vdd) | each PMOS unit lies within the latch-up distance of a tie |
 | Pair | xm1 left, xm2 right of the axis, gates up to the bias resistors, drains on Metal2 to TopMetal2 trunks (pp, pn) that run to the bottom edge | mirror images about the axis |
 | Tail and mirror | the tail under the pair on the axis, the mirror diode beside it on one gate strap; the tail node on Metal5 down the axis to the tail capacitor's bottom plate | |
-| Capacitors | the coupling capacitors either side, each with its bottom plate on its own gate and its top plate on the far drain through a TopMetal1 strap; the tail capacitor on the axis with its top plate on vss; the bias and centre-tap capacitors at the bottom | MIM top plates carry a TopMetal1 collar 0.65 um past the MIM, so that straps leave the plate at least 0.6 um from its edge |
+| Capacitors | the coupling capacitors either side, each with its bottom plate on its own gate and its top plate on the far drain through a TopMetal1 strap; the 0.6 pF tail capacitor on the axis, its top plate on vss through a TopMetal1 strap from the rail; the bias and centre-tap capacitors at the bottom | MIM top plates carry a TopMetal1 collar 0.65 um past the MIM, so that straps leave the plate at least 0.6 um from its edge |
 | V_C driver | bottom right, beside the centre-tap capacitor; sct labelled on its TopMetal1 | |
 | Supplies | a substrate-tie strip under the varactors and a Metal1 to Metal5 vss rail along the bottom, joined on Metal4; vdd on Metal4 from the offset rail to the driver | |
 

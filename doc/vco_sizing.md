@@ -22,9 +22,41 @@ core and its windings differ from the first cut below:
 | offset PMOS units a side | 6 of 4u | 8 of 4u | the same |
 | fixed capacitor sp to sn | 42.6 fF | none | the gate buses give 36 fF across the secondary |
 | tail | 16 x the diode (32u) | 14 x (28u) | at 0.91 V the phase response at ss had no restoring zero on the larger tank |
+| tail capacitor | 2.4 pF | 0.6 pF | at 2.4 pF the tail node and the gate bias squegged with a period of about 3.5 ns |
+| tail input | 50 uA from the bias cell's constant-gm mirror | about 54 uA from `tail_ref` | the constant-gm current ran from 32 to 76 uA over the crossings |
 | wire loads | `xcw_*` kit capacitors | none | the extraction holds the wiring |
 
 The figures of the drawn core are in the README's results table, each with its run.
+
+## Tail reference
+
+The tank amplitude is set by the tail current, so the core's mirror is fed by its own reference,
+`tail_ref`, placed between the bias cell's `ib_vco` output and the core's `ib` port:
+
+```
+xtref ib_vco ib_tail vdd vss tail_ref
+xcore pp pn sp sn sct vctl band vmid ib_tail vdd vss vco_core
+```
+
+Its output is the current Vgs/R of a weak-inversion NMOS (xm1) across a 9.8 kOhm rppd resistor,
+plus 3/8 of the constant-gm input. Vgs/R rises in the cold and at ss, where the tank needs more
+current for the same amplitude, and the constant-gm share offsets the threshold's temperature
+coefficient. The input share also starts the loop, so the cell needs no start-up branch.
+
+| Condition | constant-gm input | tail_ref output |
+|---|---|---|
+| tt, 1.2 V, 27 C | 50.0 uA | 53.8 uA |
+| ss, 1.14 V, 105 C | 54.1 uA | 50.1 uA |
+| ff, 1.26 V, -40 C | 48.1 uA | 58.2 uA |
+| ss_cold | 31.7 uA | 48.8 uA |
+| ff_hot | 75.9 uA | 58.7 uA |
+| ff_wcs | 36.9 uA | 46.3 uA |
+| ss_bcs | 70.8 uA | 62.8 uA |
+
+These are operating points of the schematic bias and `tail_ref` into a copy of the core's lift
+resistor and diode. The remaining spread follows rppd (plus or minus 10 % between the wcs and
+bcs passives), which the tank's loss does not share. The amplitudes are in
+doc/failures/core-amplitude-follows-bias.md.
 
 ## Ports
 
@@ -37,7 +69,7 @@ The figures of the drawn core are in the README's results table, each with its r
 | vctl | vco_core | V_Ctrl, S/D of the tuning varactors |
 | band | vco_core | CMOS level, 1 puts sct at VDD |
 | vmid | vco_core | not used by this bank |
-| ib | vco_core | 50 uA into the cell's mirror diode (through a 4.3 kOhm lift resistor) |
+| ib | vco_core | about 54 uA from `tail_ref` into the cell's mirror diode (through a 4.3 kOhm lift resistor) |
 
 ## Tank
 

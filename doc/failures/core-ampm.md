@@ -1,0 +1,44 @@
+# vco_core: amplitude turns into frequency at the lock points
+
+## Seen
+The core converted amplitude into frequency at 1.31 MHz per % of amplitude in band 1 at tt,
+0.82 at ss and 0.27 in band 0 (design review, row R43), so every injection pulse that takes
+energy from the tank leaves a retard. The limit is 0.3 MHz per % at each lock point.
+
+The vco bench now steps the tail current by about 5 % either way at each lock point (the tail
+reference's resistor 5 % longer and 5 % shorter, vctl held) and prints the frequency change per %
+of amplitude change. With the tail reference and the 0.6 pF tail capacitor, on the extracted
+core:
+
+| Corner | 6.144 GHz lock | ampm_6144_mhz_per_pct | 6.400 GHz lock | ampm_6400_mhz_per_pct | Run |
+|---|---|---|---|---|---|
+| tt | band 0, vctl 0.648 V | +0.98 | band 1, vctl 0.739 V | +0.26 | `core_vco_tt` |
+| ss | band 0, vctl 0.652 V | +1.30 | band 1, vctl 0.656 V | +0.75 | `core_vco_ss` |
+| ff | band 0, vctl 0.606 V | +0.89 | band 1, vctl 0.853 V | -0.02 | `core_vco_ff` |
+
+A positive sign means the frequency rises with the amplitude. Scratch runs at tt with the same
+step (tail reference resistor 34 and 38 um) give the conversion along the bands:
+
+| vctl | band 0 | band 1 |
+|---|---|---|
+| 0.3 V | -0.14 | +0.57 |
+| 0.6 V | +0.80 | +0.97 |
+| 0.9 V | +0.55 | -0.26 |
+
+These runs are `scr_tt_b0_0.3_34u`, `scr_tt_b0_0.3_38u` and their neighbours under build/work.
+
+## Cause
+The conversion comes from the varactors. Their effective capacitance depends on the secondary's
+swing, and the dependence changes sign across each bank's C-V transition. Band 1 crosses zero
+between 0.74 and 0.9 V at tt and sits on it at ff, where 6.400 GHz locks at 0.853 V. Band 0
+crosses zero near 0.35 V at tt, where it runs at about 6.31 GHz, while 6.144 GHz locks at 0.61 to
+0.65 V, on the side with 0.9 to 1.3 MHz per %. The tail capacitor and the tail reference did not
+move this.
+
+## Fix needed
+Each lock point must sit on its band's zero. For band 0 that means moving the band down by about
+150 MHz against vctl (fewer band-offset units, or a different V_C level in band 0), and for band
+1 by a few tens of MHz at tt and ss. Either change moves the overlap and the gains, and it
+changes the varactor bank's drawing. The amplitude set point also moves the zero, so it must be
+chosen together with the bank. None of this has been done, and the phase response runs have not
+been rerun with this core.
