@@ -389,7 +389,10 @@ finding so far and it stays open.
        1.14 V.
      - major
      - The amplitude held by the bias over the corners and the crossings.
-     - None yet.
+     - Open. A tail reference feeds the core (doc/failures/core-amplitude-follows-bias.md).
+       ``vco`` by hand on the extracted core: 0.89 to 1.01 V at tt, 0.75 to 0.85 V at ss, 1.02 to
+       1.17 V at ff; through ``benches/crossings.py vco``: 0.76 to 0.88 V at ss_cold, 0.97 to
+       1.06 V at ff_hot, 0.82 to 0.94 V at ff_wcs, 0.94 to 1.04 V at ss_bcs.
    * - R35
      - With eight pump mirror fingers I_cp moved from 95 to 183 uA with the passives against the
        transistors, since a constant-gm current goes as 1 / R^2.
@@ -450,7 +453,11 @@ finding so far and it stays open.
      - blocker
      - The core's conversion at most 0.3 MHz per % at every lock point, the envelope back within
        10 % in 1 ns, and at least 0.63 rad each way at ss.
-     - None yet.
+     - Open. The tail capacitor is 0.6 pF and the start-up envelope settles without a ring in
+       scratch runs (doc/failures/core-envelope-squegging.md). ``vco`` prints the conversion:
+       0.98 and 0.26 MHz per % at tt, 1.30 and 0.75 at ss, 0.89 and 0.02 at ff (6.144 and
+       6.400 GHz), above the limit at 6.144 GHz everywhere (doc/failures/core-ampm.md). The
+       phase response has not been rerun.
    * - R44
      - The retard after a pulse at the zero costs about its own size in dj.
      - major

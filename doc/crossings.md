@@ -88,6 +88,24 @@ record holds only the figures shown.
 | core_mw | | 0.56 | 1.08 | 0.82 | 1.25 | not measured |
 | bench result | | passed | passed | passed | passed | failed |
 
+The table above is from the schematic core fed by the bias cell's constant-gm current. The
+crossings' vco runs were made again on the extracted core with the tail reference and the 0.6 pF
+tail capacitor (`benches/crossings.py vco --all`, folders build/work/cross-*-vco):
+
+| Figure | ss_cold | ss_bcs | ff_hot | ff_wcs |
+|---|---|---|---|---|
+| fmin_ghz, fmax_ghz | 6.085, 6.524 | 6.138, 6.569 | 6.051, 6.464 | 6.001, 6.450 |
+| overlap_mhz | 154 | 154 | 155 | 164 |
+| 6.144 GHz: band, V_Ctrl (V), MHz/V | 0, 0.721, 507 | 0, 0.907, 67 | 0, 0.517, 483 | 1, 0.546, 378 |
+| 6.400 GHz: band, V_Ctrl (V), MHz/V | 1, 0.594, 789 | 1, 0.585, 639 | 1, 0.846, 517 | 1, 0.917, 520 |
+| amp_diff_v, amp_max_v | 0.76, 0.88 | 0.94, 1.04 | 0.97, 1.06 | 0.82, 0.94 |
+| vmax_margin_v | 0.25 | 0.18 | 0.17 | 0.11 |
+| ampm_6144, ampm_6400 (MHz per %) | 1.09, 0.40 | 0.31, 0.24 | 0.58, 1.11 | 0.85, 0.15 |
+| core_mw | 0.70 | 0.94 | 0.90 | 0.77 |
+
+At ss_bcs 6.144 GHz sits 6 MHz above the bottom of band 0, on its flat end, so the gain there is
+67 MHz/V and the ratio of the lock points' gains is 9.6.
+
 ### Phase response
 
 The signoff columns come from the `inj` bench run by hand at ss and ff with qw = 12 (`inj-ss2`

@@ -31,12 +31,25 @@ The vco bench on the extracted core (tail capacitor 0.6 pF) gives, over both ban
 | tt | 0.888 | 1.015 | `core_vco_tt` |
 | ss | 0.754 | 0.849 | `core_vco_ss` |
 | ff | 1.024 | 1.165 | `core_vco_ff` |
+| ss_cold | 0.764 | 0.879 | `cross-ss_cold-vco` |
+| ff_hot | 0.965 | 1.061 | `cross-ff_hot-vco` |
+| ff_wcs | 0.818 | 0.941 | `cross-ff_wcs-vco` |
+| ss_bcs | 0.935 | 1.036 | `cross-ss_bcs-vco` |
+
+The crossings ran through `benches/crossings.py vco`.
 
 ## Still out
-The window is 0.8 to 1.1 V, so ss misses its floor by 0.05 V and ff its ceiling by 0.07 V. The
+The window is 0.8 to 1.1 V, so ss misses its floor by 0.05 V, ss_cold by 0.04 V, and ff its
+ceiling by 0.07 V. The
 spread of 1.55 between them has three parts of similar size: the rppd corner (wcs at ss, bcs at
 ff) moves Vgs/R by about 10 % each way, the tank gives about 20 % more amplitude per microampere
 at ff (cold, 1.26 V) than at ss (hot, 1.14 V), and the amplitude changes by 13 to 14 % over
 the two bands' vctl sweeps. An open-loop reference cannot absorb all three. A slow amplitude loop (a peak
 detector against a replica, setting the tail mirror) would, and it needs benches that settle for
 several of its time constants before they read the amplitude.
+
+A higher class-C gate bias narrows the spread. In scratch runs with the lift resistor at 14 um
+instead of 8 um (band 0 at each corner's extreme vctl) the amplitude was 0.80 V at ss and 1.14 V
+at ff, against 0.76 and 1.16 V, because the pair starts harder at ss and limits earlier at ff.
+It also lifts the gates' peaks, and at ff the gate-drain stress margin is only 0.027 V, so this
+was not taken. The stress was not read in those runs.

@@ -15,9 +15,17 @@ core:
 | tt | band 0, vctl 0.648 V | +0.98 | band 1, vctl 0.739 V | +0.26 | `core_vco_tt` |
 | ss | band 0, vctl 0.652 V | +1.30 | band 1, vctl 0.656 V | +0.75 | `core_vco_ss` |
 | ff | band 0, vctl 0.606 V | +0.89 | band 1, vctl 0.853 V | -0.02 | `core_vco_ff` |
+| ss_cold | band 0, vctl 0.721 V | +1.09 | band 1, vctl 0.594 V | +0.40 | `cross-ss_cold-vco` |
+| ff_hot | band 0, vctl 0.517 V | +0.58 | band 1, vctl 0.846 V | -1.11 | `cross-ff_hot-vco` |
+| ff_wcs | band 1, vctl 0.546 V | +0.85 | band 1, vctl 0.917 V | -0.15 | `cross-ff_wcs-vco` |
+| ss_bcs | band 0, vctl 0.907 V | +0.31 | band 1, vctl 0.585 V | +0.24 | `cross-ss_bcs-vco` |
 
-A positive sign means the frequency rises with the amplitude. Scratch runs at tt with the same
-step (tail reference resistor 34 and 38 um) give the conversion along the bands:
+A positive sign means the frequency rises with the amplitude. The bench prints the magnitude
+and logs the sign. At ff_hot the 6.400 GHz step moved the amplitude by only 3.5 %, so that
+figure is the least precise.
+
+Scratch runs at tt with a similar step (tail reference resistor 34 and 38 um, 33 and 39 um at
+0.6 V) give the conversion along the bands:
 
 | vctl | band 0 | band 1 |
 |---|---|---|

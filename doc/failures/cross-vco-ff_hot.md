@@ -17,3 +17,8 @@ doc/failures/cross-bias-ff_hot.md), and the amplitude follows the tail.
 ## Fix needed
 A tail current that holds over temperature and the resistor's corner (the bias fix), or an
 amplitude loop on the tail, after which the stress margin must be rechecked at ff_hot and ff.
+
+## With the tail reference
+Rerun on the extracted core with the tail reference and the 0.6 pF tail capacitor
+(build/work/cross-ff_hot-vco, `benches/crossings.py vco`): 0.965 to 1.061 V over both bands,
+inside the window, with 6.051 to 6.464 GHz and 155 MHz of overlap.

@@ -25,3 +25,8 @@ not traced. Its transistors, supply and temperature all differ.
 The bands must keep margin for the MIM spread on fast transistors: more tuning range or a third
 band (the V_C DAC), at the cost of a higher K_vco, or less MIM in the tank, with the band plan
 then rerun at ff_wcs, ss and ff. The stress miss is the open one at ff.
+
+## With the tail reference
+Rerun on the extracted core with the tail reference and the 0.6 pF tail capacitor
+(build/work/cross-ff_wcs-vco, `benches/crossings.py vco`): 6.001 to 6.450 GHz, so 6.400 GHz is
+now in band 1 (vctl 0.917 V), with 164 MHz of overlap and 0.818 to 0.941 V of amplitude.

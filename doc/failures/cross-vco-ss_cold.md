@@ -22,3 +22,10 @@ to 0.54 V), which makes the gain steep and the curve uneven.
 ## Fix needed
 A tail current that holds over temperature and the resistor's corner (the bias fix), or an
 amplitude loop on the tail. The range and gain must then be rerun at this crossing.
+
+## With the tail reference
+Rerun on the extracted core with the tail reference and the 0.6 pF tail capacitor
+(build/work/cross-ss_cold-vco, `benches/crossings.py vco`): 0.764 to 0.879 V over both bands,
+still 0.04 V under the floor at the low end, with 6.085 to 6.524 GHz and 154 MHz of overlap, and
+507 and 789 MHz/V at the lock points. doc/failures/core-amplitude-follows-bias.md covers what is
+left.

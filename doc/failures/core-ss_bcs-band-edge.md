@@ -1,0 +1,18 @@
+# vco_core: 6.144 GHz on the flat end of band 0 at ss_bcs
+
+## Seen
+At the ss_bcs crossing (ss transistors, bcs passives, 1.14 V, 105 C) band 0 runs from 6.138 to
+6.359 GHz, so 6.144 GHz locks at V_Ctrl 0.907 V, 6 MHz above the band's bottom, with 67 MHz/V
+against the 300 to 600 MHz/V of the plan. The ratio of the lock points' gains is 9.6. The run is
+build/work/cross-ss_bcs-vco (`benches/crossings.py vco --all`, extracted core with the tail
+reference and the 0.6 pF tail capacitor).
+
+## Cause
+The low-capacitance passives lift both bands, and with the tail reference the amplitude at
+ss_bcs is 0.94 to 1.04 V against 0.75 to 0.85 V at ss. Near band 0's bottom the frequency rises
+with the amplitude (+0.55 MHz per % at tt, doc/failures/core-ampm.md), which probably lifts the
+band's bottom further. The range row still holds.
+
+## Fix needed
+The same move as for the conversion: band 0 lower against V_Ctrl, so that 6.144 GHz sits inside
+its steep part at every corner. Not done.
