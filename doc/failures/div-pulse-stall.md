@@ -9,6 +9,14 @@ within a quarter period of the zero lost 5 to 8 edges of the CMOS I clock, and t
 beyond lost 5 to 8 each (`lost_edges_outside` 53). No position gained an edge. The run without a
 pulse counted 20 I clock edges over 40 tank cycles, a slip of 0.
 
+At ss (the same command with `--corner ss`) the figure was 185. The tank ran free at 6.3994 GHz
+(V_Ctrl 0.6591 V), the gate pulse was 121.0 to 123.0 ps wide, and the zero sat 87.3 ps after the
+rising crossing. Each position within the quarter period lost 10 to 13 of the 20 edges that the
+count expected, and each beyond lost 10 to 13 (`lost_edges_outside` 84). In the run nearest the
+zero the I clock sat high from 14.6 to 17.4 ns after a pulse at 14.24 ns, ran for two cycles,
+then sat low from 18.0 to 18.7 ns, and the count's window ended at 18.9 ns. That window is
+shorter than the divider's recovery at ss, so 185 is a lower bound.
+
 One pulse at the zero was run again with the divider's outputs written (the bench's first
 version, with the pulse 6 ns after the tank's kick, deck `build/work/div_diag/diag_pulse.sp`,
 a slip of -6). The pulse started at 6.31 ns. The tank's differential peak fell from 0.71 V to
@@ -28,4 +36,5 @@ silent for about 1.7 ns after every pulse wherever the pulse sits.
 ## Fix
 Not made. The short pulse of the pulse generator's redesign takes at most 30 % of the tank's
 energy, so the divider's clock no longer collapses. The divider's own recovery from a collapsed
-clock has not been looked into. Until then the row divider_through_pulse fails at tt with 107.
+clock has not been looked into. Until then the row divider_through_pulse fails at tt with 107 and at ss with 185. The ff corner
+was not run.
