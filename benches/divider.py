@@ -15,21 +15,22 @@ STEPS = 50
 EDGE = 50e-12
 REF_FALL = 1.5e-9
 REF_WIDTH = 0.4e-9
-# The tank's envelope rings after the kick (1.02 V peak at 4 ns, 0.75 V at 6 ns on the extracted
-# core at tt), so the pulse waits until it is within about 2 % of its final 0.85 V.
-SETTLE = 14e-9
+# The tank's envelope is within 0.5 % of its final value 2.5 ns after the kick (extracted core
+# with the tail reference, tt), and its frequency within 1 MHz by 4.5 ns.
+SETTLE = 7e-9
 AFTER = 4.6e-9
 JUDGE = (3.5e-9, 4.5e-9)
 COUNT_LEAD = 1.5e-9
 PULSE_GUESS = 0.45e-9
-FREE_FROM = 11e-9
+FREE_FROM = 4.5e-9
 VCTL_GUESS = (0.45, 0.65)
 COARSE = 8
 INSIDE = 16
 OUTSIDE = 8
 RATIO = 2
 WORKERS = int(os.environ.get("DIVIDER_WORKERS", "2"))
-LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "windings", "div2_cml", "cml2cmos", "tspc_div", "cml_buf", "bias")
+LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "tail_ref", "windings", "div2_cml", "cml2cmos", "tspc_div", "cml_buf",
+              "bias")
 
 
 def check_cells(corner):

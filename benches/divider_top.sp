@@ -16,7 +16,9 @@ xrctl ctls vctl 0 rppd w=0.5u l=4u b=0
 
 * oscillator, primary centre tap at VDD
 xwind pp pn vdd sp sn sct windings
-xcore pp pn sp sn sct vctl band vmid ib_vco vdd 0 vco_core
+* tail reference between the bias and the core
+xtref ib_vco ib_tail vdd 0 tail_ref
+xcore pp pn sp sn sct vctl band vmid ib_tail vdd 0 vco_core
 
 * divide by 2 and convert both halves
 xdiv pp pn dip din dqp dqn ib_div vdd 0 div2_cml
