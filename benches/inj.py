@@ -123,7 +123,13 @@ def main():
     print(f"prc_t_pulse_ps = {curve['t_pulse_s'] * 1e12:.6g}")
     print(f"prc_peak_lo_rad = {curve['peak_lo_rad']:.6g}")
     print(f"prc_peak_hi_rad = {curve['peak_hi_rad']:.6g}", flush=True)
+    print(f"conduction_ps = {curve['conduction_s'] * 1e12:.6g}")
+    print(f"conduction_min_ps = {curve['conduction_min_s'] * 1e12:.6g}")
+    print(f"conduction_max_ps = {curve['conduction_max_s'] * 1e12:.6g}", flush=True)
     if "beta" in curve:
+        print(f"pulse_energy_pct = {curve['pulse_energy_pct']:.6g}")
+        print(f"envelope_ring_pct = {curve['envelope_ring_pct']:.6g}")
+        print(f"prc_ampm_rad = {curve['prc_ampm_rad']:.6g}", flush=True)
         print(f"prc_zero_ps = {curve['zero_s'] * 1e12:.6g}")
         print(f"prc_beta = {curve['beta']:.6g}")
         print(f"prc_t_smp_ps = {curve['t_smp_s'] * 1e12:.6g}")
@@ -133,7 +139,8 @@ def main():
                      f"{'reads' if curve['polarity_ok'] else 'does not read'} late there, "
                      f"{'as' if curve['polarity_ok'] else 'against'} the fixed sampler convention")
     else:
-        spicerun.say("no restoring zero, so the zero, beta and the sampler are not measured")
+        spicerun.say("no restoring zero, so the zero, beta, the sampler, pulse_energy_pct, envelope_ring_pct "
+                     "and prc_ampm_rad are not measured")
 
     # a positive detuning leaves the tank behind, so the advancing peak holds it
     predicted = {1: max(curve["peak_lo_rad"], 0.0) * ffree / 32 / (2 * math.pi),

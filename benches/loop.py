@@ -379,14 +379,21 @@ print(f"prc_peak_lo_rad = {response['peak_lo_rad']:.4f}")
 print(f"prc_peak_hi_rad = {response['peak_hi_rad']:.4f}")
 print(f"sw_node_min_v = {response['node_min_v']:.4f}")
 print(f"sw_off_ua = {response['off_current_a'] * 1e6:.4f}")
+print(f"conduction_ps = {response['conduction_s'] * 1e12:.3f}")
+print(f"conduction_min_ps = {response['conduction_min_s'] * 1e12:.3f}")
+print(f"conduction_max_ps = {response['conduction_max_s'] * 1e12:.3f}")
 if restoring:
+    print(f"pulse_energy_pct = {response['pulse_energy_pct']:.3f}")
+    print(f"envelope_ring_pct = {response['envelope_ring_pct']:.3f}")
+    print(f"prc_ampm_rad = {response['prc_ampm_rad']:.4f}")
     print(f"prc_zero_ps = {response['zero_s'] * 1e12:.3f}")
     print(f"prc_beta = {response['beta']:.4f}")
     print(f"prc_polarity_ok = {1 if response['polarity_ok'] else 0}")
     print(f"sampler_err_ps = {response['sampler_err_s'] * 1e12:.3f}")
 else:
-    say("the phase response has no restoring zero here, so injection cannot hold the tank's phase; "
-        "the model and the runs below go on with the curve as measured")
+    say("the phase response has no restoring zero here, so injection cannot hold the tank's phase, and "
+        "pulse_energy_pct, envelope_ring_pct and prc_ampm_rad are not measured; the model and the runs "
+        "below go on with the curve as measured")
 t_smp = sampler_instant(response)
 say(f"sampler instant in the model: {t_smp * 1e12:.1f} ps after the pulse start")
 say(f"model parameters in {params_file}")

@@ -13,6 +13,12 @@ REF_FALL = 1.5e-9
 SETTLE = 7e-9
 AFTER = 5.1e-9
 JUDGE = (4.0e-9, 5.0e-9)
+# the phase is read over one tank period centred this long after the pulse start
+READ = 4.8e-9
+EARLY_READ = 0.2e-9
+# the envelope ring is judged from this long after the pulse start to the next reference edge
+RING_FROM = 1e-9
+SETTLED_PERIODS = 16
 PULSE_GUESS = 0.45e-9
 # the sampler's sweeps, after two reference cycles unread: nine reads 9 ps apart about the zero,
 # then nine 2 ps apart about the flip that the first found
@@ -21,6 +27,7 @@ SAMPLER_FINE = [k * 2e-12 for k in range(-4, 5)]
 SAMPLER_LEAD = 2
 LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "windings", "div2_cml", "cml2cmos", "cml_buf", "bias")
 SWITCH = "@n.xinj.xsw.nsg13_lv_nmos[ids]"
+THRESHOLD = "@n.xinj.xsw.nsg13_lv_nmos[vth]"
 
 
 def check_cells(corner):
@@ -76,38 +83,60 @@ meas tran off_current max ioff from={SETTLE:.4g}
 meas tran vb_mean avg v(xinj.vb) from={SETTLE:.4g}
 meas tran vd_max max vd from={SETTLE:.4g}
 meas tran vd_min min vd from={SETTLE:.4g}
+let vth = {THRESHOLD}
+meas tran vth_mean avg vth from={SETTLE:.4g}
 """
-    log, wave = transient(corner, "prc_free", band, vctl, [], 1, 0, tstop, measures, f"save all {SWITCH}",
-                          steps)
+    # settle the amplitude over windows a little longer than the slowest tank period
+    period_guess = 1 / 6.1e9
+    for k in range(SETTLED_PERIODS):
+        low, high = SETTLE + k * period_guess, SETTLE + (k + 1) * period_guess
+        measures += (f"meas tran settled_hi_{k} max vd from={low:.6g} to={high:.6g}\n"
+                     f"meas tran settled_lo_{k} min vd from={low:.6g} to={high:.6g}\n")
+    log, wave = transient(corner, "prc_free", band, vctl, [], 1, 0, tstop, measures,
+                          f"save all {SWITCH} {THRESHOLD}", steps)
+    settled = [(spicerun.measured(log, f"settled_hi_{k}") - spicerun.measured(log, f"settled_lo_{k}")) / 2
+               for k in range(SETTLED_PERIODS)]
     freq = spicerun.measure("freq", wave, "--vec", 0, "--minus", 1, "--level", 0,
                             "--from", SETTLE - 1.5e-9)["freq_hz"]
     return {"wave": wave, "f_osc": freq, "t_cross": spicerun.measured(log, "t_cross"), "crossings": rising(wave),
             "node_min_v": min(spicerun.measured(log, "node_min"), spicerun.measured(log, "node_min_b")),
             "off_current_a": spicerun.measured(log, "off_current"), "vb_v": spicerun.measured(log, "vb_mean"),
-            "amp_v": (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2}
+            "amp_v": (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2,
+            "settled_v": sum(settled) / len(settled), "vth_v": spicerun.measured(log, "vth_mean")}
 
 
-def pulse_run(corner, band, vctl, k, edge, period, base, tstop, steps=STEPS):
-    """One pulse from the reference edge at edge; returns the point of the curve."""
+def pulse_run(corner, band, vctl, name, edge, period, base, tstop, vth, steps=STEPS, extra=""):
+    """One pulse from the reference edge at edge; returns the point of the curve with the run's log
+    and waveform file. The switch conducts while its gate is above vb by more than vth, its own
+    threshold in the free run (off, source swinging about vb)."""
     half = corner.vdd / 2
-    measures = f"""meas tran t_gate when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}
+    measures = f"""let overdrive = v(xinj.g) - v(xinj.vb) - {vth:.6g}
+meas tran t_on when overdrive=0 rise=1 from={edge:.6g}
+meas tran t_off when overdrive=0 fall=1 from={edge:.6g}
+meas tran t_gate when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}
 meas tran t_gate_fall when v(xinj.g)={half:.4g} fall=1 from={edge:.6g}
 meas tran gate_top max v(xinj.g) from={edge:.6g}
 meas tran t_before when vd=0 rise=1 from={edge + PULSE_GUESS - 1.5 * period:.6g}
 meas tran node_min min v(xinj.sa) from={edge:.6g}
 meas tran node_min_b min v(xinj.sb) from={edge:.6g}
-"""
-    log, wave = transient(corner, f"prc_{k:02d}", band, vctl, [edge], 1, 0, tstop, measures, steps=steps)
+{extra}"""
+    log, wave = transient(corner, name, band, vctl, [edge], 1, 0, tstop, measures, steps=steps)
     start = spicerun.measured(log, "t_gate")
     common = ("--vec", 0, "--minus", 1, "--level", 0, "--base", base)
-    whole = spicerun.measure("shift", wave, *common, "--from", start + JUDGE[0], "--to", start + JUDGE[1])
+    whole = spicerun.measure("shift", wave, *common, "--from", start + READ - period / 2,
+                             "--to", start + READ + period / 2)
     middle = (JUDGE[0] + JUDGE[1]) / 2
     early = spicerun.measure("shift", wave, *common, "--from", start + JUDGE[0], "--to", start + middle)
     late = spicerun.measure("shift", wave, *common, "--from", start + middle, "--to", start + JUDGE[1])
     position = (start - spicerun.measured(log, "t_before")) % period
     # an earlier crossing is an advance
     dphi = -2 * math.pi * whole["shift_mean_s"] / period
+    on, off = spicerun.measured(log, "t_on"), spicerun.measured(log, "t_off")
+    if not edge < on < off < start + 2 * period:
+        raise RuntimeError(f"run {name}: the switch's gate crosses vb + vth at {on * 1e9:.4f} and "
+                           f"{off * 1e9:.4f} ns, not once within the pulse")
     return {"t_s": position, "dphi_rad": dphi, "start": start, "t_pulse_s": start - (edge + EDGE / 2),
+            "edge": edge, "conduction_s": off - on, "off_s": off - edge, "wave": wave, "log": log,
             "width_s": spicerun.measured(log, "t_gate_fall") - start,
             "gate_top_v": spicerun.measured(log, "gate_top"),
             "drift_rad": -2 * math.pi * (late["shift_mean_s"] - early["shift_mean_s"]) / period,
@@ -153,6 +182,61 @@ def unwrap_positions(times, period):
             t += period
         out.append(t)
     return out
+
+
+def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, steps=STEPS):
+    """One pulse at the restoring zero: the energy it takes, the envelope's ring and the phase it
+    gives back between 0.2 and 4.8 ns after it."""
+    # place the edge from the nearest point of the curve
+    nearest = min(points, key=lambda p: abs((p["t_s"] - zero + period / 2) % period - period / 2))
+    edge = nearest["edge"] + (zero - nearest["t_s"] + period / 2) % period - period / 2
+    off = edge + sum(p["off_s"] for p in points) / len(points)
+    start = edge + EDGE / 2 + sum(p["t_pulse_s"] for p in points) / len(points)
+
+    # amplitude in the tank period after the switch opens, then one a period up to the next edge
+    lines = [f"meas tran after_hi max vd from={off:.6g} to={off + period:.6g}",
+             f"meas tran after_lo min vd from={off:.6g} to={off + period:.6g}"]
+    windows = []
+    low = start + RING_FROM
+    while low + period <= edge + ref_period:
+        windows.append(low)
+        low += period
+    if len(windows) < 4:
+        raise RuntimeError(f"the ring window holds {len(windows)} tank periods, too few")
+    for k, low in enumerate(windows):
+        lines += [f"meas tran ring_hi_{k} max vd from={low:.6g} to={low + period:.6g}",
+                  f"meas tran ring_lo_{k} min vd from={low:.6g} to={low + period:.6g}"]
+    point = pulse_run(corner, band, vctl, "prc_zero", edge, period, free["wave"], tstop, free["vth_v"], steps,
+                      "\n".join(lines))
+    log = point["log"]
+    if abs(point["off_s"] - (off - edge)) > 0.1 * period:
+        raise RuntimeError(f"the zero run's switch opened {point['off_s'] * 1e12:.1f} ps after its edge, "
+                           f"not near the {(off - edge) * 1e12:.1f} ps of the curve's runs")
+
+    # energy as amplitude squared against the free run's settled amplitude
+    settled = free["settled_v"]
+    after = (spicerun.measured(log, "after_hi") - spicerun.measured(log, "after_lo")) / 2
+    ring = [(spicerun.measured(log, f"ring_hi_{k}") - spicerun.measured(log, f"ring_lo_{k}")) / 2
+            for k in range(len(windows))]
+    departure = max(ring, key=lambda a: abs(a - settled))
+
+    # phase just after the pulse against the phase read for the curve
+    common = ("--vec", 0, "--minus", 1, "--level", 0, "--base", free["wave"])
+    early = spicerun.measure("shift", point["wave"], *common, "--from", point["start"] + EARLY_READ - period / 2,
+                             "--to", point["start"] + EARLY_READ + period / 2)
+    early_rad = -2 * math.pi * early["shift_mean_s"] / period
+    figures = {"zero_run_t_s": point["t_s"], "zero_run_dphi_rad": point["dphi_rad"],
+               "zero_conduction_s": point["conduction_s"], "after_v": after,
+               "pulse_energy_pct": 100 * (1 - (after / settled) ** 2),
+               "envelope_ring_pct": 100 * (departure - settled) / settled,
+               "prc_ampm_rad": early_rad - point["dphi_rad"]}
+    spicerun.say(f"pulse at the zero ({point['t_s'] * 1e12:.1f} ps after the rising crossing): conducting "
+                 f"{point['conduction_s'] * 1e12:.1f} ps, amplitude {after:.3f} V after it against "
+                 f"{settled:.3f} V settled ({figures['pulse_energy_pct']:.1f} % of the energy taken), envelope "
+                 f"from {min(ring):.3f} to {max(ring):.3f} V over {len(ring)} periods, phase "
+                 f"{early_rad:+.3f} rad at {EARLY_READ * 1e9:.1f} ns and {point['dphi_rad']:+.3f} rad at "
+                 f"{READ * 1e9:.1f} ns")
+    return figures
 
 
 def sampler_run(corner, name, offsets, crossings, band, vctl, zero, t_pulse, period, polarity, ref_period,
@@ -243,13 +327,15 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
 
     # one pulse at each position
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        points = list(pool.map(lambda a: pulse_run(corner, band, vctl, a[0], a[1], period, free["wave"], tstop,
-                                                   steps), enumerate(edges)))
+        points = list(pool.map(lambda a: pulse_run(corner, band, vctl, f"prc_{a[0]:02d}", a[1], period,
+                                                   free["wave"], tstop, free["vth_v"], steps),
+                               enumerate(edges)))
     points.sort(key=lambda p: p["t_s"])
     for p in points:
         spicerun.say(f"pulse {p['t_s'] * 1e12:6.1f} ps after the rising crossing: {p['dphi_rad']:+.3f} rad "
                      f"(settling {p['drift_rad']:+.3f} rad), gate {p['width_s'] * 1e12:.1f} ps to "
-                     f"{p['gate_top_v']:.3f} V, node minimum {p['node_min_v']:.3f} V")
+                     f"{p['gate_top_v']:.3f} V, conducting {p['conduction_s'] * 1e12:.1f} ps, node minimum "
+                     f"{p['node_min_v']:.3f} V")
     table = [(p["t_s"], p["dphi_rad"]) for p in points]
     t_pulse = sum(p["t_pulse_s"] for p in points) / len(points)
     result = {"table": table, "f_osc": free["f_osc"], "t_pulse_s": t_pulse,
@@ -257,7 +343,13 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
               "off_current_a": free["off_current_a"], "vb_v": free["vb_v"], "amp_v": free["amp_v"],
               "width_s": sum(p["width_s"] for p in points) / len(points),
               "gate_top_v": min(p["gate_top_v"] for p in points),
-              "settling_rad": max(abs(p["drift_rad"]) for p in points)}
+              "settling_rad": max(abs(p["drift_rad"]) for p in points),
+              "vth_v": free["vth_v"], "settled_v": free["settled_v"],
+              "conduction_s": sum(p["conduction_s"] for p in points) / len(points),
+              "conduction_min_s": min(p["conduction_s"] for p in points),
+              "conduction_max_s": max(p["conduction_s"] for p in points)}
+    spicerun.say(f"the switch conducts (gate above vb + {free['vth_v']:.3f} V) for "
+                 f"{result['conduction_min_s'] * 1e12:.1f} to {result['conduction_max_s'] * 1e12:.1f} ps")
 
     # zeros, the restoring one and the peaks either side
     zeros = zeros_of(table, period)
@@ -274,6 +366,8 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
         return result
     best = max(restoring, key=lambda z: z["beta"])
     result.update(zero_s=best["after_s"], beta=best["beta"], polarity=best["polarity"])
+    result.update(zero_run(corner, band, vctl, best["t_s"], points, period, free, tstop,
+                           ref_period or 32 * period, steps))
 
     # sampler against the zero, switch off: a coarse sweep placed by the free run, then a fine one
     # about its flip placed by the coarse run's own crossings. The free run ends at 13 ns, and past

@@ -64,34 +64,49 @@ xfsmp smp_en refb smp_q smp_qb vdd vss dff
 
 * delay the reference, pull-down starved
 * The starving is heavy, against the usual advice for jitter, because nothing else in
-* the cell tracks the corners.
+* the cell tracks the corners. Most of the delay is the dip that the falling edge couples
+* into nb, so a wider device is slower: 6 um sits near the shortest delay.
 xdp refd_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xds refd_b nb ds vss sg13_lv_nmos w=4u l=0.5u ng=2
+xds refd_b nb ds vss sg13_lv_nmos w=6u l=0.5u ng=4
 xdn ds ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* buffer the delayed edge, rising, at a fan-out of about four into both last stages
 xdi1 refd_b refd vdd vss inv wn=1u wp=2u
-xdi2 refd refd_x vdd vss inv wn=2u wp=4u
+xdi2 refd refd_n vdd vss inv wn=4u wp=8u
+xdi3 refd_n refd_x vdd vss inv wn=16u wp=32u
 
-* buffer the reference like the delayed path
+* buffer the reference, two stages longer than the delayed path
+* A window of 0.2 T is shorter than the delay stage alone, so the reference takes two more
+* stages. The 2.5 um NMOS of the second one only loads ref_a and sets the window, 37 to
+* 41 ps over the corners with the gate alone, against 45 to 55 ps at 2 um.
 xpi1 ref ref_a vdd vss inv wn=1u wp=2u
-xpi2 ref_a ref_x vdd vss inv wn=2u wp=4u
+xpi2 ref_a ref_b vdd vss inv wn=2.75u wp=2u
+xpi3 ref_b ref_c vdd vss inv wn=3u wp=6u
+xpi4 ref_c ref_x vdd vss inv wn=10u wp=20u
 
-* form the pulse
-xqp1 npulse ref_x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xqp2 npulse refd_x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xqp3 npulse inj_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xqn1 npulse ref_x qm1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xqn2 qm1 refd_x qm2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xqn3 qm2 inj_q vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* fire the pull-up on the reference edge when enabled
+* The 16 um stack pulls nup down within about 30 ps into the 32 um pull-up, so the gate's
+* rise is not cut off by the delayed edge at ss.
+xup_p1 nup ref_x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xup_p2 nup inj_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xup_n1 nup ref_x upm vss sg13_lv_nmos w=16u l=0.13u ng=4
+xup_n2 upm inj_q vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* drive the switch
-xgd1 npulse gp1 vdd vss inv wn=2u wp=4u
-xgd2 gp1 gp2 vdd vss inv wn=5u wp=10u
-xgd3 gp2 g vdd vss inv wn=12u wp=24u
+* form the pulse at the switch gate, split driver
+* The pull-up is fired by nup and ended by refd_x, the pull-down by refd_x. Two 32 um
+* PMOS in series give a rise of about 20 ps into the switch gate.
+xgu1 gu refd_x vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xgu2 g nup gu vdd sg13_lv_pmos w=32u l=0.13u ng=8
+* 12 um pulls the gate down as fast as it rose
+xgd1 g refd_x vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+* 2 um holds the gate low between pulses and while disabled
+xgd2 g nup vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * couple the switch to the tank
 * 4.5 pF a side keeps omega R_on C_c/2 above 3, so the branch is resistive while it is on.
 xcca pp sa cap_cmim w=55u l=55u
 xccb pn sb cap_cmim w=55u l=55u
+* 10 um, the low end of the earlier scratch range, keeps R_on C near the window, so the
+* tank collapses only partly and the zero stays near the window's middle
 xsw sa g sb vss sg13_lv_nmos w=20u l=0.13u ng=10
 
 * bias the switch side from a replica of the on switch
@@ -104,29 +119,35 @@ xcvb vb vss cap_cmim w=20u l=20u
 xrva vb sa vss rppd w=0.5u l=40u b=0
 xrvb vb sb vss rppd w=0.5u l=40u b=0
 
-* time the sampler from a second starved stage
-* The stage shares the bias and its path has as many gates as the switch's, so the hold
-* instant follows the pulse across corners. 8 um puts it at 0.62 of the pulse width, where the
-* PRC has its restoring zero.
-xhp refh_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xhs refh_b nb hs vss sg13_lv_nmos w=6.4u l=0.5u ng=4
-xhn hs ref vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xhi1 refh_b refh1 vdd vss inv wn=1u wp=2u
-xhi2 refh1 refh2 vdd vss inv wn=2u wp=4u
+* copy the last stage for the sampler, enabled by smp_q
+* Same sizes as the switch's last stage and the same NAND, so the copy's edges follow the
+* switch gate's over corners, and it runs while inj_en is low.
+xsp_p1 nsp ref_x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsp_p2 nsp smp_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsp_n1 nsp ref_x spm vss sg13_lv_nmos w=16u l=0.13u ng=4
+xsp_n2 spm smp_q vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xsu1 su1 refd_x vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xsu2 gs nsp su1 vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xcd1 gs refd_x vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xcd2 gs nsp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* load the copy like the switch gate, a dummy switch of the same size, channel at vb
+xsdum vb gs vb vss sg13_lv_nmos w=20u l=0.13u ng=10
 
-* track from the reference edge to the half-delayed edge
-* The track gate has its own reference buffer, so it leaves the pulse gate's edges alone.
-xti1 ref ref_t1 vdd vss inv wn=1u wp=2u
-xti2 ref_t1 ref_t vdd vss inv wn=1u wp=2u
-xtp1 ntrack ref_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtp2 ntrack refh2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtp3 ntrack smp_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtn1 ntrack ref_t tm1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtn2 tm1 refh2 tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtn3 tm2 smp_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtd1 ntrack track1 vdd vss inv wn=2u wp=4u
-xtd2 track1 track2 vdd vss inv wn=3u wp=6u
-xtd3 track2 track vdd vss inv wn=5u wp=10u
+* track from the reference edge until the copy rises
+* The track gate rises two stages after ref, ahead of the copy, and the copy's rise pulls
+* it down, so the hold instant follows the switch's window. The 4 um pull-down sets how far
+* into the window the hold falls. refd_x ends the pull-up, so track stays low until ref
+* falls.
+xtr_p1 ntr ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xtr_p2 ntr smp_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xtr_n1 ntr ref trm vss sg13_lv_nmos w=4u l=0.13u ng=1
+xtr_n2 trm smp_q vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xtu1 tu1 refd_x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xtu2 tu2 gs tu1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xtu3 track ntr tu2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xtd1 track gs vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xtd2 track refd_x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtd3 track ntr vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * track and hold the coupled tank nodes
 * Hold the nodes so that the sampling instant is the track gate's fall. Sampled directly, the
@@ -138,13 +159,15 @@ xthb sb track hb vss sg13_lv_nmos w=12u l=0.13u ng=6
 xcha ha vss cap_cmim w=1u l=1u
 xchb hb vss cap_cmim w=1u l=1u
 
-* clock the latch after the hold
-xhi3 refh2 refh vdd vss inv wn=2u wp=4u
-xsclk refh smp_q nsclk0 vdd vss nand2
-xsd1 nsclk0 nsclk1 vdd vss inv wn=1u wp=2u
-xsd2 nsclk1 nsclk2 vdd vss inv wn=1u wp=2u
-xsd3 nsclk2 nsclk3 vdd vss inv wn=1u wp=2u
-xsd4 nsclk3 nsclk vdd vss inv wn=2u wp=4u
+* clock the latch from the hold until ref falls
+* ntr passes two inverters first, so track has risen before the NOR sees ntr fall and the
+* latch clock has no glitch at the reference edge.
+xtri1 ntr ntr1 vdd vss inv wn=0.5u wp=1u
+xtri2 ntr1 ntr2 vdd vss inv wn=0.5u wp=1u
+xsclk track ntr2 nsclk0 vdd vss nor2
+xsc1 nsclk0 nsclk1 vdd vss inv wn=1u wp=2u
+xsc2 nsclk1 nsclk2 vdd vss inv wn=1u wp=2u
+xsc3 nsclk2 nsclk vdd vss inv wn=2u wp=4u
 
 * compare the held nodes
 * The input pair is PMOS because the switch nodes sit near 0.4 V.
@@ -169,11 +192,13 @@ xflate dq ip late lateb vdd vss dff
 
 * add wire loads
 xcw_refd refd_b vss cap_cmim w=1u l=1u
-xcw_npulse npulse vss cap_cmim w=1.5u l=1.5u
+xcw_nup nup vss cap_cmim w=1.5u l=1.5u
 xcw_g g vss cap_cmim w=2.5u l=2.5u
+xcw_nsp nsp vss cap_cmim w=1.5u l=1.5u
+xcw_gs gs vss cap_cmim w=2.5u l=2.5u
 xcw_sa sa vss cap_cmim w=2.5u l=2.5u
 xcw_sb sb vss cap_cmim w=2.5u l=2.5u
-xcw_refh refh_b vss cap_cmim w=1u l=1u
+xcw_refdx refd_x vss cap_cmim w=1.5u l=1.5u
 xcw_nsclk nsclk vss cap_cmim w=1.5u l=1.5u
 xcw_track track vss cap_cmim w=1.5u l=1.5u
 .ends inj_pulse
