@@ -20,26 +20,40 @@ three drive `ref`, which feeds one PFD input and the pulse generator.
 
 ## Pulse generator (inj_pulse)
 
-Each rising edge of `ref` fires one gate pulse on a switch that is coupled across the tank.
-A NAND3 combines `ref`, a delayed and inverted `ref`, and `inj_en` retimed on the falling edge
-of `ref`, so enabling or disabling never cuts a pulse short. Both NAND inputs pass two plain
-inverters of the same size, so the pulse width is set by the one delay stage, and a three-stage
-driver follows.
+Each rising edge of `ref` fires one gate pulse on a switch that is coupled across the tank. The
+pulse is formed at the switch's gate by its last stage, a split driver. Its pull-up is two PMOS
+in series: one is turned on by `nup`, the NAND of the buffered reference and `inj_en` retimed on
+the falling edge of `ref`, and the other is turned off by the delayed reference `refd_x`. Its
+pull-down is an NMOS on `refd_x`, with a small NMOS on `nup` that holds the gate low between
+pulses and while injection is disabled. The gate therefore rises on the reference edge and
+falls on the delayed edge, and no inverter after the pulse can shrink it. Enabling or disabling
+never cuts a pulse short, because `inj_en` is retimed.
+
+What conducts is the time that the gate spends above V_b + V_th, where V_b is the switch side's
+bias (`vb`) and V_th the switch's own threshold there. That time must be 0.15 to 0.3 of an
+oscillator period at every corner. The reference path has two stages more than the delayed one,
+because a window of 0.2 T is shorter than the delay stage alone, and the NMOS of its second
+inverter (2.5 to 2.75 um, a load on `ref_a`) sets the window.
 
 The delay stage is an inverter whose pull-down is starved from a beta-multiplier inside the
 cell. Note that most of its delay comes from the dip that its own falling edge couples into the
-bias node `nb` through the starved device's gate, not from the mirrored current. A stiff `nb`
-(600 fF) removed the pulse at every corner, and a truly starved 0.6 um device gave 167 to
-291 ps from ff to ss (see doc/failures/inj-ss-no-zero.md). You must therefore recheck the pulse
-width at all three corners after any change to a device on `nb`.
+bias node `nb` through the starved device's gate, not from the mirrored current, so a wider
+starved device is slower. A stiff `nb` (600 fF) removed the pulse at every corner, and a truly
+starved 0.6 um device gave 167 to 291 ps from ff to ss (see doc/failures/inj-ss-no-zero.md).
+You must therefore recheck the window at all three corners after any change to a device on `nb`.
 
 | Device | Size | Note |
 |---|---|---|
 | bias core | NMOS diode 0.5u/0.5u, K = 4, rppd 8u/0.5u, PMOS mirror 4u/1u, 54 fF on `nb` | start-up leg off once `nb` rises |
-| delay stage | starved NMOS 4u/0.5u (2 fingers), switch NMOS 2u, PMOS 1u | sets the pulse width, 92 to 120 ps |
-| matching inverters | 1u/2u then 2u/4u (N/P) on both NAND inputs | |
-| pulse NAND3 | NMOS 4u, PMOS 2u | third input is the retimed `inj_en` |
-| driver | 2u/4u, 5u/10u, 12u/24u (N/P) | |
+| delay stage | starved NMOS 6u/0.5u (4 fingers), switch NMOS 2u, PMOS 1u | near its shortest delay |
+| delayed buffers | 1u/2u, 4u/8u, 16u/32u (N/P) | `refd_x` rises and drives both last stages |
+| reference buffers | 1u/2u, 2.5u/2u, 3u/6u, 10u/20u (N/P) | the second sets the window |
+| pull-up NAND (`nup`) | NMOS 16u stack, PMOS 8u | fast enough that the gate reaches 0.98 V at ss |
+| last stage | PMOS 32u + 32u in series, NMOS 12u, hold NMOS 2u | gate rise about 20 ps |
+
+On the pulse generator alone (tank nodes held at VDD) the window was 37, 41 and 37 ps at tt, ss
+and ff with a 2.5 um load and the 10 um switch (build/work/pg_tt, pg_ss, pg_ff). The PRC runs
+below give the window with the tank.
 
 ## Injection branch
 
@@ -65,19 +79,18 @@ R_on once its gate reaches the rail. The 21 kOhm feeds load the tank with 42 kOh
 ## Timing sampler
 
 With `smp_en` high the cell samples the switch nodes (`sa`, `sb`), which carry the tank's
-differential signal at the bias level. Two NMOS track switches (12u) follow the nodes onto
-1.5 fF holding capacitors and the latch's input gates while a track pulse is high, and the pulse's fall is the sampling
-instant. A StrongARM latch with a PMOS input pair then compares the held voltages, a NOR latch
-holds the decision and a flop retimes it on the I clock (`ip`). `late` is high when `pp` is
-below `pn` at the sampling instant, which for a rising crossing of `pp - pn` means that the
-crossing comes after the instant and the tank is late. Set `inj_en` low while you sample, or
-the switch will short the tank at the sampling instant.
-
-The track pulse is formed like the gate pulse. A NAND3 of `ref` (through its own two
-inverters), `ref` delayed by a second starved stage (6.4u/0.5u, 4 fingers) and the retimed
-`smp_en` drives three inverters (2u/4u, 3u/6u, 5u/10u). The path has as many gates as the
-switch's, so the instant follows the pulse across corners. The latch is clocked four inverters
-after the hold.
+differential signal at the bias level. The sampler is clocked from a copy of the switch's last
+stage (`gs`), with the same NAND and driver sizes and a dummy switch of the switch's size as its
+load, enabled by `smp_en` retimed, so it runs while `inj_en` is low and follows the switch's
+window over corners. Two NMOS track switches (12u) follow the nodes onto 1.5 fF holding
+capacitors and the latch's input gates while the track gate is high, and the track gate's fall
+is the sampling instant. The track gate rises two stages after `ref`, ahead of the copy, and the
+copy's rise pulls it down through a 4u NMOS, which sets where in the window the hold falls. A
+StrongARM latch with a PMOS input pair compares the held voltages while `nsclk` is low, from
+the hold until `ref` falls, a NOR latch holds the decision and a flop retimes it on the I clock
+(`ip`). `late` is high when `pp` is below `pn` at the sampling instant, which for a rising
+crossing of `pp - pn` means that the crossing comes after the instant and the tank is late. Set
+`inj_en` low while you sample, or the switch will short the tank at the sampling instant.
 
 The latch once sampled the switch nodes directly and decided about 50 ps after its clock, a
 gate delay that follows the corner (doc/failures/inj-sampler-latch-delay.md).
@@ -93,11 +106,28 @@ pulse generator, and the tank settles for 7 ns. Each of 16 runs then adds one ri
 edge, placed so that the pulse starts at 16 positions over one oscillator period. Up to that edge
 every run is the base run, so one base serves all of them.
 
-The phase change is read 4 to 5 ns after the pulse start, about one reference period later,
-which is what the next pulse sees, with `measure shift` against the base. A crossing that comes
-earlier is an advance (dphi > 0). The position is the pulse start (gate at half swing) after the
-tank's last rising differential crossing before it. The bench also prints how far the phase
-still moved between the two halves of that window.
+The phase change is read 4.8 ns after the pulse start, about one reference period later,
+which is what the next pulse sees, with `measure shift` against the base over one tank period
+centred there. A crossing that comes earlier is an advance (dphi > 0). The position is the pulse
+start (gate at half swing) after the tank's last rising differential crossing before it. The
+bench also prints how far the phase still moved between 4 and 4.5 ns and 4.5 and 5 ns.
+
+Each run also gives the switch's conduction window, the time from the gate's rise through
+V_b + V_th to its fall through it, with V_b the node `vb` in the run and V_th the switch's own
+threshold as the model reports it, averaged over the base run, where the switch is off with its
+source swinging about `vb`. `conduction_ps` is the mean over the positions, and
+`conduction_min_ps` and `conduction_max_ps` bound it.
+
+Once the restoring zero is found, one more run places the pulse on it and gives:
+
+| Figure | Definition | Budget |
+|---|---|---|
+| `pulse_energy_pct` | 1 - (A_after / A_settled)^2, in %, with A_after the half peak-to-peak of the differential voltage over the tank period after the switch opens and A_settled the base run's, a mean of 16 periods from 7 ns | at most 30 |
+| `envelope_ring_pct` | the largest departure of the per-period amplitude from A_settled, from 1 ns after the pulse start to the next reference edge, signed, in % of A_settled | within 10 |
+| `prc_ampm_rad` | the phase 0.2 ns after the pulse start minus the phase 4.8 ns after it, so a positive value is retard that the recovery takes back | at most 0.1 |
+
+A figure whose measure fails stops the bench with an error, and without a restoring zero the
+three figures of the zero run are not printed.
 
 A restoring zero is where dphi falls through zero as the position grows. Its slope, taken from
 a line through two points either side, gives beta as -d(dphi)/d(omega t), the slope of the
@@ -113,7 +143,36 @@ reading flips, so a positive error means that the effective instant comes after 
 polarity check passes when a late tank (positive offset) reads late, which is the fixed
 convention that a higher trim code advances the tank (R26).
 
-## PRC results
+## Short-window PRC results
+
+The figures below come from `prc.measure(corner, band, vctl, positions=8, steps=50,
+ref_period=1/fref)` at the loop's lock points, run by hand one corner at a time, on the extracted
+core of this branch (`make extracted`) with the 20 um switch and the 2.75 um load that sets the
+window. Runs are in build/work/prc_<corner>_b<band>. The 192 MHz points ran with FREF = 192 MHz.
+
+| Figure | tt, 200 MHz | ss, 200 MHz | ff, 200 MHz | tt, 192 MHz | ss, 192 MHz | ff, 192 MHz | Budget |
+|---|---|---|---|---|---|---|---|
+| band, V_Ctrl (V) | 1, 0.757 | 1, 0.6721 | 1, 0.8714 | 0, 0.595 | 0, 0.6345 | 0, 0.5415 | |
+| free-running frequency (GHz) | 6.4078 | 6.4083 | 6.4071 | 6.1536 | 6.1514 | 6.1531 | |
+| `conduction_ps`, range over positions | 40.3, 39.9 to 41.0 | 45.9, 45.2 to 47.6 | 40.3, 40.1 to 40.8 | 40.0, 39.6 to 40.5 | 45.6, 44.8 to 46.8 | 40.3, 40.1 to 40.5 | 0.15 to 0.3 T (23 to 47 ps at 6.4 GHz, 24 to 49 ps at 6.15 GHz) |
+| V_b and V_th (V) | 0.424, 0.467 | 0.388, 0.481 | 0.475, 0.441 | 0.424, 0.469 | 0.388, 0.483 | 0.475, 0.443 | |
+| `prc_peak_lo_rad`, `prc_peak_hi_rad` | 0.153, 0.628 | 0.076, 0.513 | 0.302, 0.537 | 0.024, 0.714 | 0.023, 0.593 | 0.045, 0.750 | at ss at least 0.63 each |
+| `prc_beta` at the chosen zero | 0.227 | 0.059 | 0.230 | 0.102 | -0.034 | 0.182 | 0.7 to 1.3 |
+| `pulse_energy_pct` | 38.0 | 47.9 | 17.8 | 28.9 | 46.4 | 24.8 | at most 30 |
+| `envelope_ring_pct` | -15.4 | -16.2 | -9.4 | +8.0 | -14.9 | -8.7 | within 10 |
+| `prc_ampm_rad` | 0.026 | 0.086 | 0.016 | 0.085 | 0.168 | 0.073 | at most 0.1 |
+| `sampler_err_ps` | not resolved (111000011) | not resolved (111001111) | +1.50 | +1.83 (coarse) | not resolved (110011111) | -0.23 | within 1.5 |
+
+Every curve is a retard with a small phase-dependent part, as the review's scratch runs with
+ideal windows found, and no corner reaches beta 0.7. The tt run at 192 MHz took its settled
+amplitude over windows of 1/6.3 GHz, 4 ps shorter than its tank period, before the bench moved
+to 1/6.1 GHz, so its `envelope_ring_pct` and `pulse_energy_pct` may read slightly high. A first
+tt run at 200 MHz with a 10 um switch and a 2.5 um load gave a window of 49.1 to 50.4 ps (0.32 T),
+beta 0.108, 34.5 % of the energy and a sampler error of +1.60 ps (build/work/prc_tt_b1). At ss in band 0 the zero that the bench
+finds has a negative slope, so injection has no restoring point there. The causes and what was
+tried are in doc/failures/inj-short-window-prc.md and doc/failures/inj-sampler-copy-ss.md.
+
+## PRC results of the long pulse
 
 The figures below come from the schematic, from the `inj` bench run by hand with qw = 12 at each
 corner (`RUN=inj-tt1`, `inj-ss2` and `inj-ff1`, band 0, vctl = VDD/2), on the cell of commit

@@ -6,7 +6,8 @@ build/work/prc_ss_b1 and prc_ss_b0) the coarse sweep read 111001111 and 11001111
 late, two flips 18 to 27 ps apart instead of one, so `sampler_err_ps` could not be measured.
 The latch clock fell 405 ps after the pulse start against 268 ps at tt and 161 ps at ff. At tt
 and ff the same cell read one flip, at +1.83 ps (tt, band 0, coarse sweep only, since the fine
-sweep read no flip), +1.60 ps (tt, band 1, 10 um switch) and +1.50 ps (ff, band 1) from the zero.
+sweep read no flip), +1.60 ps (tt, band 1, 10 um switch), +1.50 ps (ff, band 1) and -0.23 ps (ff, band 0)
+from the zero.
 At tt in band 1 with the 20 um switch the chosen zero sits at a falling crossing and the sweep
 read 111000011.
 

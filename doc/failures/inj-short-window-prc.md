@@ -12,9 +12,10 @@ as it stood on this branch, the new split-driver cell, 200 MHz in band 1 unless 
 | ff, build/work/prc_ff_b1 | 20 um, 2.75 um load | 40.1 to 40.8 | +0.302, -0.537 | 0.230 | 17.8 % |
 | tt 192 MHz, build/work/prc_tt_b0 | 20 um, 2.75 um load | 39.6 to 40.5 | +0.024, -0.714 | 0.102 | 28.9 % |
 | ss 192 MHz, build/work/prc_ss_b0 | 20 um, 2.75 um load | 44.8 to 46.8 | +0.023, -0.593 | -0.034 | 46.4 % |
+| ff 192 MHz, build/work/prc_ff_b0 | 20 um, 2.75 um load | 40.1 to 40.5 | +0.045, -0.750 | 0.182 | 24.8 % |
 
 Beta is far below 0.7 in every run, and the energy taken at the zero is above 30 % except at
-ff and at tt in band 0. At ss neither side reaches 0.63 rad. Doubling the
+ff (both bands) and at tt in band 0. At ss neither side reaches 0.63 rad. Doubling the
 switch raised beta from 0.11 to 0.23 and the energy from 34.5 to 38 %. The window with the tank
 is 4 to 13 ps longer than on the gate alone, because V_th with the tank swinging (0.467 V at tt)
 is lower than with the nodes at rest (0.494 V), so the 10 um switch's window was 0.32 T at tt.
