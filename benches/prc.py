@@ -25,7 +25,7 @@ PULSE_GUESS = 0.45e-9
 SAMPLER_COARSE = [k * 9e-12 for k in range(-4, 5)]
 SAMPLER_FINE = [k * 2e-12 for k in range(-4, 5)]
 SAMPLER_LEAD = 2
-LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "windings", "div2_cml", "cml2cmos", "cml_buf", "bias")
+LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "tail_ref", "windings", "div2_cml", "cml2cmos", "cml_buf", "bias")
 SWITCH = "@n.xinj.xsw.nsg13_lv_nmos[ids]"
 THRESHOLD = "@n.xinj.xsw.nsg13_lv_nmos[vth]"
 

@@ -357,9 +357,12 @@ finding so far and it stays open.
        an envelope that recovers without a ring, and a divider that counts through a pulse.
      - ``loop`` prints tr_half_count and tr_fb_cycles at every point (row half_rate_count): in
        the clean-clone CI run here of commit 0fd8e4d they read 4 to 9 and 53 to 92, and the log
-       names the count a divider fault at every point. The ``divider`` bench (row
-       divider_through_pulse) is not built yet, and the
-       pulse and core are not redesigned yet, so the finding stays open.
+       names the count a divider fault at every point. The pulse is now formed by a split
+       driver at the switch's gate (40 to 48 ps of conduction) and the core has a tail reference
+       and a 0.6 pF tail capacitor. The ``divider`` bench by hand at tt on the merged design
+       (commit 20e42df with the new pulse, extracted core) lost no edge at the 16 positions
+       within a quarter period of the zero and 6 beyond it; the CI run measures it at every
+       corner and half_rate_count at every point. Open until those are met.
    * - R31
      - The loop bench took V_Ctrl and the code from the model's equilibrium in band 0 but made
        its phase response, settling run and transistor runs in band 1.
@@ -383,7 +386,10 @@ finding so far and it stays open.
        takes energy wherever it sits and the core runs slow while its amplitude recovers.
      - major
      - The short pulse of R30, with at most 30 % of the tank's energy taken at the lock point.
-     - None yet. ``inj`` row inj_hold at ss still reads 0 MHz with the present pulse.
+     - Open. With the short pulse the phase response at ss has slope 0.059 at 200 MHz and
+       -0.034 at 192 MHz, a retard with a small phase-dependent part (PRC runs by hand on the
+       2.4 pF core, doc/failures/inj-short-window-prc.md). ``inj`` row inj_hold at ss is
+       measured again in the CI run.
    * - R34
      - The tank's amplitude follows the bias, 0.54 V at ss -40 C and 1.14 to 1.23 V at ff 105 C
        1.14 V.
@@ -419,24 +425,32 @@ finding so far and it stays open.
      - A hard short moves the zero to where the window ends and keeps under 10 % of the energy.
      - blocker
      - The window and the switch sized together for a partial collapse.
-     - None yet.
+     - Open. PRC runs by hand print pulse_energy_pct and envelope_ring_pct: 17.8 to 47.9 % and
+       -16.2 to +8.0 % at the six lock points, with slopes of -0.034 to 0.230 (2.4 pF core,
+       doc/inj_sizing.md); a 10 um switch gave less energy and less slope together.
    * - R39
      - The pulse formed behind inj_en leaves the sampler without a clock in TRIM and on skipped
        pulses.
      - major
      - A matched copy of the last stage, enabled by smp_en, clocks the sampler.
-     - None yet.
+     - Built (cells/inj_pulse.spice). Its sweep reads 1.50 and -0.23 ps at ff and two flips
+       18 to 27 ps apart at ss and at tt 200 MHz, where no error is measured (PRC runs by hand,
+       doc/failures/inj-sampler-copy-ss.md). Open.
    * - R40
      - At ss the switch conducts only while its gate is above V_b + V_th, 0 to 12 ps of a
        33 to 47 ps pulse.
      - major
      - A conduction window of 0.15 to 0.3 T formed at the gate by its last stage.
-     - None yet.
+     - PRC runs by hand print conduction_ps: 39.6 to 41.0 ps at tt, 40.1 to 40.8 ps at ff and
+       44.8 to 47.6 ps at ss, just over 0.3 T at the widest positions there (doc/inj_sizing.md).
+       The crossings were not run. Open.
    * - R41
      - Near the voltage peak no divider counts through a pulse of the needed strength.
      - major
      - The row covers a quarter period either side of the zero; positions beyond are printed.
-     - None yet (``divider`` bench not built).
+     - ``divider`` bench (row divider_through_pulse, with lost_edges_outside printed) by hand
+       at tt on commit 20e42df with the new pulse: 0 within a quarter period, 6 beyond; at
+       every corner in the CI run.
    * - R42
      - The skipped pulse of LOCKED doubles that period's drift, so m = 2 ps gives 4.1 to 6.2 ps
        of dj.
@@ -462,4 +476,5 @@ finding so far and it stays open.
      - The retard after a pulse at the zero costs about its own size in dj.
      - major
      - At most 0.1 rad of retard after a pulse at the zero.
-     - None yet.
+     - PRC runs by hand print prc_ampm_rad: 0.016 to 0.086 rad, and 0.168 rad at ss 192 MHz
+       (2.4 pF core). Open.

@@ -35,6 +35,13 @@ the bench) or model. A bench can be run by hand at one corner
 with its table in `build/signoff/bacrys/`. The loop bench's own figures at every corner come
 from the CI run and are read from that table.
 
+The table below comes from the CI run of commit 0fd8e4d, before the split-driver pulse, the
+tail reference with the 0.6 pF tail capacitor, and the divider bench. Those changes move every
+row that holds the oscillator or the pulse, and their own figures from runs by hand are in
+doc/inj_sizing.md, doc/vco_sizing.md and `signoff/pending`; the `divider` bench by hand at tt
+(commit 20e42df with the new pulse, extracted) lost no I clock edge at the 16 positions within a
+quarter period of the phase response's zero, and 6 over the 8 positions beyond.
+
 | Row | Limit | Figure (tt, ss, ff; 192 and 200 MHz where both) | Run, source |
 |---|---|---|---|
 | range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 6.052 to 6.494, 6.079 to 6.505, 6.017 to 6.474 GHz | `vco` bench in the CI run, extracted |
@@ -75,6 +82,7 @@ Each bench makes its own ngspice runs and logs their CPU time; in the CI run abo
 | loop | tt, ss, ff at 192 and 200 MHz | 37.6 to 42.7 |
 | blocks | the same | 19.0 to 21.6 |
 | inj | ss, qw = 12 | 39.0 |
+| divider | tt, ss, ff | 19.2 at tt (by hand, commit 20e42df) |
 | vco | tt, ss, ff | 4.5 to 4.6 |
 | core (the core's configuration) | tt, ss, ff | 3.7 to 3.8 |
 | pump | tt, ss, ff | 2.6 to 3.0 |

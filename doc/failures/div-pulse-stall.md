@@ -38,3 +38,14 @@ Not made. The short pulse of the pulse generator's redesign takes at most 30 % o
 energy, so the divider's clock no longer collapses. The divider's own recovery from a collapsed
 clock has not been looked into. Until then the row divider_through_pulse fails at tt with 107 and at ss with 185. The ff corner
 was not run.
+
+## With the split-driver pulse and the tail reference
+
+The bench was run again by hand on the merged design (commit 20e42df with the split-driver pulse
+of about 40 ps of conduction, the tail reference and the 0.6 pF tail capacitor, extracted core,
+200 MHz, band 1). It lost no edge at the 16 positions at tt, 48 at ss (2 to 4 at every
+position) and 2 at ff (one position, 44 ps after the zero), and 6, 38 and 8 over the 8 positions
+beyond. The pulse at ss still takes about 48 % of the energy at the zero (PRC runs by hand,
+doc/inj_sizing.md), and a weaker pulse at ss is the next fix. With the tank settled 2.5 ns
+after the kick, the bench now starts its pulses at 7 ns, and a corner takes 16 to 19 minutes of
+ngspice CPU over 36 runs.
