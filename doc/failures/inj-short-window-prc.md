@@ -32,3 +32,11 @@ Not found within the cell. The 20 um switch with the 2.75 um load is kept, since
 to beta and keeps the window inside 0.15 to 0.3 T at tt. Meeting beta and the energy budget
 together needs the core's conversion brought down to its budget first, after which the switch
 and the window can be sized again with these runs.
+
+## inj_hold with the new core
+
+The inj bench at ss (qw = 12, band 0, mid-rail) in the clean-clone CI run here of commit 2c69e4b,
+with this pulse and the tail reference with the 0.6 pF tail capacitor (extracted core), found a
+restoring zero with slope 0.173, +0.077 and -0.501 rad either side, 44.1 % of the energy taken
+at the zero and 45.1 to 47.3 ps of conduction. No detuning from -17.0 to +2.6 MHz held, so
+inj_hold reads 0 MHz. This is the fourth recorded attempt at the row.
