@@ -45,3 +45,11 @@ to 3.48 MHz with 58.4 to 63.5 degrees (schematic, model at the bench's block run
 pump delivers I_cp at every width, so ftl_bw is met for the model's pump and not for the
 transistors' small-signal gain at five of the six points. This stands as an open item
 (pump-gain); holding the gain in the model's pump and sizing the loop for it is the next step.
+
+## With the tail reference
+
+In the clean-clone CI run here of commit 2c69e4b (extracted core with the tail reference), the
+blocks bench read ftl_bw 3.1406 MHz at ss 200 MHz against 3 MHz, and 1.89 to 2.59 MHz at the
+other points. The vco bench of that run gave 673 MHz/V at 6.400 GHz at ss. The row stands in
+signoff/pending. The pump's mirror was not changed again, because a smaller I_cp lowers the
+bandwidth at every other point as well, and those points have 0.4 to 1.1 MHz of margin to the 1 MHz floor.
