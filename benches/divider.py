@@ -7,14 +7,12 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from prc import zeros_of
+from prc import reference, rising, zeros_of
 import spicerun
 
 BAND = 1
 STEPS = 50
 EDGE = 50e-12
-REF_FALL = 1.5e-9
-REF_WIDTH = 0.4e-9
 # The tank's envelope is within 0.5 % of its final value 2.5 ns after the kick (extracted core
 # with the tail reference, tt), and its frequency within 1 MHz by 4.5 ns.
 SETTLE = 7e-9
@@ -41,20 +39,11 @@ def check_cells(corner):
         raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
 
 
-def reference(corner, rising):
-    """PWL reference: high from the start, low at REF_FALL, then one pulse from each rising time."""
-    high = corner.vdd
-    points = [(0, high), (REF_FALL, high), (REF_FALL + EDGE, 0)]
-    for time in rising:
-        points += [(time, 0), (time + EDGE, high), (time + REF_WIDTH, high), (time + REF_WIDTH + EDGE, 0)]
-    return "vref refs 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
-
-
-def transient(corner, name, vctl, rising, inj, tstop, measures=""):
+def transient(corner, name, vctl, edges, inj, tstop, measures=""):
     """One run of divider_top.sp; returns the log and the waveform file (pp, pn, vd, I clock)."""
     wave = corner.workdir / f"{name}.txt"
     step = 1 / (32 * corner.fref * STEPS)
-    body = spicerun.deck("divider_top.sp") + "\n" + reference(corner, rising) + f"""
+    body = spicerun.deck("divider_top.sp") + "\n" + reference(corner, edges) + f"""
 vinj injs 0 {inj * corner.vdd:.4g}
 vsmp smps 0 0
 .control
@@ -70,12 +59,6 @@ wrdata {wave} v(pp) v(pn) vd v(ip)
 
 def frequency(wave, start):
     return spicerun.measure("freq", wave, "--vec", 2, "--level", 0, "--from", start)["freq_hz"]
-
-
-def crossings(wave):
-    """The tank's rising differential crossings in a run's waveform file."""
-    listing = spicerun.measure("phase", wave, "--vec", 2, "--level", 0, "--ref", 2, "--each")
-    return sorted(v for k, v in listing.items() if k.startswith("edge_"))
 
 
 def slip(corner, wave, start, stop):
@@ -160,7 +143,7 @@ def main():
             _, wave = transient(corner, "div_free", vctl, [], 1, tstop)
             f_osc = frequency(wave, SETTLE - 1.5e-9)
             period = 1 / f_osc
-            base = {"wave": wave, "crossings": crossings(wave)}
+            base = {"wave": wave, "crossings": rising(wave)}
             free_slip = slip(corner, wave, SETTLE - COUNT_LEAD, tstop)
             spicerun.say(f"V_Ctrl {vctl:.4f} V: {f_osc / 1e9:.4f} GHz against {32 * corner.fref / 1e9:.4f} GHz, "
                          f"free-run slip {free_slip['slip']:+.0f} over {free_slip['ref_cycles']:.0f} tank cycles")
