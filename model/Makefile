@@ -15,7 +15,7 @@ RTL_SOURCES = $(RTL)/bacrys_pkg.sv $(filter-out $(RTL)/bacrys_pkg.sv,$(wildcard 
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 VINCLUDE = -isystem $(VOBJ) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-MODEL_SOURCES = params.cpp tank.cpp loop.cpp linear.cpp series.cpp
+MODEL_SOURCES = params.cpp tank.cpp transformer.cpp loop.cpp linear.cpp series.cpp
 PROGRAM_SOURCES = rig.cpp commands.cpp logic_bench.cpp main.cpp
 MODEL_OBJECTS = $(MODEL_SOURCES:%.cpp=$(OBJ)/%.o)
 PROGRAM_OBJECTS = $(PROGRAM_SOURCES:%.cpp=$(OBJ)/%.o) $(OBJ)/logic.o

@@ -4,6 +4,7 @@
 #include "linear.hpp"
 #include "rig.hpp"
 #include "series.hpp"
+#include "transformer.hpp"
 #include "worst.hpp"
 
 #include <algorithm>
@@ -27,6 +28,10 @@ const long relock_events = 200000;
 const long equilibrium_cycles = 8000;
 const double locked_span = 50 * us;
 const double relock_gap = 1 * us;
+const double trace_step = 10 * ns;
+const long trace_samples = 2000;
+const long trace_events = 5000;
+const double trace_after_lock = 2 * us;
 
 void print(const std::string& name, double value)
 {
@@ -285,4 +290,92 @@ int command_benchmark(const Parameters& p)
     print("events", rig.loop().events());
     print("cpu_ms", cpu * 1e3);
     return std::isnan(time) ? 1 : 0;
+}
+
+int command_trace(const Parameters& p, const std::string& out)
+{
+    Rig rig(p);
+    Loop& loop = rig.loop();
+    const double target = 32 * p.fref;
+
+    struct Sample {
+        double time;
+        double vctl;
+        double offset;
+        ControlOutputs outputs;
+    };
+    std::vector<Sample> samples;
+    double opened = not_found;
+
+    // Sample every 10 ns from power-up until 2 us after the gate opens
+    for (long k = 1; k <= trace_samples; ++k) {
+        const double time = k * trace_step;
+        if (!loop.run_until_time(time, trace_events))
+            throw ModelError("the trace ran out of events before " + std::to_string(time / us) + " us");
+        samples.push_back({time, loop.tank().v, loop.frequency() - target, rig.out()});
+        if (std::isnan(opened) && rig.gate_open())
+            opened = time;
+        if (!std::isnan(opened) && time >= opened + trace_after_lock)
+            break;
+    }
+
+    // Write the samples after reset release
+    std::ostringstream text;
+    text << "# time from reset release (us), V_Ctrl (V), free-running offset from 32 f_ref (MHz), "
+            "band, code, cp_en, park, inj_en, gate_en\n";
+    long written = 0;
+    for (const Sample& s : samples) {
+        if (s.time < loop.reset_release())
+            continue;
+        char line[160];
+        std::snprintf(line, sizeof line, "%.4f %.6f %.4f %d %d %d %d %d %d\n",
+                      (s.time - loop.reset_release()) / us, s.vctl, s.offset / 1e6, s.outputs.band,
+                      s.outputs.trim, s.outputs.cp_en, s.outputs.park, s.outputs.inj_en,
+                      s.outputs.gate_en);
+        text << line;
+        ++written;
+    }
+    std::ofstream file(out);
+    if (!(file << text.str()))
+        throw ModelError("cannot write '" + out + "'");
+    print("trace_samples", written);
+    print("lock_us", std::isnan(opened) ? not_found : (opened - loop.reset_release()) / us);
+    return std::isnan(opened) ? 1 : 0;
+}
+
+int command_tank(const std::string& path)
+{
+    const TankInput input = parse_tank_input(read_text_file(path), path);
+    const TankFit fit = fit_tank(input);
+
+    print("tank_cp_ff", fit.cp / 1e-15);
+    print("tank_fp_ghz", fit.fp / 1e9);
+    for (std::size_t j = 0; j < fit.anchors.size(); ++j) {
+        const AnchorFit& a = fit.anchors[j];
+        const std::string name = "anchor_" + std::to_string(j) + "_";
+        print(name + "band", input.anchors[j].band);
+        print(name + "cp_alone_ff", a.cp_alone / 1e-15);
+        print(name + "cs_ff", a.cs / 1e-15);
+        print(name + "fs_ghz", a.fs / 1e9);
+        print(name + "xi", a.xi);
+        print(name + "omega", a.omega);
+        print(name + "f0_ghz", a.f0 / 1e9);
+        print(name + "error_mhz", a.error / 1e6);
+    }
+    print("tank_rms_error_mhz", fit.rms_error / 1e6);
+    print("tank_worst_error_mhz", fit.worst_error / 1e6);
+    for (int b = 0; b < 2; ++b) {
+        const BandFit& band = fit.band[b];
+        const std::string name = "band" + std::to_string(b) + "_";
+        print(name + "fs_low_ghz", band.fs_low / 1e9);
+        print(name + "fs_high_ghz", band.fs_high / 1e9);
+        print(name + "xi_low", band.xi_low);
+        print(name + "xi_high", band.xi_high);
+        print(name + "omega_low", band.omega_low);
+        print(name + "omega_high", band.omega_high);
+        print(name + "secondary_range", band.secondary_range);
+        print(name + "lower_range", band.lower_range);
+        print(name + "bench_range", band.bench_range);
+    }
+    return 0;
 }

@@ -18,3 +18,5 @@ int command_compare(const Parameters& parameters, const std::string& model,
                     const std::string& transistors);
 int command_benchmark(const Parameters& parameters);
 int command_logic(const Parameters& parameters, const std::string& known_misses);
+int command_trace(const Parameters& parameters, const std::string& out);
+int command_tank(const std::string& path);

@@ -13,7 +13,9 @@ const char* usage =
     "usage: bacrys_model loopgain|band|lock|locked|relock|equilibrium|benchmark PARAMS\n"
     "       bacrys_model step PARAMS --phase SECONDS|--freq HZ [--skip CYCLE] [--out FILE]\n"
     "       bacrys_model compare PARAMS MODEL_SERIES TRANSISTOR_SERIES\n"
-    "       bacrys_model logic PARAMS KNOWN_MISSES";
+    "       bacrys_model logic PARAMS KNOWN_MISSES\n"
+    "       bacrys_model trace PARAMS --out FILE\n"
+    "       bacrys_model tank FIT";
 
 double parse_number(const std::string& option, const std::string& text)
 {
@@ -38,6 +40,8 @@ int run(const std::vector<std::string>& args)
     if (args.size() < 2)
         throw ModelError(usage);
     const std::string& command = args[0];
+    if (command == "tank" && args.size() == 2)
+        return command_tank(args[1]);
     const Parameters parameters = read_parameters(args[1]);
 
     if (args.size() == 2) {
@@ -75,6 +79,8 @@ int run(const std::vector<std::string>& args)
     }
     if (command == "compare" && args.size() == 4)
         return command_compare(parameters, args[2], args[3]);
+    if (command == "trace" && args.size() == 4 && args[2] == "--out")
+        return command_trace(parameters, args[3]);
     if (command == "logic" && args.size() == 3)
         return command_logic(parameters, args[2]);
     throw ModelError(usage);

@@ -48,7 +48,7 @@ private:
 
 }  // namespace
 
-Parameters parse_parameters(const std::string& text, const std::string& source)
+std::map<std::string, double> parse_values(const std::string& text, const std::string& source)
 {
     std::map<std::string, double> values;
     std::istringstream lines(text);
@@ -80,8 +80,12 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             throw ModelError(where + ": '" + name + "' given twice");
         values[name] = value;
     }
+    return values;
+}
 
-    Table table(values, source);
+Parameters parse_parameters(const std::string& text, const std::string& source)
+{
+    Table table(parse_values(text, source), source);
     Parameters p;
 
     // Reference and oscillator
@@ -141,6 +145,16 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     for (PrcPoint& point : p.prc)
         point.time *= period / table_period;
     return p;
+}
+
+std::string read_text_file(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ModelError("cannot read file '" + path + "'");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
 }
 
 Parameters read_parameters(const std::string& path)

@@ -1,6 +1,7 @@
 // Model parameter file
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -49,6 +50,10 @@ struct Parameters {
 
     double vmid() const { return 0.5 * (vmin + vmax); }
 };
+
+// Plain 'name = value' lines, each name once
+std::map<std::string, double> parse_values(const std::string& text, const std::string& source);
+std::string read_text_file(const std::string& path);
 
 Parameters read_parameters(const std::string& path);
 Parameters parse_parameters(const std::string& text, const std::string& source);

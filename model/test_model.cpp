@@ -4,6 +4,7 @@
 #include "params.hpp"
 #include "series.hpp"
 #include "tank.hpp"
+#include "transformer.hpp"
 #include "worst.hpp"
 
 #include <sys/wait.h>
@@ -667,6 +668,88 @@ void test_command()
     check("unknown command fails", unknown != 0, "usage printed");
 }
 
+// Transformer tank, equations (1) to (4) of the transformer-enhanced VCO paper, section II.B
+void test_transformer()
+{
+    // Omega(1, 0.76) with the corrected radicand; the printed one has none, the upper root gives
+    // 2.041 and a missing factor of 2 gives 1.066
+    const double at_one = omega_ratio(1, 0.76);
+    check("Omega at xi 1", std::fabs(at_one - 0.754) < 0.0005, format("%.4f, expected 0.754", at_one));
+
+    // Unequal tanks in both orders: Omega(0.5) / sqrt(0.5) and Omega(2) / sqrt(2) trade places
+    const double below = omega_ratio(0.5, 0.76);
+    const double above = omega_ratio(2, 0.76);
+    check("Omega at xi 0.5 and 2", std::fabs(below - 0.6102) < 0.0005 && std::fabs(above - 0.8630) < 0.0005,
+          format("%.4f and %.4f, expected 0.6102 and 0.8630", below, above));
+
+    // Weak coupling leaves the lower of the two tanks
+    const double loose = omega_ratio(0.5, 1e-4);
+    check("Omega without coupling", std::fabs(loose - 0.7071) < 0.0005, format("%.4f, expected 0.7071", loose));
+
+    // Equations (1) and (3) with equal tanks at 8 GHz
+    const double mode = lower_mode(8e9, 8e9, 0.76);
+    check("lower mode of equal tanks", std::fabs(mode - 6.030e9) < 1e6, format("%.4f GHz, expected 6.030", mode / 1e9));
+    const double xi = xi_ratio(8.5e9, 8.0e9);
+    check("xi of 8.5 and 8 GHz", std::fabs(xi - 1.1289) < 0.0001, format("%.4f, expected 1.1289", xi));
+
+    // The secondary that gives a lower mode, and back
+    const double fs = secondary_for(6.2e9, 8.5e9, 0.76);
+    const double back = lower_mode(8.5e9, fs, 0.76);
+    check("secondary for a lower mode", std::fabs(back - 6.2e9) < 1e3 && fs > 6.2e9,
+          format("f_s %.4f GHz gives %.6f GHz", fs / 1e9, back / 1e9));
+
+    // Equation (4) against two lower modes worked from (1)
+    const double low = lower_mode(8.5e9, 7.5e9, 0.76);
+    const double high = lower_mode(8.5e9, 8.5e9, 0.76);
+    const double range = compressed_range(8.5 / 7.5, high / 8.5e9, low / 7.5e9);
+    check("tuning range, equation (4)", std::fabs(range - high / low) < 1e-9 && range < 8.5 / 7.5,
+          format("%.5f against %.5f", range, high / low));
+
+    // Inputs outside the equations fail
+    int caught = 0;
+    for (const auto& bad : std::vector<std::function<void()>>{
+             [] { omega_ratio(1, 1); }, [] { omega_ratio(1, 0); }, [] { omega_ratio(0, 0.76); },
+             [] { secondary_for(9e9, 8.5e9, 0.76); }, [] { xi_ratio(-1, 8e9); }}) {
+        try {
+            bad();
+        } catch (const ModelError&) {
+            ++caught;
+        }
+    }
+    check("tank inputs outside the equations fail", caught == 5, format("%.0f of 5 caught", caught));
+}
+
+// The fit finds the primary that made the known anchors
+void test_tank_fit()
+{
+    const std::string text = read_text(cases_path + "/tank_known.fit");
+    const TankFit fit = fit_tank(parse_tank_input(text, "tank_known.fit"));
+    check("tank fit's primary", std::fabs(fit.cp - 80e-15) < 0.05e-15 && fit.worst_error < 0.1e6,
+          format("C_p %.3f fF, worst error %.4f MHz, expected 80 fF", fit.cp / 1e-15, fit.worst_error / 1e6));
+    check("tank fit's anchors", std::fabs(fit.anchors[0].xi - 1.1285) < 0.001 &&
+                                    std::fabs(fit.anchors[1].xi - 0.9973) < 0.001,
+          format("xi %.4f and %.4f, expected 1.1285 and 0.9973", fit.anchors[0].xi, fit.anchors[1].xi));
+
+    // Each band's range through equation (4) matches the bench's
+    const BandFit& band = fit.band[1];
+    check("tank fit's band range", std::fabs(band.lower_range - 6.5 / 6.2) < 1e-6 &&
+                                       band.secondary_range > band.lower_range,
+          format("%.5f from the secondary's %.5f", band.lower_range, band.secondary_range));
+
+    // A missing key, a garbled line and a coupling of 1.2 fail
+    int caught = 0;
+    for (const std::string& bad : {text.substr(0, text.find("lp =")) + text.substr(text.find("ls =")),
+                                   text + "anchor_f0_1 = fast\n",
+                                   std::string(text).replace(text.find("k = 0.76"), 8, "k = 1.2")}) {
+        try {
+            parse_tank_input(bad, "bad.fit");
+        } catch (const ModelError&) {
+            ++caught;
+        }
+    }
+    check("garbled tank files fail", caught == 3, format("%.0f of 3 caught", caught));
+}
+
 // Figure NAME from a command's output, or NaN
 double figure(const std::string& output, const std::string& name)
 {
@@ -743,6 +826,34 @@ void test_step_skip()
           format("exit %.0f for --skip 12 and %.0f for --skip x, expected 2", beyond, word));
 }
 
+// The tank and trace commands
+void test_tank_and_trace_commands()
+{
+    std::string output;
+    const int good = run(program_path + " tank " + cases_path + "/tank_known.fit", output);
+    const double cp = figure(output, "tank_cp_ff");
+    check("tank command", good == 0 && std::fabs(cp - 80) < 0.05, format("exit %.0f, tank_cp_ff %.3f, expected 80", good, cp));
+    const int missing = run(program_path + " tank " + scratch_path + "/absent.fit", output);
+    check("tank command with a missing file fails", missing == 2, output.substr(0, output.find('\n')));
+
+    // Trace a lock on the nominal set; the gate opens at the lock command's time
+    const std::string trace = scratch_path + "/lock.trace";
+    const int traced = run(program_path + " trace " + cases_path + "/nominal.params --out " + trace, output);
+    const double lock = figure(output, "lock_us");
+    std::string last;
+    std::istringstream lines(read_text(trace));
+    for (std::string line; std::getline(lines, line);)
+        if (!line.empty() && line[0] != '#')
+            last = line;
+    int gate = -1;
+    double vctl = 0;
+    std::istringstream(last) >> vctl >> vctl;
+    if (!last.empty())
+        gate = last.back() - '0';
+    check("trace command", traced == 0 && lock > 1 && lock < 8 && gate == 1 && vctl > 0,
+          format("exit %.0f, lock_us %.3f, gate at the end %.0f", traced, lock, gate));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -777,6 +888,9 @@ int main(int argc, char** argv)
     test_band_command();
     test_locked_command();
     test_step_skip();
+    test_transformer();
+    test_tank_fit();
+    test_tank_and_trace_commands();
 
     // Fail on a miss that is not listed
     int unlisted = 0;

@@ -27,6 +27,8 @@ missing key or a value that is not a number stops the command with exit code 2.
 | `compare PARAMS MODEL TRANSISTORS` | `model_phase_err_pct` or `model_freq_err_pct` (after the step kind in the files), and `model_phase_charge_err_pct` or `model_freq_charge_err_pct` |
 | `benchmark PARAMS` | one lock from reset with its `events` and `cpu_ms` |
 | `logic PARAMS MISSES` | the logic bench (below), `failures`, `known_misses` and `cal_fail_flagged` |
+| `trace PARAMS --out FILE` | a lock from reset sampled every 10 ns until 2 us after the gate opens, to FILE (below), and `lock_us` |
+| `tank FIT` | the transformer tank's fit to the oscillator bench (below) |
 
 A figure that could not be made prints as `nan`, and the command then exits with 1.
 
@@ -132,6 +134,37 @@ frequency step (25 ps for 1 MHz at 200 MHz). The charge figure is the largest di
 charges in percent of `icp` times that time. The two files must hold the same step and the same
 `fref`.
 
+## Trace
+
+`trace` writes one line a sample from reset release on: time (us), V_Ctrl (V), the free-running
+offset from 32 f_ref (MHz), and the logic's `band`, `trim`, `cp_en`, `park`, `inj_en` and
+`gate_en`. It runs at most 2000 samples of 5000 events each and exits with 1 when the gate does
+not open. `doc/plots/lock.py` plots it.
+
+## Transformer tank
+
+`tank` takes a file of `name = value` lines and fits equations (1) to (4) of "A -195 dBc/Hz FoM_T
+20.8-to-28-GHz LC VCO with Transformer-Enhanced 30% Tuning Range in 65-nm CMOS" (section II.B)
+to the oscillator bench. Equation (2) is used with the inner radicand (1 - xi)^2 + 4 xi k^2,
+since the form printed there is negative near xi = 1.
+
+| Key | Meaning |
+|---|---|
+| `k`, `lp`, `ls` | coupling and differential winding inductances (H) |
+| `cs_fixed_0`, `cs_fixed_1` | differential secondary capacitance in each band that vctl does not see (F) |
+| `anchors`, `anchor_band_j`, `anchor_f0_j`, `anchor_cvctl_j` | bench points where vctl's capacitance was measured: band, frequency (Hz), capacitance (F) |
+| `points_b`, `v_b_j`, `f0_b_j` | each band's tuning curve: V_Ctrl (V) and frequency (Hz) |
+
+An anchor's secondary capacitance is `cs_fixed` plus a quarter of vctl's, since the varactors of
+both sides hang on vctl in parallel and sit in series across the secondary. The primary
+capacitance C_p is the one that puts equation (1) nearest every anchor's frequency (least
+squares, a golden-section search over 1 fF to 10 pF). The command prints it with f_p, each
+anchor's C_s, f_s, xi, Omega, fitted frequency and error, the C_p that the anchor alone would
+give (`anchor_j_cp_alone_ff`), and the RMS and worst error. For each band it then finds the
+secondary resonance of the curve's lowest and highest points through the fitted primary and
+prints xi and Omega there, the secondary's tuning range and equation (4)'s range of the lower
+mode beside the bench's.
+
 ## Logic bench
 
 `make -C model logic` runs the Verilated logic with the model at `tests/cases/model/nominal.params`,
@@ -178,7 +211,12 @@ the parameter file with each key dropped in turn and with garbled lines, the tra
 null in both bands, both halves and two codes, a 10 ps phase step with injection off against
 the averaged linear loop (within 10 % of the step over 400 cycles), the sampler's polarity, injection holding a
 detuned tank, the missing-edge latch, `park`, a PRC that wraps through pi, the step series and
-`compare`, and the command's exit codes. A small controller with fixed outputs stands in for the
+`compare`, and the command's exit codes. The transformer tank's tests take Omega(1, 0.76) =
+0.754, Omega at xi = 0.5 and 2 (0.6102 and 0.8630, so a swapped pair shows) and with no coupling
+(0.7071); a swapped root gives 2.041 and a lost factor of 2 gives 1.066. They also check the
+lower mode of equal 8 GHz tanks (6.030 GHz), the inverse, equation (4) against two lower modes,
+inputs outside the equations, the fit on `tests/cases/model/tank_known.fit` (made with C_p =
+80 fF), garbled fit files, and the `tank` and `trace` commands. A small controller with fixed outputs stands in for the
 logic there. The command tests run `bacrys_model` itself, with the logic. `band` on the nominal
 set must give `band_counted = 0` and `band = 1`, `locked` must hold within 3 MHz there and exit
 with 1 on bands that cannot reach the target, and `step --phase 20e-12 --skip 4` must match the
