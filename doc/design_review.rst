@@ -95,8 +95,11 @@ so the finding is not closed.
        (2) as printed has a negative radicand for 0.30 < xi < 3.4.
      - major
      - omega_p at 1.16 to 1.33 times 6.4 GHz. Equation (2) uses (1 - xi)^2 + 4 xi k^2.
-     - Design note fit with the known answer Omega(1, 0.76) = 0.754: not yet run. ``vco`` range
-       rows at every corner.
+     - The model's tank tests hold Omega(1, 0.76) = 0.754. The design note's fit to the ``vco``
+       bench by hand at tt (``RUN=note_tt``, extracted core) puts omega_p at 9.72 GHz, 1.52
+       times 6.4 GHz, with 86 MHz RMS error at its two anchors, and between 8.4 and 10.3 GHz with
+       the fit's assumptions moved, so the placement is not shown within 1.16 to 1.33. ``vco``
+       range rows at every corner.
    * - R10
      - A settling run on 6.4 GHz carriers over 3 to 18 us needs 1 to 6 million steps.
      - major

@@ -668,7 +668,7 @@ void test_command()
     check("unknown command fails", unknown != 0, "usage printed");
 }
 
-// Transformer tank, equations (1) to (4) of the transformer-enhanced VCO paper, section II.B
+// Transformer tank, equations (1) to (4) of section II.B
 void test_transformer()
 {
     // Omega(1, 0.76) with the corrected radicand; the printed one has none, the upper root gives

@@ -65,8 +65,8 @@ double omega_ratio(double xi, double k)
     if (!(xi > 0))
         throw ModelError("xi must be positive");
 
-    // The stored copy prints the inner radicand as (1 - xi)^2 - 4 xi (1 - k^2), which is
-    // negative near xi = 1; the two-mode tank gives (1 + xi)^2 - 4 xi (1 - k^2).
+    // Section II.B prints the inner radicand as (1 - xi)^2 - 4 xi (1 - k^2), which is negative
+    // near xi = 1. The two-mode tank gives (1 + xi)^2 - 4 xi (1 - k^2), written here expanded.
     const double leak = 1 - k * k;
     const double inner = std::sqrt((1 - xi) * (1 - xi) + 4 * xi * k * k);
     return std::sqrt((1 + xi - inner) / (2 * leak));

@@ -4,6 +4,9 @@
 #include <string>
 #include <vector>
 
+// Equations (1) to (4) of "A -195 dBc/Hz FoM_T 20.8-to-28-GHz LC VCO with Transformer-Enhanced
+// 30% Tuning Range in 65-nm CMOS", section II.B
+
 // Lower mode over the secondary's resonance, equation (2) with the radicand (1 - xi)^2 + 4 xi k^2
 double omega_ratio(double xi, double k);
 
