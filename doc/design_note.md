@@ -14,7 +14,8 @@ bench.
 The plot shows both bands at tt from the `vco` bench run by hand (`RUN=note_tt CORNER=tt
 /usr/bin/python3 benches/vco.py`, cells of commit c728478, extracted core). The crosses mark
 the two lock points at 6.144 and 6.400 GHz. `make tuning-plot` makes the plot again from a run
-of its own.
+of its own. Its run on commit 621650c (`RUN=plots_vco_tt`) gave the same bench figures and the
+same fit.
 
 ## What changed from the reference design
 
@@ -137,13 +138,18 @@ The fitted primary is C_p = 61.4 fF differential, so f_p = 9.72 GHz, 1.52 times 
 fit's error is 85.9 MHz RMS over the two anchors. The anchors disagree because the fixed part
 of the secondary is not known well enough. With the offset group left out (41 fF in both bands,
 a variant of the same fit run by hand), the same anchors give C_p = 81.4 fF, f_p = 8.44 GHz,
-xi of 1.10 and 1.01, and errors of +44.2 and -40.6 MHz. Three causes are likely and none was
-separated: the offset group's capacitance is a small-signal schematic figure while the
-secondary swings (0.47 V peak a node at one point of the first cut); vctl's capacitance is a cycle average of the C-V curve,
-whereas the tank weights the curve near its centre; and vctl also carries the varactors' S/D
-junctions, which the tank does not see. f_p therefore lies between about 8.4 and 10.3 GHz, and
-xi between 1.0 and 1.9. Both are below 3, above which the reference design (section III) warns of a
-higher-order oscillation.
+xi of 1.10 and 1.01, and errors of +44.2 and -40.6 MHz. Three causes are likely, and none was
+separated:
+
+- The offset group's capacitance is a small-signal schematic figure, while the secondary swings
+  (0.47 V peak a node at one point of the first cut).
+- vctl's capacitance is a cycle average of the C-V curve, whereas the tank weights the curve near
+  its centre.
+- vctl also carries the varactors' S/D junctions, which the tank does not see.
+
+The primary's resonance therefore lies between about 8.4 and 10.3 GHz, and xi between 1.0 and
+1.9. That is below 3, above which the reference design (section III) warns of a higher-order
+oscillation.
 
 Through the fitted primary, each band's lowest and highest bench points give the secondary's
 resonance and equation (4):
