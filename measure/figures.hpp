@@ -14,6 +14,7 @@ Figures measure_count(const std::vector<double>& reference, const std::vector<do
 Figures measure_phase(const std::vector<double>& reference, const std::vector<double>& rising, int last,
                       bool each);
 Figures measure_tie(std::vector<double> rising, int ratio, const std::vector<double>* reference);
-Figures measure_hilo(const Edges& edges, double runt_pct);
+Figures measure_hilo(const std::vector<Edges>& clocks, double runt_pct, bool gated);
+Figures measure_iq(const std::vector<double>& in_phase, const std::vector<double>& quadrature);
 Figures measure_slip(const std::vector<double>& reference, const std::vector<double>& rising, int ratio);
 Figures measure_shift(const std::vector<double>& rising, const std::vector<double>& base);

@@ -12,8 +12,9 @@
 namespace {
 
 const char* usage =
-    "usage: measure freq|count|phase|tie|hilo|shift|slip --level V [--vec K] [--minus M] [--from T] [--to T]\n"
-    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--base FILE] FILE";
+    "usage: measure freq|count|phase|tie|hilo|iq|shift|slip --level V [--vec K] [--minus M] [--from T] [--to T]\n"
+    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--second K] [--gated]\n"
+    "           [--base FILE] FILE";
 
 struct Options {
     std::string command;
@@ -27,6 +28,8 @@ struct Options {
     int last = 0;
     bool each = false;
     int ratio = 0;
+    int second = -1;
+    bool gated = false;
     double from = -std::numeric_limits<double>::infinity();
     double to = std::numeric_limits<double>::infinity();
     double runt_pct = 45;
@@ -39,7 +42,8 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"count", {"--ref", "--ref-level"}},
     {"phase", {"--ref", "--ref-level", "--last", "--each"}},
     {"tie", {"--ratio", "--ref", "--ref-level"}},
-    {"hilo", {"--runt-pct"}},
+    {"hilo", {"--runt-pct", "--second", "--gated"}},
+    {"iq", {"--ref", "--ref-level"}},
     {"shift", {"--base"}},
     {"slip", {"--ref", "--ref-level", "--ratio"}},
 };
@@ -92,6 +96,10 @@ Options parse(int argc, char** argv)
             options.each = true;
             continue;
         }
+        if (word == "--gated") {
+            options.gated = true;
+            continue;
+        }
         if (i + 1 >= argc)
             throw MeasureError(word + " needs a value");
         const std::string text = argv[++i];
@@ -110,6 +118,8 @@ Options parse(int argc, char** argv)
             options.last = parse_count(word, text);
         else if (word == "--ratio")
             options.ratio = parse_count(word, text);
+        else if (word == "--second")
+            options.second = parse_count(word, text);
         else if (word == "--from")
             options.from = parse_real(word, text);
         else if (word == "--to")
@@ -125,7 +135,8 @@ Options parse(int argc, char** argv)
         throw MeasureError("no file given\n" + std::string(usage));
     if (!seen.count("--level"))
         throw MeasureError("--level is required");
-    if ((options.command == "count" || options.command == "phase" || options.command == "slip") && options.ref < 0)
+    if ((options.command == "count" || options.command == "phase" || options.command == "slip"
+         || options.command == "iq") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
     if (options.command == "shift" && options.base.empty())
         throw MeasureError("shift needs --base");
@@ -163,7 +174,14 @@ Figures run(const Options& options)
         return measure_slip(reference, edges.rising, options.ratio);
     if (options.command == "tie")
         return measure_tie(edges.rising, options.ratio, options.ref >= 0 ? &reference : nullptr);
-    return measure_hilo(edges, options.runt_pct);
+    if (options.command == "iq")
+        return measure_iq(reference, edges.rising);
+
+    // Measure the second clock alike
+    std::vector<Edges> clocks = {edges};
+    if (options.second >= 0)
+        clocks.push_back(find_edges(select_trace(table, options.second, -1), options.level, window));
+    return measure_hilo(clocks, options.runt_pct, options.gated);
 }
 
 }

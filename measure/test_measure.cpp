@@ -474,6 +474,86 @@ std::string hilo_runt_limit()
     return expect_near(result, "runts", 39, 0);
 }
 
+// I and Q clocks at 3.2 GHz gated in three bursts of six pulses, Q a quarter period after I
+struct GatedWave {
+    double duty_i = 0.5;
+    double duty_q = 0.5;
+    std::vector<double> q_errors = {0};
+    int runt_i = -1;
+    int runt_q = -1;
+    double runt_duty = 0.2;
+};
+
+std::string gated_wave(const std::string& name, const GatedWave& wave)
+{
+    const double period = 312.5 * ps;
+    std::vector<double> rising_i, falling_i, rising_q, falling_q;
+    int pulse = 0;
+    for (int burst = 0; burst < 3; ++burst) {
+        for (int k = 0; k < 6; ++k, ++pulse) {
+            const double start = 100 * ps + (burst * 11 + k) * period;
+            const double q_start = start + period / 4 + wave.q_errors[pulse % wave.q_errors.size()];
+            rising_i.push_back(start);
+            falling_i.push_back(start + (pulse == wave.runt_i ? wave.runt_duty : wave.duty_i) * period);
+            rising_q.push_back(q_start);
+            falling_q.push_back(q_start + (pulse == wave.runt_q ? wave.runt_duty : wave.duty_q) * period);
+        }
+    }
+    const Pwl in_phase = clock_pwl(rising_i, falling_i, 10 * ps);
+    const Pwl quadrature = clock_pwl(rising_q, falling_q, 10 * ps);
+    return write_wave(name, grid(34 * period, 2 * ps, {&in_phase, &quadrature}), {in_phase, quadrature});
+}
+
+std::string hilo_gated(const std::string& name, double duty)
+{
+    GatedWave wave;
+    wave.duty_i = duty;
+    wave.duty_q = duty;
+    const Result result = run("hilo --level 0.6 --gated --second 1 " + quoted(gated_wave(name, wave)));
+    const double share = 100 * std::min(duty, 1 - duty);
+    return all({expect_near(result, "hilo_min_pct", share, 0.01), expect_near(result, "high_min_pct", 100 * duty, 0.01),
+                expect_near(result, "low_min_pct", 100 - 100 * duty, 0.01),
+                expect_near(result, "runts", duty < 0.45 ? 36 : 0, 0), expect_near(result, "pulses", 70, 0)});
+}
+
+std::string hilo_gated_runt(const std::string& name, bool on_q)
+{
+    // Shorten the first pulse of the second burst, as a gate that opens late would
+    GatedWave wave;
+    (on_q ? wave.runt_q : wave.runt_i) = 6;
+    const Result result = run("hilo --level 0.6 --gated --second 1 " + quoted(gated_wave(name, wave)));
+    return all({expect_near(result, "runts", 1, 0), expect_near(result, "high_min_pct", 20, 0.01),
+                expect_near(result, "low_min_pct", 50, 0.01)});
+}
+
+std::string hilo_gated_worst(const std::string& name, double duty_i, double duty_q)
+{
+    GatedWave wave;
+    wave.duty_i = duty_i;
+    wave.duty_q = duty_q;
+    const Result result = run("hilo --level 0.6 --gated --second 1 " + quoted(gated_wave(name, wave)));
+    return all({expect_near(result, "high_min_pct", 100 * std::min(duty_i, duty_q), 0.01),
+                expect_near(result, "low_min_pct", 100 - 100 * std::max(duty_i, duty_q), 0.01)});
+}
+
+std::string hilo_ungated_burst()
+{
+    // Without --gated the pulse before a shut gate is taken against its long local period
+    const Result result = run("hilo --level 0.6 " + quoted(gated_wave("hilo_ungated_burst", GatedWave())));
+    return expect_below(result, "high_min_pct", 20);
+}
+
+std::string iq_error(const std::string& name, const std::vector<double>& errors, const std::string& options,
+                     double mean, double worst, int pairs = 18)
+{
+    GatedWave wave;
+    wave.q_errors = errors;
+    const Result result = run("iq --level 0.6 " + options + " " + quoted(gated_wave(name, wave)));
+    return all({expect_near(result, "iq_err_mean_s", mean, 0.02 * ps),
+                expect_near(result, "iq_err_worst_s", worst, 0.02 * ps),
+                expect_near(result, "period_s", 312.5 * ps, 0.01 * ps), expect_near(result, "pairs", pairs, 0)});
+}
+
 // Sine train at 6.4 GHz whose edges from edge 10 on move by the given shifts, taken in turn
 std::string shifted_wave(const std::string& name, const std::vector<double>& shifts)
 {
@@ -664,6 +744,35 @@ const std::vector<Case> cases = {
     {"hilo_high_52", [] { return hilo_duty("hilo_high_52", 0.52); }},
     {"hilo_runt", hilo_runt},
     {"hilo_runt_limit", hilo_runt_limit},
+    {"hilo_gated_48", [] { return hilo_gated("hilo_gated_48", 0.48); }},
+    {"hilo_gated_52", [] { return hilo_gated("hilo_gated_52", 0.52); }},
+    {"hilo_gated_24", [] { return hilo_gated("hilo_gated_24", 0.24); }},
+    {"hilo_gated_runt_i", [] { return hilo_gated_runt("hilo_gated_runt_i", false); }},
+    {"hilo_gated_runt_q", [] { return hilo_gated_runt("hilo_gated_runt_q", true); }},
+    {"hilo_gated_worst_i", [] { return hilo_gated_worst("hilo_gated_worst_i", 0.46, 0.49); }},
+    {"hilo_gated_worst_q", [] { return hilo_gated_worst("hilo_gated_worst_q", 0.49, 0.46); }},
+    {"hilo_ungated_burst", hilo_ungated_burst},
+    {"fail_hilo_second_range",
+     [] { return expect_failure(run("hilo --level 0.6 --second 2 " + case_file("short_train.txt")), "out of range"); }},
+    {"fail_hilo_gated_flat",
+     [] { return expect_failure(run("hilo --level 0.6 --gated --vec 1 " + case_file("short_train.txt")), "too few"); }},
+    {"fail_hilo_gated_garbled",
+     [] { return expect_failure(run("hilo --level 0.6 --gated " + case_file("garbled_word.txt")), "line 4"); }},
+    {"iq_late", [] { return iq_error("iq_late", {3 * ps}, "--ref 0 --vec 1", 3 * ps, 3 * ps); }},
+    {"iq_early", [] { return iq_error("iq_early", {-3 * ps}, "--ref 0 --vec 1", -3 * ps, 3 * ps); }},
+    // Q read as I: each burst's last Q edge has no I edge within a period
+    {"iq_swapped", [] { return iq_error("iq_swapped", {3 * ps}, "--ref 1 --vec 0", 153.25 * ps, 153.25 * ps, 15); }},
+    {"iq_worst_late_first",
+     [] { return iq_error("iq_worst_late_first", {2 * ps, -5 * ps}, "--ref 0 --vec 1", -1.5 * ps, 5 * ps); }},
+    {"iq_worst_early_first",
+     [] { return iq_error("iq_worst_early_first", {-5 * ps, 2 * ps}, "--ref 0 --vec 1", -1.5 * ps, 5 * ps); }},
+    {"fail_iq_no_ref", [] { return expect_failure(run("iq --level 0.6 " + case_file("short_train.txt")), "needs --ref"); }},
+    {"fail_iq_flat_q",
+     [] { return expect_failure(run("iq --level 0.6 --ref 0 --vec 1 " + case_file("short_train.txt")), "too few"); }},
+    {"fail_iq_missing_file",
+     [] { return expect_failure(run("iq --level 0.6 --ref 0 --vec 1 " + case_file("absent.txt")), "cannot open"); }},
+    {"fail_iq_garbled",
+     [] { return expect_failure(run("iq --level 0.6 --ref 0 --vec 1 " + case_file("garbled_word.txt")), "line 4"); }},
     {"shift_later", [] { return shift_single("shift_later", 7 * ps); }},
     {"shift_earlier", [] { return shift_single("shift_earlier", -7 * ps); }},
     {"shift_large_later", [] { return shift_single("shift_large_later", 60 * ps); }},

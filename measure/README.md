@@ -22,7 +22,8 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `count` | `--ref R` | `count_min`, `count_max`, `ref_cycles` |
 | `phase` | `--ref R`, `--last N` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles` |
 | `tie` | `--ratio N`, `--ref R` | `dj_pp_s`, `tie_pp_s`, `edges` |
-| `hilo` | `--runt-pct P` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
+| `hilo` | `--runt-pct P`, `--second K`, `--gated` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
+| `iq` | `--ref R` | `iq_err_mean_s`, `iq_err_min_s`, `iq_err_max_s`, `iq_err_worst_s`, `period_s`, `pairs` |
 | `shift` | `--base FILE` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
 | `slip` | `--ref R`, `--ratio N` | `count`, `expected`, `slip`, `ref_cycles`, `window_from_s`, `window_to_s`, `margin_s` |
 
@@ -37,6 +38,8 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--last N` | use only the last N reference cycles | all |
 | `--ratio N` | measured edges in one reference period for `tie`, reference cycles in one measured period for `slip` | required by `tie` and `slip` |
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
+| `--second K` | a second clock that `hilo` measures alike, read at the same level | none |
+| `--gated` | judge every pulse of `hilo` against the median period | local period |
 | `--base FILE` | run that `shift` compares with, read with the same `--vec`, `--minus` and `--level` | required by `shift` |
 
 An option that a command does not use is refused. For example, the x32 count of the CML output against the reference is
@@ -61,7 +64,9 @@ Edges are the crossings of the level, placed by linear interpolation between the
 
 Note that a divide-by-2 that moves by a single reference cycle moves its edges to the other phase of its own period, and such a slip reads as -1 or 0 by its direction.
 
-`hilo` takes each high and low pulse as a share of its local period, which runs from the pulse's first edge to the next edge of the same direction. Runts are judged against the median period instead, because a runt also shortens the local periods around it.
+`hilo` takes each high and low pulse as a share of its local period, which runs from the pulse's first edge to the next edge of the same direction. Runts are judged against the median period instead, because a runt also shortens the local periods around it. A gated clock needs `--gated`, which takes every pulse against the median period, because the last pulse before a shut gate has a local period as long as the gap. With `--second`, the figures are the worse of the two clocks, and `runts` and `pulses` are their sums.
+
+`iq` measures the quadrature error of two half-rate clocks, with the I clock as `--ref` and the Q clock as `--vec`. Each rising I edge is paired with the next rising Q edge, and a pair more than one I period apart (a shut gate) is left out. The error is the delay less a quarter of the I clock's median period, so a late Q clock gives a positive error. `iq_err_worst_s` is the largest error in magnitude.
 
 ## Errors
 
