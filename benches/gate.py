@@ -87,10 +87,16 @@ def transient(corner, vctl, plan):
 .control
 set num_threads=1
 tran {step:.4g} {plan['tstop']:.6g} 0 {step:.4g}
+let cml_i = v(dip) - v(din)
+let cml_q = v(dqp) - v(dqn)
+meas tran cml_i_pp pp cml_i from={FIRST_ENABLE:.4g}
+meas tran cml_q_pp pp cml_q from={FIRST_ENABLE:.4g}
 wrdata {wave} {' '.join(f'v({v})' for v in VECTORS)}
 .endc
 """
-    spicerun.run(corner, "gate", body, {"band": BAND, "vctl": f"{vctl:.5g}"})
+    log = spicerun.run(corner, "gate", body, {"band": BAND, "vctl": f"{vctl:.5g}"})
+    spicerun.say(f"CML divider outputs, differential peak to peak: I {spicerun.measured(log, 'cml_i_pp'):.3f} V, "
+                 f"Q {spicerun.measured(log, 'cml_q_pp'):.3f} V")
     return wave
 
 
@@ -98,10 +104,25 @@ def vec(name):
     return VECTORS.index(name)
 
 
+def check_clocks(corner, wave, plan):
+    """Refuse a run whose converters give less than half the half-rate clock's edges."""
+    expected = (plan["tstop"] - plan["enables"][0]) / plan["half_period"]
+    for name in ("ip", "iq"):
+        try:
+            edges = spicerun.measure("freq", wave, "--level", corner.vdd / 2, "--vec", vec(name), "--from",
+                                     plan["enables"][0])["cycles"] + 1
+        except RuntimeError:
+            edges = 0
+        spicerun.say(f"converter clock {name}: {edges:.0f} rising edges against {expected:.0f} for a running clock")
+        if edges < expected / 2:
+            raise RuntimeError(f"the converter clock {name} does not run, so the gate has no clock to pass")
+
+
 def figures(corner, wave, plan):
     """Duty, runts and quadrature error of the gated clocks, and the enable's arrival phases."""
     level = corner.vdd / 2
     start = plan["enables"][0]
+    check_clocks(corner, wave, plan)
     duty = spicerun.measure("hilo", wave, "--level", level, "--vec", vec("gki"), "--second", vec("gkq"),
                             "--gated", "--from", start)
     quadrature = spicerun.measure("iq", wave, "--level", level, "--ref", vec("gki"), "--vec", vec("gkq"),
