@@ -1,0 +1,39 @@
+# Gate bench: the converters stop under mismatch at ss
+
+## Seen
+The gate bench at ss with its ten mismatch samples (`signoff sim signoff/bacrys.toml gate --corner
+ss -j 3`, commit f84ebf9, extracted core, every other block its schematic, 200 MHz) gave no
+figure in any sample. The converter's I clock gave 0 to 18 rising edges from 7.5 to 38.5 ns,
+where a running half-rate clock gives 99, and the bench stopped on its converter check. The
+divider's CML I output swung 0.537 to 0.676 V differential peak to peak, about as much as the
+0.610 V of the run without mismatch, where the I clock ran.
+
+Sample 2 was run again to 12 ns with the I converter's inner nodes written (deck
+`build/work/gate_diag/gate.sp`, the sample's own header and netlist). From 8 to 10 ns the first
+inverter's input swung 0.43 to 0.73 V about a mean of 0.59 V on both sides, and its outputs
+`bp` and `bn` 0.40 to 0.80 V about 0.585 and 0.601 V. After the next stage the two sides had
+parted, with `cp` at a mean of 0.555 V and `cn` at 0.688 V. After the third stage `ep` averaged
+0.718 V and `en` 0.353 V, and at the cross-coupled pair `dn` never fell below 0.45 V (mean
+0.98 V) while `dp` averaged 0.33 V. The I clock, which follows `dp`, sat low with a few pulses.
+
+## Cause
+Only the first inverter of each side is biased at its own trip point. The three gain stages after
+it are coupled at DC, so each passes the trip-point mismatch of the stage before it on with its
+DC gain, while the 3.2 GHz signal gains only 1.5 to 2 a stage at ss. The offsets that mismatch
+gives at ss are enough to push the later stages off their trip points, the duty cycle of each
+side drifts apart, and the weak cross-coupled pair then holds one side. This is the failure of
+doc/failures/cross-cml2cmos-ss_cold.md, here at the ss corner itself.
+
+## Attempt
+Each gain stage was given its own coupling capacitor (5u square cap_cmim) and a 0.5u/40u rppd
+from its output back to its input, so that every stage sits at its own trip point. In the run
+without mismatch to 14 ns (`build/work/cvt_try/v1_snom`) every stage then swung only 0.39 to 0.81
+V, the pair's outputs 0.46 to 0.74 V, the I clock 0.39 to 1.09 V, and the gate passed no pulse.
+Sample 2 behaved the same. Each stage's gain at 3.2 GHz fell to about 1 with the added load, so
+the change was not kept.
+
+## Fix needed
+The converter needs gain that mismatch does not undo: for example a differential current-biased
+stage ahead of the inverters, raising the CML swing that reaches them, or self-biased stages
+whose load allows a gain of 2 at ss. Until then gate_duty and gate_runts give no figure under
+mismatch at ss.

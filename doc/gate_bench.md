@@ -1,0 +1,112 @@
+# Gate bench
+
+The gate bench (`benches/gate.py`, deck `benches/gate_top.sp`) checks the gated CMOS clocks that
+the PHY receives. It holds the clock path on transistors from the reference pin to the PHY's
+clock inputs, runs it at the slow corner under fixed-seed mismatch, and measures every gated
+pulse through enable, disable and a reference that stops in the middle of a cycle.
+
+## Circuit
+
+| Block | Instance | Load or source |
+|---|---|---|
+| reference | `ref_rx` | PWL source through a 1u/2u rppd, 50 ps edges |
+| pulse generator | `inj_pulse` | injection enabled, sampler off, both through kit resistors |
+| oscillator | `vco_core` (extracted), `windings`, `tail_ref`, `bias` | band 1, V_Ctrl through a kit resistor |
+| tank loads | `div2_cml`, `cml_buf` | the CML buffer into the PHY load (8.2u squares) |
+| converters | two `cml2cmos` | the first `tspc_div` stage on the I clock, a 2u square for the retime flop on each |
+| gate | `clk_gate` | each output drives the kit's `sg13g2_inv_8` (the PHY's clock input) and a 4.4u square of route |
+| enable | the kit's `sg13g2_buf_2` | driven by a PWL with 40 ps edges through a kit resistor, 2.6u square of route |
+
+Outside signoff the bench takes the drawn core's extraction (`make extracted`), and signoff gives
+it the same netlist with the sample's mismatch in the model header.
+
+## Stimulus
+
+The bench first finds V_Ctrl for 32 f_ref with the divider bench's tuning (three short free runs
+with injection off). It then makes one transient at 50 steps a tank period:
+
+1. The reference runs at f_ref from 5 ns, so a pulse fires every reference period.
+2. Eight enables arrive from 7.5 ns on, each 10 1/8 half-rate periods after the one before, so
+   the arrivals step by T/8 of the half-rate clock (39 ps at 200 MHz). Each is released 1.7 ns
+   later, so the disables step alike.
+3. A ninth enable opens the gate, and the reference's next high phase is cut 150 ps after its
+   rising edge, while the pulse is still forming. The reference then stays low.
+4. The gate is disabled 2 ns after the cut, and the run ends 1.5 ns later (38.5 ns at 200 MHz).
+
+The log gives each enable's arrival as the delay to the next rising edge of the converter's I
+clock, so you can see which phases were reached.
+
+## Figures
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `hilo_pct` | shortest high or low time of the gated I and Q clocks, as a share of the median period, over every pulse from the first enable | gate_duty, at least 45 % |
+| `runts` | high and low pulses of both clocks shorter than 45 % of the median period | gate_runts, 0 |
+| `iq_err_ps` | magnitude of the mean quadrature error of the gated clocks (Q rising edge against a quarter period after the I rising edge) | iq_skew, at most 2 ps (stretch) |
+| `iq_err_mean_ps`, `iq_err_worst_ps` | the signed mean, and the largest single error | none |
+| `high_min_pct`, `low_min_pct`, `pulses`, `pulse_difference` | the two halves of `hilo_pct`, the pulses judged, and I against Q pulse counts | none |
+| `cpu_min` | ngspice CPU time of the bench's four runs | none |
+
+The measuring is `measure hilo --gated --second` and `measure iq` (measure/README.md). The bench
+stops with an error, and gives no figure, when a converter's clock has fewer than half the
+edges that a running half-rate clock would have, because then the gate has nothing to pass.
+
+## Running it
+
+```
+RUN=gate_ss CORNER=ss /usr/bin/python3 benches/gate.py
+signoff sim signoff/bacrys.toml gate --corner ss -j 3
+```
+
+The first runs the corner without mismatch, with its files in `build/work/gate_ss`. The second
+runs the ten mismatch samples of the rows. Each sample takes four ngspice runs on one core.
+
+## Results
+
+These are runs by hand of commit f84ebf9 (extracted core,
+every other block its schematic, ss, 200 MHz). Neither meets a row.
+
+Without mismatch (`RUN=gate_nominal CORNER=ss`, V_Ctrl 0.6482 V):
+
+| Figure | Value |
+|---|---|
+| hilo_pct | 24.5 % (high 24.5 %, low 32.0 %) |
+| runts | 19 over 144 pulses |
+| iq_err_ps | 14.9 ps (mean -14.9 ps, worst 28.5 ps) |
+| I and Q pulses | 37 and 36 |
+| CML divider output | 0.610 V differential peak to peak |
+| CPU | 2.6 min |
+
+The I clock from the converter stalls for one to three half-rate periods after each injection
+pulse and then gives short pulses for up to 3 ns, which the gate passes whenever it is open. The
+converter's low time is 43 to 44 % between pulses, and its Q clock leads by 9 to 12 ps there
+(doc/failures/gate-ss-pulse-stall.md).
+
+With mismatch (`signoff sim signoff/bacrys.toml gate --corner ss -j 3`, samples 1 to 10), no
+sample gave a figure. In every sample the converter's I clock stopped:
+
+| Sample | I clock rising edges (99 for a running clock) | CML I output (V peak to peak) | CPU (min) |
+|---|---|---|---|
+| 1 | 18 | 0.611 | 3.3 |
+| 2 | 17 | 0.610 | 3.4 |
+| 3 | 4 | 0.591 | 3.4 |
+| 4 | 0 | 0.566 | 3.1 |
+| 5 | 0 | 0.638 | 3.3 |
+| 6 | 0 | 0.676 | 3.2 |
+| 7 | 0 | 0.627 | 3.2 |
+| 8 | 7 | 0.537 | 3.3 |
+| 9 | 0 | 0.607 | 3.1 |
+| 10 | 2 | 0.605 | 3.8 |
+
+The divider's CML outputs swing normally, and the converter's own inverter chain leaves its trip
+point (doc/failures/gate-cml2cmos-mismatch.md). The samples ran three at a time beside other
+simulations, which is why their CPU time exceeds the 2.6 min of the run without mismatch.
+
+## Limits of the bench
+
+The tuning runs use the divider bench's deck, so under mismatch they draw other device values
+than the gate run, and the tank can sit a few MHz off 32 f_ref in the gate run. The bench does
+not lock the loop, so the pulses land where the free-running tank puts them, and at ss the
+phase response has no restoring zero (the inj_hold row). The enable arrivals step by T/8 of the
+nominal half-rate period, and the pulses move the clock's phase between events, so the phases
+actually reached are the ones in the log.
