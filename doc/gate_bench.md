@@ -102,6 +102,17 @@ The divider's CML outputs swing normally, and the converter's own inverter chain
 point (doc/failures/gate-cml2cmos-mismatch.md). The samples ran three at a time beside other
 simulations, which is why their CPU time exceeds the 2.6 min of the run without mismatch.
 
+## Planted fault
+
+The fault `tests/faults/clk_gate_latch_phase.patch` swaps the clocks of the I latch in
+`clk_gate`, so that it is transparent while the I clock is high, and signoff runs it against
+gate_runts. It was run by hand on a patched copy of commit f84ebf9 at ss without mismatch (no
+mismatch sample gives a figure). It gave 22 runts against the clean run's 19, and `hilo_pct`
+23.1 % against 24.5 %. The new runts are the first I pulse after the enables at 13.95, 23.44 and
+29.77 ns (34 to 43 % of the period) and the last I pulse before the disable at 28.31 ns (38 %),
+and three Q pulses of 27 to 44 %. Because the clean bench fails gate_runts at ss as well, signoff
+cannot yet count the fault as caught.
+
 ## Limits of the bench
 
 The tuning runs use the divider bench's deck, so under mismatch they draw other device values
