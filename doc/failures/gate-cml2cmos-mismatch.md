@@ -32,6 +32,12 @@ V, the pair's outputs 0.46 to 0.74 V, the I clock 0.39 to 1.09 V, and the gate p
 Sample 2 behaved the same. Each stage's gain at 3.2 GHz fell to about 1 with the added load, so
 the change was not kept.
 
+A second try coupled and self-biased the second stage alone (`build/work/cvt_try/v2_snom`, and
+samples 2 and 4). Without mismatch that stage's output swung 0.40 to 0.78 V, no more than its
+input, the third stage's 0.20 to 1.08 V, and the I clock gave 3 cycles from 8 to 14 ns. Samples
+2 and 4 gave no I clock. The chain then lacks one stage of gain at ss, so this was not kept
+either.
+
 ## Fix needed
 The converter needs gain that mismatch does not undo: for example a differential current-biased
 stage ahead of the inverters, raising the CML swing that reaches them, or self-biased stages
