@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings gds extracted layout-plot
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings gds extracted layout-plot flow
 
 all: measure model
 
@@ -80,6 +80,10 @@ loop-sweep: measure model extracted
 # each block's shortest bench at the corner crossings, outside CI
 crossings: measure model extracted
 	$(PYTHON) benches/crossings.py
+
+# the control logic through the stock OpenROAD flow and the kit's DRC deck, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build
