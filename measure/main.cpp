@@ -1,5 +1,6 @@
 // Waveform measurement command
 #include "figures.hpp"
+#include "noise.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -12,8 +13,11 @@
 namespace {
 
 const char* usage =
-    "usage: measure freq|count|phase|tie|hilo|shift|slip --level V [--vec K] [--minus M] [--from T] [--to T]\n"
-    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--base FILE] FILE";
+    "usage: measure freq|count|phase|tie|hilo|shift|slip|isf --level V [--vec K] [--minus M] [--from T] [--to T]\n"
+    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--base FILE]\n"
+    "           [--kicks T,T,..] [--charges Q,Q,..] [--read T] [--fit N] [--order N] FILE\n"
+    "       measure pnoise --carrier F --fref F --slope S [--from F] [--to F] [--csv OUT] FILE\n"
+    "       measure jitter --carrier F [--from F] [--to F] FILE";
 
 struct Options {
     std::string command;
@@ -30,6 +34,11 @@ struct Options {
     double from = -std::numeric_limits<double>::infinity();
     double to = std::numeric_limits<double>::infinity();
     double runt_pct = 45;
+    std::vector<double> kicks;
+    std::vector<double> charges;
+    double read = 0;
+    int fit = 0;
+    int order = 3;
 };
 
 const std::set<std::string> common_options = {"--level", "--vec", "--minus", "--from", "--to"};
@@ -42,6 +51,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"hilo", {"--runt-pct"}},
     {"shift", {"--base"}},
     {"slip", {"--ref", "--ref-level", "--ratio"}},
+    {"isf", {"--base", "--kicks", "--charges", "--read", "--fit", "--order"}},
 };
 
 double parse_real(const std::string& option, const std::string& text)
@@ -61,6 +71,21 @@ int parse_count(const std::string& option, const std::string& text)
     if (text.empty() || *end != '\0' || errno != 0 || value < 0 || value > 1000000000)
         throw MeasureError(option + " needs a whole number, got '" + text + "'");
     return static_cast<int>(value);
+}
+
+std::vector<double> parse_list(const std::string& option, const std::string& text)
+{
+    std::vector<double> values;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        const std::size_t comma = text.find(',', start);
+        const std::size_t end = comma == std::string::npos ? text.size() : comma;
+        values.push_back(parse_real(option, text.substr(start, end - start)));
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    return values;
 }
 
 Options parse(int argc, char** argv)
@@ -118,6 +143,16 @@ Options parse(int argc, char** argv)
             options.runt_pct = parse_real(word, text);
         else if (word == "--base")
             options.base = text;
+        else if (word == "--kicks")
+            options.kicks = parse_list(word, text);
+        else if (word == "--charges")
+            options.charges = parse_list(word, text);
+        else if (word == "--read")
+            options.read = parse_real(word, text);
+        else if (word == "--fit")
+            options.fit = parse_count(word, text);
+        else if (word == "--order")
+            options.order = parse_count(word, text);
     }
 
     // Check what the command needs
@@ -127,8 +162,10 @@ Options parse(int argc, char** argv)
         throw MeasureError("--level is required");
     if ((options.command == "count" || options.command == "phase" || options.command == "slip") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
-    if (options.command == "shift" && options.base.empty())
-        throw MeasureError("shift needs --base");
+    if ((options.command == "shift" || options.command == "isf") && options.base.empty())
+        throw MeasureError(options.command + " needs --base");
+    if (options.command == "isf" && (options.kicks.empty() || options.charges.empty() || !(options.read > 0)))
+        throw MeasureError("isf needs --kicks, --charges and --read");
     if (options.command == "tie" && options.ratio < 1)
         throw MeasureError("tie needs --ratio of at least 1");
     if (options.command == "slip" && options.ratio < 1)
@@ -161,6 +198,14 @@ Figures run(const Options& options)
     }
     if (options.command == "slip")
         return measure_slip(reference, edges.rising, options.ratio);
+    if (options.command == "isf") {
+        const Window whole{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+        const Table base = read_table(options.base);
+        const Edges kicked = find_edges(select_trace(table, options.vec, options.minus), options.level, whole);
+        return measure_isf(kicked.rising, find_edges(select_trace(base, options.vec, options.minus), options.level, whole).rising,
+                           options.kicks, options.charges, options.read, options.fit ? options.fit : options.kicks.size(),
+                           options.order);
+    }
     if (options.command == "tie")
         return measure_tie(edges.rising, options.ratio, options.ref >= 0 ? &reference : nullptr);
     return measure_hilo(edges, options.runt_pct);
@@ -168,10 +213,54 @@ Figures run(const Options& options)
 
 }
 
+// Options of the spectrum commands, which read no waveform
+Figures run_spectrum(int argc, char** argv)
+{
+    const std::string command = argv[1];
+    NoiseOptions options;
+    std::string file;
+    std::set<std::string> seen;
+    const std::set<std::string> allowed = command == "pnoise"
+        ? std::set<std::string>{"--carrier", "--fref", "--slope", "--from", "--to", "--csv"}
+        : std::set<std::string>{"--carrier", "--from", "--to"};
+    for (int i = 2; i < argc; ++i) {
+        const std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            if (!file.empty())
+                throw MeasureError("more than one file given: " + file + ", " + word);
+            file = word;
+            continue;
+        }
+        if (!allowed.count(word))
+            throw MeasureError("option " + word + " does not apply to " + command);
+        if (!seen.insert(word).second)
+            throw MeasureError("option " + word + " given twice");
+        if (i + 1 >= argc)
+            throw MeasureError(word + " needs a value");
+        const std::string text = argv[++i];
+        if (word == "--csv")
+            options.csv = text;
+        else if (word == "--carrier")
+            options.carrier = parse_real(word, text);
+        else if (word == "--fref")
+            options.fref = parse_real(word, text);
+        else if (word == "--slope")
+            options.slope = parse_real(word, text);
+        else if (word == "--from")
+            options.from = parse_real(word, text);
+        else if (word == "--to")
+            options.to = parse_real(word, text);
+    }
+    if (file.empty())
+        throw MeasureError("no file given\n" + std::string(usage));
+    return command == "pnoise" ? measure_phase_noise(file, options) : measure_jitter(file, options);
+}
+
 int main(int argc, char** argv)
 {
     try {
-        for (const auto& [name, value] : run(parse(argc, argv)))
+        const bool spectrum = argc > 1 && (std::string(argv[1]) == "pnoise" || std::string(argv[1]) == "jitter");
+        for (const auto& [name, value] : spectrum ? run_spectrum(argc, argv) : run(parse(argc, argv)))
             std::printf("%s = %.9g\n", name.c_str(), value);
         return 0;
     } catch (const std::exception& error) {

@@ -636,6 +636,186 @@ std::string case_file(const std::string& name)
     return quoted(cases_path + "/" + name);
 }
 
+
+// Kicks into a 6.4 GHz sine: the phase ramps by a known step over 60 ps from 10 ps before each kick
+struct KickSet {
+    std::vector<double> times;
+    std::vector<double> charges;
+    std::vector<double> steps;
+};
+
+KickSet kick_set(double amplitude, double offset)
+{
+    // 24 kicks stepping through the cycle with a sensitivity offset + amplitude cos(theta), and a 25th doubled
+    const double period = 1 / 6.4e9;
+    KickSet set;
+    for (int k = 0; k <= 24; ++k) {
+        const double theta = 2 * pi * (k % 24) / 24.0;
+        const double charge = k < 24 ? 2e-15 : 4e-15;
+        set.times.push_back((16 + 13 * k) * period + (k % 24) * period / 24);
+        set.charges.push_back(charge);
+        set.steps.push_back(charge * (offset + amplitude * std::cos(theta)));
+    }
+    return set;
+}
+
+std::string kick_waves(const std::string& name, const KickSet& set, std::string& base)
+{
+    const double frequency = 6.4e9;
+    const double end = set.times.back() + 3 * ns;
+    std::vector<double> times;
+    for (double t = 0; t <= end; t += 1 / frequency / 200)
+        times.push_back(t);
+    const auto phase = [set](double t) {
+        double sum = 0;
+        for (std::size_t k = 0; k < set.times.size(); ++k)
+            sum += set.steps[k] * std::clamp((t - set.times[k] + 10 * ps) / (60 * ps), 0.0, 1.0);
+        return sum;
+    };
+    base = write_wave(name + "_base", times, {[=](double t) { return std::sin(2 * pi * frequency * t); }});
+    return write_wave(name, times, {[=](double t) { return std::sin(2 * pi * frequency * t + phase(t)); }});
+}
+
+std::string list_of(const std::vector<double>& values)
+{
+    std::string text;
+    for (double value : values) {
+        char word[32];
+        std::snprintf(word, sizeof word, "%.12g", value);
+        text += (text.empty() ? "" : ",") + std::string(word);
+    }
+    return text;
+}
+
+std::string isf_options(const KickSet& set, const std::string& base)
+{
+    return "isf --level 0 --base " + quoted(base) + " --kicks " + list_of(set.times) + " --charges "
+           + list_of(set.charges) + " --read 0.8e-9 --fit 24 --order 3 ";
+}
+
+std::string isf_cosine(const std::string& name, double amplitude)
+{
+    // 5 rad/pC peak, 10 mrad a kick
+    const KickSet set = kick_set(amplitude, 0);
+    std::string base;
+    const std::string file = kick_waves(name, set, base);
+    const Result result = run(isf_options(set, base) + quoted(file));
+    const double tolerance = 0.01 * std::fabs(amplitude);
+    return all({expect_near(result, "kick_0_dphi_rad", set.steps[0], 0.01 * std::fabs(set.steps[0])),
+                expect_near(result, "kick_6_theta_rad", pi / 2, 0.01),
+                expect_near(result, "kick_12_isf", -amplitude, tolerance),
+                expect_near(result, "kick_24_dphi_rad", 2 * set.steps[0], 0.02 * std::fabs(set.steps[0])),
+                expect_near(result, "isf_a1", amplitude, tolerance), expect_near(result, "isf_b1", 0, tolerance),
+                expect_near(result, "isf_c0", 0, tolerance),
+                expect_near(result, "isf_rms", std::fabs(amplitude) / std::sqrt(2.0), tolerance),
+                expect_near(result, "shift_before_s", 0, 0.01 * ps)});
+}
+
+std::string isf_offset()
+{
+    // a sensitivity with a mean, as flicker noise sees it
+    const KickSet set = kick_set(3e12, 2e12);
+    std::string base;
+    const std::string file = kick_waves("isf_offset", set, base);
+    const Result result = run(isf_options(set, base) + quoted(file));
+    return all({expect_near(result, "isf_c0", 2e12, 0.03e12), expect_near(result, "isf_a1", 3e12, 0.03e12)});
+}
+
+// Phase noise files, offset and L in dBc/Hz
+std::string spectrum_file(const std::string& name, const std::function<double(double)>& level, int per_decade)
+{
+    const std::string path = scratch_path + "/" + name + ".txt";
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    for (int k = 0; k <= 4 * per_decade; ++k) {
+        const double offset = 1e4 * std::pow(10.0, static_cast<double>(k) / per_decade);
+        std::fprintf(file, "%.12g %.9f\n", offset, level(offset));
+    }
+    std::fclose(file);
+    return path;
+}
+
+std::string jitter_flat()
+{
+    // -120 dBc/Hz from 10 kHz to 100 MHz: 2e-12 rad^2/Hz one-sided, 0.014141 rad, 0.35166 ps at 6.4 GHz
+    const std::string file = spectrum_file("jitter_flat", [](double) { return -120.0; }, 3);
+    const Result result = run("jitter --carrier 6.4e9 --from 1e4 --to 1e8 " + quoted(file));
+    const double radians = std::sqrt(2e-12 * (1e8 - 1e4));
+    return all({expect_near(result, "rj_rad", radians, 1e-4 * radians),
+                expect_near(result, "rj_ps", radians / (2 * pi * 6.4e9) * 1e12, 1e-4)});
+}
+
+std::string jitter_one_over_f2()
+{
+    // L = -80 dBc/Hz at 10 kHz falling 20 dB a decade, one point a decade
+    const std::string file = spectrum_file("jitter_one_over_f2", [](double f) { return -80 - 20 * std::log10(f / 1e4); }, 1);
+    const Result result = run("jitter --carrier 6.4e9 --from 1e4 --to 1e8 " + quoted(file));
+    const double radians = std::sqrt(2 * 1e-8 * 1e8 * (1 / 1e4 - 1 / 1e8));
+    return all({expect_near(result, "rj_rad", radians, 1e-4 * radians),
+                expect_near(result, "rj_ps", radians / (2 * pi * 6.4e9) * 1e12, 1e-4)});
+}
+
+// Source tables for pnoise: white levels and flicker densities at 12 bias points, the flicker of one
+// device a source falling as 1/f from its level at 10 kHz, with a sign that flips at the given points
+std::string source_table(const std::string& name, const std::vector<std::pair<std::string, double>>& sources,
+                         double flicker, int negative)
+{
+    const std::string path = scratch_path + "/" + name + ".txt";
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    for (const auto& [source, white] : sources)
+        for (int point = 0; point < 12; ++point) {
+            std::fprintf(file, "white %s %d %.9e\n", source.c_str(), point, white);
+            for (int k = 0; k <= 20; ++k) {
+                const double offset = 1e4 * std::pow(10.0, k / 5.0);
+                std::fprintf(file, "flicker %s %s.m1 %d %.9e %.9e %+d\n", source.c_str(), source.c_str(), point, offset,
+                             flicker * 1e4 / offset, point < negative ? -1 : 1);
+            }
+        }
+    std::fclose(file);
+    return path;
+}
+
+// Locked white phase noise integrated on a fine grid, rad^2
+double locked_white_variance(double white, double fref, double slope)
+{
+    double sum = 0;
+    const int steps = 200000;
+    const double ratio = std::pow(1e8 / 1e4, 1.0 / steps);
+    double offset = 1e4;
+    for (int k = 0; k < steps; ++k) {
+        const double next = offset * ratio;
+        const double middle = std::sqrt(offset * next);
+        const double angle = 2 * pi * middle / fref;
+        const double gain = (2 - 2 * std::cos(angle)) / (1 + (1 - slope) * (1 - slope) - 2 * (1 - slope) * std::cos(angle));
+        sum += white / std::pow(2 * pi * middle, 2) * gain * (next - offset);
+        offset = next;
+    }
+    return sum;
+}
+
+std::string pnoise_white()
+{
+    // 40 (rad/C)^2 A^2/Hz is 40 rad^2 s^-2 Hz^-1, -122.96 dBc/Hz at 1 MHz free-running
+    const std::string file = source_table("pnoise_white", {{"core", 30}, {"windings", 10}}, 0, 0);
+    const Result result = run("pnoise --carrier 6.4e9 --fref 200e6 --slope 0.1 " + quoted(file));
+    const double radians = std::sqrt(locked_white_variance(40, 200e6, 0.1));
+    const double level = 10 * std::log10(40 / std::pow(2 * pi * 1e6, 2) / 2);
+    return all({expect_near(result, "rj_ps", radians / (2 * pi * 6.4e9) * 1e12, 2e-3 * radians / (2 * pi * 6.4e9) * 1e12),
+                expect_near(result, "pn_1mhz_free_dbc", level, 0.01),
+                expect_near(result, "share_core_pct", 75, 0.01), expect_near(result, "share_windings_pct", 25, 0.01),
+                expect_near(result, "lock_corner_mhz", 0.1 * 200 / (2 * pi), 0.05 * 0.1 * 200 / (2 * pi))});
+}
+
+std::string pnoise_flicker(const std::string& name, int negative)
+{
+    // flicker counts through its signed mean amplitude: 1000 at 10 kHz, and a quarter of the points
+    // negative leaves half the amplitude
+    const std::string file = source_table(name, {{"core", 10}}, 1000, negative);
+    const Result result = run("pnoise --carrier 6.4e9 --fref 200e6 --slope 0.1 " + quoted(file));
+    const double share = (12 - 2 * negative) / 12.0;
+    const double level = 10 * std::log10((10 + share * share * 1000 * 1e4 / 1e6) / std::pow(2 * pi * 1e6, 2) / 2);
+    return expect_near(result, "pn_1mhz_free_dbc", level, 0.01);
+}
+
 struct Case {
     std::string name;
     std::function<std::string()> check;
@@ -719,6 +899,56 @@ const std::vector<Case> cases = {
      [] { return expect_failure(run(slip_options(2) + case_file("absent.txt")), "cannot open"); }},
     {"fail_slip_garbled",
      [] { return expect_failure(run(slip_options(2) + case_file("garbled_word.txt")), "line 4"); }},
+    {"isf_cosine", [] { return isf_cosine("isf_cosine", 5e12); }},
+    {"isf_cosine_negative", [] { return isf_cosine("isf_cosine_negative", -5e12); }},
+    {"isf_offset", isf_offset},
+    {"fail_isf_missing_base",
+     [] {
+         return expect_failure(run("isf --level 0 --kicks 1e-9 --charges 1e-15 --read 1e-10 --base " + case_file("absent.txt")
+                                   + " " + case_file("short_train.txt")),
+                               "cannot open");
+     }},
+    {"fail_isf_charges",
+     [] {
+         return expect_failure(run("isf --level 0 --kicks 1e-9,2e-9 --charges 1e-15 --read 1e-10 --base "
+                                   + case_file("short_train.txt") + " " + case_file("short_train.txt")),
+                               "2 kick times but 1 charges");
+     }},
+    {"fail_isf_garbled",
+     [] {
+         return expect_failure(run("isf --level 0 --kicks 1e-9 --charges 1e-15 --read 1e-10 --base "
+                                   + case_file("short_train.txt") + " " + case_file("garbled_word.txt")),
+                               "line 4");
+     }},
+    {"jitter_flat", jitter_flat},
+    {"jitter_one_over_f2", jitter_one_over_f2},
+    {"fail_jitter_missing", [] { return expect_failure(run("jitter --carrier 6.4e9 " + case_file("absent.txt")), "cannot open"); }},
+    {"fail_jitter_garbled",
+     [] { return expect_failure(run("jitter --carrier 6.4e9 " + case_file("garbled_spectrum.txt")), "line 3"); }},
+    {"fail_jitter_short_range",
+     [] {
+         const std::string file = spectrum_file("fail_jitter_short_range", [](double) { return -120.0; }, 1);
+         return expect_failure(run("jitter --carrier 6.4e9 --from 1e3 --to 1e8 " + quoted(file)), "not 1000");
+     }},
+    {"pnoise_white", pnoise_white},
+    {"pnoise_flicker", [] { return pnoise_flicker("pnoise_flicker", 0); }},
+    {"pnoise_flicker_signed", [] { return pnoise_flicker("pnoise_flicker_signed", 3); }},
+    {"fail_pnoise_no_zero",
+     [] {
+         const std::string file = source_table("fail_pnoise_no_zero", {{"core", 10}}, 0, 0);
+         return expect_failure(run("pnoise --carrier 6.4e9 --fref 200e6 --slope -0.03 " + quoted(file)),
+                               "does not hold the phase");
+     }},
+    {"fail_pnoise_garbled",
+     [] {
+         return expect_failure(run("pnoise --carrier 6.4e9 --fref 200e6 --slope 0.1 " + case_file("garbled_sources.txt")),
+                               "line 2");
+     }},
+    {"fail_pnoise_missing",
+     [] {
+         return expect_failure(run("pnoise --carrier 6.4e9 --fref 200e6 --slope 0.1 " + case_file("absent.txt")),
+                               "cannot open");
+     }},
     {"fail_missing_file", [] { return expect_failure(run("freq --level 0.6 " + case_file("absent.txt")), "cannot open"); }},
     {"fail_garbled_word", [] { return expect_failure(run("freq --level 0.6 " + case_file("garbled_word.txt")), "line 4"); }},
     {"fail_garbled_columns",

@@ -25,6 +25,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `hilo` | `--runt-pct P` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
 | `shift` | `--base FILE` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
 | `slip` | `--ref R`, `--ratio N` | `count`, `expected`, `slip`, `ref_cycles`, `window_from_s`, `window_to_s`, `margin_s` |
+| `isf` | `--base FILE`, `--kicks`, `--charges`, `--read T`, `--fit N`, `--order N` | `kick_K_theta_rad`, `kick_K_dphi_rad`, `kick_K_isf`, `shift_before_s`, `settle_max_rad`, `period_s`, `isf_c0`, `isf_aN`, `isf_bN`, `isf_rms`, `isf_fit_rms` |
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -37,7 +38,12 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--last N` | use only the last N reference cycles | all |
 | `--ratio N` | measured edges in one reference period for `tie`, reference cycles in one measured period for `slip` | required by `tie` and `slip` |
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
-| `--base FILE` | run that `shift` compares with, read with the same `--vec`, `--minus` and `--level` | required by `shift` |
+| `--base FILE` | run that `shift` and `isf` compare with, read with the same `--vec`, `--minus` and `--level` | required by `shift` and `isf` |
+| `--kicks T,T,..` | centres of the charge kicks (s), increasing | required by `isf` |
+| `--charges Q,Q,..` | charge of each kick (C) | required by `isf` |
+| `--read T` | length of the window read before each kick (s) | required by `isf` |
+| `--fit N` | the first N kicks are fitted | every kick |
+| `--order N` | highest harmonic of the fit | 3 |
 
 An option that a command does not use is refused. For example, the x32 count of the CML output against the reference is
 
@@ -61,7 +67,22 @@ Edges are the crossings of the level, placed by linear interpolation between the
 
 Note that a divide-by-2 that moves by a single reference cycle moves its edges to the other phase of its own period, and such a slip reads as -1 or 0 by its direction.
 
+`isf` reads a run with small charge kicks against the same run without them. Before each kick, and after the last one by the kicks' mean spacing, it takes the mean shift of the rising edges in a window of `--read` that ends half a period short of the kick, since a kick's pulse begins before its centre. The phase change of kick K is `kick_K_dphi_rad`, the change of that shift scaled by -2 pi / period, so an advance is positive, and `kick_K_isf` divides it by the kick's charge (rad/C). `kick_K_theta_rad` is the kick's centre after the base run's last rising edge, as a phase. `settle_max_rad` is the largest change between the two halves of a window. The first `--fit` kicks are fitted with a Fourier series up to `--order` (`isf_c0`, then `isf_aN` for cos N theta and `isf_bN` for sin N theta), and `isf_rms` is its rms over the cycle.
+
 `hilo` takes each high and low pulse as a share of its local period, which runs from the pulse's first edge to the next edge of the same direction. Runts are judged against the median period instead, because a runt also shortens the local periods around it.
+
+## Spectra
+
+Two commands read no waveform. `jitter --carrier F [--from F] [--to F] FILE` reads lines of offset (Hz) and single-sideband phase noise L (dBc/Hz), and integrates 2 L over the range (10 kHz to 100 MHz unless given) as a power law between points, which is exact for flat and 1/f^n spectra. It prints `rj_rad` and `rj_ps`, the rms jitter at the carrier.
+
+`pnoise --carrier F --fref F --slope S [--from F] [--to F] [--csv OUT] FILE` forms the phase noise of each source from a table of lines of two kinds:
+
+| Line | Meaning |
+|---|---|
+| `white SOURCE POINT DENSITY` | the source's ISF-weighted noise at the carrier at one bias point (rad^2 s^-2 Hz^-1) |
+| `flicker SOURCE DEVICE POINT FREQUENCY DENSITY SIGN` | one device's ISF-weighted flicker noise at one offset and bias point, and the sign of its weighted transfer there |
+
+The free-running phase spectrum of a source is the mean of its white densities over the points, plus, for each of its devices, the square of the mean of the signed flicker amplitude, all over (2 pi f)^2. The locked spectrum multiplies it by |1 - z^-1|^2 / |1 - (1 - S) z^-1|^2 at z = exp(j 2 pi f / f_ref), since injection cuts a phase error by the slope S each reference cycle. The command prints `rj_ps` from the locked total, `share_SOURCE_pct` for each source, `lock_corner_mhz` where the locked gain is one half, and `pn_1mhz_free_dbc` and `pn_1mhz_locked_dbc`. With `--csv` it writes each source's phase noise in dBc/Hz, free and locked, with their totals. A slope outside 0 to 2 is refused.
 
 ## Errors
 
@@ -72,6 +93,8 @@ The program prints a message on stderr, prints no figure and exits with status 1
 - a vector index is out of range
 - the measured vector or the reference has too few edges for the command, or `--last` asks for more cycles than there are
 - an option is unknown, repeated, malformed or missing
+- for `isf`, the kick times and charges differ in number, a charge is zero, two kicks are closer than `--read`, or a window holds no edge
+- for `jitter` and `pnoise`, a line does not have its kind's fields, a density is negative, a source or device lacks a bias point or an offset, or the range lies outside the spectrum
 
 ## Tests
 
