@@ -34,8 +34,10 @@ SWEEP = "dec 5 1e4 1e10"
 OFFSETS = (1e4, 1e8)
 # weights in rad/pC keep the weighted output near unity
 WEIGHT_UNIT = 1e-12
-# flicker's sign at each bias point comes from an AC current across each device's channel at this offset
+# flicker's sign at each bias point comes from an AC test current along its path at this offset
 SIGN_OFFSET = 1e6
+# the doubled kick may differ from the single kicks' fit by this share at most
+LINEARITY = 0.1
 TAIL_NODES = {"tail", "nb", "vss"}
 CORE_PORTS = ("pp", "pn", "sp", "sn", "sct", "vctl", "band", "vmid", "ib_tail", "vdd", "0")
 
@@ -366,6 +368,9 @@ def main():
         lag = 2 * math.pi * (spicerun.measured(base_log, "t_vsd") - spicerun.measured(base_log, "t_vd")) / period
         lag = (lag + math.pi) % (2 * math.pi) - math.pi
         spicerun.say(f"secondary swing {ratio:.3f} of the primary's, {lag:+.3f} rad after it")
+        if abs(linearity - 1) > LINEARITY:
+            raise RuntimeError(f"the doubled kick gives {linearity:.3f} times the single kicks' sensitivity, "
+                               f"so the kicks are not small enough to stay linear")
 
         # phase response's slope
         for p in points:
