@@ -108,6 +108,9 @@ f_ref 200 MHz, qw 10).
 | `kick_settle_mrad` | 0.13 mrad | largest phase change within a read, against kicks of 0.1 to 10 mrad |
 | `cpu_min` | 12.5 min | ngspice CPU over 26 runs, at most three at once |
 
+The same command on commit 9d8635e, which only adds the kicks' linearity stop, gave the same
+figures in 13.7 min of CPU, so the CPU time moves by about 10 % with the machine's load.
+
 The lock point was V_Ctrl = 0.648 V, 6.4004 GHz free-running with 0.775 V differential peak, and
 the secondary swung 0.609 of the primary's swing, 0.017 rad after it.
 
