@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings gds extracted layout-plot plots tuning-plot lock-plot flow
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
 
 all: measure model
 
@@ -28,19 +28,24 @@ layout-plot: gds
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
 
 # plots in doc/: the layout, both bands' tuning curves from a vco bench run at tt with the tank
-# fit, and a lock from reset in the loop model; matplotlib from PyPI in the same environment
+# fit, a lock from reset in the loop model, and the phase noise by source at ss; matplotlib from
+# PyPI in the same environment
 PLOT_STAMP := build/venv/.matplotlib
 $(PLOT_STAMP): $(LAYOUT_PYTHON)
 	build/venv/bin/pip install -q matplotlib==3.9.2
 	touch $@
 
-plots: layout-plot tuning-plot lock-plot
+plots: layout-plot tuning-plot lock-plot noise-plot
 
 tuning-plot: $(PLOT_STAMP) measure model extracted
 	$(LAYOUT_PYTHON) doc/plots/tuning.py
 
 lock-plot: $(PLOT_STAMP) model
 	$(LAYOUT_PYTHON) doc/plots/lock.py
+
+# phase noise by source from a noise bench run at ss, drawn with ImageMagick's magick
+noise-plot: measure extracted
+	$(PYTHON) doc/plots/phase_noise.py
 
 # measurement program
 measure:

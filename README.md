@@ -32,64 +32,31 @@ its source: extracted (the drawn core with the other blocks' schematics), schema
 the bench) or model. A bench can be run by hand at one corner
 (`RUN=<folder> CORNER=<corner> /usr/bin/python3 benches/<bench>.py`, results in
 `build/work/<folder>`), and `signoff run signoff/bacrys.toml` runs every bench at every corner,
-with its table in `build/signoff/bacrys/`. The loop bench's own figures at every corner come
-from the CI run and are read from that table.
+with its table in `build/signoff/bacrys/`.
 
-The table below comes from the CI run of commit 0fd8e4d, before the split-driver pulse, the
-tail reference with the 0.6 pF tail capacitor, and the divider bench. Those changes move every
-row that holds the oscillator or the pulse, and their own figures from runs by hand are in
-doc/inj_sizing.md, doc/vco_sizing.md and `signoff/pending`; the `divider` bench by hand at tt
-(commit 20e42df with the new pulse, extracted) lost no I clock edge at the 16 positions within a
-quarter period of the phase response's zero, and 6 over the 8 positions beyond.
+Every row of the specification, with its limit, figure, run and source, is in the datasheet's
+table (doc/datasheet_rows.md, written by `doc/datasheet_rows.py` from a signoff run's report).
+`signoff/pending` lists every row and part that is not met or not built, with its reason and
+its best figure. The oscillator's design and its fit to the transformer-tank equations are in
+doc/design_note.md, the logic's layout flow in doc/flow.md, the gate bench in
+doc/gate_bench.md and the noise bench in doc/noise_bench.md. Random jitter (`noise` bench) is an
+estimate from the impulse sensitivity function and `.noise`, never a measurement.
 
-| Row | Limit | Figure (tt, ss, ff; 192 and 200 MHz where both) | Run, source |
+Each bench makes its own ngspice runs and logs their CPU time. A point took:
+
+| Bench | Points | CPU a point (min) | Run |
 |---|---|---|---|
-| range_low, range_high | at most 6.144 GHz, at least 6.400 GHz | 6.052 to 6.494, 6.079 to 6.505, 6.017 to 6.474 GHz | `vco` bench in the CI run, extracted |
-| band_overlap, core_overlap | at least 60 MHz | 161, 159, 165 MHz | the same runs; `core` bench of the core's own configuration in the CI run (core with its windings, divider, output buffer and pulse generator as loads), extracted |
-| K_vco at the lock points | 300 to 600 MHz/V (plan) | 676 and 750, 530 and 723, 755 and 725 MHz/V, not met at five points | `loop` bench in the CI run, extracted |
-| vco_stress | at least 0 V | 0.17, 0.23, -0.07 V, not met at ff | `vco` bench in the CI run, extracted |
-| inj_hold | at least 20 MHz at ss, qw = 12 | 0 MHz: the phase response at this point has no restoring zero, not met | `inj` bench in the CI run, extracted |
-| lock_tt, lock | at most 5 ps | 0.99 and 0.71, 0.16 and 0.34, 0.17 and 0.35 ps | `loop` bench's settling run in the CI run (transistor PFD, pump, filter, bias, receiver and pulse generator; phase-domain oscillator whose phase response and gain are read from runs of the extracted core) |
-| cycle_count, correction_sign, dj | 32, 1, at most 4 ps | 29 and 27, 33 and 33, 27 and 33; 1 and 0, 1 and 1, 1 and 1; 117.8 and 179.3, 3.30 and 3.63, 149.6 and 12.2 ps, not met | `loop` bench's ten-cycle runs of the whole IP in the CI run, extracted |
-| half_rate_count | 16 | 8 and 7, 4 and 7, 8 and 9, not met; tank cycles a feedback period (tr_fb_cycles, no row) 58 and 53, 71 and 92, 53 and 55 against 32 | the same runs (the CMOS I clock's rising edges in the reference cycle furthest from 16) |
-| power | at most 20 mW at tt | 9.86 and 10.11 mW | the same runs |
-| model_phase_step, model_freq_step | at most 20 % | 539 and 540, 474 and 539, 671 and 400 %; 1335 and 1738, 2351 and 2762, 1831 and 1367 %, not met (the whole IP does not lock, so the transistor runs drift from the model's equilibrium) | the same runs against `bacrys_model step` |
-| sampler error at the lock points | within 1.5 ps (plan) | -4.75 and +5.49, -22.99 and -18.85, -3.34 and +13.21 ps, not met; polarity check 1 at every point | `loop` bench's sampler sweeps in the CI run (reference a clock at f_ref), extracted |
-| ftl_bw, ftl_pm | 1 to 3 MHz, at least 55 deg | 2.43 and 2.67, 2.27 and 2.98, 2.39 and 2.30 MHz; 63.3 and 62.8, 62.1 and 59.0, 64.4 and 64.9 deg | `blocks` bench in the CI run (model, fitted to the blocks bench's own runs of the extracted core at the point) |
-| the same with the pump's small-signal gain (no row) | | gain 1.21 and 1.30, 1.16 and 1.28, 1.24 and 1.29; 2.88 and 3.34, 2.58 and 3.64, 2.89 and 2.91 MHz, above 3 MHz at two points (open item pump-gain) | the same runs (model, I_cp scaled by the pump's gain at the lock point) |
-| lock_time, relock_time | at most 8 us, at most 2 us | 7.76 and 7.84, 7.80 and 6.98, 7.61 and 7.48 us; 1.32 and 1.26, 1.12 and 1.20, 1.57 and 1.54 us | the same runs (model) |
-| locked_offset_mhz, locked_held (no row) | within 3 MHz (plan), 1 | +3.72 and -3.71, +7.22 and +6.20, +3.41 and -10.97 MHz, not met; 1 at every point | the same runs (model, 50 us in LOCKED from lock; open item loop-locked-drift) |
-| logic_failures, logic_cal_fail, logic_reset_x | 0, 1, 0 | 0 of 67 cases, with 1 listed miss (locked_50us_sampler_+1.5ps); 1; 0 | `logic` bench in the CI run (model with the nominal parameter set and the filter from its cell; Icarus) |
-| I_cp (plan) | 125 uA within 15 % | 113, 123, 109 uA | `pump` bench in the CI run, schematic |
-| coincident charge (plan) | within 2 fC | 0.30, 0.66, -0.87 fC (pol 0) | the same runs |
-| spur (stretch row) | at most -45 dBc | -54.2, -51.0, -54.7 dBc | the same runs |
-| core's DRC, LVS, extraction | none, match | no violation; 96 devices and 11 ports match; 390 fF and 3 resistors of wiring; 10580 um2 | the core's configuration in the CI run, drawn core |
-
-The CI run is a clean-clone `.ci/run` here of commit 0fd8e4d: 84 minutes, 439 minutes of CPU,
-beside `make loop-sweep` on the same 8 cores throughout (the run of commit d1ab006, alone on the
-machine, took 47 minutes), SIGNOFF OPEN for the IP (every failing row in `signoff/pending`, both
-planted logic faults caught) and SIGNOFF PASS for the core (its planted layout fault, a V_C
-switch's drain left open, caught by LVS). The rows noise, gate and flow have no bench yet. The
-loop bench over the reference at tt is in doc/loop_sweep.md (`make loop-sweep` on commit
-0fd8e4d). The crossings of the corners in doc/crossings.md were run on the schematic core, with
-the pump mirror of eight fingers. Magic's own netlist, one device a gate finger, is not
-simulated; its bands lie lower than the joined netlist's (doc/failures/core-merged-instances.md).
-
-Each bench makes its own ngspice runs and logs their CPU time; in the CI run above, a point took:
-
-| Bench | Points | ngspice CPU a point (min) |
-|---|---|---|
-| loop | tt, ss, ff at 192 and 200 MHz | 37.6 to 42.7 |
-| blocks | the same | 19.0 to 21.6 |
-| inj | ss, qw = 12 | 39.0 |
-| divider | tt, ss, ff | 19.2 at tt (by hand, commit 20e42df) |
-| vco | tt, ss, ff | 4.5 to 4.6 |
-| core (the core's configuration) | tt, ss, ff | 3.7 to 3.8 |
-| pump | tt, ss, ff | 2.6 to 3.0 |
-| logic | one | under 1 (2.2 s of the model) |
-
-`signoff/pending` lists every row and part that is not met or not built, with its reason, and
-`doc/loop_bench.md` says how the loop and blocks benches close the loop.
+| loop | tt, ss, ff at 192 and 200 MHz | 37 to 49 | the clean-clone CI run of commit 2c69e4b |
+| blocks | the same | 20 to 27 | the same |
+| inj | ss, qw = 12 | 50 | the same |
+| divider | tt, ss, ff | 16 to 24 | runs by hand on commit 20e42df |
+| noise | ss | 12.5 to 13.7 | `signoff sim` on commits c9d0901 and 9d8635e |
+| gate | ss, ten mismatch samples | 3.1 to 3.8 a sample | `signoff sim` on commit f84ebf9 |
+| flow | one (its own slow and fast corners) | 21 on two threads (11.4 of wall time) | `signoff sim` on commit a376276 |
+| vco | tt, ss, ff | 4.4 to 5.6 | the clean-clone CI run of commit 2c69e4b |
+| core (the core's configuration) | tt, ss, ff | 3.7 to 3.8 | the clean-clone CI run of commit 0fd8e4d |
+| pump | tt, ss, ff | 2.6 to 3.8 | the same |
+| logic | one | under 1 | the same |
 
 The oscillator's two bands tune with opposite signs (band 0, V_C = 0, tunes down; band 1 tunes
 up), because with the kit's MOS devices the varactors work in inversion only. The pump's `pol`
@@ -110,6 +77,8 @@ input is driven with the inverse of `band`, so that UP always raises the frequen
 | `make gds` | The oscillator core's layout, `build/gds/vco_core.gds` |
 | `make extracted` | Its extraction through signoff, with the fingers joined into the schematic's units (`build/merged/vco_core.spice`) |
 | `make layout-plot` | The layout plot `doc/vco_core_layout.png` from the built GDS |
+| `make plots` | The layout, tuning-curve, lock and phase-noise plots in `doc/` from runs that it makes |
+| `make flow` | The logic through the stock OpenROAD flow with slow and fast timing and the kit's DRC deck, in `build/flow` |
 
 `make test` needs the `signoff` command, which is the project's sign-off and is installed on
 the project's machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is
@@ -117,7 +86,9 @@ signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pendin
 tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog,
 Yosys, g++, GNU make, the klayout module of the EDA Python (`$PYTHON_EXE`, for the kit's PCells)
 and gdstk, which `.ci/run` installs from PyPI in `build/venv`; signoff runs KLayout, Magic and
-netgen for the core's checks. `.ci/run` installs the packages that can be installed and stops when a
+netgen for the core's checks. The `flow` bench needs OpenROAD-flow-scripts under `$FLOW_HOME`
+with its OpenROAD, a Yosys with `read_slang`, and KLayout for the kit's DRC deck. `make plots`
+adds matplotlib from PyPI to `build/venv` and draws the phase noise with ImageMagick's `magick`. `.ci/run` installs the packages that can be installed and stops when a
 tool is missing.
 
 ## Registers

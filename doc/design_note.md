@@ -173,16 +173,20 @@ The reference design compares oscillators by its equations (5) and (6):
 For Bacrys at 6.400 GHz and 1 MHz offset, with P_DC = 0.850 mW and FTR = 7.05 % (6.0775 to
 6.5218 GHz over both bands as a share of their centre, as the reference design counts its 29.8 %,
 from the run above), these become FoM = PN - 76.83 dB and
-FoM_T = PN - 73.79 dB. PN, the free-running phase noise at 1 MHz offset, will come from the
-noise bench, which is not built yet, so neither figure of merit is given here. That PN will be
-an estimate from .noise and the impulse sensitivity function, not a measurement. For
+FoM_T = PN - 73.79 dB. The noise bench's free-running phase noise at 1 MHz offset is
+-102.8 dBc/Hz at 6.4004 GHz (`signoff sim signoff/bacrys.toml noise --corner ss` on commit
+c9d0901, extracted core), an estimate from .noise and the impulse sensitivity function, not a
+measurement. It is taken at ss, where the tank swings least, while the power and the tuning range
+come from the tt run above, so the figures of merit mix two corners and are context only:
+FoM = -179.6 dBc/Hz and FoM_T = -176.6 dBc/Hz. For
 comparison, the reference design reports -185.5 and -195 dBc/Hz (its Table I).
 
 ## Open points
 
 - The fit's anchors disagree by 171 MHz, as above. An AC run of the core's secondary at each
   lock point would give C_s directly and was not made.
-- The figures of merit wait for the noise bench.
+- The figures of merit take their phase noise at ss and their power at tt. The noise bench was
+  not run at tt.
 - The gain and the amplitude-to-frequency conversion at the lock points miss their budgets at
   tt (vco-kvco, core-ampm in `signoff/pending`).
 - Only tt was run for this note. The other corners' range figures are in the datasheet rows.
