@@ -38,8 +38,16 @@ input, the third stage's 0.20 to 1.08 V, and the I clock gave 3 cycles from 8 to
 2 and 4 gave no I clock. The chain then lacks one stage of gain at ss, so this was not kept
 either.
 
+Two offset loops followed. A loop from the driver's input back to the first inverter rang or
+held the bias it found without a signal (doc/failures/gate-cml2cmos-chain-loop.md). A loop
+around the first three stages, with the drivers coupled through capacitors, let six of the ten
+samples pass the bench's edge check but none meet a row, and stopped the clock without mismatch
+(doc/failures/gate-cml2cmos-offset-loop.md). Neither was kept. Those runs also showed that with
+the real divider's near-square swing the later stages' means move with the waveform's shape,
+on both sides alike, so an input offset loop alone cannot centre them.
+
 ## Fix needed
-The converter needs gain that mismatch does not undo: for example a differential current-biased
-stage ahead of the inverters, raising the CML swing that reaches them, or self-biased stages
-whose load allows a gain of 2 at ss. Until then gate_duty and gate_runts give no figure under
-mismatch at ss.
+The converter needs gain that mismatch does not undo, so that the third stage and every stage
+after it is driven rail to rail. A differential current-biased stage ahead of the inverters,
+raising the CML swing that reaches them, is the next step. Until then gate_duty and gate_runts
+give no figure under mismatch at ss.
