@@ -2,11 +2,22 @@
 .subckt cml2cmos inp inn out vdd vss
 * Junction areas come from the kit subcircuit, which computes as/ad from w and ng.
 
+* input pair
+* Its offset is small against the divider's 0.6 V swing, and it raises the swing reaching the
+* inverters by about 1.4 at ss, which the inverter chain alone cannot hold under mismatch. The
+* 1.1 kohm tail takes about 0.3 mA from the divider's 0.9 V common mode at ss, and the 2 kohm
+* loads keep the pair's output near 0.85 V.
+xm1 pn inp tl vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm2 pp inn tl vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrt tl vss vss rppd w=1u l=4u b=0
+xrl1 vdd pn vss rppd w=1u l=7.5u b=0
+xrl2 vdd pp vss rppd w=1u l=7.5u b=0
+
 * coupling into self-biased inverters
 * The feedback resistor holds each first inverter at its own trip point, and the gain
 * stages sit at about the same point, so the duty cycle does not depend on the CML common mode.
-xcp inp ap cap_cmim w=5u l=5u
-xcn inn an cap_cmim w=5u l=5u
+xcp pp ap cap_cmim w=5u l=5u
+xcn pn an cap_cmim w=5u l=5u
 xrp bp ap vss rppd w=0.5u l=40u b=0
 xrn bn an vss rppd w=0.5u l=40u b=0
 xmp1 bp ap vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
@@ -36,15 +47,25 @@ xmn12 dp dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmp13 dn dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmn13 dn dp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* coupling into self-biased drivers
+* The drivers sit at their own trip points, so the gain stages' trip-point mismatch no longer
+* sets the duty cycle. 23 kohm and about 45 fF settle the bias in about 1 ns.
+xcgp dp gp cap_cmim w=5u l=5u
+xcgn dn gn cap_cmim w=5u l=5u
+xrgp dr gp vss rppd w=0.5u l=40u b=0
+xrgn dd gn vss rppd w=0.5u l=40u b=0
+
 * output driver, and a matching dummy on the other side
-xmp9 dd dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn9 dd dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmp10 dr dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn10 dr dp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmp9 dd gn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn9 dd gn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmp10 dr gp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn10 dr gp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xmp11 out dr vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xmn11 out dr vss vss sg13_lv_nmos w=4.5u l=0.13u ng=3
 
 * wire loads
+xcw_pp pp vss cap_cmim w=1.8u l=1.8u
+xcw_pn pn vss cap_cmim w=1.8u l=1.8u
 xcw_dp dp vss cap_cmim w=1.8u l=1.8u
 xcw_dn dn vss cap_cmim w=1.8u l=1.8u
 xcw_out out vss cap_cmim w=2.6u l=2.6u
