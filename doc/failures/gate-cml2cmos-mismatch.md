@@ -46,8 +46,15 @@ samples pass the bench's edge check but none meet a row, and stopped the clock w
 the real divider's near-square swing the later stages' means move with the waveform's shape,
 on both sides alike, so an input offset loop alone cannot centre them.
 
-## Fix needed
-The converter needs gain that mismatch does not undo, so that the third stage and every stage
-after it is driven rail to rail. A differential current-biased stage ahead of the inverters,
-raising the CML swing that reaches them, is the next step. Until then gate_duty and gate_runts
-give no figure under mismatch at ss.
+## Fix
+A resistor-loaded NMOS pair now sits ahead of the self-biased inverters, and the drivers take
+the fourth stage's output through 37 fF and are self-biased. The pair raises the swing reaching
+the inverters by about 1.4 at ss, so the chain no longer stops, and the coupled drivers keep
+the gain stages' trip-point mismatch from setting the duty cycle. The pair alone kept the clock
+running but left duty cycles of 9 to 93 % (doc/failures/gate-cml2cmos-input-pair.md).
+
+In the ten samples at ss the I clock then gave 78 to 99 rising edges and the Q clock 89 to 99,
+out of 99 for a running clock, and every sample gave its figures (doc/gate_bench.md). The rows
+are still missed. The gated clocks' shortest pulses are 10 to 27 % of the period, with 25 to 95
+runts, and part of these come from the divider stalling after each pulse
+(doc/failures/gate-ss-pulse-stall.md).
