@@ -63,44 +63,49 @@ runs the ten mismatch samples of the rows. Each sample takes four ngspice runs o
 
 ## Results
 
-These are runs by hand of commit f84ebf9 (extracted core,
-every other block its schematic, ss, 200 MHz). Neither meets a row.
+These runs are of the converter of commit 1f5fc09, with its input pair and capacitor-coupled
+drivers (extracted core, every other block its schematic, 200 MHz). None meets a row at ss.
 
-Without mismatch (`RUN=gate_nominal CORNER=ss`, V_Ctrl 0.6482 V):
+With mismatch (`signoff sim signoff/bacrys.toml gate --corner ss -j 4`, samples 1 to 10) every
+sample gave its figures. A running converter clock gives 99 rising edges.
 
-| Figure | Value |
-|---|---|
-| hilo_pct | 24.5 % (high 24.5 %, low 32.0 %) |
-| runts | 19 over 144 pulses |
-| iq_err_ps | 14.9 ps (mean -14.9 ps, worst 28.5 ps) |
-| I and Q pulses | 37 and 36 |
-| CML divider output | 0.610 V differential peak to peak |
-| CPU | 2.6 min |
+| Sample | I edges | Q edges | hilo_pct (high, low) | runts | pulses | iq_err_ps (mean) | CML I (V pp) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 93 | 99 | 10.8 (10.8, 43.4) | 95 | 200 | 35.5 (-35.5) | 0.612 | 3.5 |
+| 2 | 92 | 96 | 14.9 (19.6, 14.9) | 85 | 196 | 20.6 (20.6) | 0.604 | 3.3 |
+| 3 | 78 | 89 | 26.8 (30.4, 26.8) | 30 | 176 | 26.6 (-26.6) | 0.586 | 3.7 |
+| 4 | 95 | 99 | 12.3 (12.3, 32.0) | 51 | 208 | 36.3 (-36.3) | 0.562 | 3.5 |
+| 5 | 96 | 96 | 13.2 (13.2, 43.7) | 48 | 192 | 43.7 (-43.7) | 0.636 | 2.8 |
+| 6 | 99 | 99 | 15.4 (25.7, 15.4) | 35 | 232 | 14.0 (-14.0) | 0.672 | 2.9 |
+| 7 | 97 | 99 | 10.0 (10.0, 34.1) | 67 | 190 | 34.0 (-34.0) | 0.620 | 2.8 |
+| 8 | 96 | 99 | 14.9 (17.1, 14.9) | 47 | 214 | 4.7 (4.7) | 0.537 | 2.8 |
+| 9 | 97 | 99 | 15.1 (15.1, 25.1) | 28 | 220 | 21.0 (-21.0) | 0.608 | 2.9 |
+| 10 | 93 | 96 | 10.6 (10.6, 31.3) | 25 | 202 | 16.6 (-16.6) | 0.603 | 2.8 |
 
-The I clock from the converter stalls for one to three half-rate periods after each injection
-pulse and then gives short pulses for up to 3 ns, which the gate passes whenever it is open. The
-converter's low time is 43 to 44 % between pulses, and its Q clock leads by 9 to 12 ps there
-(doc/failures/gate-ss-pulse-stall.md).
+The converters now run in every sample, where with the earlier converter none did
+(doc/failures/gate-cml2cmos-mismatch.md). The gated clocks still miss gate_duty and gate_runts
+by far. Part of their runts come from the divider stalling for one to three half-rate periods
+after each injection pulse (doc/failures/gate-ss-pulse-stall.md). How much of the rest comes
+from the converters' own duty cycle was not separated.
 
-With mismatch (`signoff sim signoff/bacrys.toml gate --corner ss -j 3`, samples 1 to 10), no
-sample gave a figure. In every sample the converter's I clock stopped:
+Without mismatch (`RUN=cvt_<corner> CORNER=<corner> /usr/bin/python3 benches/gate.py`) the
+bench gave the figures below. The rows are set at ss only, and tt and ff are given for
+comparison.
 
-| Sample | I clock rising edges (99 for a running clock) | CML I output (V peak to peak) | CPU (min) |
+| Figure | ss | tt | ff |
 |---|---|---|---|
-| 1 | 18 | 0.611 | 3.3 |
-| 2 | 17 | 0.610 | 3.4 |
-| 3 | 4 | 0.591 | 3.4 |
-| 4 | 0 | 0.566 | 3.1 |
-| 5 | 0 | 0.638 | 3.3 |
-| 6 | 0 | 0.676 | 3.2 |
-| 7 | 0 | 0.627 | 3.2 |
-| 8 | 7 | 0.537 | 3.3 |
-| 9 | 0 | 0.607 | 3.1 |
-| 10 | 2 | 0.605 | 3.8 |
+| V_Ctrl | 0.6474 V | 0.7228 V | 0.8354 V |
+| converter I and Q edges (99 running) | 97 and 98 | 99 and 99 | 100 and 100 |
+| hilo_pct (high, low) | 13.2 % (13.2, 25.2) | 49.3 % (49.3, 49.4) | 47.5 % (47.5, 48.2) |
+| runts | 36 over 216 pulses | 0 over 234 | 0 over 230 |
+| iq_err_ps (mean, worst) | 14.0 (-14.0, 55.9) | 18.2 (-18.2, 19.2) | 15.5 (-15.5, 20.4) |
+| gated I and Q pulses | 48 and 61 | 59 and 59 | 58 and 58 |
+| CML divider output (V pp) | 0.605 | 0.701 | 0.695 |
+| CPU | 3.5 min | 3.6 min | 3.9 min |
 
-The divider's CML outputs swing normally, and the converter's own inverter chain leaves its trip
-point (doc/failures/gate-cml2cmos-mismatch.md). The samples ran three at a time beside other
-simulations, which is why their CPU time exceeds the 2.6 min of the run without mismatch.
+At ss without mismatch the earlier converter gave `hilo_pct` 24.5 % and 19 runts, so there this
+converter is worse, although it no longer stops under mismatch. The converter's own duty cycle
+at ss has not yet been centred with the pair in place.
 
 ## Planted fault
 
