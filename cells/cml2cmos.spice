@@ -27,7 +27,8 @@ xmn2 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * gain stages, same P/N ratio as the first
 * Each stage gives a gain of only 1.5 to 2 at 3.3 GHz at ss, so four are needed before the
-* signal is rail to rail. The P/N ratio of 2.55 centres the gated clocks at ss.
+* signal is rail to rail. The P/N ratio of 2.55 centred the gated clocks at ss before the input
+* pair was added, and has not been tuned again since.
 xmp3 cp bp vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
 xmn3 cp bp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmp4 cn bn vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
