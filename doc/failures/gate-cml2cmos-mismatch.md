@@ -38,8 +38,23 @@ input, the third stage's 0.20 to 1.08 V, and the I clock gave 3 cycles from 8 to
 2 and 4 gave no I clock. The chain then lacks one stage of gain at ss, so this was not kept
 either.
 
-## Fix needed
-The converter needs gain that mismatch does not undo: for example a differential current-biased
-stage ahead of the inverters, raising the CML swing that reaches them, or self-biased stages
-whose load allows a gain of 2 at ss. Until then gate_duty and gate_runts give no figure under
-mismatch at ss.
+Two offset loops followed. A loop from the driver's input back to the first inverter rang or
+held the bias it found without a signal (doc/failures/gate-cml2cmos-chain-loop.md). A loop
+around the first three stages, with the drivers coupled through capacitors, let six of the ten
+samples pass the bench's edge check but none meet a row, and stopped the clock without mismatch
+(doc/failures/gate-cml2cmos-offset-loop.md). Neither was kept. Those runs also showed that with
+the real divider's near-square swing the later stages' means move with the waveform's shape,
+on both sides alike, so an input offset loop alone cannot centre them.
+
+## Fix
+A resistor-loaded NMOS pair now sits ahead of the self-biased inverters, and the drivers take
+the fourth stage's output through 37 fF and are self-biased. The pair raises the swing reaching
+the inverters by about 1.4 at ss, so the chain no longer stops, and the coupled drivers keep
+the gain stages' trip-point mismatch from setting the duty cycle. The pair alone kept the clock
+running but left duty cycles of 9 to 93 % (doc/failures/gate-cml2cmos-input-pair.md).
+
+In the ten samples at ss the I clock then gave 78 to 99 rising edges and the Q clock 89 to 99,
+out of 99 for a running clock, and every sample gave its figures (doc/gate_bench.md). The rows
+are still missed. The gated clocks' shortest pulses are 10 to 27 % of the period, with 25 to 95
+runts, and part of these come from the divider stalling after each pulse
+(doc/failures/gate-ss-pulse-stall.md).
