@@ -52,9 +52,27 @@ def limit(spec):
     return text + (f" ({'; '.join(notes)})" if notes else "")
 
 
+def drawn_benches():
+    """Benches that hold the drawn core, whose extraction signoff simulates in place of its schematic."""
+    config = tomllib.loads((ROOT / "signoff" / "bacrys.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("extracted")}
+    benches = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        if drawn & set([cells] if isinstance(cells, str) else cells):
+            benches.add(bench["name"])
+    return benches
+
+
 def source(spec, netlist):
+    # signoff's netlist column names the schematic for the whole models configuration, so a bench
+    # that holds the drawn core is named here from the configuration's cell lists
     bench = spec["figure"].split(".")[0]
-    return MIXED_FIGURES.get(spec["figure"]) or MODEL_BENCHES.get(bench) or netlist
+    if spec["figure"] in MIXED_FIGURES or bench in MODEL_BENCHES:
+        return MIXED_FIGURES.get(spec["figure"]) or MODEL_BENCHES[bench]
+    if spec["config"] == "bacrys" and bench in drawn_benches():
+        return "extracted core, other blocks schematic"
+    return netlist
 
 
 def from_reports(folder, run):

@@ -145,9 +145,27 @@ and the README give, typed into `doc/datasheet_interim.csv` with their runs
 (`/usr/bin/python3 doc/datasheet_rows.py --interim doc/datasheet_interim.csv`).
 
 Several rows are not met yet, among them the hold range at ss, the divider through a pulse, lock
-and deterministic jitter at ss, and the model's agreement with the transistors. The random
-jitter, the gated clock's duty and the logic's layout flow have no bench yet. `signoff/pending`
-gives each with its reason.
+at tt 192 MHz, deterministic jitter at ss, the gated clock's duty and runts at ss, and the model's
+agreement with the transistors. `signoff/pending` gives each with its reason and its best figure.
 
-`make plots` makes the three plots in doc/: the oscillator core's layout, the tuning curves and
-the lock transient above.
+The oscillator's two bands at tt are shown below, from the `vco` bench run by hand on the cells of
+commit c728478 (extracted core); the crosses mark the lock points at 6.144 and 6.400 GHz.
+doc/design_note.md fits them to the transformer-tank equations.
+
+![Tuning curves at tt](vco_tuning.png)
+
+Random jitter is an estimate from the impulse sensitivity function and `.noise` at the cycle's
+bias points, with injection's suppression taken from the phase response that the same bench
+measures (doc/noise_bench.md). It is 0.222 ps from 10 kHz to 100 MHz at ss against 1.5 ps, with a
+locking corner of 2.51 MHz (`signoff sim signoff/bacrys.toml noise --corner ss` on commit c9d0901,
+extracted core). The plot below comes from that run's table.
+
+![Phase noise by source at ss, an estimate](phase_noise.png)
+
+The logic's layout flow (doc/flow.md) routes `bacrys_ctrl` with no violation and no negative
+slack at the slow and fast corners with a 5 % derate.
+
+![Oscillator core layout](vco_core_layout.png)
+
+`make plots` makes the four plots in doc/: the oscillator core's layout, the tuning curves, the
+lock transient above and the phase noise by source.
