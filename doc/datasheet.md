@@ -31,9 +31,9 @@ the gate opens 7.16 us after reset release. The lock time limit is 8 us.
 When the reference stops, the PFD's missing-edge latch tristates the pump at once and blocks
 injection, so V_Ctrl moves by one reference period's charge at most. The logic sets `lor`,
 closes the gate glitch-free (unless `keep_gate` is set) and, once 16 reference cycles have
-returned, relocks from the held band and code. Relock took 1.12 to 1.57 us from the reference's
+returned, relocks from the held band and code. Relock took 0.98 to 1.55 us from the reference's
 return to gate open in the loop model (`blocks` bench in the clean-clone CI run of commit
-0fd8e4d), against a limit of 2 us.
+dbf2f90), against a limit of 2 us.
 
 ## Ports
 
@@ -72,7 +72,7 @@ The logic's `ref_clk` takes the reference after the receiver.
 | Supply | 1.2 V, 1.14 to 1.26 V |
 | Temperature | -40 to 105 C |
 | Windings | pi models outside the drawn core, Q of 10 to 12 |
-| Power | 9.86 and 10.11 mW at tt, 192 and 200 MHz (`loop` bench's ten-cycle runs in the clean-clone CI run of commit 0fd8e4d, extracted core), limit 20 mW |
+| Power | 12.39 and 12.60 mW at tt, 192 and 200 MHz (`loop` bench's ten-cycle runs in the clean-clone CI run of commit dbf2f90, extracted core), limit 20 mW |
 
 The signoff corners are tt (1.2 V, 27 C, winding Q 11), ss (1.14 V, 105 C, high-resistance
 passives, Q 10) and ff (1.26 V, -40 C, low-resistance passives, Q 12).
@@ -140,9 +140,11 @@ that made the figure and its source (model, schematic or extracted core). It is 
     /usr/bin/python3 doc/datasheet_rows.py --run "the clean-clone CI run of commit <hash>"
 
 which reads `build/signoff/bacrys/` and `build/signoff/vco_core/` (`report.json` and
-`spec/values.csv`). Until that run is made, the table holds the figures that `signoff/pending`
-and the README give, typed into `doc/datasheet_interim.csv` with their runs
-(`/usr/bin/python3 doc/datasheet_rows.py --interim doc/datasheet_interim.csv`).
+`spec/values.csv`). The table now holds the clean-clone CI run of commit dbf2f90. That run ended
+SIGNOFF FAIL on three items that `signoff/pending` did not yet match (correction_sign at tt
+192 MHz and lock_time at tt 200 MHz, both moved by the converter's input pair, and lock_tt, met
+at both points); the pending list was matched to it afterwards. `doc/datasheet_interim.csv` holds
+the figures typed before that run (`--interim doc/datasheet_interim.csv`).
 
 Several rows are not met yet, among them the hold range at ss, the divider through a pulse, lock
 at tt 192 MHz, deterministic jitter at ss, the gated clock's duty and runts at ss, and the model's
@@ -156,9 +158,10 @@ doc/design_note.md fits them to the transformer-tank equations.
 
 Random jitter is an estimate from the impulse sensitivity function and `.noise` at the cycle's
 bias points, with injection's suppression taken from the phase response that the same bench
-measures (doc/noise_bench.md). It is 0.222 ps from 10 kHz to 100 MHz at ss against 1.5 ps, with a
-locking corner of 2.51 MHz (`signoff sim signoff/bacrys.toml noise --corner ss` on commit c9d0901,
-extracted core). The plot below comes from that run's table.
+measures (doc/noise_bench.md). It is 0.194 ps from 10 kHz to 100 MHz at ss against 1.5 ps in the clean-clone CI run of commit
+dbf2f90, and 0.222 ps with a locking corner of 2.51 MHz before the converter's input pair
+(`signoff sim signoff/bacrys.toml noise --corner ss` on commit c9d0901, extracted core). The plot
+below comes from the latter run's table.
 
 ![Phase noise by source at ss, an estimate](phase_noise.png)
 
