@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from prc import reference, rising, zeros_of
+from prc import reference, rising, secant, zeros_of
 import spicerun
 
 BAND = 1
@@ -33,10 +33,7 @@ LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "tail_ref", "windings", "div2_c
 
 def check_cells(corner):
     """Refuse a netlist without the oscillator's and the divider's real loads."""
-    netlist = corner.netlist.read_text().lower()
-    missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
-    if missing:
-        raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
+    spicerun.require_cells(corner, LOAD_CELLS)
 
 
 def transient(corner, name, vctl, edges, inj, tstop, measures=""):
@@ -77,21 +74,7 @@ def tune(corner, pool):
         spicerun.say(f"V_Ctrl {vctl:.4f} V: {found / 1e9:.4f} GHz free-running")
         return vctl, found
 
-    points = list(pool.map(point, [share * corner.vdd for share in VCTL_GUESS]))
-
-    # step the secant twice, running only the first step
-    for run_it in (True, False):
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
-            raise RuntimeError(f"the frequency does not move between {v0:.4f} and {v1:.4f} V")
-        vctl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        if not 0 < vctl < corner.vdd:
-            raise RuntimeError(f"32 f_ref ({target / 1e9:.4f} GHz) lies outside band {BAND} "
-                               f"(secant gives {vctl:.3f} V)")
-        if run_it:
-            points.append(point(vctl))
-            points.sort(key=lambda p: abs(p[1] - target), reverse=True)
-    return vctl
+    return secant(target, corner.vdd, point, VCTL_GUESS, BAND, pool)
 
 
 def pulse_run(corner, name, vctl, edge, base, tstop, period):

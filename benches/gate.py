@@ -34,10 +34,7 @@ VECTORS = ["ip", "iq", "gki", "gkq", "gate_en", "ref"]
 
 def check_cells(corner):
     """Refuse a netlist without the gate, its clocks' sources or the tank's real loads."""
-    netlist = corner.netlist.read_text().lower()
-    missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
-    if missing:
-        raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
+    spicerun.require_cells(corner, LOAD_CELLS)
     if not STDCELLS.exists():
         raise RuntimeError(f"the kit's cell netlist {STDCELLS} is missing")
 

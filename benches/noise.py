@@ -53,10 +53,7 @@ SOURCES = {"xcore": "core", "xtref": "tail_ref", "xbias": "bias", "xicp": "bias"
 
 def check_cells(corner):
     """Refuse a netlist without the oscillator's real loads, or with a high-voltage device."""
-    netlist = corner.netlist.read_text().lower()
-    missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
-    if missing:
-        raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
+    netlist = spicerun.require_cells(corner, LOAD_CELLS)
     if "sg13_hv_" in netlist:
         raise RuntimeError("the netlist holds a high-voltage device, whose on-state thermal noise the kit "
                            "gives negative")
@@ -74,21 +71,7 @@ def free_frequency(corner, vctl):
 def tune(corner, pool):
     """V_Ctrl for 32 f_ref in the band, by secant over short free runs."""
     target = 32 * corner.fref
-    points = list(pool.map(lambda v: free_frequency(corner, v), [s * corner.vdd for s in VCTL_GUESS]))
-
-    # step the secant twice, running only the first step
-    for run_it in (True, False):
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
-            raise RuntimeError(f"the frequency does not move between {v0:.4f} and {v1:.4f} V")
-        vctl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        if not 0 < vctl < corner.vdd:
-            raise RuntimeError(f"32 f_ref ({target / 1e9:.4f} GHz) lies outside band {BAND} "
-                               f"(secant gives {vctl:.3f} V)")
-        if run_it:
-            points.append(free_frequency(corner, vctl))
-            points.sort(key=lambda p: abs(p[1] - target), reverse=True)
-    return vctl
+    return prc.secant(target, corner.vdd, lambda v: free_frequency(corner, v), VCTL_GUESS, BAND, pool)
 
 
 PRC_STOP = prc.SETTLE + 3 / 6e9 + 0.3e-9 + prc.AFTER

@@ -32,10 +32,7 @@ THRESHOLD = "@n.xinj.xsw.nsg13_lv_nmos[vth]"
 
 def check_cells(corner):
     """Refuse a netlist without the oscillator's real loads."""
-    netlist = corner.netlist.read_text().lower()
-    missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
-    if missing:
-        raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
+    spicerun.require_cells(corner, LOAD_CELLS)
 
 
 def reference(corner, rising, width=0.4e-9):
@@ -64,6 +61,25 @@ wrdata {wave} v(pp) v(pn) vd
 .endc
 """
     return spicerun.run(corner, name, body, {"band": band, "vctl": f"{vctl:.4g}"}), wave
+
+
+def secant(target, vdd, point, guesses, band, pool):
+    """V_Ctrl where point(vctl) gives target, by secant from the guesses; runs one step."""
+    points = list(pool.map(point, [share * vdd for share in guesses]))
+
+    # step the secant twice, running only the first step
+    for run_it in (True, False):
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise RuntimeError(f"the frequency does not move between {v0:.4f} and {v1:.4f} V")
+        vctl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        if not 0 < vctl < vdd:
+            raise RuntimeError(f"32 f_ref ({target / 1e9:.4f} GHz) lies outside band {band} "
+                               f"(secant gives {vctl:.3f} V)")
+        if run_it:
+            points.append(point(vctl))
+            points.sort(key=lambda p: abs(p[1] - target), reverse=True)
+    return vctl
 
 
 def rising(wave):

@@ -146,6 +146,15 @@ def report_cpu():
     say(f"ngspice CPU time {sum(CPU.values()) / 60:.1f} min over {len(CPU)} runs")
 
 
+def require_cells(corner, cells):
+    """Refuse a netlist that lacks any of the cells a bench loads its blocks with."""
+    netlist = corner.netlist.read_text().lower()
+    missing = [c for c in cells if f".subckt {c} " not in netlist]
+    if missing:
+        raise RuntimeError(f"the netlist lacks the cells {', '.join(missing)}")
+    return netlist
+
+
 def deck(path):
     """The text of a committed deck under benches/, without its title line and .end."""
     lines = (ROOT / "benches" / path).read_text().splitlines()

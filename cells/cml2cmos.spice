@@ -14,8 +14,9 @@ xrl1 vdd pn vss rppd w=1u l=7.5u b=0
 xrl2 vdd pp vss rppd w=1u l=7.5u b=0
 
 * coupling into self-biased inverters
-* The feedback resistor holds each first inverter at its own trip point, and the gain
-* stages sit at about the same point, so the duty cycle does not depend on the CML common mode.
+* The feedback resistor holds each first inverter at its own trip point, so the pair's common
+* mode does not set the duty. The gain stages after it are coupled at DC and pass their
+* trip-point mismatch on, which is why the drivers are coupled again below.
 xcp pp ap cap_cmim w=5u l=5u
 xcn pn an cap_cmim w=5u l=5u
 xrp bp ap vss rppd w=0.5u l=40u b=0

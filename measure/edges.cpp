@@ -63,3 +63,13 @@ Edges find_edges(const Trace& trace, double level, const Window& window)
     }
     return edges;
 }
+
+double nearest_shift(double edge, const std::vector<double>& base)
+{
+    const auto after = std::lower_bound(base.begin(), base.end(), edge);
+    if (after == base.begin())
+        return edge - base.front();
+    if (after == base.end())
+        return edge - base.back();
+    return *after - edge < edge - *(after - 1) ? edge - *after : edge - *(after - 1);
+}

@@ -16,3 +16,6 @@ struct Edges {
 };
 
 Edges find_edges(const Trace& trace, double level, const Window& window);
+
+// Time from the nearest edge of a sorted, non-empty base to edge (positive when edge is later)
+double nearest_shift(double edge, const std::vector<double>& base);

@@ -29,14 +29,7 @@ double mean_shift(const std::vector<double>& rising, const std::vector<double>& 
     for (double edge : rising) {
         if (edge < from || edge >= to)
             continue;
-        const auto after = std::lower_bound(base.begin(), base.end(), edge);
-        double shift;
-        if (after == base.begin())
-            shift = edge - base.front();
-        else if (after == base.end())
-            shift = edge - base.back();
-        else
-            shift = *after - edge < edge - *(after - 1) ? edge - *after : edge - *(after - 1);
+        const double shift = nearest_shift(edge, base);
         if (std::fabs(shift) > (base[1] - base[0]) / 2)
             throw MeasureError("edge at " + text_of(edge) + " s lies outside the base run's edges");
         sum += shift;

@@ -18,20 +18,12 @@ Figures measure_shift(const std::vector<double>& rising, const std::vector<doubl
     const double first_period = base[1] - base[0];
     const double last_period = base.back() - base[base.size() - 2];
     for (double edge : rising) {
-        const auto after = std::lower_bound(base.begin(), base.end(), edge);
-        double shift;
-        if (after == base.begin())
-            shift = edge - base.front();
-        else if (after == base.end())
-            shift = edge - base.back();
-        else
-            shift = *after - edge < edge - *(after - 1) ? edge - *after : edge - *(after - 1);
-        if ((after == base.begin() && -shift > first_period / 2) || (after == base.end() && shift > last_period / 2)) {
+        if (edge < base.front() - first_period / 2 || edge > base.back() + last_period / 2) {
             char text[32];
             std::snprintf(text, sizeof text, "%.6g", edge);
             throw MeasureError(std::string("edge at ") + text + " s lies outside the base run's edges");
         }
-        shifts.push_back(shift);
+        shifts.push_back(nearest_shift(edge, base));
     }
 
     const double mean = std::accumulate(shifts.begin(), shifts.end(), 0.0) / shifts.size();
