@@ -13,7 +13,7 @@ Figures measure_freq(const std::vector<double>& rising);
 Figures measure_count(const std::vector<double>& reference, const std::vector<double>& rising);
 Figures measure_phase(const std::vector<double>& reference, const std::vector<double>& rising, int last,
                       bool each);
-Figures measure_tie(std::vector<double> rising, int ratio, const std::vector<double>* reference);
+Figures measure_tie(const std::vector<double>& reference, const std::vector<double>& rising, int ratio);
 Figures measure_hilo(const std::vector<Edges>& clocks, double runt_pct, bool gated);
 Figures measure_iq(const std::vector<double>& in_phase, const std::vector<double>& quadrature);
 Figures measure_slip(const std::vector<double>& reference, const std::vector<double>& rising, int ratio);

@@ -169,8 +169,8 @@ Options parse(int argc, char** argv)
         throw MeasureError("no file given\n" + std::string(usage));
     if (!seen.count("--level"))
         throw MeasureError("--level is required");
-    if ((options.command == "count" || options.command == "phase" || options.command == "slip"
-         || options.command == "iq") && options.ref < 0)
+    if ((options.command == "count" || options.command == "phase" || options.command == "tie"
+         || options.command == "slip" || options.command == "iq") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
     if ((options.command == "shift" || options.command == "isf") && options.base.empty())
         throw MeasureError(options.command + " needs --base");
@@ -217,7 +217,7 @@ Figures run(const Options& options)
                            options.order);
     }
     if (options.command == "tie")
-        return measure_tie(edges.rising, options.ratio, options.ref >= 0 ? &reference : nullptr);
+        return measure_tie(reference, edges.rising, options.ratio);
     if (options.command == "iq")
         return measure_iq(reference, edges.rising);
 

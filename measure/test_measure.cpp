@@ -415,19 +415,38 @@ std::string phase_last()
                 expect_near(result, "phase_min_s", 37 * ps, 0.01 * ps), expect_near(result, "ref_cycles", 3, 0)});
 }
 
+// Train against a reference that spans the given number of whole periods
+std::string tie_wave(const std::string& name, double sawtooth, double frequency, double start, double period, int periods)
+{
+    const int count = static_cast<int>((periods + 0.5) * period * frequency);
+    const Pwl reference = regular_clock(start, period, 0.5, periods + 1, 50 * ps);
+    return sawtooth_wave(name, sawtooth_edges(sawtooth, frequency, count), &reference);
+}
+
+Result run_tie(const std::string& file)
+{
+    return run("tie --level 0 --ratio 32 --ref 1 --ref-level 0.6 " + quoted(file));
+}
+
 std::string tie_sawtooth(const std::string& name, double sawtooth)
 {
-    const std::string file = sawtooth_wave(name, sawtooth_edges(sawtooth, 6.4e9, 16 * 32 + 8), nullptr);
-    const Result result = run("tie --level 0 --ratio 32 " + quoted(file));
-    return all({expect_near(result, "dj_pp_s", sawtooth, 0.05 * sawtooth), expect_near(result, "edges", 512, 0)});
+    const Result result = run_tie(tie_wave(name, sawtooth, 6.4e9, 137 * ps, 5 * ns, 16));
+    return all({expect_near(result, "dj_pp_s", sawtooth, 0.01 * sawtooth),
+                expect_near(result, "tie_pp_s", sawtooth, 0.01 * sawtooth), expect_near(result, "edges", 512, 0),
+                expect_near(result, "ref_cycles", 16, 0)});
 }
 
 std::string tie_clean()
 {
-    // Run 100 ppm off the nominal rate, which the line fit must absorb
-    const std::string file = sawtooth_wave("tie_clean", sawtooth_edges(0, 6.4e9 * 1.0001, 16 * 32 + 8), nullptr);
-    const Result result = run("tie --level 0 --ratio 32 " + quoted(file));
-    return expect_below(result, "dj_pp_s", 0.1 * ps);
+    // Lock to a reference 100 ppm off nominal, which the grid follows
+    const Result result = run_tie(tie_wave("tie_clean", 0, 6.4e9 * 1.0001, 137 * ps, 5 * ns / 1.0001, 16));
+    return all({expect_below(result, "dj_pp_s", 0.01 * ps), expect_near(result, "ref_cycles", 16, 0)});
+}
+
+std::string tie_offset()
+{
+    const Result result = run_tie(tie_wave("tie_offset", 0, 6.4e9, 63 * ps, 5 * ns, 10));
+    return all({expect_below(result, "dj_pp_s", 0.01 * ps), expect_below(result, "tie_pp_s", 0.01 * ps)});
 }
 
 std::string tie_reference()
@@ -435,9 +454,44 @@ std::string tie_reference()
     // Place the first reference edge just before edge 10, so ten edges go and 15 periods stay
     const std::vector<double> edges = sawtooth_edges(3 * ps, 6.4e9, 16 * 32 + 8);
     const Pwl reference = regular_clock(edges[10] - 10 * ps, 5 * ns, 0.5, 20, 50 * ps);
-    const std::string file = sawtooth_wave("tie_reference", edges, &reference);
-    const Result result = run("tie --level 0 --ratio 32 --ref 1 --ref-level 0.6 " + quoted(file));
-    return all({expect_near(result, "dj_pp_s", 3 * ps, 0.05 * 3 * ps), expect_near(result, "edges", 480, 0)});
+    const Result result = run_tie(sawtooth_wave("tie_reference", edges, &reference));
+    return all({expect_near(result, "dj_pp_s", 3 * ps, 0.01 * 3 * ps), expect_near(result, "edges", 480, 0),
+                expect_near(result, "ref_cycles", 15, 0)});
+}
+
+std::string tie_off_rate(const std::string& name, double cycles)
+{
+    // Read the ramp of 31 grid slots, each off by the tank period less a slot
+    const double period = 5 * ns;
+    const double ramp = 31 * std::fabs(period / cycles - period / 32);
+    const Result result = run_tie(tie_wave(name, 0, cycles / period, 200 * ps, period, 10));
+    return all({expect_near(result, "dj_pp_s", ramp, 0.01 * ramp), expect_near(result, "tie_pp_s", ramp, 0.01 * ramp),
+                expect_near(result, "ref_cycles", 10, 0), expect_near(result, "edges", 320, 0)});
+}
+
+// Reference at 200 MHz from 1 ns, and a 6.4 GHz clock that starts 37 ps after a given reference edge
+std::string tie_train(const std::string& name, int reference_cycles, int start_cycle, int count)
+{
+    const Pwl reference = regular_clock(1 * ns, 5 * ns, 0.5, reference_cycles, 50 * ps);
+    std::vector<double> rising;
+    std::vector<double> falling;
+    const double first = 1 * ns + start_cycle * 5 * ns + 37 * ps;
+    for (int k = 0; k < count; ++k) {
+        rising.push_back(first + k * 156.25 * ps);
+        falling.push_back(first + (k + 0.5) * 156.25 * ps);
+    }
+    const Pwl clock = clock_pwl(rising, falling, 20 * ps);
+    const double end = std::max(reference.time.back(), clock.time.back()) + 1 * ns;
+    return write_wave(name, grid(end, 10 * ps, {&reference, &clock}), {reference, clock});
+}
+
+std::string tie_late_start()
+{
+    // Start the clock in the third reference period, so the two before it hold no edge and are skipped
+    const std::string file = tie_train("tie_late_start", 8, 2, 180);
+    const Result result = run("tie --level 0.6 --ratio 32 --ref 0 --vec 1 " + quoted(file));
+    return all({expect_below(result, "dj_pp_s", 0.01 * ps), expect_near(result, "ref_cycles", 5, 0),
+                expect_near(result, "edges", 160, 0)});
 }
 
 std::string hilo_wave(const std::string& name, double duty, int runt_cycle, double runt_duty)
@@ -920,6 +974,27 @@ const std::vector<Case> cases = {
     {"tie_sawtooth_6ps", [] { return tie_sawtooth("tie_sawtooth_6ps", 6 * ps); }},
     {"tie_clean", tie_clean},
     {"tie_reference", tie_reference},
+    {"tie_offset", tie_offset},
+    {"tie_fast_1pct", [] { return tie_off_rate("tie_fast_1pct", 32 * 1.01); }},
+    {"tie_slow_1pct", [] { return tie_off_rate("tie_slow_1pct", 32 / 1.01); }},
+    {"tie_half_cycle", [] { return tie_off_rate("tie_half_cycle", 32.5); }},
+    {"tie_late_start", tie_late_start},
+    {"fail_tie_no_ref",
+     [] { return expect_failure(run("tie --level 0.6 --ratio 32 " + case_file("short_train.txt")), "needs --ref"); }},
+    {"fail_tie_single_reference",
+     [] {
+         return expect_failure(run("tie --level 0.6 --ratio 32 --ref 0 " + case_file("short_train.txt")),
+                               "too few reference edges");
+     }},
+    {"fail_tie_flat_reference",
+     [] {
+         return expect_failure(run("tie --level 0.6 --ratio 32 --ref 1 " + case_file("short_train.txt")),
+                               "too few reference edges");
+     }},
+    {"fail_tie_missing_file",
+     [] { return expect_failure(run("tie --level 0.6 --ratio 32 --ref 0 " + case_file("absent.txt")), "cannot open"); }},
+    {"fail_tie_garbled",
+     [] { return expect_failure(run("tie --level 0.6 --ratio 32 --ref 0 " + case_file("garbled_word.txt")), "line 4"); }},
     {"hilo_high_48", [] { return hilo_duty("hilo_high_48", 0.48); }},
     {"hilo_high_52", [] { return hilo_duty("hilo_high_52", 0.52); }},
     {"hilo_runt", hilo_runt},
@@ -1072,7 +1147,10 @@ const std::vector<Case> cases = {
          return expect_failure(run("count --level 0.6 --ref 1 --vec 0 " + case_file("short_train.txt")), "no edges");
      }},
     {"fail_tie_too_short",
-     [] { return expect_failure(run("tie --level 0.6 --ratio 32 " + case_file("short_train.txt")), "too few"); }},
+     [] {
+         const std::string file = tie_train("fail_tie_too_short", 4, 0, 40);
+         return expect_failure(run("tie --level 0.6 --ratio 32 --ref 0 --vec 1 " + quoted(file)), "too few edges");
+     }},
     {"fail_last_too_many",
      [] {
          return expect_failure(run("phase --level 0.6 --ref 0 --vec 1 --last 11 "

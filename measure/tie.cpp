@@ -2,52 +2,58 @@
 #include "figures.hpp"
 
 #include <algorithm>
+#include <string>
 
-Figures measure_tie(std::vector<double> rising, int ratio, const std::vector<double>* reference)
+Figures measure_tie(const std::vector<double>& reference, const std::vector<double>& rising, int ratio)
 {
     if (ratio < 1)
-        throw MeasureError("--ratio must be at least 1");
+        throw MeasureError("tie needs --ratio of at least 1");
+    if (reference.size() < 2)
+        throw MeasureError("too few reference edges for tie: " + std::to_string(reference.size()) + " rising, 2 needed");
 
-    // Start at the first edge after the first reference edge
-    if (reference) {
-        if (reference->empty())
-            throw MeasureError("reference has no edges");
-        rising.erase(rising.begin(), std::lower_bound(rising.begin(), rising.end(), reference->front()));
+    // Take each period's errors against its grid
+    std::vector<std::vector<double>> errors;
+    for (std::size_t k = 0; k + 1 < reference.size(); ++k) {
+        const std::size_t first = std::lower_bound(rising.begin(), rising.end(), reference[k]) - rising.begin();
+        if (first + ratio > rising.size())
+            break;
+
+        // Skip a period that holds no edge
+        if (rising[first] >= reference[k + 1])
+            continue;
+
+        // Measure against the grid less the period's mean
+        const double slot = (reference[k + 1] - reference[k]) / ratio;
+        std::vector<double> period(ratio);
+        double mean = 0;
+        for (int j = 0; j < ratio; ++j) {
+            period[j] = rising[first + j] - reference[k] - j * slot;
+            mean += period[j] / ratio;
+        }
+        for (double& error : period)
+            error -= mean;
+        errors.push_back(period);
     }
+    if (errors.size() < 2)
+        throw MeasureError("too few edges for tie: 2 reference periods of " + std::to_string(ratio) + " edges needed, "
+                           + std::to_string(errors.size()) + " found");
 
-    // Keep whole reference periods only, because a partial one would tilt the fit
-    const std::size_t folds = rising.size() / ratio;
-    if (folds < 2)
-        throw MeasureError("too few edges for tie: " + std::to_string(rising.size()) + " rising, "
-                           + std::to_string(2 * ratio) + " needed");
-    rising.resize(folds * ratio);
-
-    // Fit a straight line to edge time against edge number
-    const double count = static_cast<double>(rising.size());
-    const double origin = rising.front();
-    const double mean_index = (count - 1) / 2;
-    double mean_time = 0;
-    for (double time : rising)
-        mean_time += (time - origin) / count;
-    double covariance = 0;
-    double variance = 0;
-    for (std::size_t i = 0; i < rising.size(); ++i) {
-        covariance += (i - mean_index) * (rising[i] - origin - mean_time);
-        variance += (i - mean_index) * (i - mean_index);
-    }
-    const double period = covariance / variance;
-
-    // Fold the error over one reference period
+    // Fold the errors over the periods
     std::vector<double> folded(ratio, 0.0);
-    double tie_low = 0;
-    double tie_high = 0;
-    for (std::size_t i = 0; i < rising.size(); ++i) {
-        const double error = rising[i] - origin - mean_time - period * (i - mean_index);
-        folded[i % ratio] += error / folds;
-        tie_low = std::min(tie_low, error);
-        tie_high = std::max(tie_high, error);
+    double tie_low = errors.front().front();
+    double tie_high = tie_low;
+    for (const std::vector<double>& period : errors) {
+        for (int j = 0; j < ratio; ++j) {
+            folded[j] += period[j] / errors.size();
+            tie_low = std::min(tie_low, period[j]);
+            tie_high = std::max(tie_high, period[j]);
+        }
     }
 
     const auto [lowest, highest] = std::minmax_element(folded.begin(), folded.end());
-    return {{"dj_pp_s", *highest - *lowest}, {"tie_pp_s", tie_high - tie_low}, {"edges", count}};
+    const double periods = static_cast<double>(errors.size());
+    return {{"dj_pp_s", *highest - *lowest},
+            {"tie_pp_s", tie_high - tie_low},
+            {"edges", periods * ratio},
+            {"ref_cycles", periods}};
 }

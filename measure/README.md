@@ -21,7 +21,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `freq` | | `freq_hz`, `period_s`, `cycles` |
 | `count` | `--ref R` | `count_min`, `count_max`, `ref_cycles` |
 | `phase` | `--ref R`, `--last N` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles` |
-| `tie` | `--ratio N`, `--ref R` | `dj_pp_s`, `tie_pp_s`, `edges` |
+| `tie` | `--ref R`, `--ratio N` | `dj_pp_s`, `tie_pp_s`, `edges`, `ref_cycles` |
 | `hilo` | `--runt-pct P`, `--second K`, `--gated` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
 | `iq` | `--ref R` | `iq_err_mean_s`, `iq_err_min_s`, `iq_err_max_s`, `iq_err_worst_s`, `period_s`, `pairs` |
 | `shift` | `--base FILE` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
@@ -34,7 +34,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--vec K` | measured vector | 0 |
 | `--minus M` | subtract vector M from the measured vector (differential) | none |
 | `--from T`, `--to T` | keep only edges inside this time window (s) | whole file |
-| `--ref R` | reference vector, always single-ended | none |
+| `--ref R` | reference vector, always single-ended | required by every command that takes it |
 | `--ref-level V` | crossing level of the reference (V) | `--level` |
 | `--last N` | use only the last N reference cycles | all |
 | `--ratio N` | measured edges in one reference period for `tie`, reference cycles in one measured period for `slip` | required by `tie` and `slip` |
@@ -62,7 +62,9 @@ Edges are the crossings of the level, placed by linear interpolation between the
 
 `freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
 
-`tie` drops the edges before the first reference edge when `--ref` is given, keeps whole reference periods of `--ratio` edges, and fits a straight line to edge time against edge number. The residuals are averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all residuals. `edges` is the number of edges used. Note that ngspice devices are silent in a transient, so these figures are deterministic jitter and never random jitter.
+`tie` gives the time-interval error of the rising edges against a grid tied to the reference. Each reference period, from rising edge r_k to r_(k+1), is split into N = `--ratio` equal slots with grid points g_j = r_k + j (r_(k+1) - r_k) / N for j = 0 to N - 1. The first N rising edges at or after r_k are compared with these points in turn, and the mean error of the period is removed, because a steady offset to the reference is not jitter. The errors are then averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all errors. `ref_cycles` is the number of periods counted and `edges` is N times that.
+
+A clock that runs off frequency reads the ramp of its error across the period. For example, a clock 1 % fast against a 200 MHz reference at `--ratio 32` reads 31/32 x 5 ns x (1 - 1/1.01), which is 48 ps. A slow clock's last edges can lie past r_(k+1), and they still belong to period k. A period is counted when at least one measured edge lies inside it and N edges follow its first reference edge, and the command needs two counted periods. Note that ngspice devices are silent in a transient, so these figures are deterministic jitter and never random jitter.
 
 `shift` compares two runs that are alike up to some event, such as an oscillator with and without one injection pulse. Each rising edge of the measured file inside the window is paired with the nearest rising edge of the base file, taken over the base file's whole length, and the shift is the edge's time less its partner's. A later edge therefore gives a positive shift, and a shift always lies within half a period. An edge more than half a period beyond either end of the base file's edges is an error.
 
