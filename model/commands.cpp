@@ -102,6 +102,20 @@ int command_band(const Parameters& p)
     return 0;
 }
 
+int command_count(const Parameters& p)
+{
+    // Run from reset through the band count, with the pump and injection still off
+    Rig rig(p);
+    const bool counted = rig.loop().run([&] { return rig.out().cp_en || rig.out().cal_fail; },
+                                        lock_events);
+    if (!counted)
+        throw ModelError("the logic finished no band count from reset");
+    if (rig.out().cal_fail)
+        throw ModelError("the band count lies outside both bands (cal_fail)");
+    print("band_counted", rig.out().band);
+    return 0;
+}
+
 int command_lock(const Parameters& p)
 {
     // Note the band that the count takes, at the first closing of the loop in TRIM

@@ -8,6 +8,7 @@
 
 int command_loopgain(const Parameters& parameters);
 int command_band(const Parameters& parameters);
+int command_count(const Parameters& parameters);
 int command_lock(const Parameters& parameters);
 int command_locked(const Parameters& parameters);
 int command_relock(const Parameters& parameters);

@@ -11,6 +11,7 @@ namespace {
 
 const char* usage =
     "usage: bacrys_model loopgain|band|lock|locked|relock|equilibrium|benchmark PARAMS\n"
+    "       bacrys_model count FITS\n"
     "       bacrys_model step PARAMS --phase SECONDS|--freq HZ [--skip CYCLE] [--out FILE]\n"
     "       bacrys_model compare PARAMS MODEL_SERIES TRANSISTOR_SERIES\n"
     "       bacrys_model logic PARAMS KNOWN_MISSES\n"
@@ -42,6 +43,8 @@ int run(const std::vector<std::string>& args)
     const std::string& command = args[0];
     if (command == "tank" && args.size() == 2)
         return command_tank(args[1]);
+    if (command == "count" && args.size() == 2)
+        return command_count(read_oscillator(args[1]));
     const Parameters parameters = read_parameters(args[1]);
 
     if (args.size() == 2) {

@@ -83,12 +83,10 @@ std::map<std::string, double> parse_values(const std::string& text, const std::s
     return values;
 }
 
-Parameters parse_parameters(const std::string& text, const std::string& source)
-{
-    Table table(parse_values(text, source), source);
-    Parameters p;
+namespace {
 
-    // Reference and oscillator
+void parse_oscillator(Table& table, Parameters& p, const std::string& source)
+{
     p.fref = table.positive("fref");
     for (int b = 0; b < 2; ++b) {
         const std::string suffix = "_" + std::to_string(b);
@@ -106,6 +104,17 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             if (!(p.band[b].frequency(v) > 0))
                 throw ModelError(source + ": band " + std::to_string(b) +
                                  " fit is not positive inside vmin to vmax");
+}
+
+}  // namespace
+
+Parameters parse_parameters(const std::string& text, const std::string& source)
+{
+    Table table(parse_values(text, source), source);
+    Parameters p;
+
+    // Reference and oscillator
+    parse_oscillator(table, p, source);
 
     // Pump and filter
     p.icp = table.positive("icp");
@@ -165,6 +174,25 @@ Parameters read_parameters(const std::string& path)
     std::ostringstream text;
     text << file.rdbuf();
     return parse_parameters(text.str(), path);
+}
+
+Parameters read_oscillator(const std::string& path)
+{
+    const std::string source = path;
+    Table table(parse_values(read_text_file(path), source), source);
+    Parameters p;
+    parse_oscillator(table, p, source);
+
+    // Fill the pump, filter, delays and phase response, which stay idle up to the band count
+    const double period = 1 / (32 * p.fref);
+    p.icp = 1e-4;
+    p.r = 1e4;
+    p.c1 = 1e-10;
+    p.c2 = 1e-12;
+    p.pfd_reset = 2e-10;
+    p.lock_window = 5e-11;
+    p.prc = {{0.0, 0.0}, {0.5 * period, 0.0}};
+    return p;
 }
 
 std::string format_parameters(const Parameters& p)

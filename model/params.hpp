@@ -56,5 +56,7 @@ std::map<std::string, double> parse_values(const std::string& text, const std::s
 std::string read_text_file(const std::string& path);
 
 Parameters read_parameters(const std::string& path);
+// The reference and both band fits alone, the rest idle, for the band count
+Parameters read_oscillator(const std::string& path);
 Parameters parse_parameters(const std::string& text, const std::string& source);
 std::string format_parameters(const Parameters& parameters);

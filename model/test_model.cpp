@@ -770,6 +770,38 @@ void test_band_command()
           format("exit %.0f, band_counted %.0f, band %.0f, expected 0 and 1", status, counted, band));
 }
 
+// The band count from the fits alone: band 0 on the nominal set, band 1 with band 0 150 MHz lower
+void test_count_command()
+{
+    std::string fits;
+    for (const char* key : {"fref", "f0_0", "v0_0", "k1_0", "k2_0", "f0_1", "v0_1", "k1_1", "k2_1", "vmin", "vmax"}) {
+        const std::string text = read_text(cases_path + "/nominal.params");
+        const auto at = text.find(std::string("\n") + key + " =");
+        fits += text.substr(at + 1, text.find('\n', at + 1) - at);
+    }
+    std::ofstream(scratch_path + "/fits.params") << fits;
+    std::string output;
+    const int status = run(program_path + " count " + scratch_path + "/fits.params", output);
+    const double counted = figure(output, "band_counted");
+    check("count command", status == 0 && counted == 0,
+          format("exit %.0f, band_counted %.0f, expected 0", status, counted));
+
+    std::string lower = fits;
+    lower.replace(lower.find("f0_0 = 6.2338e9"), 15, "f0_0 = 6.0838e9");
+    std::ofstream(scratch_path + "/fits_lower.params") << lower;
+    const int lower_status = run(program_path + " count " + scratch_path + "/fits_lower.params", output);
+    const double lower_counted = figure(output, "band_counted");
+    check("count command, band 0 low", lower_status == 0 && lower_counted == 1,
+          format("exit %.0f, band_counted %.0f, expected 1", lower_status, lower_counted));
+
+    std::string missing = fits;
+    missing.erase(missing.find("k1_0"), missing.find('\n', missing.find("k1_0")) - missing.find("k1_0") + 1);
+    std::ofstream(scratch_path + "/fits_missing.params") << missing;
+    const int missing_status = run(program_path + " count " + scratch_path + "/fits_missing.params", output);
+    check("count command without k1_0", missing_status != 0 && std::isnan(figure(output, "band_counted")),
+          format("exit %.0f, expected a failure", missing_status));
+}
+
 // The locked run on the nominal set, and on bands that cannot reach the target
 void test_locked_command()
 {
@@ -886,6 +918,7 @@ int main(int argc, char** argv)
     test_compare();
     test_command();
     test_band_command();
+    test_count_command();
     test_locked_command();
     test_step_skip();
     test_transformer();

@@ -18,6 +18,7 @@ missing key or a value that is not a number stops the command with exit code 2.
 |---|---|
 | `loopgain PARAMS` | `ftl_bw_mhz`, `ftl_pm_deg` of the linear tracking loop with injection off, at the lock point of the band that holds 32 f_ref nearest mid-rail (`band`, `vctl_lock`, `kvco_mhz_per_v`) |
 | `band PARAMS` | from reset to the enabling of injection, `band_counted`, the band that the count took, and `band`, the band in which injection was enabled |
+| `count FITS` | from reset through the band count, `band_counted`; FITS needs only `fref`, both bands' fits, `vmin` and `vmax`, because the pump and injection are off until the count ends |
 | `lock PARAMS` | reset release to gate open, once as the parameters stand (`lock_right_us`, with the band that the count took first and the band it ended in) and once with the first band wrong (`lock_wrong_us`), and `lock_us`, the slower |
 | `locked PARAMS` | a lock from reset as in `lock` (`lock_us`, `band`), then 50 us with the logic free: `locked_offset_mhz`, the free-running offset from 32 f_ref of the largest magnitude, and `locked_held`, 1 where LOCKED and the open gate held throughout, else 0 (see below) |
 | `relock PARAMS` | reference stopped for 1 us in LOCKED and returned at eight phases over a reference period, then a second dropout of 0.5 us starting 0.3 us after the first return; `relock_us` is the slowest, from the reference's return to gate open |
