@@ -207,16 +207,33 @@ def fit_bands():
     return curves, fits, filter_job.result(), edges_job.result()
 
 
-def nearest_mid_rail(curves, fits):
-    """The band whose fit reaches 32 f_ref nearest mid-rail, as a first guess at the logic's band."""
-    candidates = []
+def reaches(curve):
+    """Whether a band's three points span 32 f_ref inside the pump's window."""
+    freqs = [f for _, f in curve]
+    return min(freqs) <= fnom <= max(freqs)
+
+
+def decide_band(curves, fits):
+    """The band that the logic ends in, from both bands' free-running fits alone: the model's band
+    count, or the other band where the counted one does not reach 32 f_ref, since TRIM then times
+    out and takes the other band once."""
+    path = corner.workdir / "fits.params"
+    lines = [f"# {corner.name}, both bands' free-running fits, written by the {MODE} bench", f"fref = {fref:.9g}"]
     for b, (bf0, bk1, bk2) in fits.items():
-        freqs = [f for _, f in curves[b]]
-        if min(freqs) <= fnom <= max(freqs):
-            candidates.append((abs(root(bf0, bk1, bk2, fnom)), b))
-    if not candidates:
+        lines += [f"f0_{b} = {bf0:.9g}", f"v0_{b} = {vdd / 2:.6g}", f"k1_{b} = {bk1:.6g}", f"k2_{b} = {bk2:.6g}"]
+    lines += [f"vmin = {window[0]:.4g}", f"vmax = {window[-1]:.4g}"]
+    path.write_text("\n".join(lines) + "\n")
+    counted = int(model("count", path)["band_counted"])
+    reach = {b: reaches(curves[b]) for b in (0, 1)}
+    if reach[counted]:
+        decided = counted
+    elif reach[1 - counted]:
+        decided = 1 - counted
+    else:
         raise SystemExit(f"neither band reaches {fnom / 1e9:.4f} GHz at this corner")
-    return min(candidates)[1]
+    say(f"band: the count takes band {counted}, which {'reaches' if reach[counted] else 'does not reach'} "
+        f"{fnom / 1e9:.4f} GHz; every run of this point is made in band {decided}")
+    return decided
 
 
 # Lock point, phase response, pump and divider phase in one band
@@ -233,7 +250,10 @@ def band_runs(band, curves, fits):
         fguess, log = frequency(band, vguess, ramp=RAMP, tramp=TRAMP, tstop=TRAMP + 2.6e-9, probes=charge)
         cvar = abs(spicerun.measured(log, "q_ramp")) / RAMP
         points.append((vguess, fguess))
-        near = sorted(points, key=lambda p: abs(p[0] - vguess))[:3]
+        # Keep the mid-rail point, where the logic's band count reads the fit, so that the count
+        # takes the same band from this fit as from the free-running one
+        middle = next(p for p in points if p[0] == vdd / 2)
+        near = [middle] + sorted((p for p in points if p is not middle), key=lambda p: abs(p[0] - vguess))[:2]
         f0, k1, k2 = parabola(near, vguess)
         shift = root(f0, k1, k2, fnom)
         if abs(shift) < 5e-3:
@@ -337,27 +357,23 @@ import pump  # noqa: E402
 
 
 
-# Block runs at this point, in the band that the logic takes
-# The first guess is the band whose fit reaches 32 f_ref nearest mid-rail; the model's logic then
-# counts the band from the fits, and where it takes the other one, that band's runs are made and
-# the model asked again.
+def same_band(source, figures, key="band", source_band=None):
+    """Stop where a model run of this point ended in another band than the bench's runs."""
+    runs_band = band if source_band is None else source_band
+    if int(figures[key]) != runs_band:
+        raise SystemExit(f"{source} ends in band {int(figures[key])} and the bench's runs are in band "
+                         f"{runs_band}")
+
+
+# Block runs at this point, in the band that the logic takes, decided once from the fits
 curves, fits, (r_lpf, c1_lpf, c2_lpf), (t_ref, t_pulse, t_width, t_sample) = fit_bands()
-guess = nearest_mid_rail(curves, fits)
 params_file = corner.workdir / "model.params"
-runs = band_runs(guess, curves, fits)
-for attempt in range(2):
-    lines = write_params(params_file, runs)
-    chosen = model("band", params_file)
-    taken = int(chosen["band"])
-    say(f"band: the model's count takes band {int(chosen['band_counted'])} and the logic enables "
-        f"injection in band {taken}; the runs were made in band {runs['band']}")
-    if taken == runs["band"]:
-        break
-    if attempt == 1:
-        raise SystemExit(f"the runs were made in band {runs['band']} and the model's logic takes band "
-                         f"{taken} with their parameters; no band serves both")
-    say(f"band: making the runs again in band {taken}")
-    runs = band_runs(taken, curves, fits)
+runs = band_runs(decide_band(curves, fits), curves, fits)
+lines = write_params(params_file, runs)
+chosen = model("band", params_file)
+say(f"band: the model's count takes band {int(chosen['band_counted'])} and the logic enables "
+    f"injection in band {int(chosen['band'])}; the runs were made in band {runs['band']}")
+same_band("the model's logic from reset to injection", chosen, source_band=runs["band"])
 band, vlock, pol, cvar = runs["band"], runs["vlock"], runs["pol"], runs["cvar"]
 f0, k1, k2 = runs["f0"], runs["k1"], runs["k2"]
 response, charge_pump = runs["response"], runs["charge_pump"]
@@ -397,13 +413,6 @@ else:
 t_smp = sampler_instant(response)
 say(f"sampler instant in the model: {t_smp * 1e12:.1f} ps after the pulse start")
 say(f"model parameters in {params_file}")
-
-
-def same_band(source, figures, key="band"):
-    """Stop where a model run of this point ended in another band than the bench's runs."""
-    if int(figures[key]) != band:
-        raise SystemExit(f"{source} ends in band {int(figures[key])} and the bench's runs are in band "
-                         f"{band}")
 
 
 # Tracking loop, lock and relock in the model
@@ -509,7 +518,11 @@ settle_job = POOL.submit(lambda: settle("settle", vctl_eq, vc1_eq, ph_start, cyc
 def ten_cycles(name, offset, counted, step=0.0, per_cycle=50, skip=None):
     """Whole-IP run with the reference OFFSET late and, from its third edge on, STEP hertz faster;
     counted cycle SKIP fires no pulse."""
-    t_fb = next((t for t in fb_edges if t - dt_eq - t_ref + offset - 2 * tref > 1e-9), None)
+    # The free run holds V_Ctrl at the lock point, and this run starts at the equilibrium's, so its
+    # feedback edges move by the fitted frequency's difference, counted from the kick at t = 0
+    detune = vctl_eq - vlock
+    stretch = f0 / (f0 + k1 * detune + k2 * detune ** 2)
+    t_fb = next((t * stretch for t in fb_edges if t * stretch - dt_eq - t_ref + offset - 2 * tref > 1e-9), None)
     if t_fb is None:
         raise SystemExit("transistor run: no feedback edge late enough in the free run")
     tr0 = t_fb - dt_eq - t_ref + offset - 2 * tref
@@ -536,7 +549,17 @@ def ten_cycles(name, offset, counted, step=0.0, per_cycle=50, skip=None):
     after = response["t_pulse_s"] + t_smp + 1 / (64 * fref)
     crossings = [d + t_ref + tosc * math.ceil((after - d - t_ref) / tosc)
                  for d in series(crossings, "delay")][:counted]
-    return log, data, edges, charges, crossings
+
+    # Read each counted cycle's feedback edge against the nearest reference edge at the PFD
+    # Each feedback edge is paired with the next reference edge, so that the first one read is the
+    # first counted cycle's whether it leads or lags.
+    feedback = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 0, "--level", vdd / 2,
+                       "--from", edges[0] + t_ref - tref / 2, "--each")
+    offsets = [-wrap(d, tref) for d in series(feedback, "delay")][:counted]
+    if len(offsets) < counted or len(crossings) < counted:
+        raise RuntimeError(f"run {name}: {len(offsets)} feedback edges and {len(crossings)} tank crossings "
+                           f"read for {counted} counted cycles")
+    return log, data, edges, charges, crossings, offsets
 
 
 def write_series(path, kind, size, crossings, charges):
@@ -554,42 +577,71 @@ def write_series(path, kind, size, crossings, charges):
 # read from the fourth cycle on, covers the skipped cycle and the one after it.
 late, freq_step = 20e-12, 0.2e6
 SKIP = 4
+# The first counted cycle's feedback must lie this close to the equilibrium's offset for the run
+# to count as started in lock
+START_TOLERANCE = 5e-12
 per_cycle = int(os.environ.get("TEN_CYCLE_STEPS", "50"))
+
+
+def started_in_lock(name, offsets, charges, crossings, offset):
+    """Log each counted cycle and whether the run's first cycle is in lock."""
+    expected = dt_eq - offset
+    for k, (x, q, t) in enumerate(zip(offsets, charges, crossings)):
+        say(f"run {name}, cycle {k}: feedback {x * 1e12:.2f} ps after the reference, pump charge "
+            f"{q * 1e15:.2f} fC, tank crossing {t * 1e12:.2f} ps after the reference")
+    error = offsets[0] - expected
+    locked = abs(error) <= START_TOLERANCE
+    say(f"run {name}: the first cycle's feedback is {error * 1e12:+.2f} ps from the equilibrium's "
+        f"{expected * 1e12:.2f} ps, so the run {'starts' if locked else 'does not start'} in lock")
+    return locked, error
+
+
 early_job = POOL.submit(lambda: ten_cycles("top_early", -late, 1))
 step_job = POOL.submit(lambda: ten_cycles("top_step", 0.0, 10, freq_step))
-log, data, edges, charges, crossings = ten_cycles("top_lock", late, 10, per_cycle=per_cycle, skip=SKIP)
-count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
-                "--level", 0, "--from", edges[0] - 0.2e-9)
-half = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 4, "--level", vdd / 2,
-               "--from", edges[0] - 0.2e-9)
-fb_cycles = measure("count", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
-                    "--level", 0, "--from", edges[0] - 0.2e-9)
-tie = measure("tie", data, "--vec", 2, "--minus", 3, "--level", 0, "--ratio", 32, "--ref", 0,
-              "--ref-level", vdd / 2, "--from", edges[3])
-power = -spicerun.measured(log, "idd_avg") * vdd
-net = sum(charges[3:]) / len(charges[3:])
-say("pump charge a cycle (fC): " + ", ".join(f"{q * 1e15:.2f}" for q in charges))
-say("tank crossing after the reference (ps): " + ", ".join(f"{x * 1e12:.2f}" for x in crossings))
-_, _, _, early_charges, _ = early_job.result()
-push = math.copysign(1, k1) * (charges[0] - early_charges[0])
-worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
-worst_half = max((half["count_min"], half["count_max"]), key=lambda n: abs(n - 16))
-worst_fb = max((fb_cycles["count_min"], fb_cycles["count_max"]), key=lambda n: abs(n - 32))
-say(f"counts a reference period: tank {count['count_min']:.0f} to {count['count_max']:.0f}, CMOS I clock "
-    f"{half['count_min']:.0f} to {half['count_max']:.0f}; tank cycles a feedback period "
-    f"{fb_cycles['count_min']:.0f} to {fb_cycles['count_max']:.0f}")
-# The I clock may gain or lose one edge in a period where the tank gains or loses one
-if 2 * half["count_min"] < count["count_min"] - 1 or 2 * half["count_max"] > count["count_max"] + 1:
-    say("the CMOS I clock's count is not explained by the tank's count: a divider fault, not jitter")
+log, data, edges, charges, crossings, offsets = ten_cycles("top_lock", late, 10, per_cycle=per_cycle, skip=SKIP)
+locked, start_error = started_in_lock("top_lock", offsets, charges, crossings, late)
+_, _, _, early_charges, early_crossings, early_offsets = early_job.result()
+early_locked, early_error = started_in_lock("top_early", early_offsets, early_charges, early_crossings, -late)
 print(f"Transistor runs, ten reference cycles started at the model's equilibrium with the "
       f"reference 20 ps late and cycle {SKIP} without a pulse, and one cycle with it 20 ps early:")
-print(f"tr_count = {worst:.0f}")
-print(f"tr_half_count = {worst_half:.0f}")
-print(f"tr_fb_cycles = {worst_fb:.0f}")
-print(f"tr_sign = {1 if push < 0 else 0}")
-print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
-print(f"power_mw = {power * 1e3:.3f}")
-print(f"tr_net_charge_fc = {net * 1e15:.3f}")
+print(f"tr_start_err_ps = {start_error * 1e12:.3f}")
+print(f"tr_early_start_err_ps = {early_error * 1e12:.3f}")
+print(f"tr_in_lock = {1 if locked and early_locked else 0}")
+if not locked:
+    say(f"the lock run does not start in lock (first cycle {start_error * 1e12:+.2f} ps from the "
+        f"equilibrium, pump charge {charges[0] * 1e15:.2f} fC), so it gives no count, sign, dj, power or "
+        f"model comparison")
+else:
+    count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                    "--level", 0, "--from", edges[0] - 0.2e-9)
+    half = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 4, "--level", vdd / 2,
+                   "--from", edges[0] - 0.2e-9)
+    fb_cycles = measure("count", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                        "--level", 0, "--from", edges[0] - 0.2e-9)
+    tie = measure("tie", data, "--vec", 2, "--minus", 3, "--level", 0, "--ratio", 32, "--ref", 0,
+                  "--ref-level", vdd / 2, "--from", edges[3])
+    power = -spicerun.measured(log, "idd_avg") * vdd
+    net = sum(charges[3:]) / len(charges[3:])
+    worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
+    worst_half = max((half["count_min"], half["count_max"]), key=lambda n: abs(n - 16))
+    worst_fb = max((fb_cycles["count_min"], fb_cycles["count_max"]), key=lambda n: abs(n - 32))
+    say(f"counts a reference period: tank {count['count_min']:.0f} to {count['count_max']:.0f}, CMOS I clock "
+        f"{half['count_min']:.0f} to {half['count_max']:.0f}; tank cycles a feedback period "
+        f"{fb_cycles['count_min']:.0f} to {fb_cycles['count_max']:.0f}")
+    # The I clock may gain or lose one edge in a period where the tank gains or loses one
+    if 2 * half["count_min"] < count["count_min"] - 1 or 2 * half["count_max"] > count["count_max"] + 1:
+        say("the CMOS I clock's count is not explained by the tank's count: a divider fault, not jitter")
+    print(f"tr_count = {worst:.0f}")
+    print(f"tr_half_count = {worst_half:.0f}")
+    print(f"tr_fb_cycles = {worst_fb:.0f}")
+    if early_locked:
+        push = math.copysign(1, k1) * (charges[0] - early_charges[0])
+        print(f"tr_sign = {1 if push < 0 else 0}")
+    else:
+        say("the early run does not start in lock, so the correction's sign is not read")
+    print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"tr_net_charge_fc = {net * 1e15:.3f}")
 
 log_s, data_s = settle_job.result()
 settled = locked_phase(data_s)
@@ -604,20 +656,26 @@ print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse gene
 print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
 print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
 
-# Model against transistors, phase and frequency steps
+# Model against transistors, phase and frequency steps, from runs that start in lock
 if state is None:
     say("the model reached no equilibrium, so it is not compared with the transistor runs")
     sys.exit(0)
-write_series(corner.workdir / "phase_transistors.series", "phase", late, crossings, charges)
-kinds = ["phase"]
+_, _, _, step_charges, step_crossings, step_offsets = step_job.result()
+step_locked, _ = started_in_lock("top_step", step_offsets, step_charges, step_crossings, 0.0)
+kinds = []
 try:
-    model("step", params_file, "--phase", late, "--skip", SKIP, "--out",
-          corner.workdir / "phase_model.series")
-    _, _, _, step_charges, step_crossings = step_job.result()
-    write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
-                 step_charges)
-    model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")
-    kinds.append("freq")
+    if locked:
+        write_series(corner.workdir / "phase_transistors.series", "phase", late, crossings, charges)
+        model("step", params_file, "--phase", late, "--skip", SKIP, "--out",
+              corner.workdir / "phase_model.series")
+        kinds.append("phase")
+    if step_locked:
+        write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
+                     step_charges)
+        model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")
+        kinds.append("freq")
+    if not kinds:
+        say("neither step run starts in lock, so the model is not compared with them")
     print("Model against the transistor runs, largest difference a cycle as a share of the step:")
     for kind in kinds:
         compared = model("compare", params_file, corner.workdir / f"{kind}_model.series",

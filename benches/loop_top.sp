@@ -53,6 +53,12 @@ XLl lclk 0 cap_cmim w=3.6u l=3.6u
 * start the tank from a kick, V_Ctrl and the filter from the settled state
 * A small imbalance starts the divider, which is symmetric.
 .ic v(xtop.pp)={vdd+0.1} v(xtop.pn)={vdd-0.1} v(xtop.xdiv.ip)=0.1 v(xtop.xdiv.qp)=0.1
+* start the feedback stages in one state
+* Their dynamic nodes float at the operating point, and ngspice left them where its iterations
+* ended, so runs that differed only in V_Ctrl and the codes started the fourth stage in opposite
+* states, half a reference period apart (doc/failures/loop-divider-start-state.md).
+.ic v(xtop.xdiv.d1b)=0 v(xtop.xdiv.xd1.x)={vdd} v(xtop.xdiv.d2b)=0 v(xtop.xdiv.xd2.x)=0
+.ic v(xtop.xdiv.d3b)={vdd} v(xtop.xdiv.xd3.x)={vdd} v(xtop.xdiv.d4b)={vdd} v(xtop.xdiv.xd4.x)=0
 .ic v(vctl)={vctl0} v(xtop.xlpf.n1)={vc10}
 
 * KLU: a free run of this deck (schematic, tt, 200 MHz) took 266 s against 313 s, with the
