@@ -155,7 +155,7 @@ def root(f0, k1, k2, target):
     return shift
 
 
-# Receiver and pulse generator edges, tank held at VDD
+# Receiver and pulse generator edges, tank held at VDD, the receiver loaded as in the IP
 def edge_times():
     third = 1e-9 + 2 / fref
     body = f"""
@@ -176,6 +176,7 @@ Xrip lows ip 0 rppd w=0.5u l=4u b=0
 Xinj ref inj_en smp_en vdd vdd ip late vdd 0 inj_pulse
 Xrfb lows fb 0 rppd w=1u l=2u b=0
 Xpfd ref fb up upb dn dnb lock miss lows vdd 0 pfd
+Xhold ref lows hold vdd 0 fb_hold_ff
 .options method=trap klu
 .tran 2p {1 / fref * 3.5 + 1e-9:.4g} 0 5p
 .meas tran t_ref trig v(refs) val={{vdd/2}} rise=3 targ v(ref) val={{vdd/2}} rise=1 td={third:.4g}
@@ -319,15 +320,18 @@ def write_params(path, runs):
 
 # Divider phase on the whole transistor IP, reference held off
 def reference(tr0, tstop, step_at=None, step=0.0, edge=50e-12):
-    """The reference source, rising at tr0 and every period after, STEP hertz faster from step_at."""
+    """The reference source, rising at tr0 and every period after, STEP hertz faster from step_at.
+
+    Each edge is centred on its time, since the edges run reads the receiver's delay from the
+    source's mid-swing. Edges that started at their time put the reference 25 ps late."""
     if tr0 >= tstop:
         return "Vref refs 0 0\n"
     points, t, period = ["0 0"], tr0, tref
     while t < tstop:
         if step_at is not None and t >= step_at:
             period = 1 / (fref + step)
-        points += [f"{t:.6e} 0", f"{t + edge:.6e} {vdd:g}", f"{t + period / 2:.6e} {vdd:g}",
-                   f"{t + period / 2 + edge:.6e} 0"]
+        points += [f"{t - edge / 2:.6e} 0", f"{t + edge / 2:.6e} {vdd:g}",
+                   f"{t + period / 2 - edge / 2:.6e} {vdd:g}", f"{t + period / 2 + edge / 2:.6e} 0"]
         t += period
     return "Vref refs 0 pwl(" + "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4)) + ")\n"
 

@@ -8,16 +8,17 @@ whole IP on transistors, which it compares with the model. signoff runs both ben
 corner and at both ends of the reference range, and `make run` runs `loop` at tt. Each bench makes
 its own block runs, and neither reads the other's results.
 
-Every run of a point is made in one band, the band that the logic takes there. The bench fits both
-bands, makes the lock point, the phase response, the pump and the divider phase in the band whose
-fit reaches 32 f_ref nearest mid-rail, and writes the model's parameter file with that band's
-phase response and sampler instant. `bacrys_model band` then runs the logic from reset on those
-parameters up to the point where it enables injection, past the band count and TRIM's phase lock.
-Where it takes the other band, the bench makes the band's runs again in that band and asks the
-model once more, and it stops with both bands named when they still differ. The model's lock
-from reset and its equilibrium must end in the same band, or the bench stops there too. The log
-names the band that the count took, the band in which the logic enabled injection and the band
-of the runs.
+Every run of a point is made in one band, the band that the logic takes there, decided once
+from both bands' free-running fits before any phase response or sampler run feeds the model.
+`bacrys_model count` runs the logic from reset through its band count on the fits alone, and the
+bench takes that band where its fit reaches 32 f_ref inside the pump's window, else the other
+band, since TRIM then times out and takes the other band once. Each band's refit about its lock
+point keeps the mid-rail point, where the count reads the fit, so the count takes the same band
+from the refit as from the free-running fits. `bacrys_model band` then runs the logic from reset
+to the enabling of injection on the point's parameters, and the bench stops when it, the model's
+lock from reset or its equilibrium ends in another band. Earlier the bench made the runs in a
+guessed band and asked the model, and at 196 MHz, where band 0's count lies at the split, each
+band's runs led the model to the other one (doc/failures/loop-band-count-split.md).
 
 Inside one run, up to three ngspice processes go side by side (`LOOP_WORKERS`, default 3): the
 six oscillator runs of the fits with the filter and edge runs, then the phase response's
@@ -33,7 +34,7 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Lock point | the logic's band (above), refitted about its lock point from up to three more runs there, until the parabola's root is within 5 mV of the last run | `loop_osc.sp` |
 | Varactors' load on vctl | a 50 mV step of V_Ctrl after the frequency window of each refit run, its charge read over whole tank cycles | `loop_osc.sp` |
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
-| Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD | inline transient |
+| Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD and the receiver loaded by the PFD, the pulse generator and the divider's hold flop | inline transient |
 | Phase response | `benches/prc.py` at the lock point, eight one-pulse runs at 50 steps a cycle (sixteen put the CI run past its limit) | `inj_top.sp` |
 | Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found (doc/failures/inj-sampler-rate.md) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
@@ -90,13 +91,25 @@ ten cycles) and `settle_drift_ps` (the change of its mean from the ten cycles be
 ## Transistor runs (loop)
 
 Each run is the whole IP (`benches/assembly/bacrys_top.spice`), started with the oscillator from
-a kick and V_Ctrl, C1, the code and the retiming bit at the model's equilibrium. The reference is
-placed from the feedback edges of the free run so that its third edge meets the feedback at the
-equilibrium's offset, and the pump and injection start before that edge.
+a kick and V_Ctrl, C1, the code and the retiming bit at the model's equilibrium. The feedback
+stages start in one fixed state in every run of the deck (`.ic` on their floating nodes), so the
+free run and the ten-cycle runs divide from the same tank cycle
+(doc/failures/loop-divider-start-state.md). The reference is placed from the feedback edges of
+the free run, moved by the fitted frequency's difference between the free run's V_Ctrl and the
+equilibrium's, so that its third edge meets the feedback at the equilibrium's offset, and the
+pump and injection start before that edge.
+
+Each run logs every counted cycle's feedback edge against the nearest reference edge at the PFD,
+the pump's charge and the tank's crossing. A run starts in lock when its first counted cycle's
+feedback lies within 5 ps of the equilibrium's offset less the run's reference step. The bench
+prints `tr_start_err_ps` and `tr_early_start_err_ps` (the first cycle's distance from that
+offset in the lock and early runs) and `tr_in_lock` (1 where both start in lock). A lock run that
+does not start in lock gives no count, sign, dj, power or model comparison, and says so. An early
+run that does not gives no sign, and a step run that does not gives no frequency-step comparison.
 
 | Run | Reference | Figures |
 |---|---|---|
-| `top_lock` | 20 ps late, ten cycles counted, injection off for the fifth cycle as LOCKED's skipped pulse | `tr_count` (the tank's cycles in the reference period furthest from 32), `tr_half_count` (the CMOS I clock's rising edges in the reference period furthest from 16), `tr_fb_cycles` (the tank's cycles in the feedback period furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings over a reference period, from the fourth cycle on, so the skipped cycle and the one after it are in), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
+| `top_lock` | 20 ps late, ten cycles counted, injection off for the fifth cycle as LOCKED's skipped pulse | `tr_count` (the tank's cycles in the reference period furthest from 32), `tr_half_count` (the CMOS I clock's rising edges in the reference period furthest from 16), `tr_fb_cycles` (the tank's cycles in the feedback period furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings against a grid of T_ref/32 tied to each reference edge, each period's mean removed, folded over the periods from the fourth cycle on, so the skipped cycle and the one after it are in and a tank off frequency reads its ramp), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
 | `top_early` | 20 ps early, one cycle counted | `tr_sign`: 1 where the first cycle's charge, late less early, slows the oscillator |
 | `top_step` | 0.2 MHz faster from the third edge, ten cycles counted | the frequency step, compared cycle by cycle with the model's `step --freq` |
 
