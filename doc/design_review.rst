@@ -481,3 +481,39 @@ finding so far and it stays open.
      - At most 0.1 rad of retard after a pulse at the zero.
      - PRC runs by hand print prc_ampm_rad: 0.016 to 0.086 rad, and 0.168 rad at ss 192 MHz
        (2.4 pF core). Open.
+   * - R55
+     - dj was read against the tank's own fitted period, so a tank off frequency passed: at tt and
+       200 MHz a ten-cycle run at 6.47 to 6.50 GHz read 1.07 ps against 4 ps.
+     - blocker
+     - dj is the time-interval error of the tank's crossings against a grid of T_ref/32 tied to
+       each reference edge, each period's mean removed, folded over the counted periods.
+     - ``measure`` known-answer cases tie_fast_1pct (47.96 ps), tie_slow_1pct, tie_half_cycle
+       (74.5 ps), the sawtooth and offset cases and the failures without a reference
+       (doc/failures/measure-tie-own-period.md); ``loop`` dj at every point in the clean-clone
+       CI run here of commit d0e7936, read against the reference.
+   * - R56
+     - The ten-cycle runs did not start in lock at tt and ss: the feedback came 2.3 to 2.5 ns
+       after the reference from the first cycle, and the pump moved 100 to 240 fC a cycle.
+     - blocker
+     - The feedback stages start in one state in every run, the free run's edges are moved by
+       the fitted detuning, the reference edges are centred on their times, and a run whose
+       first counted cycle lies more than 5 ps from the equilibrium's offset says so and gives
+       no lock figures (doc/failures/loop-divider-start-state.md,
+       loop-reference-half-edge.md).
+     - ``loop`` prints every counted cycle's feedback beside the pump's charge, and
+       tr_start_err_ps and tr_in_lock, in the clean-clone CI run here of commit d0e7936:
+       every lock, early and step run at the six points started within 3.9 ps of the
+       equilibrium (tr_in_lock 1), with tr_count 32 and tr_half_count 16 at tt and ff and
+       correction_sign 1 everywhere; at ss the divider slips after the pulses (R30, R49).
+   * - R57
+     - At a reference where both bands reach 32 f_ref, the runs made in one band led the model's
+       logic to the other, and the point gave no figure.
+     - major
+     - The band is decided once from both bands' free-running fits by the logic's count
+       (``bacrys_model count``), with the other band where the counted one does not reach
+       32 f_ref, and the refit keeps the mid-rail point that the count reads
+       (doc/failures/loop-band-count-split.md).
+     - ``make loop-sweep`` at tt on commit d0e7936 (doc/loop_sweep.md): five references, no
+       stopped point, band 0 from 192 to 198 MHz and band 1 at 200 MHz; the ``loop`` bench at
+       every point in the clean-clone CI run here of commit d0e7936, where the model's logic
+       took the decided band at each.
