@@ -46,9 +46,9 @@ Each bench makes its own ngspice runs and logs their CPU time. A point took:
 
 | Bench | Points | CPU a point (min) | Run |
 |---|---|---|---|
-| loop | tt, ss, ff at 192 and 200 MHz | 37 to 49 | the clean-clone CI run of commit 2c69e4b |
-| blocks | the same | 20 to 27 | the same |
-| inj | ss, qw = 12 | 50 | the same |
+| loop | tt, ss, ff at 192 and 200 MHz | 38 to 45 | the clean-clone CI run of commit d0e7936 |
+| blocks | the same | 17.5 to 21.8 | the same |
+| inj | ss, qw = 12 | 50 | the clean-clone CI run of commit 2c69e4b |
 | divider | tt, ss, ff | 16 to 24 | runs by hand on commit 20e42df |
 | noise | ss | 12.5 to 13.7 | `signoff sim` on commits c9d0901 and 9d8635e |
 | gate | ss, ten mismatch samples | 3.1 to 3.8 a sample | `signoff sim` on commit f84ebf9 |

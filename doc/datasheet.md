@@ -140,14 +140,15 @@ that made the figure and its source (model, schematic or extracted core). It is 
     /usr/bin/python3 doc/datasheet_rows.py --run "the clean-clone CI run of commit <hash>"
 
 which reads `build/signoff/bacrys/` and `build/signoff/vco_core/` (`report.json` and
-`spec/values.csv`). The table now holds the clean-clone CI run of commit dbf2f90. That run ended
-SIGNOFF FAIL on three items that `signoff/pending` did not yet match (correction_sign at tt
-192 MHz and lock_time at tt 200 MHz, both moved by the converter's input pair, and lock_tt, met
-at both points); the pending list was matched to it afterwards. `doc/datasheet_interim.csv` holds
-the figures typed before that run (`--interim doc/datasheet_interim.csv`).
+`spec/values.csv`). The table now holds the clean-clone CI run of commit d0e7936, in which every ten-cycle run of
+the loop bench started in lock and dj was read against the reference. That run ended SIGNOFF OPEN
+with every failing item in `signoff/pending`. Its divider bench gave no figure, because
+`make loop-sweep` shared the machine with it and the bench's tt point ran past its time limit.
+`doc/datasheet_interim.csv` holds
+the figures typed before the first CI run of the table (`--interim doc/datasheet_interim.csv`).
 
 Several rows are not met yet, among them the hold range at ss, the divider through a pulse, lock
-at tt 192 MHz, deterministic jitter at ss, the gated clock's duty and runts at ss, and the model's
+at ff 200 MHz, deterministic jitter at tt 200 MHz and ss, the gated clock's duty and runts at ss, and the model's
 agreement with the transistors. `signoff/pending` gives each with its reason and its best figure.
 
 The oscillator's two bands at tt are shown below, from the `vco` bench run by hand on the cells of
