@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from prc import reference, rising, secant, zeros_of
+from prc import ANCHOR, SPACING, group_edges, reference, rising, secant, zeros_of
 import spicerun
 
 BAND = 1
@@ -19,6 +19,9 @@ SETTLE = 7e-9
 AFTER = 4.6e-9
 JUDGE = (3.5e-9, 4.5e-9)
 COUNT_LEAD = 1.5e-9
+# Pulses go two to a run, SPACING apart, as the phase response's runs take them; a run ends this long
+# after its last reference edge, as a one-pulse run ended after its edge
+PAIR_TAIL = 5.6e-9
 PULSE_GUESS = 0.45e-9
 FREE_FROM = 4.5e-9
 VCTL_GUESS = (0.45, 0.65)
@@ -77,26 +80,60 @@ def tune(corner, pool):
     return secant(target, corner.vdd, point, VCTL_GUESS, BAND, pool)
 
 
-def pulse_run(corner, name, vctl, edge, base, tstop, period):
-    """One pulse from the reference edge at edge: position, phase shift and slip."""
+def pair_run(corner, name, vctl, edges, period):
+    """Pulses from the reference edges given, SPACING apart, in one run: each one's position, phase
+    shift and slip. Each phase is read against a lattice through the run's own crossings before the
+    pulse's edge, and each slip is counted from COUNT_LEAD before its edge to COUNT_LEAD before the
+    next one's, or to the run's end."""
     half = corner.vdd / 2
-    measures = f"""meas tran t_gate when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}
-meas tran t_gate_fall when v(xinj.g)={half:.4g} fall=1 from={edge:.6g}
-"""
-    log, wave = transient(corner, name, vctl, [edge], 1, tstop, measures)
-    start = spicerun.measured(log, "t_gate")
-    width = spicerun.measured(log, "t_gate_fall") - start
-    if not edge < start < edge + 2 * PULSE_GUESS or width <= 0:
-        raise RuntimeError(f"run {name}: the gate pulse was not found after the reference edge")
-    shift = spicerun.measure("shift", wave, "--vec", 2, "--level", 0, "--base", base["wave"],
-                             "--from", start + JUDGE[0], "--to", start + JUDGE[1])
-    before = [c for c in base["crossings"] if c <= start]
-    if not before:
-        raise RuntimeError(f"run {name}: no tank crossing before the pulse")
-    counted = slip(corner, wave, edge - COUNT_LEAD, tstop)
-    return {"name": name, "t_s": (start - before[-1]) % period, "start": start, "width_s": width,
-            "t_pulse_s": start - edge, "dphi_rad": -2 * math.pi * shift["shift_mean_s"] / period,
-            "slip": counted["slip"], "margin_s": counted["margin_s"]}
+    tstop = edges[-1] + PAIR_TAIL
+    measures = "".join(f"meas tran t_gate_{j} when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}\n"
+                       f"meas tran t_gate_fall_{j} when v(xinj.g)={half:.4g} fall=1 from={edge:.6g}\n"
+                       for j, edge in enumerate(edges))
+    log, wave = transient(corner, name, vctl, edges, 1, tstop, measures)
+    crossings = rising(wave)
+    points = []
+    for j, edge in enumerate(edges):
+        start = spicerun.measured(log, f"t_gate_{j}")
+        width = spicerun.measured(log, f"t_gate_fall_{j}") - start
+        if not edge < start < edge + 2 * PULSE_GUESS or width <= 0:
+            raise RuntimeError(f"run {name}: the gate pulse was not found after the reference edge at "
+                               f"{edge * 1e9:.3f} ns")
+        shift = spicerun.measure("shift", wave, "--vec", 2, "--level", 0, "--anchor",
+                                 f"{edge - ANCHOR[0]:.9g},{edge - ANCHOR[1]:.9g}", "--period", f"{period:.9g}",
+                                 "--from", start + JUDGE[0], "--to", start + JUDGE[1])
+        before = [c for c in crossings if c <= start]
+        if not before:
+            raise RuntimeError(f"run {name}: no tank crossing before the pulse")
+        end = edges[j + 1] - COUNT_LEAD if j + 1 < len(edges) else tstop
+        counted = slip(corner, wave, edge - COUNT_LEAD, end)
+        points.append({"name": f"{name}_{j}", "t_s": (start - before[-1]) % period, "start": start,
+                       "width_s": width, "t_pulse_s": start - edge,
+                       "dphi_rad": -2 * math.pi * shift["shift_mean_s"] / period,
+                       "slip": counted["slip"], "margin_s": counted["margin_s"]})
+    return points
+
+
+def curve_at(table, position, period):
+    """The coarse curve's phase shift at a position, by straight lines between its points, around the period."""
+    ordered = sorted(table)
+    for (t0, y0), (t1, y1) in zip(ordered, ordered[1:] + [(ordered[0][0] + period, ordered[0][1])]):
+        x = position % period
+        if x < t0:
+            x += period
+        if t0 <= x <= t1:
+            return y0 + (y1 - y0) * (x - t0) / (t1 - t0)
+    raise RuntimeError("the coarse curve does not span the period")
+
+
+def fine_pairs(offsets, period):
+    """The fine positions in pairs, first the one nearer the zero, whose small shift the second then
+    lands on; the seconds nearest a quarter period, where a position is judged inside or outside,
+    follow the firsts nearest the zero."""
+    order = sorted(range(len(offsets)), key=lambda k: abs(offsets[k]))
+    firsts, seconds = order[:len(order) // 2], order[len(order) // 2:]
+    seconds.sort(key=lambda k: abs(abs(offsets[k]) - period / 4))
+    return list(zip(firsts, seconds))
 
 
 def offset_from(zero, position, period):
@@ -121,7 +158,8 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             vctl = tune(corner, pool)
 
-            # run without a pulse, injection on, as the base of every shift and count
+            # run without a pulse, injection on: the period, the first crossing after the start-up, and
+            # the count without a pulse
             tstop = SETTLE + 4 / (32 * corner.fref * 0.95) + AFTER
             _, wave = transient(corner, "div_free", vctl, [], 1, tstop)
             f_osc = frequency(wave, SETTLE - 1.5e-9)
@@ -134,10 +172,10 @@ def main():
                 raise RuntimeError("the divider slips without a pulse, so no slip can be put on the pulse")
             first = next(c for c in base["crossings"] if c >= SETTLE)
 
-            # find the restoring zero with a coarse set over the period
-            edges = [first + period * k / COARSE - PULSE_GUESS for k in range(COARSE)]
-            coarse = list(pool.map(lambda a: pulse_run(corner, f"div_coarse_{a[0]:02d}", vctl, a[1], base, tstop,
-                                                       period), enumerate(edges)))
+            # find the restoring zero with a coarse set over the period, two pulses to a run
+            groups = group_edges(first, period, COARSE, first)
+            coarse = [p for run in pool.map(lambda a: pair_run(corner, f"div_coarse_{a[0]:02d}", vctl, a[1], period),
+                                            enumerate(groups)) for p in run]
             coarse.sort(key=lambda p: p["t_s"])
             for point in coarse:
                 log_run(point)
@@ -152,9 +190,18 @@ def main():
             # sixteen positions within a quarter period of the zero, eight over the rest
             offsets = [(-0.25 + 0.5 * (k + 0.5) / INSIDE) * period for k in range(INSIDE)]
             offsets += [(0.25 + 0.5 * (k + 0.5) / OUTSIDE) * period for k in range(OUTSIDE)]
-            edges = [first + period + (zero + o) % period - t_pulse for o in offsets]
-            points = list(pool.map(lambda a: pulse_run(corner, f"div_{a[0]:02d}", vctl, a[1], base, tstop, period),
-                                   enumerate(edges)))
+            # Each pair's second pulse lands where the first has moved the tank, so its edge moves by
+            # the shift that the coarse curve gives at the first one's position
+            table = [(p["t_s"], p["dphi_rad"]) for p in coarse]
+            runs = []
+            for a, b in fine_pairs(offsets, period):
+                edge_a = first + period + (zero + offsets[a]) % period - t_pulse
+                moved = -curve_at(table, zero + offsets[a], period) * period / (2 * math.pi)
+                cycles = math.ceil((edge_a + SPACING - first) / period - 1e-6)
+                edge_b = first + cycles * period + (zero + offsets[b]) % period - t_pulse + moved
+                runs.append([edge_a, edge_b])
+            points = [p for run in pool.map(lambda a: pair_run(corner, f"div_{a[0]:02d}", vctl, a[1], period),
+                                            enumerate(runs)) for p in run]
     except RuntimeError as error:
         spicerun.say(f"failed: {error}")
         spicerun.report_cpu()

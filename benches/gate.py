@@ -24,7 +24,9 @@ STOP_CUT = 150e-12
 LAST_DISABLE_AFTER_STOP = 2e-9
 TAIL = 1.5e-9
 ENABLE_EDGE = 40e-12
-WORKERS = int(os.environ.get("GATE_WORKERS", "1"))
+# the tune's first two runs side by side: under a planted fault signoff runs two samples at a time
+# on the 8 cores, so the rest of the machine is idle
+WORKERS = int(os.environ.get("GATE_WORKERS", "2"))
 LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "tail_ref", "windings", "div2_cml", "cml2cmos", "tspc_div",
               "cml_buf", "bias", "clk_gate")
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / \

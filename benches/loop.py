@@ -123,9 +123,9 @@ say(f"{MODE} bench at corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {co
 # The frequency is read over 6 to 12 ns. The kicked tank's frequency still creeps up as its
 # amplitude settles: at tt, 6.4 GHz, 6 to 11 ns read 0.24 MHz below 8 to 16 ns, which is 0.5 mV of
 # V_Ctrl and under 0.2 ps of drift a reference cycle.
-def oscillator(name, band, vctl, ramp=0.0, tramp=never, tstop=12e-9, probes=""):
-    params = dict(vctl0=vctl, ramp=ramp, tramp=tramp, band=band, tr0=never, injon=0, tstop=tstop,
-                  tsave=3e-9, tmax=tosc / 50)
+def oscillator(name, band, vctl, ramp=0.0, tramp=never, tstop=12e-9, probes="", ramp2=0.0, tramp2=2 * never):
+    params = dict(vctl0=vctl, ramp=ramp, tramp=tramp, ramp2=ramp2, tramp2=tramp2, band=band, tr0=never,
+                  injon=0, tstop=tstop, tsave=3e-9, tmax=tosc / 50)
     deck = spicerun.deck("loop_osc.sp").replace("\nrun\n", "\nrun\n" + probes)
     return simulate(name, deck, params, "osc.txt")
 
@@ -136,6 +136,26 @@ def frequency(band, vctl, **ramp):
                 "--to", 12e-9)["freq_hz"]
     say(f"band {band} at {vctl:.3f} V: {f / 1e9:.4f} GHz")
     return f, log
+
+
+# A band's curve over the pump's window in one run: the first value read over 6 to 12 ns as above,
+# then V_Ctrl stepped over 0.5 ns to each next value and the frequency read over the 6 ns from
+# 2 ns after the step. Three runs, each with its own start-up, took 36 ns for the three values.
+CURVE_HOLD, CURVE_SETTLE = 8.5e-9, 2e-9
+
+
+def curve(band, values):
+    first, second, third = values
+    step1, step2 = 12e-9, 12e-9 + CURVE_HOLD
+    log, data = oscillator(f"osc_b{band}_curve", band, first, ramp=second - first, tramp=step1,
+                           ramp2=third - second, tramp2=step2, tstop=step2 + CURVE_HOLD)
+    found = []
+    for value, start, stop in ((first, 6e-9, step1), (second, step1 + 0.5e-9 + CURVE_SETTLE, step2),
+                               (third, step2 + 0.5e-9 + CURVE_SETTLE, step2 + CURVE_HOLD)):
+        f = measure("freq", data, "--vec", 1, "--minus", 2, "--level", 0, "--from", start, "--to", stop)["freq_hz"]
+        say(f"band {band} at {value:.3f} V: {f / 1e9:.4f} GHz")
+        found.append((value, f))
+    return found
 
 
 def parabola(points, centre):
@@ -199,11 +219,9 @@ window = (0.15, vdd / 2, vdd - 0.15)
 
 # Both bands' fits over the pump's window, beside the filter and the edges
 def fit_bands():
-    pairs = [(b, v) for b in (0, 1) for v in window]
     filter_job = POOL.submit(lambda: lpf.values(corner))
     edges_job = POOL.submit(lambda: edge_times())
-    fitted = list(POOL.map(lambda p: frequency(*p)[0], pairs))
-    curves = {b: [(v, f) for (c, v), f in zip(pairs, fitted) if c == b] for b in (0, 1)}
+    curves = dict(zip((0, 1), POOL.map(lambda b: curve(b, window), (0, 1))))
     fits = {b: parabola(points, vdd / 2) for b, points in curves.items()}
     return curves, fits, filter_job.result(), edges_job.result()
 
@@ -237,6 +255,13 @@ def decide_band(curves, fits):
     return decided
 
 
+# The whole IP's free run: the loop bench places the ten-cycle runs' reference by its feedback
+# edges, which come at about 4, 9, 14 and 19 ns, and needs those past 11 ns; the blocks bench takes
+# only the divider's phase, the mean over the edges, which the first three give (tt, 200 MHz: 18.98
+# ps from the tank's crossing over three edges, 18.90 ps over four)
+FREE_STOP = 22e-9 if MODE == "loop" else 14.6e-9
+
+
 # Lock point, phase response, pump and divider phase in one band
 def band_runs(band, curves, fits):
     # Refit the band about its lock point, with the varactors' charge from a step of V_Ctrl
@@ -267,14 +292,19 @@ def band_runs(band, curves, fits):
     k1 = k1 + 2 * k2 * shift
     pol = 0 if k1 > 0 else 1
 
-    # Run the pump and the free run beside the phase response's eight one-pulse runs
-    # The one-pulse runs take 50 steps a cycle, as the fits do. Sixteen, as the inj bench takes, put
-    # the CI run past its time limit with six loop runs.
+    # Run the pump and the free run beside the phase response's runs
+    # The PRC's runs take 50 steps a cycle, as the fits do. The loop bench takes sixteen positions,
+    # as the inj bench does, two to a run: the settling run and the model's equilibrium read the
+    # curve between its points, and with eight, whose second pulses land where the first moved the
+    # tank, lock_err at ss and 200 MHz read 11.9 ps against 2.9 ps from eight one-pulse runs (by
+    # hand on the extracted core). The blocks bench's model rows take eight. The run of one pulse at
+    # the zero gives only printed figures, which the blocks bench prints, so the loop bench does not
+    # make it.
     pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
     free_job = POOL.submit(lambda: top(f"top_free_b{band}", band, pol, vlock, vlock, never, never, never,
-                                       22e-9, 2e-9, 50, 8, 0))
-    response = prc.measure(corner, band, vlock, positions=8, workers=max(1, WORKERS - 1), steps=50,
-                           ref_period=1 / fref)
+                                       FREE_STOP, 2e-9, 50, 8, 0))
+    response = prc.measure(corner, band, vlock, positions=16 if MODE == "loop" else 8,
+                           workers=max(1, WORKERS - 1), steps=50, ref_period=1 / fref, zero=MODE == "blocks")
     charge_pump = pump_job.result()
     log, data = free_job.result()
     free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
@@ -403,9 +433,10 @@ print(f"conduction_ps = {response['conduction_s'] * 1e12:.3f}")
 print(f"conduction_min_ps = {response['conduction_min_s'] * 1e12:.3f}")
 print(f"conduction_max_ps = {response['conduction_max_s'] * 1e12:.3f}")
 if restoring:
-    print(f"pulse_energy_pct = {response['pulse_energy_pct']:.3f}")
-    print(f"envelope_ring_pct = {response['envelope_ring_pct']:.3f}")
-    print(f"prc_ampm_rad = {response['prc_ampm_rad']:.4f}")
+    if "pulse_energy_pct" in response:
+        print(f"pulse_energy_pct = {response['pulse_energy_pct']:.3f}")
+        print(f"envelope_ring_pct = {response['envelope_ring_pct']:.3f}")
+        print(f"prc_ampm_rad = {response['prc_ampm_rad']:.4f}")
     print(f"prc_zero_ps = {response['zero_s'] * 1e12:.3f}")
     print(f"prc_beta = {response['beta']:.4f}")
     print(f"prc_polarity_ok = {1 if response['polarity_ok'] else 0}")

@@ -1,5 +1,5 @@
 * Oscillator with its tank loads and the pulse generator
-* Set by the driver: fref vctl0 ramp tramp band tr0 injon tstop tsave tmax
+* Set by the driver: fref vctl0 ramp tramp ramp2 tramp2 band tr0 injon tstop tsave tmax
 
 .param tref={1/fref} tedge=50p
 
@@ -9,8 +9,10 @@ Xbias ib_vco ib_cp ib_div ib_buf vmid vdd 0 bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u
 Xtref ib_vco ib_tail vdd 0 tail_ref
 
-* V_Ctrl held by the bench, stepped by ramp at tramp, band through a kit resistor
-Vctl vctl 0 pwl(0 {vctl0} {tramp} {vctl0} {tramp+0.5n} {vctl0+ramp})
+* V_Ctrl held by the bench, stepped by ramp at tramp and by ramp2 at tramp2, band through a kit
+* resistor
+Vctl vctl 0 pwl(0 {vctl0} {tramp} {vctl0} {tramp+0.5n} {vctl0+ramp} {tramp2} {vctl0+ramp}
++ {tramp2+0.5n} {vctl0+ramp+ramp2})
 Vband bands 0 {band*vdd}
 Xrband bands band 0 rppd w=0.5u l=4u b=0
 

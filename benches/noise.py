@@ -78,10 +78,10 @@ PRC_STOP = prc.SETTLE + 3 / 6e9 + 0.3e-9 + prc.AFTER
 
 
 def pulse_jobs(corner, vctl, free, period, pool):
-    """One-pulse runs spread over the cycle, left running."""
-    edges = [free["t_cross"] + period * (1 + k / PRC_POSITIONS) - prc.PULSE_GUESS for k in range(PRC_POSITIONS)]
-    return [pool.submit(prc.pulse_run, corner, BAND, vctl, f"noise_prc_{k:02d}", edge, period, free["wave"], PRC_STOP,
-                        free["vth_v"], STEPS) for k, edge in enumerate(edges)]
+    """Pulses spread over the cycle, two to a run as the phase response's runs take them, left running."""
+    groups = prc.group_edges(free["t_cross"], period, PRC_POSITIONS, free["t_cross"] + period)
+    return [pool.submit(prc.group_run, corner, BAND, vctl, f"noise_prc_{k:02d}", edges, period, free["vth_v"], STEPS)
+            for k, edges in enumerate(groups)]
 
 
 def kick_times(free, period):
@@ -322,7 +322,7 @@ def main():
             prc_jobs = pulse_jobs(corner, vctl, free, period, pool)
             base_log, base_wave = base_job.result()
             _, kick_wave = kick_job.result()
-            points = sorted((p.result() for p in prc_jobs), key=lambda p: p["t_s"])
+            points = sorted((p for job in prc_jobs for p in job.result()), key=lambda p: p["t_s"])
     except RuntimeError as error:
         spicerun.say(f"failed: {error}")
         spicerun.report_cpu()

@@ -20,6 +20,19 @@ EARLY_READ = 0.2e-9
 RING_FROM = 1e-9
 SETTLED_PERIODS = 16
 PULSE_GUESS = 0.45e-9
+# Positions go two to a run, 6.5 ns apart: each pulse's phase is read against a lattice through
+# the tank's own crossings in the 0.95 ns before its reference edge, extended at the free run's
+# period. That window opens 5.05 ns after the previous pulse started, past its read and judge
+# windows, when the envelope has recovered (within 0.5 % of its settled value 1.5 ns after a
+# pulse at the zero, extracted core at ss). One run a position spent 7 ns of start-up on each.
+# The second pulse lands where the first has moved the tank, up to a peak's 0.5 rad (12 ps) from
+# its aim; with four to a run the shifts added up to 13 ps and left the curve's peaks unsampled
+# (tt, 200 MHz: 0.21 rad read against 0.28 rad one pulse a run).
+GROUP = 2
+SPACING = 6.5e-9
+ANCHOR = (1.0e-9, 0.05e-9)
+# a group's run ends this long after its last reference edge, as a one-pulse run does
+GROUP_TAIL = 6.0e-9
 # the sampler's sweeps, after two reference cycles unread: nine reads 9 ps apart about the zero,
 # then nine 2 ps apart about the flip that the first found
 SAMPLER_COARSE = [k * 9e-12 for k in range(-4, 5)]
@@ -159,6 +172,68 @@ meas tran node_min_b min v(xinj.sb) from={edge:.6g}
             "node_min_v": min(spicerun.measured(log, "node_min"), spicerun.measured(log, "node_min_b"))}
 
 
+def group_run(corner, band, vctl, name, edges, period, vth, steps=STEPS):
+    """Pulses from the reference edges given, SPACING apart, in one run; returns a point of the curve
+    for each, as pulse_run does. Each pulse's phase is read against a lattice through the run's own
+    crossings before its edge, so that the earlier pulses' shifts do not count. The switch conducts
+    while its gate is above vb by more than vth, its own threshold in the free run."""
+    half = corner.vdd / 2
+    if any(b - a < SPACING * 0.99 for a, b in zip(edges, edges[1:])):
+        raise RuntimeError(f"run {name}: reference edges closer than {SPACING * 1e9:.1f} ns")
+    tstop = edges[-1] + GROUP_TAIL
+    lines = ["let overdrive = v(xinj.g) - v(xinj.vb) - " + f"{vth:.6g}"]
+    for j, edge in enumerate(edges):
+        until = edges[j + 1] if j + 1 < len(edges) else tstop
+        lines += [f"meas tran t_on_{j} when overdrive=0 rise=1 from={edge:.6g}",
+                  f"meas tran t_off_{j} when overdrive=0 fall=1 from={edge:.6g}",
+                  f"meas tran t_gate_{j} when v(xinj.g)={half:.4g} rise=1 from={edge:.6g}",
+                  f"meas tran t_gate_fall_{j} when v(xinj.g)={half:.4g} fall=1 from={edge:.6g}",
+                  f"meas tran gate_top_{j} max v(xinj.g) from={edge:.6g} to={until:.6g}",
+                  f"meas tran t_before_{j} when vd=0 rise=1 from={edge + PULSE_GUESS - 1.5 * period:.6g}",
+                  f"meas tran node_min_{j} min v(xinj.sa) from={edge:.6g} to={until:.6g}",
+                  f"meas tran node_min_b_{j} min v(xinj.sb) from={edge:.6g} to={until:.6g}"]
+    log, wave = transient(corner, name, band, vctl, edges, 1, 0, tstop, "\n".join(lines), steps=steps)
+    points = []
+    for j, edge in enumerate(edges):
+        start = spicerun.measured(log, f"t_gate_{j}")
+        common = ("--vec", 0, "--minus", 1, "--level", 0, "--anchor",
+                  f"{edge - ANCHOR[0]:.9g},{edge - ANCHOR[1]:.9g}", "--period", f"{period:.9g}")
+        whole = spicerun.measure("shift", wave, *common, "--from", start + READ - period / 2,
+                                 "--to", start + READ + period / 2)
+        middle = (JUDGE[0] + JUDGE[1]) / 2
+        early = spicerun.measure("shift", wave, *common, "--from", start + JUDGE[0], "--to", start + middle)
+        late = spicerun.measure("shift", wave, *common, "--from", start + middle, "--to", start + JUDGE[1])
+        on, off = spicerun.measured(log, f"t_on_{j}"), spicerun.measured(log, f"t_off_{j}")
+        if not edge < on < off < start + 2 * period:
+            raise RuntimeError(f"run {name}, pulse {j}: the switch's gate crosses vb + vth at {on * 1e9:.4f} and "
+                               f"{off * 1e9:.4f} ns, not once within the pulse")
+        points.append({"t_s": (start - spicerun.measured(log, f"t_before_{j}")) % period,
+                       "dphi_rad": -2 * math.pi * whole["shift_mean_s"] / period, "start": start,
+                       "t_pulse_s": start - (edge + EDGE / 2), "edge": edge, "conduction_s": off - on,
+                       "off_s": off - edge, "wave": wave, "log": log,
+                       "width_s": spicerun.measured(log, f"t_gate_fall_{j}") - start,
+                       "gate_top_v": spicerun.measured(log, f"gate_top_{j}"),
+                       "drift_rad": -2 * math.pi * (late["shift_mean_s"] - early["shift_mean_s"]) / period,
+                       "node_min_v": min(spicerun.measured(log, f"node_min_{j}"),
+                                         spicerun.measured(log, f"node_min_b_{j}"))})
+    return points
+
+
+def group_edges(t_cross, period, positions, first):
+    """Reference edges for positions shares of a period after the free run's crossing t_cross, in
+    runs of GROUP: run g takes positions g, g + runs, ..., so that each run spans the period, and its
+    pulses come a whole number of free-running periods about SPACING apart from first on."""
+    runs = math.ceil(positions / GROUP)
+    groups = []
+    for g in range(runs):
+        edges = []
+        for j, k in enumerate(range(g, positions, runs)):
+            cycles = math.ceil((first + j * SPACING - t_cross) / period - 1e-6)
+            edges.append(t_cross + (cycles + k / positions) * period - PULSE_GUESS)
+        groups.append(edges)
+    return groups
+
+
 def zeros_of(table, period):
     """Zeros of the periodic curve, by the secant of each bracketing pair, with the local slope."""
     found = []
@@ -203,11 +278,14 @@ def unwrap_positions(times, period):
 def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, steps=STEPS):
     """One pulse at the restoring zero: the energy it takes, the envelope's ring and the phase it
     gives back between 0.2 and 4.8 ns after it."""
-    # place the edge from the nearest point of the curve
-    nearest = min(points, key=lambda p: abs((p["t_s"] - zero + period / 2) % period - period / 2))
-    edge = nearest["edge"] + (zero - nearest["t_s"] + period / 2) % period - period / 2
+    # place the edge on the free run's crossings, in the same cycle as a group's first pulse, since
+    # the group runs' later pulses sit on crossings that earlier pulses have moved
+    t_pulse = sum(p["t_pulse_s"] for p in points) / len(points)
+    lowest = free["t_cross"] + period - PULSE_GUESS
+    edge = free["t_cross"] + zero - EDGE / 2 - t_pulse
+    edge += period * math.ceil((lowest - edge) / period)
     off = edge + sum(p["off_s"] for p in points) / len(points)
-    start = edge + EDGE / 2 + sum(p["t_pulse_s"] for p in points) / len(points)
+    start = edge + EDGE / 2 + t_pulse
 
     # amplitude in the tank period after the switch opens, then one a period up to the next edge
     lines = [f"meas tran after_hi max vd from={off:.6g} to={off + period:.6g}",
@@ -327,9 +405,11 @@ def sampler_figures(readings, period):
             "pattern": pattern}
 
 
-def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period=None):
+def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period=None, zero=True):
     """The PRC at the corner, with the sampler's instant against its restoring zero; the sampler runs
-    with the reference at ref_period, or at a 32nd of the tank's frequency when none is given."""
+    with the reference at ref_period, or at a 32nd of the tank's frequency when none is given. With
+    zero false, the run of one pulse at the zero, which gives only the energy, ring and conversion
+    figures, is not made."""
     check_cells(corner)
     spicerun.say(f"PRC at {corner.name}, band {band}, vctl {vctl:.3f} V, {positions} positions")
 
@@ -337,16 +417,15 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
     tstop = SETTLE + 3 / 6e9 + 0.3e-9 + AFTER
     free = free_run(corner, band, vctl, tstop, steps)
     period = 1 / free["f_osc"]
-    edges = [free["t_cross"] + period * (1 + k / positions) - PULSE_GUESS for k in range(positions)]
+    groups = group_edges(free["t_cross"], period, positions, free["t_cross"] + period)
     spicerun.say(f"free-running at {free['f_osc'] / 1e9:.4f} GHz with {free['amp_v']:.3f} V differential peak, switch side at {free['vb_v']:.3f} V "
                  f"with minimum {free['node_min_v']:.3f} V, off current {free['off_current_a'] * 1e6:.3f} uA")
 
-    # one pulse at each position
+    # the positions, GROUP pulses to a run
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        points = list(pool.map(lambda a: pulse_run(corner, band, vctl, f"prc_{a[0]:02d}", a[1], period,
-                                                   free["wave"], tstop, free["vth_v"], steps),
-                               enumerate(edges)))
-    points.sort(key=lambda p: p["t_s"])
+        runs = list(pool.map(lambda a: group_run(corner, band, vctl, f"prc_{a[0]:02d}", a[1], period,
+                                                 free["vth_v"], steps), enumerate(groups)))
+    points = sorted((p for run in runs for p in run), key=lambda p: p["t_s"])
     for p in points:
         spicerun.say(f"pulse {p['t_s'] * 1e12:6.1f} ps after the rising crossing: {p['dphi_rad']:+.3f} rad "
                      f"(settling {p['drift_rad']:+.3f} rad), gate {p['width_s'] * 1e12:.1f} ps to "
@@ -382,8 +461,9 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
         return result
     best = max(restoring, key=lambda z: z["beta"])
     result.update(zero_s=best["after_s"], beta=best["beta"], polarity=best["polarity"])
-    result.update(zero_run(corner, band, vctl, best["t_s"], points, period, free, tstop,
-                           ref_period or 32 * period, steps))
+    if zero:
+        result.update(zero_run(corner, band, vctl, best["t_s"], points, period, free, tstop,
+                               ref_period or 32 * period, steps))
 
     # sampler against the zero, switch off: a coarse sweep placed by the free run, then a fine one
     # about its flip placed by the coarse run's own crossings. The free run ends at 13 ns, and past

@@ -142,7 +142,9 @@ def _ngspice(folder, deck, stop_at=None):
 
 
 def report_cpu():
-    """Log the CPU time of every ngspice run this process made."""
+    """Log the CPU time of every ngspice run this process made, each run's and the sum."""
+    for name, cpu in sorted(CPU.items(), key=lambda item: -item[1]):
+        say(f"cpu {name}: {cpu:.1f} s")
     say(f"ngspice CPU time {sum(CPU.values()) / 60:.1f} min over {len(CPU)} runs")
 
 

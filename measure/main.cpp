@@ -15,7 +15,7 @@ namespace {
 const char* usage =
     "usage: measure freq|count|phase|tie|hilo|iq|shift|slip|isf --level V [--vec K] [--minus M] [--from T] [--to T]\n"
     "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--second K] [--gated]\n"
-    "           [--base FILE] [--kicks T,T,..] [--charges Q,Q,..] [--read T] [--fit N] [--order N] FILE\n"
+    "           [--base FILE | --anchor T,T --period T] [--kicks T,T,..] [--charges Q,Q,..] [--read T] [--fit N] [--order N] FILE\n"
     "       measure pnoise --carrier F --fref F --slope S [--from F] [--to F] [--csv OUT] FILE\n"
     "       measure jitter --carrier F [--from F] [--to F] FILE";
 
@@ -23,6 +23,8 @@ struct Options {
     std::string command;
     std::string file;
     std::string base;
+    std::vector<double> anchor;
+    double period = 0;
     double level = std::nan("");
     double reference_level = std::nan("");
     int vec = 0;
@@ -52,7 +54,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"tie", {"--ratio", "--ref", "--ref-level"}},
     {"hilo", {"--runt-pct", "--second", "--gated"}},
     {"iq", {"--ref", "--ref-level"}},
-    {"shift", {"--base"}},
+    {"shift", {"--base", "--anchor", "--period"}},
     {"slip", {"--ref", "--ref-level", "--ratio"}},
     {"isf", {"--base", "--kicks", "--charges", "--read", "--fit", "--order"}},
 };
@@ -152,6 +154,10 @@ Options parse(int argc, char** argv)
             options.runt_pct = parse_real(word, text);
         else if (word == "--base")
             options.base = text;
+        else if (word == "--anchor")
+            options.anchor = parse_list(word, text);
+        else if (word == "--period")
+            options.period = parse_real(word, text);
         else if (word == "--kicks")
             options.kicks = parse_list(word, text);
         else if (word == "--charges")
@@ -172,8 +178,16 @@ Options parse(int argc, char** argv)
     if ((options.command == "count" || options.command == "phase" || options.command == "tie"
          || options.command == "slip" || options.command == "iq") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
-    if ((options.command == "shift" || options.command == "isf") && options.base.empty())
-        throw MeasureError(options.command + " needs --base");
+    if (options.command == "isf" && options.base.empty())
+        throw MeasureError("isf needs --base");
+    if (options.command == "shift" && options.base.empty() == options.anchor.empty())
+        throw MeasureError("shift needs --base or --anchor, and not both");
+    if (!options.anchor.empty() && (options.anchor.size() != 2 || !(options.anchor[0] < options.anchor[1])))
+        throw MeasureError("--anchor needs two times, the earlier first");
+    if (options.anchor.empty() != !seen.count("--period"))
+        throw MeasureError("--anchor and --period go together");
+    if (!options.anchor.empty() && !(options.period > 0))
+        throw MeasureError("--period needs a positive time");
     if (options.command == "isf" && (options.kicks.empty() || options.charges.empty() || !(options.read > 0)))
         throw MeasureError("isf needs --kicks, --charges and --read");
     if (options.command == "tie" && options.ratio < 1)
@@ -200,6 +214,15 @@ Figures run(const Options& options)
         return measure_count(reference, edges.rising);
     if (options.command == "phase")
         return measure_phase(reference, edges.rising, options.last, options.each);
+    if (options.command == "shift" && !options.anchor.empty()) {
+        // The lattice through the same trace's edges in the anchor window, at the given period
+        const Edges anchor = find_edges(select_trace(table, options.vec, options.minus), options.level,
+                                        Window{options.anchor[0], options.anchor[1]});
+        if (edges.rising.empty())
+            throw MeasureError("too few edges for shift: no rising edge in the window");
+        return measure_shift(edges.rising, anchored_lattice(anchor.rising, options.period, edges.rising.front(),
+                                                            edges.rising.back()));
+    }
     if (options.command == "shift") {
         // The base run's edges are taken over its whole length, so a shifted edge always has a partner
         const Window whole{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};

@@ -1,7 +1,8 @@
-// Edge shift against a base run
+// Edge shift against a base run, or against a lattice anchored on the run's own earlier edges
 #include "figures.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <numeric>
 
@@ -33,4 +34,37 @@ Figures measure_shift(const std::vector<double>& rising, const std::vector<doubl
             {"shift_max_s", *highest},
             {"shift_spread_s", *highest - *lowest},
             {"edges", static_cast<double>(shifts.size())}};
+}
+
+std::vector<double> anchored_lattice(const std::vector<double>& anchor, double period, double from, double to)
+{
+    if (!(period > 0))
+        throw MeasureError("the anchored lattice needs a positive --period");
+    if (anchor.size() < 2)
+        throw MeasureError("too few edges for shift: the anchor window has " + std::to_string(anchor.size())
+                           + " rising edges");
+
+    // Each anchor edge must follow the one before by one period, so that a wrong period or a
+    // garbled trace is refused rather than extended
+    for (std::size_t k = 1; k < anchor.size(); ++k) {
+        const double spacing = anchor[k] - anchor[k - 1];
+        if (std::fabs(spacing - period) > 0.1 * period) {
+            char text[96];
+            std::snprintf(text, sizeof text, "anchor edges %.6g s apart against a period of %.6g s", spacing, period);
+            throw MeasureError(text);
+        }
+    }
+
+    // The lattice's phase is the mean of each anchor edge less its whole periods
+    double phase = 0;
+    for (std::size_t k = 0; k < anchor.size(); ++k)
+        phase += anchor[k] - k * period;
+    phase /= anchor.size();
+
+    std::vector<double> lattice;
+    const long first = static_cast<long>(std::floor((from - phase) / period)) - 1;
+    const long last = static_cast<long>(std::ceil((to - phase) / period)) + 1;
+    for (long n = first; n <= last; ++n)
+        lattice.push_back(phase + n * period);
+    return lattice;
 }

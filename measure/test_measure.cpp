@@ -647,6 +647,22 @@ std::string shift_before_step()
     return all({expect_near(result, "shift_mean_s", 0, 0.02 * ps), expect_near(result, "edges", 9, 0)});
 }
 
+// The same train read against a lattice through its own edges 2 to 8, one period apart
+std::string shift_anchor_run(const std::string& name, double shift, double period)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.12g", period);
+    return "shift --level 0 --from 2.52e-9 --anchor 0.35e-9,1.4e-9 --period " + std::string(text) + " "
+           + quoted(shifted_wave(name, {shift}));
+}
+
+std::string shift_anchored(const std::string& name, double shift)
+{
+    const Result result = run(shift_anchor_run(name, shift, 1 / 6.4e9));
+    return all({expect_near(result, "shift_mean_s", shift, 0.02 * ps),
+                expect_near(result, "shift_spread_s", 0, 0.02 * ps), expect_near(result, "edges", 24, 0)});
+}
+
 std::vector<double> tank_edges(int count, int slow_from, int slow_cycles, double slow_period)
 {
     std::vector<double> edges;
@@ -1053,6 +1069,37 @@ const std::vector<Case> cases = {
          return expect_failure(run("shift --level 0.6 --vec 1 --base " + case_file("short_train.txt") + " "
                                    + case_file("short_train.txt")),
                                "too few");
+     }},
+    {"shift_anchor_later", [] { return shift_anchored("shift_anchor_later", 7 * ps); }},
+    {"shift_anchor_earlier", [] { return shift_anchored("shift_anchor_earlier", -7 * ps); }},
+    {"shift_anchor_large_later", [] { return shift_anchored("shift_anchor_large_later", 60 * ps); }},
+    {"fail_shift_anchor_double_period",
+     [] {
+         return expect_failure(run(shift_anchor_run("fail_shift_anchor_double_period", 7 * ps, 2 / 6.4e9)),
+                               "anchor edges");
+     }},
+    {"fail_shift_anchor_empty",
+     [] {
+         return expect_failure(run("shift --level 0 --anchor 1e-12,2e-11 --period 1.5625e-10 "
+                                   + quoted(shifted_wave("fail_shift_anchor_empty", {7 * ps}))),
+                               "too few edges");
+     }},
+    {"fail_shift_anchor_and_base",
+     [] {
+         return expect_failure(run("shift --level 0.6 --anchor 0.35e-9,1.4e-9 --period 1.5625e-10 --base "
+                                   + case_file("short_train.txt") + " " + case_file("short_train.txt")),
+                               "not both");
+     }},
+    {"fail_shift_anchor_no_period",
+     [] {
+         return expect_failure(run("shift --level 0.6 --anchor 0.35e-9,1.4e-9 " + case_file("short_train.txt")),
+                               "go together");
+     }},
+    {"fail_shift_anchor_garbled",
+     [] {
+         return expect_failure(run("shift --level 0.6 --anchor 0.35e-9,1.4e-9 --period 1.5625e-10 "
+                                   + case_file("garbled_word.txt")),
+                               "line 4");
      }},
     {"slip_exact", slip_exact},
     {"slip_seat_early", [] { return slip_seat("slip_seat_early", 5 * ps); }},

@@ -6,7 +6,7 @@ flow is timed at the slow and the fast corner with a 5 % derate, and its final G
 with the kit's KLayout DRC deck.
 
 You run it with `make flow`, or as the bench `flow` of `signoff/bacrys.toml`. Both call
-`flow/flow.py`, which empties `build/flow`, runs the flow stage by stage on two threads, runs the
+`flow/flow.py`, which empties `build/flow`, runs the flow stage by stage on four threads, runs the
 DRC deck and prints the figures below. Synthesis reads the SystemVerilog through yosys's
 `read_slang`, so no conversion step is needed.
 

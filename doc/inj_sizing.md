@@ -102,13 +102,22 @@ each calling it at its own corner (`prc.measure(corner, band, vctl, positions=16
 It runs `benches/inj_top.sp`, which loads the tank with the divider and both converters and with
 the output buffer into the PHY load, as the loop's decks do. One run without a pulse is the base.
 In it, the reference is high from the start and falls at 1.5 ns, which loads `inj_en` into the
-pulse generator, and the tank settles for 7 ns. Each of 16 runs then adds one rising reference
-edge, placed so that the pulse starts at 16 positions over one oscillator period. Up to that edge
-every run is the base run, so one base serves all of them.
+pulse generator, and the tank settles for 7 ns; it gives the free-running period. The positions
+then go two to a run: each run adds two rising reference edges 6.5 ns apart, the first placed so
+that its pulse starts at one of the positions over one oscillator period, the second a whole number
+of free-running periods later at the position half the set further on.
 
 The phase change is read 4.8 ns after the pulse start, about one reference period later,
-which is what the next pulse sees, with `measure shift` against the base over one tank period
-centred there. A crossing that comes earlier is an advance (dphi > 0). The position is the pulse
+which is what the next pulse sees, with `measure shift --anchor` over one tank period centred
+there: the shift of the crossings there from a lattice through the run's own crossings in the
+0.95 ns before the pulse's reference edge, extended at the base run's period. A crossing that
+comes earlier is an advance (dphi > 0). That window opens 5.05 ns after the first pulse started,
+when its envelope has recovered, so the first pulse's shift does not count in the second's; the
+second pulse lands where the first has moved the tank, up to about 12 ps from its aim. Up to commit
+c0fd1fb each position had a run of its own, read against the base run at the same time; at tt and 200 MHz the first pulses of the pair runs read the same phase as those
+runs to 0.001 rad, and the restoring zero (33.4 ps) and its slope (0.207) came out the same (runs
+by hand, extracted core). Four pulses to a run saved more, but their shifts added up to 13 ps and
+left the curve's peak unsampled (0.21 rad read against 0.28 rad). The position is the pulse
 start (gate at half swing) after the tank's last rising differential crossing before it. The
 bench also prints how far the phase still moved between 4 and 4.5 ns and 4.5 and 5 ns.
 

@@ -21,8 +21,8 @@ guessed band and asked the model, and at 196 MHz, where band 0's count lies at t
 band's runs led the model to the other one (doc/failures/loop-band-count-split.md).
 
 Inside one run, up to three ngspice processes go side by side (`LOOP_WORKERS`, default 3): the
-six oscillator runs of the fits with the filter and edge runs, then the phase response's
-one-pulse runs with the pump and the free run of the whole IP, then the settling run with the
+two oscillator runs of the fits (one a band) with the filter and edge runs, then the phase
+response's runs with the pump and the free run of the whole IP, then the settling run with the
 transistor runs. Each run writes its own data file, logs its time steps and CPU time, and the
 bench logs the total CPU time of its ngspice runs at the end.
 
@@ -30,17 +30,19 @@ bench logs the total CPU time of its ngspice runs at the end.
 
 | Fit | Run | Deck |
 |---|---|---|
-| Both bands | oscillator with its tank loads (divider with converters, output buffer into the PHY load, pulse generator), V_Ctrl at 0.15 V, mid-rail and VDD - 0.15 V in each band; a parabola through each band's three points | `loop_osc.sp` |
+| Both bands | oscillator with its tank loads (divider with converters, output buffer into the PHY load, pulse generator), one run a band with V_Ctrl at 0.15 V, then stepped to mid-rail and to VDD - 0.15 V; a parabola through each band's three points | `loop_osc.sp` |
 | Lock point | the logic's band (above), refitted about its lock point from up to three more runs there, until the parabola's root is within 5 mV of the last run | `loop_osc.sp` |
 | Varactors' load on vctl | a 50 mV step of V_Ctrl after the frequency window of each refit run, its charge read over whole tank cycles | `loop_osc.sp` |
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
 | Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD and the receiver loaded by the PFD, the pulse generator and the divider's hold flop | inline transient |
-| Phase response | `benches/prc.py` at the lock point, eight one-pulse runs at 50 steps a cycle (sixteen put the CI run past its limit) | `inj_top.sp` |
+| Phase response | `benches/prc.py` at the lock point at 50 steps a cycle, two pulse positions to a run (doc/inj_sizing.md): sixteen positions in the loop bench, whose settling run and equilibrium read the curve between its points, and eight in the blocks bench; the blocks bench alone adds the run of one pulse at the restoring zero, for the energy, ring and conversion figures | `inj_top.sp` |
 | Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found (doc/failures/inj-sampler-rate.md) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
-| Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing | `loop_top.sp` |
+| Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing, over 22 ns (four feedback edges, of which the loop bench places the ten-cycle runs by those after 11 ns) in the loop bench and 14.6 ns (three) in the blocks bench | `loop_top.sp` |
 
-Each oscillator run lasts 12 ns and its frequency is read from 6 to 12 ns. The model's C2 is the
+A band's curve is one run: its first value is read from 6 to 12 ns, and each step of V_Ctrl (over
+0.5 ns) is followed by 2 ns unread and a 6 ns read, 29 ns in all against 36 ns for three runs of
+12 ns. Each refit run lasts 12 ns before its charge step and its frequency is read from 6 to 12 ns. The model's C2 is the
 filter's C2 plus the varactors' load. The model's sampler instant (`t_smp`) is where the
 sampler's reading flips, the restoring zero's crossing plus the sampler's measured error, which
 lies 22 to 72 ps before its clock edge (doc/failures/inj-sampler-rate.md). Where the phase response has no restoring zero, or the

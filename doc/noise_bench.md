@@ -82,8 +82,8 @@ offsets enters only through the white level at the carrier.
 
 ## Locking
 
-The phase response comes from the functions of `benches/prc.py`: a free run and eight one-pulse
-runs at the lock point, made by this bench, and the slope S at the restoring zero. Each reference
+The phase response comes from the functions of `benches/prc.py`: a free run and eight pulse
+positions at the lock point, two to a run (doc/inj_sizing.md), made by this bench, and the slope S at the restoring zero. Each reference
 cycle cuts a phase error by S, so the locked spectrum is the free-running one times
 |1 - z^-1|^2 / |1 - (1 - S) z^-1|^2 at z = exp(j 2 pi f / f_ref). This is a high-pass whose corner
 (`lock_corner_mhz`, the offset of half power) is about S f_ref / (2 pi). The locked spectrum is
@@ -137,7 +137,7 @@ The CPU time was spent in these runs:
 | Runs | Count | CPU (min) |
 |---|---|---|
 | tuning | 3 | 1.04 |
-| phase response: free run and one-pulse runs | 1 and 8 | 0.69 and 4.43 |
+| phase response: free run and one-pulse runs (before the positions went two to a run) | 1 and 8 | 0.69 and 4.43 |
 | run without kicks, run with kicks | 1 and 1 | 2.26 and 2.27 |
 | `.noise` points with their AC sign runs | 12 | 1.82 |
 

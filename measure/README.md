@@ -24,7 +24,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `tie` | `--ref R`, `--ratio N` | `dj_pp_s`, `tie_pp_s`, `edges`, `ref_cycles` |
 | `hilo` | `--runt-pct P`, `--second K`, `--gated` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
 | `iq` | `--ref R` | `iq_err_mean_s`, `iq_err_min_s`, `iq_err_max_s`, `iq_err_worst_s`, `period_s`, `pairs` |
-| `shift` | `--base FILE` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
+| `shift` | `--base FILE`, or `--anchor T,T` with `--period T` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
 | `slip` | `--ref R`, `--ratio N` | `count`, `expected`, `slip`, `ref_cycles`, `window_from_s`, `window_to_s`, `margin_s` |
 | `isf` | `--base FILE`, `--kicks`, `--charges`, `--read T`, `--fit N`, `--order N` | `kick_K_theta_rad`, `kick_K_dphi_rad`, `kick_K_isf`, `shift_before_s`, `settle_max_rad`, `period_s`, `isf_c0`, `isf_aN`, `isf_bN`, `isf_rms`, `isf_fit_rms` |
 
@@ -41,7 +41,9 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
 | `--second K` | a second clock that `hilo` measures alike, read at the same level | none |
 | `--gated` | judge every pulse of `hilo` against the median period | local period |
-| `--base FILE` | run that `shift` and `isf` compare with, read with the same `--vec`, `--minus` and `--level` | required by `shift` and `isf` |
+| `--base FILE` | run that `shift` and `isf` compare with, read with the same `--vec`, `--minus` and `--level` | required by `isf`; `shift` takes it or `--anchor` |
+| `--anchor T,T` | `shift` compares with a lattice through the same trace's rising edges in this window, the earlier time first, each edge one `--period` after the one before (within 10 %, else an error) | none |
+| `--period T` | the anchored lattice's period (s), given with `--anchor` | none |
 | `--kicks T,T,..` | centres of the charge kicks (s), increasing | required by `isf` |
 | `--charges Q,Q,..` | charge of each kick (C) | required by `isf` |
 | `--read T` | length of the window read before each kick (s) | required by `isf` |

@@ -148,3 +148,34 @@ sweep, since its phase response has no restoring zero; vco, core, pump) are 3 to
 first's, which is what sharing the cores cost them. The first run's total CPU time was not
 recorded. Both runs are within the 100 minutes set for this stage; the specification's aim of
 30 minutes is not met (ci-time).
+
+## Past the limit with the ten-cycle runs started in lock
+CI stopped the run of commit c0fd1fb at its limit of 120 minutes, inside `make signoff`, which
+runs both configurations side by side. The same `.ci/run` on a clean clone here took 137
+minutes (839 minutes of ngspice CPU for the IP's configuration, 16 for the core's; whether other
+work shared the machine in that run was not recorded). The benches' ngspice CPU in that run, as
+`doc/ci_time.py` reads it from the run folders:
+
+| Bench | Points | ngspice runs a point | CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| loop | 6 | 30 to 31 | 52.6 to 66.6 | 348.0 | 49.1 to 63.2 |
+| blocks | 6 | 26 to 27 | 28.1 to 36.1 | 189.3 | 30.5 to 41.6 |
+| divider | 3 | 36 | 28.6 to 32.7 | 91.6 | 30.8 to 35.9 |
+| inj | 1 | 27 | 67.9 | 67.9 | 43.2 |
+| gate | 10 | 4 | 4.1 to 4.8 | 45.1 | 4.2 to 5.4 |
+| gate under the planted clock-gate fault | 10 | 4 | 3.6 to 4.9 | 42.9 | 3.6 to 4.9 |
+| vco | 3 | 18 | 7.7 to 8.0 | 23.6 | 14.7 to 15.3 |
+| noise | 1 | 26 | 18.7 | 18.7 | 17.1 |
+| pump | 3 | 11 | 3.9 to 4.4 | 12.3 | 5.4 to 7.6 |
+
+## Cause
+Every pulse position of the phase response and of the divider bench had a run of its own, each
+with 7 ns of start-up before a pulse that is read within 5 ns, and each band's curve three runs,
+each with 6 ns of start-up. The loop bench also made the run of one pulse at the restoring zero,
+whose figures the blocks bench prints as well. The planted clock-gate fault's ten samples ran two
+at a time, since signoff gives each of the three faults a third of the cores, and each sample's
+tuning ran its three runs one after the other. The flow, last in signoff's queue, ran alone on
+two threads for its last 11 minutes.
+
+## Fix
+See doc/ci_time.md for the cuts and the figures before and after them.
