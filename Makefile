@@ -64,10 +64,19 @@ unit: measure model
 	$(MAKE) -C rtl lint synth check
 
 # every configuration, whole, side by side (the core's is short); each one's output after both end
+# signoff counts each bench point as one core and runs as many points at once as it has cores, and
+# gives each planted fault's copy an equal share of them. With the 8 cores, the clock-gate fault's
+# ten gate samples ran two at a time for 20 minutes on an otherwise idle machine, and the loop
+# points waited 13 to 21 minutes behind the oscillator and divider benches. Twelve lets the loop
+# points start with the first benches and the fault run four samples at a time; the loop, blocks,
+# inj, noise and divider points already run two to four ngspice processes each, so the 8 cores
+# stay full either way. Twelve points at three processes each would hold about 15 GB, at the 0.42 GB
+# an ngspice process held here, of the machine's 23 GB.
+SIGNOFF_JOBS := 12
 signoff: measure model extracted
 	@mkdir -p build/logs; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "signoff: running $$config"; \
-	  (signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.rc) & \
+	  (signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.rc) & \
 	done; wait; status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "signoff: $$config"; cat build/logs/signoff-$$name.log; \
 	  test "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 || status=1; done; exit $$status

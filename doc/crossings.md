@@ -42,7 +42,7 @@ with an error is reported as failed, and its figures are not taken as results.
 
 | Bench | What runs | Cells |
 |---|---|---|
-| prc | `prc.measure` at band 0 and V_Ctrl = VDD/2, sixteen one-pulse positions one at a time at 50 steps a cycle, then the sampler's sweep when the curve has a restoring zero | as the `inj` bench |
+| prc | `prc.measure` at band 0 and V_Ctrl = VDD/2, sixteen one-pulse positions one at a time at 50 steps a cycle (when these crossings were run; the positions now go two to a run), then the sampler's sweep when the curve has a restoring zero | as the `inj` bench |
 | vco | `benches/vco.py`, both bands | as the `vco` bench |
 | pump | `benches/pump.py` | as the `pump` bench |
 | divider | `benches/blocks/run_blocks.py` with the output buffer, then the divider path | `div2_cml` to `clk_gate`, and `cml_buf` |
