@@ -30,6 +30,8 @@ def point_figures(folder):
 
 def span(values):
     low, high = min(values), max(values)
+    if all(float(v).is_integer() for v in values):
+        return f"{low:.0f}" if low == high else f"{low:.0f} to {high:.0f}"
     return f"{low:.1f}" if f"{low:.1f}" == f"{high:.1f}" else f"{low:.1f} to {high:.1f}"
 
 
@@ -72,7 +74,7 @@ def main():
         starts += more_starts
         ends += more_ends
     print("\n".join(rows))
-    print(f"\nngspice CPU in all: {total:.0f} minutes; first deck to last log: "
+    print(f"\nngspice CPU in all (this configuration): {total:.0f} minutes; first deck to last log: "
           f"{(max(ends) - min(starts)) / 60:.0f} minutes")
     return 0
 

@@ -489,7 +489,7 @@ finding so far and it stays open.
      - Window 0.2 to 0.3 T, the branch's on-resistance at most 40 Ohm at ss, the conversion at
        most 0.3 MHz per %.
      - Open. The ``blocks`` bench prints conduction_ps, pulse_energy_pct and both peaks at the
-       six points in the clean-clone CI run here of commit 024bca9; no run prints the
+       six points in the clean-clone CI run here of commit 254c7b3; no run prints the
        branch's on-resistance yet. ``vco`` prints the conversion (open item core-ampm), and
        ``inj`` inj_hold reads 0 MHz at ss (pending).
    * - R46
@@ -505,7 +505,7 @@ finding so far and it stays open.
      - Every unmet figure, stretch rows too, stands in ``signoff/pending`` with its figure and
        run.
      - ``signoff/pending`` holds bacrys:spec:iq_skew and bacrys:spec:flow_drc with their
-       figures from the clean-clone CI run here of commit 024bca9; the list was read against
+       figures from the clean-clone CI run here of commit 254c7b3; the list was read against
        that run's report for every row that misses.
    * - R48
      - CI took 95.5 minutes on a clean clone alone, against the 30-minute aim, 50 minutes at
@@ -514,7 +514,7 @@ finding so far and it stays open.
      - CI at most 50 minutes on a clean clone alone; each bench's CPU a point in a table, the
        whole run's wall time in the README.
      - Open. The README's table and doc/ci_time.md give the clean-clone CI runs here of
-       commits c0fd1fb and 024bca9; neither is within 50 minutes (open item ci-time).
+       commits c0fd1fb and 254c7b3; neither is within 50 minutes (open item ci-time).
    * - R49
      - The clock path dies in the cold: at ss -40 C the converter gave no I clock in six of ten
        mismatch samples, and at ss with low-resistance passives the divide-by-2 does not divide
@@ -537,7 +537,7 @@ finding so far and it stays open.
      - The sampler's instant follows the window's centre, or the differential reading on
        skipped pulses.
      - Open. ``loop`` and ``blocks`` print sampler_err_ps at the six points and dj covers the
-       skipped cycle, in the clean-clone CI run here of commit 024bca9; the sampler's error
+       skipped cycle, in the clean-clone CI run here of commit 254c7b3; the sampler's error
        is not within 1.5 ps at every point (open item inj-sampler).
    * - R52
      - The divider row spans a quarter period either side of the zero, where a strong pulse takes
@@ -546,7 +546,7 @@ finding so far and it stays open.
      - The row stays; the divide-by-2's sensitivity covers the amplitude that a pulse at the
        span's edge leaves, at every corner.
      - Partly. ``divider`` divider_through_pulse at tt, ss and ff in the clean-clone CI run
-       here of commit 024bca9 (pending at ss); no run makes the divide-by-2's sensitivity
+       here of commit 254c7b3 (pending at ss); no run makes the divide-by-2's sensitivity
        curve yet.
    * - R53
      - The loop and blocks benches each pay for the block runs, 342 to 456 CPU-minutes between
@@ -554,13 +554,13 @@ finding so far and it stays open.
      - major
      - At most 400 CPU-minutes for the whole run, the block runs cut first.
      - Open. doc/ci_time.md gives the CPU of the clean-clone CI runs here of commits c0fd1fb
-       and 024bca9, bench by bench; neither is within 400 minutes (open item ci-time).
+       and 254c7b3, bench by bench; neither is within 400 minutes (open item ci-time).
    * - R54
      - The amplitude ceiling does not bound the pair's drain-gate voltage by itself.
      - minor
      - Any change of amplitude or gate bias keeps the core's stress row.
      - ``vco`` row vco_stress at tt, ss and ff in the clean-clone CI run here of commit
-       024bca9.
+       254c7b3.
    * - R55
      - dj was read against the tank's own fitted period, so a tank off frequency passed: at tt and
        200 MHz a ten-cycle run at 6.47 to 6.50 GHz read 1.07 ps against 4 ps.

@@ -42,21 +42,30 @@ doc/design_note.md, the logic's layout flow in doc/flow.md, the gate bench in
 doc/gate_bench.md and the noise bench in doc/noise_bench.md. Random jitter (`noise` bench) is an
 estimate from the impulse sensitivity function and `.noise`, never a measurement.
 
-Each bench makes its own ngspice runs and logs their CPU time. A point took:
+Each bench makes its own ngspice runs and logs the CPU time of each. In the clean-clone CI run here of
+commit 254c7b3, alone on the 8 cores, `.ci/run` took 100 minutes from start to end; `doc/ci_time.py`
+reads each point's ngspice CPU and its span, from its first deck to its last log, which is the chain
+of runs that the point waited for, out of that run's folders:
 
-| Bench | Points | CPU a point (min) | Run |
-|---|---|---|---|
-| loop | tt, ss, ff at 192 and 200 MHz | 38 to 45 | the clean-clone CI run of commit d0e7936 |
-| blocks | the same | 17.5 to 21.8 | the same |
-| inj | ss, qw = 12 | 50 | the clean-clone CI run of commit 2c69e4b |
-| divider | tt, ss, ff | 16 to 24 | runs by hand on commit 20e42df |
-| noise | ss | 12.5 to 13.7 | `signoff sim` on commits c9d0901 and 9d8635e |
-| gate | ss, ten mismatch samples | 3.1 to 3.8 a sample | `signoff sim` on commit f84ebf9 |
-| flow | one (its own slow and fast corners) | 21 on two threads (11.4 of wall time) | `signoff sim` on commit a376276 |
-| vco | tt, ss, ff | 4.4 to 5.6 | the clean-clone CI run of commit 2c69e4b |
-| core (the core's configuration) | tt, ss, ff | 3.7 to 3.8 | the clean-clone CI run of commit 0fd8e4d |
-| pump | tt, ss, ff | 2.6 to 3.8 | the same |
-| logic | one | under 1 | the same |
+| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| blocks | 6 | 18 to 19 | 17.5 to 24.0 | 121.4 | 29.3 to 42.1 |
+| divider | 3 | 20 | 21.2 to 23.3 | 66.8 | 33.3 to 36.6 |
+| gate | 10 | 4 | 4.0 to 4.4 | 41.7 | 5.9 to 8.4 |
+| inj | 1 | 19 | 59.8 | 59.8 | 56.9 |
+| loop | 6 | 25 to 26 | 46.2 to 54.7 | 301.1 | 63.2 to 74.6 |
+| noise | 1 | 22 | 15.6 | 15.6 | 19.7 |
+| pump | 3 | 11 | 3.5 to 3.6 | 10.6 | 7.9 to 8.3 |
+| vco | 3 | 18 | 7.3 to 7.6 | 22.3 | 21.4 to 21.9 |
+| clk_gate_latch_phase: gate | 10 | 4 | 3.2 to 3.8 | 34.5 | 2.9 to 3.3 |
+| core (the core's configuration) | 3 | 12 | 4.8 to 5.1 | 14.8 | 13.2 to 14.5 |
+
+ngspice CPU in all (this configuration): 674 minutes; first deck to last log: 99 minutes; the core's configuration added 15 minutes of CPU
+
+The logic bench (under a minute) and the flow (about 11 minutes of wall time on four threads) make no
+ngspice run. doc/ci_time.md compares this run with the one before the cut and gives each cut and
+the figures it moved. The specification's aim of 30 minutes and the plan's 50 minutes and
+400 minutes of ngspice CPU are not met (open item ci-time).
 
 The oscillator's two bands tune with opposite signs (band 0, V_C = 0, tunes down; band 1 tunes
 up), because with the kit's MOS devices the varactors work in inversion only. The pump's `pol`
