@@ -11,7 +11,11 @@ import spicerun
 LOCK_POINTS = {"6144": 6.144e9, "6400": 6.400e9}
 COMPLIANCE = 0.15
 POINTS = 6
-SETTLE = 5.5e-9
+# Every run is read from SETTLE after the kick. At ss, band 0 at 0.654 V, the frequency read over
+# 2 ns was 3.3 MHz low at 5.5 ns against 21.5 ns, 0.23 MHz low at 9.5 ns and 0.07 MHz at 13.5 ns,
+# and the amplitude-to-frequency conversion read 1.31 MHz per % at 5.5 ns against 0.40 at 11.5 ns
+# (by hand; doc/failures/vco-unsettled-reads.md).
+SETTLE = 11.5e-9
 TAIL = 2e-9
 RAMP = 0.05
 LOAD_CELLS = ("bias", "tail_ref", "div2_cml", "cml_buf", "inj_pulse")
@@ -64,14 +68,15 @@ def stress_pairs(corner):
     return sorted(pairs)
 
 
-def bench(corner, band, vctl_start, vctl_end, ramp_at):
-    """The testbench netlist for one transient, vctl ramped from vctl_start to vctl_end."""
+def bench(corner, band, vctl_points):
+    """The testbench netlist for one transient, vctl following the (time, value) points given."""
     load_lines = loads(corner)
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in vctl_points)
     return f"""
 vddc vddc 0 {{vdd}}
 vdda vdda 0 {{vdd}}
 vband band 0 {{{band}*vdd}}
-vctl vctl 0 pwl(0 {vctl_start} {ramp_at} {vctl_start} {ramp_at + 0.5e-9} {vctl_end})
+vctl vctl 0 pwl({pwl})
 xcore pp pn sp sn sct vctl band vmid ib_tail vddc 0 vco_core
 xwind pp pn vddc sp sn sct windings
 {load_lines}
@@ -85,7 +90,8 @@ def transient(corner, name, band, vctl, tstop, ramp=0.0):
     step = 1 / (6.6e9 * 50)
     ramp_at = tstop - 2 * TAIL - 0.5e-9 if ramp else tstop
     wave = corner.workdir / f"{name}.txt"
-    body = bench(corner, band, vctl - ramp / 2, vctl + ramp / 2, ramp_at) + f"""
+    points = [(0, vctl - ramp / 2), (ramp_at, vctl - ramp / 2), (ramp_at + 0.5e-9, vctl + ramp / 2)]
+    body = bench(corner, band, points) + f"""
 .control
 set num_threads=1
 tran {step:.4g} {tstop:.4g} 0 {step:.4g}
@@ -153,21 +159,55 @@ def conversion(corner, label, band, vctl):
 STRESS = {"ds": 0.0, "gs": 0.0, "gd": 0.0}
 
 
+# A band's sweep in one run: the first value read over TAIL after SETTLE, then vctl stepped over
+# 0.5 ns to each next value and read over TAIL from STEP_SETTLE after the step. At ss, band 0,
+# the value at 0.654 V read 6.1449 GHz two steps in, as a single run read it over 21.5 to 23.5 ns
+# (by hand). Six runs a band, each with its own start-up, would take 81 ns; one takes 36 ns.
+STEP_SETTLE = 2e-9
+
+
 def sweep(corner, band):
-    """Frequency and amplitude over the pump's window of vctl."""
+    """Frequency and amplitude over the pump's window of vctl, in one run."""
     low, high = COMPLIANCE, corner.vdd - COMPLIANCE
-    points = []
-    for k in range(POINTS):
-        vctl = low + (high - low) * k / (POINTS - 1)
-        log, wave = transient(corner, f"vco_b{band}_{k}", band, vctl, SETTLE + TAIL)
-        freq = frequency(wave, SETTLE, SETTLE + TAIL)
-        amp = (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2
-        points.append((vctl, freq, amp))
-        for k, (kind, _, _) in enumerate(stress_pairs(corner)):
-            STRESS[kind] = max(STRESS[kind], spicerun.measured(log, f"stress_{kind}_{k}"))
+    values = [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
+    windows, points, t = [(SETTLE, SETTLE + TAIL)], [(0, values[0])], SETTLE + TAIL
+    for value in values[1:]:
+        points += [(t, points[-1][1]), (t + 0.5e-9, value)]
+        start = t + 0.5e-9 + STEP_SETTLE
+        windows.append((start, start + TAIL))
+        t = start + TAIL
+    tstop = t
+    name = f"vco_b{band}_sweep"
+    wave = corner.workdir / f"{name}.txt"
+    step = 1 / (6.6e9 * 50)
+    inside = " or ".join(f"(time ge {a:.6g} and time le {b:.6g})" for a, b in windows)
+    body = bench(corner, band, points) + f"""
+.control
+set num_threads=1
+tran {step:.4g} {tstop:.6g} 0 {step:.4g}
+let vd = v(pp) - v(pn)
+let inside = {inside}
+"""
+    for k, (a, b) in enumerate(windows):
+        body += (f"meas tran vd_max_{k} max vd from={a:.6g} to={b:.6g}\n"
+                 f"meas tran vd_min_{k} min vd from={a:.6g} to={b:.6g}\n")
+    # each device's stress, the largest inside the read windows
+    pairs = stress_pairs(corner)
+    for k, (kind, a, b) in enumerate(pairs):
+        body += (f"let stress_{k} = abs({a} - {b}) * inside\n"
+                 f"meas tran stress_{kind}_{k} max stress_{k} from={windows[0][0]:.6g}\n")
+    body += f"wrdata {wave} v(pp) v(pn)\n.endc\n"
+    log = spicerun.run(corner, name, body)
+    found = []
+    for k, ((a, b), vctl) in enumerate(zip(windows, values)):
+        freq = frequency(wave, a, b)
+        amp = (spicerun.measured(log, f"vd_max_{k}") - spicerun.measured(log, f"vd_min_{k}")) / 2
+        found.append((vctl, freq, amp))
         spicerun.say(f"band {band} at vctl {vctl:.3f} V oscillates at {freq / 1e9:.4f} GHz "
                      f"with {amp:.3f} V differential amplitude")
-    return points
+    for k, (kind, _, _) in enumerate(pairs):
+        STRESS[kind] = max(STRESS[kind], spicerun.measured(log, f"stress_{kind}_{k}"))
+    return found
 
 
 def slope_at(points, vctl):

@@ -472,8 +472,10 @@ finding so far and it stays open.
        10 % in 1 ns, and at least 0.63 rad each way at ss.
      - Open. The tail capacitor is 0.6 pF and the start-up envelope settles without a ring in
        scratch runs (doc/failures/core-envelope-squegging.md). ``vco`` prints the conversion:
-       0.98 and 0.26 MHz per % at tt, 1.30 and 0.75 at ss, 0.89 and 0.02 at ff (6.144 and
-       6.400 GHz), above the limit at 6.144 GHz everywhere (doc/failures/core-ampm.md). The
+       0.99 and 0.26 MHz per % at tt, 0.88 and 0.40 at ss, 0.89 and 0.03 at ff (6.144 and
+       6.400 GHz, by hand, each run read from 11.5 ns after its kick;
+       doc/failures/vco-unsettled-reads.md), above the limit at 6.144 GHz everywhere
+       (doc/failures/core-ampm.md). The
        phase response has not been rerun.
    * - R44
      - The retard after a pulse at the zero costs about its own size in dj.

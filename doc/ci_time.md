@@ -119,4 +119,174 @@ why:
 - **Noise** (noise): the slope at the restoring zero moves with the curve's points (0.088 to 0.062
   by hand at ss), and the corner of the locked spectrum, the locked phase noise and rj with it.
 - **Unchanged by design**: the vco, pump, gate, logic and flow benches make the same runs; their
-  figures should be the same, and doc/ci_figures.md shows whether they are.
+  figures should be the same, and doc/ci_figures.md shows whether they are. (The vco bench was
+  changed after that run; see below.)
+
+## Where the CPU goes, by kind of run
+
+`doc/ci_time.py --kinds` adds up the CPU that each bench logged for each of its runs, by kind of
+run (a run's name without the numbers that tell runs of one kind apart). From the run of commit
+254c7b3 (the loop and blocks benches are one script, `benches/loop.py`; `prc` is a run of two
+phase-response positions, `osc_b` a refit of the oscillator about its lock point, `top_*` a run of
+the whole IP on transistors, `settle` the settling run):
+
+| Bench | Kind of run | Runs | ngspice CPU (min) | Share |
+|---|---|---|---|---|
+| loop | prc | 48 | 54.3 | 8.1 % |
+| inj | inj | 8 | 44.9 | 6.7 % |
+| loop | top_step | 6 | 43.8 | 6.5 % |
+| loop | top_lock | 6 | 43.7 | 6.5 % |
+| divider | div | 36 | 42.9 | 6.4 % |
+| loop | settle | 6 | 33.6 | 5.0 % |
+| gate | gate | 10 | 27.8 | 4.1 % |
+| blocks | prc | 24 | 25.4 | 3.8 % |
+| clk_gate_latch_phase: gate | gate | 10 | 22.4 | 3.3 % |
+| loop | osc_b_curve | 12 | 21.9 | 3.3 % |
+| loop | prc_sampler | 6 | 21.7 | 3.2 % |
+| blocks | prc_sampler | 6 | 21.4 | 3.2 % |
+| blocks | osc_b_curve | 12 | 18.7 | 2.8 % |
+| divider | div_coarse | 12 | 15.8 | 2.3 % |
+| loop | top_free_b | 6 | 15.4 | 2.3 % |
+| loop | osc_b | 16 | 15.4 | 2.3 % |
+| vco | vco_b | 36 | 15.1 | 2.2 % |
+| loop | prc_sampler_fine | 4 | 15.0 | 2.2 % |
+| loop | top_early | 6 | 14.4 | 2.1 % |
+| gate | div_tune | 30 | 14.0 | 2.1 % |
+| blocks | osc_b | 16 | 14.0 | 2.1 % |
+| clk_gate_latch_phase: gate | div_tune | 30 | 12.2 | 1.8 % |
+| blocks | top_free_b | 6 | 10.9 | 1.6 % |
+| blocks | prc_sampler_fine | 3 | 10.2 | 1.5 % |
+| inj | prc | 8 | 9.9 | 1.5 % |
+| loop | top_free_q | 2 | 5.2 | 0.8 % |
+| divider | div_tune | 9 | 5.1 | 0.8 % |
+| loop | pump_walk_late_pol | 6 | 4.6 | 0.7 % |
+| blocks | pump_walk_late_pol | 6 | 4.6 | 0.7 % |
+| noise | noise_prc | 4 | 4.6 | 0.7 % |
+| blocks | prc_zero | 6 | 4.5 | 0.7 % |
+| blocks | prc_free | 6 | 4.5 | 0.7 % |
+| loop | pump_walk_early_pol | 6 | 4.5 | 0.7 % |
+| loop | prc_free | 6 | 4.5 | 0.7 % |
+| vco | vco_ampm | 12 | 4.4 | 0.7 % |
+| blocks | pump_walk_early_pol | 6 | 4.4 | 0.7 % |
+| pump | pump_walk_late_pol | 12 | 4.2 | 0.6 % |
+| noise | noise_base | 1 | 3.6 | 0.5 % |
+| noise | noise_kicks | 1 | 3.4 | 0.5 % |
+| inj | prc_sampler | 1 | 3.4 | 0.5 % |
+| divider | div_free | 3 | 2.9 | 0.4 % |
+| vco | vco_lock | 6 | 2.8 | 0.4 % |
+| pump | pump_walk_early_pol | 3 | 2.3 | 0.3 % |
+| pump | pump_stop | 12 | 2.2 | 0.3 % |
+| loop | edges | 6 | 2.0 | 0.3 % |
+| noise | noise_point | 12 | 2.0 | 0.3 % |
+| blocks | edges | 6 | 1.7 | 0.3 % |
+| pump | pump_spur | 3 | 1.4 | 0.2 % |
+| noise | noise_tune | 3 | 1.3 | 0.2 % |
+| blocks | pump_dc | 6 | 1.1 | 0.2 % |
+| loop | pump_dc | 6 | 1.0 | 0.2 % |
+| inj | prc_free | 1 | 0.9 | 0.1 % |
+| noise | prc_free | 1 | 0.8 | 0.1 % |
+| inj | prc_zero | 1 | 0.7 | 0.1 % |
+| pump | pump_dc | 3 | 0.5 | 0.1 % |
+| loop | filter | 6 | 0.0 | 0.0 % |
+| blocks | filter | 6 | 0.0 | 0.0 % |
+
+ngspice CPU in all: 674 minutes
+
+`doc/ci_time.py --busy 5` gives the ngspice runs live every five minutes of the same run, each from
+its deck written to its log written:
+
+| Minute | ngspice runs live | by bench |
+|---|---|---|
+| 0 | 1 | vco 1 |
+| 5 | 20 | divider 3, inj 4, loop 10, vco 3 |
+| 10 | 15 | divider 6, inj 1, loop 5, vco 3 |
+| 15 | 28 | divider 6, inj 1, loop 18, vco 3 |
+| 20 | 22 | divider 6, inj 1, loop 12, vco 3 |
+| 25 | 25 | blocks 2, divider 6, inj 4, loop 12, noise 1 |
+| 30 | 21 | blocks 1, divider 6, inj 4, loop 7, noise 3 |
+| 35 | 24 | blocks 6, divider 3, inj 4, loop 8, noise 3 |
+| 40 | 23 | blocks 5, inj 4, loop 11, noise 3 |
+| 45 | 20 | blocks 6, inj 4, loop 10 |
+| 50 | 32 | blocks 13, inj 4, loop 15 |
+| 55 | 33 | blocks 13, inj 4, loop 16 |
+| 60 | 24 | blocks 8, loop 16 |
+| 65 | 19 | blocks 5, loop 12, pump 2 |
+| 70 | 19 | blocks 4, gate 4, loop 8, pump 3 |
+| 75 | 17 | blocks 3, gate 9, loop 4, pump 1 |
+| 80 | 8 | blocks 2, gate 3, loop 3 |
+| 85 | 2 | blocks 1, loop 1 |
+| 90 | 8 | faults 8 |
+| 95 | 4 | faults 4 |
+
+From minute 5 to minute 78 the 8 cores had 15 to 33 ngspice runs to share, so they were full; the
+run's 100 minutes are its 689 minutes of ngspice CPU over 8 cores (86 minutes) plus the tails.
+After minute 78 the last blocks and loop points ran on a few cores beside the flow, which signoff
+queues last and which took 13 minutes on four threads (minute 77 to 90), and the planted faults'
+copies ran after the rows (minute 90 to 99).
+
+## Why 50 minutes is out of reach under the project's rules
+
+400 minutes of ngspice CPU is 50 minutes of 8 cores that are busy from the first minute to the
+last, before the build, the unit tests, the flow and the faults' copies. The kinds of run above,
+grouped by what they are for (minutes of ngspice CPU in the run of 254c7b3):
+
+| Group | Kinds | CPU (min) | What fixes it |
+|---|---|---|---|
+| Ten-cycle and settling runs | top_lock, top_step, top_early, settle | 135.5 | Rows lock, cycle_count, half_rate_count, correction_sign, dj, power and the model rows at six points; 50 steps an oscillator cycle, ten cycles |
+| Gate samples | gate, div_tune (rows and the planted fault's copy) | 76.4 | The specification's ten mismatch samples at ss, and the planted fault clk_gate_latch_phase, which signoff runs on ten more |
+| Phase-response positions | prc (loop, blocks, inj), noise_prc | 94.2 | Sixteen positions where the loop's lock_err reads them (eight read 11.9 ps against 2.9 at ss 200 MHz), eight for the blocks bench's model, sixteen for inj |
+| Sampler sweeps | prc_sampler, prc_sampler_fine | 71.7 | The sampler's error from the zero, which the model's sampler instant takes at every point |
+| Oscillator fits | osc_b_curve, osc_b (loop, blocks) | 70.0 | Both bands' curves for the band the logic takes, and the lock point within 5 mV |
+| Divider positions | div, div_coarse, div_tune, div_free | 66.7 | Row divider_through_pulse: sixteen positions within a quarter period of the zero, at three corners |
+| Hold runs | inj | 44.9 | Row inj_hold: eight runs of twenty reference periods |
+| Free runs of the whole IP | top_free_b, top_free_q | 31.5 | The feedback edges that place the ten-cycle runs' reference, and the divider's phase in the model |
+| Pump | pump_* (loop, blocks, pump) | 30.8 | The pump's gain and offsets in the model; row spur |
+| Oscillator bench | vco_* | 22.3 | Rows range_low, range_high, band_overlap, vco_stress |
+| Noise bench, other runs | noise_base, noise_kicks, noise_point, noise_tune, prc_free | 11.1 | Rows rj and rj_stretch |
+| Phase response's free and zero runs, edges | prc_free, prc_zero, edges | 18.8 | The positions' placement, the printed pulse figures, the receiver's and pulse generator's delays |
+
+The first four groups take 378 minutes, and with the oscillator's fits 448, before the divider,
+inj, pump, vco and noise benches' own runs. Each run there serves a row or a figure that the model
+takes at its point, so what is left to cut is a change of method that moves judged figures:
+
+- the blocks bench's 121 minutes, which repeat the loop bench's block runs at each point: the
+  two benches shared them once (commit 2390845, 66 minutes), and the rule that benches share no
+  results took that back; without them the run would still need about 550 minutes;
+- the sampler's sweeps from a run of the pulse generator's sampler alone, fed from a source in
+  place of the tank, which would read its error without the tank's own waveform, load and
+  kickback; not tried;
+- fewer phase-response positions in the loop bench, which moved lock_err at ss 200 MHz from 2.9
+  to 11.9 ps.
+
+Two cheaper ways to run the same runs were tried by hand and dropped:
+
+- **Saving only the vectors that a run reads** (prc_00 of the loop bench at tt, 200 MHz, from the
+  run of 254c7b3): 68.9 s of CPU with every vector saved, 74.5 s with the six that it reads, and
+  the same measures to every printed digit; its memory fell from 281 to 48 MB. In a whole-IP run
+  (top_lock at tt, 200 MHz) loading the transistor models took 984 of 1197 s (82 %), at 3.3 Newton
+  iterations a step, so the time goes into the models and not into the output.
+- **Starting every point at once** gains at most the tails above: the run is bound by its CPU.
+
+The attempts on record, each a clean-clone `.ci/run` here (doc/failures/ci-time.md has the
+causes and the fixes):
+
+| Commit | What it changed | Minutes | ngspice CPU (min) |
+|---|---|---|---|
+| bc59779 | KLU; fits of 12 ns; the settling run in two; ten-cycle runs at 50 steps a cycle; inj's first three detunings at once | 69 | not logged |
+| 4e91cdc | The blocks bench back in CI; three ngspice runs at once at a point | 79 | 608 |
+| 41b00ea | The frequency-step run added | 72 | 555 |
+| 3586a32 | The same runs as 41b00ea | 83 | 641 |
+| 2390845 | The loop and blocks benches shared their block runs | 66 | 490 |
+| c0fd1fb | No shared runs; the extracted core, the gate's mismatch samples, the divider and noise benches | 137 | 855 |
+| 254c7b3 | The cut above | 100 | 689 |
+
+None met 50 minutes. The specification's aim of 30 minutes and the plan's 50 minutes and 400
+minutes of ngspice CPU stand as the open item ci-time, with the figures of the last run.
+
+## The oscillator bench's sweeps in one run
+
+After the run of 254c7b3 the vco bench makes each band's sweep of six values in one run, V_Ctrl
+stepped, and reads every run from 11.5 ns after its kick: the one-value runs, read from 5.5 ns,
+were 3.3 MHz from the settled frequency at ss (doc/failures/vco-unsettled-reads.md, which gives
+every figure that moved). By hand the bench took 5.4 to 5.8 minutes of ngspice CPU a corner
+against 7.3 to 7.6, and the core's configuration, which takes the same sweep, 3.0 to 3.3 minutes a corner against 4.8 to 5.1 (`signoff run signoff/vco_core.toml --only spec` by hand; core_overlap 161.455, 156.056 and 164.497 MHz at tt, ss and ff against 161.585, 158.71 and 164.426).
