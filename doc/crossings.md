@@ -90,21 +90,29 @@ record holds only the figures shown.
 
 The table above is from the schematic core fed by the bias cell's constant-gm current. The
 crossings' vco runs were made again on the extracted core with the tail reference and the 0.6 pF
-tail capacitor (`benches/crossings.py vco --all`, folders build/work/cross-*-vco):
+tail capacitor (`benches/crossings.py vco --all`, folders build/work/cross-*-vco), and again on
+commit fd1e916, whose vco bench reads every run from 11.5 ns after its kick where it read from
+5.5 ns, with each band's sweep in one run (doc/failures/vco-unsettled-reads.md). The figures of
+that last run:
 
 | Figure | ss_cold | ss_bcs | ff_hot | ff_wcs |
 |---|---|---|---|---|
-| fmin_ghz, fmax_ghz | 6.085, 6.524 | 6.138, 6.569 | 6.051, 6.464 | 6.001, 6.450 |
-| overlap_mhz | 154 | 154 | 155 | 164 |
-| 6.144 GHz: band, V_Ctrl (V), MHz/V | 0, 0.721, 507 | 0, 0.907, 67 | 0, 0.517, 483 | 1, 0.546, 378 |
-| 6.400 GHz: band, V_Ctrl (V), MHz/V | 1, 0.594, 789 | 1, 0.585, 639 | 1, 0.846, 517 | 1, 0.917, 520 |
-| amp_diff_v, amp_max_v | 0.76, 0.88 | 0.94, 1.04 | 0.97, 1.06 | 0.82, 0.94 |
+| fmin_ghz, fmax_ghz | 6.086, 6.525 | 6.139, 6.572 | 6.051, 6.465 | 6.002, 6.451 |
+| overlap_mhz | 153 | 156 | 155 | 164 |
+| 6.144 GHz: band, V_Ctrl (V), MHz/V | 0, 0.723, 505 | 0, 0.918, 48 | 0, 0.517, 484 | 1, 0.544, 375 |
+| 6.400 GHz: band, V_Ctrl (V), MHz/V | 1, 0.592, 795 | 1, 0.583, 653 | 1, 0.845, 519 | 1, 0.916, 524 |
+| amp_diff_v, amp_max_v | 0.76, 0.88 | 0.93, 1.02 | 0.96, 1.06 | 0.81, 0.94 |
 | vmax_margin_v | 0.25 | 0.18 | 0.17 | 0.11 |
-| ampm_6144, ampm_6400 (MHz per %) | 1.09, 0.40 | 0.31, 0.24 | 0.58, 1.11 | 0.85, 0.15 |
+| ampm_6144, ampm_6400 (MHz per %) | 1.04, 0.40 | 0.30, 0.37 | 0.58, 1.11 | 0.85, 0.15 |
 | core_mw | 0.70 | 0.94 | 0.90 | 0.77 |
+| CPU (s) | 351 | 348 | 356 | 339 |
 
-At ss_bcs 6.144 GHz sits 6 MHz above the bottom of band 0, on its flat end, so the gain there is
-67 MHz/V and the ratio of the lock points' gains is 9.6.
+Against the runs read from 5.5 ns, the conversion moved by at most 0.13 MHz per % (ss_bcs at
+6.400 GHz, 0.24 to 0.37) and the lock points' gains by at most 19 MHz/V (ss_bcs at 6.144 GHz, 67
+to 48). The bench logs band 1 as not monotonic at ss_cold (6.5253 GHz at 0.822 V, 6.5243 at 0.990 V)
+and band 0 at ff_wcs (6.0018 GHz at 0.918 V, 6.0052 at 1.110 V), both on the flat end of the band.
+At ss_bcs 6.144 GHz sits 5 MHz above the bottom of band 0, on its flat end, so the gain there is
+48 MHz/V and the ratio of the lock points' gains is 13.5.
 
 ### Phase response
 

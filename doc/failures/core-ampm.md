@@ -24,6 +24,23 @@ A positive sign means the frequency rises with the amplitude. The bench prints t
 and logs the sign. At ff_hot the 6.400 GHz step moved the amplitude by only 3.5 %, so that
 figure is the least precise.
 
+Those runs read each run 5.5 ns after its kick, before the tank had settled at ss. Read from
+11.5 ns (doc/failures/vco-unsettled-reads.md; vco bench by hand at tt, ss and ff, and
+`benches/crossings.py vco --all` on commit fd1e916 at the crossings), the figures are:
+
+| Corner | ampm_6144_mhz_per_pct | ampm_6400_mhz_per_pct |
+|---|---|---|
+| tt | +0.99 | +0.26 |
+| ss | +0.88 | +0.40 |
+| ff | +0.89 | -0.03 |
+| ss_cold | +1.04 | +0.40 |
+| ff_hot | +0.58 | -1.11 |
+| ff_wcs | +0.85 | -0.15 |
+| ss_bcs | +0.30 | +0.37 |
+
+The conversion is still above
+0.3 MHz per % at 6.144 GHz at every corner and crossing but ss_bcs.
+
 Scratch runs at tt with a similar step (tail reference resistor 34 and 38 um, 33 and 39 um at
 0.6 V) give the conversion along the bands:
 
