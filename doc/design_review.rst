@@ -516,7 +516,9 @@ finding so far and it stays open.
      - CI at most 50 minutes on a clean clone alone; each bench's CPU a point in a table, the
        whole run's wall time in the README.
      - Open. The README's table and doc/ci_time.md give the clean-clone CI runs here of
-       commits c0fd1fb and 254c7b3; neither is within 50 minutes (open item ci-time).
+       commits c0fd1fb, 254c7b3 and 7f294db (137, 100 and 98 minutes); none is within 50
+       minutes, and doc/ci_time.md gives why 50 minutes is out of reach under the project's
+       rules (open item ci-time).
    * - R49
      - The clock path dies in the cold: at ss -40 C the converter gave no I clock in six of ten
        mismatch samples, and at ss with low-resistance passives the divide-by-2 does not divide
@@ -555,8 +557,10 @@ finding so far and it stays open.
        them.
      - major
      - At most 400 CPU-minutes for the whole run, the block runs cut first.
-     - Open. doc/ci_time.md gives the CPU of the clean-clone CI runs here of commits c0fd1fb
-       and 254c7b3, bench by bench; neither is within 400 minutes (open item ci-time).
+     - Open. doc/ci_time.md gives the CPU of the clean-clone CI runs here of commits c0fd1fb,
+       254c7b3 and 7f294db, bench by bench, and of 254c7b3 by kind of run; none is within 400
+       minutes (855, 689 and 680), and the ten-cycle and settling runs, the gate's samples, the
+       phase response's positions and the sampler's sweeps alone took 378 (open item ci-time).
    * - R54
      - The amplitude ceiling does not bound the pair's drain-gate voltage by itself.
      - minor

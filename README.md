@@ -43,29 +43,30 @@ doc/gate_bench.md and the noise bench in doc/noise_bench.md. Random jitter (`noi
 estimate from the impulse sensitivity function and `.noise`, never a measurement.
 
 Each bench makes its own ngspice runs and logs the CPU time of each. In the clean-clone CI run here of
-commit 254c7b3, alone on the 8 cores, `.ci/run` took 100 minutes from start to end; `doc/ci_time.py`
-reads each point's ngspice CPU and its span, from its first deck to its last log, which is the chain
-of runs that the point waited for, out of that run's folders:
+commit 7f294db, alone on the 8 cores, `.ci/run` took 98 minutes from start to end (exit 0, SIGNOFF
+OPEN for the IP and SIGNOFF PASS for the core); `doc/ci_time.py` reads each point's ngspice CPU and
+its span, from its first deck to its last log, which is the chain of runs that the point waited
+for, out of that run's folders:
 
 | Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
 |---|---|---|---|---|---|
-| blocks | 6 | 18 to 19 | 17.5 to 24.0 | 121.4 | 29.3 to 42.1 |
-| divider | 3 | 20 | 21.2 to 23.3 | 66.8 | 33.3 to 36.6 |
-| gate | 10 | 4 | 4.0 to 4.4 | 41.7 | 5.9 to 8.4 |
-| inj | 1 | 19 | 59.8 | 59.8 | 56.9 |
-| loop | 6 | 25 to 26 | 46.2 to 54.7 | 301.1 | 63.2 to 74.6 |
-| noise | 1 | 22 | 15.6 | 15.6 | 19.7 |
-| pump | 3 | 11 | 3.5 to 3.6 | 10.6 | 7.9 to 8.3 |
-| vco | 3 | 18 | 7.3 to 7.6 | 22.3 | 21.4 to 21.9 |
-| clk_gate_latch_phase: gate | 10 | 4 | 3.2 to 3.8 | 34.5 | 2.9 to 3.3 |
-| core (the core's configuration) | 3 | 12 | 4.8 to 5.1 | 14.8 | 13.2 to 14.5 |
+| blocks | 6 | 18 to 19 | 18.3 to 24.1 | 126.9 | 30.5 to 42.9 |
+| divider | 3 | 20 | 19.1 to 21.5 | 60.7 | 29.4 to 33.1 |
+| gate | 10 | 4 | 4.0 to 4.4 | 41.9 | 6.2 to 8.5 |
+| inj | 1 | 19 | 56.8 | 56.8 | 54.6 |
+| loop | 6 | 25 to 26 | 46.5 to 53.1 | 302.2 | 61.0 to 73.4 |
+| noise | 1 | 22 | 14.7 | 14.7 | 18.3 |
+| pump | 3 | 11 | 3.4 to 3.6 | 10.5 | 7.5 to 8.3 |
+| vco | 3 | 8 | 7.0 to 7.6 | 22.1 | 20.4 to 22.2 |
+| clk_gate_latch_phase: gate | 10 | 4 | 3.2 to 3.9 | 35.0 | 2.8 to 3.6 |
+| core (the core's configuration) | 3 | 2 | 3.0 to 3.1 | 9.2 | 8.4 to 8.5 |
 
-ngspice CPU in all (this configuration): 674 minutes; first deck to last log: 99 minutes; the core's configuration added 15 minutes of CPU
+ngspice CPU in all (this configuration): 671 minutes; first deck to last log: 97 minutes; the core's configuration added 9 minutes of CPU
 
-The logic bench (under a minute) and the flow (about 11 minutes of wall time on four threads) make no
-ngspice run. doc/ci_time.md compares this run with the one before the cut and gives each cut and
-the figures it moved. The specification's aim of 30 minutes and the plan's 50 minutes and
-400 minutes of ngspice CPU are not met (open item ci-time).
+The logic bench (under a minute) and the flow (about 13 minutes of wall time on four threads) make no
+ngspice run. doc/ci_time.md gives each cut, the figures it moved, the CPU by kind of run and why
+the specification's aim of 30 minutes and the plan's 50 minutes and 400 minutes of ngspice CPU
+are out of reach under the project's rules (open item ci-time).
 
 The oscillator's two bands tune with opposite signs (band 0, V_C = 0, tunes down; band 1 tunes
 up), because with the kit's MOS devices the varactors work in inversion only. The pump's `pol`

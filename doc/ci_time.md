@@ -288,5 +288,16 @@ minutes of ngspice CPU stand as the open item ci-time, with the figures of the l
 After the run of 254c7b3 the vco bench makes each band's sweep of six values in one run, V_Ctrl
 stepped, and reads every run from 11.5 ns after its kick: the one-value runs, read from 5.5 ns,
 were 3.3 MHz from the settled frequency at ss (doc/failures/vco-unsettled-reads.md, which gives
-every figure that moved). By hand the bench took 5.4 to 5.8 minutes of ngspice CPU a corner
-against 7.3 to 7.6, and the core's configuration, which takes the same sweep, 3.0 to 3.3 minutes a corner against 4.8 to 5.1 (`signoff run signoff/vco_core.toml --only spec` by hand; core_overlap 161.455, 156.056 and 164.497 MHz at tt, ss and ff against 161.585, 158.71 and 164.426).
+every figure that moved). The clean-clone CI run here of commit 7f294db, alone on the machine,
+then took 98 minutes (exit 0; SIGNOFF OPEN for the IP, SIGNOFF PASS for the core), with 671
+minutes of ngspice CPU for the IP's configuration and 9 for the core's, against 674 and 15 in the
+run of 254c7b3. `doc/ci_compare.py` over the two runs' folders finds 607 figures, of which the
+only ones that differ are the vco bench's, each equal to the run by hand given in that note, and
+the gate and noise benches' own CPU prints; every other figure is the same to the printed digit.
+
+A run's CPU time rises with the load on the machine: the vco bench took 5.4 to 5.8 minutes a corner
+by hand alone and 7.0 to 7.6 in the CI run of 7f294db (7.3 to 7.6 for the old bench in the run of
+254c7b3, and 4.4 minutes at tt for the old bench by hand alone, doc/design_note.md). Its lock
+and conversion runs now run 6 ns longer, so the bench costs about the same as before, and the
+core's configuration, which takes only the sweeps, fell from 4.8 to 5.1 to 3.0 to 3.1 minutes a
+corner in CI. CPU figures compare only between runs made under the same load.

@@ -37,8 +37,10 @@ Every run is read from 11.5 ns (`SETTLE` in `benches/vco.py`), between the runs 
 per % from the read from 17.5 ns. Each
 band's sweep is one run: the first value read from 11.5 ns, then V_Ctrl stepped over 0.5 ns to each
 next value and read from 2 ns after the step. The bench took 5.4 to 5.8 minutes of ngspice CPU a
-corner by hand, against 7.3 to 7.6 in the CI run of 254c7b3; the core's configuration takes the
-same sweep.
+corner by hand alone and 7.0 to 7.6 in the clean-clone CI run of commit 7f294db, against 7.3 to
+7.6 for the one-value runs in the CI run of 254c7b3; the core's configuration, which takes the same
+sweep, 3.0 to 3.1 against 4.8 to 5.1 in CI. The CI run of 7f294db printed the figures below to
+every digit.
 
 The figures that moved, by hand on the extracted core (the CI run of 254c7b3, then the bench with
 the fix):
