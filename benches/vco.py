@@ -161,7 +161,7 @@ STRESS = {"ds": 0.0, "gs": 0.0, "gd": 0.0}
 
 # A band's sweep in one run: the first value read over TAIL after SETTLE, then vctl stepped over
 # 0.5 ns to each next value and read over TAIL from STEP_SETTLE after the step. At ss, band 0,
-# the value at 0.654 V read 6.1449 GHz two steps in, as a single run read it over 21.5 to 23.5 ns
+# the value at 0.654 V read 6.1449 GHz three steps in, as a single run read it over 21.5 to 23.5 ns
 # (by hand). Six runs a band, each with its own start-up, would take 81 ns; one takes 36 ns.
 STEP_SETTLE = 2e-9
 

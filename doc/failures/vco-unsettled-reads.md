@@ -3,8 +3,9 @@
 ## Seen
 Each band's sweep in the `vco` bench was made one run a value, each started from a kick and read
 over 2 ns from 5.5 ns. Stepping a band's six values in one run (to spend one start-up where it
-spent six) moved the values at ss by up to 4.5 MHz against the one-value runs of the clean-clone
-CI run of commit 254c7b3, always upwards, with the amplitude 5 to 14 mV lower.
+spent six), its first value still read from 5.5 ns, moved the later values at ss by 0.9 to 4.5 MHz
+upwards against the one-value runs of the clean-clone CI run of commit 254c7b3, with the amplitude
+up to 14 mV lower.
 
 A single run at ss, band 0, V_Ctrl 0.654 V, made by hand to 23.5 ns, read the frequency over 2 ns
 windows starting at:
@@ -13,7 +14,7 @@ windows starting at:
 |---|---|---|---|---|---|
 | Frequency (GHz) | 6.14162 | 6.14468 | 6.14484 | 6.14489 | 6.14491 |
 
-The stepped run read 6.1449 GHz there, two steps after its start. So the one-value runs, not the
+The stepped run read 6.1449 GHz there, three steps after its first value. So the one-value runs, not the
 stepped one, were off: at ss the tank was still 3.3 MHz below its settled frequency at 5.5 ns.
 
 The amplitude-to-frequency conversion (the tail current stepped by -5 and +5 %, two runs) is the
@@ -27,16 +28,16 @@ difference of two runs that settle at different rates, and it moved most. By han
 
 ## Cause
 Every run of the bench was read 5.5 ns after the kick. That was long enough at tt, where the
-envelope had settled within 0.5 % by 2.5 ns, and not at ss (105 C, 1.14 V), where the amplitude and
-with it the frequency were still rising. The band overlap is read from each band's end values, so
+envelope had settled within 0.5 % by 2.5 ns, and not at ss (105 C, 1.14 V), where the amplitude was
+still falling from its start-up (0.763 V at 5.5 ns against 0.750 V settled, band 0 at 0.654 V) and
+the frequency still rising. The band overlap is read from each band's end values, so
 it carried the same error, and the conversion carried the difference between two start-ups.
 
 ## Fix
 Every run is read from 11.5 ns (`SETTLE` in `benches/vco.py`), between the runs above's reads from
 9.5 ns (0.23 MHz low) and 13.5 ns (0.07 MHz low); the conversion read from 11.5 ns lay 0.004 MHz
-per % from the read from 17.5 ns. Each
-band's sweep is one run: the first value read from 11.5 ns, then V_Ctrl stepped over 0.5 ns to each
-next value and read from 2 ns after the step. The bench took 5.4 to 5.8 minutes of ngspice CPU a
+per % from the read from 17.5 ns. Each band's sweep is one run: the first value read from
+11.5 ns, then V_Ctrl stepped over 0.5 ns to each next value and read from 2 ns after the step. The bench took 5.4 to 5.8 minutes of ngspice CPU a
 corner by hand alone and 7.0 to 7.6 in the clean-clone CI run of commit 7f294db, against 7.3 to
 7.6 for the one-value runs in the CI run of 254c7b3; the core's configuration, which takes the same
 sweep, 3.0 to 3.1 against 4.8 to 5.1 in CI. The CI run of 7f294db printed the figures below to
