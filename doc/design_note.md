@@ -73,8 +73,9 @@ peak, set by the injection switch's headroom and by the 1.65 V limit on the thin
 These figures come from the run above (`vco` bench by hand, tt, extracted core, 4.4 minutes of
 ngspice CPU over 18 runs). That bench read each run 5.5 ns after its kick; it now reads from
 11.5 ns, with each band's sweep in one run, because at ss the tank was still 3.3 MHz from its
-settled frequency at 5.5 ns. At tt the figures below moved by at most 0.5 MHz, 0.8 MHz/V and
-0.01 MHz per % (doc/failures/vco-unsettled-reads.md).
+settled frequency at 5.5 ns. At tt the frequencies below moved by at most 0.5 MHz, the gains by
+0.8 MHz/V and the conversion by 0.01 MHz per %, and vctl's capacitance, whose ramp now comes at
+11.5 ns, fell to 0.684 and 0.610 pF (doc/failures/vco-unsettled-reads.md).
 
 | Figure | Value |
 |---|---|

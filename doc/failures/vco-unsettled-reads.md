@@ -60,4 +60,6 @@ the fix):
 
 The conversion stays above the plan's 0.3 MHz per % at 6.144 GHz at every corner and at 6.400 GHz
 at ss (open item core-ampm). The loop and blocks benches' curves and refits read from 6 ns over
-6 ns; they were not changed here.
+6 ns; they were not changed here. Over 6 to 12 ns the single run above read 6.14404 GHz, 0.87 MHz
+below its 21.5 ns read, so at ss their fits carry a bias of that order (about 2 mV of V_Ctrl),
+which the loop's own runs have not measured.
