@@ -127,6 +127,9 @@ def main():
     print(f"conduction_min_ps = {curve['conduction_min_s'] * 1e12:.6g}")
     print(f"conduction_max_ps = {curve['conduction_max_s'] * 1e12:.6g}", flush=True)
     if "beta" in curve:
+        print(f"switch_on_ohm = {curve['switch_on_ohm']:.6g}")
+        print(f"switch_mean_ohm = {curve['switch_mean_ohm']:.6g}")
+        print(f"branch_on_ohm = {curve['branch_on_ohm']:.6g}")
         print(f"pulse_energy_pct = {curve['pulse_energy_pct']:.6g}")
         print(f"envelope_ring_pct = {curve['envelope_ring_pct']:.6g}")
         print(f"prc_ampm_rad = {curve['prc_ampm_rad']:.6g}", flush=True)

@@ -434,6 +434,9 @@ print(f"conduction_min_ps = {response['conduction_min_s'] * 1e12:.3f}")
 print(f"conduction_max_ps = {response['conduction_max_s'] * 1e12:.3f}")
 if restoring:
     if "pulse_energy_pct" in response:
+        print(f"switch_on_ohm = {response['switch_on_ohm']:.2f}")
+        print(f"switch_mean_ohm = {response['switch_mean_ohm']:.2f}")
+        print(f"branch_on_ohm = {response['branch_on_ohm']:.2f}")
         print(f"pulse_energy_pct = {response['pulse_energy_pct']:.3f}")
         print(f"envelope_ring_pct = {response['envelope_ring_pct']:.3f}")
         print(f"prc_ampm_rad = {response['prc_ampm_rad']:.4f}")

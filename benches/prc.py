@@ -41,6 +41,8 @@ SAMPLER_LEAD = 2
 LOAD_CELLS = ("ref_rx", "inj_pulse", "vco_core", "tail_ref", "windings", "div2_cml", "cml2cmos", "cml_buf", "bias")
 SWITCH = "@n.xinj.xsw.nsg13_lv_nmos[ids]"
 THRESHOLD = "@n.xinj.xsw.nsg13_lv_nmos[vth]"
+CONDUCTANCE = "@n.xinj.xsw.nsg13_lv_nmos[gds]"
+COUPLERS = ("@c.xinj.xcca.c1[capacitance]", "@c.xinj.xccb.c1[capacitance]")
 
 
 def check_cells(corner):
@@ -134,7 +136,7 @@ meas tran vth_mean avg vth from={SETTLE:.4g}
             "settled_v": sum(settled) / len(settled), "vth_v": spicerun.measured(log, "vth_mean")}
 
 
-def pulse_run(corner, band, vctl, name, edge, period, base, tstop, vth, steps=STEPS, extra=""):
+def pulse_run(corner, band, vctl, name, edge, period, base, tstop, vth, steps=STEPS, extra="", saves=""):
     """One pulse from the reference edge at edge; returns the point of the curve with the run's log
     and waveform file. The switch conducts while its gate is above vb by more than vth, its own
     threshold in the free run (off, source swinging about vb)."""
@@ -149,7 +151,7 @@ meas tran t_before when vd=0 rise=1 from={edge + PULSE_GUESS - 1.5 * period:.6g}
 meas tran node_min min v(xinj.sa) from={edge:.6g}
 meas tran node_min_b min v(xinj.sb) from={edge:.6g}
 {extra}"""
-    log, wave = transient(corner, name, band, vctl, [edge], 1, 0, tstop, measures, steps=steps)
+    log, wave = transient(corner, name, band, vctl, [edge], 1, 0, tstop, measures, saves, steps=steps)
     start = spicerun.measured(log, "t_gate")
     common = ("--vec", 0, "--minus", 1, "--level", 0, "--base", base)
     whole = spicerun.measure("shift", wave, *common, "--from", start + READ - period / 2,
@@ -300,8 +302,14 @@ def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, 
     for k, low in enumerate(windows):
         lines += [f"meas tran ring_hi_{k} max vd from={low:.6g} to={low + period:.6g}",
                   f"meas tran ring_lo_{k} min vd from={low:.6g} to={low + period:.6g}"]
+
+    # switch conductance over the pulse, and the couplers in series with it
+    lines += [f"let gsw = {CONDUCTANCE}",
+              f"meas tran gsw_top max gsw from={edge:.6g} to={off + period / 2:.6g}",
+              f"meas tran gsw_area integ gsw from={edge:.6g} to={off + period / 2:.6g}"]
+    lines += [f"let coupler_{k} = {c}\necho coupler_{k}_f = $&coupler_{k}" for k, c in enumerate(COUPLERS)]
     point = pulse_run(corner, band, vctl, "prc_zero", edge, period, free["wave"], tstop, free["vth_v"], steps,
-                      "\n".join(lines))
+                      "\n".join(lines), f"save all {CONDUCTANCE} {SWITCH} {THRESHOLD}")
     log = point["log"]
     if abs(point["off_s"] - (off - edge)) > 0.1 * period:
         raise RuntimeError(f"the zero run's switch opened {point['off_s'] * 1e12:.1f} ps after its edge, "
@@ -319,7 +327,14 @@ def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, 
     early = spicerun.measure("shift", point["wave"], *common, "--from", point["start"] + EARLY_READ - period / 2,
                              "--to", point["start"] + EARLY_READ + period / 2)
     early_rad = -2 * math.pi * early["shift_mean_s"] / period
-    figures = {"zero_run_t_s": point["t_s"], "zero_run_dphi_rad": point["dphi_rad"],
+    # branch across the primary: the switch at its lowest resistance, the two couplers in series
+    switch_on = 1 / spicerun.measured(log, "gsw_top")
+    switch_mean = point["conduction_s"] / spicerun.measured(log, "gsw_area")
+    omega = 2 * math.pi / period
+    reactance = sum(1 / (omega * spicerun.measured(log, f"coupler_{k}_f")) for k in range(len(COUPLERS)))
+    figures = {"switch_on_ohm": switch_on, "switch_mean_ohm": switch_mean, "coupler_ohm": reactance,
+               "branch_on_ohm": math.hypot(switch_on, reactance),
+               "zero_run_t_s": point["t_s"], "zero_run_dphi_rad": point["dphi_rad"],
                "zero_conduction_s": point["conduction_s"], "after_v": after,
                "pulse_energy_pct": 100 * (1 - (after / settled) ** 2),
                "envelope_ring_pct": 100 * (departure - settled) / settled,
@@ -330,6 +345,8 @@ def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, 
                  f"from {min(ring):.3f} to {max(ring):.3f} V over {len(ring)} periods, phase "
                  f"{early_rad:+.3f} rad at {EARLY_READ * 1e9:.1f} ns and {point['dphi_rad']:+.3f} rad at "
                  f"{READ * 1e9:.1f} ns")
+    spicerun.say(f"switch at {switch_on:.1f} Ohm at its lowest and {switch_mean:.1f} Ohm over the window, couplers "
+                 f"{reactance:.1f} Ohm in series, branch {figures['branch_on_ohm']:.1f} Ohm")
     return figures
 
 
