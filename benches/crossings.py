@@ -176,7 +176,12 @@ def phase_response():
                "sw_bias_v": curve["vb_v"], "sw_node_prc_min_v": curve["node_min_v"],
                "sw_off_ua": curve["off_current_a"] * 1e6, "prc_zeros": len(curve["zeros"]),
                "prc_restoring_zeros": len(restoring), "prc_peak_lo_rad": curve["peak_lo_rad"],
-               "prc_peak_hi_rad": curve["peak_hi_rad"], "prc_settling_rad": curve["settling_rad"]}
+               "prc_peak_hi_rad": curve["peak_hi_rad"], "prc_settling_rad": curve["settling_rad"],
+               "conduction_min_ps": curve["conduction_min_s"] * 1e12,
+               "conduction_max_ps": curve["conduction_max_s"] * 1e12}
+    if "branch_on_ohm" in curve:
+        figures.update({k: curve[k] for k in ("switch_on_ohm", "switch_mean_ohm", "branch_on_ohm",
+                                              "pulse_energy_pct", "envelope_ring_pct", "prc_ampm_rad")})
     if "beta" in curve:
         figures.update(prc_zero_ps=curve["zero_s"] * 1e12, prc_beta=curve["beta"],
                        prc_t_smp_ps=curve["t_smp_s"] * 1e12, sampler_err_ps=curve["sampler_err_s"] * 1e12,

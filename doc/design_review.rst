@@ -490,16 +490,23 @@ finding so far and it stays open.
      - blocker
      - Window 0.2 to 0.3 T, the branch's on-resistance at most 40 Ohm at ss, the conversion at
        most 0.3 MHz per %.
-     - Open. The ``blocks`` bench prints conduction_ps, pulse_energy_pct and both peaks at the
-       six points in the clean-clone CI run here of commit 254c7b3; no run prints the
-       branch's on-resistance yet. ``vco`` prints the conversion (open item core-ampm), and
-       ``inj`` inj_hold reads 0 MHz at ss (pending).
+     - Open. The ``blocks`` and ``inj`` benches print branch_on_ohm beside conduction_ps,
+       pulse_energy_pct, envelope_ring_pct, prc_ampm_rad and both peaks from the run with a pulse
+       at the zero. By hand on commit c93e1ef the branch is 727.5, 424.2 and 231.0 Ohm at ss,
+       tt and ff, and 148.8 to 742.3 Ohm at three crossings, with no conduction at ss -40 C
+       (doc/inj_sizing.md, doc/crossings.md; open item inj-branch). A bootstrapped gate on a
+       scratch copy of the cell reached 110.5 Ohm at ss, and its inj_hold, the fifth attempt,
+       read 0 MHz (doc/failures/inj-branch-strength.md). ``vco`` prints the conversion (open
+       item core-ampm).
    * - R46
      - No budget alone reaches the advance side: the branch's resistance and the conversion are
        needed together.
      - major
      - Both budgets together, with the envelope as the core makes it.
-     - Open, as R45: neither budget is met yet (open items inj-beta-energy and core-ampm).
+     - Open, as R45: neither budget is met (open items inj-branch and core-ampm). With the
+       scratch bootstrapped gate and the core's conversion unchanged, the curve at ss ran from
+       +2.40 to -1.85 rad, a pulse at its interpolated zero took 69 % of the energy, and no
+       detuning tried held (doc/failures/inj-branch-strength.md).
    * - R47
      - Two unmet stretch rows, iq_skew and flow_drc, stood in no printed list, because signoff
        does not fail a stretch row.
@@ -533,7 +540,9 @@ finding so far and it stays open.
      - The single-tank scan was optimistic for short windows on the transformer tank.
      - blocker
      - The transformer-tank scan and R45's budgets replace the first draft.
-     - As R45.
+     - As R45. The scan with the measured window, branch and conversion at ss is in
+       doc/failures/inj-branch-strength.md; the core's split was not refitted, since the core
+       did not change.
    * - R51
      - The restoring zero moves with the window against the sampler's matched copy by about
        3 ps, more than the sampler's 1.5 ps.
@@ -542,7 +551,10 @@ finding so far and it stays open.
        skipped pulses.
      - Open. ``loop`` and ``blocks`` print sampler_err_ps at the six points and dj covers the
        skipped cycle, in the clean-clone CI run here of commit 254c7b3; the sampler's error
-       is not within 1.5 ps at every point (open item inj-sampler).
+       is not within 1.5 ps at every point (open item inj-sampler). A second hold at the copy's
+       fall, summed in the latch, was tried on a scratch copy of the cell and read no flip at
+       ss, because the copy's gate is as weak as the switch's there
+       (doc/failures/inj-sampler-copy-ss.md).
    * - R52
      - The divider row spans a quarter period either side of the zero, where a strong pulse takes
        most of the energy, so the divide-by-2 must count through a much smaller swing.
@@ -566,7 +578,9 @@ finding so far and it stays open.
      - minor
      - Any change of amplitude or gate bias keeps the core's stress row.
      - ``vco`` row vco_stress at tt, ss and ff in the clean-clone CI run here of commit
-       254c7b3.
+       254c7b3. The core's amplitude and gate bias did not change since; the gate above VDD was
+       tried only on a scratch copy of the pulse generator, whose switch reaches the tank
+       through the couplers.
    * - R55
      - dj was read against the tank's own fitted period, so a tank off frequency passed: at tt and
        200 MHz a ten-cycle run at 6.47 to 6.50 GHz read 1.07 ps against 4 ps.

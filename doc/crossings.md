@@ -141,6 +141,32 @@ switches grew. They show the trend only.
 At ss_cold the sampler read `late` at every offset, so the bench took its error (-56 ps) from
 its clock, which is not a flip.
 
+### Phase response with the split-driver pulse
+
+These runs are of the present cells on commit c93e1ef (extracted core). `benches/crossings.py prc
+--all` made the crossings, in build/work/cross-<crossing>-prc. The signoff corners were run by
+hand with the same call and each corner's own qw (`prcchk_ss`, `prcchk_tt` and `prcchk_ff`).
+Every column is band 0 at V_Ctrl = VDD/2, with the sixteen positions two to a run.
+
+| Figure | ss | ss_cold | ss_bcs | tt | ff | ff_hot | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| free-running frequency (GHz) | 6.2054 | 6.2492 | 6.2565 | 6.1814 | 6.1406 | 6.1195 | 6.0691 |
+| tank amplitude (V differential peak) | 0.743 | 0.788 | 0.927 | 0.890 | 1.032 | 0.943 | 0.813 |
+| conduction_min_ps to conduction_max_ps | 43.9 to 45.5 | none | 42.7 to 44.8 | 39.0 to 41.0 | 40.3 to 40.9 | 51.3 to 53.2 | 48.3 to 49.4 |
+| branch_on_ohm | 727.5 | none | 742.3 | 424.2 | 231.0 | 231.0 | 148.8 |
+| switch_mean_ohm | 1138 | none | 1081 | 882 | 571 | 496 | 334 |
+| prc_beta | 0.210 | none | 0.218 | 0.378 | 0.447 | 0.343 | 0.463 |
+| prc_peak_lo_rad, prc_peak_hi_rad | 0.095, 0.514 | none | 0.089, 0.430 | 0.146, 0.612 | 0.187, 0.802 | 0.193, 0.820 | 0.294, 1.162 |
+| pulse_energy_pct | 37.7 | none | 45.8 | 24.3 | 17.0 | 41.3 | 24.2 |
+| envelope_ring_pct | -5.5 | none | -5.0 | -3.5 | -2.8 | -6.0 | -4.9 |
+| prc_ampm_rad | 0.082 | none | 0.075 | 0.064 | 0.067 | 0.144 | 0.107 |
+| sampler_err_ps | no flip | none | no flip | +14.4 | -0.02 | -10.9 | -14.0 |
+
+At ss_cold the switch's gate never rose through vb + V_th (0.32 V and V_th from the free run), so
+the bench stopped on its first pulse run. The branch misses its 40 Ohm at every corner and
+crossing by a factor of 4 to 19. At ff_hot the window is over 0.3 of a period (49.0 ps at
+6.12 GHz), and at ff_wcs it reaches 0.3 of a period. doc/failures/inj-branch-strength.md gives the cause.
+
 ### Pump, PFD and filter
 
 The signoff columns come from the `pump` bench on the cells of commit c09b1c6 (build/work/pump-ss

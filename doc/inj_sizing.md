@@ -134,6 +134,9 @@ Once the restoring zero is found, one more run places the pulse on it and gives:
 | `pulse_energy_pct` | 1 - (A_after / A_settled)^2, in %, with A_after the half peak-to-peak of the differential voltage over the tank period after the switch opens and A_settled the base run's, a mean of 16 periods from 7 ns | at most 30 |
 | `envelope_ring_pct` | the largest departure of the per-period amplitude from A_settled, from 1 ns after the pulse start to the next reference edge, signed, in % of A_settled | within 10 |
 | `prc_ampm_rad` | the phase 0.2 ns after the pulse start minus the phase 4.8 ns after it, so a positive value is retard that the recovery takes back | at most 0.1 |
+| `switch_on_ohm` | 1 / the switch's largest gds from the reference edge to half a tank period after the switch opens | |
+| `switch_mean_ohm` | the conduction window over the integral of gds over the same span | |
+| `branch_on_ohm` | `switch_on_ohm` in quadrature with the reactance of the two couplers in series at the tank's frequency, their capacitance as the kit's model gives it in the run | at most 40 at ss |
 
 A figure whose measure fails stops the bench with an error, and without a restoring zero the
 three figures of the zero run are not printed.
@@ -151,6 +154,24 @@ next edge, against the crossing's measured offset. `sampler_err_ps` is the offse
 reading flips, so a positive error means that the effective instant comes after the zero. The
 polarity check passes when a late tank (positive offset) reads late, which is the fixed
 convention that a higher trim code advances the tank (R26).
+
+## Branch resistance
+
+The zero run at band 0 and mid-rail V_Ctrl (`benches/prc.py` by hand on commit c93e1ef, runs
+`prcchk_ss`, `prcchk_tt` and `prcchk_ff`, extracted core) gives:
+
+| Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| `branch_on_ohm` | 424.2 | 727.5 | 231.0 | at most 40 at ss |
+| `switch_mean_ohm` | 882 | 1138 | 571 | |
+| couplers in series (Ohm) | 11.3 | 10.3 | 12.7 | |
+| `conduction_min_ps` to `conduction_max_ps` | 39.0 to 41.0 | 43.9 to 45.5 | 40.3 to 40.9 | 0.2 to 0.3 T |
+| `prc_beta` | 0.378 | 0.210 | 0.447 | 0.7 to 1.3 |
+| `pulse_energy_pct` | 24.3 | 37.7 | 17.0 | at most 30 |
+
+The switch is ten to twenty times weaker than the budget. Its gate reaches 0.955 V at ss inside
+the window, only 0.09 V above the point where it conducts. doc/failures/inj-branch-strength.md
+gives the cause and a bootstrapped gate tried on a scratch copy of the cell.
 
 ## Short-window PRC results
 

@@ -21,3 +21,28 @@ late, in a window where the tank's nodes move fastest, may be what gives the dou
 None yet. A candidate is a track gate whose pull-up is released one stage before the copy rises,
 so that the copy's rise meets no fight, with the pull-down then sized for the hold at the
 window's middle at all three corners.
+
+## Attempt: a second hold at the copy's fall (scratch, not in the product)
+The restoring zero moves with the window's width, so the sampler's instant should follow the
+window's centre. A scratch copy of the cell added a second pair of track-and-hold switches
+(8 um, gate on the copy `gs`) that hold at the copy's fall, as the first pair holds at its rise.
+A second PMOS input pair sums both held differences in the latch, and the latch clock waits for
+the copy to fall (a three-input NOR of track, the delayed `ntr` and `gs`). The dummy on `gs`
+shrank to 4 um, so the copy's load stayed near the switch gate's.
+
+The attempt read no flip at ss:
+- The sweep at ss (band 0, mid-rail V_Ctrl, extracted core) read 111111111. The present cell
+  reads 111011111 there.
+- The track gate fell 142 ps after the copy rose (486 against 344 ps after the reference edge).
+  The copy reaches only about 1.0 V at ss, so the 4 um pull-down on `track` is slow. The first
+  hold therefore came long after the second.
+- The four extra switches on `sa` and `sb` lowered the tank from 6.2054 to 6.1602 GHz.
+
+A 16 um pull-down on `track` was tried on the generator alone. It brought the track gate's fall to
+55, 33 and 20 ps after the copy's rise at ss, tt and ff. At ff, the one corner where the copy's
+swing clears the hold switches' threshold, both holds were measured. They came 4.0 and 9.7 ps
+after the window's centre, a mean of +6.9 ps.
+
+The scheme needs a copy that swings well above the hold switches' threshold at ss, and a first
+hold as direct as the second. The weak gate drive of the branch (doc/failures/inj-branch-strength.md)
+is the first cause at ss.
