@@ -67,3 +67,44 @@ Each lock point must sit on its band's zero. For band 0 that means moving the ba
 changes the varactor bank's drawing. The amplitude set point also moves the zero, so it must be
 chosen together with the bank. None of this has been done, and the phase response runs have not
 been rerun with this core.
+
+## Study on a copy of the extraction (scratch, not in the product)
+Varactor arrangements were tried on scratch copies of the extracted core's netlist with the
+vco bench. Series capacitors got the bottom plate's parasitic added by hand (10.2 fF per pF, from
+the kit's Metal5 extraction rules), since the kit's cap_cmim model has none. The drawn core is
+unchanged, and none of these arrangements is drawn.
+
+What the study found:
+- **Series capacitors alone do not fix it.** With 0.5, 1 and 2 pF a side in series with band 0's
+  bank (gates fed from sct through 21 kOhm), the conversion at the 6.144 GHz lock at tt fell only
+  from +0.98 to +0.75 (1 pF) and +0.66 MHz per % (2 pF). At 0.5 pF band 0 no longer reached
+  6.144 GHz. Conversion and tuning range shrank together.
+- **About +0.5 MHz per % in band 0 comes from the loads.** It stays at vctl 1.05 V, where the bank
+  is fully inverted and its C-V curve is flat. Removing the band-offset units, band 1's bank or
+  the pulse generator left it in place. Removing the divider, the output buffer and the PHY load
+  brought it to +0.18, so most of it comes from their inputs on the primary.
+- **Offset units at a knee cancel that share.** With their source and drain moved from VDD to
+  0.4 V, the band-offset PMOS sit just past threshold, where their capacitance rises with the
+  swing. With 24 of them at 0.4 V, the conversion at vctl 1.05 V fell from +0.5 to +0.01.
+- **One bank a band cannot hold ss and ff together.** In the best single-bank arrangement the
+  conversion crosses zero near vctl 0.48 V at every corner. The 6.144 GHz lock, however, moves
+  from 0.434 V (ff) to 0.549 V (ss) with the corners' 80 MHz shift, and the conversion changes by
+  5.5 to 7 MHz per % per volt. That gave +0.135, +0.428 and -0.336 at tt, ss and ff.
+- **A split bank flattens the curve.** Half of band 0's bank stays on the secondary. The other
+  half sits behind 1 pF, with its gates 0.36 V above sct, so its C-V step falls higher in vctl.
+  The best arrangement uses this split with 10 knee units at 0.4 V and 11 band 1 units. It gave:
+
+| Corner | 6.144 GHz: vctl (V), conversion | 6.400 GHz: vctl (V), conversion | fmin / fmax (GHz) | Overlap (MHz) | K_vco at 6.400 GHz (MHz/V) |
+|---|---|---|---|---|---|
+| tt | 0.801, +0.222 | 0.813, +0.173 | 6.039 / 6.441 | 140 | 357 |
+| ss | 0.817, +0.375 | 0.760, +0.219 | 6.067 / 6.431 | 154 | 336 |
+| ff | 0.730, +0.233 | 0.914, +0.038 | 5.997 / 6.436 | 122 | 311 |
+
+This meets the conversion everywhere but at ss and 6.144 GHz (0.375 against 0.3). K_vco also
+comes inside the 300 to 600 MHz/V of the plan at 6.400 GHz. The cost is about 30 MHz of fmax
+margin and a gain at 6.144 GHz near 495 MHz/V, 1.4 to 1.6 times the gain at 6.400 GHz. The
+amplitude still misses 0.8 to 1.1 V, as the drawn core does (0.726 V at ss, 1.128 V at ff).
+
+The next step is to remove the loads' share where it arises, in the divider's and the buffer's
+input devices. Failing that, the knee and split levels can be tuned for about 0.15 MHz per % less
+at ss. Either way the chosen bank must then be drawn in the core's layout.
