@@ -1,4 +1,4 @@
-# inj_pulse: the branch across the tank is ten to twenty times weaker than its 40 Ohm
+# inj_pulse: the branch across the tank is 18 times its 40 Ohm at ss
 
 ## Seen
 The phase response's run with a pulse at the restoring zero now prints the switch's resistance
@@ -21,8 +21,8 @@ the switch conducts only above vb + V_th, 0.39 + 0.48 V. So the switch barely tu
 gate held at VDD the 20 um switch would still be 170 Ohm at ss (DC, source and drain at 0.4 V).
 At 1.45 V on the gate it would be 57 Ohm.
 
-A stage with a fan-out of four takes 30 to 40 ps at ss, about the whole window, so the window and
-the gate's height trade against each other. A split driver twice as strong reached 1.05 V but
+At ss the gate takes 37 ps from nup's fall to reach mid-rail through the series pull-up, most of
+the window, so the window and the gate's height trade against each other. A split driver twice as strong reached 1.05 V but
 conducted for 73 ps. Loading the reference path to bring that back to 51 ps took the gate back
 to 0.98 V.
 
@@ -57,7 +57,7 @@ With the tank at ss (`benches/prc.py` on the scratch cell), the branch fell from
 -2.00 rad, with the curve wrapping through pi between positions 81 and 91 ps.
 
 The bench's method failed on that curve. The positions go two to a run, and each second pulse
-landed where the first had moved the tank, up to 2.4 rad (60 ps) from its aim. That left 58 ps
+lands where the first has moved the tank, which here was by up to 2.4 rad (62 ps). That left 58 ps
 of the period unsampled around the restoring zero. The zero found between the samples (slope
 0.14) is an interpolation. The run with a pulse there read -0.54 rad and 69 % of the energy taken.
 
@@ -90,8 +90,8 @@ The scratch cell is not in the product for these reasons:
   edge's last inverter gives 50 ps.
 - The window at ss_cold is lost. The reference path and the delayed path move 29 ps apart
   between ss and ss_cold.
-- The energy taken at the zero is about twice the 30 % budget, which the divide-by-2 does not
-  survive at ss (doc/failures/gate-ss-pulse-stall.md).
+- The energy taken at the zero (69 %) is more than twice the 30 % budget, and the divide-by-2
+  already stalls at ss after pulses that take 48 % (doc/failures/gate-ss-pulse-stall.md).
 - The phase response's positions need one pulse a run, or second pulses placed by the measured
   shift, before the loop can take such a curve.
 

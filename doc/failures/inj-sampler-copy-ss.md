@@ -34,14 +34,14 @@ The attempt read no flip at ss:
 - The sweep at ss (band 0, mid-rail V_Ctrl, extracted core) read 111111111. The present cell
   reads 111011111 there.
 - The track gate fell 142 ps after the copy rose (486 against 344 ps after the reference edge).
-  The copy reaches only about 1.0 V at ss, so the 4 um pull-down on `track` is slow. The first
-  hold therefore came long after the second.
+  On the generator alone the copy reached only 0.80 V at ss (the switch gate 0.91 V), so the
+  4 um pull-down on `track` is slow, and the first hold came after the second.
 - The four extra switches on `sa` and `sb` lowered the tank from 6.2054 to 6.1602 GHz.
 
-A 16 um pull-down on `track` was tried on the generator alone. It brought the track gate's fall to
-55, 33 and 20 ps after the copy's rise at ss, tt and ff. At ff, the one corner where the copy's
-swing clears the hold switches' threshold, both holds were measured. They came 4.0 and 9.7 ps
-after the window's centre, a mean of +6.9 ps.
+On the generator alone (tank nodes at rest) the copy's swing cleared the hold switches'
+threshold only at ff. There the two holds came 4.0 and 9.7 ps after the window's centre, a mean
+of +6.9 ps. A 16 um pull-down on `track` brought the track gate's fall to 55, 33 and 20 ps after
+the copy's rise at ss, tt and ff (half-swing crossings).
 
 The scheme needs a copy that swings well above the hold switches' threshold at ss, and a first
 hold as direct as the second. The weak gate drive of the branch (doc/failures/inj-branch-strength.md)
