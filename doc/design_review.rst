@@ -492,7 +492,9 @@ finding so far and it stays open.
        most 0.3 MHz per %.
      - Open. The ``blocks`` and ``inj`` benches print branch_on_ohm beside conduction_ps,
        pulse_energy_pct, envelope_ring_pct, prc_ampm_rad and both peaks from the run with a pulse
-       at the zero. By hand on commit c93e1ef the branch is 727.5, 424.2 and 231.0 Ohm at ss,
+       at the zero. In the clean-clone CI run here of commit 148b1e0 the branch is 204.3 to
+       868.6 Ohm at the six points and 648.2 Ohm in ``inj`` at ss. By hand on commit c93e1ef the
+       branch is 727.5, 424.2 and 231.0 Ohm at ss,
        tt and ff, and 148.8 to 742.3 Ohm at three crossings, with no conduction at ss -40 C
        (doc/inj_sizing.md, doc/crossings.md; open item inj-branch). A bootstrapped gate on a
        scratch copy of the cell reached 110.5 Ohm at ss, and its inj_hold, the fifth attempt,
