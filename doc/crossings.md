@@ -144,9 +144,10 @@ its clock, which is not a flip.
 ### Phase response with the split-driver pulse
 
 These runs are of the present cells on commit c93e1ef (extracted core). `benches/crossings.py prc
---all` made the crossings, in build/work/cross-<crossing>-prc. The signoff corners were run by
-hand with the same call and each corner's own qw (`prcchk_ss`, `prcchk_tt` and `prcchk_ff`).
-Every column is band 0 at V_Ctrl = VDD/2, with the sixteen positions two to a run.
+--all` made the crossings, in build/work/cross-<crossing>-prc, at 50 steps a tank cycle. The
+signoff corners were run by hand with `prc.measure` at its own 80 steps a cycle and each corner's
+own qw (`prcchk_ss`, `prcchk_tt` and `prcchk_ff`). Every column is band 0 at V_Ctrl = VDD/2, with
+the sixteen positions two to a run.
 
 | Figure | ss | ss_cold | ss_bcs | tt | ff | ff_hot | ff_wcs |
 |---|---|---|---|---|---|---|---|

@@ -134,7 +134,7 @@ Once the restoring zero is found, one more run places the pulse on it and gives:
 | `pulse_energy_pct` | 1 - (A_after / A_settled)^2, in %, with A_after the half peak-to-peak of the differential voltage over the tank period after the switch opens and A_settled the base run's, a mean of 16 periods from 7 ns | at most 30 |
 | `envelope_ring_pct` | the largest departure of the per-period amplitude from A_settled, from 1 ns after the pulse start to the next reference edge, signed, in % of A_settled | within 10 |
 | `prc_ampm_rad` | the phase 0.2 ns after the pulse start minus the phase 4.8 ns after it, so a positive value is retard that the recovery takes back | at most 0.1 |
-| `switch_on_ohm` | 1 / the switch's largest gds from the reference edge to half a tank period after the switch opens | |
+| `switch_on_ohm` | 1 / the switch's largest gds (the model's drain conductance, the channel's own while source and drain sit near each other at the zero crossing) from the reference edge to half a tank period after the switch opens | |
 | `switch_mean_ohm` | the conduction window over the integral of gds over the same span | |
 | `branch_on_ohm` | `switch_on_ohm` in quadrature with the reactance of the two couplers in series at the tank's frequency, their capacitance as the kit's model gives it in the run | at most 40 at ss |
 
@@ -157,8 +157,10 @@ convention that a higher trim code advances the tank (R26).
 
 ## Branch resistance
 
-The zero run at band 0 and mid-rail V_Ctrl (`benches/prc.py` by hand on commit c93e1ef, runs
-`prcchk_ss`, `prcchk_tt` and `prcchk_ff`, extracted core) gives:
+The zero run at band 0 and mid-rail V_Ctrl (`prc.measure` by hand on commit c93e1ef at 80 steps
+a tank cycle, runs `prcchk_ss`, `prcchk_tt` and `prcchk_ff`, extracted core) gives the table
+below. The `inj` bench at ss takes 50 steps a cycle and qw = 12, and printed 648.2 Ohm in the
+clean-clone CI run here of commit 148b1e0.
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|

@@ -4,8 +4,9 @@
 The phase response's run with a pulse at the restoring zero now prints the switch's resistance
 from its conductance (`switch_on_ohm` at its lowest, `switch_mean_ohm` over the conduction
 window) and the branch with the two couplers in series (`branch_on_ohm`). The budget is a branch
-of at most 40 Ohm at ss. By hand on commit c93e1ef (`benches/prc.py` at band 0 and mid-rail
-V_Ctrl, extracted core, runs `prcchk_ss`, `prcchk_tt` and `prcchk_ff` under build/work):
+of at most 40 Ohm at ss. By hand on commit c93e1ef (`prc.measure` at band 0, mid-rail V_Ctrl and
+80 steps a tank cycle, extracted core, runs `prcchk_ss`, `prcchk_tt` and `prcchk_ff` under
+build/work):
 
 | Corner | branch_on_ohm | switch_mean_ohm | Couplers (Ohm) | Conduction (ps) | Slope | Peaks (rad) | Energy at the zero |
 |---|---|---|---|---|---|---|---|
