@@ -10,7 +10,8 @@
 using Figures = std::vector<std::pair<std::string, double>>;
 
 Figures measure_freq(const std::vector<double>& rising);
-Figures measure_count(const std::vector<double>& reference, const std::vector<double>& rising);
+Figures measure_count(const std::vector<double>& reference, const std::vector<double>& rising, double shift,
+                      double end, bool each);
 Figures measure_phase(const std::vector<double>& reference, const std::vector<double>& rising, int last,
                       bool each);
 Figures measure_tie(const std::vector<double>& reference, const std::vector<double>& rising, int ratio);

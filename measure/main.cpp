@@ -2,6 +2,7 @@
 #include "figures.hpp"
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -14,7 +15,7 @@ namespace {
 
 const char* usage =
     "usage: measure freq|count|phase|tie|hilo|iq|shift|slip|isf --level V [--vec K] [--minus M] [--from T] [--to T]\n"
-    "           [--ref R] [--ref-level V] [--last N] [--each] [--ratio N] [--runt-pct P] [--second K] [--gated]\n"
+    "           [--ref R] [--ref-level V] [--shift T] [--last N] [--each] [--ratio N] [--runt-pct P] [--second K] [--gated]\n"
     "           [--base FILE | --anchor T,T --period T] [--kicks T,T,..] [--charges Q,Q,..] [--read T] [--fit N] [--order N] FILE\n"
     "       measure pnoise --carrier F --fref F --slope S [--from F] [--to F] [--csv OUT] FILE\n"
     "       measure jitter --carrier F [--from F] [--to F] FILE";
@@ -25,6 +26,7 @@ struct Options {
     std::string base;
     std::vector<double> anchor;
     double period = 0;
+    double shift = 0;
     double level = std::nan("");
     double reference_level = std::nan("");
     int vec = 0;
@@ -49,7 +51,7 @@ const std::set<std::string> common_options = {"--level", "--vec", "--minus", "--
 
 const std::map<std::string, std::set<std::string>> command_options = {
     {"freq", {}},
-    {"count", {"--ref", "--ref-level"}},
+    {"count", {"--ref", "--ref-level", "--shift", "--each"}},
     {"phase", {"--ref", "--ref-level", "--last", "--each"}},
     {"tie", {"--ratio", "--ref", "--ref-level"}},
     {"hilo", {"--runt-pct", "--second", "--gated"}},
@@ -158,6 +160,8 @@ Options parse(int argc, char** argv)
             options.anchor = parse_list(word, text);
         else if (word == "--period")
             options.period = parse_real(word, text);
+        else if (word == "--shift")
+            options.shift = parse_real(word, text);
         else if (word == "--kicks")
             options.kicks = parse_list(word, text);
         else if (word == "--charges")
@@ -203,7 +207,8 @@ Figures run(const Options& options)
 {
     const Table table = read_table(options.file);
     const Window window{options.from, options.to};
-    const Edges edges = find_edges(select_trace(table, options.vec, options.minus), options.level, window);
+    const Trace trace = select_trace(table, options.vec, options.minus);
+    const Edges edges = find_edges(trace, options.level, window);
     std::vector<double> reference;
     if (options.ref >= 0)
         reference = find_edges(select_trace(table, options.ref, -1), options.reference_level, window).rising;
@@ -211,7 +216,8 @@ Figures run(const Options& options)
     if (options.command == "freq")
         return measure_freq(edges.rising);
     if (options.command == "count")
-        return measure_count(reference, edges.rising);
+        return measure_count(reference, edges.rising, options.shift,
+                             trace.time.empty() ? options.to : std::min(options.to, trace.time.back()), options.each);
     if (options.command == "phase")
         return measure_phase(reference, edges.rising, options.last, options.each);
     if (options.command == "shift" && !options.anchor.empty()) {

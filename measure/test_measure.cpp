@@ -347,6 +347,54 @@ std::string count_missing_edge()
     return all({expect_near(result, "count_min", 31, 0), expect_near(result, "count_max", 32, 0)});
 }
 
+// Reference at 200 MHz, from its second edge on 20 ps late, and a 6.4 GHz train 8 ps behind the
+// unshifted edges, with one crossing left out where asked
+std::string stepped_count_wave(const std::string& name, int missing)
+{
+    std::vector<double> reference_rising;
+    std::vector<double> reference_falling;
+    for (int k = 0; k < 11; ++k) {
+        const double edge = 1 * ns + k * 5 * ns + (k > 0 ? 20 * ps : 0);
+        reference_rising.push_back(edge);
+        reference_falling.push_back(edge + 2.5 * ns);
+    }
+    const Pwl reference = clock_pwl(reference_rising, reference_falling, 50 * ps);
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (int k = 0; k < 11 * 32; ++k) {
+        if (k == missing)
+            continue;
+        rising.push_back(1 * ns + 8 * ps + k * 156.25 * ps);
+        falling.push_back(1 * ns + 8 * ps + (k + 0.5) * 156.25 * ps);
+    }
+    const Pwl clock = clock_pwl(rising, falling, 20 * ps);
+    return write_wave(name, grid(56.5 * ns, 4 * ps, {&reference, &clock}), {reference, clock});
+}
+
+// Boundaries at the reference edges put the crossing 8 ps after the first edge in its period and the
+// next one's before the late edge: 33. Half a period before the crossings every period holds 32.
+std::string count_stepped_reference()
+{
+    const std::string file = stepped_count_wave("count_stepped_reference", -1);
+    const Result edges = run("count --level 0.6 --ref 0 --vec 1 --each " + quoted(file));
+    const Result shifted = run("count --level 0.6 --ref 0 --vec 1 --each --shift -70.125e-12 " + quoted(file));
+    return all({expect_near(edges, "count_0", 33, 0), expect_near(edges, "count_1", 32, 0),
+                expect_near(shifted, "count_min", 32, 0), expect_near(shifted, "count_max", 32, 0),
+                expect_near(shifted, "count_0", 32, 0), expect_near(shifted, "count_9", 32, 0),
+                expect_near(shifted, "ref_cycles", 10, 0)});
+}
+
+// The crossing left out lies 12 ps before the fourth reference edge: with boundaries 70 ps before the
+// edges it belongs to period 3, and with the shift's sign swapped to period 2
+std::string count_shift_sign()
+{
+    const std::string file = stepped_count_wave("count_shift_sign", 96);
+    const Result before = run("count --level 0.6 --ref 0 --vec 1 --each --shift -70e-12 " + quoted(file));
+    const Result after = run("count --level 0.6 --ref 0 --vec 1 --each --shift 70e-12 " + quoted(file));
+    return all({expect_near(before, "count_2", 32, 0), expect_near(before, "count_3", 31, 0),
+                expect_near(after, "count_2", 31, 0), expect_near(after, "count_3", 32, 0)});
+}
+
 // Reference at 200 MHz and a feedback train offset by the given delays, one per cycle
 std::string phase_wave(const std::string& name, const std::vector<double>& delays)
 {
@@ -979,6 +1027,19 @@ const std::vector<Case> cases = {
     {"freq_window", freq_window},
     {"count_exact", count_exact},
     {"count_missing_edge", count_missing_edge},
+    {"count_stepped_reference", count_stepped_reference},
+    {"count_shift_sign", count_shift_sign},
+    {"fail_count_shift_past_end",
+     [] {
+         const std::string file = stepped_count_wave("fail_count_shift_past_end", -1);
+         return expect_failure(run("count --level 0.6 --ref 0 --vec 1 --shift 5.6e-9 " + quoted(file)),
+                               "end before the last boundary");
+     }},
+    {"fail_count_shift_word",
+     [] {
+         return expect_failure(run("count --level 0.6 --ref 0 --vec 1 --shift late " + case_file("short_train.txt")),
+                               "needs a number");
+     }},
     {"phase_delay", phase_delay},
     {"phase_swapped", phase_swapped},
     {"phase_early", phase_early},

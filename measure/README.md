@@ -19,7 +19,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | Command | Options | Figures |
 |---|---|---|
 | `freq` | | `freq_hz`, `period_s`, `cycles` |
-| `count` | `--ref R` | `count_min`, `count_max`, `ref_cycles` |
+| `count` | `--ref R`, `--shift T`, `--each` | `count_min`, `count_max`, `ref_cycles`, and `count_K` for each period with `--each` |
 | `phase` | `--ref R`, `--last N` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles` |
 | `tie` | `--ref R`, `--ratio N` | `dj_pp_s`, `tie_pp_s`, `edges`, `ref_cycles` |
 | `hilo` | `--runt-pct P`, `--second K`, `--gated` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
@@ -62,7 +62,7 @@ Edges are the crossings of the level, placed by linear interpolation between the
 
 ## Figures
 
-`freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
+`freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). With `--shift T` each boundary is a reference edge plus T, which may be negative. A locked bench places the boundaries half a tank period before the tank's crossings, so that a crossing close to a stepped reference edge is not counted in the wrong period. A shift that puts the last boundary past the end of the data is refused, because that period would be counted short. `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
 
 `tie` gives the time-interval error of the rising edges against a grid tied to the reference. Each reference period, from rising edge r_k to r_(k+1), is split into N = `--ratio` equal slots with grid points g_j = r_k + j (r_(k+1) - r_k) / N for j = 0 to N - 1. The first N rising edges at or after r_k are compared with these points in turn, and the mean error of the period is removed, because a steady offset to the reference is not jitter. The errors are then averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all errors. `ref_cycles` is the number of periods counted and `edges` is N times that.
 
