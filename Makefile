@@ -68,7 +68,7 @@ unit: measure model
 # gives each planted fault's copy an equal share of them. With the 8 cores, the clock-gate fault's
 # ten gate samples ran two at a time for 20 minutes on an otherwise idle machine, and the loop
 # points waited 13 to 21 minutes behind the oscillator and divider benches. Twelve lets the loop
-# points start with the first benches and the fault run four samples at a time; the loop, blocks,
+# points start with the first benches and the fault run four samples at a time; the loop,
 # inj, noise and divider points already run two to four ngspice processes each, so the 8 cores
 # stay full either way. Twelve points at three processes each would hold about 15 GB, at the 0.42 GB
 # an ngspice process held here, of the machine's 23 GB.
@@ -100,7 +100,7 @@ run: measure model extracted
 
 # the loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI
 loop-fine: measure model extracted
-	TEN_CYCLE_STEPS=200 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py loop
+	TEN_CYCLE_STEPS=200 RUN=loop_fine_tt CORNER=tt $(PYTHON) benches/loop.py
 
 # the loop bench at tt over the reference range, outside CI, its table in doc/loop_sweep.md
 loop-sweep: measure model extracted

@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-# Loop and blocks benches
+# Loop bench
 import atexit
 import concurrent.futures
 import math
@@ -12,10 +12,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lpf
 import spicerun
 from spicerun import ROOT, measure, say
-
-MODE = sys.argv[1] if len(sys.argv) > 1 else "loop"
-if MODE not in ("blocks", "loop"):
-    raise SystemExit(f"unknown mode {MODE}: blocks or loop")
 
 CELLS = ["vco_core", "windings", "ref_rx", "inj_pulse", "div2_cml", "cml2cmos", "tspc_div",
          "tspc_div_holdhi", "tspc_div_holdlo", "fb_hold_ff", "retime_ff", "pfd", "cp", "lpf", "bias",
@@ -115,7 +111,7 @@ def model(command, *options):
     return figures
 
 
-say(f"{MODE} bench at corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
+say(f"loop bench at corner {corner.name}: {vdd:g} V, {corner.temp:g} C, qw {corner.qw:g}, "
     f"reference {fref / 1e6:.0f} MHz, oscillator target {fnom / 1e9:.4f} GHz")
 
 
@@ -237,7 +233,7 @@ def decide_band(curves, fits):
     count, or the other band where the counted one does not reach 32 f_ref, since TRIM then times
     out and takes the other band once."""
     path = corner.workdir / "fits.params"
-    lines = [f"# {corner.name}, both bands' free-running fits, written by the {MODE} bench", f"fref = {fref:.9g}"]
+    lines = [f"# {corner.name}, both bands' free-running fits, written by the loop bench", f"fref = {fref:.9g}"]
     for b, (bf0, bk1, bk2) in fits.items():
         lines += [f"f0_{b} = {bf0:.9g}", f"v0_{b} = {vdd / 2:.6g}", f"k1_{b} = {bk1:.6g}", f"k2_{b} = {bk2:.6g}"]
     lines += [f"vmin = {window[0]:.4g}", f"vmax = {window[-1]:.4g}"]
@@ -255,11 +251,9 @@ def decide_band(curves, fits):
     return decided
 
 
-# The whole IP's free run: the loop bench places the ten-cycle runs' reference by its feedback
-# edges, which come at about 4, 9, 14 and 19 ns, and needs those past 11 ns; the blocks bench takes
-# only the divider's phase, the mean over the edges, which the first three give (tt, 200 MHz: 18.98
-# ps from the tank's crossing over three edges, 18.90 ps over four)
-FREE_STOP = 22e-9 if MODE == "loop" else 14.6e-9
+# The whole IP's free run places the ten-cycle runs' reference by its feedback edges, which come at
+# about 4, 9, 14 and 19 ns, and needs those past 11 ns
+FREE_STOP = 22e-9
 
 
 # Lock point, phase response, pump and divider phase in one band
@@ -293,25 +287,30 @@ def band_runs(band, curves, fits):
     pol = 0 if k1 > 0 else 1
 
     # Run the pump and the free run beside the phase response's runs
-    # The PRC's runs take 50 steps a cycle, as the fits do. The loop bench takes sixteen positions,
-    # as the inj bench does, two to a run: the settling run and the model's equilibrium read the
+    # The PRC's runs take 50 steps a cycle, as the fits do, and sixteen positions two to a run, as
+    # the inj bench does: the settling run, the model's equilibrium and its lock and relock read the
     # curve between its points, and with eight, whose second pulses land where the first moved the
     # tank, lock_err at ss and 200 MHz read 11.9 ps against 2.9 ps from eight one-pulse runs (by
-    # hand on the extracted core). The blocks bench's model rows take eight. The run of one pulse at
-    # the zero gives only printed figures, which the blocks bench prints, so the loop bench does not
-    # make it.
+    # hand on the extracted core). The run of one pulse at the zero gives only printed figures, which
+    # the inj bench prints at ss, so it is not made here.
     pump_job = POOL.submit(lambda: pump.characterise(corner, vctl=vlock, pol=pol))
     free_job = POOL.submit(lambda: top(f"top_free_b{band}", band, pol, vlock, vlock, never, never, never,
                                        FREE_STOP, 2e-9, 50, 8, 0))
-    response = prc.measure(corner, band, vlock, positions=16 if MODE == "loop" else 8,
-                           workers=max(1, WORKERS - 1), steps=50, ref_period=1 / fref, zero=MODE == "blocks")
+    response = prc.measure(corner, band, vlock, positions=16, workers=max(1, WORKERS - 1), steps=50,
+                           ref_period=1 / fref, zero=False)
     charge_pump = pump_job.result()
     log, data = free_job.result()
     free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                    "--level", 0, "--each")
-    return dict(band=band, vlock=vlock, f0=fnom, k1=k1, k2=k2, cvar=cvar, pol=pol, response=response,
+    # The whole IP's tank at the refit's lock point, settled, where the ten-cycle runs take place
+    # The oscillator deck drives vctl from a source and the whole IP from the filter, and at tt and
+    # 200 MHz the whole IP ran 2.1 MHz faster at the same V_Ctrl, which moved the transistors' lock
+    # point along the phase response's flat top, past its peak (doc/failures/loop-ten-cycle-walk.md).
+    # The model and the settling run take the band's refit moved to this frequency.
+    f_top = measure("freq", data, "--vec", 2, "--minus", 3, "--level", 0, "--from", 12e-9, "--to", FREE_STOP)["freq_hz"]
+    return dict(band=band, vlock=vlock, f0=f_top, k1=k1, k2=k2, cvar=cvar, pol=pol, response=response,
                 charge_pump=charge_pump, fb_edges=series(free, "edge"),
-                phd=(1 - free["phase_mean_s"] * fnom) % 1.0)
+                phd=(1 - free["phase_mean_s"] * fnom) % 1.0, f_top=f_top)
 
 
 def sampler_instant(response):
@@ -326,7 +325,7 @@ def sampler_instant(response):
 
 def write_params(path, runs):
     """The loop model's parameter file from the fits and one band's runs."""
-    lines = [f"# {corner.name}, {vdd:g} V, {corner.temp:g} C, band {runs['band']}, written by the {MODE} bench",
+    lines = [f"# {corner.name}, {vdd:g} V, {corner.temp:g} C, band {runs['band']}, written by the loop bench",
              f"fref = {fref:.9g}"]
     for b, (bf0, bk1, bk2) in fits.items():
         bv0 = vdd / 2
@@ -420,6 +419,9 @@ say(f"edges: reference to the PFD {t_ref * 1e12:.1f} ps, to the pulse {t_pulse *
 say("pump: " + ", ".join(f"{k} {v:.4g}" for k, v in charge_pump.items()))
 say(f"divider: feedback edge {phd:.3f} cycles after a tank rising crossing, "
     f"{len(fb_edges)} edges in the free run")
+say(f"whole IP at the refit's lock point with the reference held low: the tank at {runs['f_top'] / 1e9:.5f} GHz, "
+    f"{(runs['f_top'] - fnom) / 1e6:+.3f} MHz from 32 f_ref over 12 to 22 ns; the model takes the refit moved by that")
+print(f"top_free_detune_mhz = {(runs['f_top'] - fnom) / 1e6:.4f}")
 print(f"band = {band}")
 print(f"kvco_mhz_v = {abs(k1) / 1e6:.1f}")
 restoring = [z for z in response["zeros"] if z["restoring"]]
@@ -454,36 +456,47 @@ say(f"model parameters in {params_file}")
 
 
 # Tracking loop, lock and relock in the model
-if MODE == "blocks":
+# A model run that fails leaves its rows without a figure, and the transistor runs go on.
+try:
     gain = model("loopgain", params_file)
     print(f"ftl_bw_mhz = {gain['ftl_bw_mhz']:.4f}")
     print(f"ftl_pm_deg = {gain['ftl_pm_deg']:.3f}")
-    # The model's pump delivers I_cp at every width; near lock the pump gives pfd_gain times that.
-    # The same linear loop with I_cp scaled by it, printed beside the rows and judged by none.
-    scaled = corner.workdir / "model_pump_gain.params"
-    icp_line = f"icp = {charge_pump['icp']:.6g}"
-    if lines.count(icp_line) != 1:
-        raise SystemExit("the model parameters have no single I_cp line to scale")
-    scaled.write_text("\n".join(f"icp = {charge_pump['icp'] * charge_pump['pfd_gain']:.6g}"
-                                 if line == icp_line else line for line in lines) + "\n")
+except ModelFailed as error:
+    say(f"{error}; ftl_bw and ftl_pm get no figure")
+# The model's pump delivers I_cp at every width; near lock the pump gives pfd_gain times that.
+# The same linear loop with I_cp scaled by it, printed beside the rows and judged by none.
+scaled = corner.workdir / "model_pump_gain.params"
+icp_line = f"icp = {charge_pump['icp']:.6g}"
+if lines.count(icp_line) != 1:
+    raise SystemExit("the model parameters have no single I_cp line to scale")
+scaled.write_text("\n".join(f"icp = {charge_pump['icp'] * charge_pump['pfd_gain']:.6g}"
+                             if line == icp_line else line for line in lines) + "\n")
+print(f"pfd_gain = {charge_pump['pfd_gain']:.4f}")
+try:
     small = model("loopgain", scaled)
-    print(f"pfd_gain = {charge_pump['pfd_gain']:.4f}")
     print(f"ftl_bw_pump_gain_mhz = {small['ftl_bw_mhz']:.4f}")
     print(f"ftl_pm_pump_gain_deg = {small['ftl_pm_deg']:.3f}")
+except ModelFailed as error:
+    say(f"{error}; the loop with the pump's gain gets no figure")
+try:
     locking = model("lock", params_file)
     same_band("the model's lock from reset", locking, "lock_right_band")
     print(f"lock_us = {locking['lock_us']:.4f}")
+except ModelFailed as error:
+    say(f"{error}; lock_time gets no figure")
+try:
     print(f"relock_us = {model('relock', params_file)['relock_us']:.4f}")
-    # LOCKED held for 50 us from lock, beside the rows and judged by none
-    try:
-        held = model("locked", params_file)
-        same_band("the model's 50 us in LOCKED", held)
-        print(f"locked_offset_mhz = {held['locked_offset_mhz']:.4f}")
-        print(f"locked_held = {held['locked_held']:.0f}")
-    except ModelFailed as error:
-        say(f"{error}; the model did not complete 50 us in LOCKED, so LOCKED is not shown held")
-        print("locked_held = 0")
-    sys.exit(0)
+except ModelFailed as error:
+    say(f"{error}; relock_time gets no figure")
+# LOCKED held for 50 us from lock, beside the rows and judged by none
+try:
+    held = model("locked", params_file)
+    same_band("the model's 50 us in LOCKED", held)
+    print(f"locked_offset_mhz = {held['locked_offset_mhz']:.4f}")
+    print(f"locked_held = {held['locked_held']:.0f}")
+except ModelFailed as error:
+    say(f"{error}; the model did not complete 50 us in LOCKED, so LOCKED is not shown held")
+    print("locked_held = 0")
 
 
 # Injection-on equilibrium in the model
@@ -495,7 +508,11 @@ try:
     code, qsel = int(state["code"]), int(state["qsel"])
     vctl_eq, vc1_eq, dt_eq = state["vctl"], state["vc1"], state["dt_fb"]
     say(f"model equilibrium: code {code}, qsel {qsel}, V_Ctrl {vctl_eq:.4f} V, C1 {vc1_eq:.4f} V, "
-        f"feedback {dt_eq * 1e12:.2f} ps after the reference at the PFD")
+        f"feedback {dt_eq * 1e12:.2f} ps after the reference at the PFD, pump's net charge "
+        f"{state['net_charge_fc']:+.2f} fC a cycle")
+    # The logic's tracker keeps moving the code in LOCKED, so the state the runs start from is no
+    # steady state where the pump's charge is not near zero
+    print(f"model_eq_net_charge_fc = {state['net_charge_fc']:.3f}")
 except ModelFailed as error:
     state = None
     code, qsel, vctl_eq, vc1_eq, dt_eq = 8, 0, vlock, vlock, 0.0
@@ -580,13 +597,15 @@ def ten_cycles(name, offset, counted, step=0.0, per_cycle=50, skip=None):
         dv1 = spicerun.measured(log, f"vc1_{k + 1}") - spicerun.measured(log, f"vc1_{k}")
         dv = spicerun.measured(log, f"vctl_{k + 1}") - spicerun.measured(log, f"vctl_{k}")
         charges.append(c1_lpf * dv1 + (c2_lpf + cvar) * dv)
-    crossings = measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
-                        "--level", 0, "--from", edges[0] - 0.2e-9, "--each")
+    vctl = [spicerun.measured(log, f"vctl_{k}") for k in range(counted + 1)]
+    tank = series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                          "--level", 0, "--from", edges[0] - 0.2e-9, "--each"), "delay")[:counted]
+    clock = series(measure("phase", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 4, "--level", vdd / 2,
+                           "--from", edges[0] - 0.2e-9, "--each"), "delay")[:counted]
     # Count each cycle's crossing as the model does, the first after the pulse and the sampler's
     # instant plus a quarter of an I period, from the reference source edge
     after = response["t_pulse_s"] + t_smp + 1 / (64 * fref)
-    crossings = [d + t_ref + tosc * math.ceil((after - d - t_ref) / tosc)
-                 for d in series(crossings, "delay")][:counted]
+    crossings = [d + t_ref + tosc * math.ceil((after - d - t_ref) / tosc) for d in tank]
 
     # Read each counted cycle's feedback edge against the nearest reference edge at the PFD
     # Each feedback edge is paired with the next reference edge, so that the first one read is the
@@ -597,7 +616,8 @@ def ten_cycles(name, offset, counted, step=0.0, per_cycle=50, skip=None):
     if len(offsets) < counted or len(crossings) < counted:
         say(f"run {name}: {len(offsets)} feedback edges and {len(crossings)} tank crossings read for "
             f"{counted} counted cycles")
-    return log, data, edges, charges, crossings, offsets
+    return dict(name=name, log=log, data=data, edges=edges, counted=counted, charges=charges,
+                crossings=crossings, offsets=offsets, vctl=vctl, tank=tank, clock=clock)
 
 
 def write_series(path, kind, size, crossings, charges):
@@ -615,72 +635,193 @@ def write_series(path, kind, size, crossings, charges):
 # read from the fourth cycle on, covers the skipped cycle and the one after it.
 late, freq_step = 20e-12, 0.2e6
 SKIP = 4
-# The first counted cycle's feedback must lie this close to the equilibrium's offset for the run
-# to count as started in lock
-START_TOLERANCE = 5e-12
 per_cycle = int(os.environ.get("TEN_CYCLE_STEPS", "50"))
+# In-lock rule: the lock run's last four cycles within HOLD_SPREAD of each other and its first within
+# FIRST_TO_LAST of its last; a stepped run's distance from the lock point may grow by at most
+# GROWTH a cycle
+HOLD_SPREAD, FIRST_TO_LAST, GROWTH = 3e-12, 5e-12, 2e-12
 
 
-def started_in_lock(name, offsets, charges, crossings, offset):
-    """Log each counted cycle and whether the run's first cycle is in lock."""
-    expected = dt_eq - offset
-    for k, (x, q, t) in enumerate(zip(offsets, charges, crossings)):
-        say(f"run {name}, cycle {k}: feedback {x * 1e12:.2f} ps after the reference, pump charge "
-            f"{q * 1e15:.2f} fC, tank crossing {t * 1e12:.2f} ps after the reference")
-    if not offsets:
-        say(f"run {name}: no feedback edge read, so the run does not start in lock")
-        return False, math.nan
-    error = offsets[0] - expected
-    locked = abs(error) <= START_TOLERANCE
-    say(f"run {name}: the first cycle's feedback is {error * 1e12:+.2f} ps from the equilibrium's "
-        f"{expected * 1e12:.2f} ps, so the run {'starts' if locked else 'does not start'} in lock")
-    return locked, error
+def free_detuning(v):
+    """The tank's free-running frequency at V_Ctrl v less 32 f_ref, from the band's refit curve."""
+    dv = v - vlock
+    return f0 + k1 * dv + k2 * dv ** 2 - fnom
 
 
-early_job = POOL.submit(lambda: ten_cycles("top_early", -late, 1))
+def cycle_counts(run, tank_shift, clock_shift):
+    """Tank cycles and I-clock edges in each counted cycle, between boundaries moved from the
+    receiver's reference edges by the given shifts."""
+    start = run["edges"][0] - 0.2e-9
+    tank = measure("count", run["data"], "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
+                   "--level", 0, "--from", start, "--shift", tank_shift, "--each")
+    clock = measure("count", run["data"], "--ref", 0, "--ref-level", vdd / 2, "--vec", 4, "--level", vdd / 2,
+                    "--from", start, "--shift", clock_shift, "--each")
+    counted = run["counted"]
+    return ([int(tank.get(f"count_{k}", -1)) for k in range(counted)],
+            [int(clock.get(f"count_{k}", -1)) for k in range(counted)])
+
+
+def log_cycles(run, tanks, clocks):
+    for k in range(run["counted"]):
+        offset = run["offsets"][k] if k < len(run["offsets"]) else math.nan
+        say(f"run {run['name']}, cycle {k}: feedback {offset * 1e12:+.2f} ps after the reference, "
+            f"{tanks[k]} tank cycles, {clocks[k]} I-clock edges, pump charge {run['charges'][k] * 1e15:+.2f} fC, "
+            f"V_Ctrl {run['vctl'][k]:.4f} V")
+
+
+def counts_right(run, tanks, clocks):
+    """The reason a run's counts fail, or None."""
+    if len(run["offsets"]) < run["counted"]:
+        return f"only {len(run['offsets'])} of {run['counted']} feedback edges read"
+    wrong = [k for k in range(run["counted"]) if tanks[k] != 32 or clocks[k] != 16]
+    if wrong:
+        return "cycle " + ", ".join(f"{k} counts {tanks[k]} and {clocks[k]}" for k in wrong)
+    return None
+
+
+def judge_lock_run(run, tanks, clocks):
+    """Whether the unstepped run holds its lock point, and why not."""
+    reason = counts_right(run, tanks, clocks)
+    if reason:
+        return False, reason
+    offsets = run["offsets"]
+    spread = max(offsets[-4:]) - min(offsets[-4:])
+    move = abs(offsets[0] - offsets[-1])
+    if spread > HOLD_SPREAD:
+        return False, f"its last four cycles span {spread * 1e12:.2f} ps, over {HOLD_SPREAD * 1e12:.0f} ps"
+    if move > FIRST_TO_LAST:
+        return False, f"its first cycle lies {move * 1e12:.2f} ps from its last, over {FIRST_TO_LAST * 1e12:.0f} ps"
+    return True, (f"every cycle counts 32 and 16, its last four span {spread * 1e12:.2f} ps and its first lies "
+                  f"{move * 1e12:.2f} ps from its last")
+
+
+def judge_stepped_run(run, tanks, clocks, lock_point):
+    """Whether a stepped run converges on the lock run's lock point, and why not. A run that starts
+    within the lock run's own FIRST_TO_LAST of the lock point may also stay within it, since a run that
+    starts on the lock point cannot end below its start."""
+    if lock_point is None:
+        return False, "the lock run is not in lock, so there is no lock point to judge it against"
+    reason = counts_right(run, tanks, clocks)
+    if reason:
+        return False, reason
+    distance = [abs(x - lock_point) for x in run["offsets"]]
+    growth = [(k, b - a) for k, (a, b) in enumerate(zip(distance, distance[1:])) if b - a > GROWTH]
+    if growth:
+        k, grew = growth[0]
+        return False, f"its distance from the lock point grows by {grew * 1e12:.2f} ps from cycle {k} to {k + 1}"
+    described = f"its distance from the lock point goes from {distance[0] * 1e12:.2f} to {distance[-1] * 1e12:.2f} ps"
+    if distance[-1] < distance[0]:
+        return True, described
+    if max(distance) <= FIRST_TO_LAST:
+        return True, described + f", within {FIRST_TO_LAST * 1e12:.0f} ps throughout"
+    return False, described + ", so it does not end below its start"
+
+
+def walk_budget(run):
+    """Free-running detuning at the run's first and last V_Ctrl, the phase a period that injection must
+    supply for it, and the phase response's peak on that side."""
+    table = response["table"]
+    start, end = free_detuning(run["vctl"][0]), free_detuning(run["vctl"][-1])
+    needed = -2 * math.pi * end / fref
+    peak = max(y for _, y in table) if needed > 0 else min(y for _, y in table)
+    side = "advance" if needed > 0 else "retard"
+    say(f"run {run['name']}: free-running {start / 1e6:+.3f} MHz from 32 f_ref at its first V_Ctrl "
+        f"({run['vctl'][0]:.4f} V) and {end / 1e6:+.3f} MHz at its last ({run['vctl'][-1]:.4f} V); holding "
+        f"that takes {abs(needed):.4f} rad of {side} a period, and the phase response's {side} peak is "
+        f"{abs(peak):.4f} rad")
+    key = run["figure"]
+    print(f"tr_{key}_detune_start_mhz = {start / 1e6:.4f}")
+    print(f"tr_{key}_detune_end_mhz = {end / 1e6:.4f}")
+    print(f"tr_{key}_needed_rad = {needed:.5f}")
+    print(f"tr_{key}_peak_rad = {peak:.5f}")
+    if "beta" in response and response["beta"] > 0:
+        # the pulse sits where the curve gives the needed phase, so the feedback moves against the
+        # reference by the pulse's distance from the zero
+        shift = -end / (fref * f0 * response["beta"])
+        print(f"tr_{key}_zero_shift_ps = {shift * 1e12:.3f}")
+
+
+# Three ten-cycle runs from the model's equilibrium: the lock run with the reference in place and
+# cycle SKIP without a pulse, the phase-step run with the reference 20 ps early, and the
+# frequency-step run with the reference 0.2 MHz faster from its first counted edge
+phase_job = POOL.submit(lambda: ten_cycles("top_early", -late, 10))
 step_job = POOL.submit(lambda: ten_cycles("top_step", 0.0, 10, freq_step))
-log, data, edges, charges, crossings, offsets = ten_cycles("top_lock", late, 10, per_cycle=per_cycle, skip=SKIP)
-locked, start_error = started_in_lock("top_lock", offsets, charges, crossings, late)
-_, _, _, early_charges, early_crossings, early_offsets = early_job.result()
-early_locked, early_error = started_in_lock("top_early", early_offsets, early_charges, early_crossings, -late)
-print(f"Transistor runs, ten reference cycles started at the model's equilibrium with the "
-      f"reference 20 ps late and cycle {SKIP} without a pulse, and one cycle with it 20 ps early:")
-for figure, error in (("tr_start_err_ps", start_error), ("tr_early_start_err_ps", early_error)):
-    if math.isfinite(error):
-        print(f"{figure} = {error * 1e12:.3f}")
-print(f"tr_in_lock = {1 if locked and early_locked else 0}")
-if not locked:
-    say(f"the lock run does not start in lock (first cycle {start_error * 1e12:+.2f} ps from the "
-        f"equilibrium, pump charge {charges[0] * 1e15:.2f} fC), so it gives no count, sign, dj, power or "
-        f"model comparison")
+lock_run = ten_cycles("top_lock", 0.0, 10, per_cycle=per_cycle, skip=SKIP)
+phase_run, step_run = phase_job.result(), step_job.result()
+for run, figure in ((lock_run, "lock"), (phase_run, "phase_step"), (step_run, "freq_step")):
+    run["figure"] = figure
+
+# Place the count boundaries half a tank period before the equilibrium's tank crossings, and one tank
+# period before its I-clock edges, from the lock run's first cycle, which starts at the model's
+# equilibrium. The lock run's last cycle serves only where that run is in lock, and a walking run's
+# last crossing put the boundaries on the step run's crossings, which then counted 31 and 33.
+if lock_run["tank"] and lock_run["clock"]:
+    tank_shift = lock_run["tank"][0] % tosc - tosc / 2
+    clock_shift = lock_run["clock"][0] % (2 * tosc) - tosc
 else:
-    count = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
-                    "--level", 0, "--from", edges[0] - 0.2e-9)
-    half = measure("count", data, "--ref", 0, "--ref-level", vdd / 2, "--vec", 4, "--level", vdd / 2,
-                   "--from", edges[0] - 0.2e-9)
+    tank_shift = clock_shift = None
+    say("run top_lock: no tank crossing or I-clock edge read in its last cycle, so no run is counted")
+
+print("Transistor runs, ten reference cycles from the model's equilibrium: the lock run (cycle "
+      f"{SKIP} without a pulse), the reference 20 ps early, and 0.2 MHz faster:")
+verdicts = {}
+lock_point = None
+for run in (lock_run, phase_run, step_run):
+    if tank_shift is None:
+        tanks = clocks = [-1] * run["counted"]
+    else:
+        tanks, clocks = cycle_counts(run, tank_shift, clock_shift)
+    log_cycles(run, tanks, clocks)
+    if tank_shift is None:
+        verdicts[run["figure"]] = (False, "the lock run gives no count boundaries")
+    elif run is lock_run:
+        verdicts["lock"] = judge_lock_run(run, tanks, clocks)
+        if verdicts["lock"][0]:
+            lock_point = run["offsets"][-1]
+    else:
+        verdicts[run["figure"]] = judge_stepped_run(run, tanks, clocks, lock_point)
+    run["tanks"], run["clocks"] = tanks, clocks
+    locked, reason = verdicts[run["figure"]]
+    say(f"run {run['name']}: {'in lock' if locked else 'not in lock'}, because {reason}")
+    print(f"tr_{run['figure']}_in_lock = {1 if locked else 0}")
+    if run["offsets"]:
+        print(f"tr_{run['figure']}_first_ps = {run['offsets'][0] * 1e12:.3f}")
+        print(f"tr_{run['figure']}_last_ps = {run['offsets'][-1] * 1e12:.3f}")
+    walk_budget(run)
+
+# The model's equilibrium against the transistors' lock point
+if lock_run["offsets"]:
+    say(f"the model's equilibrium puts the feedback {dt_eq * 1e12:+.2f} ps after the reference; the lock "
+        f"run starts {(lock_run['offsets'][0] - dt_eq) * 1e12:+.2f} ps and ends "
+        f"{(lock_run['offsets'][-1] - dt_eq) * 1e12:+.2f} ps from it")
+    print(f"tr_model_eq_ps = {dt_eq * 1e12:.3f}")
+    print(f"tr_eq_err_ps = {(lock_run['offsets'][-1] - dt_eq) * 1e12:.3f}")
+    print(f"tr_start_err_ps = {(lock_run['offsets'][0] - dt_eq) * 1e12:.3f}")
+
+# Counts, dj, power and the pump's net charge of the lock run, where it is in lock
+locked = verdicts["lock"][0]
+log, data, edges, charges = lock_run["log"], lock_run["data"], lock_run["edges"], lock_run["charges"]
+if not locked:
+    say("the lock run is not in lock, so it gives no count, sign, dj, power or model comparison")
+else:
     fb_cycles = measure("count", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                         "--level", 0, "--from", edges[0] - 0.2e-9)
     tie = measure("tie", data, "--vec", 2, "--minus", 3, "--level", 0, "--ratio", 32, "--ref", 0,
                   "--ref-level", vdd / 2, "--from", edges[3])
     power = -spicerun.measured(log, "idd_avg") * vdd
     net = sum(charges[3:]) / len(charges[3:])
-    worst = max((count["count_min"], count["count_max"]), key=lambda n: abs(n - 32))
-    worst_half = max((half["count_min"], half["count_max"]), key=lambda n: abs(n - 16))
+    worst = max(lock_run["tanks"], key=lambda n: abs(n - 32))
+    worst_half = max(lock_run["clocks"], key=lambda n: abs(n - 16))
     worst_fb = max((fb_cycles["count_min"], fb_cycles["count_max"]), key=lambda n: abs(n - 32))
-    say(f"counts a reference period: tank {count['count_min']:.0f} to {count['count_max']:.0f}, CMOS I clock "
-        f"{half['count_min']:.0f} to {half['count_max']:.0f}; tank cycles a feedback period "
-        f"{fb_cycles['count_min']:.0f} to {fb_cycles['count_max']:.0f}")
-    # The I clock may gain or lose one edge in a period where the tank gains or loses one
-    if 2 * half["count_min"] < count["count_min"] - 1 or 2 * half["count_max"] > count["count_max"] + 1:
-        say("the CMOS I clock's count is not explained by the tank's count: a divider fault, not jitter")
+    say(f"tank cycles a feedback period {fb_cycles['count_min']:.0f} to {fb_cycles['count_max']:.0f}")
     print(f"tr_count = {worst:.0f}")
     print(f"tr_half_count = {worst_half:.0f}")
     print(f"tr_fb_cycles = {worst_fb:.0f}")
-    if early_locked:
-        push = math.copysign(1, k1) * (charges[0] - early_charges[0])
+    if verdicts["phase_step"][0]:
+        push = math.copysign(1, k1) * (charges[0] - phase_run["charges"][0])
         print(f"tr_sign = {1 if push < 0 else 0}")
     else:
-        say("the early run does not start in lock, so the correction's sign is not read")
+        say("the phase-step run is not in lock, so the correction's sign is not read")
     print(f"dj_ps = {tie['dj_pp_s'] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"tr_net_charge_fc = {net * 1e15:.3f}")
@@ -697,27 +838,31 @@ print("Settling run (transistor PFD, pump, filter, bias, receiver and pulse gene
       "through the measured phase response; phase-domain oscillator and dividers):")
 print(f"lock_err_ps = {settled['phase_spread_s'] * 1e12:.3f}")
 print(f"settle_drift_ps = {abs(drift) * 1e12:.3f}")
+# The settling run holds the code, so it ends where the transistor pump's null and the phase response
+# meet, which the model's equilibrium must match
+if state is not None:
+    say(f"settling run: it ends {(dt_settled - dt_eq) * 1e12:+.2f} ps from the model's equilibrium, V_Ctrl "
+        f"{spicerun.measured(log_s, 'vctl_end') - vctl_eq:+.4f} V from it")
+    print(f"settle_eq_err_ps = {(dt_settled - dt_eq) * 1e12:.3f}")
 
-# Model against transistors, phase and frequency steps, from runs that start in lock
+# Model against transistors, phase and frequency steps, from runs in lock
 if state is None:
     say("the model reached no equilibrium, so it is not compared with the transistor runs")
     sys.exit(0)
-_, _, _, step_charges, step_crossings, step_offsets = step_job.result()
-step_locked, _ = started_in_lock("top_step", step_offsets, step_charges, step_crossings, 0.0)
 kinds = []
 try:
-    if locked:
-        write_series(corner.workdir / "phase_transistors.series", "phase", late, crossings, charges)
-        model("step", params_file, "--phase", late, "--skip", SKIP, "--out",
-              corner.workdir / "phase_model.series")
+    if verdicts["phase_step"][0]:
+        write_series(corner.workdir / "phase_transistors.series", "phase", -late, phase_run["crossings"],
+                     phase_run["charges"])
+        model("step", params_file, "--phase", -late, "--out", corner.workdir / "phase_model.series")
         kinds.append("phase")
-    if step_locked:
-        write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_crossings,
-                     step_charges)
+    if verdicts["freq_step"][0]:
+        write_series(corner.workdir / "freq_transistors.series", "freq", freq_step, step_run["crossings"],
+                     step_run["charges"])
         model("step", params_file, "--freq", freq_step, "--out", corner.workdir / "freq_model.series")
         kinds.append("freq")
     if not kinds:
-        say("neither step run starts in lock, so the model is not compared with them")
+        say("neither step run is in lock, so the model is not compared with them")
     print("Model against the transistor runs, largest difference a cycle as a share of the step:")
     for kind in kinds:
         compared = model("compare", params_file, corner.workdir / f"{kind}_model.series",

@@ -13,7 +13,8 @@ FREQUENCIES = [192e6, 194e6, 196e6, 198e6, 200e6]
 CORNER = "tt"
 # Two ngspice runs side by side within a point, five points at once, on 8 cores
 WORKERS = "2"
-FIGURES = [("band", "{:.0f}"), ("lock_err_ps", "{:.2f}"), ("tr_count", "{:.0f}"),
+FIGURES = [("band", "{:.0f}"), ("lock_err_ps", "{:.2f}"), ("tr_lock_in_lock", "{:.0f}"),
+           ("tr_eq_err_ps", "{:.1f}"), ("tr_count", "{:.0f}"),
            ("tr_half_count", "{:.0f}"), ("tr_fb_cycles", "{:.0f}"), ("dj_ps", "{:.1f}"),
            ("sampler_err_ps", "{:.1f}"), ("prc_polarity_ok", "{:.0f}")]
 OUT = ROOT / "doc" / "loop_sweep.md"
@@ -29,7 +30,7 @@ def point(fref):
     env = dict(os.environ, RUN=folder, CORNER=CORNER, FREF=f"{fref:g}", LOOP_WORKERS=WORKERS)
     say(f"starting {fref / 1e6:.0f} MHz in build/work/{folder}")
     start = time.time()
-    done = subprocess.run([PYTHON, str(ROOT / "benches" / "loop.py"), "loop"], cwd=ROOT, env=env,
+    done = subprocess.run([PYTHON, str(ROOT / "benches" / "loop.py")], cwd=ROOT, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = ROOT / "build" / "work" / folder / "bench.log"
     log.write_text(done.stdout)

@@ -3,7 +3,9 @@
 """Reads the benches' logs (spec/BENCH/POINT/command.log) under two signoff folders, each a finished
 `signoff run` of one configuration, and writes a Markdown table of every 'name = number' line that
 a bench printed at a point, the first run's value beside the second's. A figure printed in one run
-only stands with a dash for the other. A folder without benches' logs is an error."""
+only stands with a dash for the other. A folder without benches' logs is an error. The first run
+may instead be a table that this script wrote earlier, read from its column --before-column, and
+its benches may be renamed (--rename OLD=NEW) and the figures narrowed (--figures A,B)."""
 import argparse
 import pathlib
 import re
@@ -31,6 +33,25 @@ def figures(root):
     return found
 
 
+def figures_from_table(path, column):
+    """{(bench, point, name): text} from one run's column of a table that this script wrote."""
+    lines = [l for l in pathlib.Path(path).read_text().splitlines() if l.startswith("| ")]
+    if not lines:
+        raise SystemExit(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header[:3] != ["Bench", "Point", "Figure"] or column not in header[3:]:
+        raise SystemExit(f"{path}: the table has no column {column!r} after Bench, Point and Figure")
+    index = header.index(column)
+    found = {}
+    for line in lines[1:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise SystemExit(f"{path}: a row with {len(cells)} cells for {len(header)} columns: {line}")
+        if cells[index] != "-":
+            found[(cells[0], cells[1], cells[2])] = cells[index]
+    return found
+
+
 def same(a, b):
     if a is None or b is None:
         return False
@@ -40,12 +61,30 @@ def same(a, b):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("before", help="build/signoff/NAME of the first run")
+    parser.add_argument("before", help="build/signoff/NAME of the first run, or a table this script wrote")
     parser.add_argument("after", help="build/signoff/NAME of the second run")
     parser.add_argument("--before-name", default="before")
     parser.add_argument("--after-name", default="after")
+    parser.add_argument("--before-column", help="the first run's column, where the first run is a table")
+    parser.add_argument("--rename", action="append", default=[], help="OLD=NEW, a bench of the first run")
+    parser.add_argument("--figures", help="only these figures, comma-separated")
     args = parser.parse_args()
-    old, new = figures(pathlib.Path(args.before)), figures(pathlib.Path(args.after))
+    if pathlib.Path(args.before).is_file():
+        if not args.before_column:
+            raise SystemExit("a table as the first run needs --before-column")
+        old = figures_from_table(args.before, args.before_column)
+    else:
+        old = figures(pathlib.Path(args.before))
+    new = figures(pathlib.Path(args.after))
+    for rename in args.rename:
+        was, equals, now = rename.partition("=")
+        if not equals or not was or not now:
+            raise SystemExit(f"--rename needs OLD=NEW, got {rename!r}")
+        old = {((now if bench == was else bench), point, name): value for (bench, point, name), value in old.items()}
+    if args.figures:
+        wanted = set(args.figures.split(","))
+        old = {k: v for k, v in old.items() if k[2] in wanted}
+        new = {k: v for k, v in new.items() if k[2] in wanted}
     keys = sorted(set(old) | set(new))
     changed = sum(1 for k in keys if not same(old.get(k), new.get(k)))
     print(f"{len(keys)} figures, {changed} of them different or printed in one run only.\n")

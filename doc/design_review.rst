@@ -619,3 +619,165 @@ finding so far and it stays open.
        stopped point, band 0 from 192 to 198 MHz and band 1 at 200 MHz; the ``loop`` bench at
        every point in the clean-clone CI run here of commit d0e7936, where the model's logic
        took the decided band at each.
+
+Review of the injection budgets and the lock check
+--------------------------------------------------
+
+Commit c3561b3 was read again as a design review: the project's records, a clean-clone CI run,
+the transformer-tank scan rerun on a finer grid, and the ``inj`` bench's lock runs on scratch
+copies of the extracted core with the switch replaced by an ideal one (ss, qw = 12, band 0,
+mid-rail V_Ctrl, 6.326 GHz free-running). R58 to R62 came from it. A reading of the plan with
+those fixes taken in, checked against the scan (whose gain of 0.5 gives the plan's 40 Ohm, 36 ps
+row exactly) and the loop bench's CI logs, added R63 to R67. The feedback's offset from the
+reference on every cycle of the eighteen ten-cycle runs of a clean-clone CI run of c3561b3 added
+R68.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R58
+     - R45 quoted +1.10 rad of advance at 40 Ohm, 40 ps and 0.3 MHz per %, a point where the scan
+       shows the tank emptied and the phase wrapping. With the energy left in place the advance is
+       +0.47, +0.59, +0.72 and +0.87 rad at 30, 33, 36 and 38 ps (40 Ohm, 0.3 MHz per %), +0.35
+       to +0.62 rad at 0.6 MHz per % and +0.54 rad at 60 Ohm and 36 ps, and from 40 ps on the tank
+       is emptied. The window budget of 0.2 to 0.3 T admitted both ends.
+     - blocker
+     - The window, the branch and the conversion are budgeted together: window 34 to 37 ps and
+       branch 35 to 40 Ohm at every corner and crossing (R64, R65), conversion at most 0.3 MHz
+       per %. The scan's table marks the emptied points.
+     - Open. The phase-response runs print conduction_ps (``loop`` bench at the six points,
+       ``inj`` bench at ss) and branch_on_ohm (``inj`` at ss). None of the three budgets is met,
+       and each stands in ``signoff/pending`` (items inj-conduction, inj-branch and core-ampm).
+       ``inj`` row inj_hold is still 0 MHz.
+   * - R59
+     - The single-pulse curve does not settle the hold, and on the present core a strong branch
+       alone does not hold the advance side. An ideal 40 Ohm switch for a flat 36 ps held none of
+       +20, +10 and -20 MHz. At +10 MHz the phase walked 1 to 5 ps a period and slipped a tank
+       cycle every 12 to 13 periods. At -20 MHz it still drifted 1 ps a period after 18 periods
+       (3.46 ps over the last four), the amplitude just after each pulse falling from 0.90 to
+       0.63 V and back at 0.86 V before the next. With the window that the product's gate gives
+       an ideal switch (about 45 to 55 ps) nothing held. With 78 ps, -10 and -20 MHz held and +10
+       and +20 MHz did not, the tank falling to 0.1 to 0.3 V after each pulse.
+     - blocker
+     - The core's conversion comes first, shown with an ideal 40 Ohm, 36 ps branch in a recorded
+       study outside CI at +-10 and +-20 MHz, and the branch after it. The hold runs print the
+       phase and amplitude of every period and run until their end state shows, never with a
+       looser spread.
+     - None yet. The ideal-branch study on the old and new cores is not made yet.
+   * - R60
+     - The ``loop`` bench judged lock on the first counted cycle alone. Three of the six ten-cycle
+       lock runs walked off after it (-26.8 to -111.5 ps in ten cycles at tt 200 MHz, about 70 ps
+       at ss 192 MHz, a divider slip at ss 200 MHz), and their figures were still judged, so
+       power and half_rate_count read as met at tt 200 MHz from a run not in lock.
+     - major
+     - A run is in lock only if every counted cycle is, with 32 tank cycles, 16 I-clock edges and
+       the feedback within 5 ps of the equilibrium or at most 2 ps further from it than on the
+       first cycle (the rule as revised by R63 and R68). A run not in lock gives no count, sign,
+       dj, power or model figure, so those rows fail at that point and stand in the pending list.
+     - The ``loop`` bench's in-lock check over every counted cycle prints each cycle's feedback
+       offset, tank count, I-clock count and pump charge, and each run's verdict with its reason.
+       It withholds the count, sign, dj, power and model-comparison figures of a run not in lock.
+       At every CI point in @CI_RUN@.
+   * - R61
+     - The ``loop`` and ``blocks`` benches made the same block runs at the same six points, 127 of
+       the 671 ngspice CPU-minutes of the clean-clone CI run of commit 7f294db, and no row read
+       the second set. CI took 88 to 104 minutes against the 120-minute limit, and a later machine
+       may have fewer cores.
+     - major
+     - One ``loop`` bench prints the model's rows from its own block runs (sixteen
+       phase-response positions), and the locked limits read ftl_bw, ftl_pm, lock_time and
+       relock_time from it.
+     - The ``blocks`` bench is removed. The ``loop`` bench prints ftl_bw, ftl_pm, lock_time and
+       relock_time from its own block runs (sixteen phase-response positions). The CPU table
+       before and after, from @CI_RUN@, is in the README and doc/ci_time.md.
+   * - R62
+     - The README no longer opened with its table of results but sent the reader to the
+       datasheet's rows, so a user opening the repository saw no figure.
+     - minor
+     - The README opens with what the IP is, its block diagram and a generated table giving each
+       row's limit, worst figure, source, met or pending, and run.
+     - The README opens with what the IP is, its block diagram and a table of every row, written
+       by doc/datasheet_rows.py from signoff's report of @CI_RUN@.
+   * - R63
+     - The first draft of the in-lock rule admitted a run relaxing on the tracking loop alone
+       (about 1.1 ps a cycle after a 20 ps step) and, read against the wrong equilibrium, would
+       reject every stepped run on its first cycles. A frequency-step run settles about 7 ps from
+       the unstepped offset at beta 0.7.
+     - major
+     - The distance is taken from the equilibrium that the run's own step leads to, and must not
+       grow by more than 2 ps a cycle and must end below its start. The check says that the run
+       is in lock, not that injection holds it, which dj, the model rows and inj_hold judge.
+     - As R68, whose rule replaces this one.
+   * - R64
+     - No open-loop pulse generator holds its window within 2 ps. The pulse as built spans 39.6
+       to 47.6 ps over the corners, the product's gate gives an ideal switch 45 to 55 ps at ss,
+       and a starved stage follows the bias's 1.9 times spread at the crossings. Within +-10 % of
+       36.5 ps the window reaches 33 ps (+0.59 rad, short of 0.63) and 40 ps (emptied).
+     - blocker
+     - A window of 34 to 37 ps at every corner and crossing, reached by trimming or servoing its
+       delay (for example set at calibration against the I and Q clocks, half an oscillator
+       period apart), or the stage's measured spread shown inside the scan's holding region.
+     - Open, not met. The conduction window is 39.6 to 53.2 ps where measured, and the switch
+       does not conduct at ss -40 C (open items inj-conduction and the cross-inj items).
+   * - R65
+     - The branch had a ceiling at ss and no floor. Below 35 Ohm the tank empties at 36 to 37 ps
+       (30 Ohm at 37 ps, 25 and 20 Ohm at 36 ps), and a switch sized for 38.5 Ohm at ss reads
+       about 24.5 Ohm at ff bootstrapped and 15 Ohm widened. At 37 to 39 ps a pulse at the zero
+       takes 31 to 32 % of the energy, over the 30 % row, and the +0.62 rad quoted at 0.6 MHz
+       per % was an emptied point.
+     - major
+     - The branch at 35 to 40 Ohm and the window at 34 to 37 ps at every corner and crossing. The
+       plan quotes +0.54 rad at 0.6 MHz per % and 36 ps.
+     - Open, not met. The branch is 148.8 to 868.6 Ohm where measured (open items inj-branch and
+       the cross-inj items).
+   * - R66
+     - With the model's rows read from the ``loop`` bench, a settling or transistor run that
+       fails voids the model's rows at that point too, and a planted fault aimed at one of them
+       would rerun six whole loop points.
+     - minor
+     - Accepted. A failed run is itself a listed miss, and no planted fault is aimed at the loop
+       bench's rows. The fault that moves the model acts on the logic bench's row, which runs the
+       model with the filter from its cell.
+     - The three ``[[fault]]`` entries in ``signoff/bacrys.toml`` act on the logic bench's row
+       logic_failures (two) and on the gate bench's row gate_runts (one), none on the ``loop``
+       bench.
+   * - R67
+     - Counting tank cycles and I-clock edges between reference edges miscounts a correct stepped
+       run when a crossing lies within the step's span of the edge (a crossing 8 ps after the
+       edge with the reference 20 ps late counts 31 on cycle 1), at about a tenth of the points.
+     - major
+     - The counts are taken between boundaries placed half a tank period (for the I clock, one
+       tank period) from the equilibrium's crossings.
+     - The ``loop`` bench counts each cycle between boundaries half a tank period before the lock
+       point's tank crossings (one tank period before the I clock's edges), with the ``measure``
+       program's ``count --shift T --each`` and its known-answer tests. At every CI point in
+       @CI_RUN@.
+   * - R68
+     - The runs start at the model's equilibrium, but the transistors' lock point lies elsewhere.
+       At ff the step runs settle 35 to 36 ps later than it (+11.2 to +28.0 ps at 200 MHz, the
+       last cycles 0.2 ps apart, against the model's -7.4 ps, and up to +0.2 ps at 192 MHz
+       against -35.1 ps), and the lock runs there still move 1.2 to 1.3 ps a cycle after ten
+       cycles (-8.7 to +9.4 and -36.0 to -18.4 ps). At tt 200 MHz and ss 192 MHz the lock and
+       step runs walk (to -111.4 and -124.7 ps), at ss 200 MHz the lock run slips, and at tt
+       192 MHz the step run goes from -14.1 to +54.3 ps. R63's rule, read against the model's
+       equilibrium, fails the ff runs that do settle, and its "ends below its start" fails a run
+       that starts on its lock point and moves from 0.3 to 0.8 ps.
+     - major
+     - The lock run is in lock when every counted cycle counts 32 tank cycles and 16 I-clock
+       edges, its last four cycles lie within 3 ps of each other (the hold row's rule) and its
+       first within 5 ps of its last. Its last cycle is the transistors' lock point, and its
+       distance from the model's equilibrium is printed as the equilibrium error, which the model
+       rows and the start state must answer. A step or early run is in lock when every cycle
+       counts right and its distance from that lock point grows by no more than 2 ps a cycle and
+       ends below its start.
+     - The ``loop`` bench applies this rule and prints the equilibrium error as tr_eq_err_ps, at
+       every CI point in @CI_RUN@. The lock run starts at the model's equilibrium with no phase
+       step and one skipped pulse, and the phase-step run has the reference 20 ps early for ten
+       cycles. A phase-step or frequency-step run that starts within 5 ps of the lock point is
+       also in lock if it stays within 5 ps of it (the lock run's own bound).

@@ -1,12 +1,12 @@
-# Loop and blocks benches
+# Loop bench
 
-One script, `benches/loop.py`, serves two signoff benches. As `blocks` it measures every block at
-the corner, writes the loop model's parameter file and runs the model for the tracking loop's
-bandwidth and phase margin, the lock time and the relock time. As `loop` it makes the same block
-runs and goes on to the closed loop: a settling run with injection on and three short runs of the
-whole IP on transistors, which it compares with the model. signoff runs both benches at every
-corner and at both ends of the reference range, and `make run` runs `loop` at tt. Each bench makes
-its own block runs, and neither reads the other's results.
+The loop bench, `benches/loop.py`, measures every block at the corner, writes the loop model's
+parameter file, runs the model for the tracking loop's bandwidth and phase margin, the lock time
+and the relock time, and goes on to the closed loop: a settling run with injection on and three
+ten-cycle runs of the whole IP on transistors, which it judges in lock cycle by cycle and compares
+with the model. signoff runs it at every corner and at both ends of the reference range, and `make
+run` runs it at tt. It replaces the earlier pair of a blocks bench and a loop bench, which made the
+same block runs twice at every point.
 
 Every run of a point is made in one band, the band that the logic takes there, decided once
 from both bands' free-running fits before any phase response or sampler run feeds the model.
@@ -35,10 +35,10 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Varactors' load on vctl | a 50 mV step of V_Ctrl after the frequency window of each refit run, its charge read over whole tank cycles | `loop_osc.sp` |
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
 | Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD and the receiver loaded by the PFD, the pulse generator and the divider's hold flop | inline transient |
-| Phase response | `benches/prc.py` at the lock point at 50 steps a cycle, two pulse positions to a run (doc/inj_sizing.md): sixteen positions in the loop bench, whose settling run and equilibrium read the curve between its points, and eight in the blocks bench; the blocks bench alone adds the run of one pulse at the restoring zero, for the energy, ring and conversion figures | `inj_top.sp` |
+| Phase response | `benches/prc.py` at the lock point at 50 steps a cycle, sixteen pulse positions two to a run (doc/inj_sizing.md), whose curve the settling run, the equilibrium, the lock and the relock read between its points; the run of one pulse at the restoring zero, for the energy, ring and conversion figures, is made by the inj bench at ss and not here | `inj_top.sp` |
 | Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found (doc/failures/inj-sampler-rate.md) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
-| Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing, over 22 ns (four feedback edges, of which the loop bench places the ten-cycle runs by those after 11 ns) in the loop bench and 14.6 ns (three) in the blocks bench | `loop_top.sp` |
+| Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing, over 22 ns (four feedback edges, of which the ten-cycle runs are placed by those after 11 ns) | `loop_top.sp` |
 
 A band's curve is one run: its first value is read from 6 to 12 ns, and each step of V_Ctrl (over
 0.5 ns) is followed by 2 ns unread and a 6 ns read, 29 ns in all against 36 ns for three runs of
@@ -50,7 +50,7 @@ sampler's first sweep finds no flip, its clock edge is written. The
 phase response carries the tank's period where it was taken (`prc_period`).
 The parameter file is `model.params` in the run folder, and `model/README.md` defines its keys.
 
-## Model figures (blocks)
+## Model figures
 
 The model (`build/bin/bacrys_model`) prints the tracking loop's crossover and phase margin at the
 lock point with injection off (`ftl_bw_mhz`, `ftl_pm_deg`), the time from reset to gate open as
@@ -63,12 +63,12 @@ throughout (`locked_held`). No row judges these two.
 
 The model's pump delivers I_cp at every pulse width, but the pump's own walk at the lock point
 (the runs that give `qoff` and `lock_window`) delivers more charge over the first 20 ps either
-side of coincident edges. The blocks bench prints that gain (`pfd_gain`, the mean of the late
+side of coincident edges. The bench prints that gain (`pfd_gain`, the mean of the late
 and early first steps over I_cp) and the same linear loop with I_cp scaled by it
 (`ftl_bw_pump_gain_mhz`, `ftl_pm_pump_gain_deg`). No row judges these three; they show how far
 the model's bandwidth is from the transistors' small-signal gain (open item pump-gain).
 
-## Settling run (loop)
+## Settling run
 
 The settling run keeps the PFD, the pump, the filter, the bias, the reference receiver and the
 pulse generator as transistors, and replaces the oscillator and the dividers by a phase-domain
@@ -90,7 +90,7 @@ lasts 0.8 us (0.4 us left the extracted core at tt and 200 MHz unsettled;
 doc/failures/loop-settle-length.md). It prints `lock_err_ps` (the spread of the reference-to-feedback phase over its last
 ten cycles) and `settle_drift_ps` (the change of its mean from the ten cycles before).
 
-## Transistor runs (loop)
+## Transistor runs
 
 Each run is the whole IP (`benches/assembly/bacrys_top.spice`), started with the oscillator from
 a kick and V_Ctrl, C1, the code and the retiming bit at the model's equilibrium. The feedback
@@ -98,22 +98,48 @@ stages start in one fixed state in every run of the deck (`.ic` on their floatin
 free run and the ten-cycle runs divide from the same tank cycle
 (doc/failures/loop-divider-start-state.md). The reference is placed from the feedback edges of
 the free run, moved by the fitted frequency's difference between the free run's V_Ctrl and the
-equilibrium's, so that its third edge meets the feedback at the equilibrium's offset, and the
-pump and injection start before that edge.
-
-Each run logs every counted cycle's feedback edge against the nearest reference edge at the PFD,
-the pump's charge and the tank's crossing. A run starts in lock when its first counted cycle's
-feedback lies within 5 ps of the equilibrium's offset less the run's reference step. The bench
-prints `tr_start_err_ps` and `tr_early_start_err_ps` (the first cycle's distance from that
-offset in the lock and early runs) and `tr_in_lock` (1 where both start in lock). A lock run that
-does not start in lock gives no count, sign, dj, power or model comparison, and says so. An early
-run that does not gives no sign, and a step run that does not gives no frequency-step comparison.
+equilibrium's, so that its third edge meets the feedback at the equilibrium's offset less the
+run's phase step, and the pump and injection start before that edge.
 
 | Run | Reference | Figures |
 |---|---|---|
-| `top_lock` | 20 ps late, ten cycles counted, injection off for the fifth cycle as LOCKED's skipped pulse | `tr_count` (the tank's cycles in the reference period furthest from 32), `tr_half_count` (the CMOS I clock's rising edges in the reference period furthest from 16), `tr_fb_cycles` (the tank's cycles in the feedback period furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings against a grid of T_ref/32 tied to each reference edge, each period's mean removed, folded over the periods from the fourth cycle on, so the skipped cycle and the one after it are in and a tank off frequency reads its ramp), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
-| `top_early` | 20 ps early, one cycle counted | `tr_sign`: 1 where the first cycle's charge, late less early, slows the oscillator |
-| `top_step` | 0.2 MHz faster from the third edge, ten cycles counted | the frequency step, compared cycle by cycle with the model's `step --freq` |
+| `top_lock` | at the equilibrium, ten cycles counted, injection off for the fifth cycle as LOCKED's skipped pulse | `tr_count` (the tank's cycles in the counted cycle furthest from 32), `tr_half_count` (the CMOS I clock's rising edges in the counted cycle furthest from 16), `tr_fb_cycles` (the tank's cycles in the feedback period furthest from 32), `dj_ps` (time-interval error of the tank's rising crossings against a grid of T_ref/32 tied to each reference edge, each period's mean removed, folded over the periods from the fourth cycle on, so the skipped cycle and the one after it are in and a tank off frequency reads its ramp), `power_mw`, `tr_net_charge_fc` (the pump's mean net charge a cycle from the fourth cycle on) |
+| `top_early` | 20 ps early, ten cycles counted | `tr_sign` (1 where the first cycle's charge, lock run less phase-step run, slows the oscillator), and the phase step compared cycle by cycle with the model's `step --phase` |
+| `top_step` | 0.2 MHz faster from the first counted edge, ten cycles counted | the frequency step, compared cycle by cycle with the model's `step --freq` |
+
+### In lock
+
+Each run logs every counted cycle's feedback edge against the nearest reference edge at the PFD,
+its tank cycles and I-clock edges, the pump's charge and V_Ctrl. The cycles are counted between
+boundaries placed half a tank period before the lock point's tank crossings, and one tank period
+before its I-clock edges, both taken from the lock run's last cycle (`measure count --shift
+--each`). Boundaries at the reference edges would count 31 or 33 in a correct stepped run whose
+crossing lies within the step of an edge.
+
+A run is judged in lock by these rules, and its verdict is printed with the reason
+(`tr_lock_in_lock`, `tr_phase_step_in_lock`, `tr_freq_step_in_lock`):
+
+| Run | In lock when |
+|---|---|
+| lock run | every cycle counts 32 tank cycles and 16 I-clock edges, its last four cycles lie within 3 ps of each other, and its first cycle lies within 5 ps of its last |
+| phase-step and frequency-step runs | every cycle counts 32 and 16, and the distance from the lock point grows by at most 2 ps from one cycle to the next and ends below its start; a run that starts within 5 ps of the lock point may instead stay within 5 ps of it throughout, since a run that starts on the lock point cannot end below its start |
+
+The lock run's last cycle is the transistors' lock point. Its distance from the model's
+equilibrium is printed as `tr_eq_err_ps`, and its first cycle's as `tr_start_err_ps`. A stepped
+run is judged only against a lock run in lock. The lock run gives its counts, dj, power and net
+charge only when it is in lock, the sign needs the phase-step run in lock too, and each model
+comparison needs its step run in lock. Power is a figure of the lock run alone, so a point whose
+lock run is not in lock has no power figure. These rules say that a run is in lock, not that
+injection holds it against a detuning, which inj_hold judges.
+
+For each run the bench also prints why it may walk: the tank's free-running frequency at the
+run's first and last V_Ctrl from the band's own refit, less 32 f_ref (`tr_RUN_detune_start_mhz`,
+`tr_RUN_detune_end_mhz`), the phase a period that injection must supply to hold that detuning
+(`tr_RUN_needed_rad`, positive for an advance), the phase response's peak on that side
+(`tr_RUN_peak_rad`), and how far from the restoring zero the pulse must sit to give it at the
+zero's slope, as a move of the feedback against the reference (`tr_RUN_zero_shift_ps`). A run
+whose needed phase exceeds the peak cannot be held by injection and walks at the rate of the
+difference.
 
 The I clock may gain or lose an edge in a period where the tank gains or loses a cycle. Where its
 count lies outside what the tank's count allows, the log calls it a divider fault, not jitter.
