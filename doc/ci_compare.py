@@ -76,15 +76,22 @@ def main():
     else:
         old = figures(pathlib.Path(args.before))
     new = figures(pathlib.Path(args.after))
-    for rename in args.rename:
-        was, equals, now = rename.partition("=")
-        if not equals or not was or not now:
-            raise SystemExit(f"--rename needs OLD=NEW, got {rename!r}")
-        old = {((now if bench == was else bench), point, name): value for (bench, point, name), value in old.items()}
     if args.figures:
         wanted = set(args.figures.split(","))
         old = {k: v for k, v in old.items() if k[2] in wanted}
         new = {k: v for k, v in new.items() if k[2] in wanted}
+    for rename in args.rename:
+        was, equals, now = rename.partition("=")
+        if not equals or not was or not now:
+            raise SystemExit(f"--rename needs OLD=NEW, got {rename!r}")
+        renamed = {}
+        for (bench, point, name), value in old.items():
+            key = ((now if bench == was else bench), point, name)
+            if key in renamed:
+                raise SystemExit(f"--rename {rename}: the first run printed {name} at {point} in both {was} and {now}; "
+                                 "narrow the figures with --figures")
+            renamed[key] = value
+        old = renamed
     keys = sorted(set(old) | set(new))
     changed = sum(1 for k in keys if not same(old.get(k), new.get(k)))
     print(f"{len(keys)} figures, {changed} of them different or printed in one run only.\n")

@@ -188,7 +188,7 @@ def from_reports(folder, run):
             if status in ("met", "stretch row met"):
                 raise SystemExit(f"{path} has row {spec['name']} {status}, and its values table holds no figure for it")
             figures[spec["name"]] = ("no figure in the report", f"{bench} bench, {run}", "")
-            results[spec["name"]] = ("no figure", status)
+            results[spec["name"]] = ("no figure" + ("; signoff/pending gives why" if status == "pending" else ""), status)
             continue
 
         # Worst point, checked against the report's own figure

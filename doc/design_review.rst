@@ -683,7 +683,10 @@ R68.
      - The ``loop`` bench's in-lock check over every counted cycle prints each cycle's feedback
        offset, tank count, I-clock count and pump charge, and each run's verdict with its reason.
        It withholds the count, sign, dj, power and model-comparison figures of a run not in lock.
-       At every CI point in @CI_RUN@.
+       At every CI point in the clean-clone CI run here of commit cf33222: none of the six lock runs was in lock (tt walks, ss 200 MHz
+       slips, ff and ss 192 MHz settle 7.4 to 22.6 ps from their start), so cycle_count,
+       half_rate_count, correction_sign, dj, power and the model rows have no figure and stand in
+       the pending list with each run's walk.
    * - R61
      - The ``loop`` and ``blocks`` benches made the same block runs at the same six points, 127 of
        the 671 ngspice CPU-minutes of the clean-clone CI run of commit 7f294db, and no row read
@@ -695,7 +698,8 @@ R68.
        relock_time from it.
      - The ``blocks`` bench is removed. The ``loop`` bench prints ftl_bw, ftl_pm, lock_time and
        relock_time from its own block runs (sixteen phase-response positions). The CPU table
-       before and after, from @CI_RUN@, is in the README and doc/ci_time.md.
+       before and after, from the clean-clone CI run here of commit cf33222 and a clean-clone run here of commit c3561b3, is in the
+       README and doc/ci_time.md.
    * - R62
      - The README no longer opened with its table of results but sent the reader to the
        datasheet's rows, so a user opening the repository saw no figure.
@@ -703,7 +707,7 @@ R68.
      - The README opens with what the IP is, its block diagram and a generated table giving each
        row's limit, worst figure, source, met or pending, and run.
      - The README opens with what the IP is, its block diagram and a table of every row, written
-       by doc/datasheet_rows.py from signoff's report of @CI_RUN@.
+       by doc/datasheet_rows.py from signoff's report of the clean-clone CI run here of commit cf33222.
    * - R63
      - The first draft of the in-lock rule admitted a run relaxing on the tracking loop alone
        (about 1.1 ps a cycle after a 20 ps step) and, read against the wrong equilibrium, would
@@ -757,7 +761,7 @@ R68.
      - The ``loop`` bench counts each cycle between boundaries half a tank period before the lock
        point's tank crossings (one tank period before the I clock's edges), with the ``measure``
        program's ``count --shift T --each`` and its known-answer tests. At every CI point in
-       @CI_RUN@.
+       the clean-clone CI run here of commit cf33222.
    * - R68
      - The runs start at the model's equilibrium, but the transistors' lock point lies elsewhere.
        At ff the step runs settle 35 to 36 ps later than it (+11.2 to +28.0 ps at 200 MHz, the
@@ -777,7 +781,9 @@ R68.
        counts right and its distance from that lock point grows by no more than 2 ps a cycle and
        ends below its start.
      - The ``loop`` bench applies this rule and prints the equilibrium error as tr_eq_err_ps, at
-       every CI point in @CI_RUN@. The lock run starts at the model's equilibrium with no phase
+       every CI point in the clean-clone CI run here of commit cf33222: +6.9 and +6.5 ps at ff, -22.5 ps at ss 192 MHz, +49.7 and
+       -59.5 ps at tt, where the lock runs walk, and -180.5 ps at ss 200 MHz, where the lock run
+       slips (doc/failures/loop-ten-cycle-walk.md). The lock run starts at the model's equilibrium with no phase
        step and one skipped pulse, and the phase-step run has the reference 20 ps early for ten
        cycles. A phase-step or frequency-step run that starts within 5 ps of the lock point is
        also in lock if it stays within 5 ps of it (the lock run's own bound).

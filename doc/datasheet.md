@@ -31,9 +31,9 @@ the gate opens 7.16 us after reset release. The lock time limit is 8 us.
 When the reference stops, the PFD's missing-edge latch tristates the pump at once and blocks
 injection, so V_Ctrl moves by one reference period's charge at most. The logic sets `lor`,
 closes the gate glitch-free (unless `keep_gate` is set) and, once 16 reference cycles have
-returned, relocks from the held band and code. Relock took 0.98 to 1.55 us from the reference's
-return to gate open in the loop model (`blocks` bench in the clean-clone CI run of commit
-dbf2f90), against a limit of 2 us.
+returned, relocks from the held band and code. Relock took 0.950 to 1.492 us from the reference's
+return to gate open in the loop model (`loop` bench in the clean-clone CI run of commit
+cf33222, relock_us at the six points), against a limit of 2 us.
 
 ## Ports
 

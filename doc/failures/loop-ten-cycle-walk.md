@@ -56,6 +56,61 @@ That alone put the run's need at 0.46 rad, on the flat top of the curve.
 The rule that judged the runs looked at the first counted cycle only, which a run started at that
 state passes whether or not the loop then holds it.
 
+## At the six points
+The loop bench with the fix below, in the clean-clone CI run here of commit cf33222 (extracted
+core, the oscillator and dividers of the settling run in the model), printed each term at every
+point. "Needed" is the retard (-) or advance (+) a period that holds the lock run's free-running
+detuning at its first cycle; "peak" is the phase response's peak on that side.
+
+| Point | sampler_err_ps | top_free_detune_mhz | Model's equilibrium (ps) | Lock run, cycle 0 to 9 (ps) | tr_eq_err_ps | Detuning at cycle 0 (MHz) | Needed against peak (rad) | Pump at cycle 9 (fC) | model_eq_net_charge_fc | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 192 MHz | +13.91 | +2.03 | -10.91 | -11.91 to +38.77 | +49.69 | -1.87 | +0.033 against +0.132 | -8.21 | -0.15 | walks: last four span 15.77 ps |
+| tt 200 MHz | +20.95 | +2.11 | -11.79 | -7.39 to -71.32 | -59.53 | +12.62 | -0.417 against -0.482 | +1.52 | +4.34 | walks: last four span 28.50 ps |
+| ss 192 MHz | +367.98 (two flips) | +1.48 | -116.86 | -116.73 to -139.35 | -22.49 | +15.48 | -0.279 against -0.513 | +9.95 | +2.17 | settles, first cycle 22.62 ps from last |
+| ss 200 MHz | +372.85 (two flips) | +1.94 | -45.57 | -41.97, then slips | -180.49 | +13.51 | (slipped) | +347.64 | -0.03 | counts 32 and 14 on cycle 0, 33 on cycles 3, 6 and 8 |
+| ff 192 MHz | -2.00 | +2.69 | -15.03 | -15.51 to -8.10 | +6.94 | +4.51 | -0.119 against -0.777 | -1.04 | -0.03 | settles, first cycle 7.41 ps from last |
+| ff 200 MHz | +0.24 | +1.61 | +12.68 | +11.30 to +19.20 | +6.52 | +1.93 | -0.128 against -0.533 | +3.90 | -0.11 | settles, first cycle 7.89 ps from last |
+
+One waveform was read by hand: the tt 200 MHz lock run's data (`top_lock.txt` of that run's loop
+folder), with a few lines of NumPy outside the project rather than the measure program. The
+feedback's rising crossings at 0.6 V against the nearest reference edge gave -7.39, -7.63, -9.54,
+-13.38, -19.51, -29.92, -42.82, -56.46, -65.67 and -71.32 ps, the bench's own figures, and -75.60 ps
+on the edge after the last counted cycle. The tank's mean period over the run was 156.036 ps, 0.14 %
+short of T_ref/32 (the tank about 8.7 MHz fast while injected), and its peak differential swing
+stayed at 0.952 to 0.954 V. Counted between reference edges, cycle 3 gave 33 tank cycles and
+cycle 4 gave 17 I-clock edges, because the walk carried a crossing across a reference edge; between the
+bench's boundaries, half a tank period from the lock point's crossings, every cycle counts 32 and
+16, as printed.
+
+What each term did:
+
+- **ff.** The 35 to 36 ps between the model's equilibrium and the transistors' lock point in the
+  run of commit c3561b3 fell to 6.5 and 6.9 ps once the model took the whole IP's free-running
+  frequency (2.69 and 1.61 MHz above the fit deck's at the same V_Ctrl). The sampler errs by only
+  -2.00 and +0.24 ps there. The rest was not traced to a term: the runs end with the transistor
+  pump still delivering -1.0 and +3.9 fC a cycle (the model's equilibrium: -0.03 and -0.11 fC),
+  so after ten cycles they have not reached the tracking loop's own steady state, and their first
+  cycle lies 7.4 and 7.9 ps from their last against the rule's 5 ps.
+- **tt 200 MHz.** As traced above: the sampler's +20.95 ps puts the pump's null where holding the
+  tank needs 0.417 rad of retard against a 0.482 rad peak, and the walk runs on from there.
+- **tt 192 MHz.** The tank needs only 0.033 rad of advance against a 0.132 rad peak, yet the
+  feedback moves 2 to 9 ps a cycle later from the first cycle on, and the pump follows with -8 fC
+  a cycle. The sampler errs by +13.91 ps. Why the advance side does not hold this run was not
+  traced; the phase response's advance side is the weak one at every point (inj-beta-energy,
+  inj-prc-ss), which the core's conversion and the branch must mend.
+- **ss.** The sampler's sweep reads two flips, so its error (368 and 373 ps) is no measurement
+  (inj-sampler), and the model's equilibrium carries it: at 192 MHz the run starts 15.5 MHz from
+  32 f_ref and settles 22.5 ps away with the pump still delivering +10 fC a cycle. At 200 MHz the
+  divider slips after the pulses (divider_through_pulse 6 at ss), the feedback moves by whole
+  I-clock periods and the pump runs away; tr_eq_err_ps there measures the slip, not an equilibrium.
+- **The fit deck's read window** (0.87 MHz low at ss, doc/failures/vco-unsettled-reads.md) no
+  longer enters: the model's frequency at the lock point is the whole IP's own free run.
+- **correction_sign's start.** The 4.9 ps by which the early run's first cycle missed the model's
+  equilibrium appeared when the phase response went to sixteen positions and the sampler took its
+  fine sweep; which of the two moved it was not traced. The early run is now judged against the
+  lock run's lock point, not against the model's equilibrium, so that offset no longer decides its
+  verdict.
+
 ## Fix
 - The loop bench judges each ten-cycle run over every counted cycle (doc/loop_bench.md, "In lock"),
   and a run not in lock prints none of its count, sign, dj, power or model figures. Those rows then
