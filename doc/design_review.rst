@@ -698,8 +698,10 @@ R68.
        relock_time from it.
      - The ``blocks`` bench is removed. The ``loop`` bench prints ftl_bw, ftl_pm, lock_time and
        relock_time from its own block runs (sixteen phase-response positions). The CPU table
-       before and after, from the clean-clone CI run here of commit cf33222 and a clean-clone run here of commit c3561b3, is in the
-       README and doc/ci_time.md.
+       before and after, from the clean-clone CI run here of commit cf33222 and a clean-clone run
+       here of commit c3561b3, is in the README and doc/ci_time.md: 557 to 480 ngspice
+       CPU-minutes for the IP (13.8 % lower) and 82 to 72 minutes from start to end. The early
+       run now counts ten cycles where it counted one, which took 25.0 of the minutes saved.
    * - R62
      - The README no longer opened with its table of results but sent the reader to the
        datasheet's rows, so a user opening the repository saw no figure.

@@ -92,26 +92,38 @@ doc/design_note.md, the logic's layout flow in doc/flow.md, the gate bench in
 doc/gate_bench.md and the noise bench in doc/noise_bench.md. Random jitter (`noise` bench) is an
 estimate from the impulse sensitivity function and `.noise`, never a measurement.
 
-Each bench makes its own ngspice runs and logs the CPU time of each. In the clean-clone CI run here of
-commit 7f294db, alone on the 8 cores, `.ci/run` took 98 minutes from start to end (exit 0, SIGNOFF
-OPEN for the IP and SIGNOFF PASS for the core); `doc/ci_time.py` reads each point's ngspice CPU and
-its span, from its first deck to its last log, which is the chain of runs that the point waited
-for, out of that run's folders:
+Each bench makes its own ngspice runs and logs the CPU time of each. `doc/ci_time.py` reads each
+point's ngspice CPU and its span, from its first deck to its last log (the chain of runs that the
+point waited for), out of a run's folders. Two clean-clone runs of `.ci/run` here, each alone on
+the 8 cores, give the CPU before and after the blocks bench went: commit c3561b3, the last with
+the blocks bench (82 minutes from start to end; exit 2, since its copy of the locked limits no
+longer equals the lock, and every bench ran), and commit cf33222 (72 minutes; exit 0, SIGNOFF OPEN
+for the IP and SIGNOFF PASS for the core):
 
-| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
-|---|---|---|---|---|---|
-| blocks | 6 | 18 to 19 | 18.3 to 24.1 | 126.9 | 30.5 to 42.9 |
-| divider | 3 | 20 | 19.1 to 21.5 | 60.7 | 29.4 to 33.1 |
-| gate | 10 | 4 | 4.0 to 4.4 | 41.9 | 6.2 to 8.5 |
-| inj | 1 | 19 | 56.8 | 56.8 | 54.6 |
-| loop | 6 | 25 to 26 | 46.5 to 53.1 | 302.2 | 61.0 to 73.4 |
-| noise | 1 | 22 | 14.7 | 14.7 | 18.3 |
-| pump | 3 | 11 | 3.4 to 3.6 | 10.5 | 7.5 to 8.3 |
-| vco | 3 | 8 | 7.0 to 7.6 | 22.1 | 20.4 to 22.2 |
-| clk_gate_latch_phase: gate | 10 | 4 | 3.2 to 3.9 | 35.0 | 2.8 to 3.6 |
-| core (the core's configuration) | 3 | 2 | 3.0 to 3.1 | 9.2 | 8.4 to 8.5 |
+| Bench | Points | ngspice runs a point | CPU a point, c3561b3 (min) | CPU a point, cf33222 (min) | CPU in all, c3561b3 (min) | CPU in all, cf33222 (min) | point's span, cf33222 (min) |
+|---|---|---|---|---|---|---|---|
+| blocks | 6, then none | 18 to 19 | 15.5 to 20.7 | - | 106.3 | - | - |
+| divider | 3 | 20 | 16.1 to 17.8 | 16.2 to 18.2 | 50.5 | 51.2 | 25.2 to 27.7 |
+| gate | 10 | 4 | 3.2 to 3.6 | 3.3 to 3.5 | 33.9 | 33.9 | 7.6 to 10.0 |
+| inj | 1 | 19 | 45.7 | 48.0 | 45.7 | 48.0 | 42.4 |
+| loop | 6 | 25 to 26 | 38.6 to 45.0 | 42.6 to 48.3 | 254.7 | 277.3 | 44.6 to 57.0 |
+| noise | 1 | 22 | 11.3 | 12.1 | 11.3 | 12.1 | 13.6 |
+| pump | 3 | 11 | 3.0 to 3.4 | 2.7 to 3.0 | 9.5 | 8.7 | 7.3 to 7.6 |
+| vco | 3 | 8 | 5.9 to 6.2 | 6.3 to 6.6 | 18.2 | 19.3 | 18.3 to 19.2 |
+| clk_gate_latch_phase: gate | 10 | 4 | 2.6 to 2.8 | 2.7 to 3.0 | 26.7 | 29.1 | 2.5 to 2.7 |
+| IP in all | | | | | 557 | 480 | first deck to last log: 81 and 71 |
+| core (the core's configuration) | 3 | 2 | 2.5 | 2.8 to 3.0 | 7.5 | 8.8 | 7.9 to 8.0 |
 
-ngspice CPU in all (this configuration): 671 minutes; first deck to last log: 97 minutes; the core's configuration added 9 minutes of CPU
+The IP's ngspice CPU fell by 77 minutes, 13.8 %, short of the 15 % asked. The blocks bench's
+106.3 minutes went, and the loop bench rose by 22.6 minutes: its early run (the reference 20 ps
+early) now runs ten counted cycles, so that it can be judged in lock cycle by cycle, where it ran
+one; that run took 37.5 minutes of CPU over the six points against 12.5. Without it the IP's CPU
+would be 18.3 % below. The reference run of c3561b3 at the review, alone on 8 cores of another
+machine, took 73 minutes and 495 minutes of ngspice CPU, 91 of them the blocks bench's; the same
+commit took 557 and 106.3 here, so this machine's CPU minutes are about 12 % longer, and the run
+of cf33222 would be about 427 on that machine by that ratio (an estimate, not a run there).
+doc/ci_time.md ("One loop bench") gives the runs' kinds, and doc/loop_rows_compare.md the
+tracking loop's rows before and after.
 
 The logic bench (under a minute) and the flow (about 13 minutes of wall time on four threads) make no
 ngspice run. doc/ci_time.md gives each cut, the figures it moved, the CPU by kind of run and why

@@ -301,3 +301,85 @@ by hand alone and 7.0 to 7.6 in the CI run of 7f294db (7.3 to 7.6 for the old be
 and conversion runs now run 6 ns longer, so the bench costs about the same as before, and the
 core's configuration, which takes only the sweeps, fell from 4.8 to 5.1 to 3.0 to 3.1 minutes a
 corner in CI. CPU figures compare only between runs made under the same load.
+
+## One loop bench
+
+The blocks bench made the same block runs as the loop bench at the same six points (the
+oscillator's curves and refits, the phase response, the sampler's sweeps, the pump, the whole
+IP's free run) and printed the tracking loop's rows from them with eight phase-response
+positions. It is gone: the loop bench prints ftl_bw, ftl_pm, lock_time and relock_time from its
+own runs, with sixteen positions, and the locked limits read those rows from it. Two clean-clone
+runs of `.ci/run` here, each alone on the 8 cores, compare: commit c3561b3, the last with the
+blocks bench (82 minutes; exit 2, because its copy of the locked limits no longer equals the lock,
+with every bench run), and commit cf33222 (72 minutes; exit 0, SIGNOFF OPEN for the IP and
+SIGNOFF PASS for the core). `doc/ci_time.py` over each run's folders:
+
+Before (commit c3561b3):
+
+| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| blocks | 6 | 18 to 19 | 15.5 to 20.7 | 106.3 | 26.2 to 35.2 |
+| divider | 3 | 20 | 16.1 to 17.8 | 50.5 | 25.0 to 27.3 |
+| gate | 10 | 4 | 3.2 to 3.6 | 33.9 | 4.7 to 7.3 |
+| inj | 1 | 19 | 45.7 | 45.7 | 44.7 |
+| loop | 6 | 25 to 26 | 38.6 to 45.0 | 254.7 | 50.3 to 60.8 |
+| noise | 1 | 22 | 11.3 | 11.3 | 14.2 |
+| pump | 3 | 11 | 3.0 to 3.4 | 9.5 | 6.9 to 7.8 |
+| vco | 3 | 8 | 5.9 to 6.2 | 18.2 | 16.8 to 18.1 |
+| clk_gate_latch_phase: gate | 10 | 4 | 2.6 to 2.8 | 26.7 | 2.3 to 2.5 |
+| core (the core's configuration) | 3 | 2 | 2.5 | 7.5 | 6.7 to 6.9 |
+
+ngspice CPU in all (the IP's configuration): 557 minutes; first deck to last log: 81 minutes
+
+After (commit cf33222):
+
+| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| divider | 3 | 20 | 16.2 to 18.2 | 51.2 | 25.2 to 27.7 |
+| gate | 10 | 4 | 3.3 to 3.5 | 33.9 | 7.6 to 10.0 |
+| inj | 1 | 19 | 48 | 48.0 | 42.4 |
+| loop | 6 | 25 to 26 | 42.6 to 48.3 | 277.3 | 44.6 to 57.0 |
+| noise | 1 | 22 | 12.1 | 12.1 | 13.6 |
+| pump | 3 | 11 | 2.7 to 3.0 | 8.7 | 7.3 to 7.6 |
+| vco | 3 | 8 | 6.3 to 6.6 | 19.3 | 18.3 to 19.2 |
+| clk_gate_latch_phase: gate | 10 | 4 | 2.7 to 3.0 | 29.1 | 2.5 to 2.7 |
+| core (the core's configuration) | 3 | 2 | 2.8 to 3.0 | 8.8 | 7.9 to 8.0 |
+
+ngspice CPU in all (the IP's configuration): 480 minutes; first deck to last log: 71 minutes
+
+The IP's CPU fell by 77 minutes (13.8 %). The loop bench's ten-cycle runs, summed over the six
+points from each run's own CPU print:
+
+| Run | c3561b3 (min) | cf33222 (min) |
+|---|---|---|
+| top_lock | 40.0 | 38.0 |
+| top_step | 40.0 | 38.1 |
+| top_early | 12.5 | 37.5 |
+| settle | 30.4 | 29.4 |
+
+The early run (the reference 20 ps early) counted one cycle, for the sign alone; it now counts
+ten, so that it is judged in lock cycle by cycle and gives the phase step that the model is
+compared with, and it took 25.0 minutes more. The other runs of the two benches moved by a few
+per cent either way, as runs do with the machine's load (the oscillator curves 7.2 and 7.3 minutes
+before, 8.0 and 8.1 after; the phase response's positions a few per cent lower). Without the
+longer early run the IP's CPU would be 455 minutes, 18.3 % below.
+
+The reference run of c3561b3 at the review, on 8 cores of another machine, took 73 minutes and 495
+minutes of ngspice CPU for the IP, 91 of them the blocks bench's. Here the same commit took 557
+and 106.3, so a CPU minute here is about 12 % longer; by that ratio the run of cf33222 would take
+about 427 minutes there, 13.8 % below 495 (an estimate, not a run on that machine).
+
+The tracking loop's rows moved with the bench (doc/loop_rows_compare.md, written by
+`doc/ci_compare.py` from both runs' folders). The loop bench by hand at tt 200 MHz separated the
+two terms, with its logs not kept: with sixteen positions and the fit deck's frequency, ftl_bw read
+2.5865 MHz (as with eight), lock_us 7.2082 us and relock_us 1.3688 us; with the whole IP's
+frequency taken into the model as well (doc/failures/loop-ten-cycle-walk.md), 2.5885 MHz,
+7.2082 us and 1.3587 us, the figures of the CI run.
+
+| Row | Move, c3561b3 to cf33222 | Cause |
+|---|---|---|
+| ftl_bw | -0.0304 to +0.0027 MHz; 3.1338 to 3.1365 MHz at ss 200 MHz, still over 3 | at tt 200 MHz by hand only the whole IP's frequency moved it (the lock point's V_Ctrl, where K_vco is read); the two terms were not separated at the other points |
+| ftl_pm | -0.014 to +0.135 deg | as ftl_bw |
+| lock_time | 8.1581 to 7.2082 us at tt 200 MHz, now met; 6.9077 to 6.8875 us at ss 200 MHz; the same to the printed digit at the other four | at tt 200 MHz by hand the sixteen positions alone moved it; at ss 200 MHz the two terms were not separated |
+| relock_time | -0.1125 to +0.1447 us | at tt 200 MHz by hand +0.155 us with the sixteen positions and -0.010 us with the whole IP's frequency; not separated at the other points |
+| locked_offset_mhz (no row; open item loop-locked-drift) | -2.94 to 18.68 MHz at tt 192 MHz, 6.09 to 16.27 MHz at tt 200 MHz, up to 1.04 MHz elsewhere | the same two terms, not separated; the model holds LOCKED where the sampler's reading flips (doc/failures/model-locked-drift.md) |
