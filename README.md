@@ -122,8 +122,8 @@ would be 18.3 % below. The reference run of c3561b3 at the review, alone on 8 co
 machine, took 73 minutes and 495 minutes of ngspice CPU, 91 of them the blocks bench's; the same
 commit took 557 and 106.3 here, so this machine's CPU minutes are about 12 % longer, and the run
 of cf33222 would be about 427 on that machine by that ratio (an estimate, not a run there).
-The clean-clone run here of commit b2591cb, which changed only documents and the pending list's
-texts, printed the same figures and took 67 minutes (exit 0, SIGNOFF OPEN for the IP and SIGNOFF
+The clean-clone run here of commit b2591cb, which changed only documents, two scripts in doc/ that CI does not run and
+the pending list's texts, printed the same figures and took 67 minutes (exit 0, SIGNOFF OPEN for the IP and SIGNOFF
 PASS for the core) with 451 minutes of ngspice CPU for the IP, 19.0 % below c3561b3's 557: the
 same runs' CPU varies by about 6 % from one run to the next, so the cut lies between 14 and 19 %.
 doc/ci_time.md ("One loop bench") gives the runs' kinds, and doc/loop_rows_compare.md the

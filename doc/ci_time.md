@@ -369,8 +369,8 @@ minutes of ngspice CPU for the IP, 91 of them the blocks bench's. Here the same 
 and 106.3, so a CPU minute here is about 12 % longer; by that ratio the run of cf33222 would take
 about 427 minutes there, 13.8 % below 495 (an estimate, not a run on that machine).
 
-The clean-clone run here of commit b2591cb (documents and the pending list's texts changed, alone
-on the 8 cores, 67 minutes, exit 0) printed the same 600 figures as the run of cf33222; only the
+The clean-clone run here of commit b2591cb (documents, two scripts in doc/ that CI does not run and the pending
+list's texts changed; alone on the 8 cores, 67 minutes, exit 0) printed the same 600 figures as the run of cf33222; only the
 CPU prints differ. Its IP took 451 minutes of ngspice CPU against 480, so the same runs vary by
 about 6 % between two runs alone, and the cut against c3561b3 lies between 13.8 and 19.0 %.
 
