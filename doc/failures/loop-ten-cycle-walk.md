@@ -32,14 +32,14 @@ now prints both.
 | sampler's error from the restoring zero (`sampler_err_ps`) | +20.95 ps |
 | model's equilibrium: V_Ctrl against the refit's lock point | 0.7507 V against 0.7341 V |
 | pump's net charge in the model's equilibrium (`model_eq_net_charge_fc`) | +4.34 fC a cycle |
-| lock run's free-running detuning at its V_Ctrl (`tr_lock_detune_start_mhz`) | +12.6 MHz |
-| retard that holds it (`tr_lock_needed_rad`) against the curve's retard peak | 0.417 rad against 0.482 rad |
+| lock run's free-running detuning at its first and last cycles' V_Ctrl (`tr_lock_detune_start_mhz`, `tr_lock_detune_end_mhz`) | +12.6 and +13.3 MHz |
+| retard a period that holds the last (`tr_lock_needed_rad`) against the curve's retard peak | 0.417 rad against 0.482 rad |
 | pulse's distance from the zero at the zero's slope (`tr_lock_zero_shift_ps`) | -31.0 ps |
 | settling run's end against the model's equilibrium (`settle_eq_err_ps`) | -90.8 ps |
 
 The trim search and the tracker put the pump's null where the sampler's reading flips, 21 ps from
 the restoring zero. To hold the tank's crossing there, the tracking loop detunes the tank until
-injection's phase correction matches, which takes 12.6 MHz and 0.42 rad a period, close to the
+injection's phase correction matches, which takes 12.6 to 13.3 MHz and, at 13.3 MHz, 0.42 rad a period, close to the
 curve's retard peak of 0.48 rad. The model reaches that state only while the logic's tracker keeps
 moving the code (the same mechanism as doc/failures/model-locked-drift.md, whose LOCKED drift is
 16.3 MHz here), so its pump still delivers 4.3 fC a cycle. The transistor runs hold the code, and
@@ -60,16 +60,16 @@ state passes whether or not the loop then holds it.
 The loop bench with the fix below, in the clean-clone CI run here of commit cf33222 (extracted
 core, the oscillator and dividers of the settling run in the model), printed each term at every
 point. "Needed" is the retard (-) or advance (+) a period that holds the lock run's free-running
-detuning at its first cycle; "peak" is the phase response's peak on that side.
+detuning at its last cycle (`tr_lock_needed_rad`); "peak" is the phase response's peak on that side.
 
-| Point | sampler_err_ps | top_free_detune_mhz | Model's equilibrium (ps) | Lock run, cycle 0 to 9 (ps) | tr_eq_err_ps | Detuning at cycle 0 (MHz) | Needed against peak (rad) | Pump at cycle 9 (fC) | model_eq_net_charge_fc | Verdict |
+| Point | sampler_err_ps | top_free_detune_mhz | Model's equilibrium (ps) | Lock run, cycle 0 to 9 (ps) | tr_eq_err_ps | Detuning at cycles 0 and 9 (MHz) | Needed at cycle 9 against peak (rad) | Pump at cycle 9 (fC) | model_eq_net_charge_fc | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 192 MHz | +13.91 | +2.03 | -10.91 | -11.91 to +38.77 | +49.69 | -1.87 | +0.033 against +0.132 | -8.21 | -0.15 | walks: last four span 15.77 ps |
-| tt 200 MHz | +20.95 | +2.11 | -11.79 | -7.39 to -71.32 | -59.53 | +12.62 | -0.417 against -0.482 | +1.52 | +4.34 | walks: last four span 28.50 ps |
-| ss 192 MHz | +367.98 (two flips) | +1.48 | -116.86 | -116.73 to -139.35 | -22.49 | +15.48 | -0.279 against -0.513 | +9.95 | +2.17 | settles, first cycle 22.62 ps from last |
-| ss 200 MHz | +372.85 (two flips) | +1.94 | -45.57 | -41.97, then slips | -180.49 | +13.51 | (slipped) | +347.64 | -0.03 | counts 32 and 14 on cycle 0, 33 on cycles 3, 6 and 8 |
-| ff 192 MHz | -2.00 | +2.69 | -15.03 | -15.51 to -8.10 | +6.94 | +4.51 | -0.119 against -0.777 | -1.04 | -0.03 | settles, first cycle 7.41 ps from last |
-| ff 200 MHz | +0.24 | +1.61 | +12.68 | +11.30 to +19.20 | +6.52 | +1.93 | -0.128 against -0.533 | +3.90 | -0.11 | settles, first cycle 7.89 ps from last |
+| tt 192 MHz | +13.91 | +2.03 | -10.91 | -11.91 to +38.77 | +49.69 | -1.87, -1.00 | +0.033 against +0.132 | -8.21 | -0.15 | walks: last four span 15.77 ps |
+| tt 200 MHz | +20.95 | +2.11 | -11.79 | -7.39 to -71.32 | -59.53 | +12.62, +13.27 | -0.417 against -0.482 | +1.52 | +4.34 | walks: last four span 28.50 ps |
+| ss 192 MHz | +367.98 (two flips) | +1.48 | -116.86 | -116.73 to -139.35 | -22.49 | +15.48, +8.53 | -0.279 against -0.513 | +9.95 | +2.17 | settles, first cycle 22.62 ps from last |
+| ss 200 MHz | +372.85 (two flips) | +1.94 | -45.57 | -41.97, then slips | -180.49 | +13.51, +215.6 (slipped) | (slipped) | +347.64 | -0.03 | counts 32 and 14 on cycle 0, 33 on cycles 3, 6 and 8 |
+| ff 192 MHz | -2.00 | +2.69 | -15.03 | -15.51 to -8.10 | +6.94 | +4.51, +3.64 | -0.119 against -0.777 | -1.04 | -0.03 | settles, first cycle 7.41 ps from last |
+| ff 200 MHz | +0.24 | +1.61 | +12.68 | +11.30 to +19.20 | +6.52 | +1.93, +4.07 | -0.128 against -0.533 | +3.90 | -0.11 | settles, first cycle 7.89 ps from last |
 
 One waveform was read by hand: the tt 200 MHz lock run's data (`top_lock.txt` of that run's loop
 folder), with a few lines of NumPy outside the project rather than the measure program. The
@@ -81,6 +81,17 @@ stayed at 0.952 to 0.954 V. Counted between reference edges, cycle 3 gave 33 tan
 cycle 4 gave 17 I-clock edges, because the walk carried a crossing across a reference edge; between the
 bench's boundaries, half a tank period from the lock point's crossings, every cycle counts 32 and
 16, as printed.
+
+A second waveform was read by hand from the final clean-clone CI run (commit b2591cb): the
+ff 192 MHz lock run, with all three of its traces. Read at VDD/2 (0.63 V at ff), the feedback came
+-15.51, -13.06, -11.41, -10.31, -9.58, -10.75, -9.56, -8.83, -8.37 and -8.10 ps after the reference
+(then -7.85 ps on the next edge), the bench's own figures. Every period held 32 tank cycles, counted
+both between the reference edges and between boundaries half a tank period before them, and 16
+I-clock edges between boundaries one tank period before them, and the tank's peak differential swing stayed at 1.076 to 1.078 V. The pump's charge a
+period, read from the log's filter voltages with the bench's filter at ff (C1 54.06 pF, C2 with the
+varactors 2.93 pF), was +0.11, -0.04, -0.33, -0.49, -1.18, -0.26, -0.63, -0.79, -0.93 and -1.04 fC,
+the bench's own figures. The run settles, but its first cycle lies 7.41 ps from its last, so it is
+not in lock by the rule and gives no figure.
 
 What each term did:
 
@@ -117,8 +128,8 @@ What each term did:
   fail at the point and stand in `signoff/pending` with the walk's figures.
 - The model and the settling run take the band's refit moved to the whole IP's free-running
   frequency at the lock point. By hand at tt 200 MHz this brought the model's equilibrium V_Ctrl
-  from 0.7536 to 0.7507 V, and the lock run's detuning from the model's 12.6 MHz plus the deck's
-  2.1 MHz to 12.6 MHz. The lock run still walked (-7.4 to -71.3 ps), since the sampler's error
+  from 0.7536 to 0.7507 V, and the lock run's free-running detuning at its first cycle from 14.7 MHz
+  (the model's 12.6 MHz and the deck's 2.1 MHz) to 12.6 MHz. The lock run still walked (-7.4 to -71.3 ps), since the sampler's error
   remains.
 - Not fixed here: the sampler must follow the restoring zero (open item inj-sampler), so that the
   pump's null lies where injection holds the tank without detuning it. Until then the model's
