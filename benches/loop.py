@@ -303,8 +303,9 @@ def band_runs(band, curves, fits):
     free = measure("phase", data, "--ref", 1, "--ref-level", vdd / 2, "--vec", 2, "--minus", 3,
                    "--level", 0, "--each")
     # The whole IP's tank at the refit's lock point, settled, where the ten-cycle runs take place
-    # The oscillator deck drives vctl from a source and the whole IP from the filter, and at tt and
-    # 200 MHz the whole IP ran 2.1 MHz faster at the same V_Ctrl, which moved the transistors' lock
+    # The oscillator deck drives vctl from a source and loads the I and Q clocks with capacitors, and
+    # at tt and 200 MHz the whole IP ran 2.1 MHz faster at the same V_Ctrl (which difference makes it
+    # was not traced), which moved the transistors' lock
     # point along the phase response's flat top, past its peak (doc/failures/loop-ten-cycle-walk.md).
     # The model and the settling run take the band's refit moved to this frequency.
     f_top = measure("freq", data, "--vec", 2, "--minus", 3, "--level", 0, "--from", 12e-9, "--to", FREE_STOP)["freq_hz"]

@@ -364,6 +364,12 @@ per cent either way, as runs do with the machine's load (the oscillator curves 7
 before, 8.0 and 8.1 after; the phase response's positions a few per cent lower). Without the
 longer early run the IP's CPU would be 455 minutes, 18.3 % below.
 
+Work still made twice inside the loop bench: the lock run and the frequency-step run start from the
+same state and are the same run until the step, half a reference period before the first counted
+cycle, about 14 of their 64 ns (from the CPU prints, about 8 minutes of the step runs' 38.1 over the
+six points). ngspice starts each run from its own initial conditions, so sharing that start would
+need a saved operating state carried into the second run; it was not tried.
+
 The reference run of c3561b3 at the review, on 8 cores of another machine, took 73 minutes and 495
 minutes of ngspice CPU for the IP, 91 of them the blocks bench's. Here the same commit took 557
 and 106.3, so a CPU minute here is about 12 % longer; by that ratio the run of cf33222 would take

@@ -39,7 +39,7 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found (doc/failures/inj-sampler-rate.md) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
 | Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing, over 22 ns (four feedback edges, of which the ten-cycle runs are placed by those after 11 ns) | `loop_top.sp` |
-| Whole IP's frequency | the same free run's tank over 12 to 22 ns; the model and the settling run take the band's refit moved to it at the lock point, since the fit deck drives vctl from a source and the whole IP from the filter (2.11 MHz apart at tt 200 MHz, doc/failures/loop-ten-cycle-walk.md); printed as `top_free_detune_mhz` | `loop_top.sp` |
+| Whole IP's frequency | the same free run's tank over 12 to 22 ns; the model and the settling run take the band's refit moved to it at the lock point, since the two ran 2.11 MHz apart at tt 200 MHz at the same V_Ctrl (the fit deck drives vctl from a source and loads the I and Q clocks with capacitors; which difference makes the offset was not traced, doc/failures/loop-ten-cycle-walk.md); printed as `top_free_detune_mhz` | `loop_top.sp` |
 
 A band's curve is one run: its first value is read from 6 to 12 ns, and each step of V_Ctrl (over
 0.5 ns) is followed by 2 ns unread and a 6 ns read, 29 ns in all against 36 ns for three runs of

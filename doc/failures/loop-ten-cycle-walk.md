@@ -48,8 +48,10 @@ then passed what the retard peak holds, and the feedback walked 64 ps in ten cyc
 run, which also holds the code, ended 91 ps from the model's equilibrium at zero detuning, where
 the transistor pump's null with that code and the phase response meet.
 
-A second, smaller term was in the bench. The oscillator's fit deck drives vctl from a source, and
-the whole IP ran 2.11 MHz faster at the same V_Ctrl (`top_free_detune_mhz`, its free run read over
+A second, smaller term was in the bench. The whole IP ran 2.11 MHz faster than the oscillator's fit
+deck at the same V_Ctrl. The two differ in that the deck drives vctl from a source where the whole
+IP drives it from the filter, and loads the I and Q clocks with capacitors where the whole IP has
+the gate and the feedback divider; which of these makes the 2.11 MHz was not traced (`top_free_detune_mhz`, its free run read over
 12 to 22 ns), so the transistor runs needed 0.07 rad a period more retard than the model gave them.
 That alone put the run's need at 0.46 rad, on the flat top of the curve.
 
