@@ -366,8 +366,9 @@ longer early run the IP's CPU would be 455 minutes, 18.3 % below.
 
 Work still made twice inside the loop bench: the lock run and the frequency-step run start from the
 same state and are the same run until the step, half a reference period before the first counted
-cycle, about 14 of their 64 ns (from the CPU prints, about 8 minutes of the step runs' 38.1 over the
-six points). ngspice starts each run from its own initial conditions, so sharing that start would
+cycle, about 14 of their 60 to 67 ns. By that share of simulated time (an estimate; the start-up
+may cost more or less a nanosecond than the rest) it is about 8 of the step runs' 38.1 minutes over
+the six points. ngspice starts each run from its own initial conditions, so sharing that start would
 need a saved operating state carried into the second run; it was not tried.
 
 The reference run of c3561b3 at the review, on 8 cores of another machine, took 73 minutes and 495
