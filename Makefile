@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings study-ideal-branch gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
 
 all: measure model
 
@@ -109,6 +109,12 @@ loop-sweep: measure model extracted
 # each block's shortest bench at the corner crossings, outside CI
 crossings: measure model extracted
 	$(PYTHON) benches/crossings.py
+
+# the ideal-branch hold study at ss, outside CI, its record in doc/ideal_branch_study.md: the extracted
+# core of the old commit (built under build/study) and the working tree's; CORE=old or CORE=new runs one
+CORE ?= both
+study-ideal-branch: measure extracted $(LAYOUT_PYTHON)
+	CORE=$(CORE) $(PYTHON) benches/ideal_branch.py
 
 # the control logic through the stock OpenROAD flow and the kit's DRC deck, in build/flow
 flow:

@@ -459,7 +459,10 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
               "vth_v": free["vth_v"], "settled_v": free["settled_v"],
               "conduction_s": sum(p["conduction_s"] for p in points) / len(points),
               "conduction_min_s": min(p["conduction_s"] for p in points),
-              "conduction_max_s": max(p["conduction_s"] for p in points)}
+              "conduction_max_s": max(p["conduction_s"] for p in points),
+              "crossings": free["crossings"], "steps": steps,
+              "close_s": sum(p["off_s"] - p["conduction_s"] for p in points) / len(points) - EDGE / 2,
+              "open_s": sum(p["off_s"] for p in points) / len(points) - EDGE / 2}
     spicerun.say(f"the switch conducts (gate above vb + {free['vth_v']:.3f} V) for "
                  f"{result['conduction_min_s'] * 1e12:.1f} to {result['conduction_max_s'] * 1e12:.1f} ps")
 

@@ -17,6 +17,7 @@ const char* usage =
     "usage: measure freq|count|phase|tie|hilo|iq|shift|slip|isf --level V [--vec K] [--minus M] [--from T] [--to T]\n"
     "           [--ref R] [--ref-level V] [--shift T] [--last N] [--each] [--ratio N] [--runt-pct P] [--second K] [--gated]\n"
     "           [--base FILE | --anchor T,T --period T] [--kicks T,T,..] [--charges Q,Q,..] [--read T] [--fit N] [--order N] FILE\n"
+    "       measure amp --ref R --ref-level V --after T --span T [--vec K] [--minus M] [--from T] [--to T] [--each] FILE\n"
     "       measure pnoise --carrier F --fref F --slope S [--from F] [--to F] [--csv OUT] FILE\n"
     "       measure jitter --carrier F [--from F] [--to F] FILE";
 
@@ -40,6 +41,8 @@ struct Options {
     double from = -std::numeric_limits<double>::infinity();
     double to = std::numeric_limits<double>::infinity();
     double runt_pct = 45;
+    double after = std::nan("");
+    double span = std::nan("");
     std::vector<double> kicks;
     std::vector<double> charges;
     double read = 0;
@@ -58,6 +61,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"iq", {"--ref", "--ref-level"}},
     {"shift", {"--base", "--anchor", "--period"}},
     {"slip", {"--ref", "--ref-level", "--ratio"}},
+    {"amp", {"--ref", "--ref-level", "--after", "--span", "--each"}},
     {"isf", {"--base", "--kicks", "--charges", "--read", "--fit", "--order"}},
 };
 
@@ -116,6 +120,9 @@ Options parse(int argc, char** argv)
             options.file = word;
             continue;
         }
+        // amp reads no crossing of the measured vector
+        if (options.command == "amp" && word == "--level")
+            throw MeasureError("option --level does not apply to amp, give --ref-level for the reference");
         if (!common_options.count(word) && !own->second.count(word))
             throw MeasureError("option " + word + " does not apply to " + options.command);
         if (!seen.insert(word).second)
@@ -162,6 +169,10 @@ Options parse(int argc, char** argv)
             options.period = parse_real(word, text);
         else if (word == "--shift")
             options.shift = parse_real(word, text);
+        else if (word == "--after")
+            options.after = parse_real(word, text);
+        else if (word == "--span")
+            options.span = parse_real(word, text);
         else if (word == "--kicks")
             options.kicks = parse_list(word, text);
         else if (word == "--charges")
@@ -177,10 +188,14 @@ Options parse(int argc, char** argv)
     // Check what the command needs
     if (options.file.empty())
         throw MeasureError("no file given\n" + std::string(usage));
-    if (!seen.count("--level"))
+    if (!seen.count("--level") && options.command != "amp")
         throw MeasureError("--level is required");
+    if (options.command == "amp" && !seen.count("--ref-level"))
+        throw MeasureError("amp needs --ref-level");
+    if (options.command == "amp" && (!seen.count("--after") || !seen.count("--span")))
+        throw MeasureError("amp needs --after and --span");
     if ((options.command == "count" || options.command == "phase" || options.command == "tie"
-         || options.command == "slip" || options.command == "iq") && options.ref < 0)
+         || options.command == "slip" || options.command == "iq" || options.command == "amp") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
     if (options.command == "isf" && options.base.empty())
         throw MeasureError("isf needs --base");
@@ -208,6 +223,10 @@ Figures run(const Options& options)
     const Table table = read_table(options.file);
     const Window window{options.from, options.to};
     const Trace trace = select_trace(table, options.vec, options.minus);
+    if (options.command == "amp") {
+        const auto reference = find_edges(select_trace(table, options.ref, -1), options.reference_level, window).rising;
+        return measure_amp(reference, trace, options.after, options.span, options.each);
+    }
     const Edges edges = find_edges(trace, options.level, window);
     std::vector<double> reference;
     if (options.ref >= 0)

@@ -463,6 +463,46 @@ std::string phase_last()
                 expect_near(result, "phase_min_s", 37 * ps, 0.01 * ps), expect_near(result, "ref_cycles", 3, 0)});
 }
 
+// Reference at 200 MHz from 1 ns, and a 6.4 GHz differential sine whose amplitude is low[k % 2] from
+// 100 to 400 ps after reference edge k and 0.8 V elsewhere; the data end 200 ps after the sixth edge
+std::string amp_wave(const std::string& name, const std::vector<double>& low)
+{
+    const Pwl reference = regular_clock(1 * ns, 5 * ns, 0.5, 6, 50 * ps);
+    const auto envelope = [low](double t) {
+        const int k = static_cast<int>(std::floor((t - 1 * ns) / (5 * ns)));
+        const double into = t - 1 * ns - k * 5 * ns;
+        return k >= 0 && into >= 100 * ps && into <= 400 * ps ? low[k % low.size()] : 0.8;
+    };
+    const auto side = [envelope](double sign) {
+        return [=](double t) { return 0.9 + sign * envelope(t) / 2 * std::sin(2 * pi * 6.4e9 * t + 0.4); };
+    };
+    return write_wave(name, grid(26.2 * ns, 1 * ps, {&reference}), {reference, side(1), side(-1)});
+}
+
+std::string amp_options(double after)
+{
+    return "amp --ref 0 --ref-level 0.6 --vec 1 --minus 2 --span 200e-12 --after " + number(after) + " ";
+}
+
+// Inside the low stretch after each rising edge, and before it; the last edge's late window runs past the data
+std::string amp_after_edge()
+{
+    const std::string file = amp_wave("amp_after_edge", {0.5});
+    const Result after = run(amp_options(150 * ps) + "--each " + quoted(file));
+    const Result before = run(amp_options(-300 * ps) + quoted(file));
+    return all({expect_near(after, "amp_min_v", 0.5, 1e-3), expect_near(after, "amp_max_v", 0.5, 1e-3),
+                expect_near(after, "amp_0_v", 0.5, 1e-3), expect_near(after, "edge_1_s", 6 * ns, 1 * ps),
+                expect_near(after, "ref_cycles", 5, 0), expect_near(before, "amp_min_v", 0.8, 1e-3),
+                expect_near(before, "ref_cycles", 6, 0)});
+}
+
+std::string amp_worst(const std::string& name, double first, double second)
+{
+    const Result result = run(amp_options(150 * ps) + "--each " + quoted(amp_wave(name, {first, second})));
+    return all({expect_near(result, "amp_min_v", 0.5, 1e-3), expect_near(result, "amp_max_v", 0.7, 1e-3),
+                expect_near(result, "amp_0_v", first, 1e-3), expect_near(result, "amp_1_v", second, 1e-3)});
+}
+
 // Train against a reference that spans the given number of whole periods
 std::string tie_wave(const std::string& name, double sawtooth, double frequency, double start, double period, int periods)
 {
@@ -1047,6 +1087,34 @@ const std::vector<Case> cases = {
     {"phase_worst_low_first", [] { return phase_worst("phase_worst_low_first", 30 * ps, 44 * ps); }},
     {"phase_worst_high_first", [] { return phase_worst("phase_worst_high_first", 44 * ps, 30 * ps); }},
     {"phase_last", phase_last},
+    {"amp_after_edge", amp_after_edge},
+    {"amp_worst_low_first", [] { return amp_worst("amp_worst_low_first", 0.5, 0.7); }},
+    {"amp_worst_high_first", [] { return amp_worst("amp_worst_high_first", 0.7, 0.5); }},
+    {"fail_amp_missing_file",
+     [] { return expect_failure(run(amp_options(150 * ps) + case_file("absent.txt")), "cannot open"); }},
+    {"fail_amp_garbled",
+     [] { return expect_failure(run(amp_options(150 * ps) + case_file("garbled_word.txt")), "line 4"); }},
+    {"fail_amp_flat_reference",
+     [] {
+         return expect_failure(run("amp --ref 1 --ref-level 0.6 --after 0 --span 1e-10 " + case_file("short_train.txt")),
+                               "no edges");
+     }},
+    {"fail_amp_no_span",
+     [] {
+         return expect_failure(run("amp --ref 0 --ref-level 0.6 --after 0 " + case_file("short_train.txt")),
+                               "needs --after and --span");
+     }},
+    {"fail_amp_level",
+     [] {
+         return expect_failure(run("amp --level 0 --ref 0 --ref-level 0.6 --after 0 --span 1e-10 "
+                                   + case_file("short_train.txt")),
+                               "does not apply");
+     }},
+    {"fail_amp_past_end",
+     [] {
+         return expect_failure(run(amp_options(26 * ns) + quoted(amp_wave("fail_amp_past_end", {0.5}))),
+                               "no window lies inside");
+     }},
     {"tie_sawtooth_3ps", [] { return tie_sawtooth("tie_sawtooth_3ps", 3 * ps); }},
     {"tie_sawtooth_6ps", [] { return tie_sawtooth("tie_sawtooth_6ps", 6 * ps); }},
     {"tie_clean", tie_clean},

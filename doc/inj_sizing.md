@@ -255,9 +255,29 @@ needs the curve's advance. The largest correction of a sign predicts the hold as
 peak f_free / (64 pi). The first round runs 0.8 and 1.1 times that prediction for each sign
 (1 and 1.375 MHz when the curve has no correction of that sign), and the second round places two
 more runs inside each open bracket, or at a half and three quarters of a failed first point, so
-the search takes two rounds of at most four runs. A run is locked when each of the last four of
-its 20 reference periods holds exactly 32 cycles and the phase spread over them is below 3 ps.
-It prints `hold_pos_mhz`, `hold_neg_mhz` and `hold_mhz`, the smaller of the two.
+the search takes two rounds of at most four runs. It prints `hold_pos_mhz`, `hold_neg_mhz` and
+`hold_mhz`, the smaller of the two.
+
+Each detuning starts at the lock point that the PRC predicts. The hold point is where the curve's
+advance equals the phase that the detuning loses each reference period, 2 pi delta / f_ref, on a
+falling stretch of the curve next to the restoring zero. Where the curve never reaches it, the run
+starts at the peak and is expected to walk. The curve is read from one pulse on a settled tank,
+while in lock each pulse finds the tank below its settled amplitude, so the predicted point only
+places the start and the run itself gives the verdict. The first reference edge is placed so that its pulse
+lands at that position on the free run's own crossings, which the PRC's free run gives, with the
+same deck, start and time step. A run lasts 12 reference periods and prints, for every period, the
+phase (the receiver's rising edge to the tank's next rising crossing), the tank cycles counted, and
+the differential amplitude over one tank period 10 ps after the switch's window and 10 ps before it
+(`measure amp`).
+
+A detuning is held when every period holds exactly 32 tank cycles and the run has stopped moving,
+at most 0.2 ps a period over its last four periods, with its last four phases within 3 ps. A weak
+restoring slope cuts the phase error by only (1 - slope) a period, so a run that is still moving is
+never judged on a looser spread. When its walk over the last four periods is slower than over the
+four before, and slowing at that rate would bring it under 0.2 ps a period within 36 periods, the
+run is made again from the same start for 36 periods. A run that slips a cycle, or whose walk does
+not slow that fast, is not held and stops there, so a failing detuning costs one run of 12 periods.
+Each run prints its verdict with the reason.
 
 At ss with qw = 12 (`RUN=inj-ss2`) neither +1.0 nor +1.375 MHz locked, so `hold_pos_mhz` and
 `hold_mhz` are 0, against at least 20 MHz. On the negative side -51 and -70 MHz failed in the

@@ -20,7 +20,8 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 |---|---|---|
 | `freq` | | `freq_hz`, `period_s`, `cycles` |
 | `count` | `--ref R`, `--shift T`, `--each` | `count_min`, `count_max`, `ref_cycles`, and `count_K` for each period with `--each` |
-| `phase` | `--ref R`, `--last N` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles` |
+| `phase` | `--ref R`, `--last N`, `--each` | `phase_mean_s`, `phase_min_s`, `phase_max_s`, `phase_spread_s`, `ref_cycles`, and `edge_K_s` and `delay_K_s` for each reference edge with `--each` |
+| `amp` | `--ref R`, `--ref-level V`, `--after T`, `--span T`, `--each` | `amp_min_v`, `amp_max_v`, `ref_cycles`, and `edge_K_s` and `amp_K_v` for each window with `--each` |
 | `tie` | `--ref R`, `--ratio N` | `dj_pp_s`, `tie_pp_s`, `edges`, `ref_cycles` |
 | `hilo` | `--runt-pct P`, `--second K`, `--gated` | `hilo_min_pct`, `high_min_pct`, `low_min_pct`, `runts`, `pulses` |
 | `iq` | `--ref R` | `iq_err_mean_s`, `iq_err_min_s`, `iq_err_max_s`, `iq_err_worst_s`, `period_s`, `pairs` |
@@ -37,6 +38,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--ref R` | reference vector, always single-ended | required by every command that takes it |
 | `--ref-level V` | crossing level of the reference (V) | `--level` |
 | `--last N` | use only the last N reference cycles | all |
+| `--after T`, `--span T` | `amp` reads a window from T after each rising reference edge (negative for before it), `--span` long (s) | required by `amp` |
 | `--ratio N` | measured edges in one reference period for `tie`, reference cycles in one measured period for `slip` | required by `tie` and `slip` |
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
 | `--second K` | a second clock that `hilo` measures alike, read at the same level | none |
@@ -63,6 +65,8 @@ Edges are the crossings of the level, placed by linear interpolation between the
 ## Figures
 
 `freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). With `--shift T` each boundary is a reference edge plus T, which may be negative. A locked bench places the boundaries half a tank period before the tank's crossings, so that a crossing close to a stepped reference edge is not counted in the wrong period. A shift that puts the last boundary past the end of the data is refused, because that period would be counted short. `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
+
+`amp` gives half the peak-to-peak of the measured vector in a window after each rising reference edge, such as a tank's differential amplitude over one tank period after an injection pulse. The window runs from the edge plus `--after` for `--span`, the trace is interpolated at both ends, and a window that runs past either end of the data is left out. `amp` reads no crossing of the measured vector, so it refuses `--level` and needs `--ref-level`. It fails when no window lies inside the data.
 
 `tie` gives the time-interval error of the rising edges against a grid tied to the reference. Each reference period, from rising edge r_k to r_(k+1), is split into N = `--ratio` equal slots with grid points g_j = r_k + j (r_(k+1) - r_k) / N for j = 0 to N - 1. The first N rising edges at or after r_k are compared with these points in turn, and the mean error of the period is removed, because a steady offset to the reference is not jitter. The errors are then averaged position by position over the periods. `dj_pp_s` is the peak-to-peak of that average and `tie_pp_s` is the peak-to-peak of all errors. `ref_cycles` is the number of periods counted and `edges` is N times that.
 
@@ -101,6 +105,7 @@ The program prints a message on stderr, prints no figure and exits with status 1
 - a line holds anything other than numbers (blank lines are skipped), an odd number of columns, a different number of columns from the first line, or a time that goes backwards
 - a vector index is out of range
 - the measured vector or the reference has too few edges for the command, or `--last` asks for more cycles than there are
+- for `amp`, no window lies inside the data
 - an option is unknown, repeated, malformed or missing
 - for `isf`, the kick times and charges differ in number, a charge is zero, two kicks are closer than `--read`, or a window holds no edge
 - for `jitter` and `pnoise`, a line does not have its kind's fields, a density is negative, a source or device lacks a bias point or an offset, or the range lies outside the spectrum
