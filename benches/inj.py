@@ -271,6 +271,8 @@ def main():
         print(f"branch_on_ohm = {curve['branch_on_ohm']:.6g}")
         print(f"pulse_energy_pct = {curve['pulse_energy_pct']:.6g}")
         print(f"envelope_ring_pct = {curve['envelope_ring_pct']:.6g}")
+        if curve["envelope_tau_s"]:
+            print(f"envelope_tau_ns = {curve['envelope_tau_s'] * 1e9:.6g}")
         print(f"prc_ampm_rad = {curve['prc_ampm_rad']:.6g}", flush=True)
         print(f"prc_zero_ps = {curve['zero_s'] * 1e12:.6g}")
         print(f"prc_beta = {curve['beta']:.6g}")

@@ -442,6 +442,8 @@ if restoring:
         print(f"branch_on_ohm = {response['branch_on_ohm']:.2f}")
         print(f"pulse_energy_pct = {response['pulse_energy_pct']:.3f}")
         print(f"envelope_ring_pct = {response['envelope_ring_pct']:.3f}")
+        if response["envelope_tau_s"]:
+            print(f"envelope_tau_ns = {response['envelope_tau_s'] * 1e9:.4f}")
         print(f"prc_ampm_rad = {response['prc_ampm_rad']:.4f}")
     print(f"prc_zero_ps = {response['zero_s'] * 1e12:.3f}")
     print(f"prc_beta = {response['beta']:.4f}")

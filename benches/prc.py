@@ -277,6 +277,30 @@ def unwrap_positions(times, period):
     return out
 
 
+def envelope_tau(amplitudes, settled):
+    """Time constant (s) of the envelope's return: a straight line through the logarithm of the
+    deficit against the settled amplitude, from the first (time, amplitude) point while the deficit
+    stays above a tenth of its first."""
+    first = settled - amplitudes[0][1]
+    if first <= 0.01 * settled:
+        raise RuntimeError(f"the pulse at the zero left the amplitude at {amplitudes[0][1]:.3f} V against "
+                           f"{settled:.3f} V settled, too close for a time constant")
+    points = []
+    for t, a in amplitudes:
+        if settled - a <= 0.1 * first:
+            break
+        points.append((t, math.log(settled - a)))
+    if len(points) < 3:
+        raise RuntimeError(f"the envelope came within a tenth of its deficit in {len(points)} tank periods, "
+                           "too few for a time constant")
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    slope = sum((t - mean_t) * (y - mean_y) for t, y in points) / sum((t - mean_t) ** 2 for t, _ in points)
+    if slope >= 0:
+        raise RuntimeError("the envelope did not return after the pulse at the zero")
+    return -1 / slope
+
+
 def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, steps=STEPS):
     """One pulse at the restoring zero: the energy it takes, the envelope's ring and the phase it
     gives back between 0.2 and 4.8 ns after it."""
@@ -321,6 +345,12 @@ def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, 
     ring = [(spicerun.measured(log, f"ring_hi_{k}") - spicerun.measured(log, f"ring_lo_{k}")) / 2
             for k in range(len(windows))]
     departure = max(ring, key=lambda a: abs(a - settled))
+    try:
+        tau = envelope_tau([(off + period / 2, after)] + [(low + period / 2, a) for low, a in zip(windows, ring)],
+                           settled)
+    except RuntimeError as error:
+        spicerun.say(f"no envelope time constant: {error}")
+        tau = None
 
     # phase just after the pulse against the phase read for the curve
     common = ("--vec", 0, "--minus", 1, "--level", 0, "--base", free["wave"])
@@ -338,6 +368,7 @@ def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, 
                "zero_conduction_s": point["conduction_s"], "after_v": after,
                "pulse_energy_pct": 100 * (1 - (after / settled) ** 2),
                "envelope_ring_pct": 100 * (departure - settled) / settled,
+               "envelope_tau_s": tau,
                "prc_ampm_rad": early_rad - point["dphi_rad"]}
     spicerun.say(f"pulse at the zero ({point['t_s'] * 1e12:.1f} ps after the rising crossing): conducting "
                  f"{point['conduction_s'] * 1e12:.1f} ps, amplitude {after:.3f} V after it against "
@@ -345,6 +376,9 @@ def zero_run(corner, band, vctl, zero, points, period, free, tstop, ref_period, 
                  f"from {min(ring):.3f} to {max(ring):.3f} V over {len(ring)} periods, phase "
                  f"{early_rad:+.3f} rad at {EARLY_READ * 1e9:.1f} ns and {point['dphi_rad']:+.3f} rad at "
                  f"{READ * 1e9:.1f} ns")
+    if tau:
+        spicerun.say(f"the envelope's deficit against the settled amplitude falls with {tau * 1e9:.3f} ns after "
+                     f"the pulse")
     spicerun.say(f"switch at {switch_on:.1f} Ohm at its lowest and {switch_mean:.1f} Ohm over the window, couplers "
                  f"{reactance:.1f} Ohm in series, branch {figures['branch_on_ohm']:.1f} Ohm")
     return figures

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Oscillator bands, gain, vctl load and amplitude-to-frequency conversion
 import copy
-import math
 import pathlib
 import re
 import sys
@@ -18,27 +17,18 @@ POINTS = 6
 # (by hand; doc/failures/vco-unsettled-reads.md).
 SETTLE = 11.5e-9
 TAIL = 2e-9
-# the conversion runs read over READ after SETTLE; 1.5 ns pays for the pulse after the 6.144 GHz ramp
-READ = 1.5e-9
 RAMP = 0.05
-LOAD_CELLS = ("bias", "tail_ref", "div2_cml", "cml_buf", "inj_pulse", "ref_rx")
+LOAD_CELLS = ("bias", "tail_ref", "div2_cml", "cml_buf", "inj_pulse")
 CORE_PORTS = ("pp", "pn", "sp", "sn", "sct", "vctl", "band", "vmid", "ib_tail", "vddc", "0")
 # tail reference resistor scaled by these for the amplitude steps (about -5 % and +5 % of tail current)
 BIAS_STEPS = (1.05, 0.95)
-# one pulse after the 6.144 GHz ramp's reads: the enable rises at PULSE_AT, the reference edge
-# REF_DELAY later, and the envelope is read until AFTER_PULSE past the edge
-PULSE_AT = SETTLE + 2 * TAIL + 0.5e-9 + 0.2e-9
-REF_DELAY = 0.1e-9
-AFTER_PULSE = 3.6e-9
-EDGE = 50e-12
 # SG13G2 Process Specification Rev. 1.2, sections 2.1 and 2.2: VGS at most 1.65 V for the
 # low-voltage devices. The same value is held on Vds and Vgd, below the 2.0 V minimum of BVDSS.
 VOLTAGE_LIMIT = 1.65
 
 
-def loads(corner, pulse=None):
-    """Bias and tank loads: the divider, the output buffer into the PHY load, the pulse generator,
-    held off, or firing once on a reference edge at PULSE (s) through the receiver."""
+def loads(corner):
+    """Bias and tank loads: the divider, the output buffer into the PHY load, the pulse generator."""
     netlist = corner.netlist.read_text().lower()
     missing = [c for c in LOAD_CELLS if f".subckt {c} " not in netlist]
     if missing:
@@ -51,15 +41,8 @@ def loads(corner, pulse=None):
         "xbuf pp pn bop bon ib_buf vdda 0 cml_buf",
         "xphyp bop 0 cap_cmim w=8.2u l=8.2u",
         "xphyn bon 0 cap_cmim w=8.2u l=8.2u",
-    ] + (["* injection and sampler held off", "xinj 0 0 0 pp pn 0 late vdda 0 inj_pulse"] if pulse is None else [
-        "* one reference edge through the source resistor, the injection enabled just before it",
-        f"vref refs 0 pwl(0 0 {pulse:.6g} 0 {pulse + EDGE:.6g} {{vdd}})",
-        "xrs refs refin 0 rppd w=1u l=2u b=0",
-        "xrx refin ref vdda 0 ref_rx",
-        "xlref ref 0 cap_cmim w=2u l=2u",
-        f"vinj injs 0 pwl(0 0 {pulse - REF_DELAY:.6g} 0 {pulse - REF_DELAY + EDGE:.6g} {{vdd}})",
-        "xrinj injs inj_en 0 rppd w=0.5u l=4u b=0",
-        "xinj ref inj_en 0 pp pn 0 late vdda 0 inj_pulse"]))
+        # injection and sampler held off
+        "xinj 0 0 0 pp pn 0 late vdda 0 inj_pulse"])
 
 
 def stress_pairs(corner):
@@ -85,9 +68,9 @@ def stress_pairs(corner):
     return sorted(pairs)
 
 
-def bench(corner, band, vctl_points, pulse=None):
+def bench(corner, band, vctl_points):
     """The testbench netlist for one transient, vctl following the (time, value) points given."""
-    load_lines = loads(corner, pulse)
+    load_lines = loads(corner)
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in vctl_points)
     return f"""
 vddc vddc 0 {{vdd}}
@@ -102,26 +85,23 @@ xwind pp pn vddc sp sn sct windings
 """
 
 
-def transient(corner, name, band, vctl, tstop, ramp=0.0, pulse=None, read=TAIL):
-    """Run one transient and return (log, wave file); with pulse (the tank's frequency in Hz), one
-    injection pulse follows the reads and the run goes on for the envelope."""
+def transient(corner, name, band, vctl, tstop, ramp=0.0):
+    """Run one transient and return (log, wave file)."""
     step = 1 / (6.6e9 * 50)
     ramp_at = tstop - 2 * TAIL - 0.5e-9 if ramp else tstop
     wave = corner.workdir / f"{name}.txt"
     points = [(0, vctl - ramp / 2), (ramp_at, vctl - ramp / 2), (ramp_at + 0.5e-9, vctl + ramp / 2)]
-    edge = PULSE_AT + REF_DELAY if pulse else None
-    end = edge + AFTER_PULSE if pulse else tstop
-    body = bench(corner, band, points, edge) + f"""
+    body = bench(corner, band, points) + f"""
 .control
 set num_threads=1
-tran {step:.4g} {end:.4g} 0 {step:.4g}
+tran {step:.4g} {tstop:.4g} 0 {step:.4g}
 let vd = v(pp) - v(pn)
-meas tran vd_max max vd from={tstop - read:.4g} to={tstop:.4g}
-meas tran vd_min min vd from={tstop - read:.4g} to={tstop:.4g}
+meas tran vd_max max vd from={tstop - TAIL:.4g}
+meas tran vd_min min vd from={tstop - TAIL:.4g}
 """
     for k, (kind, a, b) in enumerate(stress_pairs(corner)):
         body += (f"let stress_{k} = abs({a} - {b})\n"
-                 f"meas tran stress_{kind}_{k} max stress_{k} from={tstop - read:.4g} to={tstop:.4g}\n")
+                 f"meas tran stress_{kind}_{k} max stress_{k} from={tstop - TAIL:.4g}\n")
     if ramp:
         # whole cycles on both sides of the ramp, so the ripple charge cancels
         body += f"""meas tran t_before when vd=0 rise=1 from={ramp_at - 0.3e-9:.4g}
@@ -129,52 +109,8 @@ meas tran t_after when vd=0 rise=1 from={tstop - TAIL:.4g}
 meas tran q_ramp integ i(vctl) from=t_before to=t_after
 meas tran i_lock avg i(vddc) from={ramp_at - TAIL:.4g} to={ramp_at:.4g}
 """
-    if pulse:
-        for k, (a, b) in enumerate(envelope_windows(1 / pulse)):
-            body += (f"meas tran env_hi_{k} max vd from={a:.6g} to={b:.6g}\n"
-                     f"meas tran env_lo_{k} min vd from={a:.6g} to={b:.6g}\n")
     body += f"wrdata {wave} v(pp) v(pn)\n.endc\n"
     return spicerun.run(corner, name, body), wave
-
-
-def envelope_windows(period):
-    """Read windows (start, end) around the pulse: one before it, then one a tank period each."""
-    edge = PULSE_AT + REF_DELAY
-    windows = [(edge - 0.5e-9, edge + 0.4e-9)]
-    start = edge + 0.8e-9
-    while start + period <= edge + AFTER_PULSE:
-        windows.append((start, start + period))
-        start += period
-    return windows
-
-
-def envelope(log, windows):
-    """Dip (%) and time constant (s) of the amplitude's return after the pulse: a straight line
-    through the logarithm of the deficit against the amplitude before the pulse, from the deepest
-    period on while the deficit stays above a tenth of its largest."""
-    amps = [(spicerun.measured(log, f"env_hi_{k}") - spicerun.measured(log, f"env_lo_{k}")) / 2
-            for k in range(len(windows))]
-    before, after = amps[0], amps[1:]
-    deficits = [before - a for a in after]
-    deepest = max(range(len(deficits)), key=lambda k: deficits[k])
-    if deficits[deepest] <= 0.01 * before:
-        raise RuntimeError("the pulse took less than 1 % of the amplitude, so the envelope has no time constant")
-    points = []
-    for k in range(deepest, len(deficits)):
-        if deficits[k] <= 0.1 * deficits[deepest]:
-            break
-        points.append(((windows[k + 1][0] + windows[k + 1][1]) / 2, math.log(deficits[k])))
-    if len(points) < 3:
-        raise RuntimeError(f"the deficit fell below a tenth within {len(points)} tank periods, too few for a time constant")
-    mean_t = sum(t for t, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    slope = sum((t - mean_t) * (y - mean_y) for t, y in points) / sum((t - mean_t) ** 2 for t, _ in points)
-    if slope >= 0:
-        raise RuntimeError("the amplitude did not return after the pulse")
-    spicerun.say(f"the pulse took the amplitude from {before:.3f} to {after[deepest]:.3f} V; over "
-                 f"{len(points)} periods from the deepest the deficit falls with {-1e9 / slope:.3f} ns; "
-                 f"amplitude per period " + " ".join(f"{a:.3f}" for a in after))
-    return 100 * deficits[deepest] / before, -1 / slope
 
 
 def frequency(wave, start, end):
@@ -207,10 +143,9 @@ def conversion(corner, label, band, vctl):
     """Frequency change (MHz) per % of amplitude change with the tail current stepped either way."""
     runs = []
     for scale in BIAS_STEPS:
-        log, wave = transient(stepped(corner, scale), f"vco_ampm_{label}_{scale:g}", band, vctl, SETTLE + READ,
-                              read=READ)
+        log, wave = transient(stepped(corner, scale), f"vco_ampm_{label}_{scale:g}", band, vctl, SETTLE + TAIL)
         amp = (spicerun.measured(log, "vd_max") - spicerun.measured(log, "vd_min")) / 2
-        runs.append((amp, frequency(wave, SETTLE, SETTLE + READ)))
+        runs.append((amp, frequency(wave, SETTLE, SETTLE + TAIL)))
     (amp_low, f_low), (amp_high, f_high) = runs
     if amp_high <= amp_low:
         raise SystemExit(f"vco bench: the amplitude did not rise with the tail current at {label}")
@@ -344,17 +279,9 @@ def main():
         spicerun.say(f"{target / 1e9:.3f} GHz locks in band {band} at vctl {vctl:.3f} V "
                      f"with {gain / 1e6:.0f} MHz/V")
 
-        # ramp vctl across the lock point for its charge; at 6.144 GHz one pulse follows
+        # ramp vctl across the lock point for its charge
         tstop = SETTLE + 2 * TAIL + 0.5e-9
-        pulse = target if label == "6144" else None
-        log, wave = transient(corner, f"vco_lock_{label}", band, vctl, tstop, RAMP, pulse)
-        if pulse:
-            try:
-                figures["envelope_dip_pct"], tau = envelope(log, envelope_windows(1 / pulse))
-                figures["envelope_tau_ns"] = tau * 1e9
-            except RuntimeError as error:
-                spicerun.say(f"envelope after the pulse: {error}")
-                failed.append("envelope_tau_ns")
+        log, wave = transient(corner, f"vco_lock_{label}", band, vctl, tstop, RAMP)
         cap = spicerun.measured(log, "q_ramp") / RAMP
         caps.append(abs(cap))
         before = frequency(wave, SETTLE - TAIL, SETTLE)
@@ -383,7 +310,7 @@ def main():
     for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "kvco_6144_mhz_v", "kvco_6400_mhz_v", "kvco_ratio",
                  "kvco_sign_band0", "kvco_sign_band1", "cvctl_pf", "amp_diff_v", "amp_max_v", "vds_max_v",
                  "vgs_max_v", "vgd_max_v", "vmax_margin_v", "core_mw", "ampm_6144_mhz_per_pct",
-                 "ampm_6400_mhz_per_pct", "ampm_mhz_per_pct", "envelope_dip_pct", "envelope_tau_ns"):
+                 "ampm_6400_mhz_per_pct", "ampm_mhz_per_pct"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
