@@ -111,7 +111,8 @@ crossings: measure model extracted
 	$(PYTHON) benches/crossings.py
 
 # the ideal-branch hold study at ss, outside CI, its record in doc/ideal_branch_study.md: the extracted
-# core of the old commit (built under build/study) and the working tree's; CORE=old or CORE=new runs one
+# core of the old commit (built under build/study) and the working tree's; CORE=old or CORE=new runs one, and
+# CORE=lock VCTL=V runs the working tree's core at that V_Ctrl
 CORE ?= both
 study-ideal-branch: measure extracted $(LAYOUT_PYTHON)
 	CORE=$(CORE) $(PYTHON) benches/ideal_branch.py

@@ -136,7 +136,7 @@ def study(name, core, source):
     """Both netlists of one core: the product's window, then the four hold runs on the ideal branch."""
     say(f"{name} core: {source}")
     product = corner_for(f"{PREFIX}_{name}_product", netlist(core, False))
-    vctl = product.vdd / 2
+    vctl = float(os.environ["VCTL"]) if name == "lock" else product.vdd / 2
     before = dict(spicerun.CPU)
     close, open_ = product_window(product, vctl, name)
     centre = (close + open_) / 2
@@ -164,8 +164,10 @@ def section(result, cpu):
     """The markdown section of one core."""
     name = result["name"]
     rel = [str(p.relative_to(ROOT)) for p in result["folders"]]
-    lines = [f"<!-- core {name} -->", f"## The {name} core", "",
-             f"The {name} core is {result['source']}, netlist digest `{result['digest']}` (MD5, first 12 digits). "
+    title = "new core at a set V_Ctrl" if name == "lock" else f"{name} core"
+    lines = [f"<!-- core {name} -->", f"## The {title}", "",
+             f"The {title} is {result['source']}, netlist digest `{result['digest']}` (MD5, first 12 digits), "
+             f"at V_Ctrl {result['vctl']:.3f} V. "
              f"It was simulated as an extracted layout. The product's switch, in the run folder `{rel[0]}`, conducts "
              f"from {result['close_s'] * 1e12:.1f} to {result['open_s'] * 1e12:.1f} ps after the reference source's "
              f"edge, so the ideal window is centred at {result['centre_s'] * 1e12:.1f} ps. With the ideal switch open "
@@ -208,7 +210,7 @@ def header():
 
 This study asks whether the oscillator core can be held at all once the injection branch is as strong as its budget, whatever the pulse generator gives. It is a study outside CI and never part of the product.
 
-The inj testbench's deck is simulated at {CORNER} with a winding Q of {QW}, band {inj.BAND} and V_Ctrl at mid-rail, on a scratch copy of the cells under build/. In that copy the injection switch between the switch nodes sa and sb of inj_pulse is replaced by an ngspice `sw` switch of {RON} Ohm on and {ROFF:.0e} Ohm off. A pulse source closes it once a reference period for {FLAT * 1e12:.0f} ps between the half crossings of its {RAMP * 1e12:.0f} ps edges. The rest of the pulse generator stays and drives only its own wiring. The window is centred where the product's switch conducts, that is, where the product's gate stands above vb plus the switch's threshold, read from one pulse of the product's own cell with the same core at the same corner.
+The inj testbench's deck is simulated at {CORNER} with a winding Q of {QW}, band {inj.BAND} and V_Ctrl at mid-rail (or, for the new core at a set V_Ctrl, the value that `VCTL` gives), on a scratch copy of the cells under build/. In that copy the injection switch between the switch nodes sa and sb of inj_pulse is replaced by an ngspice `sw` switch of {RON} Ohm on and {ROFF:.0e} Ohm off. A pulse source closes it once a reference period for {FLAT * 1e12:.0f} ps between the half crossings of its {RAMP * 1e12:.0f} ps edges. The rest of the pulse generator stays and drives only its own wiring. The window is centred where the product's switch conducts, that is, where the product's gate stands above vb plus the switch's threshold, read from one pulse of the product's own cell with the same core at the same corner.
 
 Each detuning is measured from the ideal-branch deck's own free-running frequency. The hold runs are the inj testbench's own, {PERIODS} reference periods a run and at most {LIMIT} in all. The first run starts from the kicked tank with no predicted lock point, so its first {inj.PULL_IN} periods are a pull-in and are not counted. A detuning is held when every counted period holds 32 tank cycles and the run has stopped moving, at most {inj.STILL * 1e12:.1f} ps a period over its last {inj.JUDGE} periods, with its last {inj.JUDGE} phases within {inj.DRIFT * 1e12:.0f} ps. A run whose walk is slowing fast enough to stop within {LIMIT} periods is run again from the same start for {LIMIT} periods. A run that slips a cycle, or whose walk does not slow that fast, is not held.
 
@@ -218,13 +220,15 @@ The phase is the delay from each rising edge of the receiver's output to the tan
 
 def main():
     which = os.environ.get("CORE", "both")
-    if which not in ("old", "new", "both"):
-        raise SystemExit(f"CORE must be old, new or both, not {which}")
+    if which not in ("old", "new", "both", "lock"):
+        raise SystemExit(f"CORE must be old, new, both or lock, not {which}")
+    if which == "lock" and "VCTL" not in os.environ:
+        raise SystemExit("CORE=lock runs the new core at the V_Ctrl that VCTL gives, and VCTL is not set")
     for tool in ("ngspice",):
         if subprocess.run(["which", tool], stdout=subprocess.DEVNULL).returncode != 0:
             raise SystemExit(f"{tool} is missing")
     names = ["old", "new"] if which == "both" else [which]
-    cores = {"old": old_core, "new": new_core}
+    cores = {"old": old_core, "new": new_core, "lock": new_core}
     found = [(name, *cores[name]()) for name in names]
 
     # the product windows and free runs, then every hold run on WORKERS threads
@@ -238,13 +242,14 @@ def main():
     # replace this invocation's sections, keep the other core's
     old_text = OUT.read_text() if OUT.exists() else ""
     sections = {}
-    for name in ("old", "new"):
+    for name in ("old", "new", "lock"):
         found = re.search(f"<!-- core {name} -->.*?<!-- end core {name} -->", old_text, re.S)
-        sections[name] = found.group(0) if found else f"<!-- core {name} -->\n## The {name} core\n\nNot run yet.\n<!-- end core {name} -->"
+        sections[name] = found.group(0) if found else (f"<!-- core {name} -->\n## The {'new core at a set V_Ctrl' if name == 'lock' else name + ' core'}"
+                                                        f"\n\nNot run yet.\n<!-- end core {name} -->")
     for result in results:
         cpu = result["setup_min"] + sum(v for k, v in spicerun.CPU.items() if k.startswith(f"inj_{result['name']}_")) / 60
         sections[result["name"]] = section(result, cpu)
-    OUT.write_text(header() + "\n" + sections["old"] + "\n\n" + sections["new"] + "\n")
+    OUT.write_text(header() + "\n" + "\n\n".join(sections[n] for n in ("old", "new", "lock")) + "\n")
     say(f"wrote {OUT.relative_to(ROOT)}")
     spicerun.report_cpu()
     return 0

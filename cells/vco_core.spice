@@ -76,90 +76,59 @@ xvbn14 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn15 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 xvbn16 vctl sn vctl vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 
-* band 1 tuning, NMOS with S/D on vctl: 16 units of 3 um a side on the same 8-column grid as the
-* PMOS banks. 3 um rather than 3.5 um lifts band 1 by about 40 MHz, so that 6.400 GHz locks near
-* the foot of the bank's C-V step, where its curvature cancels the loads' conversion.
-xvap1 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap2 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap3 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap4 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap5 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap6 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap7 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap8 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap9 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap10 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap11 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap12 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap13 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap14 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap15 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvap16 vctl sp vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan1 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan2 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan3 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan4 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan5 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan6 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan7 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan8 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan9 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan10 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan11 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan12 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan13 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan14 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan15 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
-xvan16 vctl sn vctl vss sg13_lv_nmos w=3u l=0.18u ng=6 rfmode=1
+* band 1 tuning, NMOS with S/D on vctl: 16 units of 3.5 um a side, 1.4 times the first cut's, on
+* the same 8-column grid as the PMOS banks
+xvap1 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap2 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap3 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap4 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap5 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap6 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap7 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap8 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap9 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap10 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap11 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap12 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap13 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap14 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap15 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvap16 vctl sp vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan1 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan2 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan3 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan4 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan5 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan6 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan7 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan8 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan9 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan10 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan11 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan12 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan13 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan14 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan15 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
+xvan16 vctl sn vctl vss sg13_lv_nmos w=3.5u l=0.18u ng=7 rfmode=1
 
 * band offset, PMOS on vdd, inverted in band 0 only
-* 3 um units: beside the knee bank, the offset units set how far band 0 sits under band 1.
-* Strongly inverted, they add capacitance that does not depend on the swing.
-xvop1 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop2 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop3 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop4 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop5 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop6 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop7 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvop8 vdd sp vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon1 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon2 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon3 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon4 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon5 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon6 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon7 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-xvon8 vdd sn vdd vdd sg13_lv_pmos w=3u l=0.18u ng=6 rfmode=1
-
-* knee bank, PMOS with S/D on vkn at a third of VDD
-* In band 0 these units sit just past threshold, where their capacitance rises with the swing.
-* That takes back the +0.5 MHz per % that the divider's and the buffer's inputs add on the
-* primary. 6 um units (0.75 um fingers) keep the bank on the 8-column grid.
-xvkp1 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp2 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp3 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp4 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp5 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp6 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp7 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkp8 vkn sp vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn1 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn2 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn3 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn4 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn5 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn6 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn7 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-xvkn8 vkn sn vkn vdd sg13_lv_pmos w=6u l=0.18u ng=8 rfmode=1
-
-* knee level: three equal 13 kOhm resistors, about 31 uA
-* The 8.7 kOhm source and 0.25 pF hold vkn against the bank's charge at 2f and after a pulse.
-xrk1 vss vkn vss rppd w=0.5u l=24.4u b=0
-xrk2 vkn nkm vss rppd w=0.5u l=24.4u b=0
-xrk3 nkm vdd vss rppd w=0.5u l=24.4u b=0
-* top plate on vss, bottom plate on vkn
-xckn vss vkn cap_cmim w=12u l=14u
+* The unit count sets the band offset and so the overlap of the bands.
+xvop1 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop2 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop3 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop4 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop5 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop6 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop7 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvop8 vdd sp vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon1 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon2 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon3 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon4 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon5 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon6 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon7 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
+xvon8 vdd sn vdd vdd sg13_lv_pmos w=4u l=0.18u ng=8 rfmode=1
 
 * no fixed secondary capacitor: the drawn core's gate buses put 36 fF across the secondary
 

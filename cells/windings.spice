@@ -1,9 +1,9 @@
 * Transformer windings
-.subckt windings pp pn pct sp sn sct lp=4.22n ls=1.772n cw=10f rsub=500
+.subckt windings pp pn pct sp sn sct lp=4.37n ls=1.835n cw=10f rsub=500
 * lp and ls are the differential inductances. The series resistors give Q = qw at 6.3 GHz.
-* Both are 0.863 times the first cut's 4.89 and 2.05 nH: with the drawn core's extraction (its
-* wiring, the kit's post-layout device terms, the larger tuning banks and the knee bank) this
-* puts 6.144 GHz near the middle of band 0 and 6.400 GHz near the foot of band 1's step.
+* Both are 0.89 times the first cut's 4.89 and 2.05 nH: with the drawn core's extraction (its
+* wiring, the kit's post-layout device terms and the larger tuning banks) this centres the bands
+* on 6.144 to 6.400 GHz again.
 * The shunt capacitors and substrate resistors stand for the spiral's capacitance to the
 * substrate at each end, which is the global ground here.
 

@@ -471,12 +471,13 @@ finding so far and it stays open.
      - The core's conversion at most 0.3 MHz per % at every lock point, the envelope back within
        10 % in 1 ns, and at least 0.63 rad each way at ss.
      - Open. The tail capacitor is 0.6 pF and the start-up envelope settles without a ring in
-       scratch runs (doc/failures/core-envelope-squegging.md). ``vco`` prints the conversion:
-       0.99 and 0.26 MHz per % at tt, 0.88 and 0.40 at ss, 0.89 and 0.03 at ff (6.144 and
-       6.400 GHz, by hand, each run read from 11.5 ns after its kick;
-       doc/failures/vco-unsettled-reads.md), above the limit at 6.144 GHz everywhere
-       (doc/failures/core-ampm.md). The
-       phase response has not been rerun.
+       scratch runs (doc/failures/core-envelope-squegging.md). ``vco`` prints the conversion with
+       its sign. Before the knee bank it was 0.99 and 0.26 MHz per % at tt, 0.88 and 0.40 at ss,
+       0.89 and 0.03 at ff (6.144 and 6.400 GHz, by hand; doc/failures/vco-unsettled-reads.md).
+       A knee-bank core gave -0.017 and +0.093 at tt, +0.349 and +0.181 at ss and -0.377 and
+       +0.197 at ff (by hand on commit f4b7858) and was taken back (doc/failures/core-ampm.md).
+       The phase response's run at the zero prints the envelope's time constant after the pulse
+       (envelope_tau_ns).
    * - R44
      - The retard after a pulse at the zero costs about its own size in dj.
      - major
@@ -652,9 +653,14 @@ R68.
        branch 35 to 40 Ohm at every corner and crossing (R64, R65), conversion at most 0.3 MHz
        per %. The scan's table marks the emptied points.
      - Open. The phase-response runs print conduction_ps (``loop`` bench at the six points,
-       ``inj`` bench at ss) and branch_on_ohm (``inj`` at ss). None of the three budgets is met,
-       and each stands in ``signoff/pending`` (items inj-conduction, inj-branch and core-ampm).
-       ``inj`` row inj_hold is still 0 MHz.
+       ``inj`` bench at ss) and branch_on_ohm (``inj`` at ss). ``vco`` prints the conversion with
+       its sign at both lock points at tt, ss and ff, and ``benches/crossings.py vco`` at the four
+       crossings. A knee-bank core (commit f4b7858) gave -0.017 and +0.093 MHz per % at tt,
+       +0.349 and +0.181 at ss and -0.377 and +0.197 at ff (6.144 and 6.400 GHz, by hand), but
+       the logic's band count failed with it at ff and 200 MHz, so it was taken back
+       (doc/failures/core-ampm.md). None of the three budgets is met, and each stands in
+       ``signoff/pending`` (items inj-conduction, inj-branch and core-ampm). ``inj`` row
+       inj_hold is still 0 MHz.
    * - R59
      - The single-pulse curve does not settle the hold, and on the present core a strong branch
        alone does not hold the advance side. An ideal 40 Ohm switch for a flat 36 ps held none of
@@ -669,7 +675,13 @@ R68.
        study outside CI at +-10 and +-20 MHz, and the branch after it. The hold runs print the
        phase and amplitude of every period and run until their end state shows, never with a
        looser spread.
-     - None yet. The ideal-branch study on the old and new cores is not made yet.
+     - ``make study-ideal-branch`` (doc/ideal_branch_study.md, outside CI) runs the ``inj``
+       bench's hold runs with an ideal 40 Ohm switch for a flat 36 ps at ss, qw = 12, +-10 and
+       +-20 MHz, on the core of commit d852025 (the product's) and on the knee-bank core of
+       commit f4b7858. Neither core held any of the four detunings, at mid-rail V_Ctrl or, for
+       the knee-bank core, at its 6.144 GHz lock point (doc/failures/ideal-branch-hold.md). The ``inj`` bench's hold runs print the phase
+       and the amplitudes before and after every pulse, start at the lock point that the phase
+       response predicts, and call held only a run that has stopped moving and slipped no cycle.
    * - R60
      - The ``loop`` bench judged lock on the first counted cycle alone. Three of the six ten-cycle
        lock runs walked off after it (-26.8 to -111.5 ps in ten cycles at tt 200 MHz, about 70 ps

@@ -145,14 +145,12 @@ X_SPINE = COLS * PITCH / 2 + 0.9 + SPINE / 2
 NEAR, FAR = (1.20, 1.70), (2.50, 3.00)
 
 
-def varactor_row(kind, ya, d, w, types, near, ng=None):
-    """One row of l=0.18u units with 0.5 um fingers (or ng of them), gates toward d (+1 up),
-    source/drain toward -d; the bus of net near runs next to the gate straps, the other one beyond it."""
+def varactor_row(kind, ya, d, w, types, near):
+    """One row of l=0.18u units with 0.5 um fingers, gates toward d (+1 up), source/drain toward -d;
+    the bus of net near runs next to the gate straps, the other one beyond it."""
     bus = {near: NEAR, ("sn" if near == "sp" else "sp"): FAR}
-    ng = ng or int(round(w / 0.5))
+    ng = int(round(w / 0.5))
     unit_w = ng * 0.56 + 0.30
-    # the gate tap clears the far end of the fingers when they are wider than 0.5 um
-    tap = 0.45 + (max(w / ng - 0.5, 0.0) if d > 0 else 0.0)
     c = ya + 0.25
     xs = []
     for col, net in enumerate(types):
@@ -163,7 +161,7 @@ def varactor_row(kind, ya, d, w, types, near, ng=None):
             unit.stripe(k, c - d * 0.25, c - d * 0.75)
         lo, hi = bus[net]
         xt = xu + unit_w / 2
-        rect("m1", xt - 0.2, c + d * tap, xt + 0.2, c + d * hi)
+        rect("m1", xt - 0.2, c + d * 0.45, xt + 0.2, c + d * hi)
         cuts("m1", xt - 0.2, c + d * lo, xt + 0.2, c + d * hi)
     for net in ("sp", "sn"):
         lo, hi = bus[net]
@@ -173,7 +171,7 @@ def varactor_row(kind, ya, d, w, types, near, ng=None):
     return xs[0], xs[-1] + unit_w
 
 
-def bank(kind, w, ya, rail_h, index, ng=None):
+def bank(kind, w, ya, rail_h, index):
     """Two rows about a shared source/drain rail, the sp and sn units in a checkerboard, so that
     each net's units have the bank's centre as their centroid. sp's bus runs next to the units in
     one row and sn's in the other, and the outer buses alternate from bank to bank, so that the
@@ -183,7 +181,7 @@ def bank(kind, w, ya, rail_h, index, ng=None):
     edges = None
     for r, (y, d) in enumerate(((ya, -1), (ya1, 1))):
         types = ["sp" if (r + col) % 2 == 0 else "sn" for col in range(COLS)]
-        edges = varactor_row(kind, y, d, w, types, "sp" if (index + r) % 2 == 0 else "sn", ng)
+        edges = varactor_row(kind, y, d, w, types, "sp" if (index + r) % 2 == 0 else "sn")
     rect("m1", edges[0], rail[0], edges[1], rail[1])
     return rail, ya1 + 0.25 + FAR[1]
 
@@ -210,17 +208,16 @@ def ptap_strip(x0, x1, y, step=6.0):
 
 def secondary():
     """From the bottom: two NMOS banks (band 1), a PMOS band-0 bank, the PMOS band-offset bank
-    with the n-well ties in its rail, the PMOS knee bank, a second PMOS band-0 bank; the knee
-    bank's divider and its capacitor to the left of the sp spine."""
-    ptap_strip(-43.0, 22.0, -0.1, step=5.5)
+    with the n-well ties in its rail, a second PMOS band-0 bank."""
+    ptap_strip(-22.0, 22.0, -0.1, step=5.5)
     rails = {}
     ya, top = next_bank(1.1), None
-    for index, (name, kind, w, ng, rail_h) in enumerate((("n1", "nmos", 3, 6, 0.6), ("n2", "nmos", 3, 6, 0.6),
-                                                         ("p1", "pmos", 4, 8, 0.6), ("o", "pmos", 3, 6, 1.6),
-                                                         ("k", "pmos", 6, 8, 0.6), ("p2", "pmos", 4, 8, 0.6))):
+    for index, (name, kind, w, rail_h) in enumerate((("n1", "nmos", 3.5, 0.6), ("n2", "nmos", 3.5, 0.6),
+                                                     ("p1", "pmos", 4, 0.6), ("o", "pmos", 4, 1.6),
+                                                     ("p2", "pmos", 4, 0.6))):
         if name == "p1":
             well = ya - 1.0
-        rails[name], top = bank(kind, w, ya, rail_h, index, ng)
+        rails[name], top = bank(kind, w, ya, rail_h, index)
         ya = next_bank(top)
     # one n-well under the PMOS banks, tied to vdd in the offset bank's rail
     edge = COLS * PITCH / 2
@@ -244,27 +241,6 @@ def secondary():
     stack("m1", "m4", 19.5, rails["o"][0] + 0.1, 20.5, rails["o"][1] - 0.1)
     rect("m4", 19.5, -3.0, 20.5, rails["o"][1] - 0.1)
     rect("m4", 19.5, -3.0, 33.5, -2.0)
-
-    # knee divider: three equal resistors from vss (x = -41) through vkn and the middle node to vdd
-    xs = (-41.0, -38.5, -36.0)
-    for x in xs:
-        device("rppd", x, 2.0, w="0.5u", l="24.4u", b="0")
-    rect("m1", xs[0], 1.1, xs[0] + 0.5, 1.87)
-    rect("m1", xs[1], 1.57, xs[2] + 0.5, 1.87)
-    rect("m1", xs[0], 26.53, xs[1] + 0.5, 26.83)
-    # the top resistor to the offset rail, carried under the sp spine on Metal1
-    rect("m1", xs[2], 26.53, xs[2] + 0.5, rails["o"][1])
-    rect("m1", xs[2], rails["o"][0], -edge + 2.0, rails["o"][1])
-    # vkn up to the knee rail, and the rail under the spine
-    rect("m1", xs[0], 26.53, xs[0] + 0.5, rails["k"][1])
-    rect("m1", xs[0], rails["k"][0], -edge + 2.0, rails["k"][1])
-    # vkn to vss: bottom plate on vkn through Metal5, top plate to the substrate strip on TopMetal1
-    mim(-41.0, rails["k"][1] + 2.0, 12, 14)
-    stack("m1", "m5", xs[0], rails["k"][0], xs[0] + 2.0, rails["k"][1])
-    rect("m5", xs[0], rails["k"][0], xs[0] + 2.0, rails["k"][1] + 2.5)
-    rect("m1", -43.5, -0.1, -41.5, 1.8)
-    stack("m1", "tm1", -43.5, -0.1, -41.5, 1.8)
-    rect("tm1", -43.5, -0.1, -41.5, rails["k"][1] + 3.0)
 
 
 def primary():

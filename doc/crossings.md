@@ -114,6 +114,30 @@ and band 0 at ff_wcs (6.0018 GHz at 0.918 V, 6.0052 at 1.110 V), both on the fla
 At ss_bcs 6.144 GHz sits 5 MHz above the bottom of band 0, on its flat end, so the gain there is
 48 MHz/V and the ratio of the lock points' gains is 13.5.
 
+The knee-bank core of commit f4b7858, since taken back (doc/failures/core-ampm.md, "Knee bank"),
+was run at the crossings with its 3 um offset and band-1 units and the 4.22 and 1.772 nH windings
+(`benches/crossings.py vco --all` on commit f4b7858, extracted core, folders
+build/work/cross-*-vco). That version of the bench also fired one injection pulse after its reads
+and failed at ss_cold, where the pulse took under 1 % of the amplitude, so no time constant was
+read; the pulse has since been taken out of the bench. The product's core is again the one of the
+table above.
+
+| Figure | ss_cold | ss_bcs | ff_hot | ff_wcs |
+|---|---|---|---|---|
+| band 0, band 1 (GHz) | 6.014 to 6.274, 6.169 to 6.426 | 6.044 to 6.299, 6.212 to 6.464 | 5.927 to 6.174, 6.122 to 6.370 | 5.896 to 6.156, 6.089 to 6.354 |
+| overlap_mhz | 105 | 87 | 51 | 68 |
+| 6.144 GHz: band, V_Ctrl (V), MHz/V | 0, 0.594, 669 | 0, 0.583, 539 | 1, 0.426, 177 | 1, 0.619, 449 |
+| 6.400 GHz: band, V_Ctrl (V), MHz/V | 1, 0.745, 320 | 1, 0.730, 454 | in neither band | in neither band |
+| amp_diff_v, amp_max_v | 0.72, 0.82 | 0.88, 0.98 | 0.90, 1.00 | 0.76, 0.87 |
+| vmax_margin_v | 0.26 | 0.18 | 0.20 | 0.20 |
+| ampm_6144, ampm_6400 (MHz per %) | +0.359, +0.091 | +0.361, -0.322 | +0.286, not measured | +1.052, not measured |
+| bench result | failed (no envelope figure) | passed | failed (6.400 GHz in neither band) | failed (the same) |
+| CPU (s) | 335 | 331 | 243 | 242 |
+
+Band 1 of that core topped out 100 MHz lower than on commit fd1e916, because 6.400 GHz was
+moved to the foot of its step at the signoff corners, so ff_hot and ff_wcs lost 6.400 GHz. Its
+conversion was within 0.3 MHz per % only at 6.400 GHz at ss_cold.
+
 ### Phase response
 
 The signoff columns come from the `inj` bench run by hand at ss and ff with qw = 12 (`inj-ss2`

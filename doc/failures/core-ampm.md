@@ -105,6 +105,84 @@ comes inside the 300 to 600 MHz/V of the plan at 6.400 GHz. The cost is about 30
 margin and a gain at 6.144 GHz near 495 MHz/V, 1.4 to 1.6 times the gain at 6.400 GHz. The
 amplitude still misses 0.8 to 1.1 V, as the drawn core does (0.726 V at ss, 1.128 V at ff).
 
-The next step is to remove the loads' share where it arises, in the divider's and the buffer's
-input devices. Failing that, the knee and split levels can be tuned for about 0.15 MHz per % less
-at ss. Either way the chosen bank must then be drawn in the core's layout.
+The split bank was not drawn. Its 1 pF couplers were fed through 21 kOhm, so the split half's
+gate bias moved with the amplitude over about 20 ns, four reference periods. Rebuilt on a scratch
+copy with 2 kOhm feeds, neither band reached 6.144 GHz.
+
+## Knee bank, drawn and taken back
+
+### What was drawn
+Commit f4b7858 drew a core that cancels the loads' share in band 0 and moves the two lock points
+to where the rest of the conversion is smallest:
+
+- **Knee bank.** Eight PMOS units a side of 6 um (0.75 um fingers), gates on the secondary,
+  source and drain on vkn, a third of VDD from three equal 13 kOhm resistors with 0.25 pF to vss.
+  In band 0 they sit just past threshold, so their capacitance rises with the swing and cancels
+  about 0.4 MHz per % of the loads' share.
+- **Offset bank** of 3 um units (was 4 um) and **band 1 units** of 3 um (was 3.5 um), so that
+  6.144 GHz locks at band 0's inflection (0.37 to 0.51 V), where its own curvature changes sign,
+  and 6.400 GHz near the foot of band 1's step (0.82 to 1.08 V), where band 1's curvature cancels
+  the loads' share.
+- **Windings** of 4.22 and 1.772 nH (were 4.37 and 1.835 nH), to make up the knee bank's and the
+  longer spines' capacitance.
+
+It passed DRC and LVS. The vco bench on its extraction (by hand, runs `new2_vco_tt`,
+`new2_vco_ss` and `new2_vco_ff` under build/work, each read from 11.5 ns after its kick):
+
+| Corner | 6.144 GHz: band, vctl (V), conversion | 6.400 GHz: band, vctl (V), conversion | fmin / fmax (GHz) | Overlap (MHz) | K_vco at 6.144 / 6.400 GHz (MHz/V) | Amplitude (V) |
+|---|---|---|---|---|---|---|
+| tt | 0, 0.467, -0.017 | 1, 0.915, +0.093 | 5.979 / 6.420 | 81.1 | 528 / 243 | 0.819 to 0.942 |
+| ss | 0, 0.511, +0.349 | 1, 0.817, +0.181 | 6.004 / 6.415 | 95.1 | 583 / 293 | 0.676 to 0.782 |
+| ff | 0, 0.375, -0.377 | 1, 1.076, +0.197 | 5.938 / 6.408 | 60.9 | 413 / 149 | 0.962 to 1.090 |
+
+The crossings are in doc/crossings.md: +0.359 and +0.091 at ss_cold, +0.361 and -0.322 at ss_bcs,
+and at ff_hot and ff_wcs band 1 no longer reached 6.400 GHz. Band 0's conversion crosses zero at
+0.44 to 0.47 V at every corner with a slope of about 5 MHz per % per volt, while the 6.144 GHz
+lock moves from 0.375 V (ff) to 0.511 V (ss), so ss and ff fall either side of the limit.
+
+### Why it was taken back
+The loop bench at ff and 200 MHz (by hand, run `chk_loop_ff`) stopped before its first
+figure: the logic in the model ended in FAIL (cal_fail) from reset. The band count parks V_Ctrl
+at mid-rail in band 0, where this core runs near 6.01 GHz at ff, about 130 MHz under the old
+core, because 6.144 GHz now sits 0.25 V below mid-rail. That puts the count at the lower edge of
+its band-1 window (60 counts is 6.0 GHz at 200 MHz; doc/logic.md, "Band count"), and band 1's top
+at ff (6.408 GHz) leaves 6.400 GHz at the edge of the pump's window. Which of the two ended in
+FAIL was not traced. Three changes were tried on the extraction, each with the vco bench at tt, ss and
+ff (runs `new5_vco_*`, `new6_vco_*`, `new7_vco_*`):
+
+| Change from f4b7858 | Result |
+|---|---|
+| offset units 4.2 um, windings 4.10 and 1.720 nH (band 1 up, band 0 in place) | band 1's top 6.442 GHz at ff, but the overlap at ff fell to 20 MHz |
+| also band 1 units 4 um, offset 4.7 um, windings 3.96 and 1.660 nH (a wider band 1) | overlap 112 MHz at ff, but band 1 then reached 6.144 GHz nearer mid-rail than band 0 at tt and ff, so 6.144 GHz locked in band 1 (on its steep part), and the amplitude fell to 0.71 V at tt |
+| windings 4.18 and 1.755 nH alone (both bands up 30 MHz) | overlap 61 MHz and top 6.439 GHz at ff, but 6.144 GHz at ss moved to 0.557 V, on band 0's upper bend, with +1.130 MHz per % |
+
+The core therefore went back to that of commit d852025, and every bench runs that one.
+
+### What it needs
+Three things pull against each other here: 6.144 GHz at band 0's inflection, band 0 near
+32 x 192 MHz at mid-rail for the band count, and band 1 reaching 6.400 GHz with margin while it
+still overlaps band 0 by 60 MHz at ff. A band-0 curve whose conversion is flat over 0.35 to 0.6 V
+(two half-banks with their C-V steps about 0.3 V apart, each bias node settling within 2 ns)
+would let 6.144 GHz sit near mid-rail again, and is the next attempt. The knee bank itself, with
+its divider, is the way to take out the loads' share.
+
+### Study behind it (scratch, not in the product)
+The arrangement was chosen from runs on scratch copies of the extracted netlist, with the banks'
+units rewritten and the tail current stepped by 5 % either way by an ideal current source
+added to the tail reference's output (study only). Each band was swept in one run, every value
+read 3 ns after a step over 1.5 ns. The table gives the lock points that those sweeps put at
+6.144 and 6.400 GHz (vctl in V and conversion in MHz per %), before the layout's own
+capacitance and the windings moved the bands:
+
+| Arrangement (units a side) | ss | tt | ff |
+|---|---|---|---|
+| 16 band 0, 16 band 1, 8 offset (the old core) | 0.67 +0.88, 0.66 +0.57 | 0.65 +0.96, 0.73 +0.45 | 0.60 +0.96, 0.85 +0.22 |
+| 12 knee at 0.4 V, 2 offset | 0.59 +0.66, 0.84 +0.39 | 0.57 +0.56, 0.89 +0.16 | 0.51 +0.27, 1.03 +0.15 |
+| 12 knee at 0.4 V, 4 offset, 14 band 1 | 0.53 +0.44, 0.85 +0.44 | 0.50 +0.17, 0.89 +0.22 | 0.43 -0.07, 1.03 +0.23 |
+| the same, knee at VDD/3 | 0.54 +0.46, 0.84 +0.43 | 0.51 +0.26, 0.89 +0.22 | 0.41 -0.06, 1.03 +0.21 |
+
+Two other findings from the same runs:
+- **Knee level.** With 12 knee units at tt the conversion where the bank is flat fell from
+  +0.55 to +0.13 MHz per % at 0.35 V, +0.17 at 0.40 V and +0.47 at 0.50 V, and rose to +0.83 at
+  0.60 V, so the knee must sit within about 0.1 V of threshold.
+- **No decoupling.** Without the 0.25 pF on vkn the conversion at tt rose by about 0.05 MHz per %.
