@@ -395,3 +395,35 @@ frequency taken into the model as well (doc/failures/loop-ten-cycle-walk.md), 2.
 | lock_time | 8.1581 to 7.2082 us at tt 200 MHz, now met; 6.9077 to 6.8875 us at ss 200 MHz; the same to the printed digit at the other four | at tt 200 MHz by hand the sixteen positions alone moved it; at ss 200 MHz the two terms were not separated |
 | relock_time | -0.1125 to +0.1447 us | at tt 200 MHz by hand +0.155 us with the sixteen positions and -0.010 us with the whole IP's frequency; not separated at the other points |
 | locked_offset_mhz (no row; open item loop-locked-drift) | -2.94 to 18.68 MHz at tt 192 MHz, 6.09 to 16.27 MHz at tt 200 MHz, up to 1.04 MHz elsewhere | the same two terms, not separated; the model holds LOCKED where the sampler's reading flips (doc/failures/model-locked-drift.md) |
+
+## The hold runs' end state
+
+The inj bench's hold runs now print the phase and the amplitudes before and after every pulse,
+start at the lock point that the phase response predicts, and run 12 reference periods where
+they ran 20; a run whose walk is slowing is run again for 36 periods, and one that has not
+stopped is never called held. In the clean-clone run here of commit d3b98d3 (alone on the
+8 cores, 62 minutes, exit 0, SIGNOFF OPEN for the IP and SIGNOFF PASS for the core) no hold run
+was run again, and the bench took 31.6 minutes of ngspice CPU against 48.0 in the run of cf33222
+and 37.6 by hand at ss on the same core before the change (30.1 after it). The IP took 416
+minutes against 480 and the core's configuration 7.2 against 8.8. `doc/ci_time.py` over the run's
+folders:
+
+| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| divider | 3 | 20 | 14.3 to 16.1 | 45.4 | 21.8 to 24.2 |
+| gate | 10 | 4 | 2.9 to 3.2 | 30.0 | 6.5 to 8.5 |
+| inj | 1 | 19 | 31.6 | 31.6 | 29.7 |
+| loop | 6 | 25 to 26 | 37.9 to 43.2 | 247.3 | 39.5 to 49.4 |
+| noise | 1 | 22 | 10.8 | 10.8 | 12.8 |
+| pump | 3 | 11 | 2.5 to 2.6 | 7.7 | 6.3 to 6.6 |
+| vco | 3 | 8 | 5.2 to 5.6 | 16.2 | 14.9 to 16.4 |
+| clk_gate_latch_phase: gate | 10 | 4 | 2.5 to 2.8 | 26.7 | 2.3 to 2.5 |
+| core (the core's configuration) | 3 | 2 | 2.4 | 7.2 | 6.6 to 6.8 |
+
+Every bench but inj makes the same runs as in the run of cf33222 and printed the same figures
+(doc/hold_rows_compare.md), apart from the vco bench's conversion at 6.400 GHz at ff, now printed
+with its sign (-0.025 MHz per %), and the inj bench's new envelope_tau_ns (0.650 ns). Their CPU
+fell by 8 to 16 % with the same runs, so that part of the fall is the machine's variation between
+runs. The phase response's time constant is computed from the amplitudes that the run at the zero
+already read, so it costs no run. The vco bench's pulse, tried and taken out again, was to be paid
+for by reading its conversion runs over 1.5 ns; neither change is in this run.
