@@ -34,8 +34,8 @@ def bank():
 
 def sweep(corner, groups):
     """Capacitance (fF) and Q of one unit of each group against V_var = V_Ctrl - V_C."""
-    nodes = {"vctl": "vctl", "vdd": "vdd", "vss": "0", "vmid": "vmid", "vkn": "vkn"}
-    lines = ["vdd vdd 0 {vdd}", "vmid vmid 0 {vdd/2}", "vkn vkn 0 {vdd/3}", "vctl vctl 0 0"]
+    nodes = {"vctl": "vctl", "vdd": "vdd", "vss": "0", "vmid": "vmid"}
+    lines = ["vdd vdd 0 {vdd}", "vmid vmid 0 {vdd/2}", "vctl vctl 0 0"]
     for k, (device, drain, bulk, size) in enumerate(groups):
         lines.append(f"vg{k} g{k} 0 dc 0 ac 1")
         lines.append(f"xu{k} {nodes[drain]} g{k} {nodes[drain]} {nodes[bulk]} {device} {size} rfmode=1")

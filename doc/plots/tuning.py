@@ -60,28 +60,19 @@ def windings():
 
 
 def offset_group(corner):
-    """Differential capacitance of the groups off vctl (the band-offset units, and knee units where
-    the core has them) in each band, from the varactor table."""
+    """Differential capacitance of the band-offset group in each band, from the varactor table."""
     say("running the varactor table")
     subprocess.run(["/usr/bin/python3", str(ROOT / "benches" / "tables" / "varactor_cv.py")], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
     lines = (ROOT / "build" / "tables" / "varactor_cv.txt").read_text().splitlines()
-    header = lines[3].split()[1:]
+    units = int(re.search(r"sg13_lv_pmos_vdd_vdd \S+ \S+ \S+ x(\d+)", lines[2]).group(1))
+    column = lines[3].split()[1:].index("C_sg13_lv_pmos_vdd_vdd(fF)")
     caps = {}
-    groups = [g for g in ("sg13_lv_pmos_vdd_vdd", "sg13_lv_pmos_vkn_vdd") if f"C_{g}(fF)" in header]
-    if "C_sg13_lv_pmos_vdd_vdd(fF)" not in header:
-        raise SystemExit("the varactor table has no band-offset group")
-    for group in groups:
-        units = int(re.search(rf"{group} \S+ \S+ \S+ x(\d+)", lines[2]).group(1))
-        column = header.index(f"C_{group}(fF)")
-        # the group's S/D is off vctl, so every row of a band gives the same value
-        found = {}
-        for line in lines[4:]:
-            words = line.split()
-            if words[0] == corner:
-                found[0 if float(words[2]) == 0 else 1] = float(words[column]) * 1e-15 * units / 2
-        for band, value in found.items():
-            caps[band] = caps.get(band, 0.0) + value
+    for line in lines[4:]:
+        words = line.split()
+        if words[0] == corner:
+            band = 0 if float(words[2]) == 0 else 1
+            caps[band] = float(words[column]) * 1e-15 * units / 2
     if len(caps) != 2:
         raise SystemExit(f"the varactor table has no {corner} rows for both bands")
     return caps
