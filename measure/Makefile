@@ -5,7 +5,7 @@ CXXFLAGS = -std=c++17 -O2 -Wall -Wextra
 BIN = ../build/bin
 OBJ = ../build/measure
 
-SOURCES = trace.cpp edges.cpp freq.cpp count.cpp phase.cpp tie.cpp hilo.cpp iq.cpp shift.cpp slip.cpp amp.cpp noise.cpp main.cpp
+SOURCES = trace.cpp edges.cpp freq.cpp count.cpp phase.cpp tie.cpp hilo.cpp iq.cpp shift.cpp slip.cpp divide.cpp amp.cpp noise.cpp main.cpp
 OBJECTS = $(SOURCES:%.cpp=$(OBJ)/%.o)
 HEADERS = $(wildcard *.hpp)
 

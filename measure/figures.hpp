@@ -18,6 +18,8 @@ Figures measure_tie(const std::vector<double>& reference, const std::vector<doub
 Figures measure_hilo(const std::vector<Edges>& clocks, double runt_pct, bool gated);
 Figures measure_iq(const std::vector<double>& in_phase, const std::vector<double>& quadrature);
 Figures measure_slip(const std::vector<double>& reference, const std::vector<double>& rising, int ratio);
+Figures measure_divide(const std::vector<double>& divided, const std::vector<double>& driving,
+                       const std::vector<double>& falling, int ratio, double from, double to);
 Figures measure_amp(const std::vector<double>& reference, const Trace& trace, double after, double span, bool each);
 Figures measure_shift(const std::vector<double>& rising, const std::vector<double>& base);
 // Edges one period apart through the mean phase of the anchor edges, covering from to to

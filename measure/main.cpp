@@ -14,8 +14,9 @@
 namespace {
 
 const char* usage =
-    "usage: measure freq|count|phase|tie|hilo|iq|shift|slip|isf --level V [--vec K] [--minus M] [--from T] [--to T]\n"
-    "           [--ref R] [--ref-level V] [--shift T] [--last N] [--each] [--ratio N] [--runt-pct P] [--second K] [--gated]\n"
+    "usage: measure freq|count|phase|tie|hilo|iq|shift|slip|divide|isf --level V [--vec K] [--minus M] [--from T] [--to T]\n"
+    "           [--ref R] [--ref-level V] [--shift T] [--last N] [--each] [--ratio N] [--either] [--runt-pct P]\n"
+    "           [--second K] [--gated]\n"
     "           [--base FILE | --anchor T,T --period T] [--kicks T,T,..] [--charges Q,Q,..] [--read T] [--fit N] [--order N] FILE\n"
     "       measure amp --ref R --ref-level V --after T --span T [--vec K] [--minus M] [--from T] [--to T] [--each] FILE\n"
     "       measure pnoise --carrier F --fref F --slope S [--from F] [--to F] [--csv OUT] FILE\n"
@@ -38,6 +39,7 @@ struct Options {
     int ratio = 0;
     int second = -1;
     bool gated = false;
+    bool either = false;
     double from = -std::numeric_limits<double>::infinity();
     double to = std::numeric_limits<double>::infinity();
     double runt_pct = 45;
@@ -61,6 +63,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"iq", {"--ref", "--ref-level"}},
     {"shift", {"--base", "--anchor", "--period"}},
     {"slip", {"--ref", "--ref-level", "--ratio"}},
+    {"divide", {"--ref", "--ref-level", "--ratio", "--either"}},
     {"amp", {"--ref", "--ref-level", "--after", "--span", "--each"}},
     {"isf", {"--base", "--kicks", "--charges", "--read", "--fit", "--order"}},
 };
@@ -135,6 +138,10 @@ Options parse(int argc, char** argv)
             options.gated = true;
             continue;
         }
+        if (word == "--either") {
+            options.either = true;
+            continue;
+        }
         if (i + 1 >= argc)
             throw MeasureError(word + " needs a value");
         const std::string text = argv[++i];
@@ -195,7 +202,8 @@ Options parse(int argc, char** argv)
     if (options.command == "amp" && (!seen.count("--after") || !seen.count("--span")))
         throw MeasureError("amp needs --after and --span");
     if ((options.command == "count" || options.command == "phase" || options.command == "tie"
-         || options.command == "slip" || options.command == "iq" || options.command == "amp") && options.ref < 0)
+         || options.command == "slip" || options.command == "divide" || options.command == "iq"
+         || options.command == "amp") && options.ref < 0)
         throw MeasureError(options.command + " needs --ref");
     if (options.command == "isf" && options.base.empty())
         throw MeasureError("isf needs --base");
@@ -213,6 +221,8 @@ Options parse(int argc, char** argv)
         throw MeasureError("tie needs --ratio of at least 1");
     if (options.command == "slip" && options.ratio < 1)
         throw MeasureError("slip needs --ratio of at least 1");
+    if (options.command == "divide" && options.ratio < 1)
+        throw MeasureError("divide needs --ratio of at least 1");
     if (!seen.count("--ref-level"))
         options.reference_level = options.level;
     return options;
@@ -256,6 +266,13 @@ Figures run(const Options& options)
     }
     if (options.command == "slip")
         return measure_slip(reference, edges.rising, options.ratio);
+    if (options.command == "divide") {
+        // Keep the window inside the data, whose ends serve for a missing bound
+        const double from = std::max(options.from, trace.time.front());
+        const double to = std::min(options.to, trace.time.back());
+        return measure_divide(reference, edges.rising, options.either ? edges.falling : std::vector<double>{},
+                              options.ratio, from, to);
+    }
     if (options.command == "isf") {
         const Window whole{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
         const Table base = read_table(options.base);

@@ -245,6 +245,15 @@ std::string expect_failure(const Result& result, const std::string& message)
     return "";
 }
 
+std::string expect_absent(const Result& result, const std::string& name)
+{
+    if (result.status != 0)
+        return "exit status " + std::to_string(result.status) + ": " + result.output;
+    if (result.figures.count(name))
+        return name + " printed, want it absent";
+    return "";
+}
+
 std::string all(std::initializer_list<std::string> checks)
 {
     for (const std::string& check : checks)
@@ -869,6 +878,178 @@ std::string slip_wander()
     return all({expect_near(result, "slip", 0, 0), expect_near(result, "count", 19, 0)});
 }
 
+// Tank crossing at a position counted in 6.4 GHz periods from the first one at 100 ps
+double tank_time(double position)
+{
+    return 100 * ps + position * 156.25 * ps;
+}
+
+// Differential tank with the given number of rising crossings, and a divided clock whose rising edges
+// come 40 ps (or the given delays) after the tank at the given positions, each high for half the gap to the next
+std::string divide_wave(const std::string& name, const std::vector<double>& positions, int crossings = 42,
+                        const std::vector<double>& delays = {})
+{
+    const std::vector<double> tank = tank_edges(crossings, 0, 0, 0);
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (std::size_t k = 0; k < positions.size(); ++k) {
+        const double gap = k + 1 < positions.size() ? positions[k + 1] - positions[k] : 1;
+        rising.push_back(tank_time(positions[k]) + (delays.empty() ? 40 * ps : delays[k]));
+        falling.push_back(rising.back() + gap * 156.25 * ps / 2);
+    }
+    const Pwl clock = clock_pwl(rising, falling, 20 * ps);
+    const Signal swing = phase_modulated(tank);
+    return write_wave(name, grid(tank.back() + 50 * ps, 3 * ps, {&clock}),
+                      {[=](double t) { return 0.9 + 0.3 * swing(t); }, [=](double t) { return 0.9 - 0.3 * swing(t); },
+                       clock});
+}
+
+// Positions from first to last in steps, less those dropped
+std::vector<double> divided_positions(int first, int last, int step, const std::vector<int>& dropped = {})
+{
+    std::vector<double> positions;
+    for (int k = first; k <= last; k += step)
+        if (std::find(dropped.begin(), dropped.end(), k) == dropped.end())
+            positions.push_back(k);
+    return positions;
+}
+
+std::string divide_options(int ratio)
+{
+    return "divide --vec 0 --minus 1 --level 0 --ref 2 --ref-level 0.6 --ratio " + std::to_string(ratio) + " ";
+}
+
+std::string divide_exact()
+{
+    // Divide by 2 on odd crossings: c0 and c1 lead, c40 and c41 trail
+    const std::string file = quoted(divide_wave("divide_exact", divided_positions(1, 39, 2)));
+    const Result whole = run(divide_options(2) + file);
+
+    // Open the window after c4 and close it between c33 and its divided edge, so one crossing leads and two trail
+    const Result window = run(divide_options(2) + "--from " + number(tank_time(4) + 80 * ps) + " --to "
+                              + number(tank_time(33) + 20 * ps) + " " + file);
+    return all({expect_near(whole, "wrong", 0, 0), expect_near(whole, "periods", 19, 0),
+                expect_near(whole, "count_min", 2, 0), expect_near(whole, "count_max", 2, 0),
+                expect_near(whole, "lead", 2, 0), expect_near(whole, "tail", 2, 0), expect_near(whole, "longest", 2, 0),
+                expect_near(whole, "divided_edges", 20, 0), expect_absent(whole, "first_wrong_s"),
+                expect_near(window, "wrong", 0, 0), expect_near(window, "periods", 13, 0),
+                expect_near(window, "lead", 1, 0), expect_near(window, "tail", 2, 0),
+                expect_near(window, "divided_edges", 14, 0)});
+}
+
+std::string divide_every(const std::string& name, int step, int periods)
+{
+    // Start on c0 and stop on c40, so c0 leads and c41 trails whatever the step
+    const Result result = run(divide_options(2) + quoted(divide_wave(name, divided_positions(0, 40, step))));
+    return all({expect_near(result, "wrong", periods, 0), expect_near(result, "periods", periods, 0),
+                expect_near(result, "count_min", step, 0), expect_near(result, "count_max", step, 0),
+                expect_near(result, "lead", 1, 0), expect_near(result, "tail", 1, 0),
+                expect_near(result, "first_wrong_s", tank_time(0) + 40 * ps, 0.5 * ps)});
+}
+
+std::string divide_stall()
+{
+    // Drop the edges on c15, c17 and c19, so the period from c13 holds c14 to c21
+    const std::vector<double> positions = divided_positions(1, 39, 2, {15, 17, 19});
+    const Result result = run(divide_options(2) + quoted(divide_wave("divide_stall", positions)));
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "periods", 16, 0),
+                expect_near(result, "longest", 8, 0), expect_near(result, "count_min", 2, 0),
+                expect_near(result, "count_max", 8, 0), expect_near(result, "divided_edges", 17, 0),
+                expect_near(result, "first_wrong_s", tank_time(13) + 40 * ps, 0.5 * ps)});
+}
+
+std::string divide_glitch()
+{
+    // Add a pulse between c20 and c21, which splits the period from c19 into two of one crossing each
+    std::vector<double> positions = divided_positions(1, 39, 2);
+    positions.insert(std::upper_bound(positions.begin(), positions.end(), 20.4), 20.4);
+    const Result result = run(divide_options(2) + quoted(divide_wave("divide_glitch", positions)));
+    return all({expect_near(result, "wrong", 2, 0), expect_near(result, "periods", 20, 0),
+                expect_near(result, "count_min", 1, 0), expect_near(result, "count_max", 2, 0),
+                expect_near(result, "divided_edges", 21, 0),
+                expect_near(result, "first_wrong_s", tank_time(19) + 40 * ps, 0.5 * ps)});
+}
+
+std::string divide_late_start()
+{
+    // Start on c11, so c0 to c11 lead
+    const Result result = run(divide_options(2) + quoted(divide_wave("divide_late_start", divided_positions(11, 39, 2))));
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "lead", 12, 0), expect_near(result, "tail", 2, 0),
+                expect_near(result, "periods", 14, 0), expect_near(result, "longest", 12, 0),
+                expect_near(result, "first_wrong_s", 0, 0)});
+}
+
+std::string divide_early_stop()
+{
+    // Stop on c29, so c30 to c41 trail
+    const Result result = run(divide_options(2) + quoted(divide_wave("divide_early_stop", divided_positions(1, 29, 2))));
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "lead", 2, 0), expect_near(result, "tail", 12, 0),
+                expect_near(result, "periods", 14, 0), expect_near(result, "longest", 12, 0),
+                expect_near(result, "first_wrong_s", tank_time(29) + 40 * ps, 0.5 * ps)});
+}
+
+std::string divide_no_edge()
+{
+    const Result result = run(divide_options(2) + quoted(divide_wave("divide_no_edge", {})));
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "periods", 0, 0), expect_near(result, "lead", 42, 0),
+                expect_near(result, "tail", 0, 0), expect_near(result, "longest", 42, 0),
+                expect_near(result, "divided_edges", 0, 0), expect_near(result, "first_wrong_s", 0, 0),
+                expect_absent(result, "count_min"), expect_absent(result, "count_max")});
+}
+
+std::string divide_logic(const std::string& name, double second)
+{
+    // Divide by 64 from c0 to c256 over 258 crossings, with the third edge moved to the given crossing
+    const std::vector<double> positions = {0, 64, second, 192, 256};
+    const Result result = run(divide_options(64) + quoted(divide_wave(name, positions, 258)));
+    if (second == 128)
+        return all({expect_near(result, "wrong", 0, 0), expect_near(result, "periods", 4, 0),
+                    expect_near(result, "count_min", 64, 0), expect_near(result, "count_max", 64, 0),
+                    expect_near(result, "lead", 1, 0), expect_near(result, "tail", 1, 0)});
+    return all({expect_near(result, "wrong", 2, 0), expect_near(result, "periods", 4, 0),
+                expect_near(result, "count_min", 63, 0), expect_near(result, "count_max", 65, 0),
+                expect_near(result, "longest", 65, 0),
+                expect_near(result, "first_wrong_s", tank_time(64) + 40 * ps, 0.5 * ps)});
+}
+
+std::string divide_swapped()
+{
+    // The tank's 42 crossings as the divided clock hold the divided edges one in two periods
+    const std::string file = divide_wave("divide_swapped", divided_positions(1, 39, 2));
+    const Result result = run("divide --vec 2 --level 0.6 --ref 0 --ref-level 0.9 --ratio 2 " + quoted(file));
+    return all({expect_near(result, "wrong", 41, 0), expect_near(result, "periods", 41, 0),
+                expect_near(result, "count_min", 0, 0), expect_near(result, "count_max", 1, 0),
+                expect_near(result, "divided_edges", 42, 0)});
+}
+
+std::string divide_on_crossing()
+{
+    // Edges 2 ps either side of the odd rising crossings put three crossings and one in turn between
+    // them, while the falling crossings, half a tank period away, fall two to a period
+    std::vector<double> delays;
+    for (int k = 0; k < 20; ++k)
+        delays.push_back(k % 2 == 0 ? -2 * ps : 2 * ps);
+    const std::string file = quoted(divide_wave("divide_on_crossing", divided_positions(1, 39, 2), 42, delays));
+    const Result rising = run(divide_options(2) + file);
+    const Result either = run(divide_options(2) + "--either " + file);
+    return all({expect_near(rising, "wrong", 19, 0), expect_near(rising, "count_min", 1, 0),
+                expect_near(rising, "count_max", 3, 0), expect_near(either, "wrong", 0, 0),
+                expect_near(either, "periods", 19, 0), expect_near(either, "count_min", 2, 0),
+                expect_near(either, "count_max", 2, 0), expect_absent(either, "first_wrong_s")});
+}
+
+std::string divide_either_stall()
+{
+    // A stall and a divide-by-1 are wrong against both kinds of crossing
+    const Result stall = run(divide_options(2) + "--either "
+                             + quoted(divide_wave("divide_either_stall", divided_positions(1, 39, 2, {15, 17, 19}))));
+    const Result every = run(divide_options(2) + "--either "
+                             + quoted(divide_wave("divide_either_every", divided_positions(0, 40, 1))));
+    return all({expect_near(stall, "wrong", 1, 0), expect_near(stall, "longest", 8, 0),
+                expect_near(stall, "first_wrong_s", tank_time(13) + 40 * ps, 0.5 * ps),
+                expect_near(every, "wrong", 40, 0), expect_near(every, "count_max", 1, 0)});
+}
+
 std::string case_file(const std::string& name)
 {
     return quoted(cases_path + "/" + name);
@@ -1259,6 +1440,48 @@ const std::vector<Case> cases = {
      [] { return expect_failure(run(slip_options(2) + case_file("absent.txt")), "cannot open"); }},
     {"fail_slip_garbled",
      [] { return expect_failure(run(slip_options(2) + case_file("garbled_word.txt")), "line 4"); }},
+    {"divide_exact", divide_exact},
+    {"divide_every_cycle", [] { return divide_every("divide_every_cycle", 1, 40); }},
+    {"divide_every_4_cycles", [] { return divide_every("divide_every_4_cycles", 4, 10); }},
+    {"divide_stall", divide_stall},
+    {"divide_glitch", divide_glitch},
+    {"divide_late_start", divide_late_start},
+    {"divide_early_stop", divide_early_stop},
+    {"divide_no_edge", divide_no_edge},
+    {"divide_logic_exact", [] { return divide_logic("divide_logic_exact", 128); }},
+    {"divide_logic_short_first", [] { return divide_logic("divide_logic_short_first", 127); }},
+    {"divide_logic_long_first", [] { return divide_logic("divide_logic_long_first", 129); }},
+    {"divide_swapped", divide_swapped},
+    {"divide_on_crossing", divide_on_crossing},
+    {"divide_either_stall", divide_either_stall},
+    {"fail_divide_missing_file",
+     [] { return expect_failure(run(divide_options(2) + case_file("absent.txt")), "cannot open"); }},
+    {"fail_divide_garbled",
+     [] { return expect_failure(run(divide_options(2) + case_file("garbled_word.txt")), "line 4"); }},
+    {"fail_divide_garbled_columns",
+     [] { return expect_failure(run(divide_options(2) + case_file("garbled_columns.txt")), "line 5"); }},
+    {"fail_divide_no_ratio",
+     [] { return expect_failure(run("divide --level 0.6 --ref 0 " + case_file("short_train.txt")), "needs --ratio"); }},
+    {"fail_divide_ratio_zero",
+     [] {
+         return expect_failure(run("divide --level 0.6 --ref 0 --ratio 0 " + case_file("short_train.txt")),
+                               "needs --ratio");
+     }},
+    {"fail_divide_no_ref",
+     [] { return expect_failure(run("divide --level 0.6 --ratio 2 " + case_file("short_train.txt")), "needs --ref"); }},
+    {"fail_divide_no_level",
+     [] { return expect_failure(run("divide --ref 0 --ratio 2 " + case_file("short_train.txt")), "--level"); }},
+    {"fail_divide_flat_driving",
+     [] {
+         return expect_failure(run("divide --level 0.6 --vec 1 --ref 0 --ratio 2 " + case_file("short_train.txt")),
+                               "no rising edge in the window");
+     }},
+    {"fail_divide_empty_window",
+     [] {
+         const std::string file = divide_wave("fail_divide_empty_window", divided_positions(1, 39, 2));
+         return expect_failure(run(divide_options(2) + "--from " + number(tank_time(41) + 10 * ps) + " " + quoted(file)),
+                               "no rising edge in the window");
+     }},
     {"isf_cosine", [] { return isf_cosine("isf_cosine", 5e12); }},
     {"isf_cosine_negative", [] { return isf_cosine("isf_cosine_negative", -5e12); }},
     {"isf_offset", isf_offset},

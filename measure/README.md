@@ -27,6 +27,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `iq` | `--ref R` | `iq_err_mean_s`, `iq_err_min_s`, `iq_err_max_s`, `iq_err_worst_s`, `period_s`, `pairs` |
 | `shift` | `--base FILE`, or `--anchor T,T` with `--period T` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
 | `slip` | `--ref R`, `--ratio N` | `count`, `expected`, `slip`, `ref_cycles`, `window_from_s`, `window_to_s`, `margin_s` |
+| `divide` | `--ref R`, `--ratio N`, `--either` | `periods`, `wrong`, `count_min`, `count_max`, `lead`, `tail`, `longest`, `divided_edges`, `first_wrong_s` |
 | `isf` | `--base FILE`, `--kicks`, `--charges`, `--read T`, `--fit N`, `--order N` | `kick_K_theta_rad`, `kick_K_dphi_rad`, `kick_K_isf`, `shift_before_s`, `settle_max_rad`, `period_s`, `isf_c0`, `isf_aN`, `isf_bN`, `isf_rms`, `isf_fit_rms` |
 
 | Option | Meaning | Default |
@@ -39,7 +40,8 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `--ref-level V` | crossing level of the reference (V) | `--level` |
 | `--last N` | use only the last N reference cycles | all |
 | `--after T`, `--span T` | `amp` reads a window from T after each rising reference edge (negative for before it), `--span` long (s) | required by `amp` |
-| `--ratio N` | measured edges in one reference period for `tie`, reference cycles in one measured period for `slip` | required by `tie` and `slip` |
+| `--ratio N` | measured edges in one reference period for `tie` and `divide`, reference cycles in one measured period for `slip` | required by `tie`, `slip` and `divide` |
+| `--either` | `divide` also counts the measured vector's falling crossings, and calls a stretch wrong only when both counts are | rising crossings only |
 | `--runt-pct P` | pulses shorter than P percent of the period count as runts | 45 |
 | `--second K` | a second clock that `hilo` measures alike, read at the same level | none |
 | `--gated` | judge every pulse of `hilo` against the median period | local period |
@@ -77,6 +79,14 @@ A clock that runs off frequency reads the ramp of its error across the period. F
 `slip` checks that a divider counts. The reference is the clock being divided (for a tank, its differential voltage written as a vector of its own, at level 0), and the measured vector is the divided clock. The window runs over whole reference cycles, as many as fit in a multiple of `--ratio`, and starts and ends at the same phase of the reference cycle. That phase lies half a cycle away from the mean position of the measured edges within their reference cycles, so a working divider's edges stay clear of both ends. The rising edges inside the window are counted, `expected` is the window's reference cycles divided by `--ratio`, and `slip` is the count less `expected`, so a gained edge gives +1 and a lost one -1. `margin_s` is the distance from the nearest measured edge to a window end, and a value well under half a reference cycle means that an edge has moved towards an end, which makes the count depend on where the window falls. The command needs `--ratio` + 2 rising reference edges.
 
 Note that a divide-by-2 that moves by a single reference cycle moves its edges to the other phase of its own period, and such a slip reads as -1 or 0 by its direction.
+
+`divide` checks a divider against the clock that drives it, period by period. The reference is the divided clock, and the measured vector is the driving clock, such as the tank read differentially at level 0. The window runs from `--from` to `--to`, each limited to the data's first and last time, which also serve where they are not given. The rising reference edges split it into a lead before the first edge, whole periods between consecutive edges and a tail after the last edge. Each stretch counts the rising edges of the measured vector from its start (included) to its end (excluded), and the tail also counts an edge at the window's end. A whole period is wrong when its count differs from `--ratio`. The lead and the tail are wrong when they hold more than `--ratio`, because part of a period cannot hold more. A divider that starts late or stops early is therefore caught as well. Without a reference edge in the window, the whole window is one lead. A divided edge that lands on a rising crossing can put that crossing in either stretch by a picosecond, so with `--either` each stretch is also counted on the falling crossings, half a driving period away, and is wrong only when both counts are. A stall, a gained edge or a wrong ratio is wrong either way.
+
+`wrong` is the number of wrong stretches, and `first_wrong_s` is the start of the first one. `longest` is the largest count of any stretch, which gives the length of a stall. `count_min` and `count_max` cover the whole periods only. `count_min`, `count_max` and `first_wrong_s` are not printed when there is no whole period or no wrong stretch. The command fails when the measured vector has no rising edge in the window, because then the divider cannot be judged. For example, a divide-by-2 on vector 2 against the tank is checked with
+
+```
+build/bin/measure divide --vec 0 --minus 1 --level 0 --ref 2 --ref-level 0.6 --ratio 2 out.txt
+```
 
 `isf` reads a run with small charge kicks against the same run without them. Before each kick, and after the last one by the kicks' mean spacing, it takes the mean shift of the rising edges in a window of `--read` that ends half a period short of the kick, since a kick's pulse begins before its centre. The phase change of kick K is `kick_K_dphi_rad`, the change of that shift scaled by -2 pi / period, so an advance is positive, and `kick_K_isf` divides it by the kick's charge (rad/C). `kick_K_theta_rad` is the kick's centre after the base run's last rising edge, as a phase. `settle_max_rad` is the largest change between the two halves of a window. The first `--fit` kicks are fitted with a Fourier series up to `--order` (`isf_c0`, then `isf_aN` for cos N theta and `isf_bN` for sin N theta), and `isf_rms` is its rms over the cycle.
 
