@@ -24,6 +24,9 @@ COUNT_LEAD = 1.5e-9
 PAIR_TAIL = 5.6e-9
 PULSE_GUESS = 0.45e-9
 FREE_FROM = 4.5e-9
+# The tune's free runs end here: at tt band 1 their frequency read over 1 ns came within 0.4 MHz of
+# the read over 2.5 ns (by hand), well under a millivolt of V_Ctrl.
+TUNE_END = 5.5e-9
 VCTL_GUESS = (0.45, 0.65)
 COARSE = 8
 INSIDE = 16
@@ -72,7 +75,7 @@ def tune(corner, pool):
     target = 32 * corner.fref
 
     def point(vctl):
-        _, wave = transient(corner, f"div_tune_{round(vctl * 1e4)}", vctl, [], 0, SETTLE)
+        _, wave = transient(corner, f"div_tune_{round(vctl * 1e4)}", vctl, [], 0, TUNE_END)
         found = frequency(wave, FREE_FROM)
         spicerun.say(f"V_Ctrl {vctl:.4f} V: {found / 1e9:.4f} GHz free-running")
         return vctl, found
