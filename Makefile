@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep crossings study-ideal-branch gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep count-sweep crossings study-ideal-branch gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
 
 all: measure model
 
@@ -105,6 +105,11 @@ loop-fine: measure model extracted
 # the loop bench at tt over the reference range, outside CI, its table in doc/loop_sweep.md
 loop-sweep: measure model extracted
 	$(PYTHON) benches/loop_sweep.py
+
+# the count bench's full sweep of both bands at the corners and crossings, without mismatch and with
+# three mismatch seeds, outside CI, its table in doc/divider_count.md
+count-sweep: measure extracted
+	$(PYTHON) benches/count_sweep.py
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: measure model extracted
