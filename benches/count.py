@@ -17,21 +17,26 @@ TOP_CELLS = ("vco_core", "windings", "ref_rx", "inj_pulse", "div2_cml", "tspc_di
              "cml2cmos", "clk_gate")
 STEPS = 50
 EDGE = 50e-12
-# At ff and 105 C the bias cell takes about 25 ns to bring the tank to its full swing, and the
-# logic holds BIAS for 20 logic cycles after reset, so the count starts at 30 ns.
-COUNT_FROM = 30e-9
-# Band 0 is parked at mid-rail from power-up, as in the band count, and band 1 then steps through
-# its lock points for 192 to 200 MHz.
-BAND1_AT = 40e-9
+# At ss and at ff and 105 C the tank reaches half a volt only about 30 ns after the supply, while
+# the bias cell comes up, and the logic holds BIAS for 20 logic cycles after reset, so the count
+# starts at 36 ns.
+COUNT_FROM = 36e-9
+# Band 0 is parked at mid-rail from power-up, as in the band count, and band 1 then steps over
+# the lower part of its range.
+BAND1_AT = 42e-9
 BAND1_VCTL = (0.2, 0.35, 0.5, 0.65)
 STEP = 3e-9
 # The full sweep (COUNT_SWEEP=full, outside CI) steps each band over the whole V_Ctrl range.
 FULL_SHARES = [k / 8 for k in range(9)]
 # Fixed seeds of the mismatch samples, one in CI
 SEEDS = [int(seed) for seed in os.environ.get("COUNT_SEEDS", "1").split(",")]
-# Counted clocks: the vector's position in the waveform file and its divide ratio against the tank
-CLOCKS = {"cki": (2, 2), "ckq": (3, 2), "gki": (4, 2), "gkq": (5, 2), "lclk": (6, 64)}
-SAVES = "v(xtop.pp) v(xtop.pn) v(xtop.cki) v(xtop.ckq) v(gki) v(gkq) v(lclk)"
+# Counted clocks: the vector's position in the waveform file, its divide ratio against the tank and
+# whether it is CML, read differentially at 0, or CMOS, read at half the supply
+CLOCKS = {"cml_i": (2, 2, True), "cml_q": (3, 2, True), "cki": (4, 2, False), "ckq": (5, 2, False),
+          "gki": (6, 2, False), "gkq": (7, 2, False), "lclk": (8, 64, False)}
+SAVES = ("v(xtop.pp) v(xtop.pn) v(xtop.xdiv.ip) v(xtop.xdiv.in) v(xtop.xdiv.qp) v(xtop.xdiv.qn) v(xtop.cki) "
+         "v(xtop.ckq) v(gki) v(gkq) v(lclk)")
+VECTORS = "v(xtop.pp) v(xtop.pn) cml_i cml_q v(xtop.cki) v(xtop.ckq) v(gki) v(gkq) v(lclk)"
 
 
 def schedule(vdd, full):
@@ -82,7 +87,9 @@ Vctl vctl 0 {pwl(vctl)}
 set num_threads=1
 save {SAVES}
 tran {step:.4g} {tstop:.6g} 0 {step:.4g}
-wrdata {wave} {SAVES}
+let cml_i = v(xtop.xdiv.ip) - v(xtop.xdiv.in)
+let cml_q = v(xtop.xdiv.qp) - v(xtop.xdiv.qn)
+wrdata {wave} {VECTORS}
 .endc
 """
     moved = copy.copy(corner)
@@ -92,12 +99,12 @@ wrdata {wave} {SAVES}
 
 
 def count(corner, name, wave, tstop):
-    """Wrong periods of each divided clock against the tank from COUNT_FROM on."""
+    """Wrong periods of the divide-by-2's outputs and each divided clock against the tank from COUNT_FROM on."""
     wrong = 0
-    for clock, (vector, ratio) in CLOCKS.items():
+    for clock, (vector, ratio, cml) in CLOCKS.items():
         found = spicerun.measure("divide", wave, "--vec", 0, "--minus", 1, "--level", 0, "--ref", vector,
-                                 "--ref-level", corner.vdd / 2, "--ratio", ratio, "--either", "--from",
-                                 COUNT_FROM, "--to", tstop)
+                                 "--ref-level", 0 if cml else corner.vdd / 2, "--ratio", ratio, "--either",
+                                 "--from", COUNT_FROM, "--to", tstop)
         counts = (f"{found['count_min']:.0f} to {found['count_max']:.0f}" if "count_min" in found
                   else "no whole period")
         where = f", first at {found['first_wrong_s'] * 1e9:.2f} ns" if found["wrong"] else ""

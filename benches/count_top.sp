@@ -40,5 +40,9 @@ XLi gki 0 cap_cmim w=3.6u l=3.6u
 XLq gkq 0 cap_cmim w=3.6u l=3.6u
 XLl lclk 0 cap_cmim w=3.6u l=3.6u
 
+* start the tank from a small imbalance, which stands in for the noise that starts it in silicon;
+* the divider gets none
+.ic v(xtop.pp)=0.05 v(xtop.pn)=-0.05
+
 .options method=trap klu itl1=1000
 .end
