@@ -3,7 +3,7 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep count-sweep crossings study-ideal-branch gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
+.PHONY: all measure tables test unit signoff pending run clean logic-bench loop-fine loop-sweep count-sweep crossings study-ideal-branch study-divider gds extracted layout-plot plots tuning-plot lock-plot noise-plot flow
 
 all: measure model
 
@@ -121,6 +121,11 @@ crossings: measure model extracted
 CORE ?= both
 study-ideal-branch: measure extracted $(LAYOUT_PYTHON)
 	CORE=$(CORE) $(PYTHON) benches/ideal_branch.py
+
+# the divide-by-2 latch study, outside CI, its record in doc/divider_study.md: the hold loop's gain at
+# balance and the lowest sine drive it divides, before and after its present sizing
+study-divider: measure
+	$(PYTHON) benches/divider_study.py
 
 # the control logic through the stock OpenROAD flow and the kit's DRC deck, in build/flow
 flow:

@@ -21,7 +21,7 @@ xrbn cb gn vss rppd w=0.5u l=20u b=0
 
 * master latch, tracks while ckp is high
 * Hold pairs as wide as the data pairs, and 700 ohm loads on 15 tail units (the swing of 560 ohm
-* on 19), keep the hold loop's gain at balance with the clock at its peak at 1.65 to 1.93 over the
+* on 19), keep the hold loop's gain at balance with the clock at its peak at 1.64 to 1.93 over the
 * corners and crossings, so the latches never rest balanced. 6u and 4u pairs left the tail starved.
 xtm tm ib vss vss sg13_lv_nmos w=30u l=0.26u ng=15
 xkm1 sdm gp tm vss sg13_lv_nmos w=12u l=0.13u ng=6

@@ -801,3 +801,8 @@ R68.
        step and one skipped pulse, and the phase-step run has the reference 20 ps early for ten
        cycles. A phase-step or frequency-step run that starts within 5 ps of the lock point is
        also in lock if it stays within 5 ps of it (the lock run's own bound).
+   * - R69
+     - At ff, 1.26 V and 105 C the divide-by-2 rests balanced and its clocks stop.
+     - blocker
+     - Hold pairs as wide as the data pairs, 700 ohm loads on 15 tail units.
+     - ``count`` row divider_count, ``make count-sweep``.

@@ -89,7 +89,8 @@ with its table in `build/signoff/bacrys/`.
 `signoff/pending` lists every row and part that is not met or not built, with its reason and
 its best figure. The oscillator's design and its fit to the transformer-tank equations are in
 doc/design_note.md, the logic's layout flow in doc/flow.md, the gate bench in
-doc/gate_bench.md and the noise bench in doc/noise_bench.md. Random jitter (`noise` bench) is an
+doc/gate_bench.md, the count bench in doc/divider_count_bench.md and the noise bench in
+doc/noise_bench.md. Random jitter (`noise` bench) is an
 estimate from the impulse sensitivity function and `.noise`, never a measurement.
 
 Each bench makes its own ngspice runs and logs the CPU time of each. `doc/ci_time.py` reads each
@@ -144,6 +145,8 @@ input is driven with the inverse of `band`, so that UP always raises the frequen
 | `make loop-fine` | The loop bench at tt with its ten-cycle runs at 200 steps an oscillator cycle, outside CI |
 | `make loop-sweep` | The loop bench at tt at five references from 192 to 200 MHz, outside CI, its table in `doc/loop_sweep.md` |
 | `make crossings` | Each block's shortest bench at the four crossings of the corners, outside CI (doc/crossings.md) |
+| `make count-sweep` | The count bench's full sweep of both bands at the three corners and five crossings, without mismatch and with three seeds, outside CI (doc/divider_count.md) |
+| `make study-divider` | The divide-by-2 latch study on `div2_cml` alone, outside CI (doc/divider_study.md) |
 | `make gds` | The oscillator core's layout, `build/gds/vco_core.gds` |
 | `make extracted` | Its extraction through signoff, with the fingers joined into the schematic's units (`build/merged/vco_core.spice`) |
 | `make layout-plot` | The layout plot `doc/vco_core_layout.png` from the built GDS |

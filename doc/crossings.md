@@ -268,19 +268,25 @@ ones, against about 150 ps, which is the open miss at the signoff corners. The l
 to 230 ps either side, and the reference spur stays below -45 dBc, at worst -46.4 dBc at
 ss_bcs.
 
-The divider path works at ff_hot and ff_wcs with figures close to ff. On slow transistors it
-fails at both crossings. At ss_cold `div2_cml` divides but `cml2cmos` gives no CMOS clock, because
-its self-biased inverters have almost no gain in the cold (doc/failures/cross-cml2cmos-ss_cold.md).
-At ss_bcs `div2_cml` does not divide a 0.8 V drive with the lower rppd loads, and with a 1.0 V
-drive its output is too small for the converter (doc/failures/cross-div2_cml-ss_bcs.md). Runs
-by hand of the same deck at 6.4 and 6.0 GHz failed in the same way at both crossings
-(build/work/cross-diag-ss_cold and cross-diag-ss_bcs). The output buffer runs at every crossing,
+The divider path works at ff_hot and ff_wcs with figures close to ff. At ss_cold `div2_cml`
+divides but `cml2cmos` gives no CMOS clock, because its self-biased inverters have almost no gain
+in the cold (doc/failures/cross-cml2cmos-ss_cold.md). These block runs feed the divider an ideal
+50 uA reference and were made on the divide-by-2 before its present sizing, which at ss_bcs did
+not divide a 0.8 V drive and gave too small an output for the converter at 1.0 V
+(doc/failures/cross-div2_cml-ss_bcs.md). Runs by hand of the same deck at 6.4 and 6.0 GHz failed
+in the same way at both slow crossings (build/work/cross-diag-ss_cold and cross-diag-ss_bcs).
+The count bench's full sweep (doc/divider_count.md) runs the whole IP from power-up on the bias
+cell's own reference at the four crossings and at ff, 1.26 V and 105 C. There the present
+divide-by-2's CML outputs hold 2 tank cycles in every period, without mismatch and with three
+seeds, while the converter gives almost no clock at ss_cold and loses one Q edge at the band
+switch at ss_bcs with seed 1. The output buffer runs at every crossing,
 with 0.37 to 0.53 V peak to peak.
 
 ## Not run
 
 The gate and hold runs of the divider bench, the injection hold-range search and the closed
-loop were not run at any crossing. The divider was not run with its reference taken from the
-bias cell. For comparison the divider was rerun at tt, ss and ff and the oscillator at ff, on the
-present cells. The oscillator at ss and tt, the phase response and the pump were not rerun at
-the signoff corners, so their signoff columns come from the records named above.
+loop were not run at any crossing. The divider's block runs take an ideal reference, and only the
+count bench runs it on the bias cell's. For comparison the divider path was rerun at tt, ss and
+ff and the oscillator at ff, on the cells of those runs. The oscillator at ss and tt, the phase
+response and the pump were not rerun at the signoff corners, so their signoff columns come from
+the records named above.

@@ -151,6 +151,12 @@ Several rows are not met yet, among them the hold range at ss, the divider throu
 at ff 200 MHz, deterministic jitter at tt 200 MHz and ss, the gated clock's duty and runts at ss, and the model's
 agreement with the transistors. `signoff/pending` gives each with its reason and its best figure.
 
+The divide-by-2's CML outputs hold 2 tank cycles in every period from power-up through both bands
+at the three corners and five crossings, without mismatch and with three mismatch seeds (the count
+bench's full sweep on commit 86b8e9f, extracted core, doc/divider_count.md). After them the
+converter and the gate still lose edges at ss under mismatch, and the converter gives almost no
+clock at ss and -40 C (open item count-sweep-cmos).
+
 The oscillator's two bands at tt are shown below, from the `vco` bench run by hand on the cells of
 commit c728478 (extracted core); the crosses mark the lock points at 6.144 and 6.400 GHz.
 doc/design_note.md fits them to the transformer-tank equations.

@@ -27,8 +27,12 @@ run that made it.
 
 `div2_cml` couples the tank into its clock pair through 96 fF cap_cmim, because the tank sits
 at VDD and the clock pair sits on the tail. A rppd divider biases the clock gates at 0.78 VDD.
-Each latch tail mirrors ib 19 times (0.95 mA), and the loads are 560 ohm. The master latch gives
-I and the slave gives Q, so Q always lags I by a quarter period.
+Each latch tail mirrors ib 15 times (0.75 mA), the loads are 700 ohm, and the hold pairs are as
+wide as the data pairs (12u). With the clock frozen at its peak, the hold loop's gain at balance
+is then 1.64 to 1.93 at the three corners and five crossings, against 1.25 to 1.57 with 8u hold
+pairs and 560 ohm (`make study-divider`, doc/divider_study.md), so the latches never rest
+balanced. The master latch gives I
+and the slave gives Q, so Q always lags I by a quarter period.
 
 `cml2cmos` couples each CML input into an inverter held at its trip point by a 20 kohm rppd.
 Three more inverters of the same P/N ratio follow, because an inverter biased at its trip point
@@ -149,11 +153,13 @@ the earlier chain.
 | Highest clock a tspc_div stage halves (GHz), delay tables | 7 | 5 | 8, the top of the sweep |
 
 The power of div2_cml includes the 50 uA of ib, and the power of clk_gate is taken with the gate
-open (a separate tt run of the chain bench, averaged from 11 to 18 ns while the gate is open).
+open (a separate tt run of the chain bench, averaged from 11 to 18 ns while the gate is open). The
+div2_cml row comes from a tt run of the chain bench by hand on the present divide-by-2 (run folder
+`build/work/blocks_chain_tt_new`), and the other rows from the earlier chain.
 
 | Block | Power at tt (mW) | Budget (mW) |
 |---|---|---|
-| div2_cml, with its ib | 2.02 | 2.4 |
+| div2_cml, with its ib | 1.67 | 2.4 |
 | two cml2cmos | 1.83 | 3.0 with clk_gate |
 | clk_gate, open, 50 fF on each output | 1.81 | |
 | five tspc_div | 0.39 | 0.6 |

@@ -33,3 +33,11 @@ tail current kept), and the converter more gain (see doc/failures/cross-cml2cmos
 Note that the bench feeds the divider from an ideal 50 uA reference, which does not follow the
 bias cell over the passives' corner, so the divider must be rechecked with its reference
 taken from `bias`.
+
+## Fix
+The latches got that gain (doc/failures/div2-balanced-ff-hot.md): 12u hold pairs, and 700 ohm
+loads on 15 tail units. Run in the whole IP from power-up on the bias cell's own reference (count
+bench, full sweep of both bands, `make count-sweep`, doc/divider_count.md), the CML outputs held
+2 tank cycles in every period at ss_bcs without mismatch and with seeds 1 to 3, and so did the I
+and Q clocks but for one Q edge lost at the band switch in seed 1. The converter's own gain at
+ss_cold is still short (doc/failures/cross-cml2cmos-ss_cold.md).
