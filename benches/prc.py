@@ -442,7 +442,7 @@ def sampler_figures(readings, period):
     tank's differential voltage, which turns every half period, so a sweep wider than that flips
     twice, half a period apart; the flip nearest the zero is the sampler's. Flips spaced otherwise
     are no flip."""
-    ordered = sorted(readings, key=lambda r: r["offset_s"])
+    ordered = sorted(readings, key=lambda r: round(r["offset_s"], 15))
     pattern = "".join("1" if r["late"] else "0" for r in ordered)
     flips = [(a, b) for a, b in zip(ordered, ordered[1:]) if a["late"] != b["late"]]
     middles = [(a["offset_s"] + b["offset_s"]) / 2 for a, b in flips]
@@ -531,6 +531,23 @@ def measure(corner, band, vctl, positions=16, workers=4, steps=STEPS, ref_period
         fine = [sampler["flip_s"] + o for o in SAMPLER_FINE]
         readings, _ = sampler_run(corner, "prc_sampler_fine", fine, crossings, *args)
         sampler = sampler_figures(readings, period)
+
+        # A fine sweep that reads the coarse sweep's early value throughout (or its late value) has
+        # not reached the flip, because runs place the tank a few picoseconds apart. Step it once by
+        # its width toward the flip and judge both sweeps together, the first before the second, so
+        # that a flip at the edge they share lies at that edge.
+        if sampler["flip_s"] is None and len(set(sampler["pattern"])) == 1:
+            later = sampler["pattern"][0] == coarse["pattern"][0]
+            width = SAMPLER_FINE[-1] - SAMPLER_FINE[0]
+            spicerun.say(f"the fine sweep reads {sampler['pattern']}, so the flip lies "
+                         f"{'after' if later else 'before'} it; stepping it {width * 1e12:.0f} ps "
+                         f"{'later' if later else 'earlier'}")
+            stepped, _ = sampler_run(corner, "prc_sampler_step", [t + (width if later else -width) for t in fine],
+                                     crossings, *args)
+            both = sampler_figures(readings + stepped if later else stepped + readings, period)
+            spicerun.say(f"the stepped sweep reads {sampler_figures(stepped, period)['pattern']}; both together "
+                         f"read {both['pattern']}")
+            sampler = both
         if sampler["flip_s"] is None:
             spicerun.say(f"the fine sweep finds no flip ({sampler['pattern']}); the coarse sweep's flip "
                          f"({coarse['pattern']}) stands, to within half its spacing")

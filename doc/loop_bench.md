@@ -36,7 +36,7 @@ bench logs the total CPU time of its ngspice runs at the end.
 | Filter | the filter's admittance at 1 kHz (C1 + C2) and 100 MHz (R and C2) at the corner | inline AC run |
 | Receiver and pulse | reference source edge to the PFD's input, to the switch gate's rise, and the gate pulse width, with the tank nodes at VDD and the receiver loaded by the PFD, the pulse generator and the divider's hold flop | inline transient |
 | Phase response | `benches/prc.py` at the lock point at 50 steps a cycle, sixteen pulse positions two to a run (doc/inj_sizing.md), whose curve the settling run, the equilibrium, the lock and the relock read between its points; the run of one pulse at the restoring zero, for the energy, ring and conversion figures, is made by the inj bench at ss and not here | `inj_top.sp` |
-| Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found (doc/failures/inj-sampler-rate.md) | `inj_top.sp` |
+| Sampler | `benches/prc.py` at the lock point with the switch off and the reference a clock at f_ref: nine reads 9 ps apart about the restoring zero, then nine 2 ps apart about the flip that the first sweep found, and where those read one value throughout, nine more one window further toward the flip, judged together with them (doc/failures/inj-sampler-rate.md, loop-sampler-fine-miss.md) | `inj_top.sp` |
 | Pump | `pump.characterise`: current, net charge with coincident edges, trim step, reset width, lock window | pump decks |
 | Divider phase | the whole IP at the lock point with the reference held low: the feedback edge against the tank's rising crossing, over 22 ns (four feedback edges, of which the ten-cycle runs are placed by those after 11 ns) | `loop_top.sp` |
 | Whole IP's frequency | the same free run's tank over 12 to 22 ns; the model and the settling run take the band's refit moved to it at the lock point, since the two ran 2.11 MHz apart at tt 200 MHz at the same V_Ctrl (the fit deck drives vctl from a source and loads the I and Q clocks with capacitors; which difference makes the offset was not traced, doc/failures/loop-ten-cycle-walk.md); printed as `top_free_detune_mhz` | `loop_top.sp` |
