@@ -427,3 +427,50 @@ fell by 8 to 16 % with the same runs, so that part of the fall is the machine's 
 runs. The phase response's time constant is computed from the amplitudes that the run at the zero
 already read, so it costs no run. The vco bench's pulse, tried and taken out again, was to be paid
 for by reading its conversion runs over 1.5 ns; neither change is in this run.
+
+## The count bench and the divide-by-2's sizing
+
+The count bench (doc/divider_count_bench.md) adds two runs of the whole IP at ff and 105 C. The
+tune of the divider and gate benches now ends its free runs at 5.5 ns rather than 7 ns, which
+took one tune run at tt from 12.6 to 10.3 s of ngspice CPU by hand (18 % less) and applies to its
+69 runs in CI. Where the loop bench's fine sampler sweep reads one value throughout, one more
+sampler run is made (doc/failures/loop-sampler-fine-miss.md), at tt 192 MHz in the runs below.
+Two clean-clone runs of `.ci/run` here, each alone on the 8 cores:
+
+- commit 6ba7ce6: 49.8 minutes (exit 2, SIGNOFF FAIL for the IP on lock_time at tt 192 MHz and on
+  the pending row of lock, which nothing failed any longer), 338 minutes of ngspice CPU for the IP
+  and 6 for the core;
+- commit 3e72d1f, which adds the sampler's stepped sweep: 65.0 minutes (exit 0, SIGNOFF OPEN for
+  the IP and SIGNOFF PASS for the core), 432 minutes of ngspice CPU for the IP and 8 for the core.
+
+The two commits make the same runs but for the one stepped sampler run (2.3 minutes), so the other
+92 minutes between them are the machine's variation between runs, as are most of the differences
+from the run of d3b98d3 (62 minutes, 416 and 7). `doc/ci_time.py` over the run of 3e72d1f:
+
+| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| count | 1 | 2 | 8.6 | 8.6 | 11.9 |
+| divider | 3 | 20 | 15.6 to 17.4 | 49.0 | 23.9 to 26.0 |
+| gate | 10 | 4 | 2.3 to 2.7 | 24.7 | 5.3 to 7.3 |
+| inj | 1 | 19 | 32.7 | 32.7 | 31.3 |
+| loop | 6 | 25 to 26 | 36.5 to 45.8 | 253.3 | 39.7 to 51.9 |
+| noise | 1 | 22 | 10.5 | 10.5 | 12.2 |
+| pump | 3 | 11 | 2.2 to 2.4 | 6.9 | 5.1 to 6.2 |
+| vco | 3 | 8 | 6.0 to 6.4 | 18.5 | 17.2 to 18.4 |
+| clk_gate_latch_phase: gate | 10 | 4 | 2.4 to 3.5 | 27.9 | 2.1 to 3.1 |
+| core (the core's configuration) | 3 | 2 | 2 | 6.0 | 5.4 to 5.6 |
+
+Counted by work rather than by these totals, the change adds about 6.7 minutes of ngspice CPU:
+the count bench's 8.6 minutes and the stepped sampler run's 2.3, less about 4.2 minutes that the
+shorter tune runs save (their 69 runs took 19.0 minutes in the run of 3e72d1f, and would have
+taken about 23.2 at 7 ns). The tune pays for about half of the count bench, and the rest is not
+paid for inside any bench.
+
+Every figure that the IP's benches printed in the runs of d3b98d3 and 3e72d1f stands side by side
+in doc/divider_rows_compare.md. The divide-by-2's sizing moved the tank's load a little: the
+bands rose by 4 to 6 MHz (6.098 GHz at ss against 6.092 at the bottom), the tank's lowest
+amplitude by 1.8 to 2.8 %, and the stress margin at ff fell from 0.033 to 0.018 V. The divider row fell from 6
+to 2 lost edges at ss. The lock row is now met at every point (4985 ps at ff 200 MHz before), and
+the lock run at tt 200 MHz was in lock, which gives cycle_count, half_rate_count, dj and power
+there. The gate bench's samples at ss moved either way, its shortest high or low time to 1.05 to
+23.2 % from 10.0 to 26.8 %.
