@@ -147,9 +147,10 @@ with every failing item in `signoff/pending`. Its divider bench gave no figure, 
 `doc/datasheet_interim.csv` holds
 the figures typed before the first CI run of the table (`--interim doc/datasheet_interim.csv`).
 
-Several rows are not met yet, among them the hold range at ss, the divider through a pulse, lock
-at ff 200 MHz, deterministic jitter at tt 200 MHz and ss, the gated clock's duty and runts at ss, and the model's
-agreement with the transistors. `signoff/pending` gives each with its reason and its best figure.
+Several rows are not met yet, among them the hold range at ss, the divider through a pulse at ss,
+the ten-cycle transistor runs' count, correction sign and jitter at the five points whose lock
+run was not in lock (tt 200 MHz gave 32, 16 and 0.996 ps), the gated clock's duty and runts at
+ss, and the model's agreement with the transistors. `signoff/pending` gives each with its reason and its best figure.
 
 The divide-by-2's CML outputs hold 2 tank cycles in every period from power-up through both bands
 at the three corners and five crossings, without mismatch and with three mismatch seeds (the count
