@@ -4,7 +4,6 @@ import concurrent.futures
 import copy
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -65,14 +64,9 @@ def pwl(points):
 
 
 def mismatch_header(corner, seed):
-    """The corner's model header with the kit's mismatch sections and a fixed seed."""
-    text = corner.header.read_text()
-    moved, count = re.subn(r"^(\.lib\s+\S+\s+(?:mos|res|cap|hbt)_\w+?)(?<!_mismatch)$", r"\1_mismatch", text,
-                           flags=re.M | re.I)
-    if count != 5:
-        raise RuntimeError(f"the model header {corner.header} has {count} sections that take mismatch, not 5")
+    """The corner's model header with the kit's mismatch sections and a fixed seed, in the run folder."""
     header = corner.workdir / f"header_seed{seed}.spice"
-    header.write_text(moved + f".option seed={seed}\n")
+    header.write_text(spicerun.mismatch_text(corner.header.read_text(), seed))
     return header
 
 
@@ -109,7 +103,7 @@ def count(corner, name, wave, tstop):
                   else "no whole period")
         where = f", first at {found['first_wrong_s'] * 1e9:.2f} ns" if found["wrong"] else ""
         spicerun.say(f"{name} {clock}: {found['periods']:.0f} periods of {counts} tank cycles against {ratio}, "
-                     f"lead {found['lead']:.0f}, tail {found['tail']:.0f}, longest {found['longest']:.0f}, "
+                     f"head {found['head']:.0f}, tail {found['tail']:.0f}, longest {found['longest']:.0f}, "
                      f"{found['wrong']:.0f} wrong{where}")
         wrong += found["wrong"]
     return wrong

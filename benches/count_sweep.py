@@ -7,25 +7,17 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spicerun
 from count import TOP_CELLS
+from crossings import CROSSINGS, signoff_corner
 
 ROOT = spicerun.ROOT
 PYTHON = sys.executable or "/usr/bin/python3"
-# Transistors, passives, supply (V), temperature (C) and winding Q: the three signoff corners, the
-# crossings of doc/crossings.md, and fast and hot at the high supply
-CONDITIONS = {
-    "tt": ("tt", "typ", 1.2, 27, 11),
-    "ss": ("ss", "wcs", 1.14, 105, 10),
-    "ff": ("ff", "bcs", 1.26, -40, 12),
-    "ss_cold": ("ss", "wcs", 1.14, -40, 10),
-    "ff_hot": ("ff", "bcs", 1.14, 105, 12),
-    "ff_hot_1v26": ("ff", "bcs", 1.26, 105, 12),
-    "ff_wcs": ("ff", "wcs", 1.26, -40, 12),
-    "ss_bcs": ("ss", "bcs", 1.14, 105, 10),
-}
+# fast and hot at the high supply, beside the crossings of doc/crossings.md
+HIGH_SUPPLY = {"ff_hot_1v26": ("ff", "bcs", 1.26, 105)}
 SEEDS = "1,2,3"
 # two conditions at once, each with its four runs side by side, on 8 cores
 JOBS = 2
@@ -36,6 +28,20 @@ GROUPS = (("cml_i", "cml_q"), ("cki", "ckq"), ("gki", "gkq"), ("lclk",))
 
 def say(text):
     print(f"[count_sweep] {text}", flush=True)
+
+
+def conditions():
+    """Transistors, passives, supply (V), temperature (C) and winding Q: the signoff corners, then the
+    crossings with the winding Q of the corner that has their transistors."""
+    limits = tomllib.loads((ROOT / "signoff" / "bacrys.limits.toml").read_text())
+    found = {c["name"]: (c["process"], c.get("res", "typ"), c["vdd"], c["temp"], c["params"]["qw"])
+             for c in limits["corner"]}
+    for name, (process, passives, vdd, temp) in {**CROSSINGS, **HIGH_SUPPLY}.items():
+        found[name] = (process, passives, vdd, temp, signoff_corner(process)["params"]["qw"])
+    return found
+
+
+CONDITIONS = conditions()
 
 
 def point(name):

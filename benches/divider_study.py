@@ -3,27 +3,17 @@
 import concurrent.futures
 import os
 import pathlib
-import re
 import subprocess
 import sys
+import types
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spicerun
+from count_sweep import CONDITIONS
 
 ROOT = spicerun.ROOT
 OLD_COMMIT = "6ea6078"
 OUT = ROOT / "doc" / "divider_study.md"
-# Transistors, passives, supply (V) and temperature (C)
-CONDITIONS = {
-    "tt": ("tt", "typ", 1.2, 27),
-    "ss": ("ss", "wcs", 1.14, 105),
-    "ff": ("ff", "bcs", 1.26, -40),
-    "ss_cold": ("ss", "wcs", 1.14, -40),
-    "ff_hot": ("ff", "bcs", 1.14, 105),
-    "ff_hot_1v26": ("ff", "bcs", 1.26, 105),
-    "ff_wcs": ("ff", "wcs", 1.26, -40),
-    "ss_bcs": ("ss", "bcs", 1.14, 105),
-}
 # clock frozen this far above and below the clock gates' bias: about the swing that 70 % coupling
 # of a 1.0 V differential peak tank puts on each gate
 FROZEN = 0.35
@@ -40,39 +30,18 @@ def say(text):
 
 
 def header(name, seed=None):
-    process, passives, vdd, temp = CONDITIONS[name]
-    text = spicerun.header_text(name, process, passives, vdd, temp, 200e6, 11)
-    if seed:
-        text = re.sub(r"^(\.lib\s+\S+\s+(?:mos|res|cap|hbt)_\w+)$", r"\1_mismatch", text, flags=re.M)
-        text += f".option seed={seed}\n"
-    return text
+    process, passives, vdd, temp, qw = CONDITIONS[name]
+    text = spicerun.header_text(name, process, passives, vdd, temp, 200e6, qw)
+    return spicerun.mismatch_text(text, seed) if seed else text
 
 
 def run(folder, head, cells, body):
-    """One ngspice run in its own folder; returns its output."""
+    """One ngspice run in its own folder, through the benches' runner; returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{spicerun.KIT}/osdi/{o}'\n" for o in spicerun.OSDI))
     (folder / "header.spice").write_text(head)
     (folder / "cells.spice").write_text(cells)
-    (folder / "deck.sp").write_text(f"* divider study\n.include header.spice\n.include cells.spice\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode != 0 or "error" in done.stdout.lower():
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return done.stdout
-
-
-def values(output):
-    found = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*([\w().\[\]]+)\s*=\s*(\S+)", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
+    place = types.SimpleNamespace(workdir=folder, header=folder / "header.spice", netlist=folder / "cells.spice")
+    return spicerun.run(place, folder.name, body)
 
 
 def reference_current(name):
@@ -86,7 +55,7 @@ op
 print i(vm)
 .endc"""
     out = run(ROOT / "build" / "study" / "divider" / f"bias_{name}", header(name), spicerun.netlist_text(["bias"]), body)
-    return values(out)["i(vm)"]
+    return spicerun.measured(out, "i(vm)")
 
 
 def latch(text):
@@ -126,8 +95,8 @@ let g = deriv(v(ip)-v(in))
 print g[2] v(ip)[2] v(tm)[2]
 .endc"""
     folder = ROOT / "build" / "study" / "divider" / f"gain_{tag}_{name}_{'hold' if frozen > 0 else 'track'}"
-    found = values(run(folder, header(name), "", body))
-    return found["g[2]"], found["v(ip)[2]"], found["v(tm)[2]"]
+    log = run(folder, header(name), "", body)
+    return tuple(spicerun.measured(log, key) for key in ("g[2]", "v(ip)[2]", "v(tm)[2]"))
 
 
 def driven(tag, text, name, current, freq, drive, seed=None):

@@ -1,6 +1,7 @@
 # ngspice runs for the benches
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import threading
@@ -64,6 +65,16 @@ def header_text(name, process, passives, vdd, temp, fref, qw):
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}", f".param fref={fref:g}", f".param qw={qw:g}"]
     return "\n".join(lines) + "\n"
 
+
+
+def mismatch_text(header, seed):
+    """A model header with the kit's mismatch sections for transistors, resistors, capacitors and HBTs,
+    and a fixed seed; refused unless it holds exactly those five sections."""
+    moved, count = re.subn(r"^(\.lib\s+\S+\s+(?:mos|res|cap|hbt)_\w+?)(?<!_mismatch)$", r"\1_mismatch", header,
+                           flags=re.M | re.I)
+    if count != 5:
+        raise RuntimeError(f"the model header has {count} sections that take mismatch, not 5")
+    return moved + f".option seed={seed}\n"
 
 # drawn cells: outside signoff, runs take their extraction (make extracted) in place of the schematic
 DRAWN = {"vco_core": ROOT / "build" / "merged" / "vco_core.spice"}

@@ -40,7 +40,7 @@ Figures measure_divide(const std::vector<double>& divided, const std::vector<dou
     std::vector<std::size_t> counts = stretch_counts(starts, ends, driving);
     const std::vector<std::size_t> others = falling.empty() ? counts : stretch_counts(starts, ends, falling);
 
-    // Judge whole periods against the ratio, and the lead and tail against its ceiling.
+    // Judge whole periods against the ratio, and the head and tail against its ceiling.
     // A divided edge on a rising crossing can put that crossing in either stretch, so with falling
     // crossings given a stretch is wrong only when both counts are, and keeps the count that is right.
     const std::size_t wanted = static_cast<std::size_t>(ratio);
@@ -67,7 +67,7 @@ Figures measure_divide(const std::vector<double>& divided, const std::vector<dou
         figures.emplace_back("count_min", static_cast<double>(*fewest));
         figures.emplace_back("count_max", static_cast<double>(*most));
     }
-    figures.emplace_back("lead", static_cast<double>(counts.front()));
+    figures.emplace_back("head", static_cast<double>(counts.front()));
     figures.emplace_back("tail", static_cast<double>(divided.empty() ? 0 : counts.back()));
     figures.emplace_back("longest", static_cast<double>(*std::max_element(counts.begin(), counts.end())));
     figures.emplace_back("divided_edges", static_cast<double>(divided.size()));

@@ -921,29 +921,29 @@ std::string divide_options(int ratio)
 
 std::string divide_exact()
 {
-    // Divide by 2 on odd crossings: c0 and c1 lead, c40 and c41 trail
+    // Divide by 2 on odd crossings: c0 and c1 come before the first edge, c40 and c41 after the last
     const std::string file = quoted(divide_wave("divide_exact", divided_positions(1, 39, 2)));
     const Result whole = run(divide_options(2) + file);
 
-    // Open the window after c4 and close it between c33 and its divided edge, so one crossing leads and two trail
+    // Open the window after c4 and close it between c33 and its divided edge, so one crossing comes before the first edge and two after the last
     const Result window = run(divide_options(2) + "--from " + number(tank_time(4) + 80 * ps) + " --to "
                               + number(tank_time(33) + 20 * ps) + " " + file);
     return all({expect_near(whole, "wrong", 0, 0), expect_near(whole, "periods", 19, 0),
                 expect_near(whole, "count_min", 2, 0), expect_near(whole, "count_max", 2, 0),
-                expect_near(whole, "lead", 2, 0), expect_near(whole, "tail", 2, 0), expect_near(whole, "longest", 2, 0),
+                expect_near(whole, "head", 2, 0), expect_near(whole, "tail", 2, 0), expect_near(whole, "longest", 2, 0),
                 expect_near(whole, "divided_edges", 20, 0), expect_absent(whole, "first_wrong_s"),
                 expect_near(window, "wrong", 0, 0), expect_near(window, "periods", 13, 0),
-                expect_near(window, "lead", 1, 0), expect_near(window, "tail", 2, 0),
+                expect_near(window, "head", 1, 0), expect_near(window, "tail", 2, 0),
                 expect_near(window, "divided_edges", 14, 0)});
 }
 
 std::string divide_every(const std::string& name, int step, int periods)
 {
-    // Start on c0 and stop on c40, so c0 leads and c41 trails whatever the step
+    // Start on c0 and stop on c40, so c0 falls in the head and c41 in the tail whatever the step
     const Result result = run(divide_options(2) + quoted(divide_wave(name, divided_positions(0, 40, step))));
     return all({expect_near(result, "wrong", periods, 0), expect_near(result, "periods", periods, 0),
                 expect_near(result, "count_min", step, 0), expect_near(result, "count_max", step, 0),
-                expect_near(result, "lead", 1, 0), expect_near(result, "tail", 1, 0),
+                expect_near(result, "head", 1, 0), expect_near(result, "tail", 1, 0),
                 expect_near(result, "first_wrong_s", tank_time(0) + 40 * ps, 0.5 * ps)});
 }
 
@@ -972,18 +972,18 @@ std::string divide_glitch()
 
 std::string divide_late_start()
 {
-    // Start on c11, so c0 to c11 lead
+    // Start on c11, so c0 to c11 fall in the head
     const Result result = run(divide_options(2) + quoted(divide_wave("divide_late_start", divided_positions(11, 39, 2))));
-    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "lead", 12, 0), expect_near(result, "tail", 2, 0),
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "head", 12, 0), expect_near(result, "tail", 2, 0),
                 expect_near(result, "periods", 14, 0), expect_near(result, "longest", 12, 0),
                 expect_near(result, "first_wrong_s", 0, 0)});
 }
 
 std::string divide_early_stop()
 {
-    // Stop on c29, so c30 to c41 trail
+    // Stop on c29, so c30 to c41 fall in the tail
     const Result result = run(divide_options(2) + quoted(divide_wave("divide_early_stop", divided_positions(1, 29, 2))));
-    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "lead", 2, 0), expect_near(result, "tail", 12, 0),
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "head", 2, 0), expect_near(result, "tail", 12, 0),
                 expect_near(result, "periods", 14, 0), expect_near(result, "longest", 12, 0),
                 expect_near(result, "first_wrong_s", tank_time(29) + 40 * ps, 0.5 * ps)});
 }
@@ -991,7 +991,7 @@ std::string divide_early_stop()
 std::string divide_no_edge()
 {
     const Result result = run(divide_options(2) + quoted(divide_wave("divide_no_edge", {})));
-    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "periods", 0, 0), expect_near(result, "lead", 42, 0),
+    return all({expect_near(result, "wrong", 1, 0), expect_near(result, "periods", 0, 0), expect_near(result, "head", 42, 0),
                 expect_near(result, "tail", 0, 0), expect_near(result, "longest", 42, 0),
                 expect_near(result, "divided_edges", 0, 0), expect_near(result, "first_wrong_s", 0, 0),
                 expect_absent(result, "count_min"), expect_absent(result, "count_max")});
@@ -1005,7 +1005,7 @@ std::string divide_logic(const std::string& name, double second)
     if (second == 128)
         return all({expect_near(result, "wrong", 0, 0), expect_near(result, "periods", 4, 0),
                     expect_near(result, "count_min", 64, 0), expect_near(result, "count_max", 64, 0),
-                    expect_near(result, "lead", 1, 0), expect_near(result, "tail", 1, 0)});
+                    expect_near(result, "head", 1, 0), expect_near(result, "tail", 1, 0)});
     return all({expect_near(result, "wrong", 2, 0), expect_near(result, "periods", 4, 0),
                 expect_near(result, "count_min", 63, 0), expect_near(result, "count_max", 65, 0),
                 expect_near(result, "longest", 65, 0),

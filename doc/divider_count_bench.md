@@ -19,9 +19,9 @@ divide-by-2's CML outputs (`ip - in`, `qp - qn`), the I and Q clocks (`cki`, `ck
 clocks (`gki`, `gkq`) and the logic clock (`lclk`). A period is wrong when it does not hold 2 (64
 for the logic clock), and a stall at the start or the end of the window is wrong too. The bench
 prints each run's count as `wrong_nominal` and `wrong_seed1`, and their sum as `wrong`. The count
-starts at 36 ns because at ss and at ff and 105 C the tank reaches half a volt only about 30 ns
-after the supply, while the bias cell comes up, and the logic holds BIAS for 20 logic cycles after
-reset anyway.
+starts at 36 ns because at ss the tank reached half a volt only 30 to 32 ns after the supply ramp,
+while the bias cell came up (the full sweep at ss by hand on the extracted core, run folder
+`build/work/count_ss_new`), and the logic holds BIAS for 20 logic cycles after reset anyway.
 
 | Row | Figure | Limit | Where |
 |---|---|---|---|
@@ -43,5 +43,6 @@ doc/divider_count.md.
 
 ## CPU
 
-Each run takes about 2.7 minutes of ngspice CPU at ff and 105 C, so the row costs about 5.3
-minutes. The full sweep takes four runs of about 5 minutes at each of the eight conditions.
+The row's two runs took 6.8 and 8.6 minutes of ngspice CPU in the clean-clone CI runs here of
+commits 6ba7ce6 and 3e72d1f, and 5.3 minutes by hand on an idle machine. The full sweep took 19.3
+to 21.1 minutes for the four runs of each condition (doc/divider_count.md gives each).

@@ -27,7 +27,7 @@ Leave `wr_singlescale` and `wr_vecnames` unset, because the program takes a head
 | `iq` | `--ref R` | `iq_err_mean_s`, `iq_err_min_s`, `iq_err_max_s`, `iq_err_worst_s`, `period_s`, `pairs` |
 | `shift` | `--base FILE`, or `--anchor T,T` with `--period T` | `shift_mean_s`, `shift_min_s`, `shift_max_s`, `shift_spread_s`, `edges` |
 | `slip` | `--ref R`, `--ratio N` | `count`, `expected`, `slip`, `ref_cycles`, `window_from_s`, `window_to_s`, `margin_s` |
-| `divide` | `--ref R`, `--ratio N`, `--either` | `periods`, `wrong`, `count_min`, `count_max`, `lead`, `tail`, `longest`, `divided_edges`, `first_wrong_s` |
+| `divide` | `--ref R`, `--ratio N`, `--either` | `periods`, `wrong`, `count_min`, `count_max`, `head`, `tail`, `longest`, `divided_edges`, `first_wrong_s` |
 | `isf` | `--base FILE`, `--kicks`, `--charges`, `--read T`, `--fit N`, `--order N` | `kick_K_theta_rad`, `kick_K_dphi_rad`, `kick_K_isf`, `shift_before_s`, `settle_max_rad`, `period_s`, `isf_c0`, `isf_aN`, `isf_bN`, `isf_rms`, `isf_fit_rms` |
 
 | Option | Meaning | Default |
@@ -66,7 +66,7 @@ Edges are the crossings of the level, placed by linear interpolation between the
 
 ## Figures
 
-`freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). With `--shift T` each boundary is a reference edge plus T, which may be negative. A locked bench places the boundaries half a tank period before the tank's crossings, so that a crossing close to a stepped reference edge is not counted in the wrong period. A shift that puts the last boundary past the end of the data is refused, because that period would be counted short. `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge that leads the reference by 37 ps therefore reads as the reference period less 37 ps.
+`freq` divides the time from the first to the last rising edge by the number of cycles between them. `count` counts the rising edges of the measured vector in each reference period, from one rising reference edge (included) to the next (excluded). With `--shift T` each boundary is a reference edge plus T, which may be negative. A locked bench places the boundaries half a tank period before the tank's crossings, so that a crossing close to a stepped reference edge is not counted in the wrong period. A shift that puts the last boundary past the end of the data is refused, because that period would be counted short. `phase` gives, for each rising reference edge, the time to the next rising edge of the measured vector, so it always lies between zero and one period. A feedback edge 37 ps ahead of the reference therefore reads as the reference period less 37 ps.
 
 `amp` gives half the peak-to-peak of the measured vector in a window after each rising reference edge, such as a tank's differential amplitude over one tank period after an injection pulse. The window runs from the edge plus `--after` for `--span`, the trace is interpolated at both ends, and a window that runs past either end of the data is left out. `amp` reads no crossing of the measured vector, so it refuses `--level` and needs `--ref-level`. It fails when no window lies inside the data.
 
@@ -80,7 +80,7 @@ A clock that runs off frequency reads the ramp of its error across the period. F
 
 Note that a divide-by-2 that moves by a single reference cycle moves its edges to the other phase of its own period, and such a slip reads as -1 or 0 by its direction.
 
-`divide` checks a divider against the clock that drives it, period by period. The reference is the divided clock, and the measured vector is the driving clock, such as the tank read differentially at level 0. The window runs from `--from` to `--to`, each limited to the data's first and last time, which also serve where they are not given. The rising reference edges split it into a lead before the first edge, whole periods between consecutive edges and a tail after the last edge. Each stretch counts the rising edges of the measured vector from its start (included) to its end (excluded), and the tail also counts an edge at the window's end. A whole period is wrong when its count differs from `--ratio`. The lead and the tail are wrong when they hold more than `--ratio`, because part of a period cannot hold more. A divider that starts late or stops early is therefore caught as well. Without a reference edge in the window, the whole window is one lead. A divided edge that lands on a rising crossing can put that crossing in either stretch by a picosecond, so with `--either` each stretch is also counted on the falling crossings, half a driving period away, and is wrong only when both counts are. A stall, a gained edge or a wrong ratio is wrong either way.
+`divide` checks a divider against the clock that drives it, period by period. The reference is the divided clock, and the measured vector is the driving clock, such as the tank read differentially at level 0. The window runs from `--from` to `--to`, each limited to the data's first and last time, which also serve where they are not given. The rising reference edges split it into a head before the first edge, whole periods between consecutive edges and a tail after the last edge. Each stretch counts the rising edges of the measured vector from its start (included) to its end (excluded), and the tail also counts an edge at the window's end. A whole period is wrong when its count differs from `--ratio`. The head and the tail are wrong when they hold more than `--ratio`, because part of a period cannot hold more. A divider that starts late or stops early is therefore caught as well. Without a reference edge in the window, the whole window is one head. A divided edge that lands on a rising crossing can put that crossing in either stretch by a picosecond, so with `--either` each stretch is also counted on the falling crossings, half a driving period away, and is wrong only when both counts are. A stall, a gained edge or a wrong ratio is wrong either way.
 
 `wrong` is the number of wrong stretches, and `first_wrong_s` is the start of the first one. `longest` is the largest count of any stretch, which gives the length of a stall. `count_min` and `count_max` cover the whole periods only. `count_min`, `count_max` and `first_wrong_s` are not printed when there is no whole period or no wrong stretch. The command fails when the measured vector has no rising edge in the window, because then the divider cannot be judged. For example, a divide-by-2 on vector 2 against the tank is checked with
 
