@@ -154,7 +154,7 @@ ss, and the model's agreement with the transistors. `signoff/pending` gives each
 
 The divide-by-2's CML outputs hold 2 tank cycles in every period from power-up through both bands
 at the three corners and five crossings, without mismatch and with three mismatch seeds (the count
-bench's full sweep on commit 86b8e9f, extracted core, doc/divider_count.md). After them the
+bench's full sweep on commit 0f50302, extracted core, doc/divider_count.md). After them the
 converter and the gate still lose edges at ss under mismatch, and the converter gives almost no
 clock at ss and -40 C (open item count-sweep-cmos).
 
