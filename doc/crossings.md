@@ -111,8 +111,9 @@ Against the runs read from 5.5 ns, the conversion moved by at most 0.13 MHz per 
 6.400 GHz, 0.24 to 0.37) and the lock points' gains by at most 19 MHz/V (ss_bcs at 6.144 GHz, 67
 to 48). The bench logs band 1 as not monotonic at ss_cold (6.5253 GHz at 0.822 V, 6.5243 at 0.990 V)
 and band 0 at ff_wcs (6.0018 GHz at 0.918 V, 6.0052 at 1.110 V), both on the flat end of the band.
-At ss_bcs 6.144 GHz sits 5 MHz above the bottom of band 0, on its flat end, so the gain there is
-48 MHz/V and the ratio of the lock points' gains is 13.5.
+At ss_bcs this read puts 6.144 GHz 5 MHz above the bottom of band 0, on its flat end, with a gain
+of 48 MHz/V there; the read came before the amplitude had settled, and the settled band edge is in
+doc/failures/core-ss_bcs-band-edge.md.
 
 The knee-bank core of commit f4b7858, since taken back (doc/failures/core-ampm.md, "Knee bank"),
 was run at the crossings with its 3 um offset and band-1 units and the 4.22 and 1.772 nH windings
@@ -237,12 +238,13 @@ spread. At ss_cold and ss_bcs the bench stopped at the first drive, so it made n
 
 ## Findings
 
-The oscillator covers 6.144 to 6.400 GHz with at least 89 MHz of band overlap at ss_cold,
-ss_bcs and ff_hot. At ff_wcs it does not. The high-capacitance passives move its bands down by
-3 to 4 % against the ff corner, so band 1 ends at 6.308 GHz, 92 MHz short of 6.400 GHz
-(doc/failures/cross-vco-ff_wcs.md). This is a miss of the range row, which the specification
-asks for at every corner. The tank's amplitude follows the bias cell's current. It falls to
-0.54 V at ss_cold, where the gain at 6.144 GHz rises to 871 MHz/V and the curves turn uneven
+The oscillator covers 6.144 to 6.400 GHz with at least 89 MHz of band overlap at ss_cold and
+ff_hot. At ff_wcs and ss_bcs it does not. At ff_wcs the high-capacitance passives move its bands
+down by 3 to 4 % against the ff corner, so band 1 ends at 6.308 GHz, 92 MHz short of 6.400 GHz
+(doc/failures/cross-vco-ff_wcs.md). At ss_bcs band 0 does not reach 6.144 GHz
+(doc/failures/core-ss_bcs-band-edge.md). Both are misses of the range row, which the
+specification asks for at every corner. The tank's amplitude follows the bias cell's current. It
+falls to 0.54 V at ss_cold, where the gain at 6.144 GHz rises to 871 MHz/V and the curves turn uneven
 (doc/failures/cross-vco-ss_cold.md), and it rises to 1.14 to 1.23 V at ff_hot
 (doc/failures/cross-vco-ff_hot.md). The stress margin stays positive except at ff_wcs
 (-0.17 V), which repeats the open miss at ff.

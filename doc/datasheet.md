@@ -164,12 +164,13 @@ doc/design_note.md fits them to the transformer-tank equations.
 
 ![Tuning curves at tt](vco_tuning.png)
 
-Random jitter is an estimate from the impulse sensitivity function and `.noise` at the cycle's
-bias points, with injection's suppression taken from the phase response that the same bench
-measures (doc/noise_bench.md). It is 0.194 ps from 10 kHz to 100 MHz at ss against 1.5 ps in the clean-clone CI run of commit
-dbf2f90, and 0.222 ps with a locking corner of 2.51 MHz before the converter's input pair
-(`signoff sim signoff/bacrys.toml noise --corner ss` on commit c9d0901, extracted core). The plot
-below comes from the latter run's table.
+Random jitter is an estimate from the impulse sensitivity function and `.noise` at the cycle's bias
+points, with injection's suppression taken from the phase response that the same bench measures
+(doc/noise_bench.md). It is 0.194 ps from 10 kHz to 100 MHz at ss against 1.5 ps in the clean-clone
+CI run of commit dbf2f90, and 0.222 ps with a locking corner of 2.51 MHz before the converter's
+input pair (`signoff sim signoff/bacrys.toml noise --corner ss` on commit c9d0901, extracted core).
+The estimate does not count the tail's and the bias's noise that the core's amplitude-to-frequency
+conversion turns into phase noise. The plot below comes from the latter run's table.
 
 ![Phase noise by source at ss, an estimate](phase_noise.png)
 

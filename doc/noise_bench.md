@@ -75,10 +75,11 @@ devices take their flicker with one sign over the cycle, which bounds it from ab
 
 The reference's own noise lies outside the IP and is not counted. The receiver's and the pulse
 generator's timing jitter, which moves the injection instant, is not counted, and neither is the
-pulse switch's noise while it conducts (about 45 ps in each reference period). V_Ctrl's noise
-acts on the varactors' capacitance rather than as a current into the tank, so the bias points miss
-it, and the loop filter's and pump's noise is not counted for that reason. White noise at low
-offsets enters only through the white level at the carrier.
+pulse switch's noise while it conducts (about 45 ps in each reference period). V_Ctrl's noise acts
+on the varactors' capacitance rather than as a current into the tank, so the bias points miss it,
+and the loop filter's and pump's noise is not counted for that reason. The estimate does not count
+the tail's and the bias's noise that the core's amplitude-to-frequency conversion turns into phase
+noise. White noise at low offsets enters only through the white level at the carrier.
 
 ## Locking
 
