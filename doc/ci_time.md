@@ -474,3 +474,30 @@ to 2 lost edges at ss. The lock row is now met at every point (4985 ps at ff 200
 the lock run at tt 200 MHz was in lock, which gives cycle_count, half_rate_count, dj and power
 there. The gate bench's samples at ss moved either way, its shortest high or low time to 1.05 to
 23.2 % from 10.0 to 26.8 %.
+
+## The same runs on another day
+
+The clean-clone run of `.ci/run` here of commit 958fb77, alone on the 8 cores, made as many
+ngspice runs at each point as the run of 3e72d1f, on the same cells; the commits between them
+rename a printed figure, share code between the benches and the studies, and change documents. It took 94 minutes (exit 0, SIGNOFF OPEN for the
+IP and SIGNOFF PASS for the core), with 618 minutes of ngspice CPU for the IP and 12 for the core.
+Every figure that the IP's benches printed was the same in both runs but the CPU times
+(`doc/ci_compare.py` over both run folders, run by hand, not committed). `doc/ci_time.py` over it:
+
+| Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
+|---|---|---|---|---|---|
+| count | 1 | 2 | 12.4 | 12.4 | 16.6 |
+| divider | 3 | 20 | 21.4 to 24.3 | 67.8 | 32.8 to 36.2 |
+| gate | 10 | 4 | 3.8 to 4.2 | 40.5 | 8.9 to 11.3 |
+| inj | 1 | 19 | 46.5 | 46.5 | 43.3 |
+| loop | 6 | 25 to 26 | 54.0 to 64.2 | 358.9 | 58.1 to 74.3 |
+| noise | 1 | 22 | 15.6 | 15.6 | 18.0 |
+| pump | 3 | 11 | 3.3 to 3.6 | 10.5 | 8.2 to 9.4 |
+| vco | 3 | 8 | 7.9 to 8.4 | 24.5 | 23.0 to 24.5 |
+| clk_gate_latch_phase: gate | 10 | 4 | 3.8 to 4.6 | 41.7 | 3.5 to 4.2 |
+| core (the core's configuration) | 3 | 2 | 3.8 to 4.0 | 11.6 | 10.3 to 11.2 |
+
+Each bench took 32 to 93 % more CPU than in the run of 3e72d1f (43 % for the IP in all), with
+the same figures, so the machine's speed, not the work, moved between the two days. The run stayed 26 minutes inside the
+120-minute limit of a CI run; the plan's 50 minutes and 400 minutes of ngspice CPU stay out of
+reach (open item ci-time).
