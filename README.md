@@ -121,10 +121,12 @@ once where that sweep reads one value throughout (one more run, at tt 192 MHz). 
 these add about 6.7 minutes of ngspice CPU, of which the tune pays about 4 (doc/ci_time.md, "The
 count bench and the divide-by-2's sizing"). The same work but for the stepped run took 338 minutes for the IP in the run
 of commit 6ba7ce6 earlier the same day, so the machine's variation between runs is larger than
-the change. doc/divider_rows_compare.md lists every figure of both runs. The clean-clone run of
-commit 958fb77, alone with the same runs, printed the same figures but the CPU times and took 94
-minutes (exit 0, SIGNOFF OPEN and PASS) with 618 minutes of ngspice CPU for the IP and 12 for
-the core, 32 to 93 % more a bench (doc/ci_time.md, "The same runs on another day").
+the change. doc/divider_rows_compare.md lists every figure of both runs. The last two clean-clone
+runs, of commits 958fb77 and 485331e, each alone with the same runs, printed the same figures but
+the CPU times and took 94 and 98 minutes (exit 0, SIGNOFF OPEN and PASS) with 618 and 662 minutes
+of ngspice CPU for the IP and 12 and 11 for the core, 32 to 93 % more a bench than the run of
+3e72d1f for the same decks; the likely cause, not measured, is the host's speed on those days
+(doc/ci_time.md, "The same runs on another day").
 
 The logic bench (under a minute) and the flow (about 13 minutes of wall time on four threads) make no
 ngspice run. doc/ci_time.md gives each cut, the figures it moved, the CPU by kind of run and why

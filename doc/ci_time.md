@@ -477,27 +477,30 @@ there. The gate bench's samples at ss moved either way, its shortest high or low
 
 ## The same runs on another day
 
-The clean-clone run of `.ci/run` here of commit 958fb77, alone on the 8 cores, made as many
-ngspice runs at each point as the run of 3e72d1f, on the same cells; the commits between them
-rename a printed figure, share code between the benches and the studies, and change documents. It took 94 minutes (exit 0, SIGNOFF OPEN for the
-IP and SIGNOFF PASS for the core), with 618 minutes of ngspice CPU for the IP and 12 for the core.
-Every figure that the IP's benches printed was the same in both runs but the CPU times
-(`doc/ci_compare.py` over both run folders, run by hand, not committed). `doc/ci_time.py` over it:
+The clean-clone runs of `.ci/run` here of commits 958fb77 and 485331e, each alone on the 8 cores,
+made as many ngspice runs at each point as the run of 3e72d1f, on the same cells; the commits
+between them rename a printed figure, share code between the benches and the studies, and change
+documents. They took 94 and 98 minutes (exit 0, SIGNOFF OPEN for the IP and SIGNOFF PASS for the
+core), with 618 and 662 minutes of ngspice CPU for the IP and 12 and 11 for the core. Every
+figure that the IP's benches printed was the same in the three runs but the CPU times
+(`doc/ci_compare.py` over the run folders, run by hand, its tables not committed). `doc/ci_time.py`
+over the run of 958fb77 and, after the slash, of 485331e:
 
 | Bench | Points | ngspice runs a point | ngspice CPU a point (min) | CPU in all (min) | point's span (min) |
 |---|---|---|---|---|---|
-| count | 1 | 2 | 12.4 | 12.4 | 16.6 |
-| divider | 3 | 20 | 21.4 to 24.3 | 67.8 | 32.8 to 36.2 |
-| gate | 10 | 4 | 3.8 to 4.2 | 40.5 | 8.9 to 11.3 |
-| inj | 1 | 19 | 46.5 | 46.5 | 43.3 |
-| loop | 6 | 25 to 26 | 54.0 to 64.2 | 358.9 | 58.1 to 74.3 |
-| noise | 1 | 22 | 15.6 | 15.6 | 18.0 |
-| pump | 3 | 11 | 3.3 to 3.6 | 10.5 | 8.2 to 9.4 |
-| vco | 3 | 8 | 7.9 to 8.4 | 24.5 | 23.0 to 24.5 |
-| clk_gate_latch_phase: gate | 10 | 4 | 3.8 to 4.6 | 41.7 | 3.5 to 4.2 |
-| core (the core's configuration) | 3 | 2 | 3.8 to 4.0 | 11.6 | 10.3 to 11.2 |
+| count | 1 | 2 | 12.4 / 14.1 | 12.4 / 14.1 | 16.6 / 19.5 |
+| divider | 3 | 20 | 21.4 to 24.3 / 22.1 to 25.4 | 67.8 / 71.2 | 32.8 to 36.2 / 33.6 to 37.8 |
+| gate | 10 | 4 | 3.8 to 4.2 / 4.5 to 5.1 | 40.5 / 48.1 | 8.9 to 11.3 / 10.0 to 13.5 |
+| inj | 1 | 19 | 46.5 / 52.1 | 46.5 / 52.1 | 43.3 / 47.7 |
+| loop | 6 | 25 to 26 | 54.0 to 64.2 / 61.8 to 67.4 | 358.9 / 388.3 | 58.1 to 74.3 / 64.8 to 81.4 |
+| noise | 1 | 22 | 15.6 / 18.9 | 15.6 / 18.9 | 18.0 / 21.3 |
+| pump | 3 | 11 | 3.3 to 3.6 / 4.1 to 4.5 | 10.5 / 12.9 | 8.2 to 9.4 / 9.9 to 11.4 |
+| vco | 3 | 8 | 7.9 to 8.4 / 7.9 to 8.5 | 24.5 / 24.4 | 23.0 to 24.5 / 22.5 to 24.7 |
+| clk_gate_latch_phase: gate | 10 | 4 | 3.8 to 4.6 / 3.0 to 3.5 | 41.7 / 31.9 | 3.5 to 4.2 / 2.8 to 3.2 |
+| core (the core's configuration) | 3 | 2 | 3.8 to 4.0 / 3.7 to 3.9 | 11.6 / 11.4 | 10.3 to 11.2 / 10.1 to 10.6 |
 
-Each bench took 32 to 93 % more CPU than in the run of 3e72d1f (43 % for the IP in all), with
-the same figures, so the machine's speed, not the work, moved between the two days. The run stayed 26 minutes inside the
-120-minute limit of a CI run; the plan's 50 minutes and 400 minutes of ngspice CPU stay out of
-reach (open item ci-time).
+Against the run of 3e72d1f the benches took 32 to 93 % more CPU (43 and 53 % for the IP in all)
+for the same decks, job slots and figures. The likely cause is the host's speed on those days;
+it was not measured. The slower run stayed 22 minutes inside the 120-minute limit of a CI run, a
+margin that a machine with fewer cores would not keep; the plan's 50 minutes and 400 minutes of
+ngspice CPU stay out of reach (open item ci-time).
